@@ -1,0 +1,26 @@
+# Sigla benches and checks; signoff does the judging.
+CORNER ?= tt
+PYTHON ?= python3
+
+.PHONY: all test blocks lane signoff plots clean
+
+all: test
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+blocks:
+	signoff sim signoff/sigla.toml blocks --corner $(CORNER)
+
+lane:
+	signoff sim signoff/sigla.toml lane --corner $(CORNER)
+
+signoff:
+	signoff run signoff/sigla.toml
+
+plots:
+	$(PYTHON) -m sigla.blocks.channel --plot doc/channel_loss.png --corner tt
+	$(PYTHON) -m sigla.plots eye build/sim/tt/lane/run doc/eye_tt.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,43 @@
+Slicer clock-to-q, capture, energy, clock load and kickback
+
+Vdd vdd 0 {vdd}
+
+* clock through a kit inverter, rising at about 1.06, 2.06, 3.06 and 4.06 ns
+Vck ck0 0 pulse(0 {vdd} 0.5n 40p 40p 460p 1n)
+Xck clkdrv ck0 vdd 0 sg13g2_inv_1
+Vclk clkdrv clk 0
+
+* VREF through about 2.6 kohm of rppd onto the 2 pF node
+Vref vref0 0 {vref}
+Xrref vref0 inn 0 rppd w=0.5u l=5u
+Xcref inn 0 cap_cmim w=36.5u l=36.5u
+.ic v(inn)={vref}
+
+* data from 50 ohm, changing at the clock falling edges
+* The first decision (high) only warms up the boost node, then low, high, low.
+Vdata data 0 pwl(0 {vhigh} 1.55n {vhigh} 1.59n {vlow} 2.55n {vlow} 2.59n {vhigh} 3.55n {vhigh} 3.59n {vlow})
+Rdata data inp 50
+
+Vslicer vdds 0 {vdd}
+Xslicer inp inn clk q qb vdds 0 slicer
+
+* capture flop on the opposite edge, about one UI after each decision
+Xcapclk1 capclkb ck0 vdd 0 sg13g2_inv_1
+Xcapclk2 capclk capclkb vdd 0 sg13g2_inv_1
+Xcapture qcap qcapb capclk q vdd vdd 0 sg13g2_dfrbp_1
+
+.meas tran tcq_rise trig v(clk) val='vdd/2' rise=3 targ v(q) val='vdd/2' rise=1 td=3n
+.meas tran tcq_fall trig v(clk) val='vdd/2' rise=4 targ v(q) val='vdd/2' fall=1 td=4n
+.meas tran captured_low1 find v(qcap) at=3.0n
+.meas tran captured_high find v(qcap) at=4.0n
+.meas tran captured_low2 find v(qcap) at=4.85n
+.meas tran clk_charge integ i(Vclk) from=2.9n to=3.3n
+.meas tran supply_charge integ i(Vslicer) from=2.55n to=4.55n
+.meas tran supply_level find v(vdds) at=3n
+.meas tran inn_max max v(inn) from=2.5n to=4.6n
+.meas tran inn_min min v(inn) from=2.5n to=4.6n
+
+.control
+tran 2p 4.9n
+.endc
+.end

@@ -1,0 +1,31 @@
+* strobe_rx delay, duty-cycle distortion and supply current at 1 GHz
+vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
+ven en 0 {vdd}
+vh1 hyst1 0 {vdd}
+vh0 hyst0 0 {vdd}
+
+* complementary 1 GHz pair, 60 ps edges, 50 ohm
+vsp ps 0 pulse(0 {vdd} 1n 60p 60p 440p 1n)
+vsn ns 0 pulse({vdd} 0 1n 60p 60p 440p 1n)
+rp ps inp 50
+rn ns inn 50
+
+* next stage: strobe delay input, kit inverter plus wire
+X1 inp inn en hyst1 hyst0 out vdd 0 strobe_rx
+Xload load out vddl 0 sg13g2_inv_2
+cload out 0 5f
+
+.control
+tran 1p 8n
+let half = v(vdd)[0] / 2
+let diff = v(inp) - v(inn)
+meas tran rise_delay trig diff val=0 rise=4 targ v(out) val=$&half rise=4
+meas tran fall_delay trig diff val=0 fall=4 targ v(out) val=$&half fall=4
+meas tran supply avg vdd#branch from=4n to=8n
+let delay_rise_ps = rise_delay * 1e12
+let delay_fall_ps = fall_delay * 1e12
+let current_ua = -supply * 1e6
+print delay_rise_ps delay_fall_ps current_ua
+.endc
+.end

@@ -1,0 +1,47 @@
+tx_driver output impedance at the pad, default code
+
+vsupply vdd 0 {vdd}
+vhigh on 0 {vdd}
+
+* impedance into the pad with pad_esd, output held high and held low
+xheld_high on 0 0 on on on on on on on pad_high vdd 0 tx_driver
+xpad_high pad_high vdd 0 pad_esd
+iprobe_high 0 pad_high dc 0 ac 1
+xheld_low 0 0 0 on on on on on on on pad_low vdd 0 tx_driver
+xpad_low pad_low vdd 0 pad_esd
+iprobe_low 0 pad_low dc 0 ac 1
+
+* driver alone for its output resistance
+xbare_high on 0 0 on on on on on on on bare_high vdd 0 tx_driver
+ibare_high 0 bare_high dc 0 ac 1
+xbare_low 0 0 0 on on on on on on on bare_low vdd 0 tx_driver
+ibare_low 0 bare_low dc 0 ac 1
+
+* parked with din high, pad open but for pad_esd
+xparked on on 0 on on on on on on on pad_parked vdd 0 tx_driver
+xpad_parked pad_parked vdd 0 pad_esd
+
+* The operating point meets a singular matrix at the fast corners when it starts from
+* zero, so the data node of each driver is seeded with its held level.
+.nodeset v(xheld_high.dp)={vdd} v(xbare_high.dp)={vdd}
+.nodeset v(xheld_low.dp)=0 v(xbare_low.dp)=0 v(xparked.dp)=0
+
+.control
+op
+let park_mv = v(pad_parked) * 1000
+print park_mv
+
+* A 1 A probe makes the node voltage the impedance in ohm.
+ac lin 1 1e6 1e6
+let rout_high_ohm = real(v(bare_high))
+let rout_low_ohm = real(v(bare_low))
+print rout_high_ohm rout_low_ohm
+
+ac lin 1 1e9 1e9
+let z_high_re = real(v(pad_high))
+let z_high_im = imag(v(pad_high))
+let z_low_re = real(v(pad_low))
+let z_low_im = imag(v(pad_low))
+print z_high_re z_high_im z_low_re z_low_im
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Sigla write data slice: benches, measurements and the lane."""

@@ -1,0 +1,149 @@
+"""strobe_rx figures: static hysteresis per code, delay and duty cycle, wake-up from a parked pair."""
+
+import numpy
+
+from sigla.spice import read_wrdata
+
+CELLS = ["strobe_rx"]
+CODES = 4
+WAKE_WINDOW = 20e-9
+EDGE_LIMIT = 1e-9
+
+
+def _array(values, name):
+    array = numpy.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < 2:
+        raise ValueError(f"{name}: expected a 1-D waveform of at least two samples")
+    if not numpy.all(numpy.isfinite(array)):
+        raise ValueError(f"{name}: waveform holds non-finite samples")
+    return array
+
+
+def _crossings(values, threshold):
+    """Indices i where values passes threshold between samples i and i + 1, with the direction (+1 up, -1 down)."""
+    above = values > threshold
+    index = numpy.nonzero(above[1:] != above[:-1])[0]
+    return [(int(i), 1 if above[i + 1] else -1) for i in index]
+
+
+def _interpolate(x, y, i, threshold):
+    y0, y1 = y[i], y[i + 1]
+    return x[i] + (threshold - y0) * (x[i + 1] - x[i]) / (y1 - y0)
+
+
+def trip_points(diff, out, threshold):
+    """Input at which out switches on the rising and on the falling half of a triangle.
+
+    diff must rise to its peak and fall back; out must rise exactly once on the way up and
+    fall exactly once on the way down. Returns (v_up, v_down) in the units of diff."""
+    diff = _array(diff, "diff")
+    out = _array(out, "out")
+    if diff.shape != out.shape:
+        raise ValueError("diff and out differ in length")
+
+    peak = int(numpy.argmax(diff))
+    if peak == 0 or peak == diff.size - 1:
+        raise ValueError("diff is not a triangle (no rising and falling half)")
+
+    trips = []
+    for start, stop, direction in ((0, peak + 1, 1), (peak, diff.size, -1)):
+        part_diff, part_out = diff[start:stop], out[start:stop]
+        found = _crossings(part_out, threshold)
+        if len(found) != 1:
+            raise ValueError(f"expected one output edge on the {'rising' if direction > 0 else 'falling'} "
+                             f"half, found {len(found)}")
+        i, sense = found[0]
+        if sense != direction:
+            raise ValueError("output switches against the input: polarity swapped")
+        fraction = (threshold - part_out[i]) / (part_out[i + 1] - part_out[i])
+        trips.append(part_diff[i] + fraction * (part_diff[i + 1] - part_diff[i]))
+    return trips[0], trips[1]
+
+
+def hysteresis_offset(v_up, v_down):
+    """Hysteresis and offset, in the units of the trip points."""
+    return v_up - v_down, (v_up + v_down) / 2
+
+
+def count_edges(time, signal, low, high, start, stop):
+    """Logic transitions of signal inside [start, stop], with a dead band between low and high."""
+    time = _array(time, "time")
+    signal = _array(signal, "signal")
+    if time.shape != signal.shape:
+        raise ValueError("time and signal differ in length")
+    if not low < high:
+        raise ValueError("low threshold must lie below the high one")
+    window = (time >= start) & (time <= stop)
+    if not numpy.any(window):
+        raise ValueError("no samples inside the window")
+
+    values = signal[window]
+    state = values[0] > (low + high) / 2
+    edges = 0
+    for value in values[1:]:
+        if state and value < low:
+            state, edges = False, edges + 1
+        elif not state and value > high:
+            state, edges = True, edges + 1
+    return edges
+
+
+def first_edge(time, signal, threshold, after, rising=True):
+    """Time of the first crossing of threshold in the given direction after a time."""
+    time = _array(time, "time")
+    signal = _array(signal, "signal")
+    if time.shape != signal.shape:
+        raise ValueError("time and signal differ in length")
+    wanted = 1 if rising else -1
+    for i, sense in _crossings(signal, threshold):
+        if sense == wanted and time[i + 1] > after:
+            moment = _interpolate(time, signal, i, threshold)
+            if moment >= after:
+                return float(moment)
+    raise ValueError(f"no {'rising' if rising else 'falling'} edge after {after:g} s")
+
+
+def wake(time, enable, inp, inn, out, supply):
+    """Edges on out during the parked window and the time from enable to the first correct edge."""
+    half = float(numpy.median(_array(supply, "supply"))) / 2
+    enabled = first_edge(time, enable, half, 0.0)
+    edges = count_edges(time, out, 0.3 * 2 * half, 0.7 * 2 * half, enabled, enabled + WAKE_WINDOW)
+
+    diff = _array(inp, "inp") - _array(inn, "inn")
+    toggled = first_edge(time, diff, 0.0, enabled + WAKE_WINDOW)
+    answered = first_edge(time, out, half, toggled)
+    if answered - toggled > EDGE_LIMIT:
+        raise ValueError(f"out answered the first strobe edge after {answered - toggled:g} s")
+    return edges, answered - enabled
+
+
+def measure(sim):
+    figures = {}
+
+    sim("benches/strobe_rx_hyst.sp", "hyst")
+    names = ["strobe_hysteresis_code0_mv", "strobe_hysteresis_code1_mv", "strobe_hysteresis_code2_mv",
+             "strobe_hysteresis_top_mv"]
+    for code, name in enumerate(names):
+        _, up = read_wrdata(sim.path("hyst", f"hyst_up_{code}.txt"), ["diff", "out", "vdd"])
+        _, down = read_wrdata(sim.path("hyst", f"hyst_down_{code}.txt"), ["diff", "out", "vdd"])
+        diff = numpy.concatenate([up["diff"], down["diff"]])
+        out = numpy.concatenate([up["out"], down["out"]])
+        half = float(numpy.median(up["vdd"])) / 2
+        hysteresis, offset = hysteresis_offset(*trip_points(diff, out, half))
+        figures[name] = 1e3 * hysteresis
+        if code == CODES - 1:
+            figures["strobe_offset_nominal_mv"] = 1e3 * offset
+
+    delay = sim("benches/strobe_rx_delay.sp", "delay")
+    rise, fall = delay["delay_rise_ps"], delay["delay_fall_ps"]
+    figures["strobe_rx_delay_ps"] = (rise + fall) / 2
+    figures["strobe_rx_dcd_ps"] = abs(rise - fall)
+    figures["strobe_rx_current_ua"] = delay["current_ua"]
+
+    woken = sim("benches/strobe_rx_wake.sp", "wake")
+    figures["strobe_rx_off_current_na"] = woken["off_current_na"]
+    time, waves = read_wrdata(sim.path("wake", "wake.txt"), ["en", "inp", "inn", "out", "vdd"])
+    edges, wake_time = wake(time, waves["en"], waves["inp"], waves["inn"], waves["out"], waves["vdd"])
+    figures["strobe_wake_edges"] = float(edges)
+    figures["strobe_wake_ns"] = 1e9 * wake_time
+    return figures

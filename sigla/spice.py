@@ -1,0 +1,175 @@
+"""ngspice runs for the Sigla benches."""
+
+import os
+import pathlib
+import re
+import subprocess
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = PDK / "libs.tech" / "ngspice" / "models"
+OSDI = PDK / "libs.tech" / "ngspice" / "osdi"
+STDCELL = PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                   r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+                   r"Unable to open input file|could not find|singular matrix|^Too (few|many) parameters for subcircuit|"
+                   r"meas(ure)?\s+\w+\s+\S+.*failed!", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    with open(ROOT / "signoff" / "sigla.limits.toml", "rb") as handle:
+        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+
+
+def local_header(name):
+    """The corner header that signoff writes, for runs outside signoff."""
+    corner = corners()[name]
+    process = corner["process"]
+    rest = {"res": "typ", "cap": "typ", "hbt": "typ"}
+    rest.update({key: corner[key] for key in ("res", "cap", "hbt") if key in corner})
+    lines = [
+        f"* {name} (local)",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{process}",
+        f".lib {MODELS}/cornerRES.lib res_{rest['res']}",
+        f".lib {MODELS}/cornerCAP.lib cap_{rest['cap']}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{rest['hbt']}",
+        f".lib {MODELS}/cornerDIO.lib dio_{process}",
+        f".include {MODELS}/sg13g2_bondpad.lib",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def corner_spice(params=None, cells=None, standins=()):
+    """Text of corner.spice: kit models, the IP's cells, kit standard cells and the channel.
+
+    Outside signoff, cells (names of files in spice/, spice/top/ or channel/) limits what is
+    included, so a block can be simulated while another is being edited."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    leaves = sorted((ROOT / "spice").glob("*.sp"))
+    others = sorted((ROOT / "channel").glob("*.sp")) + sorted((ROOT / "spice" / "top").glob("*.sp"))
+    if standins:
+        if netlist:
+            raise SimulationError("behavioural stand-ins are for bring-up outside signoff only")
+        leaves = [path for path in leaves if path.stem not in standins]
+        others = [path for path in others if path.stem not in standins]
+        folder = ROOT / "benches" / "standins"
+        others = [folder / "digital.sp"] + [folder / f"{name}.sp" for name in standins] + others
+    if cells is not None:
+        wanted = set(cells) | set(standins) | ({"digital"} if standins else set())
+        leaves = [path for path in leaves if path.stem in wanted]
+        others = [path for path in others if path.stem in wanted]
+        missing = wanted - {path.stem for path in leaves + others}
+        if missing and not netlist:
+            raise SimulationError(f"no netlist for {sorted(missing)}")
+    if header and netlist:
+        lines = [f".include {header}", f".include {netlist}"]
+    elif header or netlist:
+        raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set together")
+    else:
+        lines = [local_header(corner_name()).rstrip()]
+        lines += [f".include {path}" for path in leaves]
+    lines.append(f".include {STDCELL}")
+    lines += [f".include {path}" for path in others]
+    for key, value in (params or {}).items():
+        lines.append(f".param {key}={value}")
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit():
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in sorted(OSDI.glob("*.osdi"))]
+    return "\n".join(lines) + "\n"
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return figures
+
+
+def check_log(text, may_fail=()):
+    for line in text.splitlines():
+        if ERROR.search(line):
+            if any(name in line.lower() for name in may_fail):
+                continue
+            raise SimulationError(line.strip())
+
+
+def with_corner(text):
+    """Decks are written as signoff reads them, without models or cells; outside signoff's deck
+    runs, corner.spice is included after the title line."""
+    title, _, body = text.partition("\n")
+    if ".include corner.spice" in body:
+        return text
+    return f"{title}\n.include corner.spice\n{body}"
+
+
+def run_deck(deck, folder, params=None, may_fail=(), timeout=1800, cells=None, standins=()):
+    """Run one deck in its own folder and return the figures it printed.
+
+    deck is a path under the project or the text of a deck. The deck
+    includes corner.spice, which this writes beside it."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = ROOT / deck if not str(deck).lstrip().startswith("*") else None
+    text = path.read_text() if path else str(deck)
+    (folder / "deck.sp").write_text(with_corner(text))
+    (folder / "corner.spice").write_text(corner_spice(params, cells, standins))
+    (folder / ".spiceinit").write_text(spiceinit())
+    env = dict(os.environ, HOME=str(folder), SPICE_USERINIT_DIR=str(folder))
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{deck}: ngspice time-out after {timeout} s") from error
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exit {done.returncode}, see {folder / 'run.log'}")
+    try:
+        check_log(log, may_fail)
+    except SimulationError as error:
+        raise SimulationError(f"{deck}: {error} (see {folder / 'run.log'})") from None
+    return parse_figures(log)
+
+
+def run_many(jobs, workers=None):
+    """Run (deck, folder, params) jobs concurrently, one ngspice thread each."""
+    workers = workers or int(os.environ.get("SIGLA_JOBS", "2"))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run_deck, *job) for job in jobs]
+        return [future.result() for future in futures]
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file into arrays: time and one array per named vector."""
+    import numpy
+
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SimulationError(f"missing waveform file {path}")
+    data = numpy.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(columns):
+        raise SimulationError(f"{path}: {data.shape[1]} columns, expected {2 * len(columns)}")
+    time = data[:, 0]
+    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(columns)}
