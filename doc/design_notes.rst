@@ -49,9 +49,80 @@ reltol 2e-3 runs it in about two minutes.
 Slicer
 ------
 
-The first cut of the slicer was an NMOS-input StrongARM that did not regenerate within 500 ps at
-``ss_cold`` with a 0.6 V input common mode and 50 mV of overdrive, because the latch current flows
-through an input pair with only about 0.6 V of gate drive. That cut was replaced by a
-complementary dynamic preamplifier with a NOR latch, which departs from the specification's
-StrongARM, so it was not kept. The StrongARM was reworked instead (see the slicer section of the
-README for its figures).
+The first cut was an NMOS-input StrongARM that did not regenerate within 500 ps at ``ss_cold``
+with a 0.6 V input common mode and 50 mV of overdrive, because its latch current flows through an
+input pair with only about 0.6 V of gate drive. It was replaced for a while by a complementary
+dynamic preamplifier with a NOR latch. That departs from the StrongARM that the specification
+names, so it was not kept.
+
+The plain StrongARM did not decide at all with the data at 0.05 V against a VREF of 0.34 V at tt.
+An NMOS at 0.34 V of gate drive carries about 0.3 uA/um, and a wider pair only adds drain
+capacitance. Precharging the intermediate nodes through NMOS devices, and forward body bias, did
+not help either. The fix is a boosted tail: the tail source sits on a 40 fF MIM capacitor that an
+internal clock inverter kicks to about -0.3 V when the clock rises. The first boost (20 fF, a
+0.3 um reset device) reached only -0.17 V and was too late, and at ``ss_cold`` a 1 um inverter
+PMOS left the boost node unreset, so the first low decision after a high one was lost. 40 fF with
+a 2 um reset device and a 2 um inverter PMOS fixed both.
+
+Without the intermediate-node precharge, the data edge and the falling clock coupled the tail and
+the intermediate nodes to -0.28 V, and the latch regenerated during precharge. The usual precharge
+devices were put back.
+
+The overdrive search first printed the end of its range (300 mV) where every point had failed.
+It now prints no figure and raises a flag in that case.
+
+Strobe receiver
+---------------
+
+The first cut took about 500 ps from input crossing to output. The input pair's drain
+capacitance, long latch devices and a PMOS-input analog buffer that switched only once a latch
+node fell near 0.4 V caused it. A short-L latch, an NMOS-input analog buffer with a PMOS mirror and
+a single skewed output inverter brought it to 164 ps at tt.
+
+The low hysteresis codes came out flat. A series enable switch on the base cross-coupled devices
+and channel-length modulation at L = 0.13 um pulled the effective ratio down. The base switch was
+removed, the fingers made equal and the segment switches three times the segment width.
+
+Slow ramps read the hysteresis too high, because the latch flips slowly near its fold (the error
+fell only as the 2/3 power of the slope). The codes are now read from a DC sweep up and down, and
+two triangles at the top code check the slope.
+
+The top-code spread over corners did not follow n·kT/q. At a common mode of VDD/2 the tail has
+only 10 to 60 mV of headroom, so the current at the crossing follows the corner, and a 28 mV top
+code at tt fell to about 19 mV at ``ss_cold``. A wider pair at L = 0.2 um and codes re-centred on
+the simulated spread (15, 22, 29 and 36 mV at tt) keep the top code between 25 and 37 mV at every
+corner.
+
+The offset sigma was about 5 mV, too much for +-10 mV over 30 samples, because of length
+mismatch at L = 0.13 um. L = 0.2 um in the pair and 0.26 um in the latch bring it to about 2 to
+3 mV, at the cost of delay, which a bias of about 1 mA partly wins back.
+
+VREF DAC
+--------
+
+Each code's operating point took about a thousand Newton iterations, because of the NAND3 stacks
+in the decoder, and then fell back to gmin stepping. ``option noopiter`` in the three decks brings
+the 64-code table to about 70 s.
+
+A full-scale code step settled in 52 ns at tt with 100 ohm units. The string's Thevenin
+resistance dominates, so the units went to 66 ohm with the end switches scaled to stay under 0.07%
+of the string (36.7 ns at tt). Larger tap gates made it worse through their junction capacitance.
+
+Lane
+----
+
+The behavioural stand-ins first stopped with "timestep too small" once the strobe clocked the
+slicer, because the stand-in comparators used a hard if-then-else. Every stand-in now switches
+through a tanh.
+
+The word pattern had two PWL points at time zero, which ngspice warns about. The first word now
+changes at 0.1 ns.
+
+The first lane runs counted errors on the last bits, because the comparison ran past the last bit
+sent, where the serialiser repeats the final word. The comparison now ends one capture after the
+last bit sent reaches the slicer.
+
+The whole lane took about 20 minutes at tt. Its operating point failed gmin stepping and needed
+source stepping (about a minute), and a fixed 5 ps maximum step made every nanosecond cost about
+12 s. The lane now starts from power-up with ``uic`` and lets ngspice choose its step under a
+20 ps output step, with reltol 2e-3.

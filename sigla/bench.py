@@ -64,7 +64,7 @@ def main(argv=None):
     parser.add_argument("bench", choices=["blocks", "lane", "lane24"])
     parser.add_argument("--corner", default=None)
     parser.add_argument("--only", default="")
-    parser.add_argument("--jobs", type=int, default=int(os.environ.get("SIGLA_JOBS", "2")))
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("SIGLA_JOBS", "1")))
     args = parser.parse_args(argv)
 
     if args.corner:
@@ -84,15 +84,14 @@ def main(argv=None):
     if unknown:
         parser.error(f"unknown blocks {unknown}")
 
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        edges = pool.submit(lane.clocks, folder / args.bench, rate) if args.bench != "blocks" else None
-        figures, failed = measure_blocks(names, folder, args.jobs)
-        show(figures)
-        if failed:
-            print(f"blocks failed: {' '.join(failed)}", file=sys.stderr)
-            return 1
-        if edges is not None:
-            show(lane.run(folder / args.bench, figures, rate, edges.result()))
+    figures, failed = measure_blocks(names, folder, args.jobs)
+    show(figures)
+    if failed:
+        print(f"blocks failed: {' '.join(failed)}", file=sys.stderr)
+        return 1
+    if args.bench != "blocks":
+        edges = lane.clocks(folder / args.bench, rate)
+        show(lane.run(folder / args.bench, figures, rate, edges))
     return 0
 
 

@@ -160,6 +160,10 @@ def analyse(lane_folder, bits, launch, ui, vdd):
     received = received[(edges > launch[2]) & (edges < last)]
     compared, errors, _ = measure.compare_prbs(received, bits[:127], skip=SKIP_BITS)
 
+    settled = time > launch[2]
+    differential = wave["strobe_p"][settled] - wave["strobe_n"][settled]
+    swing = float(differential.max() - differential.min())
+
     start, stop_energy = launch[4], launch[4] + 16 * WORD_BITS * ui
     energy = sum(measure.supply_energy(time, wave[name], vdd, start, stop_energy) for name in ("i_tx", "i_rx"))
     energy += measure.supply_energy(time, wave["i_strobe"], vdd, start, stop_energy) / 8
@@ -172,6 +176,7 @@ def analyse(lane_folder, bits, launch, ui, vdd):
         "eye_width_ui": width / ui,
         "energy_pj_per_bit": per_bit * 1e12,
         "vref_mv": vref_level * 1e3,
+        "strobe_swing_mv": swing * 1e3,
     }
     record = {"ui": ui, "first_bit": launch[0] + SKIP_BITS * ui, "sent": eye_bits.tolist(), "vref": vref_level,
               "corner": spice.corner_name(), **figures}

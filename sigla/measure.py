@@ -38,14 +38,20 @@ def _checked(time, *signals):
     return (time, *out)
 
 
-def rising_edges(time, signal, threshold):
-    """Times at which signal rises through threshold, linearly interpolated."""
+def crossings(time, signal, threshold):
+    """Times at which signal crosses threshold, linearly interpolated, with +1 rising and -1 falling."""
     time, signal = _checked(time, signal)
     above = signal > threshold
-    index = numpy.nonzero(~above[:-1] & above[1:])[0]
+    index = numpy.nonzero(above[:-1] != above[1:])[0]
     t0, t1 = time[index], time[index + 1]
     v0, v1 = signal[index], signal[index + 1]
-    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0), numpy.where(above[index + 1], 1, -1)
+
+
+def rising_edges(time, signal, threshold):
+    """Times at which signal rises through threshold."""
+    times, sense = crossings(time, signal, threshold)
+    return times[sense > 0]
 
 
 def capture_bits(time, clocks, datas, vdd, settle=0.5e-9):

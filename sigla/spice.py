@@ -5,7 +5,6 @@ import pathlib
 import re
 import subprocess
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -151,14 +150,6 @@ def run_deck(deck, folder, params=None, may_fail=(), timeout=1800, cells=None, s
     except SimulationError as error:
         raise SimulationError(f"{deck}: {error} (see {folder / 'run.log'})") from None
     return parse_figures(log)
-
-
-def run_many(jobs, workers=None):
-    """Run (deck, folder, params) jobs concurrently, one ngspice thread each."""
-    workers = workers or int(os.environ.get("SIGLA_JOBS", "2"))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run_deck, *job) for job in jobs]
-        return [future.result() for future in futures]
 
 
 def read_wrdata(path, columns):

@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from sigla import lane, measure
+from sigla import lane
 
 
 def test_vref_code_nearest_mid_swing():

@@ -4,7 +4,7 @@ import re
 import numpy
 import pytest
 
-from sigla import spice
+from sigla import measure, spice
 from sigla.blocks import serialiser
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -86,7 +86,7 @@ def test_recover_bits_half_ui_late_start_is_seen():
 def test_crossings_sense():
     time = numpy.array([0, 1, 2, 3, 4.0])
     wave = numpy.array([0, 1.2, 1.2, 0, 0])
-    edges, sense = serialiser.crossings(time, wave, 0.6)
+    edges, sense = measure.crossings(time, wave, 0.6)
     assert list(edges) == [0.5, 2.5]
     assert list(sense) == [1, -1]
 
@@ -190,6 +190,6 @@ def test_flat_output_raises():
 
 def test_mismatched_arrays_raise():
     with pytest.raises(serialiser.SerialiserError):
-        serialiser.crossings(numpy.arange(5.0), numpy.arange(4.0), 0.6)
+        measure.crossings(numpy.arange(5.0), numpy.arange(4.0), 0.6)
     with pytest.raises(serialiser.SerialiserError):
-        serialiser.crossings(numpy.array([0, 2, 1.0]), numpy.array([0, 1, 0.0]), 0.5)
+        measure.crossings(numpy.array([0, 2, 1.0]), numpy.array([0, 1, 0.0]), 0.5)

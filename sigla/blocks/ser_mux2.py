@@ -3,6 +3,7 @@
 import numpy
 
 from sigla import spice
+from sigla.measure import crossings
 from sigla.blocks import serialiser
 
 CELLS = ["ser_mux2", "ser_mux2_hr"]
@@ -24,7 +25,7 @@ def check_order(time, y, clock, ui, first_bit, vdd):
     bits, starts, edges, sense = serialiser.recover_bits(time, y, vdd / 2, first_bit, time[-1] - ui / 4, ui)
     sent = expected()
     offset, errors = serialiser.align(bits, sent, [0])
-    clock_edges, _ = serialiser.crossings(time, clock, vdd / 2)
+    clock_edges, _ = crossings(time, clock, vdd / 2)
     delays = []
     for edge in edges:
         before = clock_edges[clock_edges < edge]
@@ -39,6 +40,6 @@ def measure(sim):
     sim("benches/ser_mux2_order.sp", "order")
     time, waves = spice.read_wrdata(sim.path("order", "ser_mux2.txt"), ["y", "clk"])
     vdd = waves["clk"].max()
-    falls = [edge for edge, sense in zip(*serialiser.crossings(time, waves["clk"], vdd / 2)) if sense < 0]
+    falls = [edge for edge, sense in zip(*crossings(time, waves["clk"], vdd / 2)) if sense < 0]
     errors, delay, _, _ = check_order(time, waves["y"], waves["clk"], 1e-9, falls[0], vdd)
     return {"ser_mux2_order_errors": float(errors), "ser_mux2_tcq_ps": float(delay) * 1e12}

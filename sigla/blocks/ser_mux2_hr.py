@@ -1,6 +1,7 @@
 """ser_mux2_hr: output order, clock to output and duty-cycle distortion at 1 GHz."""
 
 from sigla import spice
+from sigla.measure import crossings
 from sigla.blocks import serialiser
 from sigla.blocks.ser_mux2 import check_order
 
@@ -13,7 +14,7 @@ def measure(sim):
         raise ValueError("ser_mux2_hr_order printed no charge")
     time, waves = spice.read_wrdata(sim.path("order", "ser_mux2_hr.txt"), ["y", "ckbuf"])
     vdd = waves["ckbuf"].max()
-    falls = [edge for edge, sense in zip(*serialiser.crossings(time, waves["ckbuf"], vdd / 2)) if sense < 0]
+    falls = [edge for edge, sense in zip(*crossings(time, waves["ckbuf"], vdd / 2)) if sense < 0]
     errors, delay, edges, sense = check_order(time, waves["y"], waves["ckbuf"], serialiser.UI, falls[0], vdd)
     dcd = serialiser.duty_cycle_distortion(edges, sense, serialiser.bit_grid(edges))
     return {

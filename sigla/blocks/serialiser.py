@@ -3,6 +3,7 @@
 import numpy
 
 from sigla import spice
+from sigla.measure import MeasureError, crossings, prbs
 
 CELLS = ["tx_serial8", "clk_buf", "clk_div2", "ser_mux2", "ser_mux2_hr"]
 DECK = "benches/tx_serial8.sp"
@@ -19,21 +20,12 @@ DATA_EDGE = 50e-12
 FIRST_WORD = 1
 
 
-class SerialiserError(ValueError):
-    pass
+SerialiserError = MeasureError
 
 
 def prbs7(count, seed=0x7F):
     """PRBS7 (x^7 + x^6 + 1), b[n] = b[n-6] ^ b[n-7], the seed being the seven bits before b[0]."""
-    if not 0 < seed < 0x80:
-        raise SerialiserError("PRBS7 seed must be nonzero and fit seven bits")
-    state = seed
-    bits = []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        bits.append(new)
-        state = ((state << 1) | new) & 0x7F
-    return numpy.array(bits, dtype=int)
+    return prbs(7, count, seed)
 
 
 def lane_words(words, seed=0x7F):
@@ -68,24 +60,6 @@ def stimulus(words=WORDS, seed=0x7F):
                 points.append(f"{(start + DATA_EDGE) * 1e12:.0f}p {volts(after)}")
         lines.append(f"vd{lane} dsrc{lane} 0 pwl({' '.join(points)})")
     return "\n".join(lines) + "\n"
-
-
-def crossings(time, signal, threshold):
-    """Times at which signal crosses threshold, with +1 for rising and -1 for falling."""
-    time = numpy.asarray(time, dtype=float)
-    signal = numpy.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
-        raise SerialiserError("a waveform needs matching time and value arrays")
-    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(signal))):
-        raise SerialiserError("waveform has non-finite points")
-    if numpy.any(numpy.diff(time) < 0):
-        raise SerialiserError("waveform time must increase")
-    above = signal > threshold
-    index = numpy.nonzero(above[:-1] != above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = signal[index], signal[index + 1]
-    at = t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
-    return at, numpy.where(above[index + 1], 1, -1)
 
 
 def bit_grid(edges, ui=UI):

@@ -5,6 +5,8 @@ import math
 import numpy
 
 from sigla import spice
+from sigla import measure as measurement
+from sigla.measure import MeasureError
 
 CELLS = ["strobe_delay"]
 
@@ -19,28 +21,13 @@ WIDTH_PS = 500.0
 TAIL_PS = 100.0
 
 
-class DelayError(ValueError):
-    pass
+DelayError = MeasureError
 
 
 def crossings(time, signal, threshold, rising):
-    """Times at which signal crosses threshold in one direction, linearly interpolated."""
-    time = numpy.asarray(time, dtype=float)
-    signal = numpy.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
-        raise DelayError("a waveform needs matching time and value arrays")
-    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(signal))):
-        raise DelayError("waveform holds a value that is not finite")
-    if numpy.any(numpy.diff(time) < 0):
-        raise DelayError("time must increase")
-    above = signal > threshold
-    if rising:
-        index = numpy.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = numpy.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = signal[index], signal[index + 1]
-    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+    """Times at which signal crosses threshold in one direction."""
+    times, sense = measurement.crossings(time, signal, threshold)
+    return times[sense > 0] if rising else times[sense < 0]
 
 
 def pair_delays(inputs, outputs, count=CODES):
