@@ -24,27 +24,31 @@ Plan review
      - Hysteresis goes as n·kT/q, so a 30 mV top code at 27 °C reads about 40 mV at ``ss_hot``,
        over the 40 mV bar.
      - Codes of 10/16/22/28 mV at tt, so the top code stays inside 20 to 40 mV over temperature.
-     - ``blocks`` prints all four codes; row ``strobe_hysteresis_top`` at all five corners.
+     - ``blocks`` prints all four codes; row ``strobe_hysteresis_top`` met at all five corners
+       (25.2 to 37.1 mV, schematic). The codes were re-centred to 15/22/29/36 mV at tt, because the
+       simulated spread did not follow n·kT/q (design notes).
    * - DR-2
      - high
      - End taps placed exactly on 30% and 70% miss at the slow corners, because rppd heads and
        the enable switches move the ends.
      - A string of 45 + 63 + 45 equal units (29.4% and 70.6%), enable switches under 0.1% each.
-     - Rows ``vref_low``, ``vref_high``, ``vref_codes`` at all five corners.
+     - Rows ``vref_low``, ``vref_high``, ``vref_codes`` met at all five corners (29.42 to
+       29.45% and 70.56 to 70.58%, schematic).
    * - DR-3
      - high
      - A delay budget with the slow step on the 25 ps bar fails once drive strength and load
        spread are counted (largest slow step 27.5 ps).
      - Mean step at least 8.3 ps at ``ff_cold`` and at most 20.5 ps at ``ss_hot``, switched
        MOS-gate loads.
-     - Rows ``delay_range``, ``delay_step_slow``, ``delay_monotonic``; ``blocks`` prints the
-       slow-to-fast step ratio.
+     - Rows ``delay_range``, ``delay_step_slow``, ``delay_monotonic`` met at all five corners
+       (schematic); ``blocks`` prints the mean step at each corner, and the slow-to-fast ratio is
+       1.85 (``ss_hot`` over ``ff_cold``).
    * - DR-4
      - high
      - One tied mux fed both strobe drivers, so the pair moved in phase and no slicer was clocked.
      - Two launch muxes in opposite senses.
-     - Row ``prbs_tt`` on the transistor lane; ``blocks`` prints the strobe swing at the
-       receive pads.
+     - Row ``prbs_tt`` on the transistor lane; the lane prints the differential strobe swing at
+       the receive pads (``strobe_swing_mv``, 2.4 V peak to peak at tt).
    * - DR-5
      - high
      - A self-synchronising PRBS7 checker passes an all-zero stream, so a DQ stuck low trains.
@@ -56,8 +60,8 @@ Plan review
        wake with a false edge.
      - Park p low and n high, clear ``en`` after parking, set it while parked, four-cycle
        preamble.
-     - Row ``strobe_wake_edges`` (transistor wake-up in ``blocks``) at all five corners; the
-       model's idle case is pending.
+     - Row ``strobe_wake_edges`` (transistor wake-up in ``blocks``) met at all five corners;
+       the model's idle case is pending.
    * - DR-7
      - medium
      - At ``ff_cold`` the line spans about 1.1 UI, so training can centre up to 83 ps off the
@@ -68,7 +72,9 @@ Plan review
      - medium
      - CI takes about 130 CPU-minutes, so 30 minutes on 8 cores but about 75 on 2.
      - State both figures; circuit faults aim at ``blocks`` rows.
-     - CI prints its wall time and core count at the end of every run.
+     - CI prints its wall time and core count at the end of every run. The whole sign-off run
+       took 28 minutes on 8 cores (190 CPU-minutes), so about 95 minutes on 2 cores, inside the
+       120-minute limit but with little room. The lane costs about 10 s of CPU per nanosecond.
    * - DR-9
      - medium
      - A model eye taken from another stimulus than the lane's would differ by its patterns.

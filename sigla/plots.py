@@ -42,8 +42,8 @@ def eye_plot(folder, out):
     axes.axhline(record["vref"], color="tab:red", linewidth=0.8)
     axes.set_xlabel("time from mid-eye (ps)")
     axes.set_ylabel("slicer input (V)")
-    axes.set_title(f"DQ eye, transistor lane, {record['corner']}: {height * 1e3:.0f} mV, {width / ui:.2f} UI, "
-                   f"{bits.size - shift - 2} bits", fontsize=8)
+    axes.set_title(f"DQ at the slicer input, transistor lane (schematic), {record['corner']}: "
+                   f"{height * 1e3:.0f} mV, {width / ui:.2f} UI over {index} UI", fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
 
