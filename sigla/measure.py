@@ -7,6 +7,16 @@ class MeasureError(ValueError):
     pass
 
 
+def figure(figures, name, bench):
+    """A figure that a bench printed, which must be there and finite."""
+    if name not in figures:
+        raise MeasureError(f"{bench} printed no {name}")
+    value = float(figures[name])
+    if not numpy.isfinite(value):
+        raise MeasureError(f"{bench} printed {name} = {value}")
+    return value
+
+
 def prbs(order, count, seed=None):
     """PRBS7 (x^7 + x^6 + 1) or PRBS15 (x^15 + x^14 + 1) bits from a Fibonacci register."""
     taps = {7: 6, 15: 14}

@@ -1,14 +1,15 @@
 """clk_buf: delay, skew and duty cycle with the lane's clock load."""
 
+from sigla import measure as measurement
+
 CELLS = ["clk_buf", "clk_div2", "ser_mux2_hr"]
 NAMES = ["rise_delay", "fall_delay", "skew_rise", "skew_fall", "high_time", "edge_time", "charge"]
 
 
 def measure(sim):
     figures = sim("benches/clk_buf_skew.sp", "skew")
-    missing = [name for name in NAMES if name not in figures]
-    if missing:
-        raise ValueError(f"clk_buf_skew printed no {missing}")
+    for name in NAMES:
+        measurement.figure(figures, name, "clk_buf_skew")
     return {
         "clk_buf_delay_ps": max(figures["rise_delay"], figures["fall_delay"]) * 1e12,
         "clk_buf_skew_ps": max(abs(figures["skew_rise"]), abs(figures["skew_fall"])) * 1e12,

@@ -1,5 +1,7 @@
 """clk_div2: clock to output, q/qb skew and reset release."""
 
+from sigla import measure as measurement
+
 CELLS = ["clk_buf", "clk_div2", "ser_mux2"]
 NAMES = ["reset_q", "first_rise", "tcq_rise", "tcq_fall", "skew_rise", "skew_fall"]
 
@@ -9,9 +11,8 @@ FIRST_EDGE = 3.5e-9
 
 def measure(sim):
     figures = sim("benches/clk_div2_tcq.sp", "tcq")
-    missing = [name for name in NAMES if name not in figures]
-    if missing:
-        raise ValueError(f"clk_div2_tcq printed no {missing}")
+    for name in NAMES:
+        measurement.figure(figures, name, "clk_div2_tcq")
     return {
         "clk_div2_tcq_ps": max(figures["tcq_rise"], figures["tcq_fall"]) * 1e12,
         "clk_div2_skew_ps": max(abs(figures["skew_rise"]), abs(figures["skew_fall"])) * 1e12,

@@ -1,6 +1,6 @@
 """Slicer figures: clock-to-q, least overdrive, clock load, energy and kickback."""
 
-import math
+from sigla import measure as measurement
 
 CELLS = ["slicer"]
 
@@ -19,12 +19,7 @@ SEARCH_STEPS = 7
 
 
 def figure(figures, name):
-    if name not in figures:
-        raise ValueError(f"slicer bench printed no {name}")
-    value = float(figures[name])
-    if not math.isfinite(value):
-        raise ValueError(f"slicer bench printed {name} = {value}")
-    return value
+    return measurement.figure(figures, name, "slicer bench")
 
 
 def worst_tcq_ps(figures):

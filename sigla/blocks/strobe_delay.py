@@ -67,12 +67,7 @@ def step_statistics(table):
 
 
 def figure(figures, name):
-    if name not in figures:
-        raise DelayError(f"strobe delay bench printed no {name}")
-    value = float(figures[name])
-    if not math.isfinite(value):
-        raise DelayError(f"strobe delay bench printed {name} = {value}")
-    return value
+    return measurement.figure(figures, name, "strobe delay bench")
 
 
 def segment_ps(longest_delay_ps):

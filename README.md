@@ -13,20 +13,29 @@ hand-written SPICE subcircuit on the kit's devices.
 ## Block diagram
 
 ```
- word bits (kit flip-flops on clk250, standing in for the RTL 16:8 stage)
-   |  8 x 250 Mb/s
- ser_mux2 x4 (clk250) -> ser_mux2 x2 (clk500) -> ser_mux2_hr (1 GHz) -> tx_driver -> pad_esd
-   ^                         ^                      ^                                  |
- clk_div2 <------------- clk_div2 <------------- clk_buf <-- bench clk1g/clk1g_b       | 4 mm interposer,
-                                                    |                                  | two aggressors
- run (flip-flop on 1 GHz) -> ser_mux2_hr x2 -> tx_driver x2 -> pad_esd x2             |
-                                                    | strobe pair, one aggressor       v
-                          pad_esd x2 -> strobe_rx -> strobe_delay -> dqs_d / dqs_d_b   pad_esd
-                                                                         |            |
-                                          vref_dac -> vref -> slicer (dqs_d)   <------+-> q_even
-                                                             slicer (dqs_d_b) <------+-> q_odd
-                                                             each captured by a kit flip-flop
-                                                             on the opposite strobe edge
+                  bench clk1g / clk1g_b (50 ohm, 40 ps edges)
+                                 |
+                              clk_buf ---------------------------+  1 GHz
+                                 |                               |
+                   clk_div2 <----+                               |
+                      | 500 MHz                                  |
+    clk_div2 <--------+                                          |
+       | 250 MHz (clk250, also clocks the word flip-flops)       |
+       v                  v                 v                    v
+ word bits -> ser_mux2 x4 (8:4) -> ser_mux2 x2 (4:2) -> ser_mux2_hr (2:1) -> tx_driver -> pad_esd ==+
+ (8 x 250 Mb/s)                                                                                     |
+                                                                                     DQ line, 4 mm,
+ run -> flip-flop on 1 GHz -> ser_mux2_hr x2 -> tx_driver x2 -> pad_esd x2 ==+       two aggressors
+                                                                             |                      |
+                                          strobe pair, 4 mm, one aggressor   |                      |
+                                                                             v                      v
+                    strobe_delay <---- strobe_rx <----------------------- pad_esd x2             pad_esd
+                   dqs_d |  | dqs_d_b                                                               |
+                         v  v                                                                       |
+          vref_dac --> slicer x2 <----------------------------------------------------------------+
+                         |  |
+                         v  v
+               kit flip-flops on the opposite strobe edges (the memory core's first stage)
 ```
 
 ## Results
@@ -149,6 +158,22 @@ and `chan_rho` scales its metal resistivity at the other corners.
 ![Interposer loss](doc/channel_loss.png)
 
 ![Eye at the slicer input](doc/eye_tt.png)
+
+## Known weak points
+
+These miss a budget of the plan, not a row of the specification, and are worth a look before the
+blocks are drawn. All figures are from the schematic, in the block benches of the run above.
+
+- The slicer's boost node swings about 0.3 V below ground, so its n+ junctions are forward biased
+  for part of each evaluation. The layout must keep that node small and guarded.
+- `vref_dac` settles a full-scale step in 37 ns at tt and 52 ns at `ss_cold` (6.5 word clocks),
+  inside the 8 words of `settle_words` but close to the 10-word exit budget.
+- The largest strobe delay step is 1.17 times the mean at `ff_hot`, over the plan's 1.15.
+- The driver and pre-driver take 0.77 pJ/bit at tt against the plan's 0.6, and each slicer
+  decision about 135 fJ against 100 fJ. The lane's total of 1.75 pJ/bit is far inside 8.
+- `strobe_rx` takes 164 ps at tt and up to 214 ps at `ss_cold`. Training absorbs it, but it adds
+  to the strobe path's jitter.
+- The lane costs about 10 s of CPU per nanosecond, so the whole sign-off takes 190 CPU-minutes.
 
 ## Layout of the project
 
