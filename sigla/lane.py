@@ -149,7 +149,8 @@ def analyse(lane_folder, bits, launch, ui, vdd):
              "strobe_p", "strobe_n", "clk250"]
     time, wave = spice.read_wrdata(lane_folder / "lane.txt", names)
 
-    vref_level = float(numpy.mean(wave["vref"][time > launch[2]]))
+    settled = time > launch[2]
+    vref_level = float(numpy.mean(wave["vref"][settled]))
     eye_bits = bits[SKIP_BITS:]
     height, width, sampled, _ = measure.eye(time, wave["dq"], eye_bits, ui, launch[0] + SKIP_BITS * ui, vref_level)
 
@@ -160,7 +161,6 @@ def analyse(lane_folder, bits, launch, ui, vdd):
     received = received[(edges > launch[2]) & (edges < last)]
     compared, errors, _ = measure.compare_prbs(received, bits[:127], skip=SKIP_BITS)
 
-    settled = time > launch[2]
     differential = wave["strobe_p"][settled] - wave["strobe_n"][settled]
     swing = float(differential.max() - differential.min())
 

@@ -11,10 +11,10 @@ def figure(figures, name, bench):
     """A figure that a bench printed, which must be there and finite."""
     if name not in figures:
         raise MeasureError(f"{bench} printed no {name}")
-    value = float(figures[name])
-    if not numpy.isfinite(value):
-        raise MeasureError(f"{bench} printed {name} = {value}")
-    return value
+    value = figures[name]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not numpy.isfinite(value):
+        raise MeasureError(f"{bench} printed {name} = {value!r}, not a finite number")
+    return float(value)
 
 
 def prbs(order, count, seed=None):

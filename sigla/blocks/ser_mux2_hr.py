@@ -1,7 +1,7 @@
 """ser_mux2_hr: output order, clock to output and duty-cycle distortion at 1 GHz."""
 
 from sigla import spice
-from sigla.measure import crossings
+from sigla.measure import crossings, figure
 from sigla.blocks import serialiser
 from sigla.blocks.ser_mux2 import check_order
 
@@ -10,8 +10,7 @@ CELLS = ["clk_buf", "ser_mux2_hr"]
 
 def measure(sim):
     figures = sim("benches/ser_mux2_hr_order.sp", "order")
-    if "charge" not in figures:
-        raise ValueError("ser_mux2_hr_order printed no charge")
+    charge = figure(figures, "charge", "ser_mux2_hr_order")
     time, waves = spice.read_wrdata(sim.path("order", "ser_mux2_hr.txt"), ["y", "ckbuf"])
     vdd = waves["ckbuf"].max()
     falls = [edge for edge, sense in zip(*crossings(time, waves["ckbuf"], vdd / 2)) if sense < 0]
@@ -21,5 +20,5 @@ def measure(sim):
         "ser_mux2_hr_order_errors": float(errors),
         "ser_mux2_hr_tcq_ps": float(delay) * 1e12,
         "ser_mux2_hr_dcd_ps": float(dcd) * 1e12,
-        "ser_mux2_hr_energy_fj_per_bit": figures["charge"] * vdd / 30 * 1e15,
+        "ser_mux2_hr_energy_fj_per_bit": charge * vdd / 30 * 1e15,
     }

@@ -3,7 +3,7 @@
 import numpy
 
 from sigla import spice
-from sigla.measure import MeasureError, crossings, prbs
+from sigla.measure import MeasureError, crossings, figure, prbs
 
 CELLS = ["tx_serial8", "clk_buf", "clk_div2", "ser_mux2", "ser_mux2_hr"]
 DECK = "benches/tx_serial8.sp"
@@ -124,8 +124,7 @@ def duty_cycle_distortion(edges, sense, phase, ui=UI):
 def measure(sim):
     figures = sim(DECK, "prbs")
     for name in ("vdd_v", "charge_c", "energy_bits"):
-        if name not in figures:
-            raise SerialiserError(f"{DECK} printed no {name}")
+        figure(figures, name, DECK)
     time, waves = spice.read_wrdata(sim.path("prbs", "serialiser.txt"), WAVES)
     vdd = figures["vdd_v"]
 

@@ -2,6 +2,8 @@
 
 import math
 
+from sigla.measure import MeasureError, figure
+
 CELLS = ["tx_driver", "pad_esd", "interposer"]
 IMPEDANCE_DECK = "benches/tx_driver_rl.sp"
 TRANSIENT_DECK = "benches/tx_driver_tran.sp"
@@ -12,18 +14,12 @@ REFERENCE_OHM = 50.0
 MAX_RETURN_LOSS_DB = 100.0
 
 
-class DriverError(ValueError):
-    pass
+DriverError = MeasureError
 
 
 def number(figures, name):
     """One finite figure from a deck's output."""
-    if name not in figures:
-        raise DriverError(f"deck printed no {name}")
-    value = figures[name]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise DriverError(f"{name} is not a finite number: {value!r}")
-    return float(value)
+    return figure(figures, name, "driver deck")
 
 
 def impedance(figures, state):
