@@ -97,6 +97,30 @@ The offset sigma was about 5 mV, too much for +-10 mV over 30 samples, because o
 mismatch at L = 0.13 um. L = 0.2 um in the pair and 0.26 um in the latch bring it to about 2 to
 3 mV, at the cost of delay, which a bias of about 1 mA partly wins back.
 
+Strobe delay line
+-----------------
+
+Eight unit loads on one node did not settle within the 500 ps half period at ``ss_hot``, so the
+steps sagged from 15.6 to 10.7 ps. A node now carries at most four loads.
+
+A loaded node's slow edge raised the step of the next node's loads (12.6 to 16.2 ps at tt). Every
+loaded node is now followed by an unloaded inverter.
+
+The first fine-code layout moved units between the rising and the falling node on some code steps,
+which gave a largest step of 1.19 times the mean at ``ss_hot`` and 1.27 at ``ff_hot``. The fine
+code now puts ceil(c/2) units on one node and floor(c/2) on the other, so every step adds exactly
+one unit. The largest step is still 1.17 times the mean at ``ff_hot``, because the step grows from
+the first to the fourth unit on a node.
+
+Half-size units for the lowest bit came out at 0.62 of a unit each, because minimum-width
+junctions and gate edges do not scale with width. They were dropped.
+
+The transient failed with a NaN at ``ss_cold`` under the default sparse solver. Both delay-line
+decks set ``.option klu``.
+
+A 1 GHz run for each of the 64 codes took too long. The sweep is now one transient with an
+isolated 500 ps pulse per code and a 10 ps step limit (steps agree with an 8 ps run to 0.12 ps).
+
 VREF DAC
 --------
 
