@@ -78,16 +78,46 @@ xpad_a2_rx aggressor2_far vdd_bench 0 pad_esd
 xpad_a3_rx aggressor3_far vdd_bench 0 pad_esd
 
 * DQ receive: pad, VREF and the two slicers
+* VREF starts at its code's value, so that the compared bits never see it settle from power-up
 xpad_dq_rx dq_far vdd_rx 0 pad_esd
 xvref vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0 high vref vdd_strobe 0 vref_dac
+.ic v(vref)={vref_start}
 xslicer_even dq_far vref dqs_d q_even q_even_b vdd_rx 0 slicer
 xslicer_odd dq_far vref dqs_d_b q_odd q_odd_b vdd_rx 0 slicer
+
+* the other seven DQ of the byte on VREF and the strobe route, one m=7 instance each
+* Their data comes from a bench source with the victim's pattern and the far-end edge, not
+* from the victim's pad, which would double its far-end load.
+rbyte_dq byte_dq_source byte_dq 50
+xbyte_slicer_even byte_dq vref dqs_d_far byte_q_even byte_q_even_b vdd_bench 0 slicer m=7
+xbyte_slicer_odd byte_dq vref dqs_d_b_far byte_q_odd byte_q_odd_b vdd_bench 0 slicer m=7
+xbyte_capture_even byte_bit_even byte_bit_even_b dqs_d_b_far byte_q_even high vdd_bench 0 sg13g2_dfrbp_1 m=7
+xbyte_capture_odd byte_bit_odd byte_bit_odd_b dqs_d_far byte_q_odd high vdd_bench 0 sg13g2_dfrbp_1 m=7
 
 * strobe receive: pads, receiver at its top hysteresis code, delay line
 xpad_p_rx strobe_p_far vdd_strobe 0 pad_esd
 xpad_n_rx strobe_n_far vdd_strobe 0 pad_esd
 xstrobe_rx strobe_p_far strobe_n_far high high high strobe vdd_strobe 0 strobe_rx
-xdelay strobe delay_code5 delay_code4 delay_code3 delay_code2 delay_code1 delay_code0 dqs_d dqs_d_b vdd_strobe 0 strobe_delay
+xdelay strobe delay_code5 delay_code4 delay_code3 delay_code2 delay_code1 delay_code0 dqs_line dqs_line_b vdd_strobe 0 strobe_delay
+xbuf dqs_line dqs_line_b dqs_d dqs_d_b vdd_strobe 0 strobe_buf
+
+* strobe route across the byte, 400 um estimated as 70 ohm and 80 fF a phase
+rw_dqs1 dqs_d dqs_d_r1 17.5
+cw_dqs1 dqs_d_r1 0 20f
+rw_dqs2 dqs_d_r1 dqs_d_r2 17.5
+cw_dqs2 dqs_d_r2 0 20f
+rw_dqs3 dqs_d_r2 dqs_d_r3 17.5
+cw_dqs3 dqs_d_r3 0 20f
+rw_dqs4 dqs_d_r3 dqs_d_far 17.5
+cw_dqs4 dqs_d_far 0 20f
+rw_dqs_b1 dqs_d_b dqs_d_b_r1 17.5
+cw_dqs_b1 dqs_d_b_r1 0 20f
+rw_dqs_b2 dqs_d_b_r1 dqs_d_b_r2 17.5
+cw_dqs_b2 dqs_d_b_r2 0 20f
+rw_dqs_b3 dqs_d_b_r2 dqs_d_b_r3 17.5
+cw_dqs_b3 dqs_d_b_r3 0 20f
+rw_dqs_b4 dqs_d_b_r3 dqs_d_b_far 17.5
+cw_dqs_b4 dqs_d_b_far 0 20f
 
 * memory-core capture, each slicer on the opposite strobe edge
 xcapture_even bit_even bit_even_b dqs_d_b q_even high vdd_bench 0 sg13g2_dfrbp_1
@@ -95,8 +125,12 @@ xcapture_odd bit_odd bit_odd_b dqs_d q_odd high vdd_bench 0 sg13g2_dfrbp_1
 
 .option reltol=2e-3
 
+* the kit's safe-operating check, reported per device in the log
+.param SWSOA=1
+
 .control
+echo soa check on
 run
-wrdata lane.txt v(ck) v(dq_far) v(vref) v(dqs_d) v(dqs_d_b) v(bit_even) v(bit_odd) i(vtx) i(vrx) i(vstrobe) v(strobe_p_far) v(strobe_n_far) v(clk250)
+wrdata lane.txt v(ck) v(dq_far) v(vref) v(dqs_d) v(dqs_d_b) v(bit_even) v(bit_odd) i(vtx) i(vrx) i(vstrobe) v(strobe_p_far) v(strobe_n_far) v(clk250) v(dq_serial)
 .endc
 .end

@@ -10,8 +10,8 @@ vleg_on leg_on 0 pwl(0 0 1n {vdd})
 vlow low 0 0
 vhigh high 0 pwl(0 0 1n {vdd})
 
-* the DQ serialiser idles at zero; the strobe's launch path marks the bit boundaries
-xrtl0 d0 d0_b clk250 low rstb vdd 0 sg13g2_dfrbp_1
+* every word carries a one in its first slot, so the first DQ edge marks serial bit 0
+xrtl0 d0 d0_b clk250 high rstb vdd 0 sg13g2_dfrbp_1
 xrtl1 d1 d1_b clk250 low rstb vdd 0 sg13g2_dfrbp_1
 xrtl2 d2 d2_b clk250 low rstb vdd 0 sg13g2_dfrbp_1
 xrtl3 d3 d3_b clk250 low rstb vdd 0 sg13g2_dfrbp_1
@@ -37,6 +37,6 @@ cline_n strobe_n_pad 0 400f
 
 .control
 tran 20p 24n uic
-wrdata clocks.txt v(clk250) v(strobe_p_pad) v(ck)
+wrdata clocks.txt v(clk250) v(strobe_p_pad) v(dq_pad) v(ck)
 .endc
 .end

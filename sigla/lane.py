@@ -2,6 +2,7 @@
 
 import json
 import os
+import re
 
 import numpy
 
@@ -19,8 +20,8 @@ AGGRESSOR_EDGE = 40e-12
 # d0..d7 -> slot, from the 8:1 bench of tx_serial8.
 SLOT_OF_INPUT = (0, 1, 2, 3, 4, 5, 6, 7)
 
-# blocks whose figures set the lane's codes
-CODE_BLOCKS = ["vref_dac", "strobe_rx", "strobe_delay"]
+# blocks whose figures set the lane's codes and the byte's bench data source
+CODE_BLOCKS = ["channel", "vref_dac", "strobe_rx", "strobe_delay"]
 
 
 def corner_vdd():
@@ -35,15 +36,28 @@ def vref_code(figures, vdd):
     return int(numpy.argmin(numpy.abs(table - vdd / 2)))
 
 
-def delay_code(figures, ui):
-    """The strobe delay code whose receive path puts the slicer clock mid-UI after a data edge.
+def delay_code(figures, ui, strobe_lead):
+    """The strobe delay code whose receive path puts the slicer clock mid-UI.
 
-    Data and strobe reach the receive pads edge-aligned, so the slicer clock follows a data edge
-    by the strobe receiver's delay plus the line's delay at that code."""
-    table = numpy.array([figures[f"delay_code{code:02d}_ps"] for code in range(64)]) * 1e-12
-    lag = figures["strobe_rx_delay_ps"] * 1e-12 + table
-    phase = numpy.mod(lag, ui)
+    strobe_lead is the time from the start of serial bit 0 to a rising strobe edge, both at the
+    transmit pads. Data and strobe take the same line, so the even slicer's clock follows that
+    strobe edge by the strobe receiver's delay plus the line's delay at that code."""
+    phase = numpy.mod(strobe_lead + receive_lag(figures), ui)
     return int(numpy.argmin(numpy.abs(phase - ui / 2)))
+
+
+def receive_lag(figures):
+    table = numpy.array([figures[f"delay_code{code:02d}_ps"] for code in range(64)]) * 1e-12
+    return figures["strobe_rx_delay_ps"] * 1e-12 + table
+
+
+def slip_for(figures, ui, strobe_lead, code):
+    """The transmit slip that puts an even bit under the even slicer at that code.
+
+    The rising strobe edge clocks the even slicer, and it samples serial position
+    floor((strobe_lead + lag) / ui); an odd position needs the data one UI later."""
+    sampled = int(numpy.floor((strobe_lead + receive_lag(figures)[code]) / ui))
+    return sampled % 2
 
 
 def pwl(times, levels, edge):
@@ -73,20 +87,31 @@ def words(bits):
 
 
 def clock_edges(sim_folder, params, vdd, standins):
+    """Word-clock edges, rising strobe edges at the pad and the start of serial bit 0 at the pad.
+
+    In this run the first input of the 16:8 stage is held high, so every word leaves with a one
+    in its first slot, and the first rising DQ edge at the pad starts serial bit 0."""
     spice.run_deck("benches/lane_clocks.sp", sim_folder, params=params, standins=standins)
-    time, wave = spice.read_wrdata(sim_folder / "clocks.txt", ["clk250", "strobe", "ck"])
+    time, wave = spice.read_wrdata(sim_folder / "clocks.txt", ["clk250", "strobe", "dq", "ck"])
     words_at = measure.rising_edges(time, wave["clk250"], vdd / 2)
     strobe = measure.rising_edges(time, wave["strobe"], vdd / 2)
+    dq = measure.rising_edges(time, wave["dq"], vdd / 2)
     if words_at.size < 3 or strobe.size < 3:
         raise spice.SimulationError("the lane's clocks did not start")
-    return words_at, strobe
+    if dq.size < 2 or not words_at[0] < dq[0] < words_at[1]:
+        raise spice.SimulationError("the first word's marker did not leave the pad in the first word")
+    return words_at, strobe, dq[0]
 
 
-def stimulus(codes, words_at, boundary, ui, vdd, bits, stop):
+def stimulus(codes, words_at, boundary, ui, vdd, stream, stop, byte_source):
+    """The .tran line, codes, word pattern, aggressors and the byte's bench data source.
+
+    byte_source is (time of serial bit 0 at the far end, edge): the other seven DQ's slicers
+    take the victim's pattern from a bench source with the far-end edge."""
     word_period = WORD_BITS * ui
     launch = words_at[0] + word_period * numpy.arange(WORDS)
     change = numpy.concatenate([[0.1e-9], launch[1:] - word_period / 2])
-    inputs = words(bits)
+    inputs = words(stream)
     lines = [f".tran 20p {stop:.6g} uic"]
     for name, value in codes.items():
         lines.append(f".param {name}={value}")
@@ -100,7 +125,11 @@ def stimulus(codes, words_at, boundary, ui, vdd, bits, stop):
         levels = [vdd * bit for bit in measure.prbs(15, count, seed=seed)]
         times = numpy.concatenate([[0.0], edges[1:]])
         lines.append(continued(f"v{name} {name}_source 0 pwl({pwl(times, levels, AGGRESSOR_EDGE)})"))
-    return "\n".join(lines) + "\n", launch
+    far, edge = byte_source
+    levels = [0.0] + [vdd * bit for bit in stream]
+    times = numpy.concatenate([[0.0], far + ui * numpy.arange(stream.size) - edge / 2])
+    lines.append(continued(f"vbyte_dq byte_dq_source 0 pwl({pwl(times, levels, edge)})"))
+    return "\n".join(lines) + "\n", launch, count
 
 
 def timing(rate, standins=()):
@@ -117,68 +146,117 @@ def clocks(folder, rate, standins=()):
     return clock_edges(folder / "clocks", timing(rate, standins), corner_vdd(), standins)
 
 
-def run(folder, blocks, rate, edges, standins=()):
+def rule_codes(blocks, ui, vdd, strobe_lead):
+    """Codes from the stated rule on the block figures, until the logic trains them on the model."""
+    delay = delay_code(blocks, ui, strobe_lead)
+    return {"vref": vref_code(blocks, vdd), "delay": delay, "slip": slip_for(blocks, ui, strobe_lead, delay)}
+
+
+def run(folder, blocks, rate, edges, trained=None, standins=()):
+    """The transistor lane at the corner. trained holds the VREF code, delay code and slip that the
+    logic found on the model; without it the stated rule on the block figures sets them."""
     folder.mkdir(parents=True, exist_ok=True)
     ui = 1.0 / rate
     vdd = corner_vdd()
-    words_at, strobe_edges = edges
+    words_at, strobe_edges, bit0_pad = edges
     boundary = numpy.mod(strobe_edges[0] - AGGRESSOR_EDGE / 2, ui)
+    strobe_lead = float(numpy.mod(strobe_edges[0] - bit0_pad, 2 * ui))
 
-    vref = vref_code(blocks, vdd)
-    delay = delay_code(blocks, ui)
+    chosen = dict(trained) if trained else rule_codes(blocks, ui, vdd, strobe_lead)
+    vref, delay, slip = int(chosen["vref"]), int(chosen["delay"]), int(chosen["slip"])
+    if not (0 <= vref < 64 and 0 <= delay < 64 and slip in (0, 1)):
+        raise spice.SimulationError(f"codes out of range: {chosen}")
     codes = timing(rate, standins)
     codes.update({f"vref_bit{bit}": (vref >> bit) & 1 for bit in range(6)})
     codes.update({f"delay_bit{bit}": (delay >> bit) & 1 for bit in range(6)})
+    codes["vref_start"] = f"{blocks[f'vref_code{vref:02d}_mv'] * 1e-3:.6g}"
 
     bits = measure.prbs(7, WORDS * WORD_BITS)
+    stream = numpy.concatenate([numpy.zeros(slip, dtype=int), bits])[:bits.size]
+    far = bit0_pad + blocks["channel_lane_delay_ps"] * 1e-12
+    byte_source = (far, max(blocks["channel_lane_rise_ps"] * 1e-12, AGGRESSOR_EDGE))
     stop = words_at[0] + (WORDS + 1.5) * WORD_BITS * ui
-    text, launch = stimulus(codes, words_at, boundary, ui, vdd, bits, stop)
+    text, launch, count = stimulus(codes, words_at, boundary, ui, vdd, stream, stop, byte_source)
     lane_folder = folder / "run"
     lane_folder.mkdir(parents=True, exist_ok=True)
     (lane_folder / "stimulus.spice").write_text(text)
     spice.run_deck("benches/lane.sp", lane_folder, standins=standins)
 
-    figures = analyse(lane_folder, bits, launch, ui, vdd)
-    figures.update({"vref_code": vref, "delay_code": delay})
+    figures = analyse(lane_folder, bits, slip, launch, ui, vdd)
+    figures.update({"vref_code": vref, "delay_code": delay, "slip": slip, "codes_from_model": int(bool(trained)),
+                    "soa_warnings": soa_warnings((lane_folder / "run.log").read_text())})
+    record = json.loads((lane_folder / "lane.json").read_text())
+    record.update({"vref_code": vref, "delay_code": delay, "corner": spice.corner_name(),
+                   "aggressors": [{"name": name, "seed": seed, "first_edge_s": float(boundary),
+                                   "edge_s": AGGRESSOR_EDGE, "count": count}
+                                  for name, seed in AGGRESSOR_SEEDS.items()]})
+    (lane_folder / "lane.json").write_text(json.dumps(record))
     return figures
 
 
-def analyse(lane_folder, bits, launch, ui, vdd):
-    """Bits, eye and energy of a finished lane run."""
+SOA = re.compile(r"has exceeded V(gs|gd|gb|ds|bs|bd)?_?max", re.IGNORECASE)
+
+
+def soa_warnings(log):
+    """Safe-operating warnings of the kit's models (SWSOA=1) in an ngspice log. The deck must
+    have turned the check on, so a log without the marker line fails."""
+    if "soa check on" not in log.lower():
+        raise spice.SimulationError("the safe-operating check was not on in this run")
+    return sum(1 for line in log.splitlines() if SOA.search(line))
+
+
+def analyse(lane_folder, bits, slip, launch, ui, vdd):
+    """Bits at the framed position, eye, latency and energy of a finished lane run."""
     names = ["ck", "dq", "vref", "dqs_d", "dqs_d_b", "bit_even", "bit_odd", "i_tx", "i_rx", "i_strobe",
-             "strobe_p", "strobe_n", "clk250"]
+             "strobe_p", "strobe_n", "clk250", "dq_serial"]
     time, wave = spice.read_wrdata(lane_folder / "lane.txt", names)
+    stream = numpy.concatenate([numpy.zeros(slip, dtype=int), bits])[:bits.size]
 
     settled = time > launch[2]
     vref_level = float(numpy.mean(wave["vref"][settled]))
-    eye_bits = bits[SKIP_BITS:]
-    height, width, sampled, _ = measure.eye(time, wave["dq"], eye_bits, ui, launch[0] + SKIP_BITS * ui, vref_level)
+    start = launch[0] + SKIP_BITS * ui
+    height, width, best, _ = measure.eye(time, wave["dq"], stream[SKIP_BITS:], ui, start, vref_level)
 
-    # a capture edge follows its decision by one UI; later captures hold bits never sent
-    last = sampled + (eye_bits.size - 1) * ui + 1.25 * ui
-    edges, received = measure.capture_bits(time, [wave["dqs_d_b"], wave["dqs_d"]],
-                                           [wave["bit_even"], wave["bit_odd"]], vdd, settle=0.45 * 2 * ui)
-    received = received[(edges > launch[2]) & (edges < last)]
-    compared, errors, _ = measure.compare_prbs(received, bits[:127], skip=SKIP_BITS)
+    decided, slicers, captured, values = measure.decisions(time, wave["dqs_d"], wave["dqs_d_b"], wave["bit_even"],
+                                                           wave["bit_odd"], vdd, settle=0.45 * 2 * ui)
+    positions = measure.sampled_positions(decided, best, SKIP_BITS, ui)
+    # a decision at a sampled position past the stream sees the serialiser repeat its last word
+    inside = (positions >= 0) & (positions < stream.size)
+    compared, errors, framed_off = measure.framed_errors(positions[inside], slicers[inside], values[inside],
+                                                         bits, slip, SKIP_BITS, bits.size - slip)
+
+    # latency from the word-clock edge that launches a word to the capture of its first bit
+    held = positions[inside] - slip
+    firsts = (held >= SKIP_BITS) & (numpy.mod(held, WORD_BITS) == 0)
+    if not numpy.any(firsts):
+        raise measure.MeasureError("no first bit of a word was captured")
+    latency = float(numpy.mean(captured[inside][firsts] - launch[held[firsts] // WORD_BITS])) / ui
+    sampling = float(numpy.mean(decided[inside] - (best + (positions[inside] - SKIP_BITS) * ui)))
+
+    bit0_serial = measure.serial_start(time, wave["dq_serial"], stream, ui, vdd / 2, launch[0]) + slip * ui
 
     differential = wave["strobe_p"][settled] - wave["strobe_n"][settled]
     swing = float(differential.max() - differential.min())
 
-    start, stop_energy = launch[4], launch[4] + 16 * WORD_BITS * ui
-    energy = sum(measure.supply_energy(time, wave[name], vdd, start, stop_energy) for name in ("i_tx", "i_rx"))
-    energy += measure.supply_energy(time, wave["i_strobe"], vdd, start, stop_energy) / 8
+    begin, end = launch[4], launch[4] + 16 * WORD_BITS * ui
+    energy = sum(measure.supply_energy(time, wave[name], vdd, begin, end) for name in ("i_tx", "i_rx"))
+    energy += measure.supply_energy(time, wave["i_strobe"], vdd, begin, end) / 8
     per_bit = energy / (16 * WORD_BITS)
 
     figures = {
         "bits": compared,
         "errors": errors,
+        "framing_errors": framed_off,
+        "latency_ui": latency,
+        "sampling_offset_ps": sampling * 1e12,
         "eye_height_mv": height * 1e3,
         "eye_width_ui": width / ui,
         "energy_pj_per_bit": per_bit * 1e12,
         "vref_mv": vref_level * 1e3,
         "strobe_swing_mv": swing * 1e3,
     }
-    record = {"ui": ui, "first_bit": launch[0] + SKIP_BITS * ui, "sent": eye_bits.tolist(), "vref": vref_level,
-              "corner": spice.corner_name(), **figures}
+    record = {**figures, "bits_compared": compared, "ui": ui, "bits": bits.tolist(), "slip": slip,
+              "bit0_serial_s": bit0_serial, "eye_start_bit": SKIP_BITS, "first_bit": start,
+              "sent": stream[SKIP_BITS:].tolist(), "vref_v": vref_level, "vref": vref_level}
     (lane_folder / "lane.json").write_text(json.dumps(record))
     return figures

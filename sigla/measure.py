@@ -64,47 +64,105 @@ def rising_edges(time, signal, threshold):
     return times[sense > 0]
 
 
-def capture_bits(time, clocks, datas, vdd, settle=0.5e-9):
-    """Bits held by capture flip-flops, in the order they were decided.
+def _level(value, vdd):
+    return 1 if value > 0.7 * vdd else 0 if value < 0.3 * vdd else -1
 
-    clocks and datas are lists of waveforms, one pair a flip-flop. Each flip-flop's output is
-    read settle seconds after each rising edge of its clock; a level between 30% and 70% of
-    vdd is returned as -1 (unknown), which every comparison counts as an error."""
-    if len(clocks) != len(datas) or not clocks:
-        raise MeasureError("one clock for each data waveform")
+
+def decisions(time, even_clock, odd_clock, even_capture, odd_capture, vdd, settle=0.45e-9):
+    """Slicer decisions in time order, with the values that the capture flip-flops hold for them.
+
+    The even slicer decides at each rising edge of even_clock and its capture flip-flop takes the
+    decision at the next rising edge of odd_clock; the odd slicer the other way round. A capture
+    output is read settle seconds after its clock edge, and a level between 30% and 70% of vdd is
+    returned as -1 (unknown), which every comparison counts as an error. Returns decision times,
+    slicer (0 even, 1 odd), capture times and values."""
+    time, even_clock, odd_clock, even_capture, odd_capture = _checked(
+        time, even_clock, odd_clock, even_capture, odd_capture)
+    edges = [rising_edges(time, even_clock, vdd / 2), rising_edges(time, odd_clock, vdd / 2)]
     events = []
-    for clock, data in zip(clocks, datas):
-        time, clock, data = _checked(time, clock, data)
-        for edge in rising_edges(time, clock, vdd / 2):
-            when = edge + settle
-            if when > time[-1]:
+    for slicer, (own, other, data) in enumerate(((edges[0], edges[1], even_capture),
+                                                 (edges[1], edges[0], odd_capture))):
+        for edge in own:
+            later = other[other > edge]
+            if later.size == 0 or later[0] + settle > time[-1]:
                 continue
-            level = numpy.interp(when, time, data)
-            value = 1 if level > 0.7 * vdd else 0 if level < 0.3 * vdd else -1
-            events.append((edge, value))
+            events.append((edge, slicer, later[0], _level(numpy.interp(later[0] + settle, time, data), vdd)))
     events.sort()
-    return numpy.array([edge for edge, _ in events]), numpy.array([value for _, value in events], dtype=int)
+    if not events:
+        raise MeasureError("no slicer decision was captured")
+    columns = list(zip(*events))
+    return (numpy.array(columns[0]), numpy.array(columns[1], dtype=int), numpy.array(columns[2]),
+            numpy.array(columns[3], dtype=int))
 
 
-def compare_prbs(received, pattern, skip=0):
-    """Errors of received bits against a repeating pattern at its best alignment.
+def sampled_positions(decided, best, first, ui):
+    """Serial position that each decision samples: first is the position whose best sampling
+    instant is best, and a decision belongs to the position whose eye centre is nearest."""
+    return first + numpy.rint((numpy.asarray(decided, dtype=float) - best) / ui).astype(int)
 
-    The checker locks like a PRBS checker: every rotation of the pattern is tried over the
-    bits after the first skip, and the one with the fewest errors is taken. Returns
-    (bits compared, errors, rotation)."""
-    received = numpy.asarray(received, dtype=int)[skip:]
-    pattern = numpy.asarray(pattern, dtype=int)
-    if received.size < pattern.size:
-        raise MeasureError(f"{received.size} bits compared, fewer than one pattern period ({pattern.size})")
-    if not numpy.all(numpy.isin(received, (-1, 0, 1))) or not numpy.all(numpy.isin(pattern, (0, 1))):
-        raise MeasureError("bits must be 0 or 1 (-1 for unknown)")
-    index = numpy.arange(received.size)
+
+def framed_errors(positions, slicers, values, sent, slip, first, last):
+    """Errors at the bit position that word framing defines.
+
+    The memory core takes the even slicer's captures as the even bits of each word and the odd
+    slicer's as the odd bits. positions are the serial positions sampled, and the data left the
+    transmitter slip positions late, so a decision holds bit positions - slip. A decision whose
+    bit has the other parity than its slicer is framed one bit off: the core files it as the
+    bit before, so a lane one UI late or with its strobe phases swapped counts errors. Bits from
+    first up to, not including, last are compared. Returns (bits compared, errors, decisions
+    framed off)."""
+    positions = numpy.asarray(positions, dtype=int)
+    slicers = numpy.asarray(slicers, dtype=int)
+    values = numpy.asarray(values, dtype=int)
+    sent = numpy.asarray(sent, dtype=int)
+    if not positions.shape == slicers.shape == values.shape:
+        raise MeasureError("one position, slicer and value for each decision")
+    if not numpy.all(numpy.isin(slicers, (0, 1))) or not numpy.all(numpy.isin(values, (-1, 0, 1))):
+        raise MeasureError("slicers must be 0 or 1 and values 0, 1 or -1")
+    if not numpy.all(numpy.isin(sent, (0, 1))) or slip not in (0, 1):
+        raise MeasureError("bits sent must be 0 or 1 and the slip 0 or 1")
+    if not 0 <= first < last <= sent.size:
+        raise MeasureError("comparison window outside the bits sent")
+    held = positions - slip
+    off = numpy.mod(held - slicers, 2)
+    filed = held - off
+    window = (filed >= first) & (filed < last)
+    if numpy.unique(filed[window]).size != filed[window].size:
+        raise MeasureError("two decisions filed as the same bit")
+    compared = int(numpy.count_nonzero(window))
+    errors = int(numpy.count_nonzero(values[window] != sent[filed[window]]))
+    return compared, errors, int(numpy.count_nonzero(off[window]))
+
+
+def serial_start(time, signal, stream, ui, threshold, earliest, spread=64):
+    """Time at which serial position 0 starts on a waveform that carries stream from earliest on.
+
+    The waveform's crossings are matched against the transitions of stream for every start
+    earliest + phase + k ui (k below spread), the phase being the crossings' own, and the start
+    that explains the most crossings in the right sense is taken. At least 90% of the crossings
+    must be explained."""
+    stream = numpy.asarray(stream, dtype=int)
+    times, sense = crossings(time, signal, threshold)
+    keep = times > earliest
+    times, sense = times[keep], sense[keep]
+    if times.size < 8:
+        raise MeasureError("too few crossings to place the serial stream")
+    angle = 2 * numpy.pi * numpy.mod(times - earliest, ui) / ui
+    phase = numpy.mod(numpy.angle(numpy.mean(numpy.exp(1j * angle))), 2 * numpy.pi) * ui / (2 * numpy.pi)
+    change = numpy.nonzero(stream[1:] != stream[:-1])[0] + 1
+    expected = numpy.where(stream[change] == 1, 1, -1)
     best = None
-    for rotation in range(pattern.size):
-        errors = int(numpy.count_nonzero(received != pattern[(index + rotation) % pattern.size]))
-        if best is None or errors < best[1]:
-            best = (received.size, errors, rotation)
-    return best
+    for shift in range(spread):
+        start = earliest + phase + shift * ui
+        position = numpy.rint((times - start) / ui).astype(int)
+        index = numpy.searchsorted(change, position)
+        found = (index < change.size) & (change[numpy.minimum(index, change.size - 1)] == position)
+        matched = int(numpy.count_nonzero(found & (expected[numpy.minimum(index, change.size - 1)] == sense)))
+        if best is None or matched > best[0]:
+            best = (matched, start)
+    if best[0] < 0.9 * times.size:
+        raise MeasureError(f"only {best[0]} of {times.size} crossings match the stream")
+    return float(best[1])
 
 
 def _openings(time, signal, bits, ui, start, phases, count):
@@ -125,7 +183,8 @@ def eye(time, signal, bits, ui, start, vref, band=0.025, max_shift=64, step=1e-1
     inner opening (lowest one less highest zero) at the best phase of the middle UI and the
     best latency, so the eye found lies whole inside the three. Width is the longest run of
     phases at that latency whose ones stay above vref + band and zeros below vref - band.
-    Returns height (V), width (s), the best sampling time of bit 0 and the latency in UI."""
+    Returns height (V), width (s), the sampling time of bit 0 (the middle of the open run at the
+    best phase, or the best phase of a closed eye) and the latency in UI."""
     time, signal = _checked(time, signal)
     bits = numpy.asarray(bits, dtype=int)
     if bits.ndim != 1 or not numpy.all(numpy.isin(bits, (0, 1))):
@@ -151,7 +210,17 @@ def eye(time, signal, bits, ui, start, vref, band=0.025, max_shift=64, step=1e-1
         run = run + 1 if flag else 0
         longest = max(longest, run)
     width = min(longest * step, ui)
-    return float(height), float(width), float(start + shift * ui + phases[index]), shift
+
+    # a flat-topped eye has its best opening anywhere on the top, so sample the middle of the open run
+    centre = phases[index]
+    if open_[index]:
+        first = last = index
+        while first > 0 and open_[first - 1]:
+            first -= 1
+        while last < open_.size - 1 and open_[last + 1]:
+            last += 1
+        centre = min(max(0.5 * (phases[first] + phases[last]), phases[index] - ui / 2), phases[index] + ui / 2)
+    return float(height), float(width), float(start + shift * ui + centre), shift
 
 
 def supply_energy(time, current, vdd, start, stop):

@@ -123,8 +123,11 @@ def with_corner(text):
     return f"{title}\n.include corner.spice\n{body}"
 
 
-def run_deck(deck, folder, params=None, may_fail=(), timeout=1800, cells=None, standins=()):
+def run_deck(deck, folder, params=None, may_fail=(), timeout=None, cells=None, standins=()):
     """Run one deck in its own folder and return the figures it printed.
+
+    There is no wall-clock limit unless timeout (s) is given: signoff ends a bench at its own
+    `minutes`, and a limit here below that would fail a slow but healthy run.
 
     deck is a path under the project or the text of a deck. The deck
     includes corner.spice, which this writes beside it."""

@@ -41,41 +41,115 @@ def test_rising_edges_interpolated():
     assert numpy.allclose(measure.rising_edges(time, signal, 0.25), [0.25, 3.25])
 
 
-def test_capture_bits_in_decision_order():
-    clock_time = numpy.arange(0.0, 10e-9, 1e-12)
-    even_clock = (numpy.sin(2 * numpy.pi * 1e9 * clock_time) > 0).astype(float) * 1.2
-    odd_clock = 1.2 - even_clock
-    even = numpy.where((clock_time // 2e-9) % 2 == 0, 1.2, 0.0)
-    odd = numpy.zeros_like(clock_time)
-    edges, bits = measure.capture_bits(clock_time, [even_clock, odd_clock], [even, odd], 1.2, settle=0.2e-9)
-    assert numpy.all(numpy.diff(edges) > 0)
-    assert list(bits[:10]) == [1, 0, 1, 0, 0, 0, 0, 0, 1, 0]
+def strobe(time, period=2 * UI, delay=0.25 * UI, vdd=1.2):
+    """Even and odd slicer clocks: square phases with rising edges at delay + k period."""
+    phase = numpy.mod(time - delay, period) < period / 2
+    even = numpy.where(phase, vdd, 0.0)
+    return even, vdd - even
 
 
-def test_capture_bits_unknown_level():
-    time = numpy.linspace(0, 4e-9, 401)
-    clock = numpy.where((time > 1e-9) & (time < 2e-9), 1.2, 0.0)
-    data = numpy.full(time.shape, 0.6)
-    _, bits = measure.capture_bits(time, [clock], [data], 1.2, settle=0.1e-9)
-    assert list(bits) == [-1]
+def held(time, edges, values, vdd=1.2):
+    """A capture output that takes each value at its clock edge."""
+    out = numpy.zeros_like(time)
+    for edge, value in zip(edges, values):
+        out[time >= edge] = vdd * value
+    return out
 
 
-def test_compare_prbs_finds_rotation_and_counts_errors():
-    pattern = measure.prbs(7, 127)
-    received = numpy.roll(numpy.tile(pattern, 2), -40)[:200].copy()
-    assert measure.compare_prbs(received, pattern) == (200, 0, 40)
-    received[[10, 150]] ^= 1
-    received[60] = -1
-    bits, errors, rotation = measure.compare_prbs(received, pattern, skip=5)
-    assert (bits, errors, rotation) == (195, 3, 45)
+def test_decisions_pair_each_slicer_with_its_capture():
+    time = numpy.arange(0.0, 6e-9, 1e-12)
+    even_clock, odd_clock = strobe(time)
+    even_edges = measure.rising_edges(time, even_clock, 0.6)
+    odd_edges = measure.rising_edges(time, odd_clock, 0.6)
+    # even slicer decisions are captured on the odd clock, and the other way round
+    even_capture = held(time, odd_edges, [1, 0, 1, 1, 0, 0])
+    odd_capture = held(time, even_edges[1:], [0, 0, 1, 0, 1])
+    decided, slicers, captured, values = measure.decisions(time, even_clock, odd_clock, even_capture, odd_capture,
+                                                           1.2, settle=0.2e-9)
+    assert numpy.all(numpy.diff(decided) > 0)
+    assert list(slicers[:6]) == [0, 1, 0, 1, 0, 1]
+    assert list(values[:6]) == [1, 0, 0, 0, 1, 1]
+    assert numpy.allclose(captured - decided, UI, atol=2e-12)
 
 
-def test_compare_prbs_rejects_short_or_garbled():
-    pattern = measure.prbs(7, 127)
+def test_decisions_unknown_level_and_no_clock():
+    time = numpy.linspace(0, 4e-9, 4001)
+    even_clock, odd_clock = strobe(time)
+    middle = numpy.full(time.shape, 0.6)
+    _, _, _, values = measure.decisions(time, even_clock, odd_clock, middle, middle, 1.2, settle=0.1e-9)
+    assert set(values) == {-1}
     with pytest.raises(measure.MeasureError):
-        measure.compare_prbs(pattern[:100], pattern)
+        measure.decisions(time, numpy.zeros_like(time), odd_clock * 0, middle, middle, 1.2)
     with pytest.raises(measure.MeasureError):
-        measure.compare_prbs(numpy.full(130, 2), pattern)
+        measure.decisions(time[:-1], even_clock, odd_clock, middle, middle, 1.2)
+
+
+def test_sampled_positions_round_to_the_nearest_eye_centre():
+    best = 10e-9
+    decided = best + numpy.array([-0.4, 0.0, 0.6, 1.4, 2.49]) * UI
+    assert list(measure.sampled_positions(decided, best, 24, UI)) == [24, 24, 25, 25, 26]
+
+
+def framed_lane(sent, slip, late=0, swapped=False):
+    """Decisions of an ideal lane: position p holds stream[p]; the even slicer takes even positions."""
+    stream = numpy.concatenate([numpy.zeros(slip, dtype=int), sent])[:sent.size]
+    positions = numpy.arange(2, sent.size) + late
+    positions = positions[positions < sent.size]
+    slicers = numpy.mod(positions - late + (1 if swapped else 0) + slip, 2)
+    return positions, slicers, stream[positions]
+
+
+def test_framed_errors_clean_lane_with_and_without_slip():
+    sent = measure.prbs(7, 176)
+    for slip in (0, 1):
+        positions, slicers, values = framed_lane(sent, slip)
+        compared, errors, off = measure.framed_errors(positions, slicers, values, sent, slip, 24, 176 - slip)
+        assert (errors, off) == (0, 0)
+        assert compared == 176 - slip - 24
+    positions, slicers, values = framed_lane(sent, 0)
+    values = values.copy()
+    values[[40, 41, 90]] = [1 - values[40], -1, 1 - values[90]]
+    assert measure.framed_errors(positions, slicers, values, sent, 0, 24, 176)[1] == 3
+
+
+def test_framed_errors_one_ui_late_or_swapped_phases_count_errors():
+    sent = measure.prbs(7, 176)
+    for late, swapped in ((1, False), (0, True)):
+        positions, slicers, values = framed_lane(sent, 0, late=late, swapped=swapped)
+        compared, errors, off = measure.framed_errors(positions, slicers, values, sent, 0, 24, 176)
+        assert off == compared
+        assert errors > compared // 4
+    # a slip the lane did not apply frames every bit off
+    positions, slicers, values = framed_lane(sent, 0)
+    _, errors, off = measure.framed_errors(positions, slicers, values, sent, 1, 24, 175)
+    assert off > 0 and errors > 20
+
+
+def test_framed_errors_rejects_garbled_input():
+    sent = measure.prbs(7, 176)
+    positions, slicers, values = framed_lane(sent, 0)
+    with pytest.raises(measure.MeasureError):
+        measure.framed_errors(positions, slicers[:-1], values, sent, 0, 24, 176)
+    with pytest.raises(measure.MeasureError):
+        measure.framed_errors(positions, slicers + 2, values, sent, 0, 24, 176)
+    with pytest.raises(measure.MeasureError):
+        measure.framed_errors(positions, slicers, values, sent, 0, 24, 200)
+    with pytest.raises(measure.MeasureError):
+        measure.framed_errors(positions, slicers, values, sent, 2, 24, 176)
+
+
+def test_serial_start_finds_bit_zero():
+    stream = measure.prbs(7, 120)
+    time, wave = nrz(stream, delay=3.37e-9, edge=40e-12)
+    start = measure.serial_start(time, wave, stream, UI, 0.6, 1e-9)
+    # a crossing sits half an edge after the bit starts
+    assert start == pytest.approx(3.37e-9 + 20e-12, abs=3e-12)
+    shifted = numpy.concatenate([[0], stream[:-1]])
+    assert measure.serial_start(time, wave, shifted, UI, 0.6, 1e-9) == pytest.approx(start - UI, abs=3e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.serial_start(time, wave, 1 - stream, UI, 0.6, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.serial_start(time, numpy.zeros_like(wave), stream, UI, 0.6, 1e-9)
 
 
 def test_eye_of_clean_nrz():
@@ -85,7 +159,8 @@ def test_eye_of_clean_nrz():
     assert height == pytest.approx(1.2, abs=1e-6)
     # a linear edge closes the eye only while it crosses the 50 mV band
     assert width == pytest.approx(UI - 50e-12 * 0.05 / 1.2, abs=2e-12)
-    assert 3.3e-9 + 26e-12 <= best <= 3.3e-9 + UI
+    # the top is flat, so the middle of the open run is taken: 26 ps to 524 ps into the bit
+    assert best == pytest.approx(3.3e-9 + 275e-12, abs=3e-12)
 
 
 def test_eye_height_and_width_shrink_with_a_slow_edge():
