@@ -2,7 +2,7 @@
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all test blocks lane signoff plots clean
+.PHONY: all test blocks lane signoff crossed plots clean
 
 all: test
 
@@ -17,6 +17,10 @@ lane:
 
 signoff:
 	signoff run signoff/sigla.toml
+
+# the crossed corners, outside CI; doc/crossed_corners.rst records the last run
+crossed:
+	$(PYTHON) -m sigla.crossed
 
 plots:
 	$(PYTHON) -m sigla.blocks.channel --plot doc/channel_loss.png --corner tt

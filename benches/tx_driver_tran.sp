@@ -28,6 +28,9 @@ vdin din_source din 0
 
 * driver, default code
 xdriver din 0 0 on on on on on on on pad vdd 0 tx_driver
+
+* the operating point at some crossed corners is singular without a hint of the data state
+.nodeset v(xdriver.dp)=0
 xpad_near pad vdd 0 pad_esd
 
 * victim line open at the far end, quiet neighbours held by 50 ohm
