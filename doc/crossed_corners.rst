@@ -163,7 +163,7 @@ transient deck now has the same seed (``.nodeset v(xdriver.dp)=0``, the state of
 and a rerun of ``tx_driver`` alone at ``sf_hot_low`` on 2026-12-20 passed with the figures in the
 table above (return loss 24.7 dB, skew 12.9 ps).
 
-Every other run passed its checks. The worst return loss is 24.8 dB (``fs_hot_low``), every
+Every other run passed its checks. The worst return loss is 24.7 dB (``sf_hot_low``), every
 PRBS7 bit of the serialiser is right at every corner, and no mux or divider flag is raised.
 
 Other findings

@@ -2,8 +2,8 @@
 
 import argparse
 import importlib
+import math
 import os
-import pathlib
 import resource
 import subprocess
 import sys
@@ -27,6 +27,12 @@ class Corner(NamedTuple):
     passives: str
     diodes: str
     chan_rho: float
+
+    def record(self):
+        """The corner as a record in the form of the locked limits."""
+        return {"name": self.name, "process": self.process, "vdd": self.vdd, "temp": self.temp,
+                "res": self.passives, "cap": self.passives, "hbt": self.passives, "dio": self.diodes,
+                "params": {"chan_rho": self.chan_rho}}
 
 
 # chan_rho is the interposer's process factor (0.9, 1.0, 1.1) times copper at 0.39%/K from 27 C.
@@ -60,6 +66,9 @@ WORKS = {
 # These bounds are fractions of the corner's VDD.
 LEVELS = {"driver_park_mv", "driver_swing_mv", "clk_div2_reset_q_mv"}
 
+# locked figures each block must print
+LOCKED = {"tx_driver": ["driver_return_loss_db"]}
+
 
 class Run(NamedTuple):
     corner: Corner
@@ -70,22 +79,7 @@ class Run(NamedTuple):
 
 
 def header(corner):
-    """Corner header in the form of spice.local_header, for a crossing that the locked corners lack."""
-    models = spice.MODELS
-    lines = [
-        f"* {corner.name} (crossed)",
-        f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
-        f".lib {models}/cornerMOShv.lib mos_{corner.process}",
-        f".lib {models}/cornerRES.lib res_{corner.passives}",
-        f".lib {models}/cornerCAP.lib cap_{corner.passives}",
-        f".lib {models}/cornerHBT.lib hbt_{corner.passives}",
-        f".lib {models}/cornerDIO.lib dio_{corner.diodes}",
-        f".include {models}/sg13g2_bondpad.lib",
-        f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g}",
-        f".param chan_rho={corner.chan_rho:g}",
-    ]
-    return "\n".join(lines) + "\n"
+    return spice.corner_header(corner.record(), "crossed")
 
 
 def netlist(block):
@@ -103,7 +97,26 @@ def locked_rows():
             and not row.get("stretch", False)]
 
 
+def read_figures(text):
+    """Figures from a bench's standard output, and a failure for every line that is not one clean figure."""
+    figures, failures = {}, []
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = spice.FIGURE.match(line)
+        if not match or line[match.end():].strip():
+            failures.append(f"unreadable line {line.strip()!r}")
+            continue
+        name = match.group(1).lower()
+        if name in figures:
+            failures.append(f"{name} printed twice")
+        figures[name] = float(match.group(2))
+    return figures, failures
+
+
 def outside(name, value, least, most, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        return [f"{name} = {value!r}, not a finite number"]
     if least is not None and value < least:
         return [f"{name} = {value:.4g}, below the {what} minimum of {least:.4g}"]
     if most is not None and value > most:
@@ -120,6 +133,15 @@ def judge(corner, block, figures, rows):
         name = row["figure"].removeprefix("blocks.")
         if name in figures:
             failures += outside(name, figures[name], row.get("min"), row.get("max"), f"locked {row['name']}")
+
+    # A renamed row or a figure the bench dropped must not leave the block unjudged.
+    judged = {row["figure"].removeprefix("blocks.") for row in rows}
+    for name in LOCKED.get(block, []):
+        if name not in judged:
+            failures.append(f"{name} has no locked row")
+        elif name not in figures:
+            failures.append(f"{name} not printed")
+
     for name, least, most in WORKS.get(block, []):
         scale = corner.vdd * 1e3 if name in LEVELS else 1
         if name not in figures:
@@ -145,8 +167,8 @@ def run(corner, block, rows):
     (folder / f"{block}.figures").write_text(done.stdout)
     (folder / f"{block}.log").write_text(done.stderr)
 
-    figures = spice.parse_figures(done.stdout)
-    failures = judge(corner, block, figures, rows)
+    figures, failures = read_figures(done.stdout)
+    failures += judge(corner, block, figures, rows)
     if done.returncode != 0:
         failures.insert(0, f"bench exit {done.returncode}, see {folder / f'{block}.log'}")
     return Run(corner, block, figures, failures, seconds)

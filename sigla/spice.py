@@ -28,26 +28,37 @@ def corners():
         return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
 
 
-def local_header(name):
-    """The corner header that signoff writes, for runs outside signoff."""
-    corner = corners()[name]
+def corner_header(corner, origin):
+    """Corner header in the form that signoff writes, from a corner record as in the locked limits.
+
+    Passives and the HBT default to typ, and the diodes to the MOS process."""
+    missing = [key for key in ("name", "process", "vdd", "temp") if key not in corner]
+    if missing:
+        raise SimulationError(f"corner record {corner.get('name', '?')} lacks {', '.join(missing)}")
     process = corner["process"]
-    rest = {"res": "typ", "cap": "typ", "hbt": "typ"}
-    rest.update({key: corner[key] for key in ("res", "cap", "hbt") if key in corner})
+    rest = {"res": "typ", "cap": "typ", "hbt": "typ", "dio": process}
+    rest.update({key: corner[key] for key in rest if key in corner})
+
+    # Values go in as the record spells them, so the locked corners' headers keep their exact text.
     lines = [
-        f"* {name} (local)",
+        f"* {corner['name']} ({origin})",
         f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
         f".lib {MODELS}/cornerMOShv.lib mos_{process}",
         f".lib {MODELS}/cornerRES.lib res_{rest['res']}",
         f".lib {MODELS}/cornerCAP.lib cap_{rest['cap']}",
         f".lib {MODELS}/cornerHBT.lib hbt_{rest['hbt']}",
-        f".lib {MODELS}/cornerDIO.lib dio_{process}",
+        f".lib {MODELS}/cornerDIO.lib dio_{rest['dio']}",
         f".include {MODELS}/sg13g2_bondpad.lib",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
     ]
     lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
     return "\n".join(lines) + "\n"
+
+
+def local_header(name):
+    """The corner header that signoff writes, for runs outside signoff."""
+    return corner_header(corners()[name], "local")
 
 
 def corner_name():
