@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from sigla import spice
 
 BLOCKS = ["channel", "serialiser", "pad_esd", "tx_driver", "clk_buf", "clk_div2", "ser_mux2", "ser_mux2_hr",
-          "slicer", "vref_dac", "strobe_rx", "strobe_delay"]
+          "slicer", "vref_dac", "strobe_rx", "strobe_delay", "strobe_buf"]
 
 
 class Simulator:

@@ -293,7 +293,7 @@ XNxb ya yb vss vss sg13_lv_nmos w=0.3u l=0.13u
 XPxb ya yb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 cw_ya ya vss 1f
 cw_yb yb vss 1f
-XNo out ya vss vss sg13_lv_nmos w=1.2u l=0.13u ; drives a slicer clock and a flip-flop
+XNo out ya vss vss sg13_lv_nmos w=1.2u l=0.13u ; drives the strobe buffer beside it
 XPo out ya vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 XNob outb yb vss vss sg13_lv_nmos w=1.2u l=0.13u
 XPob outb yb vdd vdd sg13_lv_pmos w=2.4u l=0.13u
