@@ -2,12 +2,13 @@
 * stimulus.spice holds the codes, the word and aggressor patterns and the .tran line
 .include stimulus.spice
 
-* supplies, one source for each share of the energy; the run starts from power-up (uic), because
-* the operating point of the whole lane needs source stepping and costs a minute
-vtx vdd_tx 0 pwl(0 0 1n {vdd})
-vrx vdd_rx 0 pwl(0 0 1n {vdd})
-vstrobe vdd_strobe 0 pwl(0 0 1n {vdd})
-vbench vdd_bench 0 pwl(0 0 1n {vdd})
+* supplies, one source for each share of the energy
+* The run starts from the operating point with the dividers in reset, which takes source
+* stepping and about a minute, so that VREF and every code start settled.
+vtx vdd_tx 0 {vdd}
+vrx vdd_rx 0 {vdd}
+vstrobe vdd_strobe 0 {vdd}
+vbench vdd_bench 0 {vdd}
 
 * bench clock phases, 50 ohm sources with 40 ps edges
 vck ck_source 0 pulse(0 {vdd} {clock_start} 40p 40p {0.5 * period - 40p} {period})
@@ -18,24 +19,18 @@ vreset reset_source 0 pwl(0 0 {reset_release} 0 {reset_release + 100p} {vdd})
 rreset reset_source rstb 50
 
 * register-block codes, static, through the logic's output resistance
-vleg_on leg_on_source 0 pwl(0 0 1n {vdd})
+vleg_on leg_on_source 0 {vdd}
 rleg_on leg_on_source leg_on 200
 vlow low_source 0 0
 rlow low_source low 200
-vhigh high_source 0 pwl(0 0 1n {vdd})
+vhigh high_source 0 {vdd}
 rhigh high_source high 200
-vvref_code5 vref_code5 0 pwl(0 0 1n {vdd * vref_bit5})
-vvref_code4 vref_code4 0 pwl(0 0 1n {vdd * vref_bit4})
-vvref_code3 vref_code3 0 pwl(0 0 1n {vdd * vref_bit3})
-vvref_code2 vref_code2 0 pwl(0 0 1n {vdd * vref_bit2})
-vvref_code1 vref_code1 0 pwl(0 0 1n {vdd * vref_bit1})
-vvref_code0 vref_code0 0 pwl(0 0 1n {vdd * vref_bit0})
-vdelay_code5 delay_code5 0 pwl(0 0 1n {vdd * delay_bit5})
-vdelay_code4 delay_code4 0 pwl(0 0 1n {vdd * delay_bit4})
-vdelay_code3 delay_code3 0 pwl(0 0 1n {vdd * delay_bit3})
-vdelay_code2 delay_code2 0 pwl(0 0 1n {vdd * delay_bit2})
-vdelay_code1 delay_code1 0 pwl(0 0 1n {vdd * delay_bit1})
-vdelay_code0 delay_code0 0 pwl(0 0 1n {vdd * delay_bit0})
+vdelay_code5 delay_code5 0 {vdd * delay_bit5}
+vdelay_code4 delay_code4 0 {vdd * delay_bit4}
+vdelay_code3 delay_code3 0 {vdd * delay_bit3}
+vdelay_code2 delay_code2 0 {vdd * delay_bit2}
+vdelay_code1 delay_code1 0 {vdd * delay_bit1}
+vdelay_code0 delay_code0 0 {vdd * delay_bit0}
 
 * RTL 16:8 stage outputs, kit flip-flops on clk250 fed by the word pattern
 xrtl0 d0 d0_b clk250 word0 rstb vdd_bench 0 sg13g2_dfrbp_1
@@ -78,19 +73,29 @@ xpad_a2_rx aggressor2_far vdd_bench 0 pad_esd
 xpad_a3_rx aggressor3_far vdd_bench 0 pad_esd
 
 * DQ receive: pad, VREF and the two slicers
-* VREF starts at its code's value, so that the compared bits never see it settle from power-up
 xpad_dq_rx dq_far vdd_rx 0 pad_esd
-xvref vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0 high vref vdd_strobe 0 vref_dac
-.ic v(vref)={vref_start}
+
+* VREF has a supply of its own, counted in the strobe's shared eighth
+vvref vdd_vref 0 {vdd}
+vvref_en vref_en_source 0 {vdd}
+rvref_en vref_en_source vref_en 200
+vvref_code5 vref_code5 0 {vdd * vref_bit5}
+vvref_code4 vref_code4 0 {vdd * vref_bit4}
+vvref_code3 vref_code3 0 {vdd * vref_bit3}
+vvref_code2 vref_code2 0 {vdd * vref_bit2}
+vvref_code1 vref_code1 0 {vdd * vref_bit1}
+vvref_code0 vref_code0 0 {vdd * vref_bit0}
+xvref vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0 vref_en vref vdd_vref 0 vref_dac
 xslicer_even dq_far vref dqs_d q_even q_even_b vdd_rx 0 slicer
 xslicer_odd dq_far vref dqs_d_b q_odd q_odd_b vdd_rx 0 slicer
 
 * the other seven DQ of the byte on VREF and the strobe route, one m=7 instance each
-* Their data comes from a bench source with the victim's pattern and the far-end edge, not
+* m does not multiply the kit's MIM inside a subcircuit, so the slicer's copies does. Their
+* data comes from a bench source with the victim's pattern and the far-end edge, not
 * from the victim's pad, which would double its far-end load.
 rbyte_dq byte_dq_source byte_dq 50
-xbyte_slicer_even byte_dq vref dqs_d_far byte_q_even byte_q_even_b vdd_bench 0 slicer m=7
-xbyte_slicer_odd byte_dq vref dqs_d_b_far byte_q_odd byte_q_odd_b vdd_bench 0 slicer m=7
+xbyte_slicer_even byte_dq vref dqs_d_far byte_q_even byte_q_even_b vdd_bench 0 slicer m=7 copies=7
+xbyte_slicer_odd byte_dq vref dqs_d_b_far byte_q_odd byte_q_odd_b vdd_bench 0 slicer m=7 copies=7
 xbyte_capture_even byte_bit_even byte_bit_even_b dqs_d_b_far byte_q_even high vdd_bench 0 sg13g2_dfrbp_1 m=7
 xbyte_capture_odd byte_bit_odd byte_bit_odd_b dqs_d_far byte_q_odd high vdd_bench 0 sg13g2_dfrbp_1 m=7
 
@@ -131,6 +136,6 @@ xcapture_odd bit_odd bit_odd_b dqs_d q_odd high vdd_bench 0 sg13g2_dfrbp_1
 .control
 echo soa check on
 run
-wrdata lane.txt v(ck) v(dq_far) v(vref) v(dqs_d) v(dqs_d_b) v(bit_even) v(bit_odd) i(vtx) i(vrx) i(vstrobe) v(strobe_p_far) v(strobe_n_far) v(clk250) v(dq_serial)
+wrdata lane.txt v(ck) v(dq_far) v(vref) v(dqs_d) v(dqs_d_b) v(bit_even) v(bit_odd) i(vtx) i(vrx) i(vstrobe) i(vvref) v(strobe_p_far) v(strobe_n_far) v(clk250) v(dq_serial)
 .endc
 .end

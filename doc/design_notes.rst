@@ -121,6 +121,33 @@ decks set ``.option klu``.
 A 1 GHz run for each of the 64 codes took too long. The sweep is now one transient with an
 isolated 500 ps pulse per code and a 10 ps step limit (steps agree with an 8 ps run to 0.12 ps).
 
+Strobe buffer
+-------------
+
+With the byte's load on both phases (eight slicer clocks, eight capture flip-flops and 400 um of
+route, about 260 fF a phase), the delay line and buffer found no operating point at ``ss_cold``,
+and at tt gmin stepping passed through a singular matrix at a switched load's floating node
+(``xdelay.t29``). Tying the flip-flops' data to a rail helped once, but a resize broke it again.
+The strobe decks now start from power-up with ``uic``, and the measurements skip the first segment.
+
+``m=7`` on a subcircuit multiplies its MOSFETs but not the kit's ``cap_cmim`` inside it (40.8 fC
+drawn at both m=1 and m=7 at tt, against 16.3 and 114 fC for a MOSFET). The slicer takes a
+``copies`` parameter that scales its boost capacitor, and every ``m=7`` slicer instance passes
+``copies=7``.
+
+The first buffer (4/9 um into 16/36 um) gave a 54.7 ps far-pin edge at ``ss_cold``, and the
+second (5/11 into 20/44) 57.5 ps at ``ss_hot``, which is the worst corner for the edge. The kept
+sizes (6/13 into 24/52) give 46.6 and 53.7 ps against the 60 ps budget. The first stage stays at a
+quarter of the output stage because the delay line's small output inverter gives the buffer an
+80 to 100 ps edge at the slow corners.
+
+The load doubled the sweep's CPU time (4 min at tt, 6 min at ``ss_hot``). A 20 ps step limit
+saved a quarter but moved the delays by 18 ps and the steps by up to 2 ps, so the 10 ps limit
+stays and the sweep runs as two halves (``code5`` low and high) in parallel.
+
+The falling-edge table was read on the falling edge of ``dqs_d``, which clocks no slicer. It is now
+read on the rising edge of ``dqs_d_b``, which clocks the odd slicer.
+
 VREF DAC
 --------
 
@@ -150,3 +177,40 @@ The whole lane took about 20 minutes at tt. Its operating point failed gmin step
 source stepping (about a minute), and a fixed 5 ps maximum step made every nanosecond cost about
 12 s. The lane now starts from power-up with ``uic`` and lets ngspice choose its step under a
 20 ps output step, with reltol 2e-3.
+
+The lane review asked for errors at the framed bit position. The lane now maps each decision to
+the serial position it samples from its clock edge and the eye's centre, files the even slicer's
+captures as the even bits of each word, and counts errors there. The delay line cannot move the
+sampling point by a whole UI at every corner, so the stated rule (until the logic's training on
+the model sets them) picks the delay code modulo one UI and a one-bit transmit slip that puts an
+even bit under the even slicer.
+
+Started from power-up with ``uic``, the lane printed 7220 safe-operating warnings at tt, with
+values such as Vgs = 3.6 V in the capture flip-flops and the slicer's clock inverters, although no
+saved node left -0.1 to 1.3 V. The models warn at every evaluation, including the trial solutions
+of the violent power-up. VREF also fell from its initial condition to 0.15 V at once: ``.ic`` on
+``vref`` and on the hold capacitor's inner node did not hold it, because 63 tap switches start
+with their gates at 0 V and the kit's compact models start their own inner nodes unbiased. The
+lane now starts from its operating point with every supply and code at its value and the dividers
+in reset (source stepping, about a minute), VREF starts at its code's value, and the warnings are
+counted from the transient's first point on. A 3 ns run from that start printed none.
+
+Crossed corners
+---------------
+
+At ``sf_hot_low`` the driver's transient deck met a singular matrix at ``xdriver.pg2`` in its
+operating point. A ``.nodeset`` of the driver's data node to its first bit's state, as the
+return-loss deck already had, fixed it.
+
+The crossed-corner check first looked at a locked row only when the block had printed its figure,
+so a driver bench that lost ``driver_return_loss_db`` would have passed. Each block now lists the
+locked figures it must print, and a missing figure, a line that is not one clean
+``name = number`` or a figure printed twice fails.
+
+Eye budget
+----------
+
+The channel's far-end crosstalk at 1 GHz (-41.2 dB) was first taken as the budget's crosstalk
+term. It gave 21 mV against the plan's 120 mV, because the peak crosstalk of two synchronous
+aggressors depends on their edges, not on the 1 GHz tone. The plan's value stays until a bench
+measures the peak.
