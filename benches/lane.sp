@@ -138,4 +138,7 @@ echo soa check on
 run
 wrdata lane.txt v(ck) v(dq_far) v(vref) v(dqs_d) v(dqs_d_b) v(bit_even) v(bit_odd) i(vtx) i(vrx) i(vstrobe) i(vvref) v(strobe_p_far) v(strobe_n_far) v(clk250) v(dq_serial)
 .endc
+
+* node voltages of the stressed devices, written after the run
+.include probes.spice
 .end

@@ -6,7 +6,7 @@ import re
 
 import numpy
 
-from sigla import measure, spice
+from sigla import measure, spice, stress
 
 WORD_BITS = 8
 WORDS = 22
@@ -19,6 +19,10 @@ AGGRESSOR_EDGE = 40e-12
 # Output slot of each serialiser input: the bit in slot k of a word leaves k UI after the word's first.
 # d0..d7 -> slot, from the 8:1 bench of tx_serial8.
 SLOT_OF_INPUT = (0, 1, 2, 3, 4, 5, 6, 7)
+
+# the lane's own slicers, whose devices' stress is read from the run: instance and connections
+STRESSED = {"xslicer_even": ["dq_far", "vref", "dqs_d", "q_even", "q_even_b", "vdd_rx", "0"],
+            "xslicer_odd": ["dq_far", "vref", "dqs_d_b", "q_odd", "q_odd_b", "vdd_rx", "0"]}
 
 # blocks whose figures set the lane's codes and the byte's bench data source
 CODE_BLOCKS = ["channel", "vref_dac", "strobe_rx", "strobe_delay"]
@@ -112,7 +116,7 @@ def stimulus(codes, words_at, boundary, ui, vdd, stream, stop, byte_source):
     launch = words_at[0] + word_period * numpy.arange(WORDS)
     change = numpy.concatenate([[0.1e-9], launch[1:] - word_period / 2])
     inputs = words(stream)
-    lines = [f".tran 20p {stop:.6g} uic"]
+    lines = [f".tran 20p {stop:.6g}"]
     for name, value in codes.items():
         lines.append(f".param {name}={value}")
     for index in range(WORD_BITS):
@@ -169,7 +173,6 @@ def run(folder, blocks, rate, edges, trained=None, standins=()):
     codes = timing(rate, standins)
     codes.update({f"vref_bit{bit}": (vref >> bit) & 1 for bit in range(6)})
     codes.update({f"delay_bit{bit}": (delay >> bit) & 1 for bit in range(6)})
-    codes["vref_start"] = f"{blocks[f'vref_code{vref:02d}_mv'] * 1e-3:.6g}"
 
     bits = measure.prbs(7, WORDS * WORD_BITS)
     stream = numpy.concatenate([numpy.zeros(slip, dtype=int), bits])[:bits.size]
@@ -180,11 +183,16 @@ def run(folder, blocks, rate, edges, trained=None, standins=()):
     lane_folder = folder / "run"
     lane_folder.mkdir(parents=True, exist_ok=True)
     (lane_folder / "stimulus.spice").write_text(text)
+    stressed = stress_probes()
+    vectors = sorted({name for vector, _ in stressed.values() for name in vector.values()} - {"0"})
+    (lane_folder / "probes.spice").write_text(
+        ".control\n" + continued("wrdata stress.txt " + " ".join(f"v({name})" for name in vectors)) + "\n.endc\n")
     spice.run_deck("benches/lane.sp", lane_folder, standins=standins)
 
     figures = analyse(lane_folder, bits, slip, launch, ui, vdd)
     figures.update({"vref_code": vref, "delay_code": delay, "slip": slip, "codes_from_model": int(bool(trained)),
-                    "soa_warnings": soa_warnings((lane_folder / "run.log").read_text())})
+                    "soa_warnings": soa_warnings((lane_folder / "run.log").read_text()),
+                    "slicer_stress_v": slicer_stress(lane_folder / "stress.txt", vectors, stressed)})
     record = json.loads((lane_folder / "lane.json").read_text())
     record.update({"vref_code": vref, "delay_code": delay, "corner": spice.corner_name(),
                    "aggressors": [{"name": name, "seed": seed, "first_edge_s": float(boundary),
@@ -194,20 +202,41 @@ def run(folder, blocks, rate, edges, trained=None, standins=()):
     return figures
 
 
-SOA = re.compile(r"has exceeded V(gs|gd|gb|ds|bs|bd)?_?max", re.IGNORECASE)
+def stress_probes():
+    """Each stressed instance's terminal vectors and devices, from its subcircuit in spice/."""
+    text = (spice.ROOT / "spice" / "slicer.sp").read_text()
+    ports, devices = stress.subcircuit(text, "slicer")
+    return {instance: (stress.probes(instance, connections, ports, devices), devices)
+            for instance, connections in STRESSED.items()}
+
+
+def slicer_stress(path, vectors, stressed):
+    """Largest terminal voltage of any device of the lane's own slicers, from accepted points."""
+    time, waves = spice.read_wrdata(path, vectors)
+    return max(stress.peak(time, waves, vector, devices)[0] for vector, devices in stressed.values())
+
+
+SOA = re.compile(r"has exceeded V(gs|gd|gb|ds|bs|bd|db|sb)_max", re.IGNORECASE)
+TRANSIENT = "Initial Transient Solution"
 
 
 def soa_warnings(log):
-    """Safe-operating warnings of the kit's models (SWSOA=1) in an ngspice log. The deck must
-    have turned the check on, so a log without the marker line fails."""
+    """Safe-operating warnings of the kit's models (SWSOA=1) during the transient.
+
+    The models warn at every evaluation, so the source stepping of the operating point, whose
+    trial solutions pass through voltages the circuit never reaches, is left out: counting starts
+    at the operating point's printout. A log without the check's marker or that printout fails."""
     if "soa check on" not in log.lower():
         raise spice.SimulationError("the safe-operating check was not on in this run")
-    return sum(1 for line in log.splitlines() if SOA.search(line))
+    if TRANSIENT not in log:
+        raise spice.SimulationError("no transient operating point in the log")
+    transient = log[log.index(TRANSIENT):]
+    return sum(1 for line in transient.splitlines() if SOA.search(line))
 
 
 def analyse(lane_folder, bits, slip, launch, ui, vdd):
     """Bits at the framed position, eye, latency and energy of a finished lane run."""
-    names = ["ck", "dq", "vref", "dqs_d", "dqs_d_b", "bit_even", "bit_odd", "i_tx", "i_rx", "i_strobe",
+    names = ["ck", "dq", "vref", "dqs_d", "dqs_d_b", "bit_even", "bit_odd", "i_tx", "i_rx", "i_strobe", "i_vref",
              "strobe_p", "strobe_n", "clk250", "dq_serial"]
     time, wave = spice.read_wrdata(lane_folder / "lane.txt", names)
     stream = numpy.concatenate([numpy.zeros(slip, dtype=int), bits])[:bits.size]
@@ -240,7 +269,7 @@ def analyse(lane_folder, bits, slip, launch, ui, vdd):
 
     begin, end = launch[4], launch[4] + 16 * WORD_BITS * ui
     energy = sum(measure.supply_energy(time, wave[name], vdd, begin, end) for name in ("i_tx", "i_rx"))
-    energy += measure.supply_energy(time, wave["i_strobe"], vdd, begin, end) / 8
+    energy += sum(measure.supply_energy(time, wave[name], vdd, begin, end) for name in ("i_strobe", "i_vref")) / 8
     per_bit = energy / (16 * WORD_BITS)
 
     figures = {
