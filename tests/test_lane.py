@@ -48,7 +48,7 @@ def test_pwl_changes_only_on_a_new_level():
 
 UI = 500e-12
 VDD = 1.2
-NAMES = ["ck", "dq", "vref", "dqs_d", "dqs_d_b", "bit_even", "bit_odd", "i_tx", "i_rx", "i_strobe",
+NAMES = ["ck", "dq", "vref", "dqs_d", "dqs_d_b", "bit_even", "bit_odd", "i_tx", "i_rx", "i_strobe", "i_vref",
          "strobe_p", "strobe_n", "clk250", "dq_serial"]
 
 
@@ -61,7 +61,7 @@ def ramp_wave(time, starts, levels, edge):
     return wave
 
 
-def synthetic_lane(folder, slip=0, late=0, flipped=(), closed=False, currents=(1e-3, 0.5e-3, 0.8e-3)):
+def synthetic_lane(folder, slip=0, late=0, flipped=(), closed=False, currents=(1e-3, 0.5e-3, 0.5e-3, 0.3e-3)):
     """An ideal lane written as ngspice's wrdata would: bit p at the slicer from arrival + p UI,
     the even slicer clocked mid-bit on even positions (late shifts the strobe by whole UI), and
     each capture holding the decision it took. Returns the launch times of the words."""
@@ -93,7 +93,7 @@ def synthetic_lane(folder, slip=0, late=0, flipped=(), closed=False, currents=(1
     for name, edges, values in (("bit_even", odd_edges, even_values), ("bit_odd", even_edges[1:], odd_values)):
         for edge, value in zip(edges, values):
             wave[name][time >= edge] = VDD * value
-    for name, current in zip(("i_tx", "i_rx", "i_strobe"), currents):
+    for name, current in zip(("i_tx", "i_rx", "i_strobe", "i_vref"), currents):
         wave[name][:] = -current
     wave["strobe_p"] = wave["dqs_d"]
     wave["strobe_n"] = VDD - wave["dqs_d"]
@@ -115,7 +115,7 @@ def test_analyse_clean_lane_known_answers(tmp_path):
     assert figures["latency_ui"] == pytest.approx(7.5, abs=0.02)
     # the clock sits mid-bit, 20 ps ahead of the eye's centre behind a 40 ps edge
     assert figures["sampling_offset_ps"] == pytest.approx(-20, abs=2)
-    # (1 + 0.5 + 0.8 / 8) mA at 1.2 V for one UI a bit
+    # (1 + 0.5 + (0.5 + 0.3) / 8) mA at 1.2 V for one UI a bit
     assert figures["energy_pj_per_bit"] == pytest.approx(1.2 * 1.6e-3 * UI * 1e12, rel=1e-3)
     assert figures["strobe_swing_mv"] == pytest.approx(2400, abs=1)
     record = json.loads((tmp_path / "lane.json").read_text())
@@ -136,12 +136,15 @@ def test_analyse_counts_errors_framing_and_a_closed_eye(tmp_path):
 
 
 def test_analyse_energy_follows_each_supply(tmp_path):
-    bits, launch = synthetic_lane(tmp_path, currents=(2e-3, 0.0, 0.0))
+    bits, launch = synthetic_lane(tmp_path, currents=(2e-3, 0.0, 0.0, 0.0))
     tx_only = lane.analyse(tmp_path, bits, 0, launch, UI, VDD)["energy_pj_per_bit"]
-    bits, launch = synthetic_lane(tmp_path, currents=(0.0, 0.0, 2e-3))
+    bits, launch = synthetic_lane(tmp_path, currents=(0.0, 0.0, 2e-3, 0.0))
     strobe_only = lane.analyse(tmp_path, bits, 0, launch, UI, VDD)["energy_pj_per_bit"]
+    bits, launch = synthetic_lane(tmp_path, currents=(0.0, 0.0, 0.0, 2e-3))
+    vref_only = lane.analyse(tmp_path, bits, 0, launch, UI, VDD)["energy_pj_per_bit"]
     assert tx_only == pytest.approx(1.2, rel=1e-3)
     assert strobe_only == pytest.approx(1.2 / 8, rel=1e-3)
+    assert vref_only == pytest.approx(1.2 / 8, rel=1e-3)
 
 
 def test_analyse_rejects_a_missing_or_garbled_run(tmp_path):
@@ -154,12 +157,15 @@ def test_analyse_rejects_a_missing_or_garbled_run(tmp_path):
         lane.analyse(tmp_path, bits, 0, launch, UI, VDD)
 
 
-def test_soa_warnings_counted_and_check_required():
-    log = "soa check on\nWarning: Vgs=1.65 has exceeded Vgs_max=1.6\nnoise\nVgd=1.7 has exceeded Vgd_max=1.6\n"
-    assert lane.soa_warnings(log) == 2
-    assert lane.soa_warnings("soa check on\n") == 0
+def test_soa_warnings_counted_in_the_transient_only():
+    stepping = "soa check on\nVgs=3.1 has exceeded Vgs_max=1.6\n"
+    transient = "Initial Transient Solution\nWarning: Vgs=1.65 has exceeded Vgs_max=1.6\nnoise\nVgd=1.7 has exceeded Vgd_max=1.6\n"
+    assert lane.soa_warnings(stepping + transient) == 2
+    assert lane.soa_warnings("soa check on\nInitial Transient Solution\n") == 0
     with pytest.raises(spice.SimulationError):
-        lane.soa_warnings("Vgs=1.65 has exceeded Vgs_max=1.6\n")
+        lane.soa_warnings(transient)
+    with pytest.raises(spice.SimulationError):
+        lane.soa_warnings(stepping)
 
 
 def test_rule_codes_frame_bit_zero_in_the_even_slicer():
