@@ -20,6 +20,10 @@ AGGRESSOR_EDGE = 40e-12
 # d0..d7 -> slot, from the 8:1 bench of tx_serial8.
 SLOT_OF_INPUT = (0, 1, 2, 3, 4, 5, 6, 7)
 
+# vectors of the lane deck's wrdata line, in order
+WAVES = ["ck", "dq", "vref", "dqs_d", "dqs_d_b", "bit_even", "bit_odd", "i_tx", "i_rx", "i_strobe", "i_vref",
+         "strobe_p", "strobe_n", "clk250", "dq_serial"]
+
 # the lane's own slicers, whose devices' stress is read from the run: instance and connections
 STRESSED = {"xslicer_even": ["dq_far", "vref", "dqs_d", "q_even", "q_even_b", "vdd_rx", "0"],
             "xslicer_odd": ["dq_far", "vref", "dqs_d_b", "q_odd", "q_odd_b", "vdd_rx", "0"]}
@@ -236,9 +240,7 @@ def soa_warnings(log):
 
 def analyse(lane_folder, bits, slip, launch, ui, vdd):
     """Bits at the framed position, eye, latency and energy of a finished lane run."""
-    names = ["ck", "dq", "vref", "dqs_d", "dqs_d_b", "bit_even", "bit_odd", "i_tx", "i_rx", "i_strobe", "i_vref",
-             "strobe_p", "strobe_n", "clk250", "dq_serial"]
-    time, wave = spice.read_wrdata(lane_folder / "lane.txt", names)
+    time, wave = spice.read_wrdata(lane_folder / "lane.txt", WAVES)
     stream = numpy.concatenate([numpy.zeros(slip, dtype=int), bits])[:bits.size]
 
     settled = time > launch[2]

@@ -6,7 +6,7 @@ import sys
 
 import numpy
 
-from sigla import measure, spice
+from sigla import lane, measure, spice
 
 
 def eye_plot(folder, out):
@@ -17,9 +17,7 @@ def eye_plot(folder, out):
 
     folder = pathlib.Path(folder)
     record = json.loads((folder / "lane.json").read_text())
-    names = ["ck", "dq", "vref", "dqs_d", "dqs_d_b", "bit_even", "bit_odd", "i_tx", "i_rx", "i_strobe",
-             "strobe_p", "strobe_n", "clk250"]
-    time, wave = spice.read_wrdata(folder / "lane.txt", names)
+    time, wave = spice.read_wrdata(folder / "lane.txt", lane.WAVES)
     ui = record["ui"]
     bits = numpy.array(record["sent"])
     height, width, best, shift = measure.eye(time, wave["dq"], bits, ui, record["first_bit"], record["vref"])
@@ -42,7 +40,7 @@ def eye_plot(folder, out):
     axes.axhline(record["vref"], color="tab:red", linewidth=0.8)
     axes.set_xlabel("time from mid-eye (ps)")
     axes.set_ylabel("slicer input (V)")
-    axes.set_title(f"DQ at the slicer input, transistor lane (schematic), {record['corner']}: "
+    axes.set_title(f"DQ at the slicer input, transistor lane (schematic), {record['corner']}\n"
                    f"{height * 1e3:.0f} mV, {width / ui:.2f} UI over {index} UI", fontsize=8)
     figure.tight_layout()
     figure.savefig(out)

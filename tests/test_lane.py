@@ -48,8 +48,7 @@ def test_pwl_changes_only_on_a_new_level():
 
 UI = 500e-12
 VDD = 1.2
-NAMES = ["ck", "dq", "vref", "dqs_d", "dqs_d_b", "bit_even", "bit_odd", "i_tx", "i_rx", "i_strobe", "i_vref",
-         "strobe_p", "strobe_n", "clk250", "dq_serial"]
+NAMES = lane.WAVES
 
 
 def ramp_wave(time, starts, levels, edge):
