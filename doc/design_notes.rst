@@ -97,6 +97,48 @@ The offset sigma was about 5 mV, too much for +-10 mV over 30 samples, because o
 mismatch at L = 0.13 um. L = 0.2 um in the pair and 0.26 um in the latch bring it to about 2 to
 3 mV, at the cost of delay, which a bias of about 1 mA partly wins back.
 
+The lane review found the codes at 15/22/29/36 mV at tt and outside the programmable range of 10
+to 30 mV, with the top code at 25.2 to 37.1 mV over corners, because at a VDD/2 input common mode
+the PMOS pair's Vsg of 0.50 to 0.54 V left the tail only 26 to 144 mV. Three fixes were tried.
+
+A first redesign replaced the PMOS pair by an NMOS pair with a PMOS latch. It met every
+hysteresis row (top code 27.4 to 31.1 mV, code 0 at 9.8 mV at tt, offset -2.55 to +2.4 mV over 30
+samples), but the specification asks for a PMOS-input preamplifier, so it was not kept. Its
+lessons were. A Vgs/R reference at low density is strongly CTAT and fell 35% at ``ff_hot``; run
+near its zero-TC density (about 15 uA/um at L = 1 um) it stays flat from -40 to 125 C, and at the
+slow corners the higher Vgs lands on the ``wcs`` resistor, which cancels most of the process
+spread. Every code also moved by about -0.047 mV/K with the current held flat, which a larger
+cross-coupled-to-diode ratio offsets through the pair's rising I_B/g_m.
+
+The kept design keeps the PMOS pair and moves its gates down: each input goes through a 2/3
+divider of rppd resistors with MIM across both resistors, so the pair sits at about 0.4 V and the
+tail keeps 0.21 V at ``ss_cold``. Hysteresis and offset at the pads are the internal values times
+1.5. An NMOS switch on ``en`` opens each divider while disabled. A flat attenuator step would need
+about 1.4 pF across the upper resistor and 470 fF at the input, so it is under-compensated: 85% of
+an input step reaches the gates within 75 ps and the rest creeps in over about 500 ps, which makes
+the hysteresis for fast edges a little larger than the DC figure, the safe direction against
+ringing.
+
+With the pair's currents mirrored into an NMOS latch, hysteresis collapsed when hot and at ``ff``
+(12.5 to 18 mV at ``ff_hot`` for 30 mV at tt, 0 mV with an L = 1 um latch), because the kit's NMOS
+threshold falls to 0.2 V there and the off cross-coupled device conducts before the on one
+saturates. Widening or shortening the latch, cascoding the pair and subtracting a fixed current
+did not help. NMOS mirrors into a PMOS latch keep the trip ratio between 1.34 and 1.47 over the
+corners.
+
+Early versions had an offset sigma of 6.25 mV at the pads: every mismatch is scaled by the pair's
+I/g_m and by the attenuation, and the kit gives every instance a length error that does not shrink
+with area. A wide pair, 0.6 um mirrors and 4 um wide resistors bring it to 2.9 mV. Mirrors at
+L = 1 um reached 2.4 mV but took the delay at ``ss_cold`` to 1.39 ns.
+
+The tail gate on the reference's node (about 1 pF charged by 43 uA) came up 18 ns late at
+``ss_cold`` and the wake run failed; the tail has its own diode now. The analog buffer's bias must
+also start after the tail, through about 40 kOhm of rppd, or the wake run shows false edges at
+``ss_cold``. A mirror node whose pair side turns off decays only on its own diode current while
+gate kickback holds the old state; MIM from each gate to the opposite mirror node took the delay
+at tt from 473 to 294 ps. The receiver remains slower than the first cut (164 ps) and its inputs
+carry about 185 fF each.
+
 Strobe delay line
 -----------------
 

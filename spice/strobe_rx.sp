@@ -1,60 +1,131 @@
 * Forwarded-strobe receiver, clockless comparator with programmable hysteresis
 .subckt strobe_rx inp inn en hyst1 hyst0 out vdd vss
 
-* enable inverter
+* control inverters
 XMenbn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMenbp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMh0n h0b hyst0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMh0p h0b hyst0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMh1n h1b hyst1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMh1p h1b hyst1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 cw_enb enb vss 1f
 
-* bias reference, about 50 uA at tt
-XMpref pbias pbias vdd vdd sg13_lv_pmos w=9u l=0.3u ng=2
-XRref pbias nref vss rppd w=1u l=50u
-XMnref nref en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMpoff pbias en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-cw_pbias pbias vss 2f
+* bias reference, about 43 uA at tt
+* The loop holds Vgs of XMref across XRref. XMref runs at 15 uA/um with L = 1 um,
+* close to its zero temperature coefficient point, so the current stays flat
+* from -40 to 125 C, and the slow corner's high Vgs meets the wcs resistor.
+XMpref pref pref vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
+XMpfb nfb pref vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
+XMref nfb nref vss vss sg13_lv_nmos w=2.7u l=1u ng=1
+XMfol pref nfb nref vss sg13_lv_nmos w=40u l=1u ng=4 $ low Vgs keeps XMpfb out of triode at ss_cold
+XRref nref vss vss rppd w=1u l=50u
 
-* NMOS bias for the analog buffer
-XMpn nbias pbias vdd vdd sg13_lv_pmos w=9u l=0.3u ng=2
+* start-up and power-down
+* The leak lifts nfb out of the zero-current state. It is a few percent of the
+* reference current and is on only while enabled.
+XMleak nfb enb vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1
+XMpoff pref en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMfoff nfb enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMroff nref enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+cw_pref pref vss 2f
+cw_nfb nfb vss 1f
+
+* tail bias, 86 uA into the tail diode
+* The tail gate is not hung on pref. Charged by the 43 uA reference alone, it
+* took about 18 ns to come up at ss_cold, past the wake-up window, so it has
+* its own diode fed with twice the reference.
+XMpt ntail pref vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
+XMnt ntail ntail vss vss sg13_lv_nmos w=4u l=0.5u ng=2
+XMtoff ntail enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMnt2 ptail ntail vss vss sg13_lv_nmos w=8u l=0.5u ng=4
+XMptd ptail ptail vdd vdd sg13_lv_pmos w=29u l=0.3u ng=5
+XMpoff2 ptail en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+cw_ntail ntail vss 1f
+cw_ptail ptail vss 2f
+
+* buffer bias
+* The buffer tail must come up after the preamplifier tail. With both latch
+* nodes still high, a buffer that starts first pulls a low and out gives a
+* false edge, so its gate is fed through about 40 kohm.
+XMpn nbias pref vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6
 XMnbias nbias nbias vss vss sg13_lv_nmos w=2u l=0.3u ng=2
 XMnoff nbias enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XRslow nbias nbuf vss rppd w=1u l=154u
+XMbufoff nbuf enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 cw_nbias nbias vss 1f
 
-* preamplifier
-* At the input crossing the pair sits at vdd/2 plus its Vsg, which leaves the
-* tail in triode (badly so at ss_cold), so the crossing current follows the
-* corner. The hysteresis codes were set with this in the loop. The pair has
-* its own well tied to the tail to drop the body effect, and L = 0.2 um
-* lowers the offset from length mismatch.
-XMtail tail pbias vdd vdd sg13_lv_pmos w=150u l=0.3u ng=20
-XMinp xp inp tail tail sg13_lv_pmos w=48u l=0.2u ng=8
-XMinn xm inn tail tail sg13_lv_pmos w=48u l=0.2u ng=8
+* input attenuators, 2/3 with 4.9 kohm to ground
+* They bring the pair's gates from vdd/2 down to about 0.4 V, which leaves the
+* tail 0.21 V at ss_cold. Pad-referred hysteresis and offset are the
+* internal ones times 1.5. C1 carries the edge, because the pair's gates and
+* the kickback caps make the lower leg far larger than C2 alone. The switch
+* opens the divider while disabled, so a parked line draws no current.
+XR1p inp gp vss rppd w=4u l=25u
+XR2p gp bp vss rppd w=4u l=50u
+XC1p inp gp cap_cmim w=15u l=15u
+XC2p gp vss cap_cmim w=5u l=5u
+XSp bp en vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+XR1m inn gm vss rppd w=4u l=25u
+XR2m gm bm vss rppd w=4u l=50u
+XC1m inn gm cap_cmim w=15u l=15u
+XC2m gm vss cap_cmim w=5u l=5u
+XSm bm en vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+cw_gp gp vss 2f
+cw_gm gm vss 2f
+
+* preamplifier, 430 uA tail
+* The pair has its own well tied to the tail. It is wide for a high gm/I,
+* which keeps the mirror and latch mismatch small when referred to the input.
+XMtail tail ptail vdd vdd sg13_lv_pmos w=144u l=0.3u ng=24
+XMinp dp gp tail tail sg13_lv_pmos w=96u l=0.3u ng=24
+XMinn dm gm tail tail sg13_lv_pmos w=96u l=0.3u ng=24
 cw_tail tail vss 1f
 
-* latch diodes, 14 unit fingers of 0.3/0.26 um
-* L = 0.26 um lowers the latch share of the offset at some cost in speed.
-XMap xp xp vss vss sg13_lv_nmos w=4.2u l=0.26u ng=14
-XMam xm xm vss vss sg13_lv_nmos w=4.2u l=0.26u ng=14
+* kickback feed-forward
+* Each gate drives the opposite mirror node. The caps are larger than the
+* pair's Cgd, so they more than cancel the kickback and push the falling
+* mirror node down, which would otherwise decay on its own diode current.
+* Delay at tt is 473 ps without them and 293 ps with them.
+XNp gp dm cap_cmim w=16u l=16u
+XNm gm dp cap_cmim w=16u l=16u
 
-* latch cross-coupled, 19 fingers always on
-XMbp xp xm vss vss sg13_lv_nmos w=5.7u l=0.26u ng=19
-XMbm xm xp vss vss sg13_lv_nmos w=5.7u l=0.26u ng=19
+* mirrors into the latch
+* A PMOS latch fed by NMOS mirrors keeps its hysteresis over the corners. An
+* NMOS latch on the pair's drains lost about half of it at ff_hot, where its
+* threshold falls to 0.2 V and the off cross device conducts before the on
+* one saturates. The mirrors are the largest share of the offset, but at
+* L = 1 um they were too slow for the wake-up check at ss_cold.
+XMdp dp dp vss vss sg13_lv_nmos w=12u l=0.6u ng=8
+XMdm dm dm vss vss sg13_lv_nmos w=12u l=0.6u ng=8
+XMop xm dp vss vss sg13_lv_nmos w=12u l=0.6u ng=8
+XMom xp dm vss vss sg13_lv_nmos w=12u l=0.6u ng=8
+cw_dp dp vss 1f
+cw_dm dm vss 1f
 
-* hysteresis segments, 1 and 2 fingers
-* Switches are three times the segment width so that their drop does not
-* degenerate the segment and flatten the code steps.
-XMb0p xp xm s0p vss sg13_lv_nmos w=0.3u l=0.26u ng=1
-XMb0m xm xp s0m vss sg13_lv_nmos w=0.3u l=0.26u ng=1
-XS0p s0p hyst0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XS0m s0m hyst0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMb1p xp xm s1p vss sg13_lv_nmos w=0.6u l=0.26u ng=2
-XMb1m xm xp s1m vss sg13_lv_nmos w=0.6u l=0.26u ng=2
-XS1p s1p hyst1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XS1m s1m hyst1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* latch diodes, 14 fingers of 0.6/0.26 um
+XMap xp xp vdd vdd sg13_lv_pmos w=8.4u l=0.26u ng=14
+XMam xm xm vdd vdd sg13_lv_pmos w=8.4u l=0.26u ng=14
+
+* latch cross-coupled, always on
+XMbp xp xm vdd vdd sg13_lv_pmos w=10.32u l=0.26u ng=14
+XMbm xm xp vdd vdd sg13_lv_pmos w=10.32u l=0.26u ng=14
+
+* hysteresis segments
+* Each 0.32 um of cross-coupled width adds about 6.7 mV at the pads. Switches
+* are wide so that their drop does not flatten the steps.
+XMb0p xp xm s0p vdd sg13_lv_pmos w=0.322u l=0.26u ng=1
+XMb0m xm xp s0m vdd sg13_lv_pmos w=0.322u l=0.26u ng=1
+XS0p s0p h0b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+XS0m s0m h0b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+XMb1p xp xm s1p vdd sg13_lv_pmos w=0.644u l=0.26u ng=2
+XMb1m xm xp s1m vdd sg13_lv_pmos w=0.644u l=0.26u ng=2
+XS1p s1p h1b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
+XS1m s1m h1b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
 cw_xp xp vss 2f
 cw_xm xm vss 2f
 
 * analog buffer
-XMbtail btail nbias vss vss sg13_lv_nmos w=36u l=0.3u ng=6
+XMbtail btail nbuf vss vss sg13_lv_nmos w=36u l=0.3u ng=6
 XMbip dmir xp btail vss sg13_lv_nmos w=6u l=0.13u ng=2
 XMbim a xm btail vss sg13_lv_nmos w=6u l=0.13u ng=2
 XMmird dmir dmir vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
@@ -70,7 +141,7 @@ cw_a a vss 1f
 * The NMOS is wider than the PMOS to move the threshold down. The mirror
 * pulls a up later than the pair pulls it down, and the lower threshold
 * evens out the duty cycle.
-XMop out a vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-XMon out a vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMop2 out a vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+XMon2 out a vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 .ends strobe_rx

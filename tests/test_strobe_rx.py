@@ -76,12 +76,26 @@ def test_garbled_waveform_raises():
 
 
 # edges
-def test_edges_counted_once_through_the_dead_band():
+def test_parked_edges_counts_every_crossing():
     time = numpy.arange(12) * 1e-9
-    signal = numpy.array([0.0, 0.5, 0.0, 1.2, 0.7, 1.2, 0.1, 0.0, 1.1, 1.2, 0.0, 0.0])
-    assert strobe_rx.count_edges(time, signal, 0.36, 0.84, 0.0, 11e-9) == 4
-    assert strobe_rx.count_edges(time, signal, 0.36, 0.84, 0.0, 4.5e-9) == 1
-    assert strobe_rx.count_edges(time, signal, 0.36, 0.84, 6.5e-9, 11e-9) == 2
+    signal = numpy.array([0.0, 0.5, 0.0, 1.2, 0.7, 1.2, 0.1, 0.0, 0.3, 0.35, 0.0, 0.0])
+    assert strobe_rx.parked_edges(time, signal, 0.36, 0.0, 11e-9) == 4
+    assert strobe_rx.parked_edges(time, signal, 0.36, 0.0, 2.5e-9) == 2
+    assert strobe_rx.parked_edges(time, signal, 0.36, 6.5e-9, 11e-9) == 0
+
+
+def test_parked_edges_counts_a_window_that_opens_high():
+    time = numpy.arange(4) * 1e-9
+    signal = numpy.array([1.2, 1.2, 1.2, 1.2])
+    assert strobe_rx.parked_edges(time, signal, 0.36, 0.0, 3e-9) == 1
+
+
+def test_parked_edges_rejects_bad_input():
+    time = numpy.arange(4) * 1e-9
+    with pytest.raises(ValueError, match="length"):
+        strobe_rx.parked_edges(time, numpy.zeros(3), 0.36, 0.0, 3e-9)
+    with pytest.raises(ValueError, match="window"):
+        strobe_rx.parked_edges(time, numpy.zeros(4), 0.36, 5e-9, 6e-9)
 
 
 def test_first_edge_picks_direction():
@@ -94,7 +108,7 @@ def test_first_edge_picks_direction():
         strobe_rx.first_edge(time, signal, 0.6, 3.6, rising=True)
 
 
-def wake_waves(glitch=False, answer=22.15e-9):
+def wake_waves(glitch=False, answer=22.15e-9, runt=None):
     time = numpy.arange(0, 26e-9, 5e-12)
     enable = numpy.clip((time - 1e-9) / 0.1e-9, 0, 1) * 1.2
     toggling = time >= 22e-9
@@ -104,6 +118,9 @@ def wake_waves(glitch=False, answer=22.15e-9):
     out = numpy.where((time >= answer) & (((time - answer) % 1e-9) < 0.5e-9), 1.2, 0.0)
     if glitch:
         out[(time > 5e-9) & (time < 5.2e-9)] = 1.2
+    if runt is not None:
+        # triangle of 200 ps at the base, peaking at runt
+        out += runt * numpy.clip(1 - numpy.abs(time - 8.1e-9) / 0.1e-9, 0, None)
     return time, enable, inp, inn, out, numpy.full_like(time, 1.2)
 
 
@@ -116,6 +133,16 @@ def test_wake_time_and_quiet_start():
 def test_wake_counts_a_false_edge():
     edges, _ = strobe_rx.wake(*wake_waves(glitch=True))
     assert edges == 2
+
+
+def test_wake_counts_a_runt_inside_the_old_dead_band():
+    edges, _ = strobe_rx.wake(*wake_waves(runt=0.80))
+    assert edges == 2
+
+
+def test_wake_ignores_a_runt_below_thirty_percent():
+    edges, _ = strobe_rx.wake(*wake_waves(runt=0.30))
+    assert edges == 0
 
 
 def test_wake_without_answer_raises():
@@ -160,6 +187,52 @@ def test_measure_on_case_files(tmp_path):
     assert figures["strobe_rx_dcd_ps"] == pytest.approx(8.0)
     assert figures["strobe_wake_edges"] == 0
     assert figures["strobe_wake_ns"] == pytest.approx(21.10, abs=0.02)
+
+
+def write_columns(path, x, *waves):
+    """A wrdata file: x beside every wave."""
+    columns = []
+    for wave in waves:
+        columns += [x, wave]
+    numpy.savetxt(path, numpy.column_stack(columns))
+
+
+class CodeRuns(StoredRuns):
+    """Synthetic runs with a different hysteresis and offset for every code."""
+
+    def __init__(self, folder, trips, wake=None):
+        super().__init__()
+        self.folder = folder
+        for code, (v_up, v_down) in enumerate(trips):
+            diff, out = triangle(v_up, v_down)
+            half = diff.size // 2
+            supply = numpy.full(half, 1.2)
+            write_columns(folder / f"hyst_up_{code}.txt", diff[:half], diff[:half], out[:half], supply)
+            write_columns(folder / f"hyst_down_{code}.txt", diff[half:], diff[half:], out[half:], supply)
+        self.wake = folder / "wake.txt"
+        time, *waves = wake or wake_waves()
+        write_columns(self.wake, time, *waves)
+
+    def path(self, tag, name):
+        return self.wake if tag == "wake" else self.folder / name
+
+
+# each code different, so a swapped, shifted or scaled code shows
+TRIPS = [(0.0060, -0.0040), (0.0095, -0.0075), (0.0130, -0.0110), (0.0170, -0.0140)]
+
+
+def test_measure_keeps_every_code_in_its_place(tmp_path):
+    figures = strobe_rx.measure(CodeRuns(tmp_path, TRIPS))
+    expected = [10.0, 17.0, 24.0, 31.0]
+    for name, value in zip(strobe_rx.NAMES, expected):
+        assert figures[name] == pytest.approx(value, abs=0.2), name
+    assert figures["strobe_offset_nominal_mv"] == pytest.approx(1.5, abs=0.2)
+
+
+def test_measure_reports_a_runt_while_parked(tmp_path):
+    runs = CodeRuns(tmp_path, TRIPS, wake=wake_waves(runt=0.80))
+    figures = strobe_rx.measure(runs)
+    assert figures["strobe_wake_edges"] == 2
 
 
 def test_measure_with_garbled_file_raises():

@@ -8,6 +8,9 @@ CELLS = ["strobe_rx"]
 CODES = 4
 WAKE_WINDOW = 20e-9
 EDGE_LIMIT = 1e-9
+PARKED_LIMIT = 0.3
+NAMES = ["strobe_hysteresis_code0_mv", "strobe_hysteresis_code1_mv", "strobe_hysteresis_code2_mv",
+         "strobe_hysteresis_top_mv"]
 
 
 def _array(values, name):
@@ -65,27 +68,19 @@ def hysteresis_offset(v_up, v_down):
     return v_up - v_down, (v_up + v_down) / 2
 
 
-def count_edges(time, signal, low, high, start, stop):
-    """Logic transitions of signal inside [start, stop], with a dead band between low and high."""
+def parked_edges(time, signal, threshold, start, stop):
+    """Edges of a parked-low signal inside [start, stop]: every crossing of threshold, and one more
+    if the window opens above it."""
     time = _array(time, "time")
     signal = _array(signal, "signal")
     if time.shape != signal.shape:
         raise ValueError("time and signal differ in length")
-    if not low < high:
-        raise ValueError("low threshold must lie below the high one")
     window = (time >= start) & (time <= stop)
-    if not numpy.any(window):
+    if numpy.count_nonzero(window) < 2:
         raise ValueError("no samples inside the window")
 
     values = signal[window]
-    state = values[0] > (low + high) / 2
-    edges = 0
-    for value in values[1:]:
-        if state and value < low:
-            state, edges = False, edges + 1
-        elif not state and value > high:
-            state, edges = True, edges + 1
-    return edges
+    return len(_crossings(values, threshold)) + int(values[0] > threshold)
 
 
 def first_edge(time, signal, threshold, after, rising=True):
@@ -104,10 +99,13 @@ def first_edge(time, signal, threshold, after, rising=True):
 
 
 def wake(time, enable, inp, inn, out, supply):
-    """Edges on out during the parked window and the time from enable to the first correct edge."""
+    """Edges on out during the parked window and the time from enable to the first correct edge.
+
+    While parked, any rise of out above 30% of VDD counts, because the next inverter can switch on
+    a runt that never reaches the far side of a dead band."""
     half = float(numpy.median(_array(supply, "supply"))) / 2
     enabled = first_edge(time, enable, half, 0.0)
-    edges = count_edges(time, out, 0.3 * 2 * half, 0.7 * 2 * half, enabled, enabled + WAKE_WINDOW)
+    edges = parked_edges(time, out, PARKED_LIMIT * 2 * half, enabled, enabled + WAKE_WINDOW)
 
     diff = _array(inp, "inp") - _array(inn, "inn")
     toggled = first_edge(time, diff, 0.0, enabled + WAKE_WINDOW)
@@ -121,9 +119,7 @@ def measure(sim):
     figures = {}
 
     sim("benches/strobe_rx_hyst.sp", "hyst")
-    names = ["strobe_hysteresis_code0_mv", "strobe_hysteresis_code1_mv", "strobe_hysteresis_code2_mv",
-             "strobe_hysteresis_top_mv"]
-    for code, name in enumerate(names):
+    for code, name in enumerate(NAMES):
         _, up = read_wrdata(sim.path("hyst", f"hyst_up_{code}.txt"), ["diff", "out", "vdd"])
         _, down = read_wrdata(sim.path("hyst", f"hyst_down_{code}.txt"), ["diff", "out", "vdd"])
         diff = numpy.concatenate([up["diff"], down["diff"]])
