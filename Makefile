@@ -2,7 +2,7 @@
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all test blocks lane signoff crossed plots clean
+.PHONY: all test blocks lane logic signoff crossed plots clean
 
 all: test
 
@@ -14,6 +14,9 @@ blocks:
 
 lane:
 	signoff sim signoff/sigla.toml lane --corner $(CORNER)
+
+logic:
+	$(PYTHON) -m sigla.logic
 
 signoff:
 	signoff run signoff/sigla.toml

@@ -1,0 +1,273 @@
+"""Command bench `logic`: the logic around the model in Verilator, and its reset test in Icarus."""
+
+import argparse
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
+
+# case name, corner of the model parameters, plusargs, cycle limit; strobe_cut gets its strobe shift from tt
+CASES = [(corner, corner, [], 40000) for corner in CORNERS] + [
+    ("eye_closed", "tt", ["+eye_closed=1"], 12000),
+    ("stuck_low", "tt", ["+stuck_low_dq=3"], 12000),
+    ("strobe_cut", "tt", [], 40000),
+    ("late_ui", "tt", ["+extra_latency_ui=1"], 40000),
+    ("saturate", "tt", [], 10000),
+]
+MIDDLE_CODE = 32
+
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+MODEL = [ROOT / "model" / "sigla_model_pkg.sv", ROOT / "model" / "sigla_model.sv"]
+STANDIN = [ROOT / "tb" / "sigla_model_standin.sv"]
+BENCH = ROOT / "tb" / "sigla_logic_tb.sv"
+RESET_BENCH = ROOT / "tb" / "sigla_logic_reset_tb.sv"
+
+CHECK = re.compile(r"^(PASS|FAIL): (\w+): ")
+DONE = re.compile(r"^DONE: checks = (\d+) failures = (\d+)\s*$")
+FIGURE = re.compile(r"^(\w+) = (-?\d+)\s*$")
+PASS_MAP = re.compile(r"^pass map of DQ (\d): ([0-9a-f]{16})\s*$", re.MULTILINE)
+DELAY = re.compile(r"^delay_ps\[(\d+)\]\s+(\S+)\s*$", re.MULTILINE)
+
+
+class LogError(RuntimeError):
+    pass
+
+
+def parse_case(text, name):
+    """Checks and figures of one case's log; a log that is cut short or inconsistent raises."""
+    lines = text.splitlines()
+    if f"case = {name}" not in (line.strip() for line in lines):
+        raise LogError(f"{name}: no 'case = {name}' line")
+    passed, failed, done, figures = [], [], None, {}
+    for line in lines:
+        match = CHECK.match(line)
+        if match:
+            (passed if match.group(1) == "PASS" else failed).append(match.group(2))
+            continue
+        match = DONE.match(line)
+        if match:
+            if done is not None:
+                raise LogError(f"{name}: two DONE lines")
+            done = (int(match.group(1)), int(match.group(2)))
+            continue
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = int(match.group(2))
+    if done is None:
+        raise LogError(f"{name}: no DONE line, the run stopped early")
+    checks, failures = done
+    if checks == 0 or checks != len(passed) + len(failed) or failures != len(failed):
+        raise LogError(f"{name}: DONE says {checks} checks and {failures} failures, the log has "
+                       f"{len(passed)} passed and {len(failed)} failed")
+    return {"checks": checks, "failures": failures, "failed": failed, "figures": figures}
+
+
+def read_case(path, name):
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise LogError(f"{name}: {error}") from error
+    return parse_case(text, name)
+
+
+def parse_reset(text):
+    match = re.search(r"^reset_unknown_outputs = (\d+)\s*$", text, re.MULTILINE)
+    if not match or not re.search(r"^(PASS|FAIL): reset: ", text, re.MULTILINE):
+        raise LogError("reset test: no result")
+    return int(match.group(1))
+
+
+def common_map(text):
+    """The eye common to the 8 DQ from a case log, bit n for delay code n."""
+    maps = {int(dq): int(bits, 16) for dq, bits in PASS_MAP.findall(text)}
+    if sorted(maps) != list(range(8)):
+        raise LogError("the log lacks a pass map of every DQ")
+    common = (1 << 64) - 1
+    for bits in maps.values():
+        common &= bits
+    return common
+
+
+def delay_table(text):
+    table = {int(code): float(value) for code, value in DELAY.findall(text)}
+    if sorted(table) != list(range(64)):
+        raise LogError("the model parameters lack a delay_ps entry of every code")
+    return [table[code] for code in range(64)]
+
+
+def cut_shift_ps(common, delays):
+    """Strobe shift that moves the centre of the widest failing band to the middle code, so that both
+    passing runs end at the range."""
+    best_first, best_length, first, length = 0, 0, 0, 0
+    for code in range(64):
+        if common >> code & 1:
+            length = 0
+            continue
+        if length == 0:
+            first = code
+        length += 1
+        if length > best_length:
+            best_first, best_length = first, length
+    if best_length == 0:
+        raise LogError("no failing code in the reference eye to move")
+    return delays[best_first + (best_length - 1) // 2] - delays[MIDDLE_CODE]
+
+
+def cross_checks(results):
+    """One UI more latency must flip the slip of the same corner."""
+    failures = []
+    reference, late = results.get("tt"), results.get("late_ui")
+    if reference and late:
+        slips = reference["figures"].get("slip"), late["figures"].get("slip")
+        if None in slips or slips[0] == slips[1]:
+            failures.append(f"late_ui: slip {slips[1]} against {slips[0]} at tt, it must flip")
+    return failures
+
+
+def summary(results, expected, broken):
+    """failures, cases; a missing or broken case counts as a failure."""
+    failures = sum(result["failures"] for result in results.values())
+    failures += len(cross_checks(results))
+    failures += len([name for name in expected if name not in results])
+    return failures, len(results) - len(broken)
+
+
+def run(command, log, cwd=ROOT):
+    with open(log, "w") as handle:
+        result = subprocess.run(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT, text=True)
+    return result.returncode
+
+
+def run_case(binary, folder, params, name, corner, plusargs, limit):
+    command = [str(binary), f"+case={name}", f"+cycle_limit={limit}", f"+model_params={params / corner}.txt"]
+    return run(command + plusargs, folder / f"{name}.log")
+
+
+def run_cut_case(binary, folder, params, reference, name, corner, plusargs, limit):
+    """Waits for the reference run at the same corner, then shifts the strobe by the eye it found."""
+    reference.result()
+    try:
+        common = common_map((folder / f"{corner}.log").read_text())
+        shift = cut_shift_ps(common, delay_table((params / f"{corner}.txt").read_text()))
+    except (OSError, LogError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return None
+    return run_case(binary, folder, params, name, corner, [*plusargs, f"+strobe_shift_ps={shift:.1f}"], limit)
+
+
+def build_bench(folder, standin):
+    model = STANDIN if standin else MODEL
+    missing = [path for path in model if not path.exists()]
+    if missing:
+        print("missing " + ", ".join(str(path.relative_to(ROOT)) for path in missing), file=sys.stderr)
+        return None
+    command = ["verilator", "--binary", "--timing", "--assert", "--timescale", "1ps/1ps", "-Wno-fatal",
+               "-Wno-lint", "-Wno-style", "--build-jobs", "2", "--top-module", "sigla_logic_tb",
+               "-Mdir", str(folder / "verilator"), "-o", "sigla_logic_tb"]
+    if standin:
+        command.append("-DSIGLA_STANDIN")
+    command += [str(path) for path in [*model, BENCH, *RTL]]
+    if run(command, folder / "verilator_build.log") != 0:
+        return None
+    return folder / "verilator" / "sigla_logic_tb"
+
+
+def reset_test(folder):
+    image = folder / "reset.vvp"
+    command = ["iverilog", "-g2012", "-o", str(image), str(RESET_BENCH), *map(str, RTL)]
+    if run(command, folder / "iverilog_build.log") != 0:
+        return None
+    log = folder / "reset.log"
+    if run(["vvp", "-n", str(image)], log) != 0:
+        return None
+    try:
+        return parse_reset(log.read_text())
+    except LogError as error:
+        print(error, file=sys.stderr)
+        return None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--only", help="comma-separated case names")
+    parser.add_argument("--standin", action="store_true", help="the bench stand-in in place of the model")
+    parser.add_argument("--jobs", type=int, default=4, help="cases run at once")
+    parser.add_argument("--params", default="model/params", help="folder of the model's CORNER.txt files")
+    args = parser.parse_args(argv)
+
+    folder = ROOT / "build" / "logic"
+    if os.environ.get("SIGNOFF_DIR"):
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "logic"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+
+    names = [case[0] for case in CASES]
+    unknown = [name for name in (args.only.split(",") if args.only else []) if name not in names]
+    if unknown:
+        parser.error("no case " + ", ".join(unknown))
+    selected = set(args.only.split(",")) if args.only else set(names)
+    if "strobe_cut" in selected:
+        selected.add("tt")
+    cases = [case for case in CASES if case[0] in selected]
+    expected = [case[0] for case in cases]
+    params = (ROOT / args.params).resolve()
+    ok = True
+
+    reset_unknowns = reset_test(folder)
+    if reset_unknowns is None:
+        print("reset test did not run", file=sys.stderr)
+        ok = False
+
+    binary = build_bench(folder, args.standin)
+    results, broken = {}, []
+    if binary is None:
+        print("bench build failed", file=sys.stderr)
+        ok = False
+    else:
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            runs = {}
+            for case in cases:
+                if case[0] == "strobe_cut":
+                    runs[case[0]] = pool.submit(run_cut_case, binary, folder, params, runs["tt"], *case)
+                else:
+                    runs[case[0]] = pool.submit(run_case, binary, folder, params, *case)
+            codes = {name: future.result() for name, future in runs.items()}
+        for name in expected:
+            log, code = folder / f"{name}.log", codes[name]
+            try:
+                results[name] = read_case(log, name)
+            except LogError as error:
+                print(error, file=sys.stderr)
+                ok = False
+                continue
+            if code != 0:
+                print(f"{name}: exit code {code}", file=sys.stderr)
+                broken.append(name)
+                results[name]["failures"] += 1
+                ok = False
+            for check in results[name]["failed"]:
+                print(f"{name}: {check} failed", file=sys.stderr)
+
+    for message in cross_checks(results):
+        print(message, file=sys.stderr)
+    failures, count = summary(results, expected, broken)
+    for name in CORNERS:
+        figures = results.get(name, {}).get("figures", {})
+        for key in ("vref_code", "delay_code", "slip", "latency"):
+            if key in figures:
+                print(f"{key}_{name} = {figures[key]}")
+    print(f"failures = {failures}")
+    print(f"cases = {count}")
+    if reset_unknowns is not None:
+        print(f"reset_unknown_outputs = {reset_unknowns}")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,410 @@
+`timescale 1ps/1ps
+// Self-checking bench: sigla_logic around the model, one case a run (+case=NAME)
+module sigla_logic_tb;
+
+  localparam int PERIOD_PS = 4000;
+
+  // register addresses
+  localparam logic [5:0] CTRL = 6'h00, STATUS = 6'h01, CODES = 6'h02, TIMEOUT = 6'h06, EYE = 6'h07,
+                         VWIN = 6'h08, ERRCNT = 6'h09, WORDS = 6'h0A, LATENCY = 6'h0B, STEP = 6'h10,
+                         FAILDQ = 6'h11, MAPS = 6'h20;
+
+  localparam logic [3:0] STATE_FAIL = 4'd10;
+  localparam int FAIL_TIMEOUT_WORDS = 2048;
+
+  logic         clk_ser = 1'b0;
+  logic         rst_n = 1'b0;
+  logic         psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+  logic [5:0]   paddr = 6'd0;
+  logic [15:0]  pwdata = 16'd0;
+  logic [15:0]  prdata;
+  logic         pready;
+  logic [127:0] tx_word = 128'd0;
+  logic         tx_ready;
+  logic [63:0]  ser_data, rx_data;
+  logic         strobe_run, dq_park, rx_en, rx_valid, trained, error;
+  logic [5:0]   vref_code, delay_code;
+  logic [1:0]   hyst_code;
+  logic [7:0]   leg_code;
+
+  always #(PERIOD_PS / 2) clk_ser = !clk_ser;
+
+  sigla_logic logic_top (.*);
+
+`ifdef SIGLA_STANDIN
+  sigla_model_standin model (
+`else
+  sigla_model model (
+`endif
+    .clk_ser, .ser_data, .strobe_run, .dq_park, .rx_en, .vref_code, .delay_code, .hyst_code,
+    .rx_data, .rx_valid
+  );
+
+  // checks and cycle limit
+  int    checks = 0, failures = 0;
+  longint cycle = 0, cycle_limit = 100000;
+  string case_name = "";
+
+  function automatic void check(input string name, input bit ok, input string detail);
+    checks++;
+    if (ok) begin
+      $display("PASS: %s: %s", name, detail);
+    end else begin
+      failures++;
+      $display("FAIL: %s: %s", name, detail);
+    end
+  endfunction
+
+  function automatic void finish_case();
+    $display("DONE: checks = %0d failures = %0d", checks, failures);
+    $finish;
+  endfunction
+
+  always @(posedge clk_ser) begin
+    cycle <= cycle + 1;
+    if (cycle >= cycle_limit) begin
+      check("cycle_limit", 1'b0, $sformatf("still running after %0d cycles", cycle));
+      finish_case();
+    end
+  end
+
+  // APB access
+  task automatic write_register(input logic [5:0] address, input logic [15:0] data);
+    @(posedge clk_ser);
+    psel   <= 1'b1;
+    pwrite <= 1'b1;
+    paddr  <= address;
+    pwdata <= data;
+    @(posedge clk_ser);
+    penable <= 1'b1;
+    @(posedge clk_ser);
+    psel    <= 1'b0;
+    penable <= 1'b0;
+    pwrite  <= 1'b0;
+  endtask
+
+  task automatic read_register(input logic [5:0] address, output logic [15:0] data);
+    @(posedge clk_ser);
+    psel   <= 1'b1;
+    pwrite <= 1'b0;
+    paddr  <= address;
+    @(posedge clk_ser);
+    penable <= 1'b1;
+    #1;
+    data = prdata;
+    @(posedge clk_ser);
+    psel    <= 1'b0;
+    penable <= 1'b0;
+  endtask
+
+  task automatic wait_cycles(input int count);
+    repeat (count) @(posedge clk_ser);
+  endtask
+
+  task automatic reset_logic();
+    rst_n = 1'b0;
+    wait_cycles(8);
+    @(negedge clk_ser);
+    rst_n = 1'b1;
+    wait_cycles(4);
+  endtask
+
+  // start, then wait until the sequencer stops (trained or error)
+  task automatic bring_up(input logic [15:0] control, output longint cycles_taken);
+    longint started;
+    write_register(CTRL, control | 16'h0001);
+    started = cycle;
+    wait_cycles(4);
+    while (!trained && !error) @(posedge clk_ser);
+    cycles_taken = cycle - started;
+  endtask
+
+  // pass maps, the bench's own longest run, and the logic's result
+  logic [63:0] maps [8];
+  logic [63:0] common;
+
+  task automatic read_maps();
+    logic [15:0] data;
+    common = '1;
+    for (int dq = 0; dq < 8; dq++) begin
+      for (int quarter = 0; quarter < 4; quarter++) begin
+        read_register(MAPS + 6'(dq * 4 + quarter), data);
+        maps[dq][quarter*16 +: 16] = data;
+      end
+      common &= maps[dq];
+    end
+  endtask
+
+  function automatic void longest_run(input logic [63:0] map, output int first, output int length);
+    int run_first = 0, run_length = 0;
+    first  = 0;
+    length = 0;
+    for (int code = 0; code < 64; code++) begin
+      if (map[code]) begin
+        if (run_length == 0) run_first = code;
+        run_length++;
+        if (run_length > length) begin
+          length = run_length;
+          first  = run_first;
+        end
+      end else begin
+        run_length = 0;
+      end
+    end
+  endfunction
+
+  // one trained bring-up, checked against the bench's reading of the eye
+  int trained_first, trained_length;
+
+  task automatic check_training();
+    logic [15:0] status, codes, eye, vwin, latency;
+    int vref_low, vref_high, centre;
+    read_register(STATUS, status);
+    read_register(CODES, codes);
+    read_register(EYE, eye);
+    read_register(VWIN, vwin);
+    read_register(LATENCY, latency);
+    read_maps();
+    longest_run(common, trained_first, trained_length);
+    centre    = trained_first + (trained_length - 1) / 2;
+    vref_low  = int'(vwin[5:0]);
+    vref_high = int'(vwin[13:8]);
+
+    $display("vref_code = %0d", codes[5:0]);
+    $display("delay_code = %0d", codes[13:8]);
+    $display("slip = %0d", codes[14]);
+    $display("latency = %0d", latency[3:0]);
+    $display("eye_first = %0d", eye[5:0]);
+    $display("eye_last = %0d", eye[13:8]);
+    $display("vref_low = %0d", vref_low);
+    $display("vref_high = %0d", vref_high);
+    $display("eye_codes = %0d", trained_length);
+    for (int dq = 0; dq < 8; dq++)
+      $display("pass map of DQ %0d: %016h", dq, maps[dq]);
+
+    check("trained", trained && !error && status[0] && status[5:2] == 4'd0,
+          $sformatf("status 0x%04h", status));
+    check("eye_found", trained_length > 0, $sformatf("longest common run %0d codes", trained_length));
+    check("eye_register", int'(eye[5:0]) == trained_first && int'(eye[13:8]) == trained_first + trained_length - 1,
+          $sformatf("EYE %0d..%0d, bench %0d..%0d", eye[5:0], eye[13:8], trained_first,
+                    trained_first + trained_length - 1));
+    check("delay_centred", int'(codes[13:8]) == centre && delay_code == codes[13:8],
+          $sformatf("delay code %0d, centre %0d", codes[13:8], centre));
+    check("vref_centred", vref_low <= 32 && vref_high >= 32 && int'(codes[5:0]) == (vref_low + vref_high) / 2
+          && vref_code == codes[5:0], $sformatf("vref code %0d in %0d..%0d", codes[5:0], vref_low, vref_high));
+    for (int dq = 0; dq < 8; dq++)
+      if (maps[dq] != (maps[dq] | common))
+        check("maps", 1'b0, "common eye wider than a DQ's");
+  endtask
+
+  // the bench's own x^7 + x^6 + 1 check on the captures
+  bit         raw_checking = 1'b0;
+  logic [6:0] raw_history [8];
+  int         raw_bits = 0, raw_errors = 0, raw_ones = 0;
+
+  always @(posedge clk_ser) begin
+    if (raw_checking && rx_valid)
+      for (int dq = 0; dq < 8; dq++)
+        for (int k = 0; k < 8; k++) begin
+          if (raw_bits >= 8 * 8 * 2) begin
+            if (rx_data[dq*8 + k] != (raw_history[dq][5] ^ raw_history[dq][6]))
+              raw_errors++;
+            raw_ones += rx_data[dq*8 + k];
+          end
+          raw_history[dq] = {raw_history[dq][5:0], rx_data[dq*8 + k]};
+          raw_bits++;
+        end
+  end
+
+  // PRBS7 run counted by the logic and by the bench
+  task automatic check_prbs(input int words);
+    logic [15:0] errors, counted;
+    raw_bits   = 0;
+    raw_errors = 0;
+    raw_ones   = 0;
+    raw_checking = 1'b1;
+    wait_cycles(2 * words);
+    raw_checking = 1'b0;
+    read_register(ERRCNT, errors);
+    read_register(WORDS, counted);
+    $display("prbs_words = %0d", int'(counted) * 256);
+    $display("prbs_word_errors = %0d", errors);
+    $display("prbs_bits_checked = %0d", raw_bits);
+    $display("prbs_bit_errors = %0d", raw_errors);
+    check("prbs_run", errors == 16'd0 && int'(counted) >= words / 256 - 1,
+          $sformatf("%0d word errors in %0d x 256 words of 8 DQ", errors, counted));
+    check("prbs_captures", raw_errors == 0 && raw_ones > raw_bits / 4 && raw_bits >= 8 * 16 * (words - 16),
+          $sformatf("%0d of %0d captured bits break x^7 + x^6 + 1", raw_errors, raw_bits));
+  endtask
+
+  // user words from the bench's own source; the bench finds the bit lag on rx_data itself
+  localparam int WINDOW_BITS = 32768;
+  localparam int MAX_LAG = 1024;
+
+  bit        sent [8][WINDOW_BITS];
+  bit        received [8][WINDOW_BITS];
+  bit        received_valid [WINDOW_BITS];
+  bit        recording = 1'b0;
+  longint    window_start = 0;
+  logic [31:0] user_state = 32'h1234_5678;
+
+  always @(posedge clk_ser) begin
+    int base;
+    if (recording) begin
+      base = int'(8 * (cycle - window_start));
+      if (base + 16 < WINDOW_BITS) begin
+        if (tx_ready)
+          for (int dq = 0; dq < 8; dq++)
+            for (int i = 0; i < 16; i++)
+              sent[dq][base + i] = tx_word[dq*16 + i];
+        received_valid[base/8] = rx_valid;
+        for (int dq = 0; dq < 8; dq++)
+          for (int k = 0; k < 8; k++)
+            received[dq][base + k] = rx_data[dq*8 + k];
+      end
+    end
+    if (tx_ready) begin
+      for (int dq = 0; dq < 4; dq++) begin
+        user_state = {user_state[30:0], user_state[31] ^ user_state[21] ^ user_state[1] ^ user_state[0]};
+        user_state = user_state * 32'd1664525 + 32'd1013904223;
+        tx_word[dq*32 +: 32] <= user_state;
+      end
+    end
+  end
+
+  task automatic check_user_words(input int words);
+    int first_word_bit, last_bit, lag [8], mismatches [8], even_lags;
+    logic [15:0] latency;
+    for (int dq = 0; dq < 8; dq++) begin
+      lag[dq] = -1;
+      mismatches[dq] = -1;
+    end
+    window_start = cycle + 1;
+    recording = 1'b1;
+    write_register(CTRL, 16'h0002);
+    wait_cycles(2 * words);
+    recording = 1'b0;
+    write_register(CTRL, 16'h0000);
+
+    // find the first word sent, then the lag with no mismatch at all
+    first_word_bit = 64 * 8;
+    last_bit       = 8 * 2 * words - MAX_LAG - 64;
+    for (int dq = 0; dq < 8; dq++) begin
+      for (int candidate = 0; candidate < MAX_LAG && lag[dq] < 0; candidate++) begin
+        int errors = 0;
+        for (int i = first_word_bit; i < last_bit && errors == 0; i++)
+          if (!received_valid[(i + candidate) / 8] || sent[dq][i] != received[dq][i + candidate])
+            errors++;
+        if (errors == 0) begin
+          lag[dq] = candidate;
+          mismatches[dq] = 0;
+        end
+      end
+    end
+    even_lags = 0;
+    for (int dq = 0; dq < 8; dq++)
+      if (lag[dq] >= 0 && lag[dq] % 2 == 0 && lag[dq] == lag[0])
+        even_lags++;
+    read_register(LATENCY, latency);
+    $display("user_bits_compared = %0d", 8 * (last_bit - first_word_bit));
+    $display("bit_lag = %0d", lag[0]);
+    check("user_words", lag[0] >= 0 && even_lags == 8,
+          $sformatf("lag %0d bits on DQ 0, %0d DQ error-free at one even lag", lag[0], even_lags));
+    check("framed_bit_position", lag[0] >= 0 && lag[0] % 2 == 0,
+          "bit 0 of every word taken by the rising-edge slicer");
+  endtask
+
+  // cases; the PRBS7 run and the bench's own words, in words
+  int run_words = 2048;
+  int user_words = 512;
+
+  initial begin
+    longint cycles_taken;
+    logic [15:0] status, codes, failed;
+
+    if (!$value$plusargs("case=%s", case_name)) begin
+      $display("FAIL: plusargs: no +case=NAME");
+      $display("DONE: checks = 1 failures = 1");
+      $finish;
+    end
+    void'($value$plusargs("cycle_limit=%d", cycle_limit));
+    void'($value$plusargs("run_words=%d", run_words));
+    $display("case = %s", case_name);
+    reset_logic();
+
+    case (case_name)
+      // bring-up at a corner, then PRBS7 and the bench's own words
+      "tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot", "strobe_cut", "late_ui": begin
+        bring_up(16'h0000, cycles_taken);
+        $display("bring_up_cycles = %0d", cycles_taken);
+        check_training();
+        if (case_name == "strobe_cut") begin
+          real shift_ps;
+          shift_ps = 0.0;
+          void'($value$plusargs("strobe_shift_ps=%f", shift_ps));
+          $display("strobe_shift_ps = %0d", $rtoi(shift_ps));
+          check("eye_cut", trained_first == 0 || trained_first + trained_length - 1 == 63,
+                $sformatf("longest run %0d..%0d", trained_first, trained_first + trained_length - 1));
+        end
+        check_prbs(run_words);
+        check_user_words(user_words);
+      end
+
+      // no eye anywhere: error and time-out, parked, within the time-out and the cycle limit
+      "eye_closed", "stuck_low": begin
+        write_register(TIMEOUT, 16'(FAIL_TIMEOUT_WORDS));
+        bring_up(16'h0000, cycles_taken);
+        $display("bring_up_cycles = %0d", cycles_taken);
+        read_register(STATUS, status);
+        read_register(FAILDQ, failed);
+        read_maps();
+        check("error_raised", error && !trained, $sformatf("status 0x%04h", status));
+        check("training_failed", status[3] && status[4] && status[11:8] == STATE_FAIL,
+              $sformatf("status 0x%04h", status));
+        check("time_out_reached", cycles_taken >= 2 * FAIL_TIMEOUT_WORDS && cycles_taken < 3 * FAIL_TIMEOUT_WORDS,
+              $sformatf("%0d cycles from start to stop", cycles_taken));
+        check("parked", dq_park && !strobe_run && !rx_en, "drivers and strobe parked");
+        if (case_name == "eye_closed") begin
+          check("no_pass", common == 64'd0 && failed == 16'h00ff, $sformatf("failed DQ 0x%02h", failed));
+        end else begin
+          check("dead_dq", maps[3] == 64'd0 && failed == 16'h0008,
+                $sformatf("failed DQ 0x%02h, DQ 3 map 0x%016h", failed, maps[3]));
+          check("live_dq", maps[0] != 64'd0 && maps[7] != 64'd0, "the other DQ pass somewhere");
+        end
+      end
+
+      // forced codes, then the code counters pushed past both ends
+      "saturate": begin
+        check("analog_defaults", hyst_code == 2'd3 && leg_code == 8'h7f && pready,
+              $sformatf("hyst code %0d, leg code 0x%02h", hyst_code, leg_code));
+        write_register(CODES, {2'b00, 6'd2, 2'b00, 6'd61});
+        bring_up(16'h0008, cycles_taken);
+        wait_cycles(16);
+        read_register(CODES, codes);
+        check("forced_codes", trained && codes[5:0] == 6'd61 && codes[13:8] == 6'd2,
+              $sformatf("CODES 0x%04h", codes));
+        for (int i = 0; i < 4; i++) begin
+          write_register(STEP, 16'h0001);
+          write_register(STEP, 16'h0008);
+        end
+        read_register(CODES, codes);
+        check("vref_saturates_high", codes[5:0] == 6'd63 && vref_code == 6'd63, $sformatf("vref %0d", codes[5:0]));
+        check("delay_saturates_low", codes[13:8] == 6'd0 && delay_code == 6'd0, $sformatf("delay %0d", codes[13:8]));
+        for (int i = 0; i < 70; i++)
+          write_register(STEP, 16'h0006);
+        read_register(CODES, codes);
+        check("vref_saturates_low", codes[5:0] == 6'd0 && vref_code == 6'd0, $sformatf("vref %0d", codes[5:0]));
+        check("delay_saturates_high", codes[13:8] == 6'd63 && delay_code == 6'd63,
+              $sformatf("delay %0d", codes[13:8]));
+        write_register(STEP, 16'h0009);
+        read_register(CODES, codes);
+        check("one_step_back", codes[5:0] == 6'd1 && codes[13:8] == 6'd62, $sformatf("CODES 0x%04h", codes));
+      end
+
+      default: check("case_name", 1'b0, $sformatf("unknown case %s", case_name));
+    endcase
+
+    finish_case();
+  end
+
+endmodule
