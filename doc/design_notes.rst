@@ -256,3 +256,24 @@ The channel's far-end crosstalk at 1 GHz (-41.2 dB) was first taken as the budge
 term. It gave 21 mV against the plan's 120 mV, because the peak crosstalk of two synchronous
 aggressors depends on their edges, not on the 1 GHz tone. The plan's value stays until a bench
 measures the peak.
+
+Logic
+-----
+
+Icarus 13 does not take unpacked array parameters, so the per-DQ PRBS seeds are one packed 56-bit
+parameter. It also warns on constant part-selects and on ``$error`` inside ``always_ff``, so the
+selects are continuous assigns and the assertion blocks use plain ``always``.
+
+The reset test first reported seven unknown outputs before the first clock edge. The bench started
+``rst_n`` at 0, so there was no falling edge and the asynchronous reset never fired. It now drives
+reset high and then low before the first edge, which tests the asynchronous path.
+
+The training's pass maps were first shifted in, so a retry sweep cut short by its time-out would
+have left them out of step with the codes. They are now written at the current delay code.
+
+A fixed +250 ps strobe shift stopped cutting the eye at the end of the delay range when the
+model's parameters changed. The bench now derives the shift from the tt eye and the model's delay
+table, moving the widest failing band to code 32 so that both passing runs end at the range.
+
+The training itself meets the cut eye of the plan's DR-7 in normal operation: at tt, ``ff_cold``
+and ``ff_hot`` the longest common run already touches code 0 or 63.
