@@ -75,10 +75,10 @@ def main(argv=None):
     folder = work_folder(corner)
     folder.mkdir(parents=True, exist_ok=True)
 
-    from sigla import lane
+    from sigla import lane, model
 
     rate = 2.4e9 if args.bench == "lane24" else 2.0e9
-    default = BLOCKS if args.bench == "blocks" else lane.CODE_BLOCKS
+    default = BLOCKS if args.bench == "blocks" else sorted(set(lane.CODE_BLOCKS) | set(model.MODEL_BLOCKS))
     names = [name for name in args.only.split(",") if name] or default
     unknown = sorted(set(names) - set(BLOCKS))
     if unknown:
@@ -89,9 +89,22 @@ def main(argv=None):
     if failed:
         print(f"blocks failed: {' '.join(failed)}", file=sys.stderr)
         return 1
-    if args.bench != "blocks":
-        edges = lane.clocks(folder / args.bench, rate)
-        show(lane.run(folder / args.bench, figures, rate, edges))
+    if not set(model.MODEL_BLOCKS) <= set(names):
+        return 0
+
+    # the model trains the real logic on parameters from the block runs just made
+    trained = model.run(folder / "model", figures)
+    show(trained)
+    if args.bench == "blocks":
+        return 0
+    if trained["model_trained"] != 1 or trained["train_timeouts"] != 0:
+        print("the logic did not train on the model, so the lane has no codes", file=sys.stderr)
+        return 1
+    codes = {"vref": trained["model_vref_code"], "delay": trained["model_delay_code"], "slip": trained["model_slip"]}
+    edges = lane.clocks(folder / args.bench, rate)
+    show(lane.run(folder / args.bench, figures, rate, edges, trained=codes))
+    if args.bench == "lane":
+        show(model.lane_comparison(folder / "model", figures, folder / args.bench / "run" / "lane.json"))
     return 0
 
 

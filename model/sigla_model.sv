@@ -1,0 +1,333 @@
+// Sigla real-number model of the byte: driver, channel with pads and aggressors, strobe_rx,
+// strobe_delay with strobe_buf, vref_dac, two slicers a DQ and the memory-core capture flip-flops.
+// Each clk_ser edge pushes the next 8 bits of every line, and a line's voltage at any instant is
+// the sum of its step responses from ngspice. The strobe pair crosses the receiver's thresholds to
+// clock the slicers, which decide ahead of time and release their bits once the simulation passes.
+`timescale 1ps / 1fs
+
+module sigla_model (
+  input  logic         clk_ser,
+  input  logic [63:0]  ser_data,
+  input  logic         strobe_run,
+  input  logic         dq_park,
+  input  logic         rx_en,
+  input  logic [5:0]   vref_code,
+  input  logic [5:0]   delay_code,
+  input  logic [1:0]   hyst_code,
+  output logic [63:0]  rx_data,
+  output logic         rx_valid
+);
+  import sigla_model_pkg::*;
+
+  localparam int DQ = 8;
+  localparam int SLOTS = 8;
+  localparam int HISTORY = 64;
+  localparam real SCAN_PS = 8.0;
+
+  // Routing skew of each DQ at the driver input, a ramp across the byte.
+  localparam real SKEW_STEP_PS = 4.0;
+
+  // Pairs of decisions held before rx_data starts, so a moving strobe code cannot drain it.
+  localparam int START_PAIRS = 8;
+
+  // parameters
+  real ui_ps;
+  real dq_low_v;
+  real strobe_low_v;
+  real hysteresis_mv[4];
+  real rx_delay_ps;
+  real rx_dcd_ps;
+  real fall_offset_ps;
+  real overdrive_v;
+  real offset_v;
+  real droop_v;
+  real tcq_ps;
+
+  // failure cases and the margin sweep
+  int stuck_low_dq;
+  bit eye_closed;
+  real strobe_shift_ps;
+  int extra_latency_ui;
+  real aggressor_gain;
+  real margin_shift_ps;
+
+  // lines
+  bit_line dq_line[DQ];
+  bit_line aggressor_left[DQ];
+  bit_line aggressor_right[DQ];
+  bit_line strobe_line;
+  bit_line strobe_aggressor;
+  logic [14:0] aggressor_state[2 * DQ + 1];
+
+  // receive state
+  bit started_lines;
+  real last_edge_ps;
+  real scan_ps;
+  bit strobe_high;
+  real dqs_time[$];
+  bit dqs_rising[$];
+  bit slicer_q[2][DQ];
+  bit slicer_q_before[2][DQ];
+  real slicer_ready_ps[2];
+  bit even_decided;
+  bit even_held;
+  logic [DQ-1:0] even_captured;
+  logic [2*DQ-1:0] pair_bits[$];
+  real pair_time[$];
+  bit reading;
+  logic [31:0] random_state;
+
+  initial begin
+    string path;
+    int eye_closed_case;
+    if (!$value$plusargs("model_params=%s", path)) $fatal(1, "sigla_model: +model_params=PATH is required");
+    load(path);
+
+    ui_ps = need("ui_ps");
+    dq_low_v = need("dq_low_v");
+    strobe_low_v = need("strobe_low_v");
+    hysteresis_mv[0] = need("strobe_hysteresis_code0_mv");
+    hysteresis_mv[1] = need("strobe_hysteresis_code1_mv");
+    hysteresis_mv[2] = need("strobe_hysteresis_code2_mv");
+    hysteresis_mv[3] = need("strobe_hysteresis_top_mv");
+    rx_delay_ps = need("strobe_rx_delay_ps");
+    rx_dcd_ps = need("strobe_rx_dcd_ps");
+    fall_offset_ps = need("delay_fall_insertion_ps") - need("delay_insertion_ps");
+    overdrive_v = need("slicer_min_overdrive_mv") * 1e-3;
+    offset_v = need("slicer_offset_mv") * 1e-3;
+    droop_v = need("vref_droop_mv") * 1e-3;
+    tcq_ps = need("slicer_tcq_ps");
+
+    stuck_low_dq = -1;
+    void'($value$plusargs("stuck_low_dq=%d", stuck_low_dq));
+    eye_closed_case = 0;
+    void'($value$plusargs("eye_closed=%d", eye_closed_case));
+    eye_closed = eye_closed_case != 0;
+    strobe_shift_ps = 0.0;
+    void'($value$plusargs("strobe_shift_ps=%f", strobe_shift_ps));
+    extra_latency_ui = 0;
+    void'($value$plusargs("extra_latency_ui=%d", extra_latency_ui));
+    aggressor_gain = 1.0;
+    void'($value$plusargs("aggressor_gain=%f", aggressor_gain));
+    margin_shift_ps = 0.0;
+    if (extra_latency_ui < 0) $fatal(1, "sigla_model: extra_latency_ui must not be negative");
+
+    for (int line = 0; line <= 2 * DQ; line++) aggressor_state[line] = 15'(16'h1234 + 16'h0b5d * line) | 15'd1;
+    random_state = 32'h2545f491;
+    started_lines = 0;
+    strobe_high = 0;
+    even_decided = 0;
+    even_held = 0;
+    reading = 0;
+    rx_data = '0;
+    rx_valid = 1'b0;
+  end
+
+  // PRBS15 aggressors, x^15 + x^14 + 1
+  function automatic bit aggressor_bit(int line);
+    bit next;
+    next = aggressor_state[line][14] ^ aggressor_state[line][13];
+    aggressor_state[line] = {aggressor_state[line][13:0], next};
+    return next;
+  endfunction
+
+  // xorshift32 for decisions inside the least overdrive
+  function automatic bit random_bit();
+    random_state ^= random_state << 13;
+    random_state ^= random_state >> 17;
+    random_state ^= random_state << 5;
+    return random_state[0];
+  endfunction
+
+  function automatic real skew_ps(int dq);
+    return SKEW_STEP_PS * (dq - (DQ - 1) / 2.0);
+  endfunction
+
+  function automatic void start_lines(real first_slot_ps);
+    for (int dq = 0; dq < DQ; dq++) begin
+      dq_line[dq] = new(HISTORY, first_slot_ps + skew_ps(dq) + extra_latency_ui * ui_ps, ui_ps, DQ_RISE, DQ_FALL,
+                        1.0, 1'b0);
+      aggressor_left[dq] = new(HISTORY, dq_line[dq].origin_ps, ui_ps, XTALK_A1, -1, aggressor_gain, 1'b0);
+      aggressor_right[dq] = new(HISTORY, dq_line[dq].origin_ps, ui_ps, XTALK_A2, -1, aggressor_gain, 1'b0);
+    end
+    strobe_line = new(HISTORY, first_slot_ps, ui_ps, STROBE_RISE, STROBE_FALL, 1.0, 1'b0);
+    strobe_aggressor = new(HISTORY, first_slot_ps, ui_ps, XTALK_A3, -1, aggressor_gain, 1'b0);
+    scan_ps = first_slot_ps;
+    last_edge_ps = first_slot_ps;
+  endfunction
+
+  // slicer input and the strobe pair's differential at the receive pads
+  function automatic real slicer_input(int dq, real t_ps);
+    if (dq == stuck_low_dq) return 0.0;
+    return dq_low_v + dq_line[dq].value(t_ps) + aggressor_left[dq].value(t_ps) + aggressor_right[dq].value(t_ps);
+  endfunction
+
+  function automatic real strobe_differential(real t_ps);
+    return strobe_low_v + strobe_line.value(t_ps) + strobe_aggressor.value(t_ps);
+  endfunction
+
+  function automatic real threshold_v();
+    return vref_mv[vref_code] * 1e-3 - droop_v + offset_v;
+  endfunction
+
+  function automatic bit decide(int dq, real t_ps);
+    real overdrive;
+    overdrive = eye_closed ? 0.0 : slicer_input(dq, t_ps) - threshold_v();
+    if (overdrive >= overdrive_v) return 1'b1;
+    if (overdrive <= -overdrive_v) return 1'b0;
+    return random_bit();
+  endfunction
+
+  // strobe_rx output edge to the slicer clock pin through strobe_delay and strobe_buf. The code
+  // table is the rising one; the falling edge, which clocks the odd slicer, keeps the tables'
+  // difference at code 0 and takes the strobe_rx duty-cycle error as a delay.
+  function automatic real clock_delay_ps(bit rising);
+    real delay;
+    delay = rx_delay_ps + delay_ps[delay_code] + strobe_shift_ps + margin_shift_ps;
+    if (!rising) delay += rx_dcd_ps + fall_offset_ps;
+    return delay;
+  endfunction
+
+  // strobe_rx: thresholds at +-hysteresis/2 on the pair, scanned up to the pushed bits. The scan
+  // steps SCAN_PS and looks again at every picosecond of a step that crosses, so a runt shorter
+  // than a step is not seen.
+  function automatic void scan_strobe();
+    real half_v;
+    real threshold;
+    real previous_v;
+    real now;
+    real fine_ps;
+    half_v = hysteresis_mv[hyst_code] * 0.5e-3;
+    while (scan_ps + SCAN_PS < strobe_line.horizon()) begin
+      if (!rx_en) begin
+        if (strobe_high) begin
+          strobe_high = 0;
+          dqs_time.push_back(scan_ps + clock_delay_ps(1'b0));
+          dqs_rising.push_back(1'b0);
+        end
+        scan_ps += SCAN_PS;
+        continue;
+      end
+      threshold = strobe_high ? -half_v : half_v;
+      now = strobe_differential(scan_ps + SCAN_PS);
+      if (strobe_high ? now < threshold : now > threshold) begin
+        fine_ps = scan_ps;
+        previous_v = strobe_differential(fine_ps);
+        now = strobe_differential(fine_ps + 1.0);
+        while (strobe_high ? now >= threshold : now <= threshold) begin
+          fine_ps += 1.0;
+          previous_v = now;
+          now = strobe_differential(fine_ps + 1.0);
+        end
+        strobe_high = !strobe_high;
+        dqs_time.push_back(fine_ps + (threshold - previous_v) / (now - previous_v) + clock_delay_ps(strobe_high));
+        dqs_rising.push_back(strobe_high);
+      end
+      scan_ps += SCAN_PS;
+    end
+  endfunction
+
+  function automatic real data_horizon();
+    real horizon;
+    horizon = dq_line[0].horizon();
+    for (int dq = 1; dq < DQ; dq++)
+      if (dq_line[dq].horizon() < horizon) horizon = dq_line[dq].horizon();
+    return horizon;
+  endfunction
+
+  // Each slicer's flip-flop is clocked by the opposite strobe edge and takes the decision before
+  // the latest one when clock-to-q has not elapsed. A pair is complete when the odd bit is taken.
+  // A delay code that steps back by more than an edge spacing would reorder edges, and the
+  // overtaken one is dropped, as the line would swallow it.
+  function automatic void slicer_edge(real t_ps, bit rising);
+    int side;
+    logic [DQ-1:0] taken;
+    side = rising ? 0 : 1;
+    if (t_ps <= last_edge_ps) return;
+    last_edge_ps = t_ps;
+
+    // capture of the other slicer
+    for (int dq = 0; dq < DQ; dq++)
+      taken[dq] = slicer_ready_ps[1 - side] <= t_ps ? slicer_q[1 - side][dq] : slicer_q_before[1 - side][dq];
+    if (rising && even_held) begin
+      pair_bits.push_back({taken, even_captured});
+      pair_time.push_back(t_ps);
+      even_held = 0;
+    end
+    if (!rising && even_decided) begin
+      even_captured = taken;
+      even_held = 1;
+    end
+
+    // decision of this slicer
+    for (int dq = 0; dq < DQ; dq++) begin
+      slicer_q_before[side][dq] = slicer_q[side][dq];
+      slicer_q[side][dq] = decide(dq, t_ps);
+    end
+    slicer_ready_ps[side] = t_ps + tcq_ps;
+    even_decided = rising;
+  endfunction
+
+  function automatic void decide_ready();
+    while (dqs_time.size() > 0 && dqs_time[0] < data_horizon()) begin
+      slicer_edge(dqs_time[0], dqs_rising[0]);
+      void'(dqs_time.pop_front());
+      void'(dqs_rising.pop_front());
+    end
+  endfunction
+
+  // transmit: slot k of this edge's data leaves one clk_ser period later plus k UI
+  always @(posedge clk_ser) begin
+    real now_ps;
+    now_ps = $realtime;
+    if ($isunknown({ser_data, strobe_run, dq_park, rx_en, vref_code, delay_code, hyst_code}))
+      $fatal(1, "sigla_model: unknown input at %0t", $time);
+    if (!started_lines) begin
+      start_lines(now_ps + SLOTS * ui_ps);
+      started_lines = 1;
+    end else if (now_ps < strobe_line.horizon() - SLOTS * ui_ps - 1.0
+                 || now_ps > strobe_line.horizon() - SLOTS * ui_ps + 1.0)
+      $fatal(1, "sigla_model: clk_ser period differs from %0.1f ps", SLOTS * ui_ps);
+
+    for (int slot = 0; slot < SLOTS; slot++) begin
+      for (int dq = 0; dq < DQ; dq++) begin
+        dq_line[dq].push(!dq_park && ser_data[dq * SLOTS + slot]);
+        aggressor_left[dq].push(aggressor_bit(2 * dq));
+        aggressor_right[dq].push(aggressor_bit(2 * dq + 1));
+      end
+      strobe_line.push(strobe_run && slot % 2 == 0);
+      strobe_aggressor.push(aggressor_bit(2 * DQ));
+    end
+
+    scan_strobe();
+    decide_ready();
+  end
+
+  // receive: four pairs a clk_ser cycle once enough are held, k = 0 the earliest even decision
+  always @(posedge clk_ser) begin
+    int ready;
+    ready = 0;
+    for (int i = 0; i < pair_time.size(); i++)
+      if (pair_time[i] <= $realtime) ready++;
+    if (!reading && ready >= START_PAIRS) reading = 1;
+    if (reading && ready >= SLOTS / 2) begin
+      for (int pair = 0; pair < SLOTS / 2; pair++) begin
+        for (int dq = 0; dq < DQ; dq++) begin
+          rx_data[dq * SLOTS + 2 * pair] <= pair_bits[0][dq];
+          rx_data[dq * SLOTS + 2 * pair + 1] <= pair_bits[0][DQ + dq];
+        end
+        void'(pair_bits.pop_front());
+        void'(pair_time.pop_front());
+      end
+      rx_valid <= 1'b1;
+    end else begin
+      if (reading) begin
+        pair_bits.delete();
+        pair_time.delete();
+      end
+      reading = 0;
+      rx_valid <= 1'b0;
+    end
+  end
+
+endmodule
