@@ -277,3 +277,26 @@ table, moving the widest failing band to code 32 so that both passing runs end a
 
 The training itself meets the cut eye of the plan's DR-7 in normal operation: at tt, ``ff_cold``
 and ``ff_hot`` the longest common run already touches code 0 or 63.
+
+Model
+-----
+
+The step responses first came from one deck with seven copies of the channel, which hit a
+singular matrix at a driver leg's gate and took 144 s with a 1 ps step limit. They now come from a
+DQ deck and a strobe deck with a 5 ps limit (22 s and 12 s). A singular matrix is accepted there
+only when the log shows that gmin or source stepping completed.
+
+The harness first counted 50% errors with ``+extra_latency_ui=1`` while the logic counted none:
+its free-running PRBS7 reference had lost step when training set the slip. The checker now
+relocks before every count. When the link never came up it reported no errors in no bits; every
+cycle now counts eight bits a DQ, and a cycle without ``rx_valid`` counts them all as errors.
+
+A large step back in delay code can make a strobe edge overtake the one before it, which first
+stopped the model. The overtaken edge is dropped, as the line would swallow it.
+
+Once the delay table was measured through ``strobe_buf``, adding the buffer's own delay counted it
+twice. The model now takes the table alone, and the odd slicer's clock follows the difference of
+the falling and rising insertion delays rather than the unsigned duty-cycle error.
+
+Scanning the strobe pair's threshold crossings every 1 ps made one harness run take 62 s. It scans
+in 8 ps steps and refines to 1 ps where a step crosses (7 to 10 s a run).
