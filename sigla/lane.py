@@ -189,8 +189,9 @@ def run(folder, blocks, rate, edges, trained=None, standins=()):
     (lane_folder / "stimulus.spice").write_text(text)
     stressed = stress_probes()
     vectors = sorted({name for vector, _ in stressed.values() for name in vector.values()} - {"0"})
+    # quit ends the last control block, or batch ngspice runs the deck's .tran a second time
     (lane_folder / "probes.spice").write_text(
-        ".control\n" + continued("wrdata stress.txt " + " ".join(f"v({name})" for name in vectors)) + "\n.endc\n")
+        ".control\n" + continued("wrdata stress.txt " + " ".join(f"v({name})" for name in vectors)) + "\nquit\n.endc\n")
     spice.run_deck("benches/lane.sp", lane_folder, standins=standins)
 
     figures = analyse(lane_folder, bits, slip, launch, ui, vdd)

@@ -1,5 +1,5 @@
 * Slicer: NMOS-input StrongARM with boosted tail and NAND SR latch
-.subckt slicer inp inn clk q qb vdd vss
+.subckt slicer inp inn clk q qb vdd vss copies=1
 
 * clocked tail and input pair
 * The tail source sits on boost, which is kicked below vss when clk rises. That lifts
@@ -27,20 +27,25 @@ Xpre_mn mid_n clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u
 * low decision after a high one was lost at VREF 0.34 V.
 Xclk_p clk_b clk vdd vdd sg13_lv_pmos w=2u l=0.13u
 Xclk_n clk_b clk vss vss sg13_lv_nmos w=2u l=0.13u
-Xboost boost clk_b cap_cmim w=5.16u l=5.16u
+* ngspice does not multiply the kit's MIM by an instance's m, so an instance that stands
+* for several slicers (m=7) passes their number as copies to keep its boost charge.
+Xboost boost clk_b cap_cmim w=5.16u l={5.16u*copies}
 Xboost_reset boost clk_b vss vss sg13_lv_nmos w=2u l=0.13u
 
 * NAND SR latch, q = 1 when set_b falls
 * The feedback NMOS are wide to speed the second gate of the falling edge, and the
 * feedback PMOS are small to keep the pull-up fight short.
+* set_b and reset_b swing about 0.2 V below vss, so their devices sit at the bottom of the
+* stacks. At the top they pushed the floating stack node to -0.35 V at ff_cold, past the
+* kit's 1.6 V on the drain of the device above.
 Xq_ps q set_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 Xq_pf q qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-Xq_ns q set_b q_stack vss sg13_lv_nmos w=0.8u l=0.13u
-Xq_nf q_stack qb vss vss sg13_lv_nmos w=1.5u l=0.13u
+Xq_nf q qb q_stack vss sg13_lv_nmos w=1.5u l=0.13u
+Xq_ns q_stack set_b vss vss sg13_lv_nmos w=0.8u l=0.13u
 Xqb_pr qb reset_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 Xqb_pf qb q vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-Xqb_nr qb reset_b qb_stack vss sg13_lv_nmos w=0.8u l=0.13u
-Xqb_nf qb_stack q vss vss sg13_lv_nmos w=1.5u l=0.13u
+Xqb_nf qb q qb_stack vss sg13_lv_nmos w=1.5u l=0.13u
+Xqb_nr qb_stack reset_b vss vss sg13_lv_nmos w=0.8u l=0.13u
 
 * estimated wiring
 cw_tail tail vss 1f

@@ -1,14 +1,18 @@
 import math
+import pathlib
 
 import pytest
 
 from sigla.blocks import slicer
 
+CASES = pathlib.Path(__file__).parent / "cases"
+
 
 def bench(**override):
     figures = {"tcq_rise": 180e-12, "tcq_fall": 230e-12, "supply_level": 1.2, "supply_charge": -200e-15,
                "clk_charge": 12e-15, "inn_max": 0.603, "inn_min": 0.598,
-               "captured_low1": 0.0, "captured_high": 1.2, "captured_low2": 0.0}
+               "captured_low1": 0.0, "captured_high": 1.2, "captured_low2": 0.0,
+               "stress_tail": 1.41, "stress_set": 1.38, "stress_reset": 1.37}
     figures.update(override)
     return figures
 
@@ -75,31 +79,77 @@ def test_missing_figures_raise():
         slicer.captured(partial)
 
 
-def fake_sim(wrong_vref=None, least_mv=None):
-    def sim(deck, tag, params=None, may_fail=()):
+class FakeSim:
+    """Stands in for the runner; every run writes one of the cases as its log."""
+
+    def __init__(self, folder, wrong_vref=None, least_mv=None, log="slicer_soa_clean.log"):
+        self.folder = pathlib.Path(folder)
+        self.wrong_vref = wrong_vref
+        self.least_mv = least_mv
+        self.log = log
+
+    def __call__(self, deck, tag, params=None, may_fail=()):
         overdrive_mv = (params["vhigh"] - params["vref"]) * 1e3
         figures = bench()
-        if params["vref"] == wrong_vref and params["vlow"] == slicer.DATA_LOW:
+        if params["vref"] == self.wrong_vref and params["vlow"] == slicer.DATA_LOW:
             figures["captured_low2"] = 1.2
-        if tag.startswith("sense_") and (least_mv is None or overdrive_mv < least_mv):
+        if tag.startswith("sense_") and (self.least_mv is None or overdrive_mv < self.least_mv):
             del figures["tcq_fall"]
+        self.path(tag, "run.log").parent.mkdir(parents=True, exist_ok=True)
+        self.path(tag, "run.log").write_text((CASES / self.log).read_text())
         return figures
-    return sim
+
+    def path(self, tag, name):
+        return self.folder / tag / name
 
 
-def test_measure_reports_search_and_decisions():
-    results = slicer.measure(fake_sim(least_mv=20.0))
+def test_measure_reports_search_and_decisions(tmp_path):
+    results = slicer.measure(FakeSim(tmp_path, least_mv=20.0))
     assert results["slicer_decision_errors"] == 0
     assert results["slicer_overdrive_search_failed"] == 0
     assert 20.0 <= results["slicer_min_overdrive_mv"] <= 20.0 + 100.0 / 128
     assert results["slicer_tcq_full_ps"] == pytest.approx(230.0)
 
 
-def test_measure_flags_failures_without_figures():
-    results = slicer.measure(fake_sim(wrong_vref=slicer.LOW_VREF))
+def test_measure_flags_failures_without_figures(tmp_path):
+    results = slicer.measure(FakeSim(tmp_path, wrong_vref=slicer.LOW_VREF))
     assert results["slicer_overdrive_search_failed"] == 1
     assert "slicer_min_overdrive_mv" not in results
     assert results["slicer_decision_errors"] == 1
     assert "slicer_tcq_full_ps" not in results
     assert "slicer_tcq_low_vref_ps" not in results
     assert results["slicer_tcq_high_vref_ps"] == pytest.approx(230.0)
+
+
+def test_soa_counts_transient_warnings_of_the_slicer_only():
+    # two warnings in the operating point's iterations are left out, the kit flip-flop is apart
+    assert slicer.soa_warnings_in(CASES / "slicer_soa_clean.log", ["xslicer"]) == (0, 0)
+    assert slicer.soa_warnings_in(CASES / "slicer_soa_three.log", ["xslicer"]) == (3, 1)
+    assert slicer.soa_warnings_in(CASES / "slicer_soa_three.log", ["xcapture"]) == (1, 3)
+
+
+@pytest.mark.parametrize("name", ["slicer_soa_garbled.log", "slicer_soa_no_switch.log",
+                                  "slicer_soa_switch_off.log", "slicer_soa_truncated.log", "no_such.log"])
+def test_soa_unreadable_log_fails(name):
+    with pytest.raises(ValueError):
+        slicer.soa_warnings_in(CASES / name, ["xslicer"])
+
+
+def test_measure_sums_soa_warnings_over_runs(tmp_path):
+    healthy = slicer.measure(FakeSim(tmp_path, least_mv=20.0))
+    assert healthy["slicer_soa_warnings"] == 0
+    assert healthy["slicer_stress_peak_v"] == pytest.approx(1.41)
+    stressed = slicer.measure(FakeSim(tmp_path, least_mv=20.0, log="slicer_soa_three.log"))
+    runs = stressed["slicer_soa_runs"]
+    assert runs == 4 + slicer.SEARCH_STEPS + 1
+    assert stressed["slicer_soa_warnings"] == 3 * runs
+    assert stressed["slicer_soa_bench_warnings"] == runs
+    with pytest.raises(ValueError):
+        slicer.measure(FakeSim(tmp_path, least_mv=20.0, log="slicer_soa_garbled.log"))
+
+
+def test_peak_stress_takes_the_largest_either_order():
+    assert slicer.peak_stress_v(bench(stress_tail=1.52, stress_set=1.44)) == pytest.approx(1.52)
+    assert slicer.peak_stress_v(bench(stress_tail=1.44, stress_reset=1.52)) == pytest.approx(1.52)
+    with pytest.raises(ValueError):
+        slicer.peak_stress_v({"stress_tail": 1.5, "stress_set": 1.4})

@@ -1,8 +1,13 @@
 import math
+import pathlib
 
+import numpy
 import pytest
 
+from sigla import measure
 from sigla.blocks import vref_dac
+
+CASES = pathlib.Path(__file__).parent / "cases"
 
 
 def ramp(start=350.0, step=7.8):
@@ -82,11 +87,18 @@ def test_nan_raises():
 
 
 class FakeSim:
-    """Stands in for the runner with fixed deck outputs."""
+    """Stands in for the runner with fixed deck outputs and synthetic byte waveforms."""
 
-    def __init__(self, idle_mv):
+    def __init__(self, idle_mv, folder, log="slicer_soa_clean.log", odd_inverted=False):
         self.idle_mv = idle_mv
+        self.odd_inverted = odd_inverted
+        self.byte_runs = []
+        self.folder = pathlib.Path(folder)
+        self.log = log
         self.params = None
+
+    def path(self, tag, name):
+        return self.folder / tag / name
 
     def __call__(self, deck, tag, params=None):
         if tag == "codes":
@@ -94,17 +106,183 @@ class FakeSim:
             figures.update(vref_supply_mv=1200.0, vref_current_ua=118.0, vref_off_current_na=16.0,
                            vref_top_switch_pct=0.05, vref_bottom_switch_pct=0.04, vref_idle_mv=self.idle_mv)
             return figures
+        if tag.startswith("byte_"):
+            stimulus = self.path(tag, "stimulus.spice").read_text()
+            falling = "code5_source 0 pwl( 0 {vdd}" in stimulus
+            self.byte_runs.append(tag)
+            byte_waves(self.path(tag, "vref_byte.txt"), tag, falling, self.odd_inverted)
+            self.path(tag, "run.log").write_text((CASES / self.log).read_text())
+            return {"soa_switch": 1.0, "supply_level": VDD}
         self.params = params
         return {"vref_wake_ns": 33.0, "vref_step_away_ns": 36.0, "vref_step_back_ns": 38.0}
 
+VDD = 1.2
+STEP = 5e-12
 
-def test_measure_picks_far_wake_code_and_slower_step():
-    high_idle = FakeSim(idle_mv=700.0)
+
+def clocks(time, edge=50e-12, delay=0.2e-9):
+    """Both strobe phases, rising through VDD/2 at delay + edge/2 + k ns and half a period later."""
+    phase = numpy.mod(time - delay, vref_dac.PERIOD)
+    half = vref_dac.PERIOD / 2
+    rising = numpy.clip(phase / edge, 0, 1)
+    falling = numpy.clip((phase - half) / edge, 0, 1)
+    even = VDD * (rising - falling)
+    return even, VDD - even
+
+
+def held_vref(time, dc, even_offset, odd_offset):
+    """VREF that sits at dc + even_offset while the even slicer decides and dc + odd_offset
+    while the odd one does."""
+    phase = numpy.mod(time, vref_dac.PERIOD)
+    return numpy.where(phase < vref_dac.PERIOD / 2, dc + even_offset, dc + odd_offset)
+
+
+def test_spread_and_droop_known_answer():
+    time = numpy.arange(0, 40e-9, STEP)
+    even, odd = clocks(time)
+    instants = vref_dac.decisions(time, even, odd, VDD, 5e-9, 35e-9)
+    assert instants.size == 60
+    assert instants[0] == pytest.approx(5.225e-9, abs=1e-12)
+
+    sagging = held_vref(time, 0.6, -0.006, -0.002)
+    spread, droop = vref_dac.spread_and_droop_mv(time, sagging, instants, 0.6)
+    assert spread == pytest.approx(4.0, abs=1e-6)
+    assert droop == pytest.approx(4.0, abs=1e-6)
+
+    rising = held_vref(time, 0.6, 0.002, 0.006)
+    spread, droop = vref_dac.spread_and_droop_mv(time, rising, instants, 0.6)
+    assert spread == pytest.approx(4.0, abs=1e-6)
+    assert droop == pytest.approx(-4.0, abs=1e-6)
+
+
+def test_swapped_phases_give_the_same_decisions():
+    time = numpy.arange(0, 20e-9, STEP)
+    even, odd = clocks(time)
+    forward = vref_dac.decisions(time, even, odd, VDD, 2e-9, 18e-9)
+    backward = vref_dac.decisions(time, odd, even, VDD, 2e-9, 18e-9)
+    assert numpy.allclose(forward, backward)
+    assert numpy.allclose(numpy.diff(forward), vref_dac.PERIOD / 2)
+
+
+def exponential_step(time, start, final, step_at, tau):
+    after = time >= step_at
+    vref = numpy.full(time.shape, start)
+    vref[after] = final + (start - final) * numpy.exp(-(time[after] - step_at) / tau)
+    return vref
+
+
+def expected_settle_ns(amplitude, tau, band, period=vref_dac.PERIOD):
+    # the trailing one-period average of amplitude * exp(-t / tau) falls below band at this t
+    return tau * numpy.log(amplitude * tau / period * (numpy.exp(period / tau) - 1) / band) * 1e9
+
+
+@pytest.mark.parametrize("start, final", [(0.35, 0.85), (0.85, 0.35)])
+def test_settle_known_answer_both_directions(start, final):
+    time = numpy.arange(0, 120e-9, STEP)
+    lsb = 0.5 / 63
+    vref = exponential_step(time, start, final, 10e-9, 6e-9)
+    # ripple at the clock period averages out over one period
+    vref = vref + 0.002 * numpy.sign(numpy.sin(2 * numpy.pi * time / vref_dac.PERIOD))
+    found = vref_dac.settle_ns(time, vref, 10e-9, 110e-9, lsb)
+    assert found == pytest.approx(expected_settle_ns(0.5, 6e-9, lsb / 2), abs=0.05)
+
+    slower = vref_dac.settle_ns(time, exponential_step(time, start, final, 10e-9, 9e-9), 10e-9, 110e-9, lsb)
+    assert slower == pytest.approx(expected_settle_ns(0.5, 9e-9, lsb / 2), abs=0.05)
+    assert slower > found * 1.4
+
+
+def test_settle_fails_when_still_moving():
+    time = numpy.arange(0, 60e-9, STEP)
+    vref = exponential_step(time, 0.35, 0.85, 10e-9, 20e-9)
+    with pytest.raises(ValueError):
+        vref_dac.settle_ns(time, vref, 10e-9, 55e-9, 0.5 / 63)
+
+
+def test_settle_and_spread_reject_bad_input():
+    time = numpy.arange(0, 60e-9, STEP)
+    vref = exponential_step(time, 0.35, 0.85, 10e-9, 5e-9)
+    with pytest.raises(ValueError):
+        vref_dac.settle_ns(time, vref, 10e-9, 80e-9, 0.5 / 63)
+    with pytest.raises(ValueError):
+        vref_dac.settle_ns(time, vref, 10e-9, 55e-9, 0.0)
+    broken = vref.copy()
+    broken[100] = numpy.nan
+    with pytest.raises(ValueError):
+        vref_dac.settle_ns(time, broken, 10e-9, 55e-9, 0.5 / 63)
+    even, odd = clocks(time)
+    instants = vref_dac.decisions(time, even, odd, VDD, 5e-9, 50e-9)
+    with pytest.raises(ValueError):
+        vref_dac.spread_and_droop_mv(time, broken, instants, 0.6)
+    with pytest.raises(ValueError):
+        vref_dac.decisions(time, numpy.zeros_like(time), numpy.zeros_like(time), VDD, 5e-9, 50e-9)
+
+
+def byte_waves(path, tag, falling, odd_inverted=False):
+    """A byte run: VREF at its operating point of 603.8 mV at time 0 and then held 6 and 2 mV
+    under it at the two phases' decisions, or a full-scale exponential code step (tau 6 ns
+    rising, 7 ns falling),
+    and slicer outputs that follow the PRBS7 bits."""
+    spread_stop = vref_dac.SPREAD_START + vref_dac.SPREAD_BITS * vref_dac.UI + 0.5e-9
+    stop = spread_stop if tag == "byte_spread" else vref_dac.STEP_AT + vref_dac.STEP_HOLD
+    time = numpy.linspace(0, stop, int(round(stop / STEP)) + 1)
+    even, odd = clocks(time)
+    if tag == "byte_spread":
+        vref = held_vref(time, 0.6038, -0.006, -0.002)
+        vref[0] = 0.6038
+    elif falling:
+        vref = exponential_step(time, 0.8468, 0.353, vref_dac.STEP_AT, 7e-9)
+    else:
+        vref = exponential_step(time, 0.353, 0.8468, vref_dac.STEP_AT, 6e-9)
+    bits = measure.prbs(7, int(stop / vref_dac.UI) + 2 + vref_dac.PATTERN_OFFSET)[vref_dac.PATTERN_OFFSET:]
+
+    # each output takes its bit 50 ps after its own decision and holds it
+    q_even, q_odd = numpy.zeros(time.shape), numpy.zeros(time.shape)
+    decided = numpy.floor((time - 0.25e-9) / vref_dac.UI).astype(int)
+    for index in range(decided.max() + 1):
+        output = q_even if index % 2 == 0 else q_odd
+        output[decided >= index] = VDD * (bits[index] ^ (odd_inverted and index % 2 == 1))
+
+    columns = [vref, even, odd, even, even, q_even, q_odd, numpy.full(time.shape, -470e-6)]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    numpy.savetxt(path, numpy.column_stack([column for wave in columns for column in (time, wave)]))
+
+
+def test_measure_picks_far_wake_code_and_slower_step(tmp_path):
+    high_idle = FakeSim(700.0, tmp_path)
     figures = vref_dac.measure(high_idle)
     assert high_idle.params == {"start_high": 0}
     assert figures["vref_settle_ns"] == pytest.approx(38.0)
     assert figures["vref_codes"] == 64
 
-    low_idle = FakeSim(idle_mv=400.0)
+    low_idle = FakeSim(400.0, tmp_path)
     vref_dac.measure(low_idle)
     assert low_idle.params == {"start_high": 1}
+
+
+def test_measure_byte_figures(tmp_path):
+    figures = vref_dac.measure(FakeSim(700.0, tmp_path))
+    assert figures["vref_spread_mv"] == pytest.approx(4.0, abs=1e-3)
+    assert figures["vref_droop_mv"] == pytest.approx(4.0, abs=1e-3)
+    lsb = 7.8e-3
+    # without the byte, the falling step (38 ns) was the slower one, so both directions run
+    assert figures["vref_byte_steps"] == 2
+    assert figures["vref_step_rise_ns"] == 36.0 and figures["vref_step_fall_ns"] == 38.0
+    assert figures["vref_settle_byte_ns"] == pytest.approx(expected_settle_ns(0.4938, 7e-9, lsb / 2), abs=0.3)
+
+    rising_only = vref_dac.measure(FakeSim(400.0, tmp_path / "low"))
+    assert rising_only["vref_byte_steps"] == 1
+    assert rising_only["vref_settle_byte_ns"] == pytest.approx(expected_settle_ns(0.4938, 6e-9, lsb / 2), abs=0.1)
+    assert figures["vref_byte_decision_errors"] == 0
+    assert figures["vref_byte_soa_warnings"] == 0
+    assert figures["vref_byte_dac_current_ua"] == pytest.approx(470.0)
+
+
+def test_measure_byte_fails_on_a_garbled_log(tmp_path):
+    with pytest.raises(ValueError):
+        vref_dac.measure(FakeSim(700.0, tmp_path, log="slicer_soa_garbled.log"))
+
+
+def test_measure_counts_wrong_byte_decisions(tmp_path):
+    # every odd decision in the 64-decision window is wrong
+    figures = vref_dac.measure(FakeSim(700.0, tmp_path, odd_inverted=True))
+    assert figures["vref_byte_decision_errors"] == 32

@@ -1,6 +1,10 @@
-"""Slicer figures: clock-to-q, least overdrive, clock load, energy and kickback."""
+"""Slicer figures: clock-to-q, least overdrive, clock load, energy, kickback and device stress."""
+
+import pathlib
+import re
 
 from sigla import measure as measurement
+from sigla import spice
 
 CELLS = ["slicer"]
 
@@ -16,6 +20,14 @@ DATA_HIGH = 1.1
 # so it lies within SEARCH_HIGH_MV / 2**SEARCH_STEPS above the true edge.
 SEARCH_HIGH_MV = 100.0
 SEARCH_STEPS = 7
+
+
+# The kit's PSP models print one of these for every device evaluation past 1.6 V when
+# SWSOA=1, for example "OSDI(debug) n.xslicer.xtail.nsg13_lv_nmos: PSP103VA: Vgd=1.63 has
+# exceeded Vgd_max=1.6".
+SOA_WARNING = re.compile(r"^OSDI\(debug\)\s+(\S+):\s+\S+:\s+(V[gdsb]{2})=([-+0-9.eE]+) has exceeded "
+                         r"(V[gdsb]{2})_max=([0-9.eE+-]+)\s*$", re.IGNORECASE)
+TRANSIENT_START = "Initial Transient Solution"
 
 
 def figure(figures, name):
@@ -62,6 +74,47 @@ def clk_cap_ff(figures):
     return figure(figures, "clk_charge") / figure(figures, "supply_level") * 1e15
 
 
+def soa_warnings(log, instances):
+    """Safe-operating warnings printed while the transient ran, counted for devices under the
+    named instances (the IP's) and for all others (the bench's kit cells).
+
+    The operating point's Newton iterations try voltages of several volts and print warnings
+    of their own, so the count starts at the transient's first point, which evaluates every
+    device again at the operating point."""
+    lines = log.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip() == TRANSIENT_START]
+    if len(starts) != 1:
+        raise measurement.MeasureError(f"log holds {len(starts)} transient starts, expected 1")
+    if measurement.figure(spice.parse_figures(log), "soa_switch", "slicer log") != 1:
+        raise measurement.MeasureError("the safe-operating check was off in this run")
+    prefixes = tuple(f"n.{name.lower()}." for name in instances)
+    own = others = 0
+    for line in lines[starts[0] + 1:]:
+        if "osdi" not in line.lower() and "exceed" not in line.lower():
+            continue
+        match = SOA_WARNING.match(line.strip())
+        if not match or match.group(2).lower() != match.group(4).lower():
+            raise measurement.MeasureError(f"unreadable safe-operating warning: {line.strip()!r}")
+        float(match.group(3))
+        if match.group(1).lower().startswith(prefixes):
+            own += 1
+        else:
+            others += 1
+    return own, others
+
+
+def peak_stress_v(figures):
+    """Largest gate-source voltage on the tail device and the latch PMOS."""
+    return max(figure(figures, name) for name in ("stress_tail", "stress_set", "stress_reset"))
+
+
+def soa_warnings_in(path, instances):
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise measurement.MeasureError(f"missing log {path}")
+    return soa_warnings(path.read_text(), instances)
+
+
 def least_overdrive_mv(passes, high_mv=SEARCH_HIGH_MV, steps=SEARCH_STEPS):
     """Bisect for the smallest passing overdrive, assuming every larger one passes.
 
@@ -78,20 +131,26 @@ def least_overdrive_mv(passes, high_mv=SEARCH_HIGH_MV, steps=SEARCH_STEPS):
     return high
 
 
-def run(sim, tag, vref, low, high):
+def run(sim, tag, vref, low, high, stress):
+    """One run of the deck; its safe-operating count and peak stress are added to stress."""
     params = {"vref": vref, "vlow": low, "vhigh": high}
-    return sim(DECK, tag, params=params, may_fail=("tcq_rise", "tcq_fall"))
+    sim.path(tag, "run.log").unlink(missing_ok=True)
+    figures = sim(DECK, tag, params=params, may_fail=("tcq_rise", "tcq_fall"))
+    own, others = soa_warnings_in(sim.path(tag, "run.log"), ["xslicer"])
+    stress.append((own, others, peak_stress_v(figures)))
+    return figures
 
 
 def measure(sim):
-    middle = run(sim, "tcq_mid", MID_VREF, MID_VREF - OVERDRIVE, MID_VREF + OVERDRIVE)
-    full = {vref: run(sim, f"tcq_full_{vref:.2f}", vref, DATA_LOW, DATA_HIGH)
+    stress = []
+    middle = run(sim, "tcq_mid", MID_VREF, MID_VREF - OVERDRIVE, MID_VREF + OVERDRIVE, stress)
+    full = {vref: run(sim, f"tcq_full_{vref:.2f}", vref, DATA_LOW, DATA_HIGH, stress)
             for vref in (LOW_VREF, MID_VREF, HIGH_VREF)}
 
     def passes(overdrive_mv):
         step = overdrive_mv / 1e3
         tag = f"sense_{overdrive_mv:.3f}mv"
-        return decided(run(sim, tag, MID_VREF, MID_VREF - step, MID_VREF + step))
+        return decided(run(sim, tag, MID_VREF, MID_VREF - step, MID_VREF + step, stress))
 
     results = {}
     errors = 0
@@ -118,4 +177,8 @@ def measure(sim):
     results["slicer_clk_cap_ff"] = clk_cap_ff(middle)
     results["slicer_energy_fj"] = energy_fj(middle)
     results["slicer_kickback_mv"] = kickback_mv(middle, MID_VREF)
+    results["slicer_soa_warnings"] = float(sum(own for own, _, _ in stress))
+    results["slicer_soa_bench_warnings"] = float(sum(others for _, others, _ in stress))
+    results["slicer_stress_peak_v"] = max(peak for _, _, peak in stress)
+    results["slicer_soa_runs"] = float(len(stress))
     return results
