@@ -128,3 +128,165 @@ Second review
      - Release the divider reset through a synchroniser on the 1 GHz clock to every DQ in the
        same cycle, or share one chain per byte.
      - Pending (byte level).
+
+Lane review
+-----------
+
+The first transistor lane (every block as transistors, all five corners on the schematic) was
+read as a designer would: its netlists, benches and waveforms, a rerun at tt, short block runs and
+mutations of the measurement code. The plan was changed after it (strobe buffer, byte loads,
+framing by a transmit slip, hysteresis range), and the change was reviewed again (LC rows below).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - LR-1
+     - high
+     - Each strobe phase drives 8 slicers, 8 capture flip-flops and the byte's route, but the lane
+       gave it one of each. With that load at ``ss_cold`` ``dqs_d`` swung only 0.14 to 0.80 V and
+       3 of 9 decisions were wrong.
+     - New leaf block ``strobe_buf`` sized for about 260 fF a phase. The lane and the delay
+       sweep load each phase with its own slicer and flip-flop near, a 400 um route (70 ohm,
+       80 fF) and the other seven DQ as ``m=7`` instances at the far end.
+     - ``blocks`` prints ``strobe_buf_far_edge_ps`` (at most 53.7 ps, ``ss_hot``) and
+       ``strobe_buf_far_swing_mv`` at every corner, bounded by goals of 60 ps and 1080 mV; rows
+       ``prbs_tt`` and ``prbs_all`` run with the byte load.
+   * - LR-2
+     - high
+     - The comparison accepted any of 127 rotations and the delay code was chosen modulo one UI,
+       so a lane one UI late or with its strobe phases swapped passed.
+     - Errors are counted at the framed bit position: each decision is mapped to the serial
+       position it samples, the even slicer's captures are filed as the even bits of each word,
+       and a one-bit transmit slip puts an even bit under the even slicer.
+     - ``lane.errors`` and ``lane.framing_errors`` (goal 0) at every corner; the tests
+       ``test_framed_errors_one_ui_late_or_swapped_phases_count_errors`` and
+       ``test_analyse_counts_errors_framing_and_a_closed_eye`` give errors for a lane one UI late
+       and for swapped phases.
+   * - LR-3
+     - high
+     - Hysteresis codes of 15/22/29/36 mV at tt (5.1 to 25.2 mV at ``ff_hot``) miss the
+       programmable range of 10 to 30 mV, because the PMOS tail has 10 to 60 mV of headroom at
+       a VDD/2 common mode.
+     - The PMOS pair sits behind a 2/3 rppd attenuator at about 0.4 V, so its tail keeps
+       0.21 V at ``ss_cold``; the reference runs near its zero-TC density, and NMOS mirrors feed a
+       PMOS latch. Codes of 10.0/16.5/23.3/30.1 mV at tt and a top code of 26.1 to 30.3 mV over
+       the corners (``blocks``, schematic).
+     - Rows ``strobe_hysteresis_low_tt``, ``strobe_hysteresis_high_tt`` and
+       ``strobe_hysteresis_top`` at every corner.
+   * - LR-4
+     - medium
+     - With 8 slicers per strobe edge on one ``vref_dac`` at ``ff_cold``, VREF at the decisions
+       spans 25 mV and its mean falls 17 mV, and the lane compared bits while VREF still settled
+       from power-up.
+     - The string is four times stiffer (2.55 kOhm, 470 uA at tt) with 6 pF on ``vref``, for
+       26 fJ/bit more. With the byte's 16 slicers the spread at the decisions is 5.6 to 7.6 mV and
+       the droop within 1.3 mV at the five corners, and a full-scale step settles in at most
+       45.7 ns (``ss_cold``) against the 64 ns of ``settle_words``.
+     - ``blocks`` prints ``vref_spread_mv``, ``vref_droop_mv`` and ``vref_settle_byte_ns`` at
+       every corner; the lane starts from its operating point, so VREF starts at its code's
+       value (``lane.vref_mv``).
+   * - LR-5
+     - medium
+     - The slicer's boosted tail reaches -0.316 V at ``ff_cold``: 1.52 V across the tail and a
+       latch PMOS, against the kit's 1.6 V.
+     - The kit's safe-operating check is on in the slicer and lane decks. The slicer's latch stacks were reordered and the ``m=7`` instances pass ``copies=7``,
+       so the byte's slicers keep their boost charge. The slicer bench prints no warning and a
+       peak stress of at most 1.556 V (``ss_cold``). At crossed corners (``sf``, and ``fs`` at
+       1.26 V with ``wcs`` passives) the boost node overshoots and the check warns (up to 1594
+       warnings, 1.61 V): open, listed as ``review_slicer_soa_crossed``. In the lane the models
+       also warn on Newton trial solutions (7546 at tt, with values up to 4.9 V that no accepted
+       point reaches), so the lane prints its count and the goal holds the stress read from the
+       accepted points (1.49 V at tt with the first-cut slicer).
+     - ``blocks.slicer_soa_warnings`` and ``blocks.slicer_stress_peak_v``; ``lane.soa_warnings``
+       and ``lane.slicer_stress_v`` (goal at most 1.6 V) at every corner.
+   * - LR-6
+     - high
+     - The code behind the lane's figures was untested: errors hard-coded to 0, a closed eye
+       through ``abs()``, energy halved, a doubled delay range, the mean step printed as the
+       largest, reversed hysteresis codes and wake edges fixed at 0 all passed the tests.
+     - Tests on synthetic waveforms with known answers for each figure.
+     - ``tests/test_lane.py`` (errors, framing, a closed eye at -100 mV, energy of each supply),
+       ``tests/test_strobe_delay.py`` (range, largest and smallest steps, rise and fall tables),
+       ``tests/test_strobe_rx.py`` (code order, top code, halved or doubled hysteresis, wake
+       edges); each listed mutation was applied to a copy and failed a test.
+   * - LR-7
+     - medium
+     - Figures that flag a broken block were judged by nothing: the falling-edge delay table,
+       ``slicer_decision_errors``, ``slicer_overdrive_search_failed`` and the serialiser's order
+       errors.
+     - ``[[goal]]`` bounds in ``signoff/sigla.toml``.
+     - Goals on ``delay_fall_step_min_ps``, ``delay_fall_step_max_ps``, ``delay_fall_range_ps``,
+       ``delay_fall_tracking_ps``, ``slicer_decision_errors``, ``slicer_overdrive_search_failed``, ``slicer_soa_warnings``,
+       ``vref_byte_decision_errors``, ``serialiser_errors``, ``ser_mux2_order_errors``,
+       ``ser_mux2_hr_order_errors`` and ``clk_div2_early_toggles`` at every corner.
+   * - LR-8
+     - medium
+     - The wake-edge counter had a 30 to 70% dead band, so a 200 ps runt to 0.80 V while parked
+       counted no edge.
+     - Every excursion above 30% of VDD while parked counts.
+     - ``test_wake_counts_a_runt_inside_the_old_dead_band`` and
+       ``test_measure_reports_a_runt_while_parked``; row ``strobe_wake_edges``.
+   * - LR-9
+     - medium
+     - The project's ngspice runner killed a run after 1800 s of wall time, below the lane
+       bench's 30 minutes, and the lane's transient took 16 to 19 minutes.
+     - The runner has no wall-clock limit of its own; the lane bench has ``minutes = 60``.
+     - The lane's CPU time at each corner and the CI wall time, in the README. The lane's
+       control block also ends with ``quit``, because batch ngspice otherwise runs the deck's
+       ``.tran`` a second time.
+
+Review of the plan change
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - LC-1
+     - high
+     - Framing by the delay line alone fails: the slow corners' codes put bit 0 in opposite
+       slicers, and correcting one UI takes 43 codes at tt and 58 at ``ff_cold``.
+     - A one-bit slip of the transmitted data in the 16:8 stage, set by a framed word at the end
+       of training; until the lane takes the trained slip, its rule picks the slip from the
+       predicted sampling position.
+     - ``lane.slip`` and ``lane.framing_errors`` at every corner; the logic bench's ``late_ui`` case (an eye one UI off the framing ends with the slip
+       flipped and no errors); the lane runs on the slip that the logic found on the model.
+   * - LC-2
+     - high
+     - A 30 mV top code at tt with a constant-gm bias in weak inversion goes as n·kT/q and
+       reaches about 40.2 mV at ``ss_hot``.
+     - A bias that keeps I_B/g_m flat over temperature.
+     - Row ``strobe_hysteresis_top`` at every corner and the two tt rows; the reference runs near its zero-TC density, and the top code spans 26.1 to 30.3 mV
+       over the five corners and 25.6 to 32.7 mV at the crossed corners (schematic).
+   * - LC-3
+     - medium
+     - A local VREF filter helps only above about 250 fF per DQ, and eight of them double the
+       DAC's settling past ``settle_words``.
+     - The string's resistance was lowered four times together with the added capacitance
+       (6 pF), so a full-scale step with the byte's load settles in 27.7 to 45.7 ns over the five
+       corners, under the 64 ns of ``settle_words``.
+     - ``vref_settle_byte_ns`` at every corner in ``blocks``; the lane starts VREF settled.
+   * - LC-4
+     - medium
+     - Two ``m=7`` slicers on the victim's pad add 210 to 280 fF to its far end and kick it at its
+       own decision instant.
+     - The ``m=7`` pair takes its data from a bench source with the victim's pattern and the
+       far-end edge (``vbyte_dq`` in the lane deck).
+     - The lane deck; rows ``model_eye_height`` and ``model_eye_width``.
+   * - LC-5
+     - medium
+     - A ``strobe_buf`` sized for 150 fF carries about 260 fF, and a lumped ``m=7`` load has no
+       far pin to measure.
+     - Sized for 260 fF; the route is a wire load between the near and far instances.
+     - ``strobe_buf_far_edge_ps`` at every corner (35.1 to 53.7 ps, goal 60 ps).
