@@ -99,7 +99,9 @@ Second review
        and the self-synchronising checker still passes the slipped words.
      - After training, a framed word must arrive at its own bit position; model and idle rows
        compare words sent against words received at a fixed position.
-     - Pending (logic and model).
+     - The logic ends training with a framed word (0xF948) accepted only at an even offset on
+       every DQ, and sets the slip from it; the logic bench's ``late_ui`` case and the lane's
+       ``framing_errors`` at every corner. The idle rows are pending.
    * - R2-2
      - medium
      - Idle entry parks the drivers while the last word is still in the serialiser, and the
