@@ -8,21 +8,44 @@ from sigla import spice
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 
-# lane figures at every corner, as the lane bench printed them
+# lane figures at every corner, as the lane bench printed them (transistors, schematic)
 LANE = [
-    ("PRBS7 bits compared", "bits", "at least 127", "{:.0f}"),
+    ("PRBS7 bits compared at the framed position", "bits", "at least 127", "{:.0f}"),
     ("PRBS7 errors", "errors", "0", "{:.0f}"),
+    ("decisions framed one bit off", "framing_errors", "0", "{:.0f}"),
+    ("VREF code / delay code / slip, trained on the model", ("vref_code", "delay_code", "slip"), "",
+     "{:.0f} / {:.0f} / {:.0f}"),
+    ("latency, word clock to capture (UI)", "latency_ui", "", "{:.2f}"),
     ("eye height at the slicer input (mV)", "eye_height_mv", "at least 450 (slow)", "{:.0f}"),
     ("eye width at the slicer input (UI)", "eye_width_ui", "at least 0.6 (slow)", "{:.3f}"),
     ("energy (pJ/bit)", "energy_pj_per_bit", "at most 8 (tt)", "{:.2f}"),
     ("strobe swing at the receive pads, differential p-p (mV)", "strobe_swing_mv", "", "{:.0f}"),
-    ("VREF code / delay code used", ("vref_code", "delay_code"), "", "{:.0f} / {:.0f}"),
+    ("largest terminal voltage of the lane's slicers (V)", "slicer_stress_v", "at most 1.6", "{:.3f}"),
+    ("model eye height against the lane (% error)", "model_eye_height_error_pct", "at most 20", "{:.1f}"),
+    ("model eye width against the lane (% error)", "model_eye_width_error_pct", "at most 20", "{:.1f}"),
+]
+
+# figures of the blocks bench at every corner: the model first, then block figures without a row
+BLOCKS = [
+    ("model: PRBS7 bits compared after training", "model_bits", "at least 100000", "{:.0f}"),
+    ("model: PRBS7 errors after training", "model_errors", "0", "{:.0f}"),
+    ("model: training loops ended by a time-out", "train_timeouts", "0", "{:.0f}"),
+    ("model: sampling margin after training (ps)", "train_margin_ps", "at least 75", "{:.0f}"),
+    ("model: VREF code / delay code / slip", ("model_vref_code", "model_delay_code", "model_slip"), "",
+     "{:.0f} / {:.0f} / {:.0f}"),
+    ("model: eye with the aggressor swing doubled (mV / UI)", ("model_eye_height_2x_mv", "model_eye_width_2x_ui"),
+     "450 / 0.6 (stretch)", "{:.0f} / {:.3f}"),
+    ("strobe_rx hysteresis, lowest / top code (mV)", ("strobe_hysteresis_code0_mv", "strobe_hysteresis_top_mv"),
+     "9 to 11 / 27 to 33 (tt); top 20 to 40", "{:.1f} / {:.1f}"),
+    ("strobe_rx delay (ps)", "strobe_rx_delay_ps", "", "{:.0f}"),
+    ("strobe_buf edge at the far slicer clock, 20-80% (ps)", "strobe_buf_far_edge_ps", "", "{:.1f}"),
+    ("VREF spread at the decisions, 16 slicers (mV)", "vref_spread_mv", "", "{:.1f}"),
+    ("VREF full-scale settling with the byte's load (ns)", "vref_settle_byte_ns", "", "{:.1f}"),
 ]
 
 # block rows, from signoff's own table of values
 ROWS = [
     ("driver return loss at 1 GHz (dB)", "driver_return_loss", "at least 10", "{:.1f}"),
-    ("strobe_rx hysteresis, top code (mV)", "strobe_hysteresis_top", "20 to 40", "{:.1f}"),
     ("strobe_rx output edges while waking", "strobe_wake_edges", "0", "{:.0f}"),
     ("VREF at code 0 (% of VDDQ)", "vref_low", "at most 30", "{:.2f}"),
     ("VREF at code 63 (% of VDDQ)", "vref_high", "at least 70", "{:.2f}"),
@@ -38,10 +61,10 @@ class ResultsError(ValueError):
     pass
 
 
-def lane_figures(run, corner):
-    log = run / "spec" / "lane" / corner / "command.log"
+def bench_figures(run, bench, corner):
+    log = run / "spec" / bench / corner / "command.log"
     if not log.exists():
-        raise ResultsError(f"no lane log at {corner}")
+        raise ResultsError(f"no {bench} log at {corner}")
     return spice.parse_figures(log.read_text())
 
 
@@ -60,19 +83,27 @@ def cell(template, values):
     return template.format(*values)
 
 
-def table(run):
-    run = pathlib.Path(run)
-    lanes = {corner: lane_figures(run, corner) for corner in CORNERS}
-    values = row_values(run)
-    lines = ["| Figure | Specification | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 2) + "|"]
-    for label, names, limit, template in LANE:
+def figure_lines(logs, entries, bench):
+    lines = []
+    for label, names, limit, template in entries:
         names = names if isinstance(names, tuple) else (names,)
         cells = []
         for corner in CORNERS:
-            if not all(name in lanes[corner] for name in names):
-                raise ResultsError(f"the lane printed no {names} at {corner}")
-            cells.append(cell(template, [lanes[corner][name] for name in names]))
+            if not all(name in logs[corner] for name in names):
+                raise ResultsError(f"the {bench} bench printed no {names} at {corner}")
+            cells.append(cell(template, [logs[corner][name] for name in names]))
         lines.append(f"| {label} | {limit} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def table(run):
+    run = pathlib.Path(run)
+    lanes = {corner: bench_figures(run, "lane", corner) for corner in CORNERS}
+    blocks = {corner: bench_figures(run, "blocks", corner) for corner in CORNERS}
+    values = row_values(run)
+    lines = ["| Figure | Specification | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 2) + "|"]
+    lines += figure_lines(lanes, LANE, "lane")
+    lines += figure_lines(blocks, BLOCKS, "blocks")
     for label, row, limit, template in ROWS:
         cells = []
         for corner in CORNERS:

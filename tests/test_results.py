@@ -3,23 +3,47 @@ import pytest
 from sigla import results
 
 
-def make_run(folder, lane_text, rows):
+def make_run(folder, lane_text, rows, blocks_text=None):
     for corner in results.CORNERS:
-        log = folder / "spec" / "lane" / corner / "command.log"
-        log.parent.mkdir(parents=True)
-        log.write_text(lane_text.replace("CORNER", str(results.CORNERS.index(corner))))
+        for bench, text in (("lane", lane_text), ("blocks", blocks_text or BLOCKS)):
+            log = folder / "spec" / bench / corner / "command.log"
+            log.parent.mkdir(parents=True)
+            log.write_text(text.replace("CORNER", str(results.CORNERS.index(corner))))
     lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},x,schematic" for row, where, value in rows]
     (folder / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
 
 
 LANE = """bits = 144
 errors = CORNER
+framing_errors = 0
+slip = 1
+latency_ui = 8.5
 eye_height_mv = 1100.4
 eye_width_ui = 0.9
 energy_pj_per_bit = 1.75
 strobe_swing_mv = 2400
+slicer_stress_v = 1.5
+model_eye_height_error_pct = 1.5
+model_eye_width_error_pct = 2.5
 vref_code = 32
 delay_code = 28
+"""
+
+BLOCKS = """model_bits = 131072
+model_errors = 0
+train_timeouts = 0
+train_margin_ps = 19CORNER
+model_vref_code = 31
+model_delay_code = 45
+model_slip = 1
+model_eye_height_2x_mv = 1150
+model_eye_width_2x_ui = 0.938
+strobe_hysteresis_code0_mv = 10.0
+strobe_hysteresis_top_mv = 30.1
+strobe_rx_delay_ps = 294
+strobe_buf_far_edge_ps = 42.3
+vref_spread_mv = 6.5
+vref_settle_byte_ns = 33.9
 """
 
 
@@ -31,7 +55,9 @@ def test_table_puts_each_corner_in_its_column(tmp_path):
     assert errors.split("|")[3:8] == [" 0 ", " 1 ", " 2 ", " 3 ", " 4 "]
     loss = next(line for line in text.splitlines() if line.startswith("| driver return loss"))
     assert loss.split("|")[3:8] == [" 10.0 ", " 11.0 ", " 12.0 ", " 13.0 ", " 14.0 "]
-    assert "| 32 / 28 |" in text
+    assert "| 32 / 28 / 1 |" in text
+    margin = next(line for line in text.splitlines() if line.startswith("| model: sampling margin"))
+    assert margin.split("|")[3:8] == [" 190 ", " 191 ", " 192 ", " 193 ", " 194 "]
 
 
 def test_missing_lane_figure_or_run_fails(tmp_path):
@@ -40,3 +66,9 @@ def test_missing_lane_figure_or_run_fails(tmp_path):
         results.table(tmp_path)
     with pytest.raises(results.ResultsError):
         results.table(tmp_path / "nothing")
+
+
+def test_missing_blocks_figure_fails(tmp_path):
+    make_run(tmp_path, LANE, [("driver_return_loss", "tt", 20.0)], BLOCKS.replace("train_margin_ps = 19CORNER\n", ""))
+    with pytest.raises(results.ResultsError):
+        results.table(tmp_path)
