@@ -71,6 +71,34 @@ devices were put back.
 The overdrive search first printed the end of its range (300 mV) where every point had failed.
 It now prints no figure and raises a flag in that case.
 
+In the byte, sixteen slicers share one VREF. Data edges couple through the floating tails of the
+slicers in precharge (about 0.8 fC a slicer and edge), and a 0 decision draws about 1.3 fC more
+from ``inn`` than a 1. Splitting the tail per side cut the spread by 40% in a hand model but lost
+the 0.34 V VREF decision at ``ss_cold`` and overstressed devices, so it was dropped; the DAC was
+made stiffer instead (VREF DAC below).
+
+The ``m=7`` slicer pair of the byte first kept one 40 fF boost capacitor for seven times the
+devices, because ``m`` does not multiply the kit's MIM. At ``ff_cold`` its tail never went below
+ground, the latch stalled for a whole evaluation, and a data edge kicked ``mid_p`` to 1.63 V. The
+``copies`` parameter scales the boost MIM.
+
+``set_b`` swings about 0.2 V below ground and pushed the floating node of the SR latch's NAND stack
+to -0.35 V, 1.60 to 1.62 V across a device at ``ff_cold``. The stacks now have the ``set_b`` and
+``reset_b`` devices at the bottom (1.48 V).
+
+At crossed corners the boost node overshoots to 1.6 to 1.7 V when ``clk_b`` rises, before the
+reset device turns on, and at the cold, high-supply ``wcs`` corners the kick also reaches -0.35 V.
+A diode clamp on the boost node cut the warnings at ``sf`` from 1594 to 100, and a 20% smaller
+boost MIM left 66, but both lost the 0.34 V decision at ``ss_cold``, which is on a knife edge (a
+kick about 4% smaller fails). Both were reverted and the case is open: the kick scales with VDD,
+while its need is set at ``ss_cold`` and 1.14 V.
+
+With a 50 ps step limit the slicer's byte bench printed 1745 safe-operating warnings from trial
+voltages such as 4.4 V across a flip-flop; with 10 ps it printed none. The operating point's gmin
+stepping prints thousands, so the count starts at the transient's first point. Batch ngspice also
+runs a deck's ``.tran`` a second time after a control block that already ran it, so every such
+block ends with ``quit``.
+
 Strobe receiver
 ---------------
 
@@ -201,6 +229,20 @@ A full-scale code step settled in 52 ns at tt with 100 ohm units. The string's T
 resistance dominates, so the units went to 66 ohm with the end switches scaled to stay under 0.07%
 of the string (36.7 ns at tt). Larger tap gates made it worse through their junction capacitance.
 
+With the byte's 16 slicers the spread of VREF at the decision instants was 18.7 mV at tt. The
+string is now four times stiffer (units 12 um wide, 2.55 kOhm in all, 470 uA at tt) with 6 pF on
+``vref``, which brings the spread to 5.6 to 7.6 mV over the corners for 26 fJ/bit more. A first
+stiffer DAC with 8 pF and 8/16 um tap gates settled in 61 ns at ``ss_cold``, because at mid-rail
+both gate devices sit near threshold (4.5 kOhm at code 32 against 0.96 kOhm at code 63); 6 pF with
+12/24 um gates settles in 45.7 ns.
+
+A settling check that asked for 0.1 LSB of flatness failed because the data pattern moves the
+one-period average of VREF by about 1 mV. It allows 0.25 LSB.
+
+``.ic`` on ``vref`` alone collapsed to 0.1 V at once through the MIM plates' series resistance, and
+even with the plates' inner nodes set, a power-up ramp glitched VREF by 85 mV for about 10 ns.
+The lane therefore starts from its operating point.
+
 Lane
 ----
 
@@ -235,7 +277,11 @@ of the violent power-up. VREF also fell from its initial condition to 0.15 V at 
 with their gates at 0 V and the kit's compact models start their own inner nodes unbiased. The
 lane now starts from its operating point with every supply and code at its value and the dividers
 in reset (source stepping, about a minute), VREF starts at its code's value, and the warnings are
-counted from the transient's first point on. A 3 ns run from that start printed none.
+counted from the transient's first point on. A 3 ns run from that start printed none, but the
+whole run still prints some (562 at tt) from trial solutions at the lane's 20 ps step limit. The
+lane therefore prints its count, and its goal holds the largest terminal voltage of its own
+slicers' devices, read from the accepted points (1.50 V at tt). A 10 ps limit would cost the lane
+about twice its time.
 
 Crossed corners
 ---------------
