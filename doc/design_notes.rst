@@ -280,8 +280,8 @@ in reset (source stepping, about a minute), VREF starts at its code's value, and
 counted from the transient's first point on. A 3 ns run from that start printed none, but the
 whole run still prints some (562 at tt) from trial solutions at the lane's 20 ps step limit. The
 lane therefore prints its count, and its goal holds the largest terminal voltage of its own
-slicers' devices, read from the accepted points (1.50 V at tt). A 10 ps limit would cost the lane
-about twice its time.
+slicers' devices, read from the accepted points (1.50 V at tt). A 10 ps limit was not tried on
+the lane.
 
 Crossed corners
 ---------------
