@@ -15,7 +15,8 @@ from typing import NamedTuple
 from sigla import spice
 
 # longest first, to keep both runs busy
-BLOCKS = ["serialiser", "tx_driver", "channel", "clk_buf", "clk_div2", "ser_mux2", "ser_mux2_hr", "pad_esd"]
+BLOCKS = ["serialiser", "tx_driver", "channel", "clk_buf", "clk_div2", "ser_mux2", "ser_mux2_hr", "pad_esd",
+          "strobe_delay", "strobe_buf"]
 FOLDER = spice.ROOT / "build" / "crossed"
 
 
@@ -61,10 +62,13 @@ WORKS = {
     "ser_mux2": [("ser_mux2_order_errors", None, 0)],
     "ser_mux2_hr": [("ser_mux2_hr_order_errors", None, 0)],
     "serialiser": [("serialiser_errors", None, 0)],
+    "strobe_delay": [("delay_step_min_ps", 0, None), ("delay_fall_step_min_ps", 0, None),
+                     ("delay_fall_tracking_ps", None, 50)],
+    "strobe_buf": [("strobe_buf_far_edge_ps", None, 60), ("strobe_buf_far_swing_mv", 0.9, None)],
 }
 
 # These bounds are fractions of the corner's VDD.
-LEVELS = {"driver_park_mv", "driver_swing_mv", "clk_div2_reset_q_mv"}
+LEVELS = {"driver_park_mv", "driver_swing_mv", "clk_div2_reset_q_mv", "strobe_buf_far_swing_mv"}
 
 # locked figures each block must print
 LOCKED = {"tx_driver": ["driver_return_loss_db"]}

@@ -22,6 +22,8 @@ FLAGS = {
     "ser_mux2": {"ser_mux2_order_errors": 0.0},
     "ser_mux2_hr": {"ser_mux2_hr_order_errors": 0.0},
     "serialiser": {"serialiser_errors": 0.0, "serialiser_bits": 160.0},
+    "strobe_delay": {"delay_step_min_ps": 8.6, "delay_fall_step_min_ps": 10.4, "delay_fall_tracking_ps": 4.0},
+    "strobe_buf": {"strobe_buf_far_edge_ps": 42.3, "strobe_buf_far_swing_mv": 1246.0},
 }
 
 
@@ -234,3 +236,22 @@ def test_run_fails_on_bench_exit(monkeypatch, tmp_path):
     fake_bench(monkeypatch, tmp_path, cases("crossed_tx_driver.figures"), returncode=1)
     failures = crossed.run(LOW, "tx_driver", ROWS).failures
     assert len(failures) == 1 and failures[0].startswith("bench exit 1")
+
+
+@pytest.mark.parametrize("edge, fails", [(59.9, False), (60.1, True)])
+def test_strobe_buf_far_edge(edge, fails):
+    figures = dict(FLAGS["strobe_buf"], strobe_buf_far_edge_ps=edge)
+    assert bool(judge(figures, "strobe_buf")) == fails
+
+
+@pytest.mark.parametrize("corner, swing, fails", [(LOW, 1030.0, False), (LOW, 1020.0, True), (HIGH, 1140.0, False),
+                                                  (HIGH, 1130.0, True)])
+def test_strobe_buf_swing_scales_with_vdd(corner, swing, fails):
+    figures = dict(FLAGS["strobe_buf"], strobe_buf_far_swing_mv=swing)
+    assert bool(judge(figures, "strobe_buf", corner)) == fails
+
+
+@pytest.mark.parametrize("name, value", [("delay_step_min_ps", -0.1), ("delay_fall_step_min_ps", -2.0),
+                                         ("delay_fall_tracking_ps", 51.0)])
+def test_broken_delay_table_fails(name, value):
+    assert judge(dict(FLAGS["strobe_delay"], **{name: value}), "strobe_delay")
