@@ -14,6 +14,42 @@ BLOCKS = ["channel", "serialiser", "pad_esd", "tx_driver", "clk_buf", "clk_div2"
           "slicer", "vref_dac", "strobe_rx", "strobe_delay", "strobe_buf"]
 
 
+# Flags of a broken block or lane: figure, least, most. signoff's goals see only the rows' figures,
+# so the bench exits non-zero when one of these is out of bounds or missing.
+FLAGS = {
+    "clk_div2": [("clk_div2_early_toggles", None, 0)],
+    "serialiser": [("serialiser_errors", None, 0)],
+    "ser_mux2": [("ser_mux2_order_errors", None, 0)],
+    "ser_mux2_hr": [("ser_mux2_hr_order_errors", None, 0)],
+    "slicer": [("slicer_decision_errors", None, 0), ("slicer_overdrive_search_failed", None, 0),
+               ("slicer_soa_warnings", None, 0), ("slicer_stress_peak_v", None, 1.58)],
+    # settle_words is 8 word clocks, 64 ns
+    "vref_dac": [("vref_byte_soa_warnings", None, 0), ("vref_byte_decision_errors", None, 0),
+                 ("vref_spread_mv", None, 10), ("vref_droop_mv", -4, 4), ("vref_settle_byte_ns", None, 52)],
+    # the falling table clocks the odd slicer; it runs 28 ps short of the rising one at ss_hot, and a
+    # table that misses its loads is off by hundreds
+    "strobe_delay": [("delay_fall_step_min_ps", 0, None), ("delay_fall_step_max_ps", None, 25),
+                     ("delay_fall_range_ps", 500, None), ("delay_fall_tracking_ps", None, 50)],
+    "strobe_buf": [("strobe_buf_far_edge_ps", None, 60), ("strobe_buf_far_swing_mv", 1080, None),
+                   ("strobe_buf_dcd_ps", None, 5), ("strobe_buf_phase_skew_ps", None, 5)],
+    # the kit's 1.6 V safe-operating limit on the lane's own slicers, read from accepted points
+    "lane": [("framing_errors", None, 0), ("slicer_stress_v", None, 1.6)],
+}
+
+
+def raised_flags(figures, names):
+    """Flags of the named blocks (or "lane") that are missing or out of bounds."""
+    raised = []
+    for name in names:
+        for figure, least, most in FLAGS.get(name, []):
+            value = figures.get(figure)
+            if value is None:
+                raised.append(f"{figure} was not printed")
+            elif (least is not None and value < least) or (most is not None and value > most):
+                raised.append(f"{figure} = {value:.6g} is outside [{least}, {most}]")
+    return raised
+
+
 class Simulator:
     """Runs one block's decks in folders of its own under the bench folder."""
 
@@ -89,23 +125,31 @@ def main(argv=None):
     if failed:
         print(f"blocks failed: {' '.join(failed)}", file=sys.stderr)
         return 1
+    raised = raised_flags(figures, names)
     if not set(model.MODEL_BLOCKS) <= set(names):
-        return 0
+        return flagged(raised)
 
     # the model trains the real logic on parameters from the block runs just made
     trained = model.run(folder / "model", figures)
     show(trained)
     if args.bench == "blocks":
-        return 0
+        return flagged(raised)
     if trained["model_trained"] != 1 or trained["train_timeouts"] != 0:
         print("the logic did not train on the model, so the lane has no codes", file=sys.stderr)
         return 1
     codes = {"vref": trained["model_vref_code"], "delay": trained["model_delay_code"], "slip": trained["model_slip"]}
     edges = lane.clocks(folder / args.bench, rate)
-    show(lane.run(folder / args.bench, figures, rate, edges, trained=codes))
+    lane_figures = lane.run(folder / args.bench, figures, rate, edges, trained=codes)
+    show(lane_figures)
     if args.bench == "lane":
         show(model.lane_comparison(folder / "model", figures, folder / args.bench / "run" / "lane.json"))
-    return 0
+    return flagged(raised + raised_flags(lane_figures, ["lane"]))
+
+
+def flagged(raised):
+    for message in raised:
+        print(f"flag raised: {message}", file=sys.stderr)
+    return 1 if raised else 0
 
 
 if __name__ == "__main__":
