@@ -279,7 +279,7 @@ lane now starts from its operating point with every supply and code at its value
 in reset (source stepping, about a minute), VREF starts at its code's value, and the warnings are
 counted from the transient's first point on. A 3 ns run from that start printed none, but the
 whole run still prints some (562 at tt) from trial solutions at the lane's 20 ps step limit. The
-lane therefore prints its count, and its goal holds the largest terminal voltage of its own
+lane therefore prints its count, and a flag holds the largest terminal voltage of its own
 slicers' devices, read from the accepted points (1.50 V at tt). A 10 ps limit was not tried on
 the lane.
 
@@ -346,3 +346,12 @@ the falling and rising insertion delays rather than the unsigned duty-cycle erro
 
 Scanning the strobe pair's threshold crossings every 1 ps made one harness run take 62 s. It scans
 in 8 ps steps and refines to 1 ps where a step crosses (7 to 10 s a run).
+
+Sign-off configuration
+----------------------
+
+The flags of a broken block (the falling delay table, the strobe buffer's edge, the slicer's
+decision errors and the like) were first written as ``[[goal]]`` bounds. signoff's goals see only
+the figures of the specification's rows, so every one of them ended in an error for a figure it
+did not have. The ``blocks`` and ``lane`` benches now check their own flags and exit non-zero
+when one is out of bounds or missing.

@@ -157,7 +157,7 @@ framing by a transmit slip, hysteresis range), and the change was reviewed again
        sweep load each phase with its own slicer and flip-flop near, a 400 um route (70 ohm,
        80 fF) and the other seven DQ as ``m=7`` instances at the far end.
      - ``blocks`` prints ``strobe_buf_far_edge_ps`` (at most 53.7 ps, ``ss_hot``) and
-       ``strobe_buf_far_swing_mv`` at every corner, bounded by goals of 60 ps and 1080 mV; rows
+       ``strobe_buf_far_swing_mv`` at every corner, bounded by flags of 60 ps and 1080 mV; rows
        ``prbs_tt`` and ``prbs_all`` run with the byte load.
    * - LR-2
      - high
@@ -166,7 +166,7 @@ framing by a transmit slip, hysteresis range), and the change was reviewed again
      - Errors are counted at the framed bit position: each decision is mapped to the serial
        position it samples, the even slicer's captures are filed as the even bits of each word,
        and a one-bit transmit slip puts an even bit under the even slicer.
-     - ``lane.errors`` and ``lane.framing_errors`` (goal 0) at every corner; the tests
+     - ``lane.errors`` and ``lane.framing_errors`` (flag, 0) at every corner; the tests
        ``test_framed_errors_one_ui_late_or_swapped_phases_count_errors`` and
        ``test_analyse_counts_errors_framing_and_a_closed_eye`` give errors for a lane one UI late
        and for swapped phases.
@@ -203,10 +203,10 @@ framing by a transmit slip, hysteresis range), and the change was reviewed again
        1.26 V with ``wcs`` passives) the boost node overshoots and the check warns (up to 1594
        warnings, 1.61 V): open, listed as ``review_slicer_soa_crossed``. In the lane the models
        also warn on Newton trial solutions (7546 at tt, with values up to 4.9 V that no accepted
-       point reaches), so the lane prints its count and the goal holds the stress read from the
+       point reaches), so the lane prints its count and a flag holds the stress read from the
        accepted points (1.49 V at tt with the first-cut slicer).
      - ``blocks.slicer_soa_warnings`` and ``blocks.slicer_stress_peak_v``; ``lane.soa_warnings``
-       and ``lane.slicer_stress_v`` (goal at most 1.6 V) at every corner.
+       and ``lane.slicer_stress_v`` (flag, at most 1.6 V) at every corner.
    * - LR-6
      - high
      - The code behind the lane's figures was untested: errors hard-coded to 0, a closed eye
@@ -222,11 +222,16 @@ framing by a transmit slip, hysteresis range), and the change was reviewed again
      - Figures that flag a broken block were judged by nothing: the falling-edge delay table,
        ``slicer_decision_errors``, ``slicer_overdrive_search_failed`` and the serialiser's order
        errors.
-     - ``[[goal]]`` bounds in ``signoff/sigla.toml``.
-     - Goals on ``delay_fall_step_min_ps``, ``delay_fall_step_max_ps``, ``delay_fall_range_ps``,
-       ``delay_fall_tracking_ps``, ``slicer_decision_errors``, ``slicer_overdrive_search_failed``, ``slicer_soa_warnings``,
-       ``vref_byte_decision_errors``, ``serialiser_errors``, ``ser_mux2_order_errors``,
-       ``ser_mux2_hr_order_errors`` and ``clk_div2_early_toggles`` at every corner.
+     - Bounds on each flag in ``sigla/bench.py``: the ``blocks`` and ``lane`` benches exit
+       non-zero when a flag is out of bounds or missing, so every row of that corner fails.
+       signoff's ``[[goal]]`` sees only the rows' figures, so it cannot hold these.
+     - ``tests/test_bench.py``; the flags are ``delay_fall_step_min_ps``,
+       ``delay_fall_step_max_ps``, ``delay_fall_range_ps``, ``delay_fall_tracking_ps``, the
+       ``strobe_buf`` edge, swing, duty cycle and phase skew, ``slicer_decision_errors``,
+       ``slicer_overdrive_search_failed``, ``slicer_soa_warnings``, ``slicer_stress_peak_v``,
+       the VREF byte figures, ``serialiser_errors``, ``ser_mux2_order_errors``,
+       ``ser_mux2_hr_order_errors``, ``clk_div2_early_toggles``, and the lane's
+       ``framing_errors`` and ``slicer_stress_v``, at every corner.
    * - LR-8
      - medium
      - The wake-edge counter had a 30 to 70% dead band, so a 200 ps runt to 0.80 V while parked
@@ -291,4 +296,4 @@ Review of the plan change
      - A ``strobe_buf`` sized for 150 fF carries about 260 fF, and a lumped ``m=7`` load has no
        far pin to measure.
      - Sized for 260 fF; the route is a wire load between the near and far instances.
-     - ``strobe_buf_far_edge_ps`` at every corner (35.1 to 53.7 ps, goal 60 ps).
+     - ``strobe_buf_far_edge_ps`` at every corner (35.1 to 53.7 ps, flag at 60 ps).
