@@ -2,13 +2,17 @@
 
 Sigla is the write data slice of an HBM-style stacked-memory port on a silicon interposer: eight DQ
 and one forwarded differential strobe at 2 Gb/s per pin, built in IHP SG13G2 with sg13_lv devices
-(1.2 V ±5%, −40 to 125 °C). The transmitter serialises a 16-bit word at 125 MHz through CMOS 2:1
-stages into a source-series-terminated driver. The line is 4 mm of interposer with no far-end
-termination. The receiver clocks two StrongARM slicers, one per strobe edge, from a clockless
-hysteresis comparator (`strobe_rx`) and a 6-bit delay line, against a 64-code resistor-string VREF.
+(1.2 V ±5%, −40 to 125 °C). The transmitter serialises a 16-bit word at 125 MHz through an RTL
+16:8 stage and CMOS 2:1 stages into a source-series-terminated driver. The line is 4 mm of
+interposer with no far-end termination. The receiver clocks two StrongARM slicers, one per strobe
+edge, from a clockless hysteresis comparator (`strobe_rx`), a 6-bit delay line and a strobe
+buffer that spans the byte, against a 64-code resistor-string VREF. The logic brings the slice
+up, trains the strobe delay and VREF for the byte, and frames every word with a one-bit transmit
+slip.
 
-The transistor lane simulates one DQ and the strobe. Every block of its data path is a
-hand-written SPICE subcircuit on the kit's devices.
+The transistor lane simulates one DQ and the strobe, loaded as the byte loads them. Every block of
+its data path is a hand-written SPICE subcircuit on the kit's devices, and it runs on the codes
+that the real logic found on the real-number model at the same corner.
 
 ## Block diagram
 
@@ -20,70 +24,91 @@ hand-written SPICE subcircuit on the kit's devices.
                    clk_div2 <----+                               |
                       | 500 MHz                                  |
     clk_div2 <--------+                                          |
-       | 250 MHz (clk250, also clocks the word flip-flops)       |
+       | 250 MHz clk_ser (the logic's clock)                     |
        v                  v                 v                    v
- word bits -> ser_mux2 x4 (8:4) -> ser_mux2 x2 (4:2) -> ser_mux2_hr (2:1) -> tx_driver -> pad_esd ==+
- (8 x 250 Mb/s)                                                                                     |
-                                                                                     DQ line, 4 mm,
- run -> flip-flop on 1 GHz -> ser_mux2_hr x2 -> tx_driver x2 -> pad_esd x2 ==+       two aggressors
-                                                                             |                      |
-                                          strobe pair, 4 mm, one aggressor   |                      |
-                                                                             v                      v
-                    strobe_delay <---- strobe_rx <----------------------- pad_esd x2             pad_esd
-                   dqs_d |  | dqs_d_b                                                               |
-                         v  v                                                                       |
-          vref_dac --> slicer x2 <----------------------------------------------------------------+
-                         |  |
-                         v  v
-               kit flip-flops on the opposite strobe edges (the memory core's first stage)
+ logic 16:8 + slip -> ser_mux2 x4 (8:4) -> ser_mux2 x2 (4:2) -> ser_mux2_hr (2:1) -> tx_driver -> pad_esd ==+
+ (8 x 250 Mb/s)                                                                                            |
+                                                                                            DQ line, 4 mm,
+ strobe_run -> flip-flop on 1 GHz -> ser_mux2_hr x2 -> tx_driver x2 -> pad_esd x2 ==+       two aggressors
+                                                                                    |                      |
+                                          strobe pair, 4 mm, one aggressor          |                      |
+                                                                                    v                      v
+     strobe_buf <-- strobe_delay <---- strobe_rx <------------------------------ pad_esd x2             pad_esd
+   dqs_d |  | dqs_d_b     (code)        (hyst)                                                             |
+         |  +--- route 400 um ---> 7 other DQ: slicer pair and capture flip-flops (m=7)                    |
+         v  v                                                                                              |
+ vref_dac --> slicer x2 <------------------------------------------------------------------------------+
+  (code)  |    |  |
+          |    v  v
+          |  kit flip-flops on the opposite strobe edges (the memory core's first stage) -> logic checker
+          +--> 14 other slicers of the byte
 ```
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from one `signoff run
-signoff/sigla.toml` on 2026-12-20, which took 28 minutes on 8 cores (190 CPU-minutes). The lane
-figures come from the transistor lane at each corner, with 144 bits of PRBS7 compared. A short
-run proves no low error rate, and ngspice's devices are silent in transient, so no error rate is
-claimed from these counts. The table was written by `python3 -m sigla.results build/signoff/sigla`
-from that run.
+Every figure below is from the schematic (no block is drawn yet), from one `.ci/run` on a clean
+clone on 2026-12-21, whose `signoff run signoff/sigla.toml` took 40 minutes on 8 cores; the lane
+bench took 30 to 37 minutes a corner with every bench running at once. Lane figures come from the
+transistor lane at each corner; the rows marked "model" come from the real-number model with the
+real logic, on parameters from the same run's block simulations at that corner. A short
+transistor run proves no low error rate, ngspice's devices are silent in transient, and the model
+assumes no noise or jitter, so no error rate is claimed from these counts. The table was written
+by `python3 -m sigla.results build/signoff/sigla` from that run.
 
 | Figure | Specification | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| PRBS7 bits compared | at least 127 | 144 | 144 | 144 | 144 | 144 |
+| PRBS7 bits compared at the framed position | at least 127 | 151 | 151 | 152 | 151 | 152 |
 | PRBS7 errors | 0 | 0 | 0 | 0 | 0 | 0 |
-| eye height at the slicer input (mV) | at least 450 (slow) | 1188 | 1097 | 1123 | 1258 | 1251 |
-| eye width at the slicer input (UI) | at least 0.6 (slow) | 0.918 | 0.866 | 0.858 | 0.970 | 0.954 |
-| energy (pJ/bit) | at most 8 (tt) | 1.75 | 1.53 | 1.54 | 1.97 | 2.01 |
-| strobe swing at the receive pads, differential p-p (mV) |  | 2422 | 2241 | 2332 | 2557 | 2525 |
-| VREF code / delay code used |  | 32 / 28 | 31 / 2 | 32 / 41 | 32 / 42 | 31 / 26 |
+| decisions framed one bit off | 0 | 0 | 0 | 0 | 0 | 0 |
+| VREF code / delay code / slip, trained on the model |  | 31 / 45 / 1 | 31 / 41 / 1 | 31 / 20 / 0 | 31 / 23 / 1 | 31 / 43 / 0 |
+| latency, word clock to capture (UI) |  | 9.60 | 9.67 | 8.65 | 9.72 | 8.61 |
+| eye height at the slicer input (mV) | at least 450 (slow) | 1190 | 1097 | 1123 | 1257 | 1252 |
+| eye width at the slicer input (UI) | at least 0.6 (slow) | 0.920 | 0.878 | 0.874 | 0.972 | 0.950 |
+| energy (pJ/bit) | at most 8 (tt) | 1.92 | 1.69 | 1.68 | 2.15 | 2.23 |
+| strobe swing at the receive pads, differential p-p (mV) |  | 2368 | 2173 | 2270 | 2502 | 2470 |
+| largest terminal voltage of the lane's slicers (V) | at most 1.6 | 1.499 | 1.436 | 1.516 | 1.540 | 1.473 |
+| model eye height against the lane (% error) | at most 20 | 0.2 | 1.0 | 0.5 | 0.1 | 0.1 |
+| model eye width against the lane (% error) | at most 20 | 1.7 | 1.1 | 1.8 | 0.6 | 2.3 |
+| model: PRBS7 bits compared after training | at least 100000 | 131072 | 131072 | 131072 | 131072 | 131072 |
+| model: PRBS7 errors after training | 0 | 0 | 0 | 0 | 0 | 0 |
+| model: training loops ended by a time-out | 0 | 0 | 0 | 0 | 0 | 0 |
+| model: sampling margin after training (ps) | at least 75 | 192 | 216 | 224 | 200 | 199 |
+| model: VREF code / delay code / slip |  | 31 / 45 / 1 | 31 / 41 / 1 | 31 / 20 / 0 | 31 / 23 / 1 | 31 / 43 / 0 |
+| model: eye with the aggressor swing doubled (mV / UI) | 450 / 0.6 (stretch) | 1150 / 0.938 | 1033 / 0.912 | 1075 / 0.916 | 1252 / 0.966 | 1237 / 0.954 |
+| strobe_rx hysteresis, lowest / top code (mV) | 9 to 11 / 27 to 33 (tt); top 20 to 40 | 10.0 / 30.1 | 8.8 / 30.3 | 9.8 / 26.1 | 9.8 / 29.0 | 8.1 / 29.5 |
+| strobe_rx delay (ps) |  | 294 | 389 | 347 | 234 | 311 |
+| strobe_buf edge at the far slicer clock, 20-80% (ps) |  | 42.3 | 53.7 | 46.6 | 35.1 | 40.1 |
+| VREF spread at the decisions, 16 slicers (mV) |  | 6.5 | 5.6 | 7.5 | 7.6 | 7.2 |
+| VREF full-scale settling with the byte's load (ns) |  | 33.9 | 42.3 | 45.7 | 28.5 | 27.6 |
 | driver return loss at 1 GHz (dB) | at least 10 | 28.1 | 20.6 | 23.3 | 21.9 | 24.0 |
-| strobe_rx hysteresis, top code (mV) | 20 to 40 | 36.1 | 34.0 | 27.1 | 37.1 | 25.2 |
 | strobe_rx output edges while waking | 0 | 0 | 0 | 0 | 0 | 0 |
-| VREF at code 0 (% of VDDQ) | at most 30 | 29.42 | 29.44 | 29.42 | 29.42 | 29.45 |
-| VREF at code 63 (% of VDDQ) | at least 70 | 70.56 | 70.56 | 70.56 | 70.57 | 70.58 |
+| VREF at code 0 (% of VDDQ) | at most 30 | 29.43 | 29.45 | 29.43 | 29.44 | 29.46 |
+| VREF at code 63 (% of VDDQ) | at least 70 | 70.54 | 70.53 | 70.53 | 70.56 | 70.56 |
 | VREF monotonic codes | 64 | 64 | 64 | 64 | 64 | 64 |
-| VREF worst DNL (LSB) | under 0.5 | 0.0001 | 0.0005 | 0.0001 | 0.0001 | 0.0004 |
+| VREF worst DNL (LSB) | under 0.5 | 0.0001 | 0.0003 | 0.0001 | 0.0001 | 0.0003 |
 | strobe delay range (ps) | at least 500 | 728 | 1005 | 931 | 543 | 628 |
-| largest strobe delay step (ps) | at most 25 (slow) |  | 17.4 | 16.3 |  |  |
-| smallest strobe delay step (ps) | above 0 | 9.0 | 13.7 | 10.0 | 7.2 | 8.6 |
+| largest strobe delay step (ps) | at most 25 (slow) |  | 17.8 | 16.2 |  |  |
+| smallest strobe delay step (ps) | above 0 | 8.6 | 12.2 | 10.0 | 7.2 | 8.7 |
 
-Over mismatch at tt (same run), the `strobe_rx` offset at the top code spans −5.45 to +6.9 mV in
-30 fixed-seed samples (limit ±10 mV) and the VREF DNL is at most 0.037 LSB in 10 samples (limit
-0.5 LSB).
+In the same run, at tt: the `strobe_rx` offset over 30 fixed-seed mismatch samples spans −4.5 to
++5.6 mV (limit ±10 mV), the VREF DNL over 10 samples is at most 0.019 LSB (limit 0.5), and the
+logic bench ran 10 cases with no failure and the Icarus reset test found no unknown output. Both
+planted faults (the checker passing all-zero words, and two VREF taps crossed) were caught.
 
 The specification asks for the lane and the `strobe_rx` rows with `strobe_rx` extracted. It is
-not drawn yet, so these rows pass on the schematic only, and the layout stays open. The model,
-the logic, its flow, idle and the stretch rows are not built yet. Each open item is a row of
-`signoff/pending`, which CI prints after every run, so the verdict is SIGNOFF OPEN.
+not drawn yet, so these rows pass on the schematic only, and the layout stays open. Idle, the
+logic's OpenROAD flow, the 2.4 Gb/s stretch run and a circuit fault on a model row are not built
+yet. Each open item is a row of `signoff/pending`, which CI prints after every run, so the verdict
+is SIGNOFF OPEN.
 
 ## Running it
 
-The sign-off tool `signoff` must be on the PATH, with ngspice 45 and the IHP SG13G2 kit under
-`PDK_ROOT`. The project needs `signoff` but does not contain it. Its last line is the verdict, and
-only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list of open
-items in `signoff/pending`.
+The sign-off tool `signoff` must be on the PATH, with ngspice 45, Verilator 5, Icarus Verilog 13
+and the IHP SG13G2 kit under `PDK_ROOT`. The project needs `signoff` but does not contain it. Its
+last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failing item is on the list of open items in `signoff/pending`.
 
-Run the transistor lane at the typical corner:
+Run the transistor lane at the typical corner (blocks, model training, then the lane):
 
     signoff sim signoff/sigla.toml lane --corner tt
 
@@ -92,35 +117,112 @@ items; `bash .ci/run` does all of it):
 
     make test
 
-`make blocks CORNER=ss_hot` prints every block's figures at one corner. Outside signoff the same
-benches run with `python3 -m sigla.bench blocks --corner tt --only strobe_rx`, which writes its run
-folders under `build/sim/`.
+`make blocks CORNER=ss_hot` prints every block's figures and the model's at one corner, and `make
+logic` runs the logic's benches. Outside signoff the same benches run with `python3 -m sigla.bench
+blocks --corner tt --only strobe_rx`, which writes its run folders under `build/sim/`. `make
+crossed` runs the transmit-side blocks at crossed corners (outside CI, recorded in
+`doc/crossed_corners.rst`), and `python3 -m model.budget FILE` sums the eye budget from a file of
+block figures.
 
 Python needs NumPy and Matplotlib (`requirements.txt`); pytest runs the tests.
 
 ## How the lane is run
 
-The `lane` bench (`sigla/bench.py`, deck `benches/lane.sp`) first measures the blocks that set
-the lane's codes, then runs one DQ and the strobe from power-up for 21 words of PRBS7, and
-compares the bits captured by the memory-side flip-flops with the bits sent. The comparison locks
-like a PRBS checker: every rotation of the 127-bit pattern is tried and the one with fewest errors
-is counted, after the first 24 bits. Until the logic exists, the codes come from a stated rule on
-the blocks' own figures at the same corner:
+The `lane` bench (`sigla/bench.py`, deck `benches/lane.sp`) first measures the blocks that the
+model needs, then builds the model's parameters at the same corner, trains the real logic on the
+model in Verilator, and takes the VREF code, delay code and slip that training found. The lane
+then runs one DQ and the strobe for 22 words of PRBS7 from its operating point, with the dividers
+in reset at the start, so VREF and every code start settled.
 
-- VREF code: the code whose measured VREF is nearest VDD/2, because the far-end DQ swings rail to
-  rail.
-- Strobe delay code: data and strobe reach the receive pads edge-aligned, so the slicer clock lags
-  a data edge by the `strobe_rx` delay plus the delay line's. The code whose total lag, modulo one
-  UI, is nearest half a UI is used.
+The lane loads its strobe and VREF as the byte does. Each strobe phase drives its own slicer and
+capture flip-flop near `strobe_buf`, then 400 um of route (70 ohm and 80 fF), then the other seven
+DQ as one `m=7` slicer and flip-flop at the far end. Their data comes from a bench source that
+carries the victim's pattern with the far-end edge. `m` does not scale the kit's MIM inside a
+subcircuit, so those slicers also take `copies=7`.
 
-The eye is taken at the slicer input from the bits sent, at every phase and latency: height is the
-inner opening at the best phase, width the run of phases at which ones stay above VREF + 25 mV and
-zeros below VREF − 25 mV. Energy per bit is the charge of the DQ transmit and receive supplies plus
-one eighth of the strobe, `strobe_rx`, `strobe_delay` and `vref_dac` supply, times VDD, over 128
-bits. The bench flip-flops and aggressors have a supply of their own that is not counted.
+Errors are counted at the bit position that word framing defines. Each slicer decision is mapped
+to the serial position it samples, from its clock edge and the centre of the eye. The memory core
+files the even slicer's captures (rising `dqs_d`) as the even bits of each word, so a decision
+whose bit has the other parity is counted at the wrong bit. A lane one UI late, or with its strobe
+phases swapped, gives errors. The latency printed runs from the word-clock edge that launches a
+word to the capture of its first bit.
+
+The eye is taken at the slicer input from the bits sent. Height is the inner opening at the best
+phase, and width the run of phases at which ones stay above VREF + 25 mV and zeros below VREF −
+25 mV. Energy per bit is the charge of the DQ transmit and receive supplies plus one eighth of the
+strobe, `strobe_rx`, `strobe_delay`, `strobe_buf` and `vref_dac` supplies, times VDD, over 128
+bits. The bench flip-flops, the other seven DQ and the aggressors have a supply of their own that
+is not counted. The model's eye is then taken on the lane's own bits and aggressor patterns, and
+its error against the transistors is printed.
+
+The kit's safe-operating check is on in the lane and slicer decks. The models print a warning at
+every evaluation, Newton trial solutions included, so the lane prints its count, and a flag holds
+the largest terminal voltage of its own slicers' devices, read from the accepted points.
 
 A short run proves no low error rate, and ngspice's devices are silent in transient. The bit
 counts are those simulated, and no error rate is claimed from them.
+
+Both benches also hold the flags of a broken block or lane (for example the falling delay table,
+the strobe buffer's far-pin edge, the slicer's decision errors, VREF's spread and settling with
+the byte's load, and the lane's decisions framed one bit off). They are listed with their bounds in
+`sigla/bench.py`, and a flag out of bounds or missing makes the bench exit non-zero, so every row
+of that corner fails.
+
+## Logic
+
+The logic (`rtl/`, SystemVerilog) runs on the 250 MHz `clk_ser`, with the 125 MHz word clock as a
+clock enable. It holds the register block, the bring-up sequencer, the 16:8 stage with its slip, a
+PRBS7 generator and a self-synchronising checker for each DQ, and the two training loops on
+saturating 6-bit up/down counters.
+
+Bring-up enables the bias with the strobe pair parked, waits `settle_words`, starts the strobe and
+PRBS7, then sweeps all 64 delay codes at VREF code 32. At each code it waits `settle_words` and
+counts word errors over `dwell_words`. The passing codes of the eight DQ are ANDed into the common
+eye, and the delay is centred on its longest run, even when code 0 or 63 cuts it. The VREF search
+then walks up and down to the first failing code on each side and centres between them, and a
+second strobe pass follows. Last, every DQ sends a framed word (0xF948). An odd bit offset at the
+receiver flips the slip, and the word is accepted only at an even offset on every DQ. Every wait
+has a time-out, and a loop that finds no passing code sets its error bit and parks the slice. The
+checker fails a word whose last seven bits are all zero, so a DQ stuck low never passes.
+
+| Address | Register | Access | Fields |
+|---|---|---|---|
+| 0x00 | CTRL | rw | [0] start (self-clearing), [1] user data in run, [2] idle request (reserved), [3] force codes |
+| 0x01 | STATUS | ro | [0] trained, [1] busy, [2] VREF failed, [3] strobe failed, [4] time-out, [5] framing failed, [11:8] state, [12] VREF search done |
+| 0x02 | CODES | rw | [5:0] VREF, [13:8] delay, [14] slip |
+| 0x03 | ANALOG | rw | [1:0] hysteresis (default 3), [15:8] legs (default 0x7f) |
+| 0x04 / 0x05 / 0x06 | SETTLE / DWELL / TIMEOUT | rw | defaults 8 / 16 / 4096 words |
+| 0x07 | EYE | ro | [5:0] first and [13:8] last passing code of the common eye |
+| 0x08 | VWIN | ro | [5:0] lowest and [13:8] highest passing VREF code |
+| 0x09 / 0x0A | ERRCNT / WORDS | ro | word errors and words / 256 since run began, saturating |
+| 0x0B | LATENCY | ro | [3:0] receive offset in pairs of UI |
+| 0x10 | STEP | wo | [0] VREF up, [1] down, [2] delay up, [3] down, when not busy |
+| 0x11 | FAILDQ | ro | [7:0] DQ with no passing code in the last sweep |
+| 0x20 to 0x3F | pass maps | ro | 0x20 + 4 DQ + n holds codes 16n to 16n+15 of that DQ |
+
+The `logic` bench (`python3 -m sigla.logic`) closes both loops around the model in Verilator:
+bring-up and 2,048 words of PRBS7 with each corner's model parameters (`model/params/`), a
+calibration that cannot succeed, one DQ stuck low, an eye cut by the end of the delay range, an eye
+one UI off the framing, and both counters saturating at 0 and 63. A reset test in Icarus checks
+that no output is unknown during or after reset.
+
+## Model
+
+The model (`model/`, SystemVerilog real numbers) is a sampled-data model around the real logic.
+Serial bit n of DQ d leaves at n UI plus a skew of 4 ps a DQ across the byte (−14 to +14 ps). The
+slicer input is the superposition of the driver-to-slicer step responses over the bit's
+transitions, plus the crosstalk step responses of two PRBS15 aggressors switching on the victim's
+bit boundaries. The strobe pair goes through the same channel into `strobe_rx` (thresholds at ±
+half the hysteresis, its delay), the delay table and the buffer. The even slicer decides at the
+rising `dqs_d` edge and the odd one at the falling, against the VREF table less the byte's droop,
+with a least overdrive inside which the decision is random with a fixed seed. The step responses
+come from ngspice at the corner and the tables from the block runs that the same bench has just
+made. The model assumes no noise and no jitter, so any error rate quoted from it is an estimate
+under that assumption.
+
+`model/budget.py` sums the eye budget of the plan (reflection, crosstalk, offset, kickback,
+jitter) from the block figures, with the plan's values where no block measures a term, and says
+which terms are which.
 
 ## Circuits
 
@@ -139,17 +241,21 @@ flip-flops on `clk250`, and the register codes through 200 ohm.
 | `ser_mux2_hr` | `d0 d1 clk clkb y` | the same at 1 GHz, sized for the driver input |
 | `tx_driver` | `din park leg7..leg0 pad` | eight 350 ohm legs (73% rppd), break-before-make pre-driver, `park` pulls the pad low |
 | `pad_esd` | `pad` | 2 kV ESD diodes and 148 fF of MIM, 200 fF at mid-rail |
-| `slicer` | `inp inn clk q qb` | NMOS-input StrongARM with a boosted tail and a NAND SR latch |
-| `vref_dac` | `code5..code0 en vref` | 45 + 63 + 45 rppd units, 8 x 8 decode, one-hot transmission gates, 2 pF MIM |
-| `strobe_rx` | `inp inn en hyst1 hyst0 out` | PMOS-input preamplifier, cross-coupled latch shunted by diode devices, analog and CMOS buffers |
+| `slicer` | `inp inn clk q qb` | NMOS-input StrongARM with a boosted tail and a NAND SR latch; `copies` scales the boost MIM of an `m` instance |
+| `vref_dac` | `code5..code0 en vref` | 45 + 63 + 45 rppd units (2.55 kohm), 8 x 8 decode, one-hot transmission gates, 6 pF MIM |
+| `strobe_rx` | `inp inn en hyst1 hyst0 out` | 2/3 rppd attenuators, PMOS-input preamplifier, NMOS mirrors into a latch of cross-coupled PMOS shunted by diode PMOS, analog and CMOS buffers |
 | `strobe_delay` | `in code5..code0 out outb` | 42-stage inverter chain with thermometer-switched MOS-gate loads |
+| `strobe_buf` | `in inb out outb` | two matched inverter stages a phase, cross-coupled between phases, sized for about 260 fF |
 
 The `strobe_rx` follows the clockless comparator of "Design of Event-Driven Automatic Gain Control
 and High-Speed Data Path for Multichannel Optical Receiver Arrays" (J. Verbrugghe, Ghent
-University), sections 5.5.2 and 5.6.1. Its four hysteresis codes are 15, 22, 29 and 36 mV at tt,
-re-centred on the simulated corner spread so that the top code stays inside 20 to 40 mV. The slicer
-kicks its tail source about 0.3 V below ground through a 40 fF MIM when the clock rises, so that a
-VREF of 0.34 V still turns the input pair on. The slicer design notes give the reason.
+University), sections 5.5.2 and 5.6.1. Its PMOS pair would sit at a VDD/2 common mode with almost
+no tail headroom, so each input first goes through a 2/3 divider of rppd with MIM across it, which
+puts the pair's gates at about 0.4 V. Hysteresis and offset at the pads are the internal values
+times 1.5. The bias reference runs near its zero-TC density, so I_B/g_m stays flat over
+temperature, and the four codes are 10.0, 16.5, 23.3 and 30.1 mV at tt. The slicer kicks its tail
+source about 0.3 V below ground through a 40 fF MIM when the clock rises, so that a VREF of 0.34 V
+still turns the input pair on. The slicer design notes give the reason.
 
 The interposer (`channel/interposer.sp`) is a three-conductor coupled RLGC ladder of 26 sections
 with skin-effect and dielectric branches. Its loss is 2.0 dB at 1 GHz between 50 ohm ports at tt,
@@ -161,19 +267,23 @@ and `chan_rho` scales its metal resistivity at the other corners.
 
 ## Known weak points
 
-These miss a budget of the plan, not a row of the specification, and are worth a look before the
-blocks are drawn. All figures are from the schematic, in the block benches of the run above.
+These miss a budget of the plan or a case found at crossed corners, not a row of the
+specification, and are worth a look before the blocks are drawn. All figures are from the
+schematic.
 
-- The slicer's boost node swings about 0.3 V below ground, so its n+ junctions are forward biased
-  for part of each evaluation. The layout must keep that node small and guarded.
-- `vref_dac` settles a full-scale step in 37 ns at tt and 52 ns at `ss_cold` (6.5 word clocks),
-  inside the 8 words of `settle_words` but close to the 10-word exit budget.
+- At crossed corners (`sf`, and `fs` at 1.26 V with `wcs` passives) the slicer's boost node
+  overshoots to about 1.6 V before its reset device turns on, and the kit's safe-operating check
+  warns. The kick scales with VDD while its need is set at `ss_cold` and 1.14 V, so it needs a
+  front end for low VREF whose kick does not scale with supply.
+- `strobe_rx` now takes 294 ps at tt and 389 ps at `ss_hot` (164 ps before the redesign), and its
+  inputs carry about 185 fF each. Training absorbs the delay, but it adds to the strobe path's
+  jitter.
+- `vref_dac` draws 470 uA at tt (26 fJ/bit more than before) and leaks 5.6 uA when disabled at
+  `ff_hot`. A full-scale step with the byte's load settles in 45.7 ns at `ss_cold`, 71% of
+  `settle_words`.
 - The largest strobe delay step is 1.17 times the mean at `ff_hot`, over the plan's 1.15.
-- The driver and pre-driver take 0.77 pJ/bit at tt against the plan's 0.6, and each slicer
-  decision about 135 fJ against 100 fJ. The lane's total of 1.75 pJ/bit is far inside 8.
-- `strobe_rx` takes 164 ps at tt and up to 214 ps at `ss_cold`. Training absorbs it, but it adds
-  to the strobe path's jitter.
-- The lane costs about 10 s of CPU per nanosecond, so the whole sign-off takes 190 CPU-minutes.
+- The transmit side's duty-cycle distortion and driver skew reach 48.8 ps at the crossed corner
+  with slow transistors and fast passives, over the plan's 40 ps.
 
 ## Layout of the project
 
@@ -182,7 +292,10 @@ blocks are drawn. All figures are from the schematic, in the block benches of th
 | `spice/` | one subcircuit a block; `spice/top/` holds the DQ serialiser level |
 | `channel/` | the interposer model (not IP) |
 | `benches/` | ngspice decks; `benches/standins/` holds the behavioural stand-ins used to bring the lane up |
-| `sigla/` | the command benches, measurements and plots |
+| `rtl/` | the logic, one module a file |
+| `tb/` | the logic's Verilator bench and its Icarus reset test |
+| `model/` | the real-number model, its parameter files for the logic bench, and the eye budget |
+| `sigla/` | the command benches, measurements, model driver and plots |
 | `signoff/` | the configuration, the locked limits and the open items |
-| `tests/` | tests of the measurement code; `tests/cases/` holds their inputs |
-| `doc/` | design review, design notes and plots |
+| `tests/` | tests of the measurement code; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
+| `doc/` | design review, design notes, crossed corners and plots |
