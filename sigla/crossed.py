@@ -16,7 +16,7 @@ from sigla import spice
 
 # longest first, to keep both runs busy
 BLOCKS = ["serialiser", "tx_driver", "channel", "clk_buf", "clk_div2", "ser_mux2", "ser_mux2_hr", "pad_esd",
-          "strobe_delay", "strobe_buf"]
+          "strobe_delay", "strobe_buf", "strobe_rx", "slicer", "vref_dac"]
 FOLDER = spice.ROOT / "build" / "crossed"
 
 
@@ -65,6 +65,11 @@ WORKS = {
     "strobe_delay": [("delay_step_min_ps", 0, None), ("delay_fall_step_min_ps", 0, None),
                      ("delay_fall_tracking_ps", None, 50)],
     "strobe_buf": [("strobe_buf_far_edge_ps", None, 60), ("strobe_buf_far_swing_mv", 0.9, None)],
+    "strobe_rx": [("strobe_wake_edges", None, 0)],
+    "slicer": [("slicer_decision_errors", None, 0), ("slicer_overdrive_search_failed", None, 0),
+               ("slicer_soa_warnings", None, 0)],
+    "vref_dac": [("vref_byte_decision_errors", None, 0), ("vref_byte_soa_warnings", None, 0),
+                 ("vref_spread_mv", None, 10), ("vref_settle_byte_ns", None, 52)],
 }
 
 # These bounds are fractions of the corner's VDD.

@@ -86,7 +86,7 @@ def test_lock_holds_return_loss_at_ten_db():
 
 @pytest.mark.parametrize("value, fails", [(19.9, True), (20.0, False), (40.0, False), (40.1, True)])
 def test_locked_row_with_both_bounds(value, fails):
-    failures = judge({"strobe_hysteresis_top_mv": value}, block="strobe_rx")
+    failures = judge({"strobe_hysteresis_top_mv": value, "strobe_wake_edges": 0.0}, block="strobe_rx")
     assert bool(failures) == fails
 
 
