@@ -176,3 +176,36 @@ rise-to-fall skew added, the transmit side spends 48.8 ps at ``ss_bcs_hot`` (20.
 transmit DCD and mux skew. ``python3 -m model.budget`` on the same figures, with plan values for
 the receive side, still leaves an eye of 0.74 UI at ``ss_bcs_hot`` against 0.6. The divider's
 q/qb skew also grows at ``sf``, to 40.5 ps at ``sf_hot_low``.
+
+Receive side and strobe path
+----------------------------
+
+A second run on 2026-12-21 added ``strobe_delay``, ``strobe_buf``, ``strobe_rx``, ``slicer`` and
+``vref_dac`` at the same ten corners, with the every-corner locked rows that judge them
+(``strobe_hysteresis_top``, ``strobe_wake_edges``, ``vref_low``, ``vref_high``, ``vref_codes``,
+``vref_dnl``, ``delay_range``, ``delay_monotonic``) and the flags that the ``blocks`` bench holds.
+The strobe delay line and buffer took 17.7 minutes (60.6 CPU-minutes) for their 20 runs.
+
+``strobe_delay`` and ``strobe_buf`` pass everywhere: the delay range is 542.6 ps at
+``ff_wcs_cold`` and up to 1004.9 ps at ``ss_bcs_hot``, the largest step is at most 17.8 ps and
+the smallest at least 5.97 ps (``fs_cold_high``), and the far-pin edge is at most 53.7 ps
+(``ss_bcs_hot``).
+
+``strobe_rx`` keeps its top code between 26.0 and 32.5 mV and wakes with no edge at nine corners.
+At ``ss_bcs_hot`` its wake run fails: the output answers the first strobe edge only 1.45 ns after
+it, so the bench stops. Code 0 falls to 7.6 and 7.8 mV at ``sf_hot_low`` and ``fs_hot_low`` (no row
+holds it away from tt).
+
+The slicer makes every decision at nine corners, but at ``ss_bcs_hot`` one decision is wrong
+(``slicer_decision_errors`` = 1, least overdrive 35.2 mV). Its boosted tail overstresses devices
+where NMOS is slow or the supply high: the kit's safe-operating check warns 261, 644, 324 and 48
+times at ``sf_cold_low``, ``sf_cold_high``, ``sf_hot_high`` and ``fs_cold_high`` (peak 1.58 V).
+
+``vref_dac`` meets its rows at every corner (29.43 to 29.46% and 70.52 to 70.56%, 64 codes,
+spread at most 7.2 mV, settling with the byte's load at most 37.6 ns), but its byte bench carries
+sixteen slicers, which draw 8502 safe-operating warnings at ``sf_cold_high`` and 2269 at
+``ff_wcs_cold``, although the slicer's own bench prints none at ``ff_wcs_cold`` (peak 1.55 V).
+The receive-side run took 27.5 minutes (92.3 CPU-minutes) and 8 of its 30 runs failed.
+
+These failures are open items of ``signoff/pending`` (``crossed_slicer``, ``crossed_strobe_rx``
+and ``review_slicer_soa_crossed``). They were not mended in this run.

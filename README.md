@@ -271,10 +271,13 @@ These miss a budget of the plan or a case found at crossed corners, not a row of
 specification, and are worth a look before the blocks are drawn. All figures are from the
 schematic.
 
-- At crossed corners (`sf`, and `fs` at 1.26 V with `wcs` passives) the slicer's boost node
-  overshoots to about 1.6 V before its reset device turns on, and the kit's safe-operating check
-  warns. The kick scales with VDD while its need is set at `ss_cold` and 1.14 V, so it needs a
-  front end for low VREF whose kick does not scale with supply.
+- At crossed corners (`sf`, and `fs` at 1.26 V) the slicer's boost node overshoots to about
+  1.6 V before its reset device turns on, and the kit's safe-operating check warns. The kick
+  scales with VDD while its need is set at `ss_cold` and 1.14 V, so it needs a front end for low
+  VREF whose kick does not scale with supply.
+- At the crossed corner with slow transistors and fast passives (`ss_bcs_hot`, 125 °C, 1.14 V)
+  the slicer makes one wrong decision in its bench and `strobe_rx` answers the first strobe edge
+  of its wake run 1.45 ns late. Both are open items (`doc/crossed_corners.rst`).
 - `strobe_rx` now takes 294 ps at tt and 389 ps at `ss_hot` (164 ps before the redesign), and its
   inputs carry about 185 fF each. Training absorbs the delay, but it adds to the strobe path's
   jitter.
