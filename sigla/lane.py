@@ -68,6 +68,11 @@ def slip_for(figures, ui, strobe_lead, code):
     return sampled % 2
 
 
+def slipped(bits, slip):
+    """The serial stream that carries bits with the transmit slip: every bit slip UI late."""
+    return numpy.concatenate([numpy.zeros(slip, dtype=int), bits])[:bits.size]
+
+
 def pwl(times, levels, edge):
     """A PWL source text for a level sequence that changes at the given times."""
     points = [(0.0, levels[0])]
@@ -179,7 +184,7 @@ def run(folder, blocks, rate, edges, trained=None, standins=()):
     codes.update({f"delay_bit{bit}": (delay >> bit) & 1 for bit in range(6)})
 
     bits = measure.prbs(7, WORDS * WORD_BITS)
-    stream = numpy.concatenate([numpy.zeros(slip, dtype=int), bits])[:bits.size]
+    stream = slipped(bits, slip)
     far = bit0_pad + blocks["channel_lane_delay_ps"] * 1e-12
     byte_source = (far, max(blocks["channel_lane_rise_ps"] * 1e-12, AGGRESSOR_EDGE))
     stop = words_at[0] + (WORDS + 1.5) * WORD_BITS * ui
@@ -242,7 +247,7 @@ def soa_warnings(log):
 def analyse(lane_folder, bits, slip, launch, ui, vdd):
     """Bits at the framed position, eye, latency and energy of a finished lane run."""
     time, wave = spice.read_wrdata(lane_folder / "lane.txt", WAVES)
-    stream = numpy.concatenate([numpy.zeros(slip, dtype=int), bits])[:bits.size]
+    stream = slipped(bits, slip)
 
     settled = time > launch[2]
     vref_level = float(numpy.mean(wave["vref"][settled]))
@@ -289,6 +294,6 @@ def analyse(lane_folder, bits, slip, launch, ui, vdd):
     }
     record = {**figures, "bits_compared": compared, "ui": ui, "bits": bits.tolist(), "slip": slip,
               "bit0_serial_s": bit0_serial, "eye_start_bit": SKIP_BITS, "first_bit": start,
-              "sent": stream[SKIP_BITS:].tolist(), "vref_v": vref_level, "vref": vref_level}
+              "sent": stream[SKIP_BITS:].tolist(), "vref_v": vref_level}
     (lane_folder / "lane.json").write_text(json.dumps(record))
     return figures

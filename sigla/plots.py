@@ -20,11 +20,11 @@ def eye_plot(folder, out):
     time, wave = spice.read_wrdata(folder / "lane.txt", lane.WAVES)
     ui = record["ui"]
     bits = numpy.array(record["sent"])
-    height, width, best, shift = measure.eye(time, wave["dq"], bits, ui, record["first_bit"], record["vref"])
+    height, width, best, shift = measure.eye(time, wave["dq"], bits, ui, record["first_bit"], record["vref_v"])
 
     # centre the plot between the mean crossings of VREF
-    rising = measure.rising_edges(time, wave["dq"], record["vref"])
-    falling = measure.rising_edges(time, -wave["dq"], -record["vref"])
+    rising = measure.rising_edges(time, wave["dq"], record["vref_v"])
+    falling = measure.rising_edges(time, -wave["dq"], -record["vref_v"])
     crossings = numpy.concatenate([rising, falling])
     phase = numpy.angle(numpy.mean(numpy.exp(2j * numpy.pi * (crossings - best) / ui))) / (2 * numpy.pi) * ui
     best = best + phase + ui / 2
@@ -37,7 +37,7 @@ def eye_plot(folder, out):
             break
         axes.plot(offsets * 1e12, numpy.interp(centre + offsets, time, wave["dq"]), color="tab:blue",
                   linewidth=0.5, alpha=0.4)
-    axes.axhline(record["vref"], color="tab:red", linewidth=0.8)
+    axes.axhline(record["vref_v"], color="tab:red", linewidth=0.8)
     axes.set_xlabel("time from mid-eye (ps)")
     axes.set_ylabel("slicer input (V)")
     axes.set_title(f"DQ at the slicer input, transistor lane (schematic), {record['corner']}\n"
