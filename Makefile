@@ -2,7 +2,7 @@
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all test blocks lane logic signoff crossed plots clean
+.PHONY: all test blocks lane logic signoff crossed plots layout layout-png clean
 
 all: test
 
@@ -28,6 +28,12 @@ crossed:
 plots:
 	$(PYTHON) -m sigla.blocks.channel --plot doc/channel_loss.png --corner tt
 	$(PYTHON) -m sigla.plots eye build/sim/tt/lane/run doc/eye_tt.png
+
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/strobe_rx.py
+
+layout-png: layout
+	$(PYTHON) layout/strobe_rx_png.py
 
 clean:
 	rm -rf build

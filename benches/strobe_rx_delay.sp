@@ -18,14 +18,9 @@ cload out 0 5f
 
 .control
 tran 1p 8n
-let half = v(vdd)[0] / 2
-let diff = v(inp) - v(inn)
-meas tran rise_delay trig diff val=0 rise=4 targ v(out) val=$&half rise=4
-meas tran fall_delay trig diff val=0 fall=4 targ v(out) val=$&half fall=4
 meas tran supply avg vdd#branch from=4n to=8n
-let delay_rise_ps = rise_delay * 1e12
-let delay_fall_ps = fall_delay * 1e12
 let current_ua = -supply * 1e6
-print delay_rise_ps delay_fall_ps current_ua
+print current_ua
+wrdata delay.txt v(inp) v(inn) v(out) v(vdd)
 .endc
 .end

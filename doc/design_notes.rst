@@ -167,6 +167,77 @@ gate kickback holds the old state; MIM from each gate to the opposite mirror nod
 at tt from 473 to 294 ps. The receiver remains slower than the first cut (164 ps) and its inputs
 carry about 185 fF each.
 
+Strobe receiver layout
+----------------------
+
+These come from drawing ``strobe_rx`` with ``layout/strobe_rx.py`` and checking it with the kit's
+DRC deck and signoff's LVS.
+
+The MIM capacitors' bottom plates were open. The Metal5 tab started 0.1 um below the plate's own
+Metal5, so LVS split ``gp``, ``gm``, ``dp``, ``dm`` and ``vss``. The tab now overlaps the plate.
+
+Mirrored rows put shapes off the 5 nm grid (248 Metal2 and 248 Via1 errors) and gave vias of
+0.185 or 0.195 um (V1.a). Every placement origin is snapped to 10 nm and every via centre to 5 nm.
+
+The last contact of each guard-ring band poked out of Activ (Cnt.c). The contact rows are now
+centred in the band.
+
+Three wire stubs had to fit into about 1 um on one-finger devices. Every device footprint is now
+at least 2.8 um wide, with its straps and gate strip across it.
+
+Stacked capacitors landed their pins in one column, and two stubs of one net ended 0.33 um apart
+where a capacitor pin sat off the grid (M3.b, V2.b). Each capacitor has its own tap offsets, and
+stubs of one net are held 0.42 um apart unless they coincide.
+
+The switches ``XSp`` and ``XSm`` were placed from unequal row edges, so one stub missed its pin and
+left ``bm`` open. They are placed from a symmetric edge now, and the script checks that a mirrored
+stub lands on its pin.
+
+The first drawing was not symmetric (57.7 fF of wiring on ``xp`` against 50.3 fF on ``xm``). The
+supply track ran beside ``xp`` only, the risers were on one side, and the mirrored one-segment
+resistor had its heads swapped, which LVS accepts because resistor ends are interchangeable.
+Twins now take mirrored neighbours and tracks of nets without a twin are drawn symmetric about the
+axis. Shield tracks beside the matched nets brought them within 0.4% of each other but added 60 to
+75 fF a node, so gaps were used instead.
+
+The first extraction was far slower than the schematic. Its wiring was 1 to 2 fF a node in the
+estimates and 27 fF on each latch node (plus 7 fF between them), 44 fF on ``dp`` and ``dm`` and
+14 fF on the buffer node ``a``, so at tt the first strobe edge after parking was missed and the
+delay deck, which then counted the fourth output edge against the fourth input edge, read one
+period long (1407 ps). Sweeps of added capacitance showed that the latch nodes and their coupling
+into the analog buffer cost most (about 2 ps a fF on ``xp`` and ``xm``, 4 ps a fF between them
+and 6 ps a fF between ``a`` and ``out``), while ``dp`` and ``dm`` cost little. The kickback
+capacitors were moved over the input pair, ``dp`` and ``dm`` run between the pair's rows, the gate
+strips were shortened and the latch and buffer nets were routed first, which brought the latch
+nodes to 22.5 and 21.8 fF and the tt delay to 365 ps. The slow corners still missed the first
+edge, which the circuit change below addresses. The delay deck now lists every edge and counts a
+missed one (``strobe_rx_missed_edges``, which the ``blocks`` bench holds to zero), so a miss can
+no longer read as a long delay.
+
+With the compacted wiring the slow corners still missed the first edge after parking. Probing the
+wake run showed why: while the pair is parked, the off mirror diode (``dp`` or ``dm``) sits at
+0 V, and charging it back through threshold against about 600 fF, mostly the feed-forward
+capacitor, took 1.5 ns at ``ss_cold``. A 1:2 mirror with a doubled latch only brought the tt delay
+from 470 to 437 ps, and smaller feed-forward capacitors or shorter mirrors did not move the first
+edge at all. The fix is a bleed of about 24 uA into each mirror diode (``XMlp``, ``XMlm``, gated
+from ``ptail`` so that it is off while disabled), which brought the first edge at ``ss_cold`` from
+1.49 to 0.39 ns. A bleed gated from ``pref`` made the ``ss_hot`` wake-up fail instead. That came
+from the bias start-up, which with the drawn wiring on ``tail`` and ``ptail`` brought the tail up
+only after 21 ns at ``ss_hot``. The start-up leak is four times wider now and the tail is up by
+16 ns.
+
+The latch then went to minimum length, which cut 80 to 90 ps at tt (419 ps at 0.26 um, 368 ps at
+0.18 um, which also failed the ``ss_hot`` wake-up). Its cross devices and hysteresis segments were
+widened to keep the codes. The short latch is now the largest share of the offset: over 30
+mismatch samples at tt the offset spans -6.9 to +9.3 mV, against -4.5 to +5.6 mV before. The
+mirror outputs are 1.5 times the diodes (about 40 ps faster at ``ss_hot``), and the analog
+buffer's mirror and the output inverter are twice as wide, which removed a duty-cycle error of 35
+to 44 ps at ``ss_cold``. The receiver draws about 590 uA more at tt.
+
+The bleed devices first went at the outer end of the latch row. That shifted every device of the
+row off its grid alignment, and the inward gate pin of ``XMbp`` lost its only stub column. They
+sit in the tail wells now, where they share gate and well with ``XMtail`` and touch no latch net.
+
 Strobe delay line
 -----------------
 

@@ -8,7 +8,6 @@ XMh0n h0b hyst0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMh0p h0b hyst0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMh1n h1b hyst1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMh1p h1b hyst1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-cw_enb enb vss 1f
 
 * bias reference, about 43 uA at tt
 * The loop holds Vgs of XMref across XRref. XMref runs at 15 uA/um with L = 1 um,
@@ -21,14 +20,13 @@ XMfol pref nfb nref vss sg13_lv_nmos w=40u l=1u ng=4 $ low Vgs keeps XMpfb out o
 XRref nref vss vss rppd w=1u l=50u
 
 * start-up and power-down
-* The leak lifts nfb out of the zero-current state. It is a few percent of the
-* reference current and is on only while enabled.
-XMleak nfb enb vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1
+* The leak lifts nfb out of the zero-current state and is on only while
+* enabled. At 0.3/1 um, with the drawn wiring, the preamplifier tail came up
+* only after 21 ns at ss_hot, past the wake-up window, so it is four times wider.
+XMleak nfb enb vdd vdd sg13_lv_pmos w=1.2u l=1u ng=1
 XMpoff pref en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMfoff nfb enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMroff nref enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-cw_pref pref vss 2f
-cw_nfb nfb vss 1f
 
 * tail bias, 86 uA into the tail diode
 * The tail gate is not hung on pref. Charged by the 43 uA reference alone, it
@@ -40,8 +38,6 @@ XMtoff ntail enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMnt2 ptail ntail vss vss sg13_lv_nmos w=8u l=0.5u ng=4
 XMptd ptail ptail vdd vdd sg13_lv_pmos w=29u l=0.3u ng=5
 XMpoff2 ptail en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-cw_ntail ntail vss 1f
-cw_ptail ptail vss 2f
 
 * buffer bias
 * The buffer tail must come up after the preamplifier tail. With both latch
@@ -52,7 +48,6 @@ XMnbias nbias nbias vss vss sg13_lv_nmos w=2u l=0.3u ng=2
 XMnoff nbias enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XRslow nbias nbuf vss rppd w=1u l=154u
 XMbufoff nbuf enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-cw_nbias nbias vss 1f
 
 * input attenuators, 2/3 with 4.9 kohm to ground
 * They bring the pair's gates from vdd/2 down to about 0.4 V, which leaves the
@@ -70,8 +65,6 @@ XR2m gm bm vss rppd w=4u l=50u
 XC1m inn gm cap_cmim w=15u l=15u
 XC2m gm vss cap_cmim w=5u l=5u
 XSm bm en vss vss sg13_lv_nmos w=10u l=0.13u ng=2
-cw_gp gp vss 2f
-cw_gm gm vss 2f
 
 * preamplifier, 430 uA tail
 * The pair has its own well tied to the tail. It is wide for a high gm/I,
@@ -79,7 +72,6 @@ cw_gm gm vss 2f
 XMtail tail ptail vdd vdd sg13_lv_pmos w=144u l=0.3u ng=24
 XMinp dp gp tail tail sg13_lv_pmos w=96u l=0.3u ng=24
 XMinn dm gm tail tail sg13_lv_pmos w=96u l=0.3u ng=24
-cw_tail tail vss 1f
 
 * kickback feed-forward
 * Each gate drives the opposite mirror node. The caps are larger than the
@@ -93,55 +85,62 @@ XNm gm dp cap_cmim w=16u l=16u
 * A PMOS latch fed by NMOS mirrors keeps its hysteresis over the corners. An
 * NMOS latch on the pair's drains lost about half of it at ff_hot, where its
 * threshold falls to 0.2 V and the off cross device conducts before the on
-* one saturates. The mirrors are the largest share of the offset, but at
-* L = 1 um they were too slow for the wake-up check at ss_cold.
+* one saturates. The mirrors were the largest share of the offset, but at
+* L = 1 um they were too slow for the wake-up check at ss_cold. The outputs
+* are 1.5 times the diodes, because the latch nodes carry about 30 fF of drawn
+* wiring each and 7 fF between them.
 XMdp dp dp vss vss sg13_lv_nmos w=12u l=0.6u ng=8
 XMdm dm dm vss vss sg13_lv_nmos w=12u l=0.6u ng=8
-XMop xm dp vss vss sg13_lv_nmos w=12u l=0.6u ng=8
-XMom xp dm vss vss sg13_lv_nmos w=12u l=0.6u ng=8
-cw_dp dp vss 1f
-cw_dm dm vss 1f
+XMop xm dp vss vss sg13_lv_nmos w=18u l=0.6u ng=12
+XMom xp dm vss vss sg13_lv_nmos w=18u l=0.6u ng=12
 
-* latch diodes, 14 fingers of 0.6/0.26 um
-XMap xp xp vdd vdd sg13_lv_pmos w=8.4u l=0.26u ng=14
-XMam xm xm vdd vdd sg13_lv_pmos w=8.4u l=0.26u ng=14
+* mirror bleed, about 24 uA each
+* While the pair is parked the off mirror diode falls to 0 V, and charging it
+* back through threshold made the first edge after parking take 1.5 ns at
+* ss_cold. The bleed holds it near threshold.
+XMlp dp ptail vdd vdd sg13_lv_pmos w=8u l=0.3u ng=2
+XMlm dm ptail vdd vdd sg13_lv_pmos w=8u l=0.3u ng=2
+
+* latch diodes, 14 fingers of 0.6/0.13 um
+* Minimum length keeps the latch's own capacitance small beside the wiring.
+* At 0.26 um the delay at tt was 420 ps. The short latch is now the largest
+* share of the offset and of the hysteresis spread under mismatch.
+XMap xp xp vdd vdd sg13_lv_pmos w=8.4u l=0.13u ng=14
+XMam xm xm vdd vdd sg13_lv_pmos w=8.4u l=0.13u ng=14
 
 * latch cross-coupled, always on
-XMbp xp xm vdd vdd sg13_lv_pmos w=10.32u l=0.26u ng=14
-XMbm xm xp vdd vdd sg13_lv_pmos w=10.32u l=0.26u ng=14
+XMbp xp xm vdd vdd sg13_lv_pmos w=10.75u l=0.13u ng=14
+XMbm xm xp vdd vdd sg13_lv_pmos w=10.75u l=0.13u ng=14
 
 * hysteresis segments
-* Each 0.32 um of cross-coupled width adds about 6.7 mV at the pads. Switches
+* Each 0.36 um of cross-coupled width adds about 7 mV at the pads. Switches
 * are wide so that their drop does not flatten the steps.
-XMb0p xp xm s0p vdd sg13_lv_pmos w=0.322u l=0.26u ng=1
-XMb0m xm xp s0m vdd sg13_lv_pmos w=0.322u l=0.26u ng=1
+XMb0p xp xm s0p vdd sg13_lv_pmos w=0.36u l=0.13u ng=1
+XMb0m xm xp s0m vdd sg13_lv_pmos w=0.36u l=0.13u ng=1
 XS0p s0p h0b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 XS0m s0m h0b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
-XMb1p xp xm s1p vdd sg13_lv_pmos w=0.644u l=0.26u ng=2
-XMb1m xm xp s1m vdd sg13_lv_pmos w=0.644u l=0.26u ng=2
+XMb1p xp xm s1p vdd sg13_lv_pmos w=0.72u l=0.13u ng=2
+XMb1m xm xp s1m vdd sg13_lv_pmos w=0.72u l=0.13u ng=2
 XS1p s1p h1b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
 XS1m s1m h1b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
-cw_xp xp vss 2f
-cw_xm xm vss 2f
 
 * analog buffer
+* The mirror is 6 um wide to pull a up sooner. At 3 um the duty-cycle error
+* was 35 ps at ss_cold with the drawn wiring.
 XMbtail btail nbuf vss vss sg13_lv_nmos w=36u l=0.3u ng=6
 XMbip dmir xp btail vss sg13_lv_nmos w=6u l=0.13u ng=2
 XMbim a xm btail vss sg13_lv_nmos w=6u l=0.13u ng=2
-XMmird dmir dmir vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
-XMmiro a dmir vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
-cw_dmir dmir vss 1f
-cw_btail btail vss 1f
+XMmird dmir dmir vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4
+XMmiro a dmir vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4
 
 * hold a high while disabled
 XMaoff a en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-cw_a a vss 1f
 
 * CMOS buffer
 * The NMOS is wider than the PMOS to move the threshold down. The mirror
 * pulls a up later than the pair pulls it down, and the lower threshold
 * evens out the duty cycle.
-XMop2 out a vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-XMon2 out a vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMop2 out a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
+XMon2 out a vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 .ends strobe_rx

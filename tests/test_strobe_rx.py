@@ -154,13 +154,18 @@ def test_wake_without_answer_raises():
 class StoredRuns:
     """Stands in for the simulator: fixed figures and the case files for every code."""
 
-    def __init__(self, up="strobe_rx_hyst_up.txt", down="strobe_rx_hyst_down.txt"):
+    def __init__(self, up="strobe_rx_hyst_up.txt", down="strobe_rx_hyst_down.txt", folder=None):
         self.files = {"up": CASES / up, "down": CASES / down}
         self.wake = None
+        self.delay = CASES / "strobe_rx_no_delay_run.txt"
+        if folder is not None:
+            self.delay = folder / "delay.txt"
+            time, diff, out = square_answer(150e-12, 158e-12)
+            write_columns(self.delay, time, 0.6 + diff / 2, 0.6 - diff / 2, out, numpy.full_like(time, 1.2))
 
     def __call__(self, deck, tag, params=None):
         if tag == "delay":
-            return {"delay_rise_ps": 150.0, "delay_fall_ps": 158.0, "current_ua": 900.0}
+            return {"current_ua": 900.0}
         if tag == "wake":
             return {"off_current_na": 2.0}
         return {}
@@ -168,11 +173,13 @@ class StoredRuns:
     def path(self, tag, name):
         if tag == "wake":
             return self.wake
+        if tag == "delay":
+            return self.delay
         return self.files["up" if name.startswith("hyst_up") else "down"]
 
 
 def test_measure_on_case_files(tmp_path):
-    runs = StoredRuns()
+    runs = StoredRuns(folder=tmp_path)
     runs.wake = tmp_path / "wake.txt"
     time, *waves = wake_waves()
     columns = []
@@ -183,8 +190,9 @@ def test_measure_on_case_files(tmp_path):
     figures = strobe_rx.measure(runs)
     assert figures["strobe_hysteresis_top_mv"] == pytest.approx(35.0, abs=0.01)
     assert figures["strobe_offset_nominal_mv"] == pytest.approx(5.0, abs=0.01)
-    assert figures["strobe_rx_delay_ps"] == pytest.approx(154.0)
-    assert figures["strobe_rx_dcd_ps"] == pytest.approx(8.0)
+    assert figures["strobe_rx_delay_ps"] == pytest.approx(154.0, abs=1.5)
+    assert figures["strobe_rx_dcd_ps"] == pytest.approx(8.0, abs=2)
+    assert figures["strobe_rx_missed_edges"] == 0
     assert figures["strobe_wake_edges"] == 0
     assert figures["strobe_wake_ns"] == pytest.approx(21.10, abs=0.02)
 
@@ -201,7 +209,7 @@ class CodeRuns(StoredRuns):
     """Synthetic runs with a different hysteresis and offset for every code."""
 
     def __init__(self, folder, trips, wake=None):
-        super().__init__()
+        super().__init__(folder=folder)
         self.folder = folder
         for code, (v_up, v_down) in enumerate(trips):
             diff, out = triangle(v_up, v_down)
@@ -214,6 +222,8 @@ class CodeRuns(StoredRuns):
         write_columns(self.wake, time, *waves)
 
     def path(self, tag, name):
+        if tag == "delay":
+            return self.delay
         return self.wake if tag == "wake" else self.folder / name
 
 
@@ -245,3 +255,109 @@ def test_measure_with_missing_file_raises():
     runs = StoredRuns(down="strobe_rx_missing.txt")
     with pytest.raises(SimulationError, match="missing"):
         strobe_rx.measure(runs)
+
+
+# drawn figures
+def test_spice_values():
+    assert strobe_rx.spice_value("1.5e-15") == pytest.approx(1.5e-15)
+    assert strobe_rx.spice_value("2f") == pytest.approx(2e-15)
+    assert strobe_rx.spice_value("0.5fF") == pytest.approx(0.5e-15)
+    assert strobe_rx.spice_value("3p") == pytest.approx(3e-12)
+    assert strobe_rx.spice_value("1meg") == pytest.approx(1e6)
+    with pytest.raises(ValueError):
+        strobe_rx.spice_value("f2")
+
+
+def test_wiring_sums_only_the_cell_through_an_include():
+    lines = strobe_rx.subcircuit_lines(CASES / "strobe_rx_extracted_top.spice", "strobe_rx")
+    count, total = strobe_rx.wiring_capacitance(lines)
+    assert count == 3
+    assert total == pytest.approx(4.0e-15)
+
+
+def test_schematic_has_no_wiring_and_no_area(tmp_path):
+    figures = strobe_rx.drawn(strobe_rx.ROOT / "spice" / "strobe_rx.sp", tmp_path / "none.gds")
+    assert figures == {"strobe_rx_extracted": 0.0, "strobe_rx_wiring_ff": 0.0}
+
+
+def test_extraction_without_its_layout_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        strobe_rx.drawn(CASES / "strobe_rx_extracted_cell.spice", tmp_path / "none.gds")
+
+
+def test_extraction_area_from_the_layout(tmp_path):
+    import klayout.db as klayout
+
+    layout = klayout.Layout()
+    top = layout.create_cell("strobe_rx")
+    top.shapes(layout.layer(8, 0)).insert(klayout.DBox(0, 0, 30, 20))
+    top.shapes(layout.layer(8, 0)).insert(klayout.DBox(-10, 5, 0, 45))
+    gds = tmp_path / "strobe_rx.gds"
+    layout.write(str(gds))
+    figures = strobe_rx.drawn(CASES / "strobe_rx_extracted_cell.spice", gds)
+    assert figures["strobe_rx_extracted"] == 1.0
+    assert figures["strobe_rx_wiring_ff"] == pytest.approx(4.0)
+    assert figures["strobe_rx_area_um2"] == pytest.approx(40 * 45)
+
+
+def test_missing_cell_and_garbled_capacitor_fail(tmp_path):
+    with pytest.raises(ValueError):
+        strobe_rx.drawn(CASES / "strobe_rx_garbled.spice", tmp_path / "none.gds")
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt other a b\nC1 a b 1f\n.ends other\n")
+    with pytest.raises(ValueError):
+        strobe_rx.drawn(other, tmp_path / "none.gds")
+    with pytest.raises(FileNotFoundError):
+        strobe_rx.drawn(tmp_path / "absent.spice", tmp_path / "none.gds")
+
+
+# delay at 1 GHz
+def square_answer(rise_delay, fall_delay, miss=(), period=1e-9, edges=8, step=1e-12):
+    """A 1 GHz differential input and an output that follows each edge after the given delays,
+    skipping the input edges whose index is in miss."""
+    time = numpy.arange(0, (edges + 2) * period / 2, step)
+    starts = [0.2e-9 + k * period / 2 for k in range(edges)]
+    diff = numpy.full_like(time, -0.5)
+    out = numpy.zeros_like(time)
+    level = 0.0
+    for k, start in enumerate(starts):
+        diff[time >= start] = 0.5 if k % 2 == 0 else -0.5
+        if k in miss:
+            continue
+        level = 1.2 if k % 2 == 0 else 0.0
+        out[time >= start + (rise_delay if k % 2 == 0 else fall_delay)] = level
+    return time, diff, out
+
+
+def test_delay_and_duty_cycle_error_known_answer():
+    answers = strobe_rx.edge_delays(*square_answer(300e-12, 340e-12), 0.6)
+    figures = strobe_rx.delay_figures(answers)
+    assert figures["strobe_rx_delay_ps"] == pytest.approx(320, abs=1.5)
+    assert figures["strobe_rx_dcd_ps"] == pytest.approx(40, abs=2)
+    assert figures["strobe_rx_first_edge_ps"] == pytest.approx(300, abs=1.5)
+    assert figures["strobe_rx_missed_edges"] == 0
+
+
+def test_duty_cycle_error_has_no_sign_in_either_order():
+    early = strobe_rx.delay_figures(strobe_rx.edge_delays(*square_answer(340e-12, 300e-12), 0.6))
+    late = strobe_rx.delay_figures(strobe_rx.edge_delays(*square_answer(300e-12, 340e-12), 0.6))
+    assert early["strobe_rx_dcd_ps"] == pytest.approx(late["strobe_rx_dcd_ps"], abs=2)
+    assert early["strobe_rx_first_edge_ps"] == pytest.approx(340, abs=1.5)
+
+
+def test_a_missed_first_edge_is_counted_not_read_as_a_period():
+    time, diff, out = square_answer(300e-12, 300e-12, miss=(0, 1))
+    figures = strobe_rx.delay_figures(strobe_rx.edge_delays(time, diff, out, 0.6))
+    assert figures["strobe_rx_missed_edges"] == 2
+    assert "strobe_rx_first_edge_ps" not in figures
+    assert figures["strobe_rx_delay_ps"] == pytest.approx(300, abs=1.5)
+
+
+def test_delay_of_a_dead_output_or_garbled_input_fails():
+    time, diff, out = square_answer(300e-12, 300e-12)
+    with pytest.raises(ValueError):
+        strobe_rx.delay_figures(strobe_rx.edge_delays(time, diff, numpy.zeros_like(out), 0.6))
+    with pytest.raises(ValueError):
+        strobe_rx.edge_delays(time, diff[:-1], out, 0.6)
+    with pytest.raises(ValueError):
+        strobe_rx.edge_delays(time, numpy.full_like(diff, numpy.nan), out, 0.6)

@@ -1,10 +1,16 @@
 """strobe_rx figures: static hysteresis per code, delay and duty cycle, wake-up from a parked pair."""
 
+import os
+import pathlib
+import re
+
 import numpy
 
-from sigla.spice import read_wrdata
+from sigla.spice import ROOT, read_wrdata
 
 CELLS = ["strobe_rx"]
+GDS = ROOT / "build" / "gds" / "strobe_rx.gds"
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
 CODES = 4
 WAKE_WINDOW = 20e-9
 EDGE_LIMIT = 1e-9
@@ -131,9 +137,10 @@ def measure(sim):
             figures["strobe_offset_nominal_mv"] = 1e3 * offset
 
     delay = sim("benches/strobe_rx_delay.sp", "delay")
-    rise, fall = delay["delay_rise_ps"], delay["delay_fall_ps"]
-    figures["strobe_rx_delay_ps"] = (rise + fall) / 2
-    figures["strobe_rx_dcd_ps"] = abs(rise - fall)
+    time, waves = read_wrdata(sim.path("delay", "delay.txt"), ["inp", "inn", "out", "vdd"])
+    half = float(numpy.median(waves["vdd"])) / 2
+    answers = edge_delays(time, waves["inp"] - waves["inn"], waves["out"], half)
+    figures.update(delay_figures(answers))
     figures["strobe_rx_current_ua"] = delay["current_ua"]
 
     woken = sim("benches/strobe_rx_wake.sp", "wake")
@@ -142,4 +149,132 @@ def measure(sim):
     edges, wake_time = wake(time, waves["en"], waves["inp"], waves["inn"], waves["out"], waves["vdd"])
     figures["strobe_wake_edges"] = float(edges)
     figures["strobe_wake_ns"] = 1e9 * wake_time
+
+    netlist = os.environ.get("SIGNOFF_NETLIST") or ROOT / "spice" / "strobe_rx.sp"
+    figures.update(drawn(netlist, GDS))
+    return figures
+
+
+def edge_delays(time, diff, out, half):
+    """Delay from each zero crossing of diff to the crossing of out in the same direction before
+    the next crossing of diff, or None where out missed that edge. Returns (rising, delay) pairs."""
+    time = _array(time, "time")
+    diff = _array(diff, "diff")
+    out = _array(out, "out")
+    if not time.shape == diff.shape == out.shape:
+        raise ValueError("time, diff and out differ in length")
+    inputs = [(_interpolate(time, diff, i, 0.0), sense) for i, sense in _crossings(diff, 0.0)]
+    if len(inputs) < 2:
+        raise ValueError("the input makes fewer than two edges")
+    outputs = [(_interpolate(time, out, i, half), sense) for i, sense in _crossings(out, half)]
+    answers = []
+    for index, (start, sense) in enumerate(inputs):
+        stop = inputs[index + 1][0] if index + 1 < len(inputs) else time[-1]
+        found = [moment for moment, direction in outputs if direction == sense and start < moment <= stop]
+        answers.append((sense > 0, found[0] - start if found else None))
+    return answers
+
+
+def delay_figures(answers, settle=2):
+    """Mean delay and duty-cycle error over the edges after the first settle ones, the count of
+    missed edges and, unless it was missed, the first edge's delay."""
+    if len(answers) < settle + 2:
+        raise ValueError(f"{len(answers)} input edges, need at least {settle + 2}")
+    missed = sum(delay is None for _, delay in answers)
+    steady = [(rising, delay) for rising, delay in answers[settle:] if delay is not None]
+    rises = [delay for rising, delay in steady if rising]
+    falls = [delay for rising, delay in steady if not rising]
+    if not rises or not falls:
+        raise ValueError("out answered no rising or no falling edge after the first ones")
+    rise, fall = float(numpy.mean(rises)), float(numpy.mean(falls))
+    figures = {"strobe_rx_delay_ps": 1e12 * (rise + fall) / 2, "strobe_rx_dcd_ps": 1e12 * abs(rise - fall),
+               "strobe_rx_missed_edges": float(missed)}
+    if answers[0][1] is not None:
+        figures["strobe_rx_first_edge_ps"] = 1e12 * answers[0][1]
+    return figures
+
+
+# drawn figures
+
+def spice_value(text):
+    """A SPICE number such as 1.3e-15, 2.5f or 3fF, in SI units."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnuma])?[a-zA-Z]*", text.strip())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    number = float(match.group(1))
+    suffix = (match.group(2) or "").lower()
+    return number * (1e6 if suffix == "meg" else SUFFIX.get(suffix, 1.0))
+
+
+def subcircuit_lines(path, name, seen=None):
+    """Lines of subcircuit name in a netlist, following .include lines; None where it is absent."""
+    path = pathlib.Path(path)
+    seen = set() if seen is None else seen
+    if path.resolve() in seen:
+        return None
+    seen.add(path.resolve())
+    body, inside = [], False
+    for raw in path.read_text().splitlines():
+        line = raw.strip()
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if inside:
+            if keyword == ".ends":
+                return body
+            if keyword.startswith("+") and body:
+                body[-1] += " " + line[1:]
+            elif not keyword.startswith("*"):
+                body.append(line)
+        elif keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside = True
+        elif keyword == ".include" and len(words) > 1:
+            found = subcircuit_lines(path.parent / words[1].strip("'\""), name, seen)
+            if found is not None:
+                return found
+    if inside:
+        raise ValueError(f"{path}: subcircuit {name} has no .ends")
+    return None
+
+
+def wiring_capacitance(lines):
+    """Number and sum (F) of the plain capacitors of a subcircuit, which only an extraction adds."""
+    count, total = 0, 0.0
+    for line in lines:
+        words = line.split()
+        if words[0][0].lower() != "c":
+            continue
+        if len(words) < 4:
+            raise ValueError(f"capacitor without a value: {line!r}")
+        count += 1
+        total += spice_value(words[3])
+    return count, total
+
+
+def layout_area(path):
+    """Bounding box of the top cell of a GDS, in um2."""
+    import klayout.db
+
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no layout (make layout writes it)")
+    layout = klayout.db.Layout()
+    layout.read(str(path))
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise ValueError(f"{path}: expected one top cell, found {len(tops)}")
+    box = tops[0].dbbox()
+    return box.width() * box.height()
+
+
+def drawn(netlist, gds):
+    """Wiring capacitance (fF) of the netlist's strobe_rx and, when it is an extraction, its drawn area."""
+    lines = subcircuit_lines(netlist, "strobe_rx")
+    if lines is None:
+        raise ValueError(f"{netlist}: no subcircuit strobe_rx")
+    count, total = wiring_capacitance(lines)
+    figures = {"strobe_rx_extracted": float(count > 0), "strobe_rx_wiring_ff": total * 1e15}
+    if count:
+        figures["strobe_rx_area_um2"] = layout_area(gds)
     return figures

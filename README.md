@@ -12,7 +12,9 @@ slip.
 
 The transistor lane simulates one DQ and the strobe, loaded as the byte loads them. Every block of
 its data path is a hand-written SPICE subcircuit on the kit's devices, and it runs on the codes
-that the real logic found on the real-number model at the same corner.
+that the real logic found on the real-number model at the same corner. The strobe receiver
+(`strobe_rx`) is drawn, and every run simulates its extracted netlist; the other blocks are
+schematics.
 
 ## Block diagram
 
@@ -112,8 +114,14 @@ Run the transistor lane at the typical corner (blocks, model training, then the 
 
     signoff sim signoff/sigla.toml lane --corner tt
 
-Run the tests as CI does (CI then runs `signoff run signoff/sigla.toml` whole and prints the open
-items; `bash .ci/run` does all of it):
+Draw the receiver (KLayout with the kit's PCells, writes `build/gds/strobe_rx.gds`) and check it
+on its own: DRC, LVS, extraction and its top-code hysteresis at the five corners:
+
+    make layout
+    signoff run signoff/strobe_rx.toml
+
+Run the tests as CI does (CI then runs `signoff run` whole on `signoff/strobe_rx.toml` and
+`signoff/sigla.toml` and prints the open items; `bash .ci/run` does all of it):
 
     make test
 
@@ -124,7 +132,8 @@ crossed` runs the transmit-side blocks at crossed corners (outside CI, recorded 
 `doc/crossed_corners.rst`), and `python3 -m model.budget FILE` sums the eye budget from a file of
 block figures.
 
-Python needs NumPy and Matplotlib (`requirements.txt`); pytest runs the tests.
+Python needs NumPy and Matplotlib (`requirements.txt`) and KLayout's `klayout.db` module; pytest
+runs the tests.
 
 ## How the lane is run
 
@@ -243,7 +252,7 @@ flip-flops on `clk250`, and the register codes through 200 ohm.
 | `pad_esd` | `pad` | 2 kV ESD diodes and 148 fF of MIM, 200 fF at mid-rail |
 | `slicer` | `inp inn clk q qb` | NMOS-input StrongARM with a boosted tail and a NAND SR latch; `copies` scales the boost MIM of an `m` instance |
 | `vref_dac` | `code5..code0 en vref` | 45 + 63 + 45 rppd units (2.55 kohm), 8 x 8 decode, one-hot transmission gates, 6 pF MIM |
-| `strobe_rx` | `inp inn en hyst1 hyst0 out` | 2/3 rppd attenuators, PMOS-input preamplifier, NMOS mirrors into a latch of cross-coupled PMOS shunted by diode PMOS, analog and CMOS buffers |
+| `strobe_rx` | `inp inn en hyst1 hyst0 out` | 2/3 rppd attenuators, PMOS-input preamplifier, NMOS mirrors with a small bleed into a minimum-length latch of cross-coupled PMOS shunted by diode PMOS, analog and CMOS buffers; drawn |
 | `strobe_delay` | `in code5..code0 out outb` | 42-stage inverter chain with thermometer-switched MOS-gate loads |
 | `strobe_buf` | `in inb out outb` | two matched inverter stages a phase, cross-coupled between phases, sized for about 260 fF |
 
@@ -253,7 +262,7 @@ University), sections 5.5.2 and 5.6.1. Its PMOS pair would sit at a VDD/2 common
 no tail headroom, so each input first goes through a 2/3 divider of rppd with MIM across it, which
 puts the pair's gates at about 0.4 V. Hysteresis and offset at the pads are the internal values
 times 1.5. The bias reference runs near its zero-TC density, so I_B/g_m stays flat over
-temperature, and the four codes are 10.0, 16.5, 23.3 and 30.1 mV at tt. The slicer kicks its tail
+temperature, and the four codes are 10.0, 16.9, 24.1 and 31.4 mV at tt on the extracted netlist. The slicer kicks its tail
 source about 0.3 V below ground through a 40 fF MIM when the clock rises, so that a VREF of 0.34 V
 still turns the input pair on. The slicer design notes give the reason.
 
@@ -264,6 +273,51 @@ and `chan_rho` scales its metal resistivity at the other corners.
 ![Interposer loss](doc/channel_loss.png)
 
 ![Eye at the slicer input](doc/eye_tt.png)
+
+## The drawn receiver
+
+`strobe_rx` is the one block drawn. `layout/strobe_rx.py` places the kit's PCells and draws the
+wires in about 800 lines of klayout.db, reading each device's size from `spice/strobe_rx.sp`, and
+`make layout` writes `build/gds/strobe_rx.gds`. The input pair sits in the middle as two rows of
+four units in common centroid, in a well of its own tied to `tail`, with the tail device split
+into the wells on either side. The mirrors, the latch, the hysteresis segments and the buffers
+are mirrored about the same axis above it, the kickback capacitors lie over the pair, and the
+attenuators sit at the two sides. Every matched row has dummies at its ends and a guard ring.
+
+![strobe_rx layout](doc/strobe_rx_layout.png)
+
+`signoff run signoff/strobe_rx.toml` checks it alone: the kit's DRC deck finds no error, LVS
+matches 67 devices and the 8 ports, and the extracted netlist (capacitance only) holds the top
+code inside 20 to 40 mV at the five corners. The block is 136.4 by 102.5 um (13,976 um2) with
+780 fF of wiring, of which 22.6 and 22.0 fF sit on the latch nodes `xp` and `xm`. The `blocks`
+bench prints the area and the wiring as `strobe_rx_area_um2` and `strobe_rx_wiring_ff`.
+
+The first drawing was far slower than its schematic, whose wire loads had been estimated at 1 to
+2 fF a node, and at the slow corners it missed the first strobe edge after parking. The layout
+was compacted around the latch and the circuit changed (a bleed into the mirror diodes, a latch
+at minimum length, wider mirror outputs and buffers); the design notes give the steps. The table
+compares the schematic of the present circuit with its extraction, each from a `blocks` run
+(schematic: `python3 -m sigla.bench blocks --only strobe_rx` at each corner; extracted:
+`signoff sim signoff/sigla.toml blocks strobe_offset`, both on 2026-12-21).
+
+| Figure, schematic / extracted | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| hysteresis, code 0 (mV) | 10.8 / 10.0 | 10.0 / 9.2 | 11.4 / 10.6 | 10.4 / 9.6 | 8.0 / 7.2 |
+| hysteresis, code 1 (mV) | 17.8 / 16.9 | 17.5 / 16.6 | 17.1 / 16.2 | 17.1 / 16.3 | 15.3 / 14.3 |
+| hysteresis, code 2 (mV) | 25.0 / 24.1 | 25.4 / 24.4 | 22.8 / 21.9 | 24.0 / 23.0 | 23.3 / 22.4 |
+| hysteresis, top code (mV) | 32.4 / 31.4 | 33.5 / 32.3 | 28.4 / 27.6 | 31.0 / 30.1 | 31.8 / 30.7 |
+| delay at 1 GHz (ps) | 186 / 243 | 255 / 336 | 208 / 281 | 148 / 189 | 209 / 253 |
+| duty-cycle error (ps) | 0.7 / 1.2 | 2.1 / 2.4 | 9.3 / 10.6 | 4.1 / 5.4 | 11.7 / 14.4 |
+| first edge after parking (ps) | 209 / 282 | 311 / 413 | 193 / 274 | 163 / 217 | 312 / 368 |
+| wake-up (ns) | 21.20 / 21.28 | 21.30 / 21.42 | 21.19 / 21.30 | 21.15 / 21.21 | 21.30 / 21.36 |
+| supply current (uA) | 2063 / 2062 | 1637 / 1643 | 1536 / 1534 | 2550 / 2548 | 2759 / 2766 |
+
+The wiring takes off about 0.9 mV from every code and adds 40 to 80 ps of delay. Over 30
+fixed-seed mismatch samples at tt the offset spans -6.9 to +9.3 mV on the schematic (sigma
+4.2 mV) and -5.1 to +5.6 mV extracted (sigma 3.1 mV), against a limit of +-10 mV. The extraction
+splits every device into its fingers, each with a mismatch draw of its own, so the two sets of
+samples differ draw by draw. Before the change the schematic's offset spanned -4.5 to +5.6 mV:
+the short latch costs offset.
 
 ## Known weak points
 
@@ -276,11 +330,14 @@ schematic.
   scales with VDD while its need is set at `ss_cold` and 1.14 V, so it needs a front end for low
   VREF whose kick does not scale with supply.
 - At the crossed corner with slow transistors and fast passives (`ss_bcs_hot`, 125 °C, 1.14 V)
-  the slicer makes one wrong decision in its bench and `strobe_rx` answers the first strobe edge
-  of its wake run 1.45 ns late. Both are open items (`doc/crossed_corners.rst`).
-- `strobe_rx` now takes 294 ps at tt and 389 ps at `ss_hot` (164 ps before the redesign), and its
-  inputs carry about 185 fF each. Training absorbs the delay, but it adds to the strobe path's
-  jitter.
+  the slicer makes one wrong decision in its bench, and `strobe_rx` as it stood before it was
+  drawn answered the first strobe edge of its wake run 1.45 ns late. The present receiver has not
+  been run at crossed corners. Both are open items (`doc/crossed_corners.rst`).
+- `strobe_rx` takes 243 ps at tt and 336 ps at `ss_hot` extracted, its inputs carry about 185 fF
+  each, and it draws about 2.1 mA at tt, 0.6 mA more than before it was drawn. Training absorbs
+  the delay, but it adds to the strobe path's jitter. Its offset over mismatch (-5.1 to +5.6 mV
+  extracted, -6.9 to +9.3 mV on the schematic) leaves little room inside +-10 mV, because the
+  latch is at minimum length for speed.
 - `vref_dac` draws 470 uA at tt (26 fJ/bit more than before) and leaks 5.6 uA when disabled at
   `ff_hot`. A full-scale step with the byte's load settles in 45.7 ns at `ss_cold`, 71% of
   `settle_words`.
@@ -293,6 +350,7 @@ schematic.
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block; `spice/top/` holds the DQ serialiser level |
+| `layout/` | the drawing script of `strobe_rx` and the script of its picture |
 | `channel/` | the interposer model (not IP) |
 | `benches/` | ngspice decks; `benches/standins/` holds the behavioural stand-ins used to bring the lane up |
 | `rtl/` | the logic, one module a file |
