@@ -209,3 +209,7 @@ The receive-side run took 27.5 minutes (92.3 CPU-minutes) and 8 of its 30 runs f
 
 These failures are open items of ``signoff/pending`` (``crossed_slicer``, ``crossed_strobe_rx``
 and ``review_slicer_soa_crossed``). They were not mended in this run.
+
+``strobe_rx`` was changed after these runs, when it was drawn: the mirror diodes got a bleed, the
+latch went to minimum length and the buffers grew. The crossed corners have not been run on the
+present receiver, so its figures above are those of the receiver as it stood before.

@@ -8,7 +8,7 @@ from sigla import spice
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 
-# lane figures at every corner, as the lane bench printed them (transistors, schematic)
+# lane figures at every corner, as the lane bench printed them (transistors, strobe_rx extracted)
 LANE = [
     ("PRBS7 bits compared at the framed position", "bits", "at least 127", "{:.0f}"),
     ("PRBS7 errors", "errors", "0", "{:.0f}"),

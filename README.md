@@ -48,37 +48,37 @@ schematics.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from one `.ci/run` on a clean
-clone on 2026-12-21, whose `signoff run signoff/sigla.toml` took 40 minutes on 8 cores; the lane
-bench took 30 to 37 minutes a corner with every bench running at once. Lane figures come from the
-transistor lane at each corner; the rows marked "model" come from the real-number model with the
-real logic, on parameters from the same run's block simulations at that corner. A short
-transistor run proves no low error rate, ngspice's devices are silent in transient, and the model
-assumes no noise or jitter, so no error rate is claimed from these counts. The table was written
-by `python3 -m sigla.results build/signoff/sigla` from that run.
+Every figure below is from one `.ci/run` on a clean clone on 2026-12-21 (commit 88a15f6), whose
+`signoff run signoff/sigla.toml` spent 56 minutes on its rows on 8 cores. Lane and block figures
+come from transistors: `strobe_rx` is its extracted netlist (capacitance only) and every other
+block is its schematic. The rows marked "model" come from the real-number model with the real
+logic, on parameters from the same run's block simulations at that corner. A short transistor run
+proves no low error rate, ngspice's devices are silent in transient, and the model assumes no
+noise or jitter, so no error rate is claimed from these counts. The table was written by
+`python3 -m sigla.results build/signoff/sigla` from that run.
 
 | Figure | Specification | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| PRBS7 bits compared at the framed position | at least 127 | 151 | 151 | 152 | 151 | 152 |
+| PRBS7 bits compared at the framed position | at least 127 | 152 | 151 | 152 | 151 | 152 |
 | PRBS7 errors | 0 | 0 | 0 | 0 | 0 | 0 |
 | decisions framed one bit off | 0 | 0 | 0 | 0 | 0 | 0 |
-| VREF code / delay code / slip, trained on the model |  | 31 / 45 / 1 | 31 / 41 / 1 | 31 / 20 / 0 | 31 / 23 / 1 | 31 / 43 / 0 |
-| latency, word clock to capture (UI) |  | 9.60 | 9.67 | 8.65 | 9.72 | 8.61 |
-| eye height at the slicer input (mV) | at least 450 (slow) | 1190 | 1097 | 1123 | 1257 | 1252 |
-| eye width at the slicer input (UI) | at least 0.6 (slow) | 0.920 | 0.878 | 0.874 | 0.972 | 0.950 |
-| energy (pJ/bit) | at most 8 (tt) | 1.92 | 1.69 | 1.68 | 2.15 | 2.23 |
-| strobe swing at the receive pads, differential p-p (mV) |  | 2368 | 2173 | 2270 | 2502 | 2470 |
-| largest terminal voltage of the lane's slicers (V) | at most 1.6 | 1.499 | 1.436 | 1.516 | 1.540 | 1.473 |
-| model eye height against the lane (% error) | at most 20 | 0.2 | 1.0 | 0.5 | 0.1 | 0.1 |
-| model eye width against the lane (% error) | at most 20 | 1.7 | 1.1 | 1.8 | 0.6 | 2.3 |
+| VREF code / delay code / slip, trained on the model |  | 31 / 15 / 0 | 31 / 45 / 1 | 31 / 24 / 0 | 31 / 25 / 1 | 31 / 46 / 0 |
+| latency, word clock to capture (UI) |  | 8.84 | 9.73 | 8.69 | 9.69 | 8.58 |
+| eye height at the slicer input (mV) | at least 450 (slow) | 1186 | 1096 | 1122 | 1257 | 1253 |
+| eye width at the slicer input (UI) | at least 0.6 (slow) | 0.922 | 0.880 | 0.874 | 0.970 | 0.948 |
+| energy (pJ/bit) | at most 8 (tt) | 1.96 | 1.72 | 1.71 | 2.21 | 2.30 |
+| strobe swing at the receive pads, differential p-p (mV) |  | 2365 | 2166 | 2263 | 2500 | 2468 |
+| largest terminal voltage of the lane's slicers (V) | at most 1.6 | 1.496 | 1.437 | 1.513 | 1.539 | 1.476 |
+| model eye height against the lane (% error) | at most 20 | 0.5 | 1.0 | 0.5 | 0.1 | 0.0 |
+| model eye width against the lane (% error) | at most 20 | 1.3 | 0.9 | 1.8 | 0.8 | 2.5 |
 | model: PRBS7 bits compared after training | at least 100000 | 131072 | 131072 | 131072 | 131072 | 131072 |
 | model: PRBS7 errors after training | 0 | 0 | 0 | 0 | 0 | 0 |
 | model: training loops ended by a time-out | 0 | 0 | 0 | 0 | 0 | 0 |
-| model: sampling margin after training (ps) | at least 75 | 192 | 216 | 224 | 200 | 199 |
-| model: VREF code / delay code / slip |  | 31 / 45 / 1 | 31 / 41 / 1 | 31 / 20 / 0 | 31 / 23 / 1 | 31 / 43 / 0 |
+| model: sampling margin after training (ps) | at least 75 | 168 | 224 | 224 | 224 | 173 |
+| model: VREF code / delay code / slip |  | 31 / 15 / 0 | 31 / 45 / 1 | 31 / 24 / 0 | 31 / 25 / 1 | 31 / 46 / 0 |
 | model: eye with the aggressor swing doubled (mV / UI) | 450 / 0.6 (stretch) | 1150 / 0.938 | 1033 / 0.912 | 1075 / 0.916 | 1252 / 0.966 | 1237 / 0.954 |
-| strobe_rx hysteresis, lowest / top code (mV) | 9 to 11 / 27 to 33 (tt); top 20 to 40 | 10.0 / 30.1 | 8.8 / 30.3 | 9.8 / 26.1 | 9.8 / 29.0 | 8.1 / 29.5 |
-| strobe_rx delay (ps) |  | 294 | 389 | 347 | 234 | 311 |
+| strobe_rx hysteresis, lowest / top code (mV) | 9 to 11 / 27 to 33 (tt); top 20 to 40 | 10.0 / 31.4 | 9.2 / 32.3 | 10.6 / 27.6 | 9.6 / 30.1 | 7.2 / 30.7 |
+| strobe_rx delay (ps) |  | 243 | 336 | 281 | 189 | 253 |
 | strobe_buf edge at the far slicer clock, 20-80% (ps) |  | 42.3 | 53.7 | 46.6 | 35.1 | 40.1 |
 | VREF spread at the decisions, 16 slicers (mV) |  | 6.5 | 5.6 | 7.5 | 7.6 | 7.2 |
 | VREF full-scale settling with the byte's load (ns) |  | 33.9 | 42.3 | 45.7 | 28.5 | 27.6 |
@@ -92,16 +92,15 @@ by `python3 -m sigla.results build/signoff/sigla` from that run.
 | largest strobe delay step (ps) | at most 25 (slow) |  | 17.8 | 16.2 |  |  |
 | smallest strobe delay step (ps) | above 0 | 8.6 | 12.2 | 10.0 | 7.2 | 8.7 |
 
-In the same run, at tt: the `strobe_rx` offset over 30 fixed-seed mismatch samples spans −4.5 to
-+5.6 mV (limit ±10 mV), the VREF DNL over 10 samples is at most 0.019 LSB (limit 0.5), and the
-logic bench ran 10 cases with no failure and the Icarus reset test found no unknown output. Both
-planted faults (the checker passing all-zero words, and two VREF taps crossed) were caught.
+In the same run, at tt: the `strobe_rx` offset over 30 fixed-seed mismatch samples of the
+extracted netlist spans -5.1 to +5.6 mV (limit +-10 mV), the VREF DNL over 10 samples is at most
+0.019 LSB (limit 0.5), and the logic bench ran 10 cases with no failure and the Icarus reset test
+found no unknown output. `signoff run signoff/strobe_rx.toml` passed (DRC, LVS, extraction and
+the top code at the five corners).
 
-The specification asks for the lane and the `strobe_rx` rows with `strobe_rx` extracted. It is
-not drawn yet, so these rows pass on the schematic only, and the layout stays open. Idle, the
-logic's OpenROAD flow, the 2.4 Gb/s stretch run and a circuit fault on a model row are not built
-yet. Each open item is a row of `signoff/pending`, which CI prints after every run, so the verdict
-is SIGNOFF OPEN.
+Idle, the logic's OpenROAD flow, the 2.4 Gb/s stretch run and the datasheet are not built yet.
+Each open item is a row of `signoff/pending`, which CI prints after every run, so the verdict is
+SIGNOFF OPEN.
 
 ## Running it
 
