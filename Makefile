@@ -2,7 +2,7 @@
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all test blocks lane logic signoff crossed plots layout layout-png clean
+.PHONY: all test blocks lane logic flow signoff crossed plots layout layout-png clean
 
 all: test
 
@@ -18,6 +18,9 @@ lane:
 logic:
 	$(PYTHON) -m sigla.logic
 
+flow:
+	$(PYTHON) -m sigla.flow
+
 signoff:
 	signoff run signoff/sigla.toml
 
@@ -28,6 +31,8 @@ crossed:
 plots:
 	$(PYTHON) -m sigla.blocks.channel --plot doc/channel_loss.png --corner tt
 	$(PYTHON) -m sigla.plots eye build/sim/tt/lane/run doc/eye_tt.png
+	$(PYTHON) -m sigla.plots bathtub build/sim/tt/model/model_params.txt doc/bathtub_tt.png --work build/plots/tt
+	$(PYTHON) -m sigla.plots training build/sim/tt/model/model_params.txt doc/training_tt.png --work build/plots/tt
 
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/strobe_rx.py

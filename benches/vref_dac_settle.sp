@@ -20,8 +20,10 @@ Rcode2 code2_source code2 1k
 Rcode1 code1_source code1 1k
 Rcode0 code0_source code0 1k
 Xdac code5 code4 code3 code2 code1 code0 en vref vdd 0 vref_dac
-* two slicer reference gates, estimated
-Cslicers vref 0 10f
+* the byte's VREF load: route and the 16 slicers' reference inputs, clocks parked low as in idle
+Cw_vref_route vref 0 80f
+Vdata data 0 {vdd/2}
+Xslicers data vref 0 q qb vdd 0 slicer m=16 copies=16
 
 .control
 * Go straight to gmin stepping, because plain Newton needs about 1000 iterations

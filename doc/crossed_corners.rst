@@ -207,9 +207,14 @@ sixteen slicers, which draw 8502 safe-operating warnings at ``sf_cold_high`` and
 ``ff_wcs_cold``, although the slicer's own bench prints none at ``ff_wcs_cold`` (peak 1.55 V).
 The receive-side run took 27.5 minutes (92.3 CPU-minutes) and 8 of its 30 runs failed.
 
-These failures are open items of ``signoff/pending`` (``crossed_slicer``, ``crossed_strobe_rx``
-and ``review_slicer_soa_crossed``). They were not mended in this run.
+The slicer's failures are open items of ``signoff/pending`` (``crossed_slicer`` and
+``review_slicer_soa_crossed``). They were not mended in this run.
 
 ``strobe_rx`` was changed after these runs, when it was drawn: the mirror diodes got a bleed, the
-latch went to minimum length and the buffers grew. The crossed corners have not been run on the
-present receiver, so its figures above are those of the receiver as it stood before.
+latch went to minimum length and the buffers grew. The figures above are those of the receiver as
+it stood before. The present receiver's schematic was run again at the ten corners on 2026-12-21
+(``python3 -m sigla.crossed --only strobe_rx``, 3.7 minutes on two workers). It passes at every
+one: the top code lies between 28.4 mV (``fs_cold_low``) and 35.5 mV (``sf_hot_high``), no edge
+comes out while it wakes, no strobe edge is missed, and the first edge after parking comes
+127 ps (``ff_wcs_cold``) to 397 ps (``ss_bcs_hot``) after the input's. The extracted netlist was
+not run at crossed corners.

@@ -46,6 +46,22 @@ output NMOS from 2 to 2.6 um, giving 9 ps.
 The 8:1 bench took over ten minutes for 98 ns with a 2 ps time step. A 50 ps output step with
 reltol 2e-3 runs it in about two minutes.
 
+Byte reset
+----------
+
+The divider reset was first launched on the falling edge of the 1 GHz clock, half a period ahead
+of the dividers' rising edges. ``clk_div2`` toggles on its first rising edge only if ``rstb`` rose
+211 ps (``ff_cold``) to 410 ps (``ss_hot``) before it, because its master charges through a
+three-high PMOS stack that was off during reset, and the flip-flop and ``buf_8`` take 320 to
+450 ps. A falling-edge launch landed 58 ps from that boundary at ``ff_cold``. Launched on the
+rising edge of the DQ's buffered clock it kept 441 ps at ``ff_cold`` but only 140 ps at
+``ss_hot``. The synchroniser now runs on the 1 GHz pair ahead of the DQ clock buffers, which
+launches 70 to 130 ps earlier and keeps 270 to 476 ps at the five corners.
+
+Released directly, a divider whose ``rstb`` rises at the boundary goes metastable, and its first
+``clk250`` edge comes 100 to 300 ps late rather than a clean cycle late (4.118 to 4.256 ns against
+3.947 and 4.936 ns either side of it at tt).
+
 Slicer
 ------
 
@@ -395,6 +411,25 @@ table, moving the widest failing band to code 32 so that both passing runs end a
 The training itself meets the cut eye of the plan's DR-7 in normal operation: at tt, ``ff_cold``
 and ``ff_hot`` the longest common run already touches code 0 or 63.
 
+Logic flow
+----------
+
+The first constraints gave the register reads and the neighbour's outputs half the period each,
+which left nothing for the combinational read from ``paddr`` through the 32:1 pass-map mux to
+``prdata``: -2.7 ns after the clock tree, and timing repair spent its effort there while
+register-to-register paths stayed at -0.18 ns. The register side now has a quarter of the period
+on each side, and the read from ``paddr`` to ``prdata`` is a two-cycle path, because APB holds the
+address from the setup phase through the access phase and samples ``prdata`` only at the end of
+the access phase.
+
+With 40% of the period given to the memory core's captures, the path from ``rx_valid`` to the
+sequencer's wait counter (about eight levels) stood at -0.124 ns after global routing and repair
+stalled there. The captures now have 30%, and repair aims at 0.1 ns of setup and hold slack,
+because the routed parasitics moved slacks by up to 0.2 ns from the global-route estimates.
+
+Before placement buffers it, the reset net (1,577 loads) shows -17 ns of recovery slack at the
+floorplan. It is gone in the routed result and needs nothing.
+
 Model
 -----
 
@@ -415,8 +450,47 @@ Once the delay table was measured through ``strobe_buf``, adding the buffer's ow
 twice. The model now takes the table alone, and the odd slicer's clock follows the difference of
 the falling and rising insertion delays rather than the unsigned duty-cycle error.
 
+Every DQ line of the model started at the same instant, although the code gives each a skew of
+4 ps a DQ across the byte. Verilator 5.046 drops a function call inside a constructor argument, so
+``new(..., first_slot_ps + skew_ps(dq) + ...)`` took no skew; a 25-line file shows it. The origin
+is now worked out into a variable before ``new()``. With the skew the typical corner trains to
+delay code 16 and keeps 200 ps of margin (harness on the parameters in ``model/params``), where it
+trained to 17 with 208 ps before.
+
+At 2.4 Gb/s the model first stopped after 5 us with a clock period that differed from its
+parameters. A UI of 416.666667 ps is off Verilator's 1 fs grid, so each ``clk_ser`` period (8 UI)
+came out 0.66 fs longer than the parameter file's, and the drift reached the model's 1 ps check.
+The UI is now rounded to a quarter femtosecond (416.66675 ps) and the same value goes into the
+parameter file and the harness build.
+
 Scanning the strobe pair's threshold crossings every 1 ps made one harness run take 62 s. It scans
 in 8 ps steps and refines to 1 ps where a step crosses (7 to 10 s a run).
+
+Idle
+----
+
+The first idle run in the model lost every word after exit: each came back two bits late. The
+model's memory core started reading its pairs once eight were held, and pairs left over from the
+postamble sat at the head of the queue when the strobe restarted. The core now flushes its pairs
+when a strobe burst starts and reads the first four a fixed four ``clk_ser`` cycles later, as a
+write FIFO read a set latency after the command. The latency from launch to receive no longer
+depends on the delay code or on what was left, and the words after exit arrive at the trained
+latency.
+
+The first word after exit then matched in content but was marked invalid, because the receive
+alignment asked for all four of its last cycles to be valid and the oldest was the preamble.
+``sigla_rx_align`` now asks only for the cycles that hold the word's bits.
+
+The harness counted one word as lost that was never sent. Under Verilator, reading an associative
+array at a missing key adds the key, so a check that looked up sent words before testing for them
+created empty ones. Every read now sits behind ``exists()``.
+
+With the VREF wake time set to 120 ns in the model parameters (the bench measures 26 ns at tt),
+the model counted 1512 decisions and strobe edges before the receive side had woken, six words
+were lost and the first good word came 19 word clocks after the exit request. The exit wait of
+``settle_words`` (64 ns) covers the measured wake times, and the idle rows hold only while it does.
+The VREF wake time is measured with the byte's load on ``vref`` (16 slicer reference inputs and
+80 fF of route), where it was first measured with two slicer inputs.
 
 Sign-off configuration
 ----------------------

@@ -108,14 +108,23 @@ Second review
        last odd bit is never captured.
      - Drain the serialiser, send a postamble, then park; postamble plus preamble a multiple of
        eight strobe cycles.
-     - Pending (logic, model, idle).
+     - The sequencer takes idle with the last word, keeps the strobe running over its two halves
+       and a four-cycle postamble, parks, then clears ``en``; exit sends a four-cycle preamble. The
+       logic bench's ``idle``, ``idle_at_once`` and ``idle_in_training`` cases measure the postamble
+       and preamble at the model's inputs and compare every user word sent, the last before idle
+       and the first after it included; the model's idle run in ``blocks`` (``idle_exit``,
+       ``idle_codes``) does the same at every corner.
    * - R2-3
      - medium
      - Idle exit waits ``settle_words`` (8) while bias and VREF may need longer, and the model
        wakes instantly.
      - ``blocks`` measures the ``strobe_rx`` and ``vref_dac`` wake times; the model must hold
        those outputs invalid for that time and exit must wait longer.
-     - Wake times in ``blocks``; the model and the exit wait are pending.
+     - ``blocks`` measures both wake times at every corner, VREF's with the byte's load. The model
+       takes them as parameters: a strobe edge or a slicer decision before they have passed is
+       counted as a violation and decided at random. Exit waits ``settle_words`` (64 ns) with the
+       pair parked; the logic bench's idle cases check the wait and that the model counted no
+       violation, and ``idle_exit`` fails if any word is lost.
    * - R2-4
      - high
      - No block could park the strobe pair with p low and n high, so idle would leave zero
@@ -129,7 +138,13 @@ Second review
        bits out of place.
      - Release the divider reset through a synchroniser on the 1 GHz clock to every DQ in the
        same cycle, or share one chain per byte.
-     - Pending (byte level).
+     - ``reset_sync`` (two kit flip-flops on the 1 GHz pair ahead of the DQ clock buffers and a
+       ``buf_8`` for the byte's ``rstb``). ``blocks`` sweeps the asynchronous release over one
+       1 GHz period at every corner with a near and a far DQ (each a whole ``tx_serial8``, the
+       other six as load) and counts the points where their first ``clk250`` edges fall in
+       different cycles: none with the synchroniser, one to three with a direct release. The
+       model runs the eight DQ on one ``clk_ser`` and frames all of them at one slip and offset.
+       The transistor lane releases its own dividers from a bench source at a fixed time.
 
 Lane review
 -----------

@@ -27,7 +27,10 @@ module sigla_model (
   // Routing skew of each DQ at the driver input, a ramp across the byte.
   localparam real SKEW_STEP_PS = 4.0;
 
-  // Pairs of decisions held before rx_data starts, so a moving strobe code cannot drain it.
+  // The memory core reads its first pairs a fixed number of clk_ser cycles after the strobe starts,
+  // as a write FIFO read a set latency after the command, so the word framing survives a restart at
+  // any delay code. After an underflow it restarts once START_PAIRS are held.
+  localparam int START_CYCLES = 4;
   localparam int START_PAIRS = 8;
 
   // parameters
@@ -42,6 +45,8 @@ module sigla_model (
   real offset_v;
   real droop_v;
   real tcq_ps;
+  real strobe_wake_ps;
+  real vref_wake_ps;
 
   // failure cases and the margin sweep
   int stuck_low_dq;
@@ -77,6 +82,17 @@ module sigla_model (
   bit reading;
   logic [31:0] random_state;
 
+  // strobe_rx and vref_dac are invalid from en low until their wake times after en rises
+  localparam real NEVER_PS = 1.0e30;
+  real en_on_ps;
+  real en_off_ps;
+  bit en_before;
+  int wake_violations;
+  real wake_margin_ps;
+  longint cycle;
+  longint strobe_start_cycle;
+  bit strobe_before;
+
   initial begin
     string path;
     int eye_closed_case;
@@ -97,6 +113,9 @@ module sigla_model (
     offset_v = need("slicer_offset_mv") * 1e-3;
     droop_v = need("vref_droop_mv") * 1e-3;
     tcq_ps = need("slicer_tcq_ps");
+    strobe_wake_ps = need("strobe_wake_ns") * 1e3;
+    vref_wake_ps = need("vref_wake_ns") * 1e3;
+    if (strobe_wake_ps < 0 || vref_wake_ps < 0) $fatal(1, "sigla_model: negative wake time");
 
     stuck_low_dq = -1;
     void'($value$plusargs("stuck_low_dq=%d", stuck_low_dq));
@@ -119,6 +138,14 @@ module sigla_model (
     even_decided = 0;
     even_held = 0;
     reading = 0;
+    en_on_ps = NEVER_PS;
+    en_off_ps = NEVER_PS;
+    en_before = 0;
+    wake_violations = 0;
+    wake_margin_ps = NEVER_PS;
+    cycle = 0;
+    strobe_start_cycle = -1;
+    strobe_before = 0;
     rx_data = '0;
     rx_valid = 1'b0;
   end
@@ -143,10 +170,13 @@ module sigla_model (
     return SKEW_STEP_PS * (dq - (DQ - 1) / 2.0);
   endfunction
 
+  // The origin is worked out ahead of new(): Verilator 5.046 drops a function call inside a
+  // constructor argument, which once left every DQ without its skew.
   function automatic void start_lines(real first_slot_ps);
+    real origin_ps;
     for (int dq = 0; dq < DQ; dq++) begin
-      dq_line[dq] = new(HISTORY, first_slot_ps + skew_ps(dq) + extra_latency_ui * ui_ps, ui_ps, DQ_RISE, DQ_FALL,
-                        1.0, 1'b0);
+      origin_ps = first_slot_ps + skew_ps(dq) + extra_latency_ui * ui_ps;
+      dq_line[dq] = new(HISTORY, origin_ps, ui_ps, DQ_RISE, DQ_FALL, 1.0, 1'b0);
       aggressor_left[dq] = new(HISTORY, dq_line[dq].origin_ps, ui_ps, XTALK_A1, -1, aggressor_gain, 1'b0);
       aggressor_right[dq] = new(HISTORY, dq_line[dq].origin_ps, ui_ps, XTALK_A2, -1, aggressor_gain, 1'b0);
     end
@@ -170,8 +200,17 @@ module sigla_model (
     return vref_mv[vref_code] * 1e-3 - droop_v + offset_v;
   endfunction
 
+  function automatic bit receiver_valid(real t_ps, real wake_ps);
+    return t_ps >= en_on_ps + wake_ps && t_ps < en_off_ps;
+  endfunction
+
+  // A decision against a VREF that has not woken is a coin toss, and counts as a violation.
   function automatic bit decide(int dq, real t_ps);
     real overdrive;
+    if (!receiver_valid(t_ps, vref_wake_ps)) begin
+      wake_violations++;
+      return random_bit();
+    end
     overdrive = eye_closed ? 0.0 : slicer_input(dq, t_ps) - threshold_v();
     if (overdrive >= overdrive_v) return 1'b1;
     if (overdrive <= -overdrive_v) return 1'b0;
@@ -210,7 +249,10 @@ module sigla_model (
       end
       threshold = strobe_high ? -half_v : half_v;
       now = strobe_differential(scan_ps + SCAN_PS);
-      if (strobe_high ? now < threshold : now > threshold) begin
+      // a pair that toggles before strobe_rx has woken gives no edge the slicers can trust
+      if ((strobe_high ? now < threshold : now > threshold) && !receiver_valid(scan_ps + SCAN_PS, strobe_wake_ps)) begin
+        wake_violations++;
+      end else if (strobe_high ? now < threshold : now > threshold) begin
         fine_ps = scan_ps;
         previous_v = strobe_differential(fine_ps);
         now = strobe_differential(fine_ps + 1.0);
@@ -282,6 +324,27 @@ module sigla_model (
     now_ps = $realtime;
     if ($isunknown({ser_data, strobe_run, dq_park, rx_en, vref_code, delay_code, hyst_code}))
       $fatal(1, "sigla_model: unknown input at %0t", $time);
+    if (rx_en && !en_before) begin
+      en_on_ps = now_ps;
+      en_off_ps = NEVER_PS;
+    end else if (!rx_en && en_before) begin
+      en_off_ps = now_ps;
+    end
+    en_before = rx_en;
+
+    // a new strobe burst: its first pair opens the memory core's framing
+    if (strobe_run && !strobe_before) begin
+      if (rx_en && now_ps - en_on_ps - (strobe_wake_ps > vref_wake_ps ? strobe_wake_ps : vref_wake_ps) < wake_margin_ps)
+        wake_margin_ps = now_ps - en_on_ps - (strobe_wake_ps > vref_wake_ps ? strobe_wake_ps : vref_wake_ps);
+      strobe_start_cycle = cycle;
+      pair_bits.delete();
+      pair_time.delete();
+      even_held = 0;
+      even_decided = 0;
+      reading = 0;
+    end
+    strobe_before = strobe_run;
+
     if (!started_lines) begin
       start_lines(now_ps + SLOTS * ui_ps);
       started_lines = 1;
@@ -306,10 +369,14 @@ module sigla_model (
   // receive: four pairs a clk_ser cycle once enough are held, k = 0 the earliest even decision
   always @(posedge clk_ser) begin
     int ready;
+    longint since;
     ready = 0;
     for (int i = 0; i < pair_time.size(); i++)
       if (pair_time[i] <= $realtime) ready++;
-    if (!reading && ready >= START_PAIRS) reading = 1;
+    since = cycle - strobe_start_cycle;
+    if (!reading && strobe_start_cycle >= 0
+        && ((since == START_CYCLES && ready >= SLOTS / 2) || (since > START_CYCLES && ready >= START_PAIRS)))
+      reading = 1;
     if (reading && ready >= SLOTS / 2) begin
       for (int pair = 0; pair < SLOTS / 2; pair++) begin
         for (int dq = 0; dq < DQ; dq++) begin
@@ -328,6 +395,7 @@ module sigla_model (
       reading = 0;
       rx_valid <= 1'b0;
     end
+    cycle++;
   end
 
 endmodule

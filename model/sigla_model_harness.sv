@@ -8,10 +8,17 @@ module sigla_model_harness;
   localparam int RUN_WORDS = 1024;
   localparam int SWEEP_CYCLES = 64;
   localparam int COARSE_PS = 8;
-  localparam real UI_PS = 500.0;
+  parameter real UI_PS = 500.0;
 
   localparam logic [5:0] CTRL = 6'h00, STATUS = 6'h01, CODES = 6'h02, EYE = 6'h07, VWIN = 6'h08,
                          ERRCNT = 6'h09, WORDS = 6'h0A, LATENCY = 6'h0B;
+
+  // idle run, in word clocks
+  localparam int USER_WORDS = 64;
+  localparam int IDLE_WORDS = 32;
+  localparam int AFTER_WORDS = 128;
+  localparam int IDLE_STATE = 9;
+  localparam int NO_WORD = 1000000;
 
   logic clk_ser = 1'b0;
   logic rst_n = 1'b0;
@@ -78,6 +85,88 @@ module sigla_model_harness;
         end
       end
   end
+
+  // Training trace, one line a word clock, only with +trace=FILE. The last column is the sequencer's
+  // pass maps (DQ 7 first, code 63 first in each DQ).
+  always @(posedge clk_ser) begin : training_trace
+    string path;
+    int file;
+    bit opened;
+    longint words;
+    if (!opened) begin
+      opened = 1;
+      if ($value$plusargs("trace=%s", path)) begin
+        file = $fopen(path, "w");
+        if (file == 0) $fatal(1, "cannot write %s", path);
+        $fwrite(file, "# word vref_code delay_code strobe_run rx_en state pass_maps\n");
+      end
+    end
+    if (file != 0 && logic_top.word_start) begin
+      $fwrite(file, "%0d %0d %0d %0d %0d %0d %h\n", words, vref_code, delay_code, strobe_run, rx_en,
+              logic_top.sequencer.state, logic_top.sequencer.pass_maps);
+      words++;
+    end
+  end
+
+  // User words for the idle run: sent words by the word clock that took them, received words by
+  // the word clock at which the receive side presents them.
+  logic [15:0] received_word[DQ];
+  logic [DQ-1:0] received_valid;
+  for (genvar g = 0; g < DQ; g++) begin : receive_taps
+    assign received_word[g] = logic_top.lane[g].receive_word;
+    assign received_valid[g] = logic_top.lane[g].receive_valid;
+  end
+
+  int word_clock = 0;
+  logic [127:0] sent[int];
+  logic [127:0] received[int];
+  bit received_ok[int];
+
+  function automatic logic [127:0] user_word(int index);
+    logic [31:0] state;
+    logic [127:0] word;
+    state = 32'h9e3779b9 ^ index;
+    for (int dq = 0; dq < DQ; dq++) begin
+      state ^= state << 13;
+      state ^= state >> 17;
+      state ^= state << 5;
+      word[dq * 16 +: 16] = state[15:0] | 16'h0101;
+    end
+    return word;
+  endfunction
+
+  always @(posedge clk_ser) begin
+    if (logic_top.word_start) begin
+      for (int dq = 0; dq < DQ; dq++) received[word_clock][dq * 16 +: 16] = received_word[dq];
+      received_ok[word_clock] = &received_valid;
+      if (tx_ready) begin
+        sent[word_clock] = tx_word;
+        tx_word <= user_word(word_clock + 1);
+      end
+      word_clock++;
+    end
+  end
+
+  // Reading a missing key adds it under Verilator, so every read is behind exists().
+  function automatic bit word_good(int clock, int latency);
+    if (!sent.exists(clock - latency) || !received.exists(clock)) return 0;
+    return received_ok[clock] && received[clock] == sent[clock - latency];
+  endfunction
+
+  // receive latency in word clocks that matches every received word over [from, to), or -1
+  function automatic int word_latency(int from, int to);
+    for (int latency = 0; latency <= 16; latency++) begin
+      bit all = 1;
+      int compared = 0;
+      for (int clock = from; clock < to; clock++)
+        if (sent.exists(clock - latency)) begin
+          compared++;
+          if (!word_good(clock, latency)) all = 0;
+        end
+      if (all && compared >= (to - from) / 2) return latency;
+    end
+    return -1;
+  endfunction
 
   // APB, driven between clock edges
   task automatic apb_write(input logic [5:0] address, input logic [15:0] data);
@@ -212,6 +301,55 @@ module sigla_model_harness;
     $display("model_margin_late_ps = %0d", late_ps);
     $display("model_margin_early_ps = %0d", early_ps);
     $display("train_margin_ps = %0d", early_ps < late_ps ? early_ps : late_ps);
+
+    // Idle with user words: entry, a stay, exit. The exit time runs from the write that clears
+    // the request to the first received word that matches the one sent at the trained latency.
+    // Every word sent from USER_WORDS/2 before entry to the end is compared, the last before
+    // idle and the first after it included.
+    begin
+      logic [15:0] codes_after, latency_after;
+      int entry_clock, exit_clock, first_good, word_lag, idle_errors, compared, cycles_in;
+      apb_write(CTRL, 16'h0002);
+      repeat (2 * USER_WORDS) @(posedge clk_ser);
+      word_lag = word_latency(word_clock - USER_WORDS / 2, word_clock);
+      entry_clock = word_clock;
+      apb_write(CTRL, 16'h0006);
+      cycles_in = 0;
+      while (logic_top.sequencer.state != IDLE_STATE && cycles_in < WAIT_LIMIT_CYCLES) begin
+        @(posedge clk_ser);
+        cycles_in++;
+      end
+      repeat (2 * IDLE_WORDS) @(posedge clk_ser);
+      apb_write(CTRL, 16'h0002);
+      exit_clock = word_clock;
+      repeat (2 * AFTER_WORDS) @(posedge clk_ser);
+      apb_read(CODES, codes_after);
+      apb_read(LATENCY, latency_after);
+
+      first_good = NO_WORD;
+      idle_errors = 0;
+      compared = 0;
+      if (word_lag >= 0) begin
+        for (int clock = word_clock - 1; clock > exit_clock && word_good(clock, word_lag); clock--)
+          first_good = clock;
+        for (int clock = entry_clock - USER_WORDS / 2; clock < word_clock; clock++)
+          if (sent.exists(clock - word_lag)) begin
+            compared++;
+            if (!word_good(clock, word_lag)) idle_errors++;
+          end
+      end
+      $display("model_user_word_latency = %0d", word_lag);
+      $display("model_idle_entry_cycles = %0d", cycles_in);
+      $display("model_idle_words_compared = %0d", compared);
+      $display("model_idle_word_errors = %0d", word_lag < 0 ? NO_WORD : idle_errors);
+      // a word lost on the way in or out fails the whole exit
+      $display("idle_exit_word_clocks = %0d",
+               first_good == NO_WORD || idle_errors != 0 ? NO_WORD : first_good - exit_clock);
+      $display("idle_codes_changed = %0d", (codes_after[5:0] != codes[5:0]) + (codes_after[13:8] != codes[13:8])
+               + (codes_after[14] != codes[14]) + (latency_after[3:0] != latency[3:0]));
+      $display("model_wake_violations = %0d", model.wake_violations);
+      $display("model_wake_margin_ns = %0.3f", model.wake_margin_ps * 1e-3);
+    end
     $finish;
   end
 

@@ -77,7 +77,7 @@ module sigla_logic (
 
   sigla_sequencer sequencer (
     .clk(clk_ser), .rst_n(rst_local_n), .word_start,
-    .start, .user_data, .force_codes, .forced_vref, .forced_delay, .forced_slip,
+    .start, .user_data, .idle_request, .force_codes, .forced_vref, .forced_delay, .forced_slip,
     .settle_words, .dwell_words, .timeout_words, .step,
     .rx_valid, .prbs_fail, .frame_match,
     .tx_mode, .slip, .rx_offset, .run_clear, .run_counting,

@@ -71,7 +71,6 @@ module sigla_regs (
       step  <= 4'd0;
       if (write) begin
         case (paddr)
-          // CTRL[2] is held for the idle mode of later work and drives nothing yet
           CTRL: begin
             start        <= pwdata[0];
             user_data    <= pwdata[1];

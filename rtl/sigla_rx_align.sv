@@ -13,6 +13,13 @@ module sigla_rx_align (
   // oldest capture in bit 0, k = 0 of the newest cycle in bit 24
   logic [31:0] window;
   logic [3:0]  window_valid;
+  logic [4:0]  last_bit;
+  logic        taken_valid;
+
+  // only the cycles that hold the word's bits must be valid, so the first word after a preamble counts
+  assign last_bit    = {1'b0, bit_offset} + 5'd15;
+  assign taken_valid = &(window_valid | ~((4'b1 << ({1'b0, last_bit[4:3]} + 3'd1)) - 4'b1)
+                         | ((4'b1 << bit_offset[3]) - 4'b1));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -25,7 +32,7 @@ module sigla_rx_align (
       window_valid <= {captures_valid, window_valid[3:1]};
       if (word_start) begin
         word       <= window[{1'b0, bit_offset} +: 16];
-        word_valid <= &window_valid;
+        word_valid <= taken_valid;
       end
     end
   end

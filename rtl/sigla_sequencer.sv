@@ -3,6 +3,10 @@
 // Every loop is built on one probe, which waits settle_words and then collects each DQ's word failures
 // over dwell_words. Each phase has its own time-out in words, and a loop that finds no passing code
 // repeats until it, so a dead eye ends parked with the error bits set.
+// Idle is entered from run at a word boundary and keeps every code: the serialiser drains, a
+// half-word postamble follows, the pair parks and the receive side is disabled. Exit enables it
+// with the pair parked, waits settle_words, and restarts with a half-word preamble, so idle costs
+// the memory core's framing a whole word.
 module sigla_sequencer (
   input  logic         clk,
   input  logic         rst_n,
@@ -11,6 +15,7 @@ module sigla_sequencer (
   // registers
   input  logic         start,
   input  logic         user_data,
+  input  logic         idle_request,
   input  logic         force_codes,
   input  logic [5:0]   forced_vref,
   input  logic [5:0]   forced_delay,
@@ -54,16 +59,20 @@ module sigla_sequencer (
 
   localparam logic [1:0] TX_PARK = 2'd0, TX_PRBS = 2'd1, TX_FRAME = 2'd2, TX_USER = 2'd3;
 
-  // state codes; IDLE is kept for the idle mode of later work
   localparam logic [3:0] OFF = 4'd0, BIAS = 4'd1, WAKE = 4'd2, TRAIN = 4'd3, EYE = 4'd4, VREF_UP = 4'd5,
-                         VREF_DOWN = 4'd6, FRAME = 4'd7, RUN = 4'd8, IDLE = 4'd9, FAIL = 4'd10;
+                         VREF_DOWN = 4'd6, FRAME = 4'd7, RUN = 4'd8, IDLE = 4'd9, FAIL = 4'd10,
+                         DRAIN = 4'd11, PARK = 4'd12, RESUME = 4'd13, PREAMBLE = 4'd14;
+
+  // clk_ser cycles: the last word's two halves and a half-word postamble; then the parked pair
+  // is held while the last pairs reach the memory core
+  localparam logic [15:0] DRAIN_CYCLES = 16'd2, PARK_CYCLES = 16'd7;
 
   localparam logic [5:0] VREF_START = 6'd32;
 
   localparam logic [1:0] PROBE_IDLE = 2'd0, PROBE_SETTLE = 2'd1, PROBE_DWELL = 2'd2;
 
   logic [3:0]  state;
-  logic        launch, second_pass, at_start, busy, timed_out_now;
+  logic        launch, second_pass, at_start, busy, timed_out_now, moving;
   logic        vref_failed, train_failed, timed_out, frame_failed;
   logic [15:0] phase_left, wait_left;
   logic [63:0] common_map;
@@ -169,7 +178,8 @@ module sigla_sequencer (
     for (int dq = 0; dq < 8; dq++)
       dq_never_passed[dq] = ~|pass_maps[dq*64 +: 64];
 
-  assign busy          = (state != OFF) && (state != RUN) && (state != FAIL) && (state != IDLE);
+  assign moving        = (state == DRAIN) || (state == PARK) || (state == RESUME) || (state == PREAMBLE);
+  assign busy          = (state != OFF) && (state != RUN) && (state != FAIL) && (state != IDLE) && !moving;
   assign timed_out_now = busy && (phase_left == 16'd0);
 
   // main sequence
@@ -220,7 +230,7 @@ module sigla_sequencer (
       if (busy && word_start && phase_left != 16'd0)
         phase_left <= phase_left - 16'd1;
 
-      if (start && !busy) begin
+      if (start && !busy && !moving) begin
         state        <= BIAS;
         second_pass  <= 1'b0;
         vref_failed  <= 1'b0;
@@ -383,9 +393,14 @@ module sigla_sequencer (
               end
             end
 
-          // counting starts once the checkers have resynchronised
+          // counting starts once the checkers have resynchronised; idle is taken with the last
+          // word, which leaves the 16:8 stage at this word start
           RUN:
-            if (!run_counting) begin
+            if (idle_request && word_start && !delay_walk) begin
+              state        <= DRAIN;
+              wait_left    <= DRAIN_CYCLES;
+              run_counting <= 1'b0;
+            end else if (!run_counting) begin
               if (delay_walk)
                 wait_left <= settle_words;
               else if (wait_left == 16'd0)
@@ -393,6 +408,42 @@ module sigla_sequencer (
               else if (word_start)
                 wait_left <= wait_left - 16'd1;
             end
+
+          // strobe running over the last word and the postamble
+          DRAIN:
+            if (wait_left == 16'd0) begin
+              state     <= PARK;
+              wait_left <= PARK_CYCLES;
+            end else begin
+              wait_left <= wait_left - 16'd1;
+            end
+
+          PARK:
+            if (wait_left == 16'd0)
+              state <= IDLE;
+            else
+              wait_left <= wait_left - 16'd1;
+
+          IDLE:
+            if (!idle_request) begin
+              state     <= RESUME;
+              wait_left <= settle_words;
+            end
+
+          // strobe_rx and vref_dac wake with the pair parked; the preamble takes the cycle before
+          // a word start
+          RESUME:
+            if (wait_left == 16'd0) begin
+              if (!word_start)
+                state <= PREAMBLE;
+            end else if (word_start) begin
+              wait_left <= wait_left - 16'd1;
+            end
+
+          PREAMBLE: begin
+            state     <= RUN;
+            wait_left <= settle_words;
+          end
 
           default: ;
         endcase
@@ -420,12 +471,18 @@ module sigla_sequencer (
         dq_park    = 1'b0;
         tx_mode    = TX_FRAME;
       end
-      RUN: begin
+      RUN, PREAMBLE: begin
         rx_en      = 1'b1;
         strobe_run = 1'b1;
         dq_park    = 1'b0;
         tx_mode    = user_data ? TX_USER : TX_PRBS;
       end
+      DRAIN: begin
+        rx_en      = 1'b1;
+        strobe_run = 1'b1;
+        dq_park    = 1'b0;
+      end
+      PARK, RESUME: rx_en = 1'b1;
       default: ;
     endcase
   end
@@ -441,7 +498,9 @@ module sigla_sequencer (
     if (rst_n) begin
       assert (!(busy && phase_left > timeout_words))
         else $error("phase time %0d left, more than the time-out %0d", phase_left, timeout_words);
-      assert (state <= FAIL) else $error("unknown sequencer state %0d", state);
+      assert (state <= PREAMBLE) else $error("unknown sequencer state %0d", state);
+      if (state == PREAMBLE)
+        assert (word_start) else $error("preamble off the word start");
       if (state == EYE && eye_done && eye_found)
         assert (found_first <= found_last && found_centre >= found_first && found_centre <= found_last)
           else $error("eye centre %0d outside %0d..%0d", found_centre, found_first, found_last);

@@ -11,13 +11,15 @@ from concurrent.futures import ThreadPoolExecutor
 from sigla import spice
 
 BLOCKS = ["channel", "serialiser", "pad_esd", "tx_driver", "clk_buf", "clk_div2", "ser_mux2", "ser_mux2_hr",
-          "slicer", "vref_dac", "strobe_rx", "strobe_delay", "strobe_buf"]
+          "slicer", "vref_dac", "strobe_rx", "strobe_delay", "strobe_buf", "reset_sync"]
 
 
 # Flags of a broken block or lane: figure, least, most. signoff's goals see only the rows' figures,
 # so the bench exits non-zero when one of these is out of bounds or missing.
 FLAGS = {
     "clk_div2": [("clk_div2_early_toggles", None, 0)],
+    # the synchronised release must also land well clear of the dividers' cycle boundary
+    "reset_sync": [("divider_reset_split_points", None, 0), ("divider_reset_margin_ps", 100, None)],
     "serialiser": [("serialiser_errors", None, 0)],
     "ser_mux2": [("ser_mux2_order_errors", None, 0)],
     "ser_mux2_hr": [("ser_mux2_hr_order_errors", None, 0)],
@@ -131,8 +133,8 @@ def main(argv=None):
     if not set(model.MODEL_BLOCKS) <= set(names):
         return flagged(raised)
 
-    # the model trains the real logic on parameters from the block runs just made
-    trained = model.run(folder / "model", figures)
+    # the model trains the real logic at the lane's rate on parameters from the block runs just made
+    trained = model.run(folder / "model", figures, rate)
     show(trained)
     if args.bench == "blocks":
         return flagged(raised)

@@ -19,6 +19,9 @@ CASES = [(corner, corner, [], 40000) for corner in CORNERS] + [
     ("strobe_cut", "tt", [], 40000),
     ("late_ui", "tt", ["+extra_latency_ui=1"], 40000),
     ("saturate", "tt", [], 10000),
+    ("idle", "tt", [], 40000),
+    ("idle_at_once", "tt", [], 40000),
+    ("idle_in_training", "tt", [], 40000),
 ]
 MIDDLE_CODE = 32
 

@@ -22,8 +22,11 @@ STEP_CELLS = ["tx_driver", "pad_esd", "interposer", "slicer", "strobe_rx"]
 STEP_PS = 2.0
 STEP_POINTS = 1000
 AGGRESSOR_EDGE = 40e-12
-UI = 0.5e-9
 CODES = 64
+
+# Rates of the lane benches. The strobe_rx and delay tables come from 1 GHz benches at both.
+RATE = 2.0e9
+RATES = (2.0e9, 2.4e9)
 
 HARNESS_SOURCES = ["model/sigla_model_pkg.sv", "model/sigla_model.sv", "model/sigla_model_harness.sv"]
 PROBE_SOURCES = ["model/sigla_model_pkg.sv", "model/sigla_channel_probe.sv"]
@@ -36,7 +39,8 @@ CODE_FIGURES = [f"vref_code{code:02d}_mv" for code in range(CODES)] + [f"delay_c
 # and duty-cycle figures are not added again.
 SCALAR_FIGURES = ["strobe_rx_delay_ps", "strobe_rx_dcd_ps", "strobe_hysteresis_code0_mv", "strobe_hysteresis_code1_mv",
                   "strobe_hysteresis_code2_mv", "strobe_hysteresis_top_mv", "delay_insertion_ps",
-                  "delay_fall_insertion_ps", "slicer_min_overdrive_mv", "slicer_tcq_ps", "vref_droop_mv"]
+                  "delay_fall_insertion_ps", "slicer_min_overdrive_mv", "slicer_tcq_ps", "vref_droop_mv",
+                  "strobe_wake_ns", "vref_wake_ns"]
 
 # The slicer bench searches a symmetric overdrive about VREF, so its nominal offset lies inside
 # slicer_min_overdrive_mv and the model adds none.
@@ -49,6 +53,21 @@ STEP_TABLES = ["dq_rise_v", "dq_fall_v", "xtalk_a1_v", "xtalk_a2_v", "strobe_ris
 
 class ModelError(RuntimeError):
     pass
+
+
+def ui_ps(rate):
+    """The model's UI at a bench rate, in ps.
+
+    The harness clock's half period is 4 UI and Verilator rounds a delay to 1 fs, so the UI is
+    rounded to a quarter femtosecond. Otherwise clk_ser would drift off the model's bit slots."""
+    if rate not in RATES:
+        raise ModelError(f"the model runs at {' or '.join(f'{known / 1e9:g}' for known in RATES)} Gb/s, "
+                         f"not {rate / 1e9:g}")
+    return round(4e15 / rate) / 4000.0
+
+
+def rate_name(rate):
+    return f"{rate / 1e9:.1f}".replace(".", "g")
 
 
 # Parameter files written by run() in this process, so the lane comparison that follows it in the same
@@ -195,12 +214,13 @@ def read_params(path):
     return scalars, {name: [tables[name][index] for index in range(sizes[name])] for name in sizes}
 
 
-def make_params(path, folder, figures, corner, command, source):
+def make_params(path, folder, figures, corner, command, source, rate=RATE):
+    ui = ui_ps(rate)
     vdd = corner_vdd()
     scalars, tables = block_parameters(figures)
     step_scalars, steps = step_parameters(folder, vdd)
     scalars.update(step_scalars)
-    scalars.update({"ui_ps": UI * 1e12, "vdd_v": vdd, "step_ps": STEP_PS, "step_points": STEP_POINTS,
+    scalars.update({"ui_ps": ui, "vdd_v": vdd, "step_ps": STEP_PS, "step_points": STEP_POINTS,
                     "slicer_offset_mv": SLICER_OFFSET_MV})
     tables.update(steps)
     write_params(path, header_lines(corner, command, source), scalars, tables)
@@ -216,13 +236,15 @@ def corner_vdd():
 
 # Verilator
 
-def build_folder(name):
-    """One Verilator folder a binary and corner, because corners may run side by side."""
-    return spice.ROOT / "build" / f"model_{name}_{spice.corner_name()}"
+def build_folder(name, rate=None):
+    """One Verilator folder a binary, corner and rate, because they may run side by side."""
+    tag = f"_{rate_name(rate)}" if rate else ""
+    return spice.ROOT / "build" / f"model_{name}{tag}_{spice.corner_name()}"
 
 
-def build(sources, top, folder):
-    """Build a Verilator binary in its own folder under build/ and return its path."""
+def build(sources, top, folder, parameters=None):
+    """Build a Verilator binary in its own folder under build/ and return its path. parameters
+    override the top module's."""
     folder = pathlib.Path(folder)
     if spice.ROOT / "model" in folder.resolve().parents or folder.resolve() == spice.ROOT / "model":
         raise ModelError("Verilator builds go under build/, never into the source tree")
@@ -231,6 +253,7 @@ def build(sources, top, folder):
     folder.mkdir(parents=True, exist_ok=True)
     command = ["verilator", "--binary", "--timing", "--timescale", "1ps/1ps", "-Wno-fatal", "--top-module", top,
                "--Mdir", str(folder), "--build-jobs", "1", "-O2", "-o", top]
+    command += [f"-G{name}={float(value)!r}" for name, value in (parameters or {}).items()]
     command += [str(spice.ROOT / source) for source in sources]
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=BUILD_TIMEOUT)
     (folder / "build.log").write_text(done.stdout + done.stderr)
@@ -283,38 +306,43 @@ def error_pct(model, lane):
 
 def stretch_eye(binary, folder, params, vref_code, gain=2.0, bits=1024):
     """Eye of the model's channel with PRBS7 on the victim and both aggressors at gain times their swing."""
-    _, tables = read_params(params)
+    scalars, tables = read_params(params)
+    ui = scalars["ui_ps"] * 1e-12
     victim = measure.prbs(7, bits)
     streams = [("victim", 0.0, 1.0, 0, victim),
                ("left", 0.0, gain, 0, measure.prbs(15, bits, seed=0x1234)),
                ("right", 0.0, gain, 0, measure.prbs(15, bits, seed=0x2B5D))]
-    stop = (bits + 3) * UI
+    stop = (bits + 3) * ui
     time, wave = probe(binary, folder, params, streams, 0.0, stop, tag=f"stretch_{gain:g}")
     vref = tables["vref_mv"][vref_code] * 1e-3
     skip = 16
-    height, width, _, _ = measure.eye(time, wave, victim[skip:], UI, skip * UI, vref)
-    return height * 1e3, width / UI
+    height, width, _, _ = measure.eye(time, wave, victim[skip:], ui, skip * ui, vref)
+    return height * 1e3, width / ui
 
 
-def run(folder, figures):
-    """Model figures at the corner: parameters, bring-up through the real logic, PRBS7 and margin."""
+def run(folder, figures, rate=RATE):
+    """Model figures at the corner and bit rate: parameters, bring-up through the real logic, PRBS7
+    and margin."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     corner = spice.corner_name()
     params = folder / "model_params.txt"
-    make_params(params, folder / "steps", figures, corner, "sigla.model.run in the blocks bench", "schematic")
+    make_params(params, folder / "steps", figures, corner, "sigla.model.run in the blocks bench", "schematic", rate)
     _written[folder.resolve()] = params
 
     sources = HARNESS_SOURCES + sorted(str(path.relative_to(spice.ROOT)) for path in (spice.ROOT / "rtl").glob("*.sv"))
     with ThreadPoolExecutor(max_workers=2) as pool:
-        harness_build = pool.submit(build, sources, "sigla_model_harness", build_folder("harness"))
+        harness_build = pool.submit(build, sources, "sigla_model_harness", build_folder("harness", rate),
+                                    {"UI_PS": ui_ps(rate)})
         probe_build = pool.submit(build, PROBE_SOURCES, "sigla_channel_probe", build_folder("probe"))
         harness, channel = harness_build.result(), probe_build.result()
 
     figures_out = simulate(harness, [f"+model_params={params}"], folder, "harness.log")
     needed = ["train_timeouts", "model_errors", "model_bits", "train_margin_ps", "model_vref_code", "model_delay_code",
               "model_slip", "model_latency_ui", "model_trained", "model_train_words", "model_margin_early_ps",
-              "model_margin_late_ps", "model_logic_word_errors"]
+              "model_margin_late_ps", "model_logic_word_errors", "idle_exit_word_clocks", "idle_codes_changed",
+              "model_idle_word_errors", "model_idle_words_compared", "model_user_word_latency", "model_wake_violations",
+              "model_wake_margin_ns"]
     for name in needed:
         measure.figure(figures_out, name, "model harness")
     if figures_out["model_bits"] < 100000:
@@ -345,7 +373,7 @@ def lane_streams(record):
     return streams
 
 
-def lane_comparison(folder, figures, record):
+def lane_comparison(folder, figures, record, rate=RATE):
     """Eye of the model's channel on the lane's own bits and aggressor patterns, and its error against the lane."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -355,13 +383,15 @@ def lane_comparison(folder, figures, record):
         if name not in record:
             raise ModelError(f"the lane record has no {name}")
     ui = float(record["ui"])
-    if abs(ui - UI) > 1e-15:
-        raise ModelError(f"the model's steps are for a {UI * 1e12:.0f} ps UI, the lane ran {ui * 1e12:.0f} ps")
 
     params = _written.get(folder.resolve())
     if params is None:
         params = folder / "model_params.txt"
-        make_params(params, folder / "steps", figures, spice.corner_name(), "sigla.model.lane_comparison", "schematic")
+        make_params(params, folder / "steps", figures, spice.corner_name(), "sigla.model.lane_comparison", "schematic",
+                    rate)
+    model_ui = read_params(params)[0]["ui_ps"] * 1e-12
+    if abs(ui - model_ui) > 1e-15:
+        raise ModelError(f"the model ran a {model_ui * 1e12:.3f} ps UI, the lane {ui * 1e12:.3f} ps")
     channel = build(PROBE_SOURCES, "sigla_channel_probe", build_folder("probe"))
 
     bits = numpy.asarray(record["bits"], dtype=int)

@@ -10,51 +10,67 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 
 # lane figures at every corner, as the lane bench printed them (transistors, strobe_rx extracted)
 LANE = [
-    ("PRBS7 bits compared at the framed position", "bits", "at least 127", "{:.0f}"),
-    ("PRBS7 errors", "errors", "0", "{:.0f}"),
-    ("decisions framed one bit off", "framing_errors", "0", "{:.0f}"),
+    ("PRBS7 bits compared at the framed position", "bits", "at least 127", "{:.0f}", "lane"),
+    ("PRBS7 errors", "errors", "0", "{:.0f}", "lane"),
+    ("decisions framed one bit off", "framing_errors", "0", "{:.0f}", "lane"),
     ("VREF code / delay code / slip, trained on the model", ("vref_code", "delay_code", "slip"), "",
-     "{:.0f} / {:.0f} / {:.0f}"),
-    ("latency, word clock to capture (UI)", "latency_ui", "", "{:.2f}"),
-    ("eye height at the slicer input (mV)", "eye_height_mv", "at least 450 (slow)", "{:.0f}"),
-    ("eye width at the slicer input (UI)", "eye_width_ui", "at least 0.6 (slow)", "{:.3f}"),
-    ("energy (pJ/bit)", "energy_pj_per_bit", "at most 8 (tt)", "{:.2f}"),
-    ("strobe swing at the receive pads, differential p-p (mV)", "strobe_swing_mv", "", "{:.0f}"),
-    ("largest terminal voltage of the lane's slicers (V)", "slicer_stress_v", "at most 1.6", "{:.3f}"),
-    ("model eye height against the lane (% error)", "model_eye_height_error_pct", "at most 20", "{:.1f}"),
-    ("model eye width against the lane (% error)", "model_eye_width_error_pct", "at most 20", "{:.1f}"),
+     "{:.0f} / {:.0f} / {:.0f}", "lane"),
+    ("latency, word clock to capture (UI)", "latency_ui", "", "{:.2f}", "lane"),
+    ("eye height at the slicer input (mV)", "eye_height_mv", "at least 450 (slow)", "{:.0f}", "lane"),
+    ("eye width at the slicer input (UI)", "eye_width_ui", "at least 0.6 (slow)", "{:.3f}", "lane"),
+    ("energy (pJ/bit)", "energy_pj_per_bit", "at most 8 (tt)", "{:.2f}", "lane"),
+    ("strobe swing at the receive pads, differential p-p (mV)", "strobe_swing_mv", "", "{:.0f}", "lane"),
+    ("largest terminal voltage of the lane's slicers (V)", "slicer_stress_v", "at most 1.6", "{:.3f}", "lane"),
+    ("model eye height against the lane (% error)", "model_eye_height_error_pct", "at most 20", "{:.1f}", "lane"),
+    ("model eye width against the lane (% error)", "model_eye_width_error_pct", "at most 20", "{:.1f}", "lane"),
 ]
 
 # figures of the blocks bench at every corner: the model first, then block figures without a row
 BLOCKS = [
-    ("model: PRBS7 bits compared after training", "model_bits", "at least 100000", "{:.0f}"),
-    ("model: PRBS7 errors after training", "model_errors", "0", "{:.0f}"),
-    ("model: training loops ended by a time-out", "train_timeouts", "0", "{:.0f}"),
-    ("model: sampling margin after training (ps)", "train_margin_ps", "at least 75", "{:.0f}"),
+    ("model: PRBS7 bits compared after training", "model_bits", "at least 100000", "{:.0f}", "model"),
+    ("model: PRBS7 errors after training", "model_errors", "0", "{:.0f}", "model"),
+    ("model: training loops ended by a time-out", "train_timeouts", "0", "{:.0f}", "model"),
+    ("model: sampling margin after training (ps)", "train_margin_ps", "at least 75", "{:.0f}", "model"),
     ("model: VREF code / delay code / slip", ("model_vref_code", "model_delay_code", "model_slip"), "",
-     "{:.0f} / {:.0f} / {:.0f}"),
+     "{:.0f} / {:.0f} / {:.0f}", "model"),
     ("model: eye with the aggressor swing doubled (mV / UI)", ("model_eye_height_2x_mv", "model_eye_width_2x_ui"),
-     "450 / 0.6 (stretch)", "{:.0f} / {:.3f}"),
+     "450 / 0.6 (stretch)", "{:.0f} / {:.3f}", "model"),
+    ("model: idle exit to the first error-free word (word clocks)", "idle_exit_word_clocks", "at most 64", "{:.0f}", "model"),
+    ("model: codes changed across idle", "idle_codes_changed", "0", "{:.0f}", "model"),
+    ("model: user words compared around idle / lost", ("model_idle_words_compared", "model_idle_word_errors"), "",
+     "{:.0f} / {:.0f}", "model"),
+    ("strobe_rx wake time from a parked pair (ns)", "strobe_wake_ns", "", "{:.1f}", "extracted"),
+    ("VREF wake time with the byte's load (ns)", "vref_wake_ns", "", "{:.1f}", "schematic"),
     ("strobe_rx hysteresis, lowest / top code (mV)", ("strobe_hysteresis_code0_mv", "strobe_hysteresis_top_mv"),
-     "9 to 11 / 27 to 33 (tt); top 20 to 40", "{:.1f} / {:.1f}"),
-    ("strobe_rx delay (ps)", "strobe_rx_delay_ps", "", "{:.0f}"),
-    ("strobe_buf edge at the far slicer clock, 20-80% (ps)", "strobe_buf_far_edge_ps", "", "{:.1f}"),
-    ("VREF spread at the decisions, 16 slicers (mV)", "vref_spread_mv", "", "{:.1f}"),
-    ("VREF full-scale settling with the byte's load (ns)", "vref_settle_byte_ns", "", "{:.1f}"),
+     "9 to 11 / 27 to 33 (tt); top 20 to 40", "{:.1f} / {:.1f}", "extracted"),
+    ("strobe_rx delay (ps)", "strobe_rx_delay_ps", "", "{:.0f}", "extracted"),
+    ("strobe_buf edge at the far slicer clock, 20-80% (ps)", "strobe_buf_far_edge_ps", "", "{:.1f}", "schematic"),
+    ("VREF spread at the decisions, 16 slicers (mV)", "vref_spread_mv", "", "{:.1f}", "schematic"),
+    ("VREF full-scale settling with the byte's load (ns)", "vref_settle_byte_ns", "", "{:.1f}", "schematic"),
 ]
 
 # block rows, from signoff's own table of values
 ROWS = [
-    ("driver return loss at 1 GHz (dB)", "driver_return_loss", "at least 10", "{:.1f}"),
-    ("strobe_rx output edges while waking", "strobe_wake_edges", "0", "{:.0f}"),
-    ("VREF at code 0 (% of VDDQ)", "vref_low", "at most 30", "{:.2f}"),
-    ("VREF at code 63 (% of VDDQ)", "vref_high", "at least 70", "{:.2f}"),
-    ("VREF monotonic codes", "vref_codes", "64", "{:.0f}"),
-    ("VREF worst DNL (LSB)", "vref_dnl", "under 0.5", "{:.4f}"),
-    ("strobe delay range (ps)", "delay_range", "at least 500", "{:.0f}"),
-    ("largest strobe delay step (ps)", "delay_step_slow", "at most 25 (slow)", "{:.1f}"),
-    ("smallest strobe delay step (ps)", "delay_monotonic", "above 0", "{:.1f}"),
+    ("driver return loss at 1 GHz (dB)", "driver_return_loss", "at least 10", "{:.1f}", "schematic"),
+    ("strobe_rx output edges while waking", "strobe_wake_edges", "0", "{:.0f}", "extracted"),
+    ("VREF at code 0 (% of VDDQ)", "vref_low", "at most 30", "{:.2f}", "schematic"),
+    ("VREF at code 63 (% of VDDQ)", "vref_high", "at least 70", "{:.2f}", "schematic"),
+    ("VREF monotonic codes", "vref_codes", "64", "{:.0f}", "schematic"),
+    ("VREF worst DNL (LSB)", "vref_dnl", "under 0.5", "{:.4f}", "schematic"),
+    ("strobe delay range (ps)", "delay_range", "at least 500", "{:.0f}", "schematic"),
+    ("largest strobe delay step (ps)", "delay_step_slow", "at most 25 (slow)", "{:.1f}", "schematic"),
+    ("smallest strobe delay step (ps)", "delay_monotonic", "above 0", "{:.1f}", "schematic"),
 ]
+
+
+# The lane simulates the extracted strobe_rx with every other block as its schematic. signoff's
+# table of values calls every row schematic, so the source is kept here by row.
+SOURCES = {
+    "lane": "transistors (strobe_rx extracted)",
+    "model": "model",
+    "extracted": "extracted",
+    "schematic": "schematic",
+}
 
 
 class ResultsError(ValueError):
@@ -85,14 +101,14 @@ def cell(template, values):
 
 def figure_lines(logs, entries, bench):
     lines = []
-    for label, names, limit, template in entries:
+    for label, names, limit, template, source in entries:
         names = names if isinstance(names, tuple) else (names,)
         cells = []
         for corner in CORNERS:
             if not all(name in logs[corner] for name in names):
                 raise ResultsError(f"the {bench} bench printed no {names} at {corner}")
             cells.append(cell(template, [logs[corner][name] for name in names]))
-        lines.append(f"| {label} | {limit} | " + " | ".join(cells) + " |")
+        lines.append(f"| {label} | {SOURCES[source]} | {limit} | " + " | ".join(cells) + " |")
     return lines
 
 
@@ -101,17 +117,17 @@ def table(run):
     lanes = {corner: bench_figures(run, "lane", corner) for corner in CORNERS}
     blocks = {corner: bench_figures(run, "blocks", corner) for corner in CORNERS}
     values = row_values(run)
-    lines = ["| Figure | Specification | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 2) + "|"]
+    lines = ["| Figure | Source | Specification | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 3) + "|"]
     lines += figure_lines(lanes, LANE, "lane")
     lines += figure_lines(blocks, BLOCKS, "blocks")
-    for label, row, limit, template in ROWS:
+    for label, row, limit, template, source in ROWS:
         cells = []
         for corner in CORNERS:
             found = values.get((row, corner))
             cells.append(cell(template, [found[0]]) if found else "")
         if not any(cells):
             raise ResultsError(f"no value of row {row}")
-        lines.append(f"| {label} | {limit} | " + " | ".join(cells) + " |")
+        lines.append(f"| {label} | {SOURCES[source]} | {limit} | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 
 

@@ -9,7 +9,7 @@ module sigla_logic_tb;
                          VWIN = 6'h08, ERRCNT = 6'h09, WORDS = 6'h0A, LATENCY = 6'h0B, STEP = 6'h10,
                          FAILDQ = 6'h11, MAPS = 6'h20;
 
-  localparam logic [3:0] STATE_FAIL = 4'd10;
+  localparam logic [3:0] STATE_FAIL = 4'd10, STATE_IDLE = 4'd9;
   localparam int FAIL_TIMEOUT_WORDS = 2048;
 
   logic         clk_ser = 1'b0;
@@ -242,6 +242,7 @@ module sigla_logic_tb;
   localparam int MAX_LAG = 1024;
 
   bit        sent [8][WINDOW_BITS];
+  bit        sent_mask [WINDOW_BITS];
   bit        received [8][WINDOW_BITS];
   bit        received_valid [WINDOW_BITS];
   bit        recording = 1'b0;
@@ -254,9 +255,11 @@ module sigla_logic_tb;
       base = int'(8 * (cycle - window_start));
       if (base + 16 < WINDOW_BITS) begin
         if (tx_ready)
-          for (int dq = 0; dq < 8; dq++)
-            for (int i = 0; i < 16; i++)
+          for (int i = 0; i < 16; i++) begin
+            sent_mask[base + i] = 1'b1;
+            for (int dq = 0; dq < 8; dq++)
               sent[dq][base + i] = tx_word[dq*16 + i];
+          end
         received_valid[base/8] = rx_valid;
         for (int dq = 0; dq < 8; dq++)
           for (int k = 0; k < 8; k++)
@@ -272,28 +275,37 @@ module sigla_logic_tb;
     end
   end
 
+  task automatic start_recording();
+    for (int i = 0; i < WINDOW_BITS; i++) sent_mask[i] = 1'b0;
+    window_start = cycle + 1;
+    recording = 1'b1;
+  endtask
+
   task automatic check_user_words(input int words);
-    int first_word_bit, last_bit, lag [8], mismatches [8], even_lags;
+    start_recording();
+    write_register(CTRL, 16'h0002);
+    wait_cycles(2 * words);
+    recording = 1'b0;
+    write_register(CTRL, 16'h0000);
+    compare_user_words(8 * 2 * words - MAX_LAG - 64);
+  endtask
+
+  // Every bit sent from the 64th cycle to last_bit must arrive at one even lag on every DQ.
+  task automatic compare_user_words(input int last_bit);
+    int first_word_bit, lag [8], mismatches [8], even_lags, compared;
     logic [15:0] latency;
     for (int dq = 0; dq < 8; dq++) begin
       lag[dq] = -1;
       mismatches[dq] = -1;
     end
-    window_start = cycle + 1;
-    recording = 1'b1;
-    write_register(CTRL, 16'h0002);
-    wait_cycles(2 * words);
-    recording = 1'b0;
-    write_register(CTRL, 16'h0000);
-
-    // find the first word sent, then the lag with no mismatch at all
     first_word_bit = 64 * 8;
-    last_bit       = 8 * 2 * words - MAX_LAG - 64;
+    compared = 0;
+    for (int i = first_word_bit; i < last_bit; i++) compared += sent_mask[i];
     for (int dq = 0; dq < 8; dq++) begin
       for (int candidate = 0; candidate < MAX_LAG && lag[dq] < 0; candidate++) begin
         int errors = 0;
         for (int i = first_word_bit; i < last_bit && errors == 0; i++)
-          if (!received_valid[(i + candidate) / 8] || sent[dq][i] != received[dq][i + candidate])
+          if (sent_mask[i] && (!received_valid[(i + candidate) / 8] || sent[dq][i] != received[dq][i + candidate]))
             errors++;
         if (errors == 0) begin
           lag[dq] = candidate;
@@ -306,12 +318,93 @@ module sigla_logic_tb;
       if (lag[dq] >= 0 && lag[dq] % 2 == 0 && lag[dq] == lag[0])
         even_lags++;
     read_register(LATENCY, latency);
-    $display("user_bits_compared = %0d", 8 * (last_bit - first_word_bit));
+    $display("user_bits_compared = %0d", 8 * compared);
     $display("bit_lag = %0d", lag[0]);
     check("user_words", lag[0] >= 0 && even_lags == 8,
           $sformatf("lag %0d bits on DQ 0, %0d DQ error-free at one even lag", lag[0], even_lags));
     check("framed_bit_position", lag[0] >= 0 && lag[0] % 2 == 0,
           "bit 0 of every word taken by the rising-edge slicer");
+  endtask
+
+  // Strobe cycles around idle, as the model sees them at each clk_ser edge: the postamble after the
+  // last half of the last word, and the preamble up to the edge that takes the first word after.
+  localparam int STROBES_A_CYCLE = 4;
+  bit     watching_idle = 1'b0;
+  longint last_taken = -1, first_after = -1, strobe_stop = -1, strobe_restart = -1, enable_rise = -1;
+  int     postamble_cycles = 0, preamble_cycles = 0;
+  bit     strobe_seen = 1'b0, enable_seen = 1'b0, parked_seen = 1'b0, went_idle = 1'b0;
+
+  always @(posedge clk_ser) begin
+    if (watching_idle) begin
+      if (strobe_seen && !strobe_run && strobe_stop < 0) strobe_stop = cycle;
+      if (strobe_stop >= 0 && strobe_run && strobe_restart < 0) strobe_restart = cycle;
+      if (last_taken >= 0 && strobe_stop < 0 && strobe_run && cycle > last_taken + 2) postamble_cycles++;
+      if (strobe_restart >= 0 && first_after < 0 && strobe_run) preamble_cycles++;
+      if (strobe_stop >= 0 && !rx_en) went_idle = 1'b1;
+      if (went_idle && rx_en && enable_rise < 0) enable_rise = cycle;
+      if (strobe_stop >= 0 && strobe_restart < 0 && !(dq_park && !strobe_run)) parked_seen = 1'b0;
+      if (tx_ready) begin
+        if (strobe_stop < 0) last_taken = cycle;
+        else if (first_after < 0) first_after = cycle;
+      end
+      strobe_seen = strobe_seen || strobe_run;
+    end
+  end
+
+  // Idle with user words in flight: entry, a stay (none with at_once), exit, and every word checked.
+  task automatic idle_round_trip(input bit at_once);
+    logic [15:0] codes_before, latency_before, codes_after, latency_after, status;
+    longint requested, limit;
+    read_register(CODES, codes_before);
+    read_register(LATENCY, latency_before);
+    start_recording();
+    write_register(CTRL, 16'h0002);
+    wait_cycles(2 * 64);
+    parked_seen   = 1'b1;
+    watching_idle = 1'b1;
+    write_register(CTRL, 16'h0006);
+    requested = cycle;
+    if (at_once) begin
+      write_register(CTRL, 16'h0002);
+    end else begin
+      limit = cycle + 200;
+      while (logic_top.sequencer.state != STATE_IDLE && cycle < limit) @(posedge clk_ser);
+      check("idle_entered", logic_top.sequencer.state == STATE_IDLE && dq_park && !strobe_run && !rx_en,
+            $sformatf("state %0d %0d cycles after the request", logic_top.sequencer.state, cycle - requested));
+      read_register(STATUS, status);
+      check("idle_status", !trained && !error && status[11:8] == STATE_IDLE, $sformatf("status 0x%04h", status));
+      wait_cycles(2 * 32);
+      write_register(CTRL, 16'h0002);
+    end
+    wait_cycles(2 * 128);
+    recording = 1'b0;
+    watching_idle = 1'b0;
+    write_register(CTRL, 16'h0000);
+    read_register(CODES, codes_after);
+    read_register(LATENCY, latency_after);
+
+    $display("postamble_strobe_cycles = %0d", STROBES_A_CYCLE * postamble_cycles);
+    $display("preamble_strobe_cycles = %0d", STROBES_A_CYCLE * preamble_cycles);
+    $display("exit_wait_words = %0d", (strobe_restart - enable_rise) / 2);
+`ifndef SIGLA_STANDIN
+    $display("wake_violations = %0d", model.wake_violations);
+`endif
+    check("idle_codes_kept", codes_after == codes_before && latency_after == latency_before,
+          $sformatf("CODES 0x%04h to 0x%04h, LATENCY %0d to %0d", codes_before, codes_after, latency_before,
+                    latency_after));
+    check("idle_parked", strobe_stop >= 0 && went_idle && parked_seen, "pair parked and en cleared in idle");
+    check("postamble_preamble", postamble_cycles > 0 && preamble_cycles > 0
+          && (STROBES_A_CYCLE * (postamble_cycles + preamble_cycles)) % 8 == 0,
+          $sformatf("%0d + %0d strobe cycles", STROBES_A_CYCLE * postamble_cycles, STROBES_A_CYCLE * preamble_cycles));
+    check("exit_wait", enable_rise >= 0 && strobe_restart - enable_rise >= 2 * 8,
+          $sformatf("strobe restarted %0d cycles after en", strobe_restart - enable_rise));
+`ifdef SIGLA_STANDIN
+    check("wake_respected", 1'b0, "the stand-in has no wake times");
+`else
+    check("wake_respected", model.wake_violations == 0,
+          $sformatf("%0d decisions or strobe edges before strobe_rx and VREF woke", model.wake_violations));
+`endif
+    compare_user_words(int'(8 * (cycle - window_start)) - MAX_LAG - 64);
   endtask
 
   // cases; the PRBS7 run and the bench's own words, in words
@@ -347,6 +440,28 @@ module sigla_logic_tb;
                 $sformatf("longest run %0d..%0d", trained_first, trained_first + trained_length - 1));
         end
         check_prbs(run_words);
+        check_user_words(user_words);
+      end
+
+      // idle entry with data in flight and exit after a stay, or at once after the request
+      "idle", "idle_at_once": begin
+        bring_up(16'h0000, cycles_taken);
+        check_training();
+        idle_round_trip(case_name == "idle_at_once");
+      end
+
+      // a request while training waits for the end of training, then idles with the trained codes
+      "idle_in_training": begin
+        write_register(CTRL, 16'h0001);
+        wait_cycles(2 * 200);
+        check("still_training", !trained && !error, "training under way when idle is requested");
+        write_register(CTRL, 16'h0004);
+        while (logic_top.sequencer.state != STATE_IDLE && !error) @(posedge clk_ser);
+        check("idle_after_training", logic_top.sequencer.state == STATE_IDLE && !error,
+              $sformatf("state %0d", logic_top.sequencer.state));
+        write_register(CTRL, 16'h0000);
+        while (!trained && !error) @(posedge clk_ser);
+        check_training();
         check_user_words(user_words);
       end
 

@@ -177,3 +177,76 @@ def test_channel_probe_refuses_a_missing_point(probe_binary, tmp_path):
     streams = [("victim", 0.0, 1.0, 0, [0, 1, 0, 1])]
     with pytest.raises(model.ModelError):
         model.probe(probe_binary, tmp_path, CASES / "model_params_missing_point.txt", streams, 0.0, 1e-9)
+
+
+# bit rate
+
+def fake_steps(monkeypatch):
+    """Step tables on the model's grid, so a parameter file is written without ngspice."""
+    steps = {name: [0.0] * model.STEP_POINTS for name in model.STEP_TABLES}
+    monkeypatch.setattr(model, "step_parameters", lambda folder, vdd: ({"dq_low_v": 0.05, "strobe_low_v": -1.2}, steps))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+
+
+def params_at(folder, rate):
+    path = folder / "model_params.txt"
+    model.make_params(path, folder / "steps", block_figures(), "tt", "a test", "schematic", rate)
+    return path
+
+
+def test_ui_at_the_bench_rates():
+    assert model.ui_ps(2.0e9) == 500.0
+    assert model.ui_ps(2.4e9) == pytest.approx(416.667, abs=1e-3)
+    # a clk_ser half period of 4 UI lands on the femtosecond grid
+    assert 4000 * model.ui_ps(2.4e9) == round(4000 * model.ui_ps(2.4e9))
+
+
+def test_params_hold_the_rate(tmp_path, monkeypatch):
+    fake_steps(monkeypatch)
+    (tmp_path / "2g0").mkdir()
+    (tmp_path / "2g4").mkdir()
+    assert model.read_params(params_at(tmp_path / "2g4", 2.4e9))[0]["ui_ps"] == pytest.approx(416.667, abs=1e-3)
+    assert model.read_params(params_at(tmp_path / "2g0", 2.0e9))[0]["ui_ps"] == 500.0
+
+
+def test_refused_rate_fails_before_any_run(tmp_path, monkeypatch):
+    def no_run(folder, vdd):
+        raise AssertionError("the step decks ran at a refused rate")
+    monkeypatch.setattr(model, "step_parameters", no_run)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(model.ModelError, match="not 3.2"):
+        params_at(tmp_path, 3.2e9)
+    for rate in (1.0e9, 0.0, -2.0e9):
+        with pytest.raises(model.ModelError):
+            model.ui_ps(rate)
+
+
+def test_harness_builds_apart_by_rate(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    assert model.build_folder("harness", 2.0e9).name == "model_harness_2g0_tt"
+    assert model.build_folder("harness", 2.4e9).name == "model_harness_2g4_tt"
+    assert model.build_folder("probe").name == "model_probe_tt"
+
+
+def lane_record_at(rate):
+    return dict(lane_record(), ui=1 / rate, eye_start_bit=8, eye_height_mv=900.0, eye_width_ui=0.9, vref_v=0.6)
+
+
+@pytest.mark.parametrize("model_rate, lane_rate", [(2.0e9, 2.4e9), (2.4e9, 2.0e9)])
+def test_lane_at_another_rate_fails(tmp_path, monkeypatch, model_rate, lane_rate):
+    fake_steps(monkeypatch)
+    monkeypatch.setitem(model._written, tmp_path.resolve(), params_at(tmp_path, model_rate))
+    with pytest.raises(model.ModelError, match="UI"):
+        model.lane_comparison(tmp_path, block_figures(), lane_record_at(lane_rate), model_rate)
+
+
+def test_harness_refuses_params_of_another_rate(tmp_path, monkeypatch):
+    # built at 2.4 Gb/s, the model stops at the first clk_ser period that is not 8 UI of its parameters
+    fake_steps(monkeypatch)
+    params = params_at(tmp_path, 2.0e9)
+    sources = model.HARNESS_SOURCES + sorted(str(path.relative_to(spice.ROOT)) for path in (spice.ROOT / "rtl").glob("*.sv"))
+    harness = model.build(sources, "sigla_model_harness", spice.ROOT / "build" / "model_harness_test_2g4",
+                          {"UI_PS": model.ui_ps(2.4e9)})
+    with pytest.raises(model.ModelError):
+        model.simulate(harness, [f"+model_params={params}"], tmp_path, "harness.log")
+    assert "clk_ser period differs from 4000.0 ps" in (tmp_path / "harness.log").read_text()

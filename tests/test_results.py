@@ -44,20 +44,33 @@ strobe_rx_delay_ps = 294
 strobe_buf_far_edge_ps = 42.3
 vref_spread_mv = 6.5
 vref_settle_byte_ns = 33.9
+idle_exit_word_clocks = 1CORNER
+idle_codes_changed = 0
+model_idle_words_compared = 157
+model_idle_word_errors = 0
+strobe_wake_ns = 21.2
+vref_wake_ns = 25.7
 """
 
 
 def test_table_puts_each_corner_in_its_column(tmp_path):
-    rows = [(row, corner, 10.0 + index) for _, row, _, _ in results.ROWS for index, corner in enumerate(results.CORNERS)]
+    rows = [(row, corner, 10.0 + index) for _, row, _, _, _ in results.ROWS for index, corner in enumerate(results.CORNERS)]
     make_run(tmp_path, LANE, rows)
     text = results.table(tmp_path)
     errors = next(line for line in text.splitlines() if line.startswith("| PRBS7 errors"))
-    assert errors.split("|")[3:8] == [" 0 ", " 1 ", " 2 ", " 3 ", " 4 "]
+    assert errors.split("|")[4:9] == [" 0 ", " 1 ", " 2 ", " 3 ", " 4 "]
     loss = next(line for line in text.splitlines() if line.startswith("| driver return loss"))
-    assert loss.split("|")[3:8] == [" 10.0 ", " 11.0 ", " 12.0 ", " 13.0 ", " 14.0 "]
+    assert loss.split("|")[4:9] == [" 10.0 ", " 11.0 ", " 12.0 ", " 13.0 ", " 14.0 "]
     assert "| 32 / 28 / 1 |" in text
     margin = next(line for line in text.splitlines() if line.startswith("| model: sampling margin"))
-    assert margin.split("|")[3:8] == [" 190 ", " 191 ", " 192 ", " 193 ", " 194 "]
+    assert margin.split("|")[4:9] == [" 190 ", " 191 ", " 192 ", " 193 ", " 194 "]
+    assert margin.split("|")[2] == " model "
+    assert errors.split("|")[2] == " transistors (strobe_rx extracted) "
+    hysteresis = next(line for line in text.splitlines() if line.startswith("| strobe_rx hysteresis"))
+    assert hysteresis.split("|")[2] == " extracted "
+    assert loss.split("|")[2] == " schematic "
+    idle = next(line for line in text.splitlines() if line.startswith("| model: idle exit"))
+    assert idle.split("|")[4:9] == [" 10 ", " 11 ", " 12 ", " 13 ", " 14 "]
 
 
 def test_missing_lane_figure_or_run_fails(tmp_path):

@@ -104,8 +104,9 @@ SIGNOFF OPEN.
 
 ## Running it
 
-The sign-off tool `signoff` must be on the PATH, with ngspice 45, Verilator 5, Icarus Verilog 13
-and the IHP SG13G2 kit under `PDK_ROOT`. The project needs `signoff` but does not contain it. Its
+The sign-off tool `signoff` must be on the PATH, with ngspice 45, Verilator 5, Icarus Verilog 13,
+OpenROAD and Yosys, the stock OpenROAD flow under `FLOW_HOME` and the IHP SG13G2 kit under
+`PDK_ROOT`. The project needs `signoff` but does not contain it. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on the list of open items in `signoff/pending`.
 
@@ -124,8 +125,9 @@ Run the tests as CI does (CI then runs `signoff run` whole on `signoff/strobe_rx
 
     make test
 
-`make blocks CORNER=ss_hot` prints every block's figures and the model's at one corner, and `make
-logic` runs the logic's benches. Outside signoff the same benches run with `python3 -m sigla.bench
+`make blocks CORNER=ss_hot` prints every block's figures and the model's at one corner, `make
+logic` runs the logic's benches, and `make flow` takes the logic through the kit's stock OpenROAD
+flow (ORFS under `FLOW_HOME`, about 15 minutes on 4 threads) into `build/flow`. Outside signoff the same benches run with `python3 -m sigla.bench
 blocks --corner tt --only strobe_rx`, which writes its run folders under `build/sim/`. `make
 crossed` runs the transmit-side blocks at crossed corners (outside CI, recorded in
 `doc/crossed_corners.rst`), and `python3 -m model.budget FILE` sums the eye budget from a file of
@@ -193,26 +195,16 @@ receiver flips the slip, and the word is accepted only at an even offset on ever
 has a time-out, and a loop that finds no passing code sets its error bit and parks the slice. The
 checker fails a word whose last seven bits are all zero, so a DQ stuck low never passes.
 
-| Address | Register | Access | Fields |
-|---|---|---|---|
-| 0x00 | CTRL | rw | [0] start (self-clearing), [1] user data in run, [2] idle request (reserved), [3] force codes |
-| 0x01 | STATUS | ro | [0] trained, [1] busy, [2] VREF failed, [3] strobe failed, [4] time-out, [5] framing failed, [11:8] state, [12] VREF search done |
-| 0x02 | CODES | rw | [5:0] VREF, [13:8] delay, [14] slip |
-| 0x03 | ANALOG | rw | [1:0] hysteresis (default 3), [15:8] legs (default 0x7f) |
-| 0x04 / 0x05 / 0x06 | SETTLE / DWELL / TIMEOUT | rw | defaults 8 / 16 / 4096 words |
-| 0x07 | EYE | ro | [5:0] first and [13:8] last passing code of the common eye |
-| 0x08 | VWIN | ro | [5:0] lowest and [13:8] highest passing VREF code |
-| 0x09 / 0x0A | ERRCNT / WORDS | ro | word errors and words / 256 since run began, saturating |
-| 0x0B | LATENCY | ro | [3:0] receive offset in pairs of UI |
-| 0x10 | STEP | wo | [0] VREF up, [1] down, [2] delay up, [3] down, when not busy |
-| 0x11 | FAILDQ | ro | [7:0] DQ with no passing code in the last sweep |
-| 0x20 to 0x3F | pass maps | ro | 0x20 + 4 DQ + n holds codes 16n to 16n+15 of that DQ |
+Idle parks the slice with every code kept, and its exit waits out the wake times of `strobe_rx`
+and `vref_dac` before the strobe restarts. The register map and the modes, idle included, are in
+the datasheet (`doc/datasheet.rst`).
 
 The `logic` bench (`python3 -m sigla.logic`) closes both loops around the model in Verilator:
 bring-up and 2,048 words of PRBS7 with each corner's model parameters (`model/params/`), a
 calibration that cannot succeed, one DQ stuck low, an eye cut by the end of the delay range, an eye
-one UI off the framing, and both counters saturating at 0 and 63. A reset test in Icarus checks
-that no output is unknown during or after reset.
+one UI off the framing, both counters saturating at 0 and 63, and three idle cases: entry with user
+words in flight and exit after a stay, exit at once after the request, and a request during
+training. A reset test in Icarus checks that no output is unknown during or after reset.
 
 ## Model
 
@@ -254,6 +246,7 @@ flip-flops on `clk250`, and the register codes through 200 ohm.
 | `strobe_rx` | `inp inn en hyst1 hyst0 out` | 2/3 rppd attenuators, PMOS-input preamplifier, NMOS mirrors with a small bleed into a minimum-length latch of cross-coupled PMOS shunted by diode PMOS, analog and CMOS buffers; drawn |
 | `strobe_delay` | `in code5..code0 out outb` | 42-stage inverter chain with thermometer-switched MOS-gate loads |
 | `strobe_buf` | `in inb out outb` | two matched inverter stages a phase, cross-coupled between phases, sized for about 260 fF |
+| `reset_sync` | `clk clkb rstb_in rstb` | one a byte: two kit flip-flops on the 1 GHz pair and a `buf_8`, so every DQ's dividers leave reset in the same cycle |
 
 The `strobe_rx` follows the clockless comparator of "Design of Event-Driven Automatic Gain Control
 and High-Speed Data Path for Multichannel Optical Receiver Arrays" (J. Verbrugghe, Ghent
@@ -329,9 +322,8 @@ schematic.
   scales with VDD while its need is set at `ss_cold` and 1.14 V, so it needs a front end for low
   VREF whose kick does not scale with supply.
 - At the crossed corner with slow transistors and fast passives (`ss_bcs_hot`, 125 °C, 1.14 V)
-  the slicer makes one wrong decision in its bench, and `strobe_rx` as it stood before it was
-  drawn answered the first strobe edge of its wake run 1.45 ns late. The present receiver has not
-  been run at crossed corners. Both are open items (`doc/crossed_corners.rst`).
+  the slicer makes one wrong decision in its bench, an open item (`doc/crossed_corners.rst`).
+  The present `strobe_rx` passes at all ten crossed corners on its schematic.
 - `strobe_rx` takes 243 ps at tt and 336 ps at `ss_hot` extracted, its inputs carry about 185 fF
   each, and it draws about 2.1 mA at tt, 0.6 mA more than before it was drawn. Training absorbs
   the delay, but it adds to the strobe path's jitter. Its offset over mismatch (-5.1 to +5.6 mV
@@ -353,6 +345,7 @@ schematic.
 | `channel/` | the interposer model (not IP) |
 | `benches/` | ngspice decks; `benches/standins/` holds the behavioural stand-ins used to bring the lane up |
 | `rtl/` | the logic, one module a file |
+| `flow/` | the logic's configuration, constraints and scripts for the kit's stock OpenROAD flow |
 | `tb/` | the logic's Verilator bench and its Icarus reset test |
 | `model/` | the real-number model, its parameter files for the logic bench, and the eye budget |
 | `sigla/` | the command benches, measurements, model driver and plots |
