@@ -495,6 +495,14 @@ The VREF wake time is measured with the byte's load on ``vref`` (16 slicer refer
 Sign-off configuration
 ----------------------
 
+``reset_sync`` was first listed as a cell of the sign-off configuration. signoff's netlist of
+the ``blocks`` bench then carried copies of the kit flip-flops and buffers it is built from, the
+decks included the kit's standard-cell library again, ngspice kept the first copies and stopped at
+every kit flip-flop instanced with ``m`` ("0 formal but 1 actual params"). ``vref_dac``,
+``strobe_delay``, ``strobe_buf`` and ``reset_sync`` failed at every corner of that CI run.
+``reset_sync`` is built of kit cells only, like ``tx_serial8``, so it now sits beside it in
+``spice/top/`` and is included from the source.
+
 The flags of a broken block (the falling delay table, the strobe buffer's edge, the slicer's
 decision errors and the like) were first written as ``[[goal]]`` bounds. signoff's goals see only
 the figures of the specification's rows, so every one of them ended in an error for a figure it

@@ -340,7 +340,7 @@ schematic.
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one subcircuit a block; `spice/top/` holds the DQ serialiser level |
+| `spice/` | one subcircuit a block; `spice/top/` holds the DQ serialiser level and the byte's reset synchroniser, both built of blocks and kit cells |
 | `layout/` | the drawing script of `strobe_rx` and the script of its picture |
 | `channel/` | the interposer model (not IP) |
 | `benches/` | ngspice decks; `benches/standins/` holds the behavioural stand-ins used to bring the lane up |
