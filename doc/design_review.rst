@@ -53,33 +53,37 @@ Plan review
      - high
      - A self-synchronising PRBS7 checker passes an all-zero stream, so a DQ stuck low trains.
      - A word whose last seven bits are all zero fails.
-     - Pending: logic bench case with a DQ stuck low.
+     - Logic bench case ``stuck_low``: DQ 3 never passes, training sets its error bit and times
+       out parked (``logic_failures``, ``logic_cases``).
    * - DR-6
      - high
      - Both strobe lines parked low leave ``strobe_rx`` inside its hysteresis band, so it can
        wake with a false edge.
      - Park p low and n high, clear ``en`` after parking, set it while parked, four-cycle
        preamble.
-     - Row ``strobe_wake_edges`` (transistor wake-up in ``blocks``) met at all five corners;
-       the model's idle case is pending.
+     - Row ``strobe_wake_edges`` (transistor wake-up in ``blocks``) met at all five corners; the
+       model's idle run (``idle_exit``, ``idle_codes``) parks and wakes the pair at every corner.
    * - DR-7
      - medium
      - At ``ff_cold`` the line spans about 1.1 UI, so training can centre up to 83 ps off the
        eye when the passing run is cut by code 0 or 63.
      - Carried in the sampling budget; the model prints the trained margin.
-     - Pending: row ``train_margin`` and a logic case with a wrapped eye.
+     - Row ``train_margin`` at all five corners, and the logic bench's ``strobe_cut`` case, whose
+       longest passing run is cut by the end of the delay range.
    * - DR-8
      - medium
      - CI takes about 130 CPU-minutes, so 30 minutes on 8 cores but about 75 on 2.
      - State both figures; circuit faults aim at ``blocks`` rows.
-     - CI prints its wall time and core count at the end of every run. The whole sign-off run
-       took 28 minutes on 8 cores (190 CPU-minutes), so about 95 minutes on 2 cores, inside the
-       120-minute limit but with little room. The lane costs about 10 s of CPU per nanosecond.
+     - CI prints its wall time and core count at the end of every run. With the extracted
+       receiver, the flow, the 2.4 Gb/s lane and the divider sweep, the rows alone took 78 minutes
+       on 8 cores (run of 2026-12-21), and the last whole run before those additions 6942 s. Far
+       over the aim of 30 minutes; the datasheet gives the figures. The lane costs about 10 s of
+       CPU per nanosecond.
    * - DR-9
      - medium
      - A model eye taken from another stimulus than the lane's would differ by its patterns.
      - The comparison uses the lane's own bits and aggressor patterns.
-     - Pending: rows ``model_eye_height`` and ``model_eye_width``.
+     - Rows ``model_eye_height`` and ``model_eye_width`` at all five corners.
 
 Second review
 -------------
@@ -101,7 +105,8 @@ Second review
        compare words sent against words received at a fixed position.
      - The logic ends training with a framed word (0xF948) accepted only at an even offset on
        every DQ, and sets the slip from it; the logic bench's ``late_ui`` case and the lane's
-       ``framing_errors`` at every corner. The idle rows are pending.
+       ``framing_errors`` at every corner. The idle run compares user words sent and received at
+       the trained latency (``idle_exit``).
    * - R2-2
      - medium
      - Idle entry parks the drivers while the last word is still in the serialiser, and the
@@ -131,7 +136,7 @@ Second review
        differential at ``strobe_rx``.
      - The launch muxes take ``run`` (p) and its complement (n) on d0, retimed by a flip-flop on
        the 1 GHz clock, with d1 tied to 0 and 1.
-     - The transistor lane launches its strobe this way; the idle run itself is pending.
+     - The transistor lane launches its strobe this way, and the model's idle run parks it.
    * - R2-5
      - medium
      - Divider reset released near a 1 GHz edge can leave one DQ's dividers a cycle late, two

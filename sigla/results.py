@@ -1,4 +1,4 @@
-"""Results table for the README from a signoff run: python3 -m sigla.results build/signoff/sigla"""
+"""Results table from a signoff run: python3 -m sigla.results build/signoff/sigla [--rst]"""
 
 import csv
 import pathlib
@@ -131,7 +131,22 @@ def table(run):
     return "\n".join(lines) + "\n"
 
 
+def restructured(markdown):
+    """The Markdown table as a reStructuredText list-table, for the datasheet."""
+    rows = [line.strip().strip("|").split("|") for line in markdown.splitlines() if line.strip()]
+    if len(rows) < 3 or not set("".join(rows[1])) <= set("- "):
+        raise ResultsError("not a Markdown table")
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [rows[0]] + rows[2:]:
+        if len(cells) != len(rows[0]):
+            raise ResultsError(f"a row has {len(cells)} cells, the header {len(rows[0])}")
+        lines.append(f"   * - {cells[0].strip()}")
+        lines += [f"     - {cell.strip()}".rstrip() for cell in cells[1:]]
+    return "\n".join(lines) + "\n"
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
+    if len(sys.argv) not in (2, 3) or (len(sys.argv) == 3 and sys.argv[2] != "--rst"):
         sys.exit(__doc__)
-    sys.stdout.write(table(sys.argv[1]))
+    text = table(sys.argv[1])
+    sys.stdout.write(restructured(text) if len(sys.argv) == 3 else text)

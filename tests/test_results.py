@@ -85,3 +85,19 @@ def test_missing_blocks_figure_fails(tmp_path):
     make_run(tmp_path, LANE, [("driver_return_loss", "tt", 20.0)], BLOCKS.replace("train_margin_ps = 19CORNER\n", ""))
     with pytest.raises(results.ResultsError):
         results.table(tmp_path)
+
+
+def test_restructured_keeps_every_cell_in_order():
+    text = "| Figure | tt | ss |\n|---|---|---|\n| errors | 0 | 1 |\n| margin | 12 |  |\n"
+    lines = results.restructured(text).splitlines()
+    assert lines[:3] == [".. list-table::", "   :header-rows: 1", ""]
+    assert lines[3:6] == ["   * - Figure", "     - tt", "     - ss"]
+    assert lines[6:9] == ["   * - errors", "     - 0", "     - 1"]
+    assert lines[9:12] == ["   * - margin", "     - 12", "     -"]
+
+
+def test_restructured_refuses_a_ragged_or_headless_table():
+    with pytest.raises(results.ResultsError):
+        results.restructured("| a | b |\n|---|---|\n| 1 |\n")
+    with pytest.raises(results.ResultsError):
+        results.restructured("| a | b |\n| 1 | 2 |\n")

@@ -1,0 +1,715 @@
+Sigla write data slice
+======================
+
+Sigla is the write data slice of an HBM-style stacked-memory port on a silicon interposer. One
+slice carries a byte: eight DQ and one forwarded differential strobe at 2 Gb/s per pin over 4 mm
+of interposer, with no far-end termination. It is built in IHP SG13G2 with sg13_lv devices only,
+for VDD = VDDQ = 1.2 V ±5% from −40 to 125 °C. The controller side serialises a 16-bit word a DQ
+at 125 MHz through an RTL 16:8 stage and three CMOS 2:1 stages into a source-series-terminated
+driver. The memory side receives the strobe in a clockless hysteresis comparator, delays it by a
+trained 6-bit code, and clocks two StrongARM slicers a DQ against a 64-code VREF. The logic
+brings the byte up, trains the strobe delay and VREF, frames every word with a one-bit slip, and
+parks the slice in idle with its codes kept.
+
+.. list-table:: Key figures
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Parameter
+     - Value
+     - Source
+   * - Data rate per pin
+     - 2 Gb/s (2.4 Gb/s stretch, tt)
+     - transistor lane
+   * - Pins a byte
+     - 8 DQ, DQS_P, DQS_N
+     -
+   * - Supply, temperature
+     - 1.2 V ±5%, −40 to 125 °C
+     -
+   * - Channel
+     - 4 mm interposer, 2.0 dB at 1 GHz, two aggressors a DQ
+     - project model
+   * - Energy per bit at tt
+     - 1.97 pJ/bit
+     - transistor lane
+   * - Idle exit to the first error-free word
+     - 13 word clocks at every corner (limit 64)
+     - model
+   * - Bring-up time at tt
+     - 5591 word clocks (44.7 us)
+     - model with the real logic
+
+Architecture
+------------
+
+Every DQ has the same transmit chain: the 16:8 stage and its slip in the logic, kit flip-flops on
+``clk250``, ``ser_mux2`` 8:4 and 4:2 stages on the divided clocks, ``ser_mux2_hr`` at 1 GHz,
+``tx_driver`` with eight legs and ``pad_esd``. The strobe pair leaves through two more
+``ser_mux2_hr`` with their inputs tied in opposite senses, so it is edge-aligned with the data and
+can be parked with p low and n high. The receive side of the byte shares one ``strobe_rx``, one
+``strobe_delay``, one ``strobe_buf`` that spans the byte, and one ``vref_dac`` that serves all 16
+slicers. The memory core's first deserialiser stage is a kit flip-flop behind each slicer, clocked
+on the opposite strobe edge.
+
+::
+
+   controller die                        interposer, 4 mm        memory die
+   logic --> 8 x [16:8, 8:4, 4:2, 2:1, tx_driver, pad] ==== DQ0..7 ====> pad --> slicer x2 --> core
+     |                                                                    ^           ^
+     +--> strobe_run --> 2 x [2:1, tx_driver, pad] ====== DQS_P/N ==> pad x2         |
+                                                                          |           |
+                         strobe_rx --> strobe_delay --> strobe_buf --> 16 slicer clocks
+                                                vref_dac ----------> 16 slicer references
+
+The README gives the one-DQ lane in more detail, and the design notes give the reasons for the
+circuits.
+
+Ports
+-----
+
+Logic (``rtl/sigla_logic.sv``), one clock domain on ``clk_ser``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Port
+     - Dir.
+     - Function
+   * - ``clk_ser``
+     - in
+     - 250 MHz, from the byte's divider chain; the 125 MHz word clock is an enable inside
+   * - ``rst_n``
+     - in
+     - asynchronous reset, released through a two-flop synchroniser
+   * - ``psel``, ``penable``, ``pwrite``, ``paddr[5:0]``, ``pwdata[15:0]``
+     - in
+     - register access, APB-style, 16-bit
+   * - ``prdata[15:0]``, ``pready``
+     - out
+     - read data, always ready
+   * - ``tx_word[127:0]``
+     - in
+     - user word, 16 bits a DQ, DQ 0 in the low bits, taken when ``tx_ready`` is high
+   * - ``tx_ready``
+     - out
+     - a word is taken at this ``clk_ser`` edge (user data in run only)
+   * - ``ser_data[63:0]``
+     - out
+     - 8 bits a DQ to the 8:4 stage, bit 0 first
+   * - ``strobe_run``
+     - out
+     - strobe toggles when high, parks p low and n high when low
+   * - ``dq_park``
+     - out
+     - DQ drivers pull their pads low
+   * - ``rx_en``
+     - out
+     - enables ``strobe_rx`` and ``vref_dac``
+   * - ``vref_code[5:0]``, ``delay_code[5:0]``
+     - out
+     - trained codes
+   * - ``hyst_code[1:0]``, ``leg_code[7:0]``
+     - out
+     - ``strobe_rx`` hysteresis and driver legs, from the ANALOG register
+   * - ``rx_data[63:0]``, ``rx_valid``
+     - in
+     - captures of the memory core's first stage, returned for training (8 bits a DQ a cycle)
+   * - ``trained``, ``error``
+     - out
+     - run reached, or a loop failed
+
+Analog pins of the slice:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Pin
+     - Dir.
+     - Function
+   * - ``clk1g``, ``clk1g_b``
+     - in
+     - 1 GHz clock pair, CMOS levels; each DQ buffers it in its own ``clk_buf``
+   * - ``rstb``
+     - in
+     - divider reset, released through ``reset_sync`` on the 1 GHz clock
+   * - ``dq[7:0]``
+     - out
+     - DQ pads, about 45 to 60 ohm source impedance at the default seven legs
+   * - ``dqs_p``, ``dqs_n``
+     - out
+     - strobe pads, the same driver and pad as a DQ
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.2 V; VDDQ equals VDD
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 8 70
+
+   * - Address
+     - Register
+     - Access
+     - Fields
+   * - 0x00
+     - CTRL
+     - rw
+     - [0] start (self-clearing), [1] user data in run, [2] idle request, [3] force codes
+   * - 0x01
+     - STATUS
+     - ro
+     - [0] trained, [1] busy, [2] VREF failed, [3] strobe failed, [4] time-out, [5] framing failed,
+       [11:8] state, [12] VREF search done
+   * - 0x02
+     - CODES
+     - rw
+     - [5:0] VREF, [13:8] delay, [14] slip; a write sets the codes that force codes loads
+   * - 0x03
+     - ANALOG
+     - rw
+     - [1:0] hysteresis (default 3), [15:8] driver legs (default 0x7f)
+   * - 0x04, 0x05, 0x06
+     - SETTLE, DWELL, TIMEOUT
+     - rw
+     - defaults 8, 16 and 4096 word clocks
+   * - 0x07
+     - EYE
+     - ro
+     - [5:0] first and [13:8] last delay code of the common eye
+   * - 0x08
+     - VWIN
+     - ro
+     - [5:0] lowest and [13:8] highest passing VREF code
+   * - 0x09, 0x0A
+     - ERRCNT, WORDS
+     - ro
+     - PRBS7 word errors, and words / 256, since run began, saturating
+   * - 0x0B
+     - LATENCY
+     - ro
+     - [3:0] receive word offset in pairs of UI
+   * - 0x10
+     - STEP
+     - wo
+     - [0] VREF up, [1] down, [2] delay up, [3] down, when not busy
+   * - 0x11
+     - FAILDQ
+     - ro
+     - [7:0] DQ with no passing delay code in the last sweep
+   * - 0x20 to 0x3F
+     - pass maps
+     - ro
+     - 0x20 + 4 DQ + n holds delay codes 16n to 16n + 15 of that DQ
+
+STATUS[11:8] reads 0 off, 1 bias, 2 wake, 3 strobe sweep, 4 eye, 5 and 6 VREF search, 7 frame,
+8 run, 9 idle, 10 fail, 11 drain, 12 park, 13 resume and 14 preamble.
+
+Modes
+-----
+
+**Bring-up.** A write of CTRL[0] enables the bias with the strobe pair parked and waits
+``settle_words``. The strobe and PRBS7 then start, and the sequencer sweeps all 64 delay codes at
+VREF code 32, waiting ``settle_words`` and counting word errors over ``dwell_words`` at each. The
+passing codes of the eight DQ are ANDed and the delay is centred on the longest common run. The
+VREF search walks up and down to the first failing code on each side and centres between them, a
+second strobe sweep follows at the new VREF, and a framed word (0xF948) on every DQ sets the slip
+and the receive offset. Every phase has a time-out of ``timeout_words``. A loop that finds no
+passing code sets its error bit and parks the slice (state fail).
+
+**Run.** The DQ carry PRBS7, checked by the logic's own checkers, or the user's words when
+CTRL[1] is set. The codes can be stepped by STEP or loaded with CTRL[3] and CODES.
+
+**Idle.** Setting CTRL[2] in run takes the word in hand as the last one. The strobe runs on over its
+two halves and a four-cycle postamble, the DQ drivers then park low, the strobe pair parks with p
+low and n high, and ``en`` of ``strobe_rx`` and ``vref_dac`` is cleared. Every code is kept.
+Clearing CTRL[2] sets ``en`` with the pair still parked, waits ``settle_words`` (64 ns, longer than
+the wake times of both at every corner), then sends a four-cycle preamble ahead of the next word.
+Postamble and preamble make one word together, so the memory core's framing holds. A request
+during training is taken when training ends.
+
+Results
+-------
+
+Every figure below comes from one ``.ci/run`` on a clean clone of commit 4ef51fb on
+2026-12-21, unless a paragraph names another run. The source column says what made each figure.
+"Transistors (strobe_rx extracted)" is the one-DQ transistor lane, in which ``strobe_rx`` is its
+extracted netlist (capacitance only) and every other block its schematic. "Model" is the
+real-number model with the real logic, on parameters from the block simulations of the same run
+at that corner. The table was written by ``python3 -m sigla.results build/signoff/sigla --rst``
+from that run's folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Source
+     - Specification
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - PRBS7 bits compared at the framed position
+     - transistors (strobe_rx extracted)
+     - at least 127
+     - 151
+     - 152
+     - 152
+     - 151
+     - 152
+   * - PRBS7 errors
+     - transistors (strobe_rx extracted)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - decisions framed one bit off
+     - transistors (strobe_rx extracted)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - VREF code / delay code / slip, trained on the model
+     - transistors (strobe_rx extracted)
+     -
+     - 31 / 48 / 1
+     - 31 / 13 / 0
+     - 31 / 24 / 0
+     - 31 / 25 / 1
+     - 31 / 46 / 0
+   * - latency, word clock to capture (UI)
+     - transistors (strobe_rx extracted)
+     -
+     - 9.60
+     - 8.73
+     - 8.69
+     - 9.69
+     - 8.58
+   * - eye height at the slicer input (mV)
+     - transistors (strobe_rx extracted)
+     - at least 450 (slow)
+     - 1190
+     - 1096
+     - 1122
+     - 1257
+     - 1253
+   * - eye width at the slicer input (UI)
+     - transistors (strobe_rx extracted)
+     - at least 0.6 (slow)
+     - 0.920
+     - 0.876
+     - 0.874
+     - 0.970
+     - 0.948
+   * - energy (pJ/bit)
+     - transistors (strobe_rx extracted)
+     - at most 8 (tt)
+     - 1.97
+     - 1.72
+     - 1.71
+     - 2.21
+     - 2.30
+   * - strobe swing at the receive pads, differential p-p (mV)
+     - transistors (strobe_rx extracted)
+     -
+     - 2365
+     - 2165
+     - 2263
+     - 2500
+     - 2468
+   * - largest terminal voltage of the lane's slicers (V)
+     - transistors (strobe_rx extracted)
+     - at most 1.6
+     - 1.500
+     - 1.434
+     - 1.513
+     - 1.539
+     - 1.476
+   * - model eye height against the lane (% error)
+     - transistors (strobe_rx extracted)
+     - at most 20
+     - 0.2
+     - 1.1
+     - 0.5
+     - 0.1
+     - 0.0
+   * - model eye width against the lane (% error)
+     - transistors (strobe_rx extracted)
+     - at most 20
+     - 1.7
+     - 1.4
+     - 1.8
+     - 0.8
+     - 2.5
+   * - model: PRBS7 bits compared after training
+     - model
+     - at least 100000
+     - 131072
+     - 131072
+     - 131072
+     - 131072
+     - 131072
+   * - model: PRBS7 errors after training
+     - model
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - model: training loops ended by a time-out
+     - model
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - model: sampling margin after training (ps)
+     - model
+     - at least 75
+     - 160
+     - 200
+     - 208
+     - 216
+     - 160
+   * - model: VREF code / delay code / slip
+     - model
+     -
+     - 31 / 48 / 1
+     - 31 / 13 / 0
+     - 31 / 24 / 0
+     - 31 / 25 / 1
+     - 31 / 46 / 0
+   * - model: eye with the aggressor swing doubled (mV / UI)
+     - model
+     - 450 / 0.6 (stretch)
+     - 1150 / 0.938
+     - 1033 / 0.912
+     - 1075 / 0.916
+     - 1252 / 0.966
+     - 1237 / 0.954
+   * - model: idle exit to the first error-free word (word clocks)
+     - model
+     - at most 64
+     - 13
+     - 13
+     - 13
+     - 13
+     - 13
+   * - model: codes changed across idle
+     - model
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - model: user words compared around idle / lost
+     - model
+     -
+     - 157 / 0
+     - 157 / 0
+     - 157 / 0
+     - 157 / 0
+     - 157 / 0
+   * - strobe_rx wake time from a parked pair (ns)
+     - extracted
+     -
+     - 21.3
+     - 21.4
+     - 21.3
+     - 21.2
+     - 21.4
+   * - VREF wake time with the byte's load (ns)
+     - schematic
+     -
+     - 25.7
+     - 37.3
+     - 37.9
+     - 22.9
+     - 24.1
+   * - strobe_rx hysteresis, lowest / top code (mV)
+     - extracted
+     - 9 to 11 / 27 to 33 (tt); top 20 to 40
+     - 10.0 / 31.4
+     - 9.2 / 32.3
+     - 10.6 / 27.6
+     - 9.6 / 30.1
+     - 7.2 / 30.7
+   * - strobe_rx delay (ps)
+     - extracted
+     -
+     - 243
+     - 336
+     - 281
+     - 189
+     - 253
+   * - strobe_buf edge at the far slicer clock, 20-80% (ps)
+     - schematic
+     -
+     - 42.3
+     - 53.7
+     - 46.6
+     - 35.1
+     - 40.1
+   * - VREF spread at the decisions, 16 slicers (mV)
+     - schematic
+     -
+     - 6.5
+     - 5.6
+     - 7.5
+     - 7.6
+     - 7.2
+   * - VREF full-scale settling with the byte's load (ns)
+     - schematic
+     -
+     - 33.9
+     - 42.3
+     - 45.7
+     - 28.5
+     - 27.6
+   * - driver return loss at 1 GHz (dB)
+     - schematic
+     - at least 10
+     - 28.1
+     - 20.6
+     - 23.3
+     - 21.9
+     - 24.0
+   * - strobe_rx output edges while waking
+     - extracted
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - VREF at code 0 (% of VDDQ)
+     - schematic
+     - at most 30
+     - 29.43
+     - 29.45
+     - 29.43
+     - 29.44
+     - 29.46
+   * - VREF at code 63 (% of VDDQ)
+     - schematic
+     - at least 70
+     - 70.54
+     - 70.53
+     - 70.53
+     - 70.56
+     - 70.56
+   * - VREF monotonic codes
+     - schematic
+     - 64
+     - 64
+     - 64
+     - 64
+     - 64
+     - 64
+   * - VREF worst DNL (LSB)
+     - schematic
+     - under 0.5
+     - 0.0001
+     - 0.0003
+     - 0.0001
+     - 0.0001
+     - 0.0003
+   * - strobe delay range (ps)
+     - schematic
+     - at least 500
+     - 728
+     - 1005
+     - 931
+     - 543
+     - 628
+   * - largest strobe delay step (ps)
+     - schematic
+     - at most 25 (slow)
+     -
+     - 17.8
+     - 16.2
+     -
+     -
+   * - smallest strobe delay step (ps)
+     - schematic
+     - above 0
+     - 8.6
+     - 12.2
+     - 10.0
+     - 7.2
+     - 8.7
+
+In the same run, at tt: the ``strobe_rx`` offset over 30 fixed-seed mismatch samples of the
+extracted netlist spans -5.1 to +5.6 mV (limit ±10 mV), the VREF DNL over 10 samples is at most
+0.019 LSB (limit 0.5), the logic bench ran 13 cases with 0 failures, and the Icarus reset test found
+0 unknown outputs. ``signoff run signoff/strobe_rx.toml`` gave SIGNOFF PASS (DRC, LVS, extraction
+and the top code at the five corners).
+
+The byte's divider reset was swept over 17 release instants across one 1 GHz period at every
+corner of the same run (schematic, ``reset_sync`` with a near and a far DQ). With the synchroniser
+no release put the two DQ's first 250 MHz edges in different cycles, the near-far skew was 3.7 to
+4.0 ps, and the release landed 270 to 476 ps clear of the dividers' cycle boundary. Released
+directly, one to three of the 17 instants split the two DQ by a cycle. The idle run kept every
+code, lost none of its 157 compared user words, and waited 26 to 41 ns longer than the slower of
+the two wake times at each corner.
+
+Bit counts and what they prove
+..............................
+
+The transistor lane compares 151 to 152 bits a corner at the bit position that word framing
+defines, and the model compares 131,072 bits a corner after training (16,384 a DQ). ngspice's
+devices are silent in transient and the model adds no noise or jitter of its own, so these counts
+show that the eye is open and the logic frames every word. They prove no error rate. The bathtub
+below puts an assumed Gaussian noise of 2.8 mV rms and jitter of 2.8 ps rms on the model's eye at
+tt, each sized to use up one allowance of the eye budget at a BER of 1e-12 (the slicer's 40 mV of
+height and the 20 ps aperture a side). Under that assumption the eye is 442 ps (0.88 UI) wide at
+1e-12. That is an estimate from the model, not a measurement.
+
+Trained codes
+.............
+
+The codes come from the real logic training on the model at each corner. The codes of each corner
+are in the table above, in the rows of VREF code, delay code and slip. The lane's and the model's
+are the same codes, because the lane takes what training found. The trained VREF code sits at 31 at
+every corner, because the VREF search passes up to both ends of the range and centres between them.
+The delay code and the slip follow the strobe path's delay at each corner.
+
+Energy
+......
+
+Energy per bit is the charge drawn from the DQ's transmit and receive supplies, plus one eighth of
+the strobe path (both strobe drivers, ``strobe_rx``, ``strobe_delay``, ``strobe_buf``) and of
+``vref_dac``, times VDD, over 128 bits of the transistor lane. The transmit supply feeds
+``clk_buf``, both dividers, the serialiser and the driver with its pad; the receive supply feeds the
+DQ's two slicers. The logic, the kit flip-flops of the bench and of the memory core, the other
+seven DQ and the aggressors are on supplies of their own and are not counted. At tt it is
+1.97 pJ/bit against the specification's 8.
+
+Logic implementation
+....................
+
+The logic goes through the kit's stock OpenROAD flow (``flow/``, ``python3 -m sigla.flow``) with
+``clk_ser`` at 4 ns, timing repair at the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty
+corners, and a 5% derate early and late on cells and nets. The word clock is an enable, so every
+path is timed at 4 ns. One exception is made: the read from ``paddr`` to ``prdata`` is a two-cycle
+path, because APB holds the address from the setup phase through the access phase. The bench reads
+each figure from the flow's own reports, and the derate from what OpenSTA reports back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Specification
+   * - detailed-route violations
+     - 0
+     - 0
+   * - worst setup / hold slack, slow corner (ns)
+     - 0.233 / 0.170
+     - at least 0
+   * - worst setup / hold slack, fast corner (ns)
+     - 0.961 / 0.093
+     - at least 0
+   * - derate applied (%)
+     - 5.0
+     - at least 5
+   * - cells (flip-flops)
+     - 9988 (1577)
+     -
+   * - cell area / core area (um2)
+     - 183521 / 345072
+     -
+   * - flow run time in CI (minutes, 4 threads)
+     - 13.7
+     -
+
+Stretch rows
+............
+
+The stretch rows are printed and gate nothing. At 2.4 Gb/s (bench ``lane24``, tt) the model first
+trains the logic at that rate and the transistor lane then runs on its codes: 151 bits compared at
+the framed position with 0 errors and 0 framing errors on codes 31 / 14 / 1, an eye of 1166 mV and
+0.905 UI, and 1.90 pJ/bit (transistors, strobe_rx extracted). With the aggressors' swing doubled,
+the model's eye is at least 1033 mV and 0.912 UI over the five corners (rows ``aggressor_2x_height``
+and ``aggressor_2x_width``, 450 mV and 0.6 UI).
+
+Continuous integration
+......................
+
+``.ci/run`` builds the layout of ``strobe_rx``, runs the 440 tests of the measurement code,
+then ``signoff run`` whole on ``signoff/strobe_rx.toml`` and ``signoff/sigla.toml``, and prints the
+open items. In this run the rows of ``signoff/sigla.toml`` took 78 minutes (4662 s) on 8 cores.
+The faults check was still running when this page was written, so the whole run's wall time is not
+given here: its fault on ``train_margin`` reruns ``blocks`` at five corners, two at a time, about
+25 minutes a pair. The last whole run before the flow, the 2.4 Gb/s lane and the divider sweep
+were added took 6942 s on 8 cores. The specification aims at 30 minutes, and the plan's review
+expected about 130 CPU-minutes. The lane's transient at five corners, the flow, the 2.4 Gb/s lane
+and that fault make up most of it.
+
+Misses and open items
+.....................
+
+No binding row of the specification missed in this run. Everything still open is listed in
+``signoff/pending``, which CI prints after every run:
+
+- ``release_run``: ``signoff run signoff/sigla.toml --release`` has not been run (see below).
+- ``review_slicer_soa_crossed``: at the crossed corners with slow NMOS and fast PMOS or a high
+  supply (``sf``, ``fs`` at 1.26 V), the slicer's boosted tail overshoots to about 1.6 V and the
+  kit's safe-operating check warns, up to 1594 times in the slicer bench. The kick scales with
+  VDD, while its need is set at ``ss_cold`` and 1.14 V. A low-VREF front end whose kick does not
+  scale with supply is needed.
+- ``crossed_slicer``: at ``ss_bcs_hot`` (slow transistors, fast passives, 125 °C, 1.14 V) the
+  slicer bench makes one wrong decision.
+- ``review_lane_soa_count``: the kit's models warn on Newton trial solutions as well as on
+  accepted points, so the lane's count of safe-operating warnings is printed but not held to
+  zero. The lane's slicers are held to 1.6 V from their accepted points instead.
+
+Crossed corners are run outside CI (``make crossed``, ``doc/crossed_corners.rst``). The present
+``strobe_rx`` was run there on its schematic only. The routed logic's GDS has not been through DRC
+or LVS, because the flow's own LVS target fails as installed. The README lists the budgets of the
+plan that the design misses.
+
+Release
+.......
+
+``signoff run signoff/sigla.toml --release`` has not been run. It asks that nothing be open, and
+the slicer's crossed-corner items above still are.
+
+Plots
+-----
+
+.. figure:: channel_loss.png
+
+   Interposer loss, the project's channel model at tt (``python3 -m sigla.blocks.channel --plot``).
+
+.. figure:: eye_tt.png
+
+   Eye at the slicer input, transistor lane at tt, from the lane of the CI run above (its data
+   path is schematic).
+
+.. figure:: bathtub_tt.png
+
+   Bathtub from the model at tt on the parameters of the CI run above, with the assumed noise and
+   jitter given in the title.
+
+.. figure:: training_tt.png
+
+   Bring-up on the model at tt on the parameters of the CI run above: codes against word clocks,
+   and the pass map of the first sweep.
+
+.. figure:: strobe_rx_layout.png
+
+   Layout of ``strobe_rx`` (``make layout-png``), 136.4 by 102.5 um.
