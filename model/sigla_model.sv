@@ -47,6 +47,7 @@ module sigla_model (
   real tcq_ps;
   real strobe_wake_ps;
   real vref_wake_ps;
+  real slowest_wake_ps;
 
   // failure cases and the margin sweep
   int stuck_low_dq;
@@ -116,6 +117,7 @@ module sigla_model (
     strobe_wake_ps = need("strobe_wake_ns") * 1e3;
     vref_wake_ps = need("vref_wake_ns") * 1e3;
     if (strobe_wake_ps < 0 || vref_wake_ps < 0) $fatal(1, "sigla_model: negative wake time");
+    slowest_wake_ps = strobe_wake_ps > vref_wake_ps ? strobe_wake_ps : vref_wake_ps;
 
     stuck_low_dq = -1;
     void'($value$plusargs("stuck_low_dq=%d", stuck_low_dq));
@@ -236,6 +238,7 @@ module sigla_model (
     real previous_v;
     real now;
     real fine_ps;
+    bit crossed;
     half_v = hysteresis_mv[hyst_code] * 0.5e-3;
     while (scan_ps + SCAN_PS < strobe_line.horizon()) begin
       if (!rx_en) begin
@@ -249,10 +252,11 @@ module sigla_model (
       end
       threshold = strobe_high ? -half_v : half_v;
       now = strobe_differential(scan_ps + SCAN_PS);
+      crossed = strobe_high ? now < threshold : now > threshold;
       // a pair that toggles before strobe_rx has woken gives no edge the slicers can trust
-      if ((strobe_high ? now < threshold : now > threshold) && !receiver_valid(scan_ps + SCAN_PS, strobe_wake_ps)) begin
+      if (crossed && !receiver_valid(scan_ps + SCAN_PS, strobe_wake_ps)) begin
         wake_violations++;
-      end else if (strobe_high ? now < threshold : now > threshold) begin
+      end else if (crossed) begin
         fine_ps = scan_ps;
         previous_v = strobe_differential(fine_ps);
         now = strobe_differential(fine_ps + 1.0);
@@ -334,8 +338,8 @@ module sigla_model (
 
     // a new strobe burst: its first pair opens the memory core's framing
     if (strobe_run && !strobe_before) begin
-      if (rx_en && now_ps - en_on_ps - (strobe_wake_ps > vref_wake_ps ? strobe_wake_ps : vref_wake_ps) < wake_margin_ps)
-        wake_margin_ps = now_ps - en_on_ps - (strobe_wake_ps > vref_wake_ps ? strobe_wake_ps : vref_wake_ps);
+      if (rx_en && now_ps - en_on_ps - slowest_wake_ps < wake_margin_ps)
+        wake_margin_ps = now_ps - en_on_ps - slowest_wake_ps;
       strobe_start_cycle = cycle;
       pair_bits.delete();
       pair_time.delete();
