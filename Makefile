@@ -2,7 +2,7 @@
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all test blocks lane logic flow signoff crossed plots layout layout-png clean
+.PHONY: all test blocks lane lane24 logic flow signoff crossed plots layout layout-png clean
 
 all: test
 
@@ -14,6 +14,10 @@ blocks:
 
 lane:
 	signoff sim signoff/sigla.toml lane --corner $(CORNER)
+
+# the stretch row prbs_2g4, outside CI: the lane at 2.4 Gb/s on codes the model trained at that rate
+lane24:
+	$(PYTHON) -m sigla.bench lane24 --corner tt
 
 logic:
 	$(PYTHON) -m sigla.logic

@@ -508,3 +508,18 @@ decision errors and the like) were first written as ``[[goal]]`` bounds. signoff
 the figures of the specification's rows, so every one of them ended in an error for a figure it
 did not have. The ``blocks`` and ``lane`` benches now check their own flags and exit non-zero
 when one is out of bounds or missing.
+
+CI time
+-------
+
+The CI run of the commit that added idle, the flow and the 2.4 Gb/s lane did not finish in the two
+hours that CI allows. Its rows took 4710 s, and the fault on ``train_margin`` then reruns the
+``blocks`` bench at five corners. signoff gives each of the three faults two cores, so those runs
+went two corners at a time, about 27 minutes a corner with the blocks one after another, and
+the divider reset's 34 runs alone took 11 of them. The 2.4 Gb/s lane, queued last among the
+benches, kept the rows running 32 minutes after the others had nearly finished.
+
+The ``blocks`` bench now runs three blocks at once, longest first, and the divider reset's two
+sweeps side by side, so a corner takes 9 minutes at tt on a quiet machine (37 CPU-minutes, as
+before). The lane's own block runs use the same pool. The 2.4 Gb/s lane, whose row is a stretch
+row, left CI for ``make lane24``, and its result goes in the datasheet with the run that made it.

@@ -10,8 +10,14 @@ from concurrent.futures import ThreadPoolExecutor
 
 from sigla import spice
 
-BLOCKS = ["channel", "serialiser", "pad_esd", "tx_driver", "clk_buf", "clk_div2", "ser_mux2", "ser_mux2_hr",
-          "slicer", "vref_dac", "strobe_rx", "strobe_delay", "strobe_buf", "reset_sync"]
+# Longest first (reset_sync and vref_dac take about six minutes each at tt, the last seven blocks a
+# minute or less together), so that a pool of workers ends its blocks together.
+BLOCKS = ["reset_sync", "vref_dac", "strobe_rx", "strobe_buf", "strobe_delay", "serialiser", "slicer", "tx_driver",
+          "channel", "pad_esd", "clk_buf", "clk_div2", "ser_mux2", "ser_mux2_hr"]
+
+# Block runs at once in one bench. signoff gives a command one core and runs benches side by side;
+# in a fault's run it gives two, and the blocks at five corners would take over an hour on them.
+WORKERS = 3
 
 
 # Flags of a broken block or lane: figure, least, most. signoff's goals see only the rows' figures,
@@ -104,7 +110,7 @@ def main(argv=None):
     parser.add_argument("bench", choices=["blocks", "lane", "lane24"])
     parser.add_argument("--corner", default=None)
     parser.add_argument("--only", default="")
-    parser.add_argument("--jobs", type=int, default=int(os.environ.get("SIGLA_JOBS", "1")))
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("SIGLA_JOBS", WORKERS)))
     args = parser.parse_args(argv)
 
     if args.corner:
@@ -118,7 +124,8 @@ def main(argv=None):
     from sigla import lane, model
 
     rate = 2.4e9 if args.bench == "lane24" else 2.0e9
-    default = BLOCKS if args.bench == "blocks" else sorted(set(lane.CODE_BLOCKS) | set(model.MODEL_BLOCKS))
+    wanted = set(lane.CODE_BLOCKS) | set(model.MODEL_BLOCKS)
+    default = BLOCKS if args.bench == "blocks" else [name for name in BLOCKS if name in wanted]
     names = [name for name in args.only.split(",") if name] or default
     unknown = sorted(set(names) - set(BLOCKS))
     if unknown:

@@ -186,7 +186,8 @@ class FakeSim:
 def test_measure_runs_both_variants(tmp_path):
     sim = FakeSim(tmp_path)
     figures = reset_sync.measure(sim)
-    assert [synchronised for _, _, synchronised in sim.runs] == [True] * 17 + [False] * 17
+    # the two sweeps run side by side, so only their counts are fixed
+    assert sorted(synchronised for _, _, synchronised in sim.runs) == [False] * 17 + [True] * 17
     assert len({tag for tag, _, _ in sim.runs}) == 34
     assert figures["divider_reset_split_points"] == 0
     assert figures["divider_reset_margin_ps"] == pytest.approx(320.0, abs=2.0)

@@ -1,6 +1,7 @@
 """reset_sync: divider release across the byte, near and far DQ, with and without the synchroniser."""
 
 import itertools
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
@@ -150,4 +151,7 @@ def measure(sim):
             return read_point(sim.path(tag, WAVES), vdd, release)
         return run
 
-    return summary(sweep(runner("sync")), sweep(runner("direct")))
+    # the two sweeps are independent, one ngspice run each at a time
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        sweeps = [pool.submit(sweep, runner(variant)) for variant in ("sync", "direct")]
+    return summary(*(future.result() for future in sweeps))
