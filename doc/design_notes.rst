@@ -106,8 +106,28 @@ At crossed corners the boost node overshoots to 1.6 to 1.7 V when ``clk_b`` rise
 reset device turns on, and at the cold, high-supply ``wcs`` corners the kick also reaches -0.35 V.
 A diode clamp on the boost node cut the warnings at ``sf`` from 1594 to 100, and a 20% smaller
 boost MIM left 66, but both lost the 0.34 V decision at ``ss_cold``, which is on a knife edge (a
-kick about 4% smaller fails). Both were reverted and the case is open: the kick scales with VDD,
-while its need is set at ``ss_cold`` and 1.14 V.
+kick about 4% smaller fails). Both were reverted (first attempt at the crossed corners).
+
+The second attempt went after the need for kick rather than the kick. At ``ss_bcs_hot`` and at
+``ss_cold`` with a 10% smaller MIM the low decision at 0.34 V was lost because ``q`` fell 327 to
+336 ps after the clock, past the capture flip-flop on the opposite edge (about 320 ps), and 160 ps
+of that went to the two NAND stages after ``reset_b``. Each output now has a direct pull-down,
+driven by an inverter on the opposite latch node, so ``q`` falls in parallel with ``qb`` rising.
+A 2 um PMOS diode clamp on the boost node was tried too. At -40 °C it sat far below threshold and
+moved the boost minimum at ``sf_cold_high`` by 3 mV, yet cost 3 ps at ``ss_cold``, so it was
+dropped.
+
+Precharging ``mid_p`` and ``mid_n`` through NMOS to about VDD - Vt puts the latch NMOS at threshold
+when the clock rises and cut the slow low decision from 336 to 295 ps. On its own it left the
+winning ``set_b`` below ground until the falling clock coupled it lower still (1.68 V from VDD,
+1171 warnings at ``sf_cold_high``), so two small devices on the new inverters pull boost back to
+ground once either latch node has fallen. The boost MIM then went from 40 to 24 fF. The boost
+minimum barely follows the MIM (a 50% smaller MIM moved it only from -0.395 to -0.334 V at
+``sf_cold_high``, because the peak comes before the pair draws the charge), while the slow
+decision does (50% took ``ss_bcs_hot`` to 315 ps), so 24 fF was kept: 286 ps at ``ss_bcs_hot``
+and a 1.536 V peak at ``sf_cold_high``. The kick still grows with supply (-0.330 and -0.355 V at
+1.14 and 1.26 V, ``sf``, -40 °C). The crossed corners are met by lower stress and a lower need
+for kick, with 44 mV left to the 1.58 V flag.
 
 With a 50 ps step limit the slicer's byte bench printed 1745 safe-operating warnings from trial
 voltages such as 4.4 V across a flip-flop; with 10 ps it printed none. The operating point's gmin
@@ -519,7 +539,17 @@ went two corners at a time, about 27 minutes a corner with the blocks one after 
 the divider reset's 34 runs alone took 11 of them. The 2.4 Gb/s lane, queued last among the
 benches, kept the rows running 32 minutes after the others had nearly finished.
 
-The ``blocks`` bench now runs three blocks at once, longest first, and the divider reset's two
-sweeps side by side, so a corner takes 9 minutes at tt on a quiet machine (37 CPU-minutes, as
-before). The lane's own block runs use the same pool. The 2.4 Gb/s lane, whose row is a stretch
-row, left CI for ``make lane24``, and its result goes in the datasheet with the run that made it.
+The ``blocks`` bench now runs three blocks at once, longest first, so a corner took 9 minutes at
+tt on a quiet machine (37 CPU-minutes, as before). The lane's own block runs use the same pool.
+The 2.4 Gb/s lane, whose row is a stretch row, left CI for ``make lane24``, and its result goes in
+the datasheet with the run that made it. A clean-clone run with only these changes, on a machine
+that was also running a slicer study and ``make lane24``, took 84 minutes for the rows. Three
+blocks at once had made the lanes' own block runs share the cores with every ``blocks`` corner, so
+the lanes' transients started 33 minutes in rather than 23, and the run still ended on the
+``ss_cold`` lane.
+
+So the divider reset's sweeps moved from ``blocks`` to the lane bench, where they run beside the
+transient at every corner with the same flags, and the fault on ``train_margin`` no longer reruns
+them (24 CPU-minutes a corner are left in ``blocks``). ``blocks`` also runs at a lower priority
+(nice 5), so that the lanes' block runs and transients, the longest chain of the rows, take the
+cores first.

@@ -144,8 +144,8 @@ Second review
      - Release the divider reset through a synchroniser on the 1 GHz clock to every DQ in the
        same cycle, or share one chain per byte.
      - ``reset_sync`` (two kit flip-flops on the 1 GHz pair ahead of the DQ clock buffers and a
-       ``buf_8`` for the byte's ``rstb``). ``blocks`` sweeps the asynchronous release over one
-       1 GHz period at every corner with a near and a far DQ (each a whole ``tx_serial8``, the
+       ``buf_8`` for the byte's ``rstb``). The lane bench, beside its transient, sweeps the
+       asynchronous release over one 1 GHz period at every corner with a near and a far DQ (each a whole ``tx_serial8``, the
        other six as load) and counts the points where their first ``clk250`` edges fall in
        different cycles: none with the synchroniser, one to three with a direct release. The
        model runs the eight DQ on one ``clk_ser`` and frames all of them at one slip and offset.
@@ -220,8 +220,10 @@ framing by a transmit slip, hysteresis range), and the change was reviewed again
      - The kit's safe-operating check is on in the slicer and lane decks. The slicer's latch stacks were reordered and the ``m=7`` instances pass ``copies=7``,
        so the byte's slicers keep their boost charge. The slicer bench prints no warning and a
        peak stress of at most 1.556 V (``ss_cold``). At crossed corners (``sf``, and ``fs`` at
-       1.26 V with ``wcs`` passives) the boost node overshoots and the check warns (up to 1594
-       warnings, 1.61 V): open, listed as ``review_slicer_soa_crossed``. In the lane the models
+       1.26 V with ``wcs`` passives) the boost node overshot and the check warned (up to 1594
+       warnings, 1.61 V). The slicer with direct output pull-downs and a 24 fF boost prints no
+       warning at the ten crossed corners (peak 1.536 V at ``sf_cold_high``), nor does the byte
+       bench's slicers at the three it was run at (``make crossed``, 2026-12-21). In the lane the models
        also warn on Newton trial solutions (7546 at tt, with values up to 4.9 V that no accepted
        point reaches), so the lane prints its count and a flag holds the stress read from the
        accepted points (1.49 V at tt with the first-cut slicer).

@@ -10,14 +10,21 @@ from concurrent.futures import ThreadPoolExecutor
 
 from sigla import spice
 
-# Longest first (reset_sync and vref_dac take about six minutes each at tt, the last seven blocks a
-# minute or less together), so that a pool of workers ends its blocks together.
+# Longest first (vref_dac takes about six minutes at tt, the last seven blocks a minute or less
+# together), so that a pool of workers ends its blocks together.
 BLOCKS = ["reset_sync", "vref_dac", "strobe_rx", "strobe_buf", "strobe_delay", "serialiser", "slicer", "tx_driver",
           "channel", "pad_esd", "clk_buf", "clk_div2", "ser_mux2", "ser_mux2_hr"]
 
 # Block runs at once in one bench. signoff gives a command one core and runs benches side by side;
 # in a fault's run it gives two, and the blocks at five corners would take over an hour on them.
 WORKERS = 3
+
+# The divider reset's sweeps (34 runs a corner) run in the lane bench beside its transient, so that
+# a fault on a blocks row does not rerun them.
+BESIDE_LANE = ["reset_sync"]
+
+# The blocks bench yields to the lanes, whose transients are the longest single runs of sign-off.
+BLOCKS_NICE = 5
 
 
 # Flags of a broken block or lane: figure, least, most. signoff's goals see only the rows' figures,
@@ -121,11 +128,28 @@ def main(argv=None):
     folder = work_folder(corner)
     folder.mkdir(parents=True, exist_ok=True)
 
+    if args.bench == "blocks":
+        os.nice(BLOCKS_NICE)
+    beside = BESIDE_LANE if args.bench == "lane" and not args.only else []
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        side = pool.submit(measure_blocks, beside, folder, 1) if beside else None
+        status = run_bench(parser, args, folder)
+        if side is None:
+            return status
+        figures, failed = side.result()
+    show(figures)
+    if failed:
+        print(f"blocks failed: {' '.join(failed)}", file=sys.stderr)
+        return 1
+    return max(status, flagged(raised_flags(figures, beside)))
+
+
+def run_bench(parser, args, folder):
     from sigla import lane, model
 
     rate = 2.4e9 if args.bench == "lane24" else 2.0e9
     wanted = set(lane.CODE_BLOCKS) | set(model.MODEL_BLOCKS)
-    default = BLOCKS if args.bench == "blocks" else [name for name in BLOCKS if name in wanted]
+    default = [name for name in BLOCKS if name not in BESIDE_LANE and (args.bench == "blocks" or name in wanted)]
     names = [name for name in args.only.split(",") if name] or default
     unknown = sorted(set(names) - set(BLOCKS))
     if unknown:

@@ -1,3 +1,5 @@
+import types
+
 import pytest
 
 from sigla import bench
@@ -28,3 +30,42 @@ def test_missing_flag_raises_and_lane_flags_apart():
 
 def test_every_flag_belongs_to_a_block_or_the_lane():
     assert set(bench.FLAGS) <= set(bench.BLOCKS) | {"lane"}
+
+
+@pytest.fixture
+def fake_runs(monkeypatch, tmp_path):
+    """Block runs that return the divider figures set in runs.divider, and a bench body that passes."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setattr(bench.os, "nice", lambda step: 0)
+    runs = types.SimpleNamespace(calls=[], divider={"divider_reset_split_points": 0, "divider_reset_margin_ps": 300})
+
+    def measure(names, folder, workers):
+        runs.calls.append(list(names))
+        return dict(runs.divider), []
+
+    monkeypatch.setattr(bench, "measure_blocks", measure)
+    monkeypatch.setattr(bench, "run_bench", lambda parser, args, folder: runs.calls.append(args.bench) or 0)
+    return runs
+
+
+def test_lane_runs_the_divider_sweep_beside_it(fake_runs):
+    assert bench.main(["lane", "--corner", "tt"]) == 0
+    assert ["reset_sync"] in fake_runs.calls and "lane" in fake_runs.calls
+
+
+def test_blocks_and_the_fast_lane_leave_the_divider_out(fake_runs):
+    assert bench.main(["blocks", "--corner", "tt"]) == 0
+    assert bench.main(["lane24", "--corner", "tt"]) == 0
+    assert ["reset_sync"] not in fake_runs.calls
+
+
+@pytest.mark.parametrize("name, value", [("divider_reset_split_points", 1), ("divider_reset_margin_ps", 99)])
+def test_divider_flag_fails_the_lane(fake_runs, name, value):
+    fake_runs.divider[name] = value
+    assert bench.main(["lane", "--corner", "tt"]) == 1
+
+
+def test_divider_figures_missing_fail_the_lane(fake_runs):
+    fake_runs.divider.clear()
+    assert bench.main(["lane", "--corner", "tt"]) == 1
