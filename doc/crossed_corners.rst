@@ -207,33 +207,8 @@ sixteen slicers, which draw 8502 safe-operating warnings at ``sf_cold_high`` and
 ``ff_wcs_cold``, although the slicer's own bench prints none at ``ff_wcs_cold`` (peak 1.55 V).
 The receive-side run took 27.5 minutes (92.3 CPU-minutes) and 8 of its 30 runs failed.
 
-The slicer was changed after this run (direct output pull-downs, NMOS precharge of the
-intermediate nodes with a boost release, a 24 fF boost MIM; see the slicer design notes). On
-2026-12-21 ``python3 -m sigla.crossed --only slicer`` was run on the new slicer at the ten crossed
-corners, and ``--only vref_dac`` at ``sf_cold_high``, ``ff_wcs_cold`` and ``ss_bcs_hot``. The
-slicer bench makes every decision and prints no safe-operating warning at any of them, and the
-byte bench with sixteen slicers prints none from the slicers either (its kit flip-flops print 178
-and 96 at ``sf_cold_high`` and ``ff_wcs_cold``, which the slicer count leaves out).
-
-============  =============  ===========  ================  ==============  ==================
-corner        peak (V)       tcq (ps)     overdrive (mV)    clock (fF)      byte VREF spread
-============  =============  ===========  ================  ==============  ==================
-sf_cold_low   1.422          193.6        0.78              13.06
-sf_cold_high  1.536          162.4        1.56              13.17           4.53 mV
-sf_hot_low    1.365          202.8        0.78              12.97
-sf_hot_high   1.471          177.2        0.78              13.09
-fs_cold_low   1.417          199.3        0.78              13.14
-fs_cold_high  1.501          167.7        0.78              13.28
-fs_hot_low    1.354          220.8        3.91              13.01
-fs_hot_high   1.448          187.7        1.56              13.18
-ss_bcs_hot    1.392          264.3        17.19             12.35           4.70 mV
-ff_wcs_cold   1.493          136.1        3.12              13.83           4.29 mV
-============  =============  ===========  ================  ==============  ==================
-
-The slicer before the change had warned 261, 644, 324 and 48 times at ``sf_cold_low``,
-``sf_cold_high``, ``sf_hot_high`` and ``fs_cold_high`` (peak 1.584 V), and made one wrong decision
-at ``ss_bcs_hot``; the byte bench had warned 8502 and 2269 times at ``sf_cold_high`` and
-``ff_wcs_cold``.
+The slicer's failures are open items of ``signoff/pending`` (``crossed_slicer`` and
+``review_slicer_soa_crossed``). They were not mended in this run.
 
 ``strobe_rx`` was changed after these runs, when it was drawn: the mirror diodes got a bleed, the
 latch went to minimum length and the buffers grew. The figures above are those of the receiver as

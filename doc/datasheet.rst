@@ -666,15 +666,19 @@ No binding row of the specification missed in this run. Everything still open is
 ``signoff/pending``, which CI prints after every run:
 
 - ``release_run``: ``signoff run signoff/sigla.toml --release`` has not been run (see below).
+- ``review_slicer_soa_crossed``: at the crossed corners with slow NMOS and fast PMOS or a high
+  supply (``sf``, ``fs`` at 1.26 V), the slicer's boosted tail overshoots to about 1.6 V and the
+  kit's safe-operating check warns, up to 1594 times in the slicer bench. The kick scales with
+  VDD, while its need is set at ``ss_cold`` and 1.14 V. A low-VREF front end whose kick does not
+  scale with supply is needed.
+- ``crossed_slicer``: at ``ss_bcs_hot`` (slow transistors, fast passives, 125 °C, 1.14 V) the
+  slicer bench makes one wrong decision.
 - ``review_lane_soa_count``: the kit's models warn on Newton trial solutions as well as on
   accepted points, so the lane's count of safe-operating warnings is printed but not held to
   zero. The lane's slicers are held to 1.6 V from their accepted points instead.
 
 Crossed corners are run outside CI (``make crossed``, ``doc/crossed_corners.rst``). The present
-``strobe_rx`` was run there on its schematic only. The present slicer, with direct output
-pull-downs and a 24 fF boost, makes every decision with no safe-operating warning at the ten
-crossed corners (peak 1.536 V at ``sf_cold_high``), where the slicer before it had warned up to
-644 times and made one wrong decision at ``ss_bcs_hot``. The routed logic's GDS has not been through DRC
+``strobe_rx`` was run there on its schematic only. The routed logic's GDS has not been through DRC
 or LVS, because the flow's own LVS target fails as installed. The README lists the budgets of the
 plan that the design misses.
 
@@ -682,7 +686,7 @@ Release
 .......
 
 ``signoff run signoff/sigla.toml --release`` has not been run. It asks that nothing be open, and
-the lane's safe-operating count above still is.
+the slicer's crossed-corner items above still are.
 
 Plots
 -----

@@ -108,10 +108,10 @@ A diode clamp on the boost node cut the warnings at ``sf`` from 1594 to 100, and
 boost MIM left 66, but both lost the 0.34 V decision at ``ss_cold``, which is on a knife edge (a
 kick about 4% smaller fails). Both were reverted (first attempt at the crossed corners).
 
-The second attempt went after the need for kick rather than the kick. At ``ss_bcs_hot`` and at
-``ss_cold`` with a 10% smaller MIM the low decision at 0.34 V was lost because ``q`` fell 327 to
+The second attempt went after the need for kick rather than the kick, and was not kept. At
+``ss_bcs_hot``, and at ``ss_cold`` with a 10% smaller MIM, the low decision at 0.34 V was lost because ``q`` fell 327 to
 336 ps after the clock, past the capture flip-flop on the opposite edge (about 320 ps), and 160 ps
-of that went to the two NAND stages after ``reset_b``. Each output now has a direct pull-down,
+of that went to the two NAND stages after ``reset_b``. Each output got a direct pull-down,
 driven by an inverter on the opposite latch node, so ``q`` falls in parallel with ``qb`` rising.
 A 2 um PMOS diode clamp on the boost node was tried too. At -40 °C it sat far below threshold and
 moved the boost minimum at ``sf_cold_high`` by 3 mV, yet cost 3 ps at ``ss_cold``, so it was
@@ -120,14 +120,22 @@ dropped.
 Precharging ``mid_p`` and ``mid_n`` through NMOS to about VDD - Vt puts the latch NMOS at threshold
 when the clock rises and cut the slow low decision from 336 to 295 ps. On its own it left the
 winning ``set_b`` below ground until the falling clock coupled it lower still (1.68 V from VDD,
-1171 warnings at ``sf_cold_high``), so two small devices on the new inverters pull boost back to
+1171 warnings at ``sf_cold_high``), so two small devices on the new inverters pulled boost back to
 ground once either latch node has fallen. The boost MIM then went from 40 to 24 fF. The boost
 minimum barely follows the MIM (a 50% smaller MIM moved it only from -0.395 to -0.334 V at
 ``sf_cold_high``, because the peak comes before the pair draws the charge), while the slow
-decision does (50% took ``ss_bcs_hot`` to 315 ps), so 24 fF was kept: 286 ps at ``ss_bcs_hot``
+decision does (50% took ``ss_bcs_hot`` to 315 ps), so 24 fF was chosen: 286 ps at ``ss_bcs_hot``
 and a 1.536 V peak at ``sf_cold_high``. The kick still grows with supply (-0.330 and -0.355 V at
-1.14 and 1.26 V, ``sf``, -40 °C). The crossed corners are met by lower stress and a lower need
+1.14 and 1.26 V, ``sf``, -40 °C). The crossed corners were met by lower stress and a lower need
 for kick, with 44 mV left to the 1.58 V flag.
+
+In the slicer bench this circuit made every decision with no warning at all fifteen corners, the
+byte bench's slicers printed none at ``sf_cold_high``, ``ff_wcs_cold`` and ``ss_bcs_hot``, and the
+lane at tt compared 152 bits with no error. In the first clean-clone CI run with it, the lane at
+``ss_cold`` found no operating point (gmin and source stepping failed, then "timestep too small"
+at the driver pad's diode), so the change was reverted before it could be debugged, and the
+crossed-corner items stay open. The new inverter and release nodes need an operating-point seed
+in the lane deck, or the precharge change must go, before it is tried again.
 
 With a 50 ps step limit the slicer's byte bench printed 1745 safe-operating warnings from trial
 voltages such as 4.4 V across a flip-flop; with 10 ps it printed none. The operating point's gmin

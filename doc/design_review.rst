@@ -220,10 +220,8 @@ framing by a transmit slip, hysteresis range), and the change was reviewed again
      - The kit's safe-operating check is on in the slicer and lane decks. The slicer's latch stacks were reordered and the ``m=7`` instances pass ``copies=7``,
        so the byte's slicers keep their boost charge. The slicer bench prints no warning and a
        peak stress of at most 1.556 V (``ss_cold``). At crossed corners (``sf``, and ``fs`` at
-       1.26 V with ``wcs`` passives) the boost node overshot and the check warned (up to 1594
-       warnings, 1.61 V). The slicer with direct output pull-downs and a 24 fF boost prints no
-       warning at the ten crossed corners (peak 1.536 V at ``sf_cold_high``), nor does the byte
-       bench's slicers at the three it was run at (``make crossed``, 2026-12-21). In the lane the models
+       1.26 V with ``wcs`` passives) the boost node overshoots and the check warns (up to 1594
+       warnings, 1.61 V): open, listed as ``review_slicer_soa_crossed``. In the lane the models
        also warn on Newton trial solutions (7546 at tt, with values up to 4.9 V that no accepted
        point reaches), so the lane prints its count and a flag holds the stress read from the
        accepted points (1.49 V at tt with the first-cut slicer).

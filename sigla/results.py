@@ -8,7 +8,8 @@ from sigla import spice
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 
-# lane figures at every corner, as the lane bench printed them (transistors, strobe_rx extracted)
+# lane figures at every corner, as the lane bench printed them (transistors, strobe_rx extracted),
+# and the divider reset's sweeps that run beside the lane (schematic)
 LANE = [
     ("PRBS7 bits compared at the framed position", "bits", "at least 127", "{:.0f}", "lane"),
     ("PRBS7 errors", "errors", "0", "{:.0f}", "lane"),
@@ -23,6 +24,10 @@ LANE = [
     ("largest terminal voltage of the lane's slicers (V)", "slicer_stress_v", "at most 1.6", "{:.3f}", "lane"),
     ("model eye height against the lane (% error)", "model_eye_height_error_pct", "at most 20", "{:.1f}", "lane"),
     ("model eye width against the lane (% error)", "model_eye_width_error_pct", "at most 20", "{:.1f}", "lane"),
+    ("divider reset: release points split, synchronised / direct (of 17)",
+     ("divider_reset_split_points", "divider_reset_split_points_direct"), "0 / ", "{:.0f} / {:.0f}", "schematic"),
+    ("divider reset: release clear of the dividers' cycle boundary (ps)", "divider_reset_margin_ps", "", "{:.0f}",
+     "schematic"),
 ]
 
 # figures of the blocks bench at every corner: the model first, then block figures without a row

@@ -16,13 +16,10 @@ Xlatch_pn reset_b set_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * precharge while clk is low
 * Minimum-size devices keep the clk load down, they have the whole low half-cycle.
-* mid_p and mid_n precharge through NMOS to about vdd - Vt, which puts the latch NMOS at
-* threshold when the clock rises, so a weak pair at low VREF starts the latch sooner. It
-* also keeps the pair's drains about 0.5 V lower while its source is boosted below vss.
 Xpre_sp set_b clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u
 Xpre_rp reset_b clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u
-Xpre_mp vdd clk_b mid_p vss sg13_lv_nmos w=0.4u l=0.13u
-Xpre_mn vdd clk_b mid_n vss sg13_lv_nmos w=0.4u l=0.13u
+Xpre_mp mid_p clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+Xpre_mn mid_n clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u
 
 * tail boost
 * clk_b must rise fully and the reset device must pull boost back to vss within the
@@ -32,17 +29,8 @@ Xclk_p clk_b clk vdd vdd sg13_lv_pmos w=2u l=0.13u
 Xclk_n clk_b clk vss vss sg13_lv_nmos w=2u l=0.13u
 * ngspice does not multiply the kit's MIM by an instance's m, so an instance that stands
 * for several slicers (m=7) passes their number as copies to keep its boost charge.
-* 24 fF: the faster latch needs less kick. With 40 fF the tail's Vgs reached 1.59 V at sf,
-* -40 C and 1.26 V.
-Xboost boost clk_b cap_cmim w=4u l={4u*copies}
+Xboost boost clk_b cap_cmim w=5.16u l={5.16u*copies}
 Xboost_reset boost clk_b vss vss sg13_lv_nmos w=2u l=0.13u
-
-* release of the boost once decided
-* When either output has fallen, boost is pulled back towards vss, so the winning side does
-* not sit below vss when the falling clock couples it lower still. The devices are small
-* because they start to pull while q is still settling.
-Xrelease_s vss set boost vss sg13_lv_nmos w=0.3u l=0.13u
-Xrelease_r vss reset boost vss sg13_lv_nmos w=0.3u l=0.13u
 
 * NAND SR latch, q = 1 when set_b falls
 * The feedback NMOS are wide to speed the second gate of the falling edge, and the
@@ -59,29 +47,15 @@ Xqb_pf qb q vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 Xqb_nf qb q qb_stack vss sg13_lv_nmos w=1.5u l=0.13u
 Xqb_nr qb_stack reset_b vss vss sg13_lv_nmos w=0.8u l=0.13u
 
-* direct pull-downs
-* Each output is pulled down by the inverted opposite latch node, so q falls in parallel
-* with qb rising rather than after it, about 50 ps sooner on a low decision at low VREF.
-* The inverters' PMOS are twice their NMOS so they trip early on a falling latch node, and
-* they also drive the boost release.
-Xset_p set set_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-Xset_n set set_b vss vss sg13_lv_nmos w=0.3u l=0.13u
-Xreset_p reset reset_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-Xreset_n reset reset_b vss vss sg13_lv_nmos w=0.3u l=0.13u
-Xq_nd q reset vss vss sg13_lv_nmos w=1u l=0.13u
-Xqb_nd qb set vss vss sg13_lv_nmos w=1u l=0.13u
-
 * estimated wiring
 cw_tail tail vss 1f
 cw_boost boost vss 1f
-* MIM bottom plate to substrate, about 10% of 24 fF, plus route
-cw_clk_b clk_b vss 4f
+* MIM bottom plate to substrate, about 10% of 40 fF, plus route
+cw_clk_b clk_b vss 5f
 cw_mid_p mid_p vss 1f
 cw_mid_n mid_n vss 1f
 cw_set_b set_b vss 1f
 cw_reset_b reset_b vss 1f
-cw_set set vss 0.5f
-cw_reset reset vss 0.5f
 cw_q q vss 2f
 cw_qb qb vss 2f
 .ends slicer

@@ -27,6 +27,9 @@ model_eye_height_error_pct = 1.5
 model_eye_width_error_pct = 2.5
 vref_code = 32
 delay_code = 28
+divider_reset_split_points = 0
+divider_reset_split_points_direct = 2
+divider_reset_margin_ps = 4CORNER0
 """
 
 BLOCKS = """model_bits = 131072
@@ -71,6 +74,10 @@ def test_table_puts_each_corner_in_its_column(tmp_path):
     assert loss.split("|")[2] == " schematic "
     idle = next(line for line in text.splitlines() if line.startswith("| model: idle exit"))
     assert idle.split("|")[4:9] == [" 10 ", " 11 ", " 12 ", " 13 ", " 14 "]
+    split = next(line for line in text.splitlines() if line.startswith("| divider reset: release points"))
+    assert split.split("|")[2] == " schematic " and split.split("|")[4] == " 0 / 2 "
+    clear = next(line for line in text.splitlines() if line.startswith("| divider reset: release clear"))
+    assert clear.split("|")[4:9] == [" 400 ", " 410 ", " 420 ", " 430 ", " 440 "]
 
 
 def test_missing_lane_figure_or_run_fails(tmp_path):

@@ -258,10 +258,8 @@ no tail headroom, so each input first goes through a 2/3 divider of rppd with MI
 puts the pair's gates at about 0.4 V. Hysteresis and offset at the pads are the internal values
 times 1.5. The bias reference runs near its zero-TC density, so I_B/g_m stays flat over
 temperature, and the four codes are 10.0, 16.9, 24.1 and 31.4 mV at tt on the extracted netlist. The slicer kicks its tail
-source about 0.3 V below ground through a 24 fF MIM when the clock rises, so that a VREF of 0.34 V
-still turns the input pair on. Its outputs have direct pull-downs from the opposite latch node,
-which keep the slow low decision inside the capture flip-flop's window with the smaller kick. The
-slicer design notes give the reasons.
+source about 0.3 V below ground through a 40 fF MIM when the clock rises, so that a VREF of 0.34 V
+still turns the input pair on. The slicer design notes give the reason.
 
 The interposer (`channel/interposer.sp`) is a three-conductor coupled RLGC ladder of 26 sections
 with skin-effect and dielectric branches. Its loss is 2.0 dB at 1 GHz between 50 ohm ports at tt,
@@ -322,9 +320,13 @@ These miss a budget of the plan or a case found at crossed corners, not a row of
 specification, and are worth a look before the blocks are drawn. All figures are from the
 schematic.
 
-- The slicer's tail kick still grows with supply (-0.330 V at 1.14 V and -0.355 V at 1.26 V,
-  `sf`, -40 °C). Its worst peak stress is 1.536 V at `sf_cold_high`, 44 mV inside the bench's
-  1.58 V flag (`doc/crossed_corners.rst`).
+- At crossed corners (`sf`, and `fs` at 1.26 V) the slicer's boost node overshoots to about
+  1.6 V before its reset device turns on, and the kit's safe-operating check warns. The kick
+  scales with VDD while its need is set at `ss_cold` and 1.14 V, so it needs a front end for low
+  VREF whose kick does not scale with supply.
+- At the crossed corner with slow transistors and fast passives (`ss_bcs_hot`, 125 °C, 1.14 V)
+  the slicer makes one wrong decision in its bench, an open item (`doc/crossed_corners.rst`).
+  The present `strobe_rx` passes at all ten crossed corners on its schematic.
 - `strobe_rx` takes 243 ps at tt and 336 ps at `ss_hot` extracted, its inputs carry about 185 fF
   each, and it draws about 2.1 mA at tt, 0.6 mA more than before it was drawn. Training absorbs
   the delay, but it adds to the strobe path's jitter. Its offset over mismatch (-5.1 to +5.6 mV
