@@ -235,8 +235,9 @@ during training is taken when training ends.
 Results
 -------
 
-Every figure below comes from one ``.ci/run`` on a clean clone of commit 4ef51fb on
-2026-12-21, unless a paragraph names another run. The source column says what made each figure.
+Every figure below comes from one ``.ci/run`` on a clean clone of commit 253e74f on
+2026-12-21, unless a paragraph names another run. The run of 4ef51fb on the same circuits gave the
+same figures, the divider reset's included. The source column says what made each figure.
 "Transistors (strobe_rx extracted)" is the one-DQ transistor lane, in which ``strobe_rx`` is its
 extracted netlist (capacitance only) and every other block its schematic. "Model" is the
 real-number model with the real logic, on parameters from the block simulations of the same run
@@ -350,6 +351,22 @@ from that run's folder.
      - 1.8
      - 0.8
      - 2.5
+   * - divider reset: release points split, synchronised / direct (of 17)
+     - schematic
+     - 0 /
+     - 0 / 3
+     - 0 / 1
+     - 0 / 2
+     - 0 / 3
+     - 0 / 1
+   * - divider reset: release clear of the dividers' cycle boundary (ps)
+     - schematic
+     -
+     - 476
+     - 276
+     - 270
+     - 369
+     - 385
    * - model: PRBS7 bits compared after training
      - model
      - at least 100000
@@ -558,7 +575,8 @@ extracted netlist spans -5.1 to +5.6 mV (limit ±10 mV), the VREF DNL over 10 sa
 and the top code at the five corners).
 
 The byte's divider reset was swept over 17 release instants across one 1 GHz period at every
-corner of the same run (schematic, ``reset_sync`` with a near and a far DQ). With the synchroniser
+corner of the same run (schematic, ``reset_sync`` with a near and a far DQ, run by the lane
+bench beside its transient). With the synchroniser
 no release put the two DQ's first 250 MHz edges in different cycles, the near-far skew was 3.7 to
 4.0 ps, and the release landed 270 to 476 ps clear of the dividers' cycle boundary. Released
 directly, one to three of the 17 instants split the two DQ by a cycle. The idle run kept every
@@ -633,31 +651,44 @@ each figure from the flow's own reports, and the derate from what OpenSTA report
      - 183521 / 345072
      -
    * - flow run time in CI (minutes, 4 threads)
-     - 13.7
+     - 8.2
      -
 
 Stretch rows
 ............
 
-The stretch rows are printed and gate nothing. At 2.4 Gb/s (bench ``lane24``, tt) the model first
-trains the logic at that rate and the transistor lane then runs on its codes: 151 bits compared at
-the framed position with 0 errors and 0 framing errors on codes 31 / 14 / 1, an eye of 1166 mV and
-0.905 UI, and 1.90 pJ/bit (transistors, strobe_rx extracted). With the aggressors' swing doubled,
-the model's eye is at least 1033 mV and 0.912 UI over the five corners (rows ``aggressor_2x_height``
-and ``aggressor_2x_width``, 450 mV and 0.6 UI).
+The stretch rows are printed and gate nothing. The 2.4 Gb/s lane is no longer part of CI (see
+below) and runs as ``make lane24``: the model first trains the logic at that rate and the
+transistor lane then runs on its codes. In the CI run of 4ef51fb, where it was still a bench of
+``signoff/sigla.toml`` (``strobe_rx`` extracted), it compared 151 bits at the framed position with
+0 errors and 0 framing errors on codes 31 / 14 / 1, with an eye of 1166 mV and 0.905 UI and
+1.90 pJ/bit. ``make lane24`` on commit d8d2e04 (every block its schematic, ``strobe_rx`` too)
+compared 151 bits with 0 errors and 0 framing errors on codes 31 / 18 / 1, with an eye of 1168 mV
+and 0.907 UI and 1.90 pJ/bit. With the aggressors' swing doubled, the model's eye is at least
+1033 mV and 0.912 UI over the five corners (rows ``aggressor_2x_height`` and
+``aggressor_2x_width``, 450 mV and 0.6 UI).
 
 Continuous integration
 ......................
 
-``.ci/run`` builds the layout of ``strobe_rx``, runs the 440 tests of the measurement code,
-then ``signoff run`` whole on ``signoff/strobe_rx.toml`` and ``signoff/sigla.toml``, and prints the
-open items. In this run the rows of ``signoff/sigla.toml`` took 78 minutes (4662 s) on 8 cores.
-The faults check was still running when this page was written, so the whole run's wall time is not
-given here: its fault on ``train_margin`` reruns ``blocks`` at five corners, two at a time, about
-25 minutes a pair. The last whole run before the flow, the 2.4 Gb/s lane and the divider sweep
-were added took 6942 s on 8 cores. The specification aims at 30 minutes, and the plan's review
-expected about 130 CPU-minutes. The lane's transient at five corners, the flow, the 2.4 Gb/s lane
-and that fault make up most of it.
+``.ci/run`` builds the layout of ``strobe_rx``, runs the tests of the measurement code, then
+``signoff run`` whole on ``signoff/strobe_rx.toml`` and ``signoff/sigla.toml``, and prints the
+open items and its own wall time and core count. CI allows two hours. In the run of 4ef51fb the
+rows of ``signoff/sigla.toml`` took 78 minutes (4662 s) on 8 cores, and the CI run that landed
+that commit did not finish in the two hours: its fault on ``train_margin`` reruns ``blocks`` at
+five corners on the two cores that signoff gives each fault, about 27 minutes a corner.
+
+The bench layout was changed for it. ``blocks`` runs three blocks at once at a lower priority, the
+divider reset's sweeps run in the lane bench beside its transient (so the fault no longer reruns
+them), and the 2.4 Gb/s lane left CI for ``make lane24``. A clean-clone run of d8d2e04, which had
+only the first of these and shared the machine with a slicer study and ``make lane24``, met 38 of
+38 rows in 5068 s. The clean-clone run of 253e74f, with all three, met 38 of 38 rows in 2798 s,
+caught the three faults of ``signoff/sigla.toml`` in 740 s and the one of ``signoff/strobe_rx.toml``,
+and ended SIGNOFF PASS on both configurations. ``.ci/run`` took 3667 s in all on 8 cores.
+
+The specification aims at 30 minutes, and the plan's review expected about 130 CPU-minutes. The
+lane's transient at five corners (22 CPU-minutes at tt, about 35 at ``ss_cold``), the blocks and
+their rerun under the fault make up most of the time.
 
 Misses and open items
 .....................
@@ -669,8 +700,9 @@ No binding row of the specification missed in this run. Everything still open is
 - ``review_slicer_soa_crossed``: at the crossed corners with slow NMOS and fast PMOS or a high
   supply (``sf``, ``fs`` at 1.26 V), the slicer's boosted tail overshoots to about 1.6 V and the
   kit's safe-operating check warns, up to 1594 times in the slicer bench. The kick scales with
-  VDD, while its need is set at ``ss_cold`` and 1.14 V. A low-VREF front end whose kick does not
-  scale with supply is needed.
+  VDD, while its need is set at ``ss_cold`` and 1.14 V. Two attempts are recorded in the design
+  notes; the second met the slicer's own bench at every crossed corner but left the lane at
+  ``ss_cold`` without an operating point, and was reverted.
 - ``crossed_slicer``: at ``ss_bcs_hot`` (slow transistors, fast passives, 125 °C, 1.14 V) the
   slicer bench makes one wrong decision.
 - ``review_lane_soa_count``: the kit's models warn on Newton trial solutions as well as on
@@ -697,17 +729,17 @@ Plots
 
 .. figure:: eye_tt.png
 
-   Eye at the slicer input, transistor lane at tt, from the lane of the CI run above (its data
+   Eye at the slicer input, transistor lane at tt, from the lane of the CI run of 4ef51fb, which gave the same figures as the run above (its data
    path is schematic).
 
 .. figure:: bathtub_tt.png
 
-   Bathtub from the model at tt on the parameters of the CI run above, with the assumed noise and
+   Bathtub from the model at tt on the parameters of the CI run of 4ef51fb (the same as the run above), with the assumed noise and
    jitter given in the title.
 
 .. figure:: training_tt.png
 
-   Bring-up on the model at tt on the parameters of the CI run above: codes against word clocks,
+   Bring-up on the model at tt on the parameters of the CI run of 4ef51fb (the same as the run above): codes against word clocks,
    and the pass map of the first sweep.
 
 .. figure:: strobe_rx_layout.png

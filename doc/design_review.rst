@@ -76,9 +76,13 @@ Plan review
      - State both figures; circuit faults aim at ``blocks`` rows.
      - CI prints its wall time and core count at the end of every run. With the extracted
        receiver, the flow, the 2.4 Gb/s lane and the divider sweep, the rows alone took 78 minutes
-       on 8 cores (run of 2026-12-21), and the last whole run before those additions 6942 s. Far
-       over the aim of 30 minutes; the datasheet gives the figures. The lane costs about 10 s of
-       CPU per nanosecond.
+       on 8 cores (run of 2026-12-21), and the last whole run before those additions 6942 s. The
+       CI run that landed them ran out of its two hours in the fault on ``train_margin``, which
+       reruns ``blocks`` at five corners on two cores. ``blocks`` now runs three blocks at once at
+       a lower priority, the divider sweeps run beside the lane's transient and the 2.4 Gb/s lane
+       is ``make lane24``. The rows then took 47 minutes (2798 s) in the clean-clone run of
+       253e74f. Still over the aim of 30 minutes; the datasheet gives the figures. The lane
+       costs about 10 s of CPU per nanosecond.
    * - DR-9
      - medium
      - A model eye taken from another stimulus than the lane's would differ by its patterns.

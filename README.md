@@ -49,8 +49,8 @@ schematics. The logic goes through the kit's stock OpenROAD flow in every CI run
 
 ## Results
 
-Every figure below is from one `.ci/run` on a clean clone on 2026-12-21 (commit 4ef51fb), whose
-`signoff run signoff/sigla.toml` spent 78 minutes on its rows on 8 cores. The source column says
+Every figure below is from one `.ci/run` on a clean clone on 2026-12-21 (commit 253e74f), whose
+`signoff run signoff/sigla.toml` spent 47 minutes on its rows on 8 cores. The source column says
 what made each figure: the transistor lane runs the extracted netlist of `strobe_rx` (capacitance
 only) with every other block as its schematic, and the rows marked "model" come from the
 real-number model with the real logic, on parameters from the same run's block simulations at
@@ -72,6 +72,8 @@ counts. The table was written by `python3 -m sigla.results build/signoff/sigla` 
 | largest terminal voltage of the lane's slicers (V) | transistors (strobe_rx extracted) | at most 1.6 | 1.500 | 1.434 | 1.513 | 1.539 | 1.476 |
 | model eye height against the lane (% error) | transistors (strobe_rx extracted) | at most 20 | 0.2 | 1.1 | 0.5 | 0.1 | 0.0 |
 | model eye width against the lane (% error) | transistors (strobe_rx extracted) | at most 20 | 1.7 | 1.4 | 1.8 | 0.8 | 2.5 |
+| divider reset: release points split, synchronised / direct (of 17) | schematic | 0 /  | 0 / 3 | 0 / 1 | 0 / 2 | 0 / 3 | 0 / 1 |
+| divider reset: release clear of the dividers' cycle boundary (ps) | schematic |  | 476 | 276 | 270 | 369 | 385 |
 | model: PRBS7 bits compared after training | model | at least 100000 | 131072 | 131072 | 131072 | 131072 | 131072 |
 | model: PRBS7 errors after training | model | 0 | 0 | 0 | 0 | 0 | 0 |
 | model: training loops ended by a time-out | model | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -98,10 +100,11 @@ counts. The table was written by `python3 -m sigla.results build/signoff/sigla` 
 | largest strobe delay step (ps) | schematic | at most 25 (slow) |  | 17.8 | 16.2 |  |  |
 | smallest strobe delay step (ps) | schematic | above 0 | 8.6 | 12.2 | 10.0 | 7.2 | 8.7 |
 
-The same run met every row of the specification (38 of 38). The logic went through the stock
+The same run met every row of the specification (38 of 38), caught its four faults and ended
+SIGNOFF PASS on both configurations; `.ci/run` took 3667 s on 8 cores. The logic went through the stock
 OpenROAD flow with no route violation and positive setup and hold slack at both corners with the
 5% derate, the logic bench ran its 13 cases with no failure, and the transistor lane at 2.4 Gb/s
-compared its bits with no error (a stretch row). The datasheet (`doc/datasheet.rst`) gives these
+compared its bits with no error (a stretch row, since run outside CI as `make lane24`). The datasheet (`doc/datasheet.rst`) gives these
 figures, the mismatch runs, the misses and the open items. Each open item is a row of
 `signoff/pending`, which CI prints after every run.
 
@@ -122,6 +125,11 @@ on its own: DRC, LVS, extraction and its top-code hysteresis at the five corners
 
     make layout
     signoff run signoff/strobe_rx.toml
+
+Run the transistor lane at 2.4 Gb/s at tt on codes that the model trained at that rate (a stretch
+row, outside CI because it would put CI over its two hours):
+
+    make lane24
 
 Run the tests as CI does (CI then runs `signoff run` whole on `signoff/strobe_rx.toml` and
 `signoff/sigla.toml` and prints the open items; `bash .ci/run` does all of it):
