@@ -576,7 +576,7 @@ and the top code at the five corners).
 
 The byte's divider reset was swept over 17 release instants across one 1 GHz period at every
 corner of the same run (schematic, ``reset_sync`` with a near and a far DQ, run by the lane
-bench beside its transient). With the synchroniser
+bench alongside its own block runs). With the synchroniser
 no release put the two DQ's first 250 MHz edges in different cycles, the near-far skew was 3.7 to
 4.0 ps, and the release landed 270 to 476 ps clear of the dividers' cycle boundary. Released
 directly, one to three of the 17 instants split the two DQ by a cycle. The idle run kept every
@@ -679,7 +679,7 @@ that commit did not finish in the two hours: its fault on ``train_margin`` rerun
 five corners on the two cores that signoff gives each fault, about 27 minutes a corner.
 
 The bench layout was changed for it. ``blocks`` runs three blocks at once at a lower priority, the
-divider reset's sweeps run in the lane bench beside its transient (so the fault no longer reruns
+divider reset's sweeps run in the lane bench alongside its block runs (so the fault no longer reruns
 them), and the 2.4 Gb/s lane left CI for ``make lane24``. A clean-clone run of d8d2e04, which had
 only the first of these and shared the machine with a slicer study and ``make lane24``, met 38 of
 38 rows in 5068 s. The clean-clone run of 253e74f, with all three, met 38 of 38 rows in 2798 s,

@@ -556,8 +556,8 @@ blocks at once had made the lanes' own block runs share the cores with every ``b
 the lanes' transients started 33 minutes in rather than 23, and the run still ended on the
 ``ss_cold`` lane.
 
-So the divider reset's sweeps moved from ``blocks`` to the lane bench, where they run beside the
-transient at every corner with the same flags, and the fault on ``train_margin`` no longer reruns
+So the divider reset's sweeps moved from ``blocks`` to the lane bench, where they run in a thread of
+their own alongside the lane's block runs at every corner with the same flags, and the fault on ``train_margin`` no longer reruns
 them (24 CPU-minutes a corner are left in ``blocks``). ``blocks`` also runs at a lower priority
 (nice 5), so that the lanes' block runs and transients, the longest chain of the rows, take the
 cores first. The next clean-clone run took 2798 s for the rows and 740 s for the faults, 3667 s

@@ -79,7 +79,7 @@ Plan review
        on 8 cores (run of 2026-12-21), and the last whole run before those additions 6942 s. The
        CI run that landed them ran out of its two hours in the fault on ``train_margin``, which
        reruns ``blocks`` at five corners on two cores. ``blocks`` now runs three blocks at once at
-       a lower priority, the divider sweeps run beside the lane's transient and the 2.4 Gb/s lane
+       a lower priority, the divider sweeps run in the lane bench and the 2.4 Gb/s lane
        is ``make lane24``. The rows then took 47 minutes (2798 s) in the clean-clone run of
        253e74f. Still over the aim of 30 minutes; the datasheet gives the figures. The lane
        costs about 10 s of CPU per nanosecond.
@@ -148,7 +148,7 @@ Second review
      - Release the divider reset through a synchroniser on the 1 GHz clock to every DQ in the
        same cycle, or share one chain per byte.
      - ``reset_sync`` (two kit flip-flops on the 1 GHz pair ahead of the DQ clock buffers and a
-       ``buf_8`` for the byte's ``rstb``). The lane bench, beside its transient, sweeps the
+       ``buf_8`` for the byte's ``rstb``). The lane bench, alongside its block runs, sweeps the
        asynchronous release over one 1 GHz period at every corner with a near and a far DQ (each a whole ``tx_serial8``, the
        other six as load) and counts the points where their first ``clk250`` edges fall in
        different cycles: none with the synchroniser, one to three with a direct release. The

@@ -19,8 +19,8 @@ BLOCKS = ["reset_sync", "vref_dac", "strobe_rx", "strobe_buf", "strobe_delay", "
 # in a fault's run it gives two, and the blocks at five corners would take over an hour on them.
 WORKERS = 3
 
-# The divider reset's sweeps (34 runs a corner) run in the lane bench beside its transient, so that
-# a fault on a blocks row does not rerun them.
+# The divider reset's sweeps (34 runs a corner) run in the lane bench, in a thread of their own from
+# its start, so that a fault on a blocks row does not rerun them.
 BESIDE_LANE = ["reset_sync"]
 
 # The blocks bench yields to the lanes, whose transients are the longest single runs of sign-off.
