@@ -321,3 +321,174 @@ Review of the plan change
        far pin to measure.
      - Sized for 260 fF; the route is a wire load between the near and far instances.
      - ``strobe_buf_far_edge_ps`` at every corner (35.1 to 53.7 ps, flag at 60 ps).
+
+Review of the specified slice
+-----------------------------
+
+The slice as specified (every row met at the five corners, ``strobe_rx`` extracted) was read as a
+designer would: its netlists and benches, short block runs at tt and ``ss_cold`` with their
+waveforms, the receiver's hysteresis over 30 mismatch samples of its extraction, the logic bench
+with added register cases, the model with altered wake times, the OpenROAD run and its reports,
+and mutations of the measurement code. The slicer's cases (RS-1, RS-2) belong to the slicer's
+redesign and stay open until it lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RS-1
+     - high
+     - At ``ss_cold`` the slicer's output crosses mid-supply 292 ps after its clock with 50 mV of
+       overdrive, and the capture flip-flop on the opposite strobe edge accepts it only until
+       about 320 ps. The printed least overdrive (13.3 mV) is that flip-flop going metastable.
+     - Pending: a slicer with timing margin at ``ss_cold`` (the next piece of work).
+     - Pending: row ``slicer_capture_slack`` (``sigla:spec:slicer_capture_slack`` in
+       ``signoff/pending``).
+   * - RS-2
+     - high
+     - The boosted tail drives ``set_b`` to -0.42 V at ``ss_cold`` (1.556 V across a device) and
+       overstresses devices at the crossed corners.
+     - Pending: a kick that does not grow with VDD, or another front end.
+     - Pending: rows ``slicer_stress`` and ``slicer_offset``; the crossed corners
+       (``review_slicer_soa_crossed``, ``crossed_slicer``).
+   * - RS-3
+     - medium
+     - Hysteresis does not follow the thesis's equation (it predicts 62 to 95 mV at the pads, 10.8
+       and 32.4 mV are measured), and nothing held hysteresis over mismatch (6.0 to 13.3 mV and
+       24.8 to 35.9 mV over 30 samples of the extraction at tt).
+     - The mismatch bench sweeps the lowest code as well as the top one; the design notes give
+       the equation that the circuit follows, checked against the four codes.
+     - RS3_COVER
+   * - RS-4
+     - high
+     - A dwell of 0 words trained a dead link and reported success, because the probe ended
+       without comparing a word.
+     - RS4_FIX
+     - RS4_COVER
+   * - RS-5
+     - medium
+     - The idle-exit wait was the training settle with no floor: with a settle of 1 word the model
+       counted 350 wake violations and lost every user word after exit.
+     - RS5_FIX
+     - RS5_COVER
+   * - RS-6
+     - medium
+     - The per-phase time-out did not grow with settle and dwell, so a dwell of 64 words on a
+       healthy eye ended in the fail state.
+     - RS6_FIX
+     - RS6_COVER
+   * - RS-7
+     - high
+     - The idle-exit figure could not fail: with ``vref_wake_ns`` at 0 or 70 ns the model still
+       printed 13 word clocks, no violation and no lost word.
+     - RS7_FIX
+     - RS7_COVER
+   * - RS-8
+     - medium
+     - The VREF search never found an edge in the bench, because the VREF range lies inside the
+       eye, so its failing-edge branches never ran.
+     - A bench case with a narrowed eye.
+     - RS8_COVER
+   * - RS-9
+     - medium
+     - The model's agreement covered the transmit side and the channel only, and the bathtub's
+       noise and jitter were allowances.
+     - The lane and the model print the sampling margin on the same bits; the bathtub takes its
+       noise and jitter from ``.noise`` runs.
+     - RS9_COVER
+   * - RS-10
+     - medium
+     - The logic bench trained on committed parameters of the schematic receiver, and their
+       header said "from the schematic" whatever netlist the run used.
+     - RS10_FIX
+     - RS10_COVER
+   * - RS-11
+     - medium
+     - Five mutations of the measurement code survived the tests.
+     - Known-answer tests for each.
+     - RS11_COVER
+   * - RS-12
+     - low
+     - The datasheet took its figures from three runs, held CI history and listed misses that had
+       no pending row.
+     - One run for every table and plot, the history in the design notes, every miss a pending row.
+     - Reading; the datasheet names its run.
+   * - RS-13
+     - low
+     - Return loss is taken against 50 ohm as specified, while the line is 56-j41 ohm at 1 GHz,
+       against which the driver's return loss is about 8.7 dB.
+     - The specified row stays; ``blocks`` prints the return loss against the line as
+       information.
+     - RS13_COVER
+   * - RS-14
+     - high
+     - A clean-clone ``.ci/run`` took 6438 s and 719 CPU-minutes on 8 cores, 13 minutes inside
+       its two hours.
+     - RS14_FIX
+     - RS14_COVER
+
+Review of the change after the specified slice
+----------------------------------------------
+
+The plan for the slicer's redesign and the read path was read again by concrete cases and budgets.
+Every finding below is open, because the parts it bears on are not built yet. Each is a row of
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Will be covered by
+   * - RC-1
+     - high
+     - A read burst that ends with the pair parked gives the last bit's capture no strobe edge,
+       and a floating read pair drifts into the hysteresis band after about 30 ns.
+     - A toggling postamble of one cycle, the gate closed after its last falling edge, the pair
+       parked half a word more before ``oe`` falls.
+     - ``gate_false_edges`` at every corner on the read lane; a read burst's last word compared
+       (open: ``review_read_path``).
+   * - RC-2
+     - high
+     - Gate training that centres on the passing span lands before the preamble when bursts are
+       close.
+     - Find the first rising edge in 500 ps steps and open the gate 1 ns before it in a parked
+       preamble of 2 ns.
+     - ``gate_margin`` at least 500 ps (model); a logic case with short gaps between bursts
+       (open: ``review_read_path``).
+   * - RC-3
+     - high
+     - A rail-to-rail StrongARM with no boost at ``ss_cold`` and VREF code 31 has about 0.52 V of
+       gate drive, so a 100 ps slack on the opposite edge could never be met.
+     - A bounded kick or another front end, every device inside 1.5 V, the slack at 50 mV of
+       overdrive, capture possibly one period later.
+     - ``slicer_capture_slack`` and ``slicer_stress`` at the five corners (open with RS-1 and
+       RS-2).
+   * - RC-4
+     - high
+     - A bidirectional deck roughly doubles the devices and simulates at least 254 compared bits
+       and a turnaround, about 2.6 times the lane's device-time.
+     - Cost every deck as devices times simulated ns from a KLU run before it joins CI; write and
+       read lanes may run side by side.
+     - CI wall time and each bench's CPU-minutes in the datasheet (open: ``review_read_path``).
+   * - RC-5
+     - medium
+     - Copying the write framing to reads flips the transmit slip on an odd read offset and moves
+       every later write word by one bit.
+     - Reads are framed on the receive side by a read bit offset; read training never touches the
+       write slip.
+     - A logic case in which write and read need opposite parities (open: ``review_read_path``).
+   * - RC-6
+     - medium
+     - An idle request during a read burst parks the controller's drivers while the memory still
+       drives, and cuts a strobe pulse at an open gate.
+     - An idle request during a read is taken after the gate has closed.
+     - A logic case with an idle request mid-read (open: ``review_read_path``).
