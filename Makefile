@@ -1,6 +1,10 @@
 # Sigla benches and checks; signoff does the judging.
 CORNER ?= tt
 PYTHON ?= python3
+GDS = build/gds/strobe_rx.gds
+
+# a half-written layout is not left behind for the next make to trust
+.DELETE_ON_ERROR:
 
 .PHONY: all test blocks lane lane24 logic flow signoff crossed plots layout layout-png clean
 
@@ -9,14 +13,14 @@ all: test
 test:
 	$(PYTHON) -m pytest -q tests
 
-blocks:
+blocks: layout
 	signoff sim signoff/sigla.toml blocks --corner $(CORNER)
 
-lane:
+lane: layout
 	signoff sim signoff/sigla.toml lane --corner $(CORNER)
 
 # the stretch row prbs_2g4, outside CI: the lane at 2.4 Gb/s on codes the model trained at that rate
-lane24:
+lane24: layout
 	$(PYTHON) -m sigla.bench lane24 --corner tt
 
 logic:
@@ -38,7 +42,10 @@ plots:
 	$(PYTHON) -m sigla.plots bathtub build/sim/tt/model/model_params.txt doc/bathtub_tt.png --work build/plots/tt
 	$(PYTHON) -m sigla.plots training build/sim/tt/model/model_params.txt doc/training_tt.png --work build/plots/tt
 
-layout:
+layout: $(GDS)
+
+# redrawn when the script or the netlist that it takes its sizes from changes
+$(GDS): layout/strobe_rx.py spice/strobe_rx.sp
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/strobe_rx.py
 
 layout-png: layout

@@ -116,25 +116,33 @@ OpenROAD and Yosys, the stock OpenROAD flow under `FLOW_HOME` and the IHP SG13G2
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on the list of open items in `signoff/pending`.
 
-Run the transistor lane at the typical corner (blocks, model training, then the lane):
+Run the transistor lane at the typical corner:
 
-    signoff sim signoff/sigla.toml lane --corner tt
+    make lane
 
-Draw the receiver (KLayout with the kit's PCells, writes `build/gds/strobe_rx.gds`) and check it
-on its own: DRC, LVS, extraction and its top-code hysteresis at the five corners:
+On a fresh clone this first draws the receiver (`make layout`, a few seconds in KLayout), because
+every run simulates its extraction. It then runs `signoff sim signoff/sigla.toml lane --corner tt`,
+which measures the blocks, trains the logic on the model and runs the lane. `CORNER=ss_hot` picks
+another corner. Run the tests as CI does:
+
+    make test
+
+CI then runs `signoff run` whole on `signoff/strobe_rx.toml` and `signoff/sigla.toml` and prints
+the open items, and `bash .ci/run` does all of it.
+
+Check the receiver on its own (DRC, LVS, extraction and its top-code hysteresis at the five
+corners):
 
     make layout
     signoff run signoff/strobe_rx.toml
+
+`make layout` writes `build/gds/strobe_rx.gds` with the kit's PCells, and draws again only when
+`layout/strobe_rx.py` or `spice/strobe_rx.sp` is newer than the file.
 
 Run the transistor lane at 2.4 Gb/s at tt on codes that the model trained at that rate (a stretch
 row, outside CI because it would put CI over its two hours):
 
     make lane24
-
-Run the tests as CI does (CI then runs `signoff run` whole on `signoff/strobe_rx.toml` and
-`signoff/sigla.toml` and prints the open items; `bash .ci/run` does all of it):
-
-    make test
 
 `make blocks CORNER=ss_hot` prints every block's figures and the model's at one corner, `make
 logic` runs the logic's benches, and `make flow` takes the logic through the kit's stock OpenROAD
