@@ -3,6 +3,7 @@
 import csv
 import pathlib
 import sys
+import tomllib
 
 from sigla import spice
 
@@ -100,6 +101,14 @@ def row_values(run):
     return values
 
 
+def judged_corners(limits=None):
+    """Corners at which each row of the specification is judged, from the locked limits."""
+    path = pathlib.Path(limits) if limits else spice.ROOT / "signoff" / "sigla.limits.toml"
+    with open(path, "rb") as handle:
+        rows = tomllib.load(handle).get("spec", [])
+    return {row["name"]: list(row.get("corners", CORNERS)) for row in rows}
+
+
 def cell(template, values):
     return template.format(*values)
 
@@ -117,21 +126,26 @@ def figure_lines(logs, entries, bench):
     return lines
 
 
-def table(run):
+def table(run, limits=None):
     run = pathlib.Path(run)
+    judged = judged_corners(limits)
     lanes = {corner: bench_figures(run, "lane", corner) for corner in CORNERS}
     blocks = {corner: bench_figures(run, "blocks", corner) for corner in CORNERS}
     values = row_values(run)
     lines = ["| Figure | Source | Specification | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 3) + "|"]
     lines += figure_lines(lanes, LANE, "lane")
     lines += figure_lines(blocks, BLOCKS, "blocks")
+    # A row judged at some corners only has blank cells at the others, but a corner at which it
+    # is judged and that has no value means a missing run, so the table is not written.
     for label, row, limit, template, source in ROWS:
+        if row not in judged:
+            raise ResultsError(f"no row {row} in the limits")
         cells = []
         for corner in CORNERS:
             found = values.get((row, corner))
+            if found is None and corner in judged[row]:
+                raise ResultsError(f"row {row} has no value at {corner}")
             cells.append(cell(template, [found[0]]) if found else "")
-        if not any(cells):
-            raise ResultsError(f"no value of row {row}")
         lines.append(f"| {label} | {SOURCES[source]} | {limit} | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 

@@ -56,8 +56,14 @@ vref_wake_ns = 25.7
 """
 
 
+def every_row(skip=()):
+    """A value of every block row at every corner but the (row, corner) pairs in skip."""
+    return [(row, corner, 10.0 + index) for _, row, _, _, _ in results.ROWS
+            for index, corner in enumerate(results.CORNERS) if (row, corner) not in skip]
+
+
 def test_table_puts_each_corner_in_its_column(tmp_path):
-    rows = [(row, corner, 10.0 + index) for _, row, _, _, _ in results.ROWS for index, corner in enumerate(results.CORNERS)]
+    rows = every_row()
     make_run(tmp_path, LANE, rows)
     text = results.table(tmp_path)
     errors = next(line for line in text.splitlines() if line.startswith("| PRBS7 errors"))
@@ -81,17 +87,50 @@ def test_table_puts_each_corner_in_its_column(tmp_path):
 
 
 def test_missing_lane_figure_or_run_fails(tmp_path):
-    make_run(tmp_path, LANE.replace("eye_width_ui = 0.9\n", ""), [("driver_return_loss", "tt", 20.0)])
-    with pytest.raises(results.ResultsError):
+    make_run(tmp_path, LANE.replace("eye_width_ui = 0.9\n", ""), every_row())
+    with pytest.raises(results.ResultsError, match="eye_width_ui"):
         results.table(tmp_path)
     with pytest.raises(results.ResultsError):
         results.table(tmp_path / "nothing")
 
 
 def test_missing_blocks_figure_fails(tmp_path):
-    make_run(tmp_path, LANE, [("driver_return_loss", "tt", 20.0)], BLOCKS.replace("train_margin_ps = 19CORNER\n", ""))
-    with pytest.raises(results.ResultsError):
+    make_run(tmp_path, LANE, every_row(), BLOCKS.replace("train_margin_ps = 19CORNER\n", ""))
+    with pytest.raises(results.ResultsError, match="train_margin_ps"):
         results.table(tmp_path)
+
+
+def test_rows_of_some_corners_leave_the_others_blank(tmp_path):
+    # the largest delay step is judged at the slow corners only
+    others = [(row, corner) for corner in results.CORNERS if corner not in ("ss_hot", "ss_cold")
+              for row in ["delay_step_slow"]]
+    make_run(tmp_path, LANE, every_row(skip=others))
+    line = next(line for line in results.table(tmp_path).splitlines() if line.startswith("| largest strobe delay"))
+    assert line.split("|")[4:9] == ["  ", " 11.0 ", " 12.0 ", "  ", "  "]
+
+
+@pytest.mark.parametrize("corner", results.CORNERS)
+def test_a_missing_corner_fails_rather_than_leave_a_blank(tmp_path, corner):
+    make_run(tmp_path, LANE, every_row(skip=[(row, corner) for _, row, _, _, _ in results.ROWS]))
+    with pytest.raises(results.ResultsError, match=f"no value at {corner}"):
+        results.table(tmp_path)
+
+
+def test_one_row_missing_at_a_judged_corner_fails(tmp_path):
+    make_run(tmp_path, LANE, every_row(skip=[("delay_step_slow", "ss_cold")]))
+    with pytest.raises(results.ResultsError, match="delay_step_slow has no value at ss_cold"):
+        results.table(tmp_path)
+
+
+def test_judged_corners_from_the_limits(tmp_path):
+    judged = results.judged_corners()
+    assert judged["delay_step_slow"] == ["ss_hot", "ss_cold"]
+    assert judged["driver_return_loss"] == results.CORNERS
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "driver_return_loss"\nfigure = "blocks.x"\n')
+    make_run(tmp_path, LANE, every_row())
+    with pytest.raises(results.ResultsError, match="no row strobe_wake_edges in the limits"):
+        results.table(tmp_path, limits)
 
 
 def test_restructured_keeps_every_cell_in_order():

@@ -1,5 +1,6 @@
 """strobe_rx post-processing: trip points, edges and wake-up."""
 
+import math
 import pathlib
 
 import numpy
@@ -12,18 +13,11 @@ CASES = pathlib.Path(__file__).parent / "cases"
 
 
 def triangle(v_up, v_down, peak=0.06, points=2001):
-    """A slow triangle through an ideal comparator with trip points v_up and v_down."""
+    """A slow triangle through a comparator that trips at v_up on the way up and at v_down on the
+    way down; v_up below v_down gives a window of negative width."""
     rising = numpy.linspace(-peak, peak, points)
-    diff = numpy.concatenate([rising, rising[::-1]])
-    out = numpy.zeros_like(diff)
-    state = False
-    for i, value in enumerate(diff):
-        if not state and value > v_up:
-            state = True
-        elif state and value < v_down:
-            state = False
-        out[i] = 1.2 if state else 0.0
-    return diff, out
+    out = numpy.concatenate([numpy.where(rising > v_up, 1.2, 0.0), numpy.where(rising[::-1] > v_down, 1.2, 0.0)])
+    return numpy.concatenate([rising, rising[::-1]]), out
 
 
 # trip points
@@ -42,6 +36,15 @@ def test_negative_offset_keeps_its_sign():
     hysteresis, offset = strobe_rx.hysteresis_offset(*strobe_rx.trip_points(diff, out, 0.6))
     assert hysteresis == pytest.approx(0.030, abs=2e-4)
     assert offset == pytest.approx(-0.010, abs=2e-4)
+
+
+def test_negative_hysteresis_keeps_its_sign():
+    diff, out = triangle(-0.004, 0.006)
+    v_up, v_down = strobe_rx.trip_points(diff, out, 0.6)
+    assert (v_up, v_down) == (pytest.approx(-0.004, abs=1e-4), pytest.approx(0.006, abs=1e-4))
+    hysteresis, offset = strobe_rx.hysteresis_offset(v_up, v_down)
+    assert hysteresis == pytest.approx(-0.010, abs=2e-4)
+    assert offset == pytest.approx(0.001, abs=2e-4)
 
 
 def test_inverted_output_raises():
@@ -237,6 +240,47 @@ def test_measure_keeps_every_code_in_its_place(tmp_path):
     for name, value in zip(strobe_rx.NAMES, expected):
         assert figures[name] == pytest.approx(value, abs=0.2), name
     assert figures["strobe_offset_nominal_mv"] == pytest.approx(1.5, abs=0.2)
+
+
+# names spelled out, because the model and the results table read them by name
+CODE_NAMES = ["strobe_hysteresis_code0_mv", "strobe_hysteresis_code1_mv", "strobe_hysteresis_code2_mv",
+              "strobe_hysteresis_top_mv"]
+
+
+def test_measure_names_the_codes_in_rising_order(tmp_path):
+    figures = strobe_rx.measure(CodeRuns(tmp_path, TRIPS))
+    for name, value in zip(CODE_NAMES, [10.0, 17.0, 24.0, 31.0]):
+        assert figures[name] == pytest.approx(value, abs=0.2), name
+
+
+def test_measure_follows_swapped_sweeps(tmp_path):
+    swapped = [TRIPS[0], TRIPS[2], TRIPS[1], TRIPS[3]]
+    figures = strobe_rx.measure(CodeRuns(tmp_path, swapped))
+    for name, value in zip(CODE_NAMES, [10.0, 24.0, 17.0, 31.0]):
+        assert figures[name] == pytest.approx(value, abs=0.2), name
+
+
+def test_measure_keeps_a_negative_window_negative(tmp_path):
+    # a top code that trips 10 mV earlier on the way up than on the way down must not pass as 10 mV
+    figures = strobe_rx.measure(CodeRuns(tmp_path, TRIPS[:3] + [(-0.0040, 0.0060)]))
+    assert figures["strobe_hysteresis_top_mv"] == pytest.approx(-10.0, abs=0.2)
+    assert figures["strobe_offset_nominal_mv"] == pytest.approx(1.0, abs=0.2)
+    assert figures["strobe_hysteresis_code2_mv"] == pytest.approx(24.0, abs=0.2)
+
+
+def test_hysteresis_deck_sets_each_code_on_its_own_pins():
+    # the deck's code c drives hyst1 with bit 1 and hyst0 with bit 0 of c
+    deck = (strobe_rx.ROOT / "benches" / "strobe_rx_hyst.sp").read_text()
+    sources = {}
+    for line in deck.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].lower() in ("vh1", "vh0"):
+            sources[words[1].lower()] = words[3].strip("{}")
+    assert sorted(sources) == ["hyst0", "hyst1"]
+    for code in range(4):
+        pins = {pin: eval(expression, {"floor": math.floor, "vdd": 1.2, "code": code})
+                for pin, expression in sources.items()}
+        assert pins == {"hyst1": pytest.approx(1.2 * (code >> 1)), "hyst0": pytest.approx(1.2 * (code & 1))}, code
 
 
 def test_measure_reports_a_runt_while_parked(tmp_path):
