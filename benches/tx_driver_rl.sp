@@ -21,6 +21,22 @@ ibare_low 0 bare_low dc 0 ac 1
 xparked on on 0 on on on on on on on pad_parked vdd 0 tx_driver
 xpad_parked pad_parked vdd 0 pad_esd
 
+* the victim line alone, far end open and far end shorted, neighbours held by 50 ohm at both ends
+* The open far end goes to ground through 1 Tohm, so that the operating point has a path there.
+iline_open 0 line_open dc 0 ac 1
+xline_open open_a1 line_open open_a2 open_a1_far line_open_far open_a2_far interposer
+rline_open_far line_open_far 0 1e12
+ropen_a1 open_a1 0 50
+ropen_a2 open_a2 0 50
+ropen_a1_far open_a1_far 0 50
+ropen_a2_far open_a2_far 0 50
+iline_short 0 line_short dc 0 ac 1
+xline_short short_a1 line_short short_a2 short_a1_far 0 short_a2_far interposer
+rshort_a1 short_a1 0 50
+rshort_a2 short_a2 0 50
+rshort_a1_far short_a1_far 0 50
+rshort_a2_far short_a2_far 0 50
+
 * The operating point meets a singular matrix at the fast corners when it starts from
 * zero, so the data node of each driver is seeded with its held level.
 .nodeset v(xheld_high.dp)={vdd} v(xbare_high.dp)={vdd}
@@ -43,5 +59,10 @@ let z_high_im = imag(v(pad_high))
 let z_low_re = real(v(pad_low))
 let z_low_im = imag(v(pad_low))
 print z_high_re z_high_im z_low_re z_low_im
+let z_line_open_re = real(v(line_open))
+let z_line_open_im = imag(v(line_open))
+let z_line_short_re = real(v(line_short))
+let z_line_short_im = imag(v(line_short))
+print z_line_open_re z_line_open_im z_line_short_re z_line_short_im
 .endc
 .end

@@ -53,6 +53,9 @@ BLOCKS = [
     ("strobe_buf edge at the far slicer clock, 20-80% (ps)", "strobe_buf_far_edge_ps", "", "{:.1f}", "schematic"),
     ("VREF spread at the decisions, 16 slicers (mV)", "vref_spread_mv", "", "{:.1f}", "schematic"),
     ("VREF full-scale settling with the byte's load (ns)", "vref_settle_byte_ns", "", "{:.1f}", "schematic"),
+    ("interposer line impedance at 1 GHz (ohm)", ("driver_line_impedance_re_ohm", "driver_line_impedance_im_ohm"), "",
+     "{:.0f} {:+.0f}j", "schematic"),
+    ("driver return loss at 1 GHz against the line (dB)", "driver_return_loss_line_db", "", "{:.1f}", "schematic"),
 ]
 
 # block rows, from signoff's own table of values

@@ -53,6 +53,9 @@ model_idle_words_compared = 157
 model_idle_word_errors = 0
 strobe_wake_ns = 21.2
 vref_wake_ns = 25.7
+driver_line_impedance_re_ohm = 55.7
+driver_line_impedance_im_ohm = -4CORNER.0
+driver_return_loss_line_db = 9.6
 """
 
 
@@ -68,7 +71,7 @@ def test_table_puts_each_corner_in_its_column(tmp_path):
     text = results.table(tmp_path)
     errors = next(line for line in text.splitlines() if line.startswith("| PRBS7 errors"))
     assert errors.split("|")[4:9] == [" 0 ", " 1 ", " 2 ", " 3 ", " 4 "]
-    loss = next(line for line in text.splitlines() if line.startswith("| driver return loss"))
+    loss = next(line for line in text.splitlines() if line.startswith("| driver return loss at 1 GHz (dB)"))
     assert loss.split("|")[4:9] == [" 10.0 ", " 11.0 ", " 12.0 ", " 13.0 ", " 14.0 "]
     assert "| 32 / 28 / 1 |" in text
     margin = next(line for line in text.splitlines() if line.startswith("| model: sampling margin"))
@@ -82,6 +85,8 @@ def test_table_puts_each_corner_in_its_column(tmp_path):
     assert idle.split("|")[4:9] == [" 10 ", " 11 ", " 12 ", " 13 ", " 14 "]
     split = next(line for line in text.splitlines() if line.startswith("| divider reset: release points"))
     assert split.split("|")[2] == " schematic " and split.split("|")[4] == " 0 / 2 "
+    line = next(line for line in text.splitlines() if line.startswith("| interposer line impedance"))
+    assert line.split("|")[4:9] == [" 56 -40j ", " 56 -41j ", " 56 -42j ", " 56 -43j ", " 56 -44j "]
     clear = next(line for line in text.splitlines() if line.startswith("| divider reset: release clear"))
     assert clear.split("|")[4:9] == [" 400 ", " 410 ", " 420 ", " 430 ", " 440 "]
 

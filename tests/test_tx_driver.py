@@ -1,3 +1,4 @@
+import cmath
 import math
 import pathlib
 
@@ -46,6 +47,57 @@ def test_other_reference():
 def test_bad_impedance_raises(bad):
     with pytest.raises(tx_driver.DriverError):
         tx_driver.return_loss_db(bad)
+
+
+# return loss against the line
+
+LINE = 56 - 41j
+
+
+def lossy_line(series, shunt):
+    """Characteristic impedance and input impedances, open and shorted, of a line with the given
+    total series impedance and shunt admittance."""
+    line, length = cmath.sqrt(series / shunt), cmath.sqrt(series * shunt)
+    return line, line / cmath.tanh(length), line * cmath.tanh(length)
+
+
+def test_line_impedance_from_open_and_shorted_lossy_line():
+    # 26 ohm and 8 ohm of reactance in series, 0.88 pF at 1 GHz
+    line, open_end, shorted = lossy_line(26 + 8j, 2j * math.pi * 1e9 * 0.88e-12)
+    assert line == pytest.approx(56.4 - 41.6j, abs=0.1)
+    assert tx_driver.line_impedance(open_end, shorted) == pytest.approx(line, abs=1e-9)
+    assert tx_driver.line_impedance(shorted, open_end) == pytest.approx(line, abs=1e-9)
+
+
+def test_line_impedance_of_a_lossless_line():
+    # open -j Z0 cot(beta l), shorted +j Z0 tan(beta l)
+    assert tx_driver.line_impedance(-50j / math.tan(1.0), 50j * math.tan(1.0)) == pytest.approx(50, abs=1e-9)
+
+
+@pytest.mark.parametrize("open_end, shorted", [(0, 20 + 5j), (float("nan"), 20j), (-3 - 100j, 20 + 5j),
+                                                ("9-178j", 26 + 7j), (5j, 5j)])
+def test_line_impedance_of_bad_input_raises(open_end, shorted):
+    with pytest.raises(tx_driver.DriverError):
+        tx_driver.line_impedance(open_end, shorted)
+
+
+def test_return_loss_against_the_line_known_answers():
+    # |(50 - Z0) / (50 + Z0)| = sqrt(1717 / 12917)
+    assert tx_driver.return_loss_db(50, LINE) == pytest.approx(-10 * math.log10(1717 / 12917), abs=1e-9)
+    assert tx_driver.return_loss_db(50, LINE) == pytest.approx(8.764, abs=0.001)
+    assert tx_driver.return_loss_db(LINE, LINE) == tx_driver.MAX_RETURN_LOSS_DB
+
+
+def test_return_loss_against_the_line_is_not_conjugated():
+    # (50 - 4j - Z0) / (50 - 4j + Z0) = (-6 + 37j) / (106 - 45j); a conjugated Z0 gives 8.08 dB
+    assert tx_driver.return_loss_db(50 - 4j, LINE) == pytest.approx(-10 * math.log10(1405 / 13261), abs=1e-9)
+    assert tx_driver.return_loss_db(50 - 4j, LINE) == pytest.approx(9.749, abs=0.001)
+
+
+@pytest.mark.parametrize("line", [0, -50, 5j, -1 + 40j, complex("nan")])
+def test_return_loss_against_a_bad_reference_raises(line):
+    with pytest.raises(tx_driver.DriverError):
+        tx_driver.return_loss_db(50, line)
 
 
 def test_worst_of_two_in_both_orders():
@@ -103,6 +155,43 @@ def test_measure_picks_the_worse_state_and_averages_delay():
     assert result["driver_delay_ps"] == 290.0
     assert result["driver_delay_skew_ps"] == 20.0
     assert result["driver_rout_high_ohm"] == pytest.approx(50.532185135)
+
+
+def with_line(held):
+    """Deck figures of a line of impedance LINE: 0.88 pF and, at 1 GHz, 25.4 + 8.0j ohm in series."""
+    shunt = 2j * math.pi * 1e9 * 0.88e-12
+    series = LINE * LINE * shunt
+    _, open_end, shorted = lossy_line(series, shunt)
+    return dict(held, z_line_open_re=open_end.real, z_line_open_im=open_end.imag,
+                z_line_short_re=shorted.real, z_line_short_im=shorted.imag)
+
+
+@pytest.mark.parametrize("poor", ["high", "low"])
+def test_measure_judges_the_worse_state_against_the_line(poor):
+    held = with_line(figures("tx_driver_rl_tt.txt"))
+    held[f"z_{poor}_re"], held[f"z_{poor}_im"] = 30.0, -4.0
+    result = tx_driver.measure(canned(held))
+    assert result["driver_line_impedance_re_ohm"] == pytest.approx(56.0, abs=1e-9)
+    assert result["driver_line_impedance_im_ohm"] == pytest.approx(-41.0, abs=1e-9)
+    # (-26 + 37j) / (86 - 45j)
+    assert result["driver_return_loss_line_db"] == pytest.approx(-10 * math.log10(2045 / 9421), abs=1e-9)
+    assert result["driver_return_loss_line_db"] == pytest.approx(6.634, abs=0.001)
+
+
+def test_measure_on_the_stored_tt_run():
+    result = tx_driver.measure(canned(figures("tx_driver_rl_tt.txt")))
+    line = complex(result["driver_line_impedance_re_ohm"], result["driver_line_impedance_im_ohm"])
+    assert line == pytest.approx(55.72 - 40.97j, abs=0.05)
+    assert result["driver_return_loss_line_db"] == pytest.approx(
+        min(tx_driver.return_loss_db(50.19365886 - 3.928786791j, line),
+            tx_driver.return_loss_db(49.421294821 - 3.720243929j, line)))
+
+
+def test_measure_without_the_line_raises():
+    held = figures("tx_driver_rl_tt.txt")
+    del held["z_line_short_im"]
+    with pytest.raises(tx_driver.DriverError):
+        tx_driver.measure(canned(held))
 
 
 def test_measure_with_missing_transient_figure_raises():

@@ -1,5 +1,6 @@
 """Pad driver: return loss and output resistance at the pad, edges, delay and energy into the interposer."""
 
+import cmath
 import math
 
 from sigla.measure import MeasureError, figure
@@ -23,12 +24,13 @@ def number(figures, name):
 
 
 def impedance(figures, state):
-    """Complex impedance into the pad with the output held in state (high or low)."""
+    """Complex impedance z_STATE_re + j z_STATE_im: into the pad with the output held high or low,
+    or into the line with its far end open (line_open) or shorted (line_short)."""
     return complex(number(figures, f"z_{state}_re"), number(figures, f"z_{state}_im"))
 
 
-def return_loss_db(z, reference=REFERENCE_OHM):
-    """Return loss in dB of impedance z against a real reference."""
+def checked_impedance(z):
+    """z as a complex number, which must be finite with a real part of at least zero."""
     if not isinstance(z, (int, float, complex)) or isinstance(z, bool):
         raise DriverError(f"impedance must be a number, not {z!r}")
     z = complex(z)
@@ -36,8 +38,20 @@ def return_loss_db(z, reference=REFERENCE_OHM):
         raise DriverError(f"impedance is not finite: {z}")
     if z.real < 0:
         raise DriverError(f"impedance has a negative real part: {z}")
-    if reference <= 0:
+    return z
+
+
+def return_loss_db(z, reference=REFERENCE_OHM):
+    """Return loss in dB of impedance z against a reference, real or a line's complex impedance.
+
+    Against a line the figure is that of the wave the line brings back to z, so the reference
+    is not conjugated."""
+    z = checked_impedance(z)
+    if isinstance(reference, (int, float)) and not isinstance(reference, bool) and reference <= 0:
         raise DriverError("reference impedance must be positive")
+    reference = checked_impedance(reference)
+    if reference.real <= 0:
+        raise DriverError(f"reference impedance has no positive real part: {reference}")
     gamma = abs((z - reference) / (z + reference))
     if gamma == 0:
         return MAX_RETURN_LOSS_DB
@@ -52,15 +66,31 @@ def worst_return_loss_db(impedances, reference=REFERENCE_OHM):
     return min(losses)
 
 
+def line_impedance(open_end, shorted):
+    """Characteristic impedance of a line from its input impedance with the far end open and shorted.
+
+    Z0 coth(gamma l) times Z0 tanh(gamma l) is Z0 squared, and the line's root is the one with a
+    positive real part."""
+    root = cmath.sqrt(checked_impedance(open_end) * checked_impedance(shorted))
+    if root.real <= 0:
+        raise DriverError(f"no line impedance with a positive real part from {open_end} and {shorted}")
+    return root
+
+
 def measure(sim):
     held = sim(IMPEDANCE_DECK, "rl")
     wave = sim(TRANSIENT_DECK, "tran")
 
     high, low = impedance(held, "high"), impedance(held, "low")
+    line = line_impedance(impedance(held, "line_open"), impedance(held, "line_short"))
     return {
         "driver_return_loss_db": worst_return_loss_db([high, low]),
         "driver_return_loss_high_db": return_loss_db(high),
         "driver_return_loss_low_db": return_loss_db(low),
+        # information beside the specification's 50 ohm: the line's own impedance at the corner
+        "driver_return_loss_line_db": worst_return_loss_db([high, low], line),
+        "driver_line_impedance_re_ohm": line.real,
+        "driver_line_impedance_im_ohm": line.imag,
         "driver_rout_high_ohm": number(held, "rout_high_ohm"),
         "driver_rout_low_ohm": number(held, "rout_low_ohm"),
         "driver_park_mv": number(held, "park_mv"),
