@@ -9,10 +9,11 @@ XMh0p h0b hyst0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMh1n h1b hyst1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMh1p h1b hyst1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* bias reference, about 43 uA at tt
-* The loop holds Vgs of XMref across XRref. XMref runs at 15 uA/um with L = 1 um,
-* close to its zero temperature coefficient point, so the current stays flat
-* from -40 to 125 C, and the slow corner's high Vgs meets the wcs resistor.
+* bias reference, about 47 uA at tt
+* The loop holds Vgs of XMref across XRref. XMref carries XMpfb's 44 uA and the
+* start-up leak's 18 uA, 23 uA/um with L = 1 um, where the reference stays
+* within 46 to 49 uA from -40 to 125 C, and the slow corner's high Vgs meets
+* the wcs resistor.
 XMpref pref pref vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
 XMpfb nfb pref vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
 XMref nfb nref vss vss sg13_lv_nmos w=2.7u l=1u ng=1
@@ -28,10 +29,10 @@ XMpoff pref en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMfoff nfb enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMroff nref enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* tail bias, 86 uA into the tail diode
+* tail bias, 104 uA into the tail diode
 * The tail gate is not hung on pref. Charged by the 43 uA reference alone, it
 * took about 18 ns to come up at ss_cold, past the wake-up window, so it has
-* its own diode fed with twice the reference.
+* its own diode fed with about twice the reference.
 XMpt ntail pref vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
 XMnt ntail ntail vss vss sg13_lv_nmos w=4u l=0.5u ng=2
 XMtoff ntail enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -66,7 +67,7 @@ XC1m inn gm cap_cmim w=15u l=15u
 XC2m gm vss cap_cmim w=5u l=5u
 XSm bm en vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 
-* preamplifier, 430 uA tail
+* preamplifier, 480 uA tail
 * The pair has its own well tied to the tail. It is wide for a high gm/I,
 * which keeps the mirror and latch mismatch small when referred to the input.
 XMtail tail ptail vdd vdd sg13_lv_pmos w=144u l=0.3u ng=24
@@ -77,7 +78,7 @@ XMinn dm gm tail tail sg13_lv_pmos w=96u l=0.3u ng=24
 * Each gate drives the opposite mirror node. The caps are larger than the
 * pair's Cgd, so they more than cancel the kickback and push the falling
 * mirror node down, which would otherwise decay on its own diode current.
-* Delay at tt is 473 ps without them and 293 ps with them.
+* They took the delay at tt from 473 to 293 ps when they were added.
 XNp gp dm cap_cmim w=16u l=16u
 XNm gm dp cap_cmim w=16u l=16u
 
@@ -87,14 +88,14 @@ XNm gm dp cap_cmim w=16u l=16u
 * threshold falls to 0.2 V and the off cross device conducts before the on
 * one saturates. The mirrors were the largest share of the offset, but at
 * L = 1 um they were too slow for the wake-up check at ss_cold. The outputs
-* are 1.5 times the diodes, because the latch nodes carry about 30 fF of drawn
-* wiring each and 7 fF between them.
+* are 1.5 times the diodes, because the latch nodes carry about 22 fF of drawn
+* wiring each, 4.5 fF of it between them.
 XMdp dp dp vss vss sg13_lv_nmos w=12u l=0.6u ng=8
 XMdm dm dm vss vss sg13_lv_nmos w=12u l=0.6u ng=8
 XMop xm dp vss vss sg13_lv_nmos w=18u l=0.6u ng=12
 XMom xp dm vss vss sg13_lv_nmos w=18u l=0.6u ng=12
 
-* mirror bleed, about 24 uA each
+* mirror bleed, about 30 uA each
 * While the pair is parked the off mirror diode falls to 0 V, and charging it
 * back through threshold made the first edge after parking take 1.5 ns at
 * ss_cold. The bleed holds it near threshold.
