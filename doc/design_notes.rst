@@ -282,6 +282,137 @@ The bleed devices first went at the outer end of the latch row. That shifted eve
 row off its grid alignment, and the inward gate pin of ``XMbp`` lost its only stub column. They
 sit in the tail wells now, where they share gate and well with ``XMtail`` and touch no latch net.
 
+The comments of ``spice/strobe_rx.sp`` had fallen behind these changes. Checked against the
+operating point at tt (schematic, zero input), the reference is 47 uA rather than 43, the tail's
+own diode takes 104 uA rather than 86, the tail 480 uA rather than 430 and each bleed 29.5 uA
+rather than 24. The widened start-up leak stays on while enabled and adds 18 uA to ``XMref``,
+which now runs at 23 uA/um rather than the 15 uA/um it was sized for. The reference still moves
+only from 46 to 49 uA between -40 and 125 C at tt. The comments now give these values, and no
+device changed.
+
+Hysteresis of the present circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The thesis gives the window as 2 (I_B/g_m)(α − 1)/(α + 1), with α the width of the
+cross-coupled devices over that of the diodes. Here α is 1.28 at code 0 and 1.41 at the top code,
+and with I_B/g_m = 0.167 V and the attenuators' 1.5 the form predicts 62 and 85 mV at the pads.
+The schematic gives 10.7 and 32.3 mV. The form assumes that the latch flips when the currents
+into its two nodes reach the ratio α, and this latch flips far earlier.
+
+We took the trip points apart with a DC sweep of the circuit of ``benches/strobe_rx_hyst.sp`` on
+the schematic at tt, ±60 mV in 0.1 mV steps each way at every code, with every device's current,
+g_m and g_ds saved (ngspice, 2026-12-22). Each figure below is read at the last point before
+``out`` switches, and the bias figures come from the balanced operating point at zero input. The
+window follows
+
+::
+
+   W = 2 A (I_T + 2 I_b) / g_m × (1 + g_ds,in / (g_m,d + g_ds,d)) × (r − 1) / (r + 1)
+
+where r is the ratio of the two mirror diode currents (``XMdm`` over ``XMdp`` on the way up) at
+the fold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Symbol
+     - Meaning
+     - tt
+   * - A
+     - pad difference over gate difference, with the bench's 50 ohm source
+     - 1.493
+   * - I_T
+     - preamplifier tail
+     - 480 uA
+   * - I_b
+     - bleed into each mirror diode
+     - 29.5 uA
+   * - g_m, g_ds,in
+     - each input device at balance
+     - 2.876 mS, 81.9 uS
+   * - g_m,d, g_ds,d
+     - each mirror diode at balance
+     - 1.762 mS, 70.6 uS
+
+The bleed adds to the current that the ratio splits. The factor with g_ds,in is the input
+devices' output conductance working against the diodes' difference in drain voltage, which takes
+4.3% off the pair's large-signal transconductance. Together the prefactor is 585 mV, and the
+equation meets every code within 0.13 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - α
+     - α_eff
+     - r_L
+     - m
+     - r
+     - W, equation (mV)
+     - W, DC sweep (mV)
+   * - 0
+     - 1.280
+     - 1.184
+     - 1.101
+     - 1.062
+     - 1.037
+     - 10.67
+     - 10.69
+   * - 1
+     - 1.323
+     - 1.207
+     - 1.133
+     - 1.067
+     - 1.062
+     - 17.59
+     - 17.72
+   * - 2
+     - 1.365
+     - 1.237
+     - 1.162
+     - 1.067
+     - 1.089
+     - 24.91
+     - 24.95
+   * - 3
+     - 1.408
+     - 1.267
+     - 1.192
+     - 1.068
+     - 1.117
+     - 32.23
+     - 32.27
+
+Three drain effects of the short devices take r from α down to 1.04 to 1.12. At the fold the
+high latch node sits at 0.68 to 0.72 V and the low one at 0.45 V. The cross-coupled device that
+pulls up the high node, with 0.48 to 0.52 V across it, carries 7.5 to 10% less per width than the
+diode on the low node with 0.75 V, because at L = 0.13 um the current rises steeply with the drain
+voltage (I/g_ds is about 2.9 V). Its current and the enabled segments' over the diode's is α_eff.
+The off side is not off either. With 0.48 to 0.52 V from source to gate, the high node's diode carries 7 to
+12% of the on diode's current (ε_a) and the low node's cross device 12 to 18% (ε_b), so the latch
+trips at a node current ratio r_L = (α_eff + ε_a)/(1 + ε_b). Last, the mirror outputs sit at the
+latch node voltages, and the one on the high node gives 6 to 7% more current per diode current
+than the one on the low node (m), so the diodes need only r = r_L/m.
+
+The fold is where the latch's loop gain, g_m,bp g_m,bm over the product of the two nodes' other
+conductances, reaches one. It is 0.96 to 0.99 at the last point before the flip, and 38 to 48%
+of the high node's conductance is output conductance (cross device, segments and mirror output)
+rather than the diode's g_m, which is all that the square-law analysis keeps there.
+
+Between codes r grows by 0.62 times the step in α, so each 0.36 um of segment width adds about
+7.3 mV, as the steps of 7.0 to 7.3 mV show. Every code moves by 2.9 mV for 1% of r, and code 0,
+with r − 1 = 0.037, is a small difference of large ratios. Its sigma of 2.1 mV over 30 mismatch
+samples of the extracted netlist at tt is a sigma of about 0.7% in r, which the minimum-length
+latch and the mirror outputs easily give.
+
+Over 30 fixed-seed mismatch samples of the extracted netlist (``signoff sim signoff/sigla.toml
+strobe_offset --samples 30``, 2026-12-22) the top code spans 24.8 to 35.9 mV at tt (sigma 2.7
+mV), 21.5 to 32.7 mV at ``ss_cold`` (sigma 2.65 mV) and 23.8 to 34.5 mV at ``ff_hot`` (sigma
+2.85 mV). The lowest code spans 6.0 to 13.3 mV at tt (sigma 2.1 mV), 6.9 to 14.6 mV at
+``ss_cold`` and 3.6 to 10.1 mV at ``ff_hot``, where 6 of the 30 samples fall below 5 mV. The
+specification's 5 to 15 mV for the lowest code applies at tt only, so ``ff_hot`` is not
+judged, but the lowest code has little margin there.
+
 Strobe delay line
 -----------------
 
