@@ -383,16 +383,16 @@ equation meets every code within 0.13 mV.
      - 32.23
      - 32.27
 
-Three drain effects of the short devices take r from α down to 1.04 to 1.12. At the fold the
-high latch node sits at 0.68 to 0.72 V and the low one at 0.45 V. The cross-coupled device that
-pulls up the high node, with 0.48 to 0.52 V across it, carries 7.5 to 10% less per width than the
-diode on the low node with 0.75 V, because at L = 0.13 um the current rises steeply with the drain
+Three drain effects of the short devices take r from α down to 1.04 to 1.12. At the fold the high
+latch node sits at 0.68 to 0.72 V and the low one at 0.45 V. The cross-coupled device that pulls
+up the high node, with 0.48 to 0.52 V across it, carries 7.5 to 10% less per width than the diode
+on the low node with 0.75 V, because at L = 0.13 um the current rises steeply with the drain
 voltage (I/g_ds is about 2.9 V). Its current and the enabled segments' over the diode's is α_eff.
-The off side is not off either. With 0.48 to 0.52 V from source to gate, the high node's diode carries 7 to
-12% of the on diode's current (ε_a) and the low node's cross device 12 to 18% (ε_b), so the latch
-trips at a node current ratio r_L = (α_eff + ε_a)/(1 + ε_b). Last, the mirror outputs sit at the
-latch node voltages, and the one on the high node gives 6 to 7% more current per diode current
-than the one on the low node (m), so the diodes need only r = r_L/m.
+The off side is not off either. With 0.48 to 0.52 V from source to gate, the high node's diode
+carries 7 to 12% of the on diode's current (ε_a) and the low node's cross device 12 to 18% (ε_b),
+so the latch trips at a node current ratio r_L = (α_eff + ε_a)/(1 + ε_b). Last, the mirror outputs
+sit at the latch node voltages, and the one on the high node gives 6 to 7% more current per diode
+current than the one on the low node (m), so the diodes need only r = r_L/m.
 
 The fold is where the latch's loop gain, g_m,bp g_m,bm over the product of the two nodes' other
 conductances, reaches one. It is 0.96 to 0.99 at the last point before the flip, and 38 to 48%
