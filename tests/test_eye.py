@@ -45,8 +45,8 @@ def test_width_is_set_by_the_band_nearer_the_rail(vref):
     assert width == pytest.approx(expected_width(vref), abs=3e-12)
 
 
-def test_known_widths_below_mid_swing():
-    # zeros' band: 500 - 0.65 x 400 = 240 ps; a zeros' band above VREF would read 280 ps
+def test_known_widths_off_and_at_mid_swing():
+    # below mid-swing the zeros band gives 500 - 0.65 x 400 = 240 ps, and one above VREF would give 280 ps
     time, signal = ramps(BITS)
     assert measure.eye(time, signal, BITS, UI, START, 0.2)[1] == pytest.approx(240e-12, abs=3e-12)
     assert measure.eye(time, signal, BITS, UI, START, 0.8)[1] == pytest.approx(240e-12, abs=3e-12)
