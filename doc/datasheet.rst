@@ -173,10 +173,19 @@ Registers
      - ANALOG
      - rw
      - [1:0] hysteresis (default 3), [15:8] driver legs (default 0x7f)
-   * - 0x04, 0x05, 0x06
-     - SETTLE, DWELL, TIMEOUT
+   * - 0x04
+     - SETTLE
      - rw
-     - defaults 8, 16 and 4096 word clocks
+     - word clocks waited after each code change, default 8
+   * - 0x05
+     - DWELL
+     - rw
+     - word clocks compared at each code, default 16; a write under 4 sets 4
+   * - 0x06
+     - TIMEOUT
+     - rw
+     - phase time-out in word clocks, default 4096; a phase runs for at least
+       64 × (SETTLE + DWELL + 4) + WAKE word clocks whatever this holds
    * - 0x07
      - EYE
      - ro
@@ -193,6 +202,11 @@ Registers
      - LATENCY
      - ro
      - [3:0] receive word offset in pairs of UI
+   * - 0x0C
+     - WAKE
+     - rw
+     - word clocks from ``en`` rising to the preamble, at bring-up and idle exit, default 8 (64 ns);
+       a write under 7 sets 7 (56 ns)
    * - 0x10
      - STEP
      - wo
@@ -212,14 +226,16 @@ STATUS[11:8] reads 0 off, 1 bias, 2 wake, 3 strobe sweep, 4 eye, 5 and 6 VREF se
 Modes
 -----
 
-**Bring-up.** A write of CTRL[0] enables the bias with the strobe pair parked and waits
-``settle_words``. The strobe and PRBS7 then start, and the sequencer sweeps all 64 delay codes at
-VREF code 32, waiting ``settle_words`` and counting word errors over ``dwell_words`` at each. The
-passing codes of the eight DQ are ANDed and the delay is centred on the longest common run. The
-VREF search walks up and down to the first failing code on each side and centres between them, a
-second strobe sweep follows at the new VREF, and a framed word (0xF948) on every DQ sets the slip
-and the receive offset. Every phase has a time-out of ``timeout_words``. A loop that finds no
-passing code sets its error bit and parks the slice (state fail).
+**Bring-up.** A write of CTRL[0] enables the bias with the strobe pair parked and waits WAKE
+word clocks. The strobe and PRBS7 then start, and the sequencer sweeps all 64 delay codes at
+VREF code 32, waiting SETTLE and counting word errors over DWELL at each. The passing codes of
+the eight DQ are ANDed and the delay is centred on the longest common run. The VREF search walks
+up and down to the first failing code on each side and centres between them, a second strobe
+sweep follows at the new VREF, and a framed word (0xF948) on every DQ sets the slip and the
+receive offset. A code passes only when at least one word was compared and none failed. Every
+phase has a time-out, TIMEOUT or the register table's floor if that is longer, so a long dwell
+still trains and a loop that never passes still stops. A loop that finds no passing code sets
+its error bit and parks the slice (state fail).
 
 **Run.** The DQ carry PRBS7, checked by the logic's own checkers, or the user's words when
 CTRL[1] is set. The codes can be stepped by STEP or loaded with CTRL[3] and CODES.
@@ -227,8 +243,10 @@ CTRL[1] is set. The codes can be stepped by STEP or loaded with CTRL[3] and CODE
 **Idle.** Setting CTRL[2] in run takes the word in hand as the last one. The strobe runs on over its
 two halves and a four-cycle postamble, the DQ drivers then park low, the strobe pair parks with p
 low and n high, and ``en`` of ``strobe_rx`` and ``vref_dac`` is cleared. Every code is kept.
-Clearing CTRL[2] sets ``en`` with the pair still parked, waits ``settle_words`` (64 ns, longer than
-the wake times of both at every corner), then sends a four-cycle preamble ahead of the next word.
+Clearing CTRL[2] sets ``en`` with the pair still parked, waits WAKE word clocks, then sends a
+four-cycle preamble ahead of the next word. The floor of WAKE leaves at least 18 ns over the
+slowest wake time with the byte's load in the committed model parameters (``vref_dac`` at
+``ss_cold``, 37.9 ns, from the schematic).
 Postamble and preamble make one word together, so the memory core's framing holds. A request
 during training is taken when training ends.
 

@@ -8,10 +8,10 @@ module sigla_code_counter #(
   input  logic [5:0] load_code,
   input  logic       up,
   input  logic       down,
-  output logic [5:0] code,
-  output logic       at_max,
-  output logic       at_min
+  output logic [5:0] code
 );
+
+  logic at_max, at_min;
 
   assign at_max = (code == 6'd63);
   assign at_min = (code == 6'd0);

@@ -15,7 +15,7 @@ module sigla_eye_finder (
   logic [6:0]  index, run_length, best_length;
   logic [5:0]  run_first, best_first;
   logic        scanning;
-  logic [6:0]  new_length, span_sum;
+  logic [6:0]  new_length;
 
   assign new_length = run_length + 7'd1;
 
@@ -64,7 +64,6 @@ module sigla_eye_finder (
   assign found    = (best_length != 7'd0);
   assign first    = best_first;
   assign last     = found ? 6'(best_first + best_length[5:0] - 6'd1) : 6'd0;
-  assign span_sum = {1'b0, first} + {1'b0, last};
-  assign centre   = span_sum[6:1];
+  assign centre   = 6'(({1'b0, first} + {1'b0, last}) >> 1);
 
 endmodule

@@ -8,19 +8,18 @@ module sigla_prbs_gen #(
   output logic [15:0] word
 );
 
-  logic [6:0]  state;
-  logic [22:0] sequence_bits;
+  logic [6:0] state;
 
   // b[n] = b[n-6] ^ b[n-7], the state holds the last seven bits, oldest in bit 0
-  function automatic logic [22:0] extend(input logic [6:0] history);
-    extend = {16'd0, history};
+  function automatic logic [15:0] next_word(input logic [6:0] history);
+    logic [22:0] bits;
+    bits = {16'd0, history};
     for (int i = 7; i < 23; i++)
-      extend[i] = extend[i-6] ^ extend[i-7];
+      bits[i] = bits[i-6] ^ bits[i-7];
+    return bits[22:7];
   endfunction
 
-  assign sequence_bits = extend(state);
-
-  assign word = sequence_bits[22:7];
+  assign word = next_word(state);
 
   // an all-zero state would lock up, so it reloads the seed
   always_ff @(posedge clk or negedge rst_n) begin
@@ -29,7 +28,7 @@ module sigla_prbs_gen #(
     else if (state == 7'd0)
       state <= SEED;
     else if (advance)
-      state <= sequence_bits[22:16];
+      state <= word[15:9];
   end
 
 endmodule

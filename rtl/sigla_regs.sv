@@ -23,6 +23,7 @@ module sigla_regs (
   output logic [15:0]  settle_words,
   output logic [15:0]  dwell_words,
   output logic [15:0]  timeout_words,
+  output logic [15:0]  wake_words,
   output logic [3:0]   step,
 
   // status
@@ -43,7 +44,13 @@ module sigla_regs (
 
   localparam logic [5:0] CTRL = 6'h00, STATUS = 6'h01, CODES = 6'h02, ANALOG = 6'h03, SETTLE = 6'h04,
                          DWELL = 6'h05, TIMEOUT = 6'h06, EYE = 6'h07, VWIN = 6'h08, ERRCNT = 6'h09,
-                         WORDS = 6'h0A, LATENCY = 6'h0B, STEP = 6'h10, FAILDQ = 6'h11;
+                         WORDS = 6'h0A, LATENCY = 6'h0B, WAKE = 6'h0C, STEP = 6'h10, FAILDQ = 6'h11;
+
+  // A dwell under four words compares too few bits to call a dead DQ failing, and at 0 a probe would
+  // compare none. The wake floor of 7 words puts 56 ns between en and the first preamble edge, 18 ns
+  // over the slowest wake measured with the byte's load (VREF at ss_cold, 37.9 ns), so the 10 ns
+  // margin of the specification's row survives a VREF 8 ns slower. The default of 8 leaves 26 ns.
+  localparam logic [15:0] DWELL_FLOOR = 16'd4, WAKE_FLOOR = 16'd7;
 
   logic write;
 
@@ -65,6 +72,7 @@ module sigla_regs (
       settle_words  <= 16'd8;
       dwell_words   <= 16'd16;
       timeout_words <= 16'd4096;
+      wake_words    <= 16'd8;
       step          <= 4'd0;
     end else begin
       start <= 1'b0;
@@ -87,8 +95,9 @@ module sigla_regs (
             leg_code  <= pwdata[15:8];
           end
           SETTLE:  settle_words  <= pwdata;
-          DWELL:   dwell_words   <= pwdata;
+          DWELL:   dwell_words   <= (pwdata < DWELL_FLOOR) ? DWELL_FLOOR : pwdata;
           TIMEOUT: timeout_words <= pwdata;
+          WAKE:    wake_words    <= (pwdata < WAKE_FLOOR) ? WAKE_FLOOR : pwdata;
           STEP:    step          <= pwdata[3:0];
           default: ;
         endcase
@@ -117,6 +126,7 @@ module sigla_regs (
           SETTLE:  prdata = settle_words;
           DWELL:   prdata = dwell_words;
           TIMEOUT: prdata = timeout_words;
+          WAKE:    prdata = wake_words;
           EYE:     prdata = {2'd0, eye_last, 2'd0, eye_first};
           VWIN:    prdata = {2'd0, vref_high, 2'd0, vref_low};
           ERRCNT:  prdata = error_count;

@@ -13,12 +13,12 @@ module sigla_rx_align (
   // oldest capture in bit 0, k = 0 of the newest cycle in bit 24
   logic [31:0] window;
   logic [3:0]  window_valid;
-  logic [4:0]  last_bit;
+  logic [1:0]  last_byte;
   logic        taken_valid;
 
   // only the cycles that hold the word's bits must be valid, so the first word after a preamble counts
-  assign last_bit    = {1'b0, bit_offset} + 5'd15;
-  assign taken_valid = &(window_valid | ~((4'b1 << ({1'b0, last_bit[4:3]} + 3'd1)) - 4'b1)
+  assign last_byte   = 2'(({1'b0, bit_offset} + 5'd15) >> 3);
+  assign taken_valid = &(window_valid | ~((4'b1 << ({1'b0, last_byte} + 3'd1)) - 4'b1)
                          | ((4'b1 << bit_offset[3]) - 4'b1));
 
   always_ff @(posedge clk or negedge rst_n) begin

@@ -1,11 +1,12 @@
 // Bring-up sequencer: bias with the strobe parked, strobe training at VREF code 32, VREF search, a second
 // strobe pass at the new VREF, then the framed word that sets the slip and the receive word offset.
 // Every loop is built on one probe, which waits settle_words and then collects each DQ's word failures
-// over dwell_words. Each phase has its own time-out in words, and a loop that finds no passing code
-// repeats until it, so a dead eye ends parked with the error bits set.
+// over dwell_words, and a probe that compared no word fails. Each phase has its own time-out, which
+// grows with the probe's length, and a loop that finds no passing code repeats until it, so a dead eye
+// ends parked with the error bits set.
 // Idle is entered from run at a word boundary and keeps every code: the serialiser drains, a
 // half-word postamble follows, the pair parks and the receive side is disabled. Exit enables it
-// with the pair parked, waits settle_words, and restarts with a half-word preamble, so idle costs
+// with the pair parked, waits wake_words, and restarts with a half-word preamble, so idle costs
 // the memory core's framing a whole word.
 module sigla_sequencer (
   input  logic         clk,
@@ -23,6 +24,7 @@ module sigla_sequencer (
   input  logic [15:0]  settle_words,
   input  logic [15:0]  dwell_words,
   input  logic [15:0]  timeout_words,
+  input  logic [15:0]  wake_words,
   input  logic [3:0]   step,
 
   // receive side, one flag a DQ for the word taken at the last word start
@@ -74,7 +76,8 @@ module sigla_sequencer (
   logic [3:0]  state;
   logic        launch, second_pass, at_start, busy, timed_out_now, moving;
   logic        vref_failed, train_failed, timed_out, frame_failed;
-  logic [15:0] phase_left, wait_left;
+  logic [15:0] wait_left;
+  logic [23:0] phase_left;
   logic [63:0] common_map;
 
   // code counters and their controls
@@ -96,24 +99,28 @@ module sigla_sequencer (
     .clk, .rst_n,
     .load(vref_load), .load_code(vref_load_code),
     .up(vref_up || (step_allowed && step[0])), .down(vref_down || (step_allowed && step[1])),
-    .code(vref_code), .at_max(vref_at_max), .at_min(vref_at_min)
+    .code(vref_code)
   );
 
   sigla_code_counter #(.RESET_CODE(6'd0)) delay_counter (
     .clk, .rst_n,
     .load(1'b0), .load_code(6'd0),
     .up(delay_up || walk_up || (step_allowed && step[2])), .down(walk_down || (step_allowed && step[3])),
-    .code(delay_code), .at_max(delay_at_max), .at_min()
+    .code(delay_code)
   );
+
+  assign vref_at_max  = (vref_code == 6'd63);
+  assign vref_at_min  = (vref_code == 6'd0);
+  assign delay_at_max = (delay_code == 6'd63);
 
   // probe
   logic [1:0]  probe_state;
   logic [15:0] probe_left;
   logic [7:0]  probe_fails, word_fail, probe_pass;
-  logic        probe_go, probe_done, all_pass;
+  logic        probe_go, probe_done, probe_compared, all_pass;
 
   assign word_fail  = (tx_mode == TX_FRAME) ? ~frame_match : prbs_fail;
-  assign probe_pass = ~probe_fails;
+  assign probe_pass = probe_compared ? ~probe_fails : 8'd0;
   assign all_pass   = &probe_pass;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -121,6 +128,7 @@ module sigla_sequencer (
       probe_state <= PROBE_IDLE;
       probe_left  <= 16'd0;
       probe_fails <= 8'd0;
+      probe_compared <= 1'b0;
       probe_done  <= 1'b0;
     end else begin
       probe_done <= 1'b0;
@@ -136,6 +144,7 @@ module sigla_sequencer (
               probe_state <= PROBE_DWELL;
               probe_left  <= dwell_words;
               probe_fails <= 8'd0;
+              probe_compared <= 1'b0;
             end else if (word_start) begin
               probe_left <= probe_left - 16'd1;
             end
@@ -146,10 +155,30 @@ module sigla_sequencer (
             end else if (word_start) begin
               probe_left  <= probe_left - 16'd1;
               probe_fails <= probe_fails | word_fail;
+              probe_compared <= 1'b1;
             end
           default: ;
         endcase
       end
+    end
+  end
+
+  // Phase limit. A probe takes settle + dwell + 1 words, and a phase holds up to 64 probes, a delay
+  // walk of up to 63 words, the eye search's 32 and the wake wait, so the limit never falls below
+  // 64 x (settle + dwell + 4) + wake words and TIMEOUT can only lengthen it. Three register stages
+  // keep the adders off the sequencer's paths; the inputs are registers that software sets before start.
+  logic [16:0] probe_words;
+  logic [23:0] sweep_words, phase_limit;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      probe_words <= 17'd0;
+      sweep_words <= 24'd0;
+      phase_limit <= 24'd0;
+    end else begin
+      probe_words <= {1'b0, settle_words} + {1'b0, dwell_words} + 17'd4;
+      sweep_words <= {1'b0, probe_words, 6'd0} + {8'd0, wake_words};
+      phase_limit <= (sweep_words > {8'd0, timeout_words}) ? sweep_words : {8'd0, timeout_words};
     end
   end
 
@@ -165,11 +194,10 @@ module sigla_sequencer (
   );
 
   // VREF window edge and centre
-  logic [5:0] vref_edge_low;
-  logic [6:0] vref_span;
+  logic [5:0] vref_edge_low, vref_centre;
 
   assign vref_edge_low = all_pass ? vref_code : vref_code + 6'd1;
-  assign vref_span     = {1'b0, vref_edge_low} + {1'b0, vref_high};
+  assign vref_centre   = 6'(({1'b0, vref_edge_low} + {1'b0, vref_high}) >> 1);
 
   // dead DQ of the last sweep
   logic [7:0] dq_never_passed;
@@ -180,7 +208,7 @@ module sigla_sequencer (
 
   assign moving        = (state == DRAIN) || (state == PARK) || (state == RESUME) || (state == PREAMBLE);
   assign busy          = (state != OFF) && (state != RUN) && (state != FAIL) && (state != IDLE) && !moving;
-  assign timed_out_now = busy && (phase_left == 16'd0);
+  assign timed_out_now = busy && (phase_left == 24'd0);
 
   // main sequence
   always_ff @(posedge clk or negedge rst_n) begin
@@ -193,7 +221,7 @@ module sigla_sequencer (
       train_failed    <= 1'b0;
       timed_out       <= 1'b0;
       frame_failed    <= 1'b0;
-      phase_left      <= 16'd0;
+      phase_left      <= 24'd0;
       wait_left       <= 16'd0;
       common_map      <= 64'd0;
       pass_maps       <= 512'd0;
@@ -227,8 +255,8 @@ module sigla_sequencer (
         delay_walk <= 1'b0;
       run_clear  <= 1'b0;
 
-      if (busy && word_start && phase_left != 16'd0)
-        phase_left <= phase_left - 16'd1;
+      if (busy && word_start && phase_left != 24'd0)
+        phase_left <= phase_left - 24'd1;
 
       if (start && !busy && !moving) begin
         state        <= BIAS;
@@ -237,8 +265,8 @@ module sigla_sequencer (
         train_failed <= 1'b0;
         timed_out    <= 1'b0;
         frame_failed <= 1'b0;
-        phase_left   <= timeout_words;
-        wait_left    <= settle_words;
+        phase_left   <= phase_limit;
+        wait_left    <= wake_words;
         run_counting <= 1'b0;
       end else if (timed_out_now) begin
         state     <= FAIL;
@@ -256,7 +284,7 @@ module sigla_sequencer (
             if (wait_left == 16'd0) begin
               state      <= WAKE;
               wait_left  <= settle_words;
-              phase_left <= timeout_words;
+              phase_left <= phase_limit;
             end else if (word_start) begin
               wait_left <= wait_left - 16'd1;
             end
@@ -267,7 +295,7 @@ module sigla_sequencer (
               wait_left <= settle_words;
             end else if (wait_left == 16'd0) begin
               wait_left  <= settle_words;
-              phase_left <= timeout_words;
+              phase_left <= phase_limit;
               if (force_codes) begin
                 vref_load       <= 1'b1;
                 vref_load_code  <= forced_vref;
@@ -316,7 +344,7 @@ module sigla_sequencer (
                 eye_last        <= found_last;
                 delay_walk      <= 1'b1;
                 delay_goal      <= found_centre;
-                phase_left      <= timeout_words;
+                phase_left      <= phase_limit;
                 launch          <= 1'b1;
                 state           <= second_pass ? FRAME : VREF_UP;
               end else begin
@@ -362,9 +390,9 @@ module sigla_sequencer (
               end else begin
                 vref_low       <= vref_edge_low;
                 vref_load      <= 1'b1;
-                vref_load_code <= vref_span[6:1];
+                vref_load_code <= vref_centre;
                 second_pass    <= 1'b1;
-                phase_left     <= timeout_words;
+                phase_left     <= phase_limit;
                 launch         <= 1'b1;
                 state          <= TRAIN;
               end
@@ -427,7 +455,7 @@ module sigla_sequencer (
           IDLE:
             if (!idle_request) begin
               state     <= RESUME;
-              wait_left <= settle_words;
+              wait_left <= wake_words;
             end
 
           // strobe_rx and vref_dac wake with the pair parked; the preamble takes the cycle before
@@ -494,10 +522,20 @@ module sigla_sequencer (
 
 `ifndef SYNTHESIS
   // time-outs and codes
+  logic checking;
+
+  always @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      checking <= 1'b0;
+    end else begin
+      checking <= 1'b1;
+    end
+  end
+
   always @(posedge clk) begin
-    if (rst_n) begin
-      assert (!(busy && phase_left > timeout_words))
-        else $error("phase time %0d left, more than the time-out %0d", phase_left, timeout_words);
+    if (checking) begin
+      assert (!(busy && phase_left > phase_limit))
+        else $error("phase time %0d left, more than the limit %0d", phase_left, phase_limit);
       assert (state <= PREAMBLE) else $error("unknown sequencer state %0d", state);
       if (state == PREAMBLE)
         assert (word_start) else $error("preamble off the word start");
