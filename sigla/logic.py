@@ -22,8 +22,18 @@ CASES = [(corner, corner, [], 40000) for corner in CORNERS] + [
     ("idle", "tt", [], 40000),
     ("idle_at_once", "tt", [], 40000),
     ("idle_in_training", "tt", [], 40000),
+    ("dwell_zero", "tt", ["+eye_closed=1"], 12000),
+    ("long_dwell", "tt", [], 60000),
+    ("long_dwell_closed", "tt", ["+eye_closed=1"], 16000),
+    ("idle_short_settle", "ss_cold", [], 40000),
+    ("narrow_eye", "tt", [], 60000),
 ]
 MIDDLE_CODE = 32
+
+# The model's eye is wider than the VREF range, so the narrowed case raises the slicer's least
+# overdrive in a copy of the corner's parameters until both VREF edges fall inside the range, and
+# gives the slicer an offset so that the centre moves off the start code.
+NARROWED = {"narrow_eye": {"slicer_min_overdrive_mv": 330.0, "slicer_offset_mv": 30.0}}
 
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 MODEL = [ROOT / "model" / "sigla_model_pkg.sv", ROOT / "model" / "sigla_model.sv"]
@@ -36,6 +46,7 @@ DONE = re.compile(r"^DONE: checks = (\d+) failures = (\d+)\s*$")
 FIGURE = re.compile(r"^(\w+) = (-?\d+)\s*$")
 PASS_MAP = re.compile(r"^pass map of DQ (\d): ([0-9a-f]{16})\s*$", re.MULTILINE)
 DELAY = re.compile(r"^delay_ps\[(\d+)\]\s+(\S+)\s*$", re.MULTILINE)
+LINT_FINDING = re.compile(r"^%(Warning|Error)(-[A-Z0-9_]+)?: (?!Exiting due to)")
 
 
 class LogError(RuntimeError):
@@ -122,6 +133,42 @@ def cut_shift_ps(common, delays):
     return delays[best_first + (best_length - 1) // 2] - delays[MIDDLE_CODE]
 
 
+def parameter(text, name):
+    """One scalar line of a model parameter file; a missing, repeated or garbled line raises."""
+    lines = [line.split() for line in text.splitlines() if line.split()[:1] == [name]]
+    if len(lines) != 1 or len(lines[0]) != 2:
+        raise LogError(f"the model parameters lack a single '{name} VALUE' line")
+    try:
+        return float(lines[0][1])
+    except ValueError as error:
+        raise LogError(f"the model parameters' {name} is not a number") from error
+
+
+def slowest_wake_ns(text):
+    """The slower of the strobe_rx and VREF wake times, which the idle exit must wait out."""
+    wakes = [parameter(text, name) for name in ("strobe_wake_ns", "vref_wake_ns")]
+    if min(wakes) <= 0.0:
+        raise LogError("a wake time of the model parameters is not positive")
+    return max(wakes)
+
+
+def narrowed(text, changes):
+    """A corner's parameters with some scalars replaced, and a header that says which."""
+    if parameter(text, "slicer_min_overdrive_mv") >= changes.get("slicer_min_overdrive_mv", 0.0):
+        raise LogError("the narrowed eye needs a larger slicer_min_overdrive_mv than the corner's")
+    for name in changes:
+        parameter(text, name)
+    lines = [f"{line.split()[0]} {changes[line.split()[0]]:g}" if line.split()[:1] and line.split()[0] in changes
+             else line for line in text.splitlines()]
+    settings = ", ".join(f"{name} {value:g}" for name, value in changes.items())
+    return "\n".join([f"# Written by sigla.logic for a narrowed eye: {settings}.", *lines]) + "\n"
+
+
+def lint_findings(text):
+    """Verilator -Wall findings in its output; output with none but a failed run is unreadable."""
+    return [line for line in text.splitlines() if LINT_FINDING.match(line)]
+
+
 def cross_checks(results):
     """One UI more latency must flip the slip of the same corner."""
     failures = []
@@ -147,8 +194,25 @@ def run(command, log, cwd=ROOT):
     return result.returncode
 
 
+def case_params(folder, params, name, corner):
+    """The parameter file of a case, and the slowest wake time in it."""
+    source = params / f"{corner}.txt"
+    text = source.read_text()
+    if name in NARROWED:
+        text = narrowed(text, NARROWED[name])
+        source = folder / f"{name}_params.txt"
+        source.write_text(text)
+    return source, slowest_wake_ns(text)
+
+
 def run_case(binary, folder, params, name, corner, plusargs, limit):
-    command = [str(binary), f"+case={name}", f"+cycle_limit={limit}", f"+model_params={params / corner}.txt"]
+    try:
+        source, wake_ns = case_params(folder, params, name, corner)
+    except (OSError, LogError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return None
+    command = [str(binary), f"+case={name}", f"+cycle_limit={limit}", f"+model_params={source}",
+               f"+wake_ns={wake_ns:.3f}"]
     return run(command + plusargs, folder / f"{name}.log")
 
 
@@ -162,6 +226,23 @@ def run_cut_case(binary, folder, params, reference, name, corner, plusargs, limi
         print(f"{name}: {error}", file=sys.stderr)
         return None
     return run_case(binary, folder, params, name, corner, [*plusargs, f"+strobe_shift_ps={shift:.1f}"], limit)
+
+
+def lint(folder):
+    """Verilator -Wall over the logic as synthesised and as simulated; the number of findings, or None."""
+    count = 0
+    for defines in ([], ["-DSYNTHESIS"]):
+        log = folder / f"lint{'_synthesis' if defines else ''}.log"
+        command = ["verilator", "--lint-only", "-Wall", *defines, "--top-module", "sigla_logic", *map(str, RTL)]
+        code = run(command, log)
+        findings = lint_findings(log.read_text())
+        for finding in findings:
+            print(f"lint: {finding}", file=sys.stderr)
+        if code != 0 and not findings:
+            print(f"lint: verilator failed with no finding, see {log}", file=sys.stderr)
+            return None
+        count += len(findings)
+    return count
 
 
 def build_bench(folder, standin):
@@ -227,6 +308,10 @@ def main(argv=None):
         print("reset test did not run", file=sys.stderr)
         ok = False
 
+    findings = lint(folder)
+    if findings != 0:
+        ok = False
+
     binary = build_bench(folder, args.standin)
     results, broken = {}, []
     if binary is None:
@@ -260,6 +345,7 @@ def main(argv=None):
     for message in cross_checks(results):
         print(message, file=sys.stderr)
     failures, count = summary(results, expected, broken)
+    failures += 1 if findings is None else findings
     for name in CORNERS:
         figures = results.get(name, {}).get("figures", {})
         for key in ("vref_code", "delay_code", "slip", "latency"):
@@ -267,6 +353,8 @@ def main(argv=None):
                 print(f"{key}_{name} = {figures[key]}")
     print(f"failures = {failures}")
     print(f"cases = {count}")
+    if findings is not None:
+        print(f"lint_findings = {findings}")
     if reset_unknowns is not None:
         print(f"reset_unknown_outputs = {reset_unknowns}")
     return 0 if ok else 1

@@ -5,12 +5,16 @@ module sigla_logic_tb;
   localparam int PERIOD_PS = 4000;
 
   // register addresses
-  localparam logic [5:0] CTRL = 6'h00, STATUS = 6'h01, CODES = 6'h02, TIMEOUT = 6'h06, EYE = 6'h07,
-                         VWIN = 6'h08, ERRCNT = 6'h09, WORDS = 6'h0A, LATENCY = 6'h0B, STEP = 6'h10,
-                         FAILDQ = 6'h11, MAPS = 6'h20;
+  localparam logic [5:0] CTRL = 6'h00, STATUS = 6'h01, CODES = 6'h02, SETTLE = 6'h04, DWELL = 6'h05,
+                         TIMEOUT = 6'h06, EYE = 6'h07, VWIN = 6'h08, ERRCNT = 6'h09, WORDS = 6'h0A,
+                         LATENCY = 6'h0B, WAKE = 6'h0C, STEP = 6'h10, FAILDQ = 6'h11, MAPS = 6'h20;
 
-  localparam logic [3:0] STATE_FAIL = 4'd10, STATE_IDLE = 4'd9;
+  localparam logic [3:0] STATE_FAIL = 4'd10, STATE_IDLE = 4'd9, STATE_VREF_UP = 4'd5, STATE_VREF_DOWN = 4'd6;
   localparam int FAIL_TIMEOUT_WORDS = 2048;
+  localparam int DWELL_FLOOR = 4, WAKE_FLOOR = 7;
+
+  // least time from en rising to a strobe start over the slower wake time, in ps
+  localparam int WAKE_MARGIN_PS = 10000;
 
   logic         clk_ser = 1'b0;
   logic         rst_n = 1'b0;
@@ -67,6 +71,65 @@ module sigla_logic_tb;
       finish_case();
     end
   end
+
+  // Wake margin: from en rising to each strobe start, less the slower of the strobe_rx and VREF wake
+  // times of the corner, which sigla.logic reads from the model's parameter file.
+  real    wake_ns = -1.0;
+  longint en_rise_cycle = -1;
+  int     strobe_starts = 0;
+  longint least_wake_margin_ps = 64'sd1 << 40;
+  bit     en_before = 1'b0, strobe_before = 1'b0, trained_seen = 1'b0;
+
+  always @(posedge clk_ser) begin
+    longint margin_ps;
+    if (rx_en && !en_before) en_rise_cycle = cycle;
+    if (strobe_run && !strobe_before && rx_en && en_rise_cycle >= 0) begin
+      strobe_starts++;
+      margin_ps = (cycle - en_rise_cycle) * PERIOD_PS - longint'($rtoi(wake_ns * 1000.0));
+      if (margin_ps < least_wake_margin_ps) least_wake_margin_ps = margin_ps;
+    end
+    en_before     = rx_en;
+    strobe_before = strobe_run;
+    trained_seen  = trained_seen || trained;
+  end
+
+  task automatic check_wake_margin();
+    $display("strobe_starts = %0d", strobe_starts);
+    if (strobe_starts > 0) $display("wake_margin_ps = %0d", least_wake_margin_ps);
+    check("wake_margin", wake_ns > 0.0 && strobe_starts > 0 && least_wake_margin_ps >= WAKE_MARGIN_PS,
+          $sformatf("en to strobe start less a wake of %0.1f ns: at least %0d ps over %0d starts", wake_ns,
+                    least_wake_margin_ps, strobe_starts));
+  endtask
+
+  // the VREF search's probes as it ends them, and the delay code it ran at
+  int search_delay = -1;
+  int up_codes [$], down_codes [$];
+  bit up_passed [$], down_passed [$];
+
+  always @(posedge clk_ser) begin
+    if (logic_top.sequencer.state == STATE_VREF_DOWN) search_delay = int'(delay_code);
+    if (logic_top.sequencer.probe_done && logic_top.sequencer.state == STATE_VREF_UP) begin
+      up_codes.push_back(int'(vref_code));
+      up_passed.push_back(logic_top.sequencer.all_pass);
+    end
+    if (logic_top.sequencer.probe_done && logic_top.sequencer.state == STATE_VREF_DOWN) begin
+      down_codes.push_back(int'(vref_code));
+      down_passed.push_back(logic_top.sequencer.all_pass);
+    end
+  end
+
+  // Edges from the search's own probes: one code a probe away from the start code, every probe
+  // but the last passing, and the edge the last passing code.
+  function automatic bit walk_edge(input int codes [$], input bit passed [$], input int first, input int direction,
+                                   output int edge_code);
+    bit ok = codes.size() > 0;
+    edge_code = -1;
+    for (int i = 0; i < codes.size(); i++)
+      ok = ok && codes[i] == first + direction * i && (passed[i] || i == codes.size() - 1);
+    if (ok)
+      edge_code = passed[codes.size() - 1] ? codes[codes.size() - 1] : codes[codes.size() - 1] - direction;
+    return ok;
+  endfunction
 
   // APB access
   task automatic write_register(input logic [5:0] address, input logic [15:0] data);
@@ -396,8 +459,9 @@ module sigla_logic_tb;
     check("postamble_preamble", postamble_cycles > 0 && preamble_cycles > 0
           && (STROBES_A_CYCLE * (postamble_cycles + preamble_cycles)) % 8 == 0,
           $sformatf("%0d + %0d strobe cycles", STROBES_A_CYCLE * postamble_cycles, STROBES_A_CYCLE * preamble_cycles));
-    check("exit_wait", enable_rise >= 0 && strobe_restart - enable_rise >= 2 * 8,
-          $sformatf("strobe restarted %0d cycles after en", strobe_restart - enable_rise));
+    check("exit_wait", enable_rise >= 0 && wake_ns > 0.0
+          && (strobe_restart - enable_rise) * PERIOD_PS - $rtoi(wake_ns * 1000.0) >= WAKE_MARGIN_PS,
+          $sformatf("strobe restarted %0d cycles after en, wake %0.1f ns", strobe_restart - enable_rise, wake_ns));
 `ifdef SIGLA_STANDIN
     check("wake_respected", 1'b0, "the stand-in has no wake times");
 `else
@@ -407,13 +471,116 @@ module sigla_logic_tb;
     compare_user_words(int'(8 * (cycle - window_start)) - MAX_LAG - 64);
   endtask
 
+  // A bring-up that must fail: error and time-out at the phase limit that the registers imply, parked.
+  logic [15:0] failed_dq;
+
+  task automatic failed_bring_up();
+    logic [15:0] status, settle, dwell, timeout, wake;
+    longint cycles_taken, limit;
+    read_register(SETTLE, settle);
+    read_register(DWELL, dwell);
+    read_register(TIMEOUT, timeout);
+    read_register(WAKE, wake);
+    limit = 64 * (longint'(settle) + longint'(dwell) + 4) + longint'(wake);
+    if (longint'(timeout) > limit) limit = longint'(timeout);
+    bring_up(16'h0000, cycles_taken);
+    $display("bring_up_cycles = %0d", cycles_taken);
+    $display("phase_limit_words = %0d", limit);
+    read_register(STATUS, status);
+    read_register(FAILDQ, failed_dq);
+    read_maps();
+    check("error_raised", error && !trained, $sformatf("status 0x%04h", status));
+    check("training_failed", status[3] && status[4] && status[11:8] == STATE_FAIL,
+          $sformatf("status 0x%04h", status));
+    check("time_out_reached", cycles_taken >= 2 * limit
+          && cycles_taken < 2 * (limit + longint'(wake) + longint'(settle) + 64),
+          $sformatf("%0d cycles from start to stop, limit %0d words", cycles_taken, limit));
+    check("parked", dq_park && !strobe_run && !rx_en, "drivers and strobe parked");
+  endtask
+
+  // The bench's own VREF sweep at the delay code of the search, on its own checker of the captures.
+  // Each code gets SWEEP_WINDOWS windows as long as a probe. Inside the raised overdrive a decision is
+  // random, so a code at an edge can pass one window and fail the next, and the search may stop on
+  // either side of it: its edge must lie between the last code that passed every window and the
+  // last that passed any, counted from the start code.
+  localparam int SWEEP_SETTLE_WORDS = 16, SWEEP_WINDOW_WORDS = 16, SWEEP_WINDOWS = 8, EDGE_BAND_CODES = 2;
+
+  task automatic check_vref_search();
+    logic [15:0] codes, vwin;
+    int failing_windows [64];
+    int sure_low, sure_high, any_low, any_high, found_low, found_high, probed_low, probed_high, delay;
+    bit walk_up, walk_down;
+    read_register(CODES, codes);
+    read_register(VWIN, vwin);
+    delay = int'(codes[13:8]);
+    $display("search_delay_code = %0d", search_delay);
+    while (search_delay >= 0 && delay != search_delay) begin
+      write_register(STEP, delay < search_delay ? 16'h0004 : 16'h0008);
+      delay += delay < search_delay ? 1 : -1;
+    end
+    for (int i = 0; i < 64; i++)
+      write_register(STEP, 16'h0002);
+
+    for (int code = 0; code < 64; code++) begin
+      wait_cycles(2 * SWEEP_SETTLE_WORDS);
+      failing_windows[code] = 0;
+      for (int window = 0; window < SWEEP_WINDOWS; window++) begin
+        raw_bits   = 0;
+        raw_errors = 0;
+        raw_ones   = 0;
+        raw_checking = 1'b1;
+        wait_cycles(2 * SWEEP_WINDOW_WORDS);
+        raw_checking = 1'b0;
+        if (raw_errors != 0 || raw_ones <= raw_bits / 4 || vref_code != 6'(code))
+          failing_windows[code]++;
+      end
+      write_register(STEP, 16'h0001);
+    end
+
+    // edges on each side of the start code
+    sure_high = 31;
+    while (sure_high < 63 && failing_windows[sure_high + 1] == 0) sure_high++;
+    any_high = 31;
+    while (any_high < 63 && failing_windows[any_high + 1] < SWEEP_WINDOWS) any_high++;
+    sure_low = 32;
+    while (sure_low > 0 && failing_windows[sure_low - 1] == 0) sure_low--;
+    any_low = 32;
+    while (any_low > 0 && failing_windows[any_low - 1] < SWEEP_WINDOWS) any_low--;
+    found_low  = int'(vwin[5:0]);
+    found_high = int'(vwin[13:8]);
+    walk_up   = walk_edge(up_codes, up_passed, 32, 1, probed_high);
+    walk_down = walk_edge(down_codes, down_passed, 31, -1, probed_low);
+    $display("sweep_vref_low = %0d", sure_low);
+    $display("sweep_vref_high = %0d", sure_high);
+    $display("sweep_vref_low_any = %0d", any_low);
+    $display("sweep_vref_high_any = %0d", any_high);
+
+    check("search_start_passes", search_delay >= 0 && failing_windows[31] == 0 && failing_windows[32] == 0,
+          $sformatf("codes 31 and 32 at delay code %0d", search_delay));
+    check("vref_edges_inside", any_low > 0 && any_high < 63,
+          $sformatf("codes %0d and %0d fail every window", any_low - 1, any_high + 1));
+    check("vref_edge_bands", sure_low - any_low <= EDGE_BAND_CODES && any_high - sure_high <= EDGE_BAND_CODES,
+          $sformatf("low edge %0d..%0d, high edge %0d..%0d", any_low, sure_low, sure_high, any_high));
+    check("vref_walk", walk_up && walk_down && probed_low == found_low && probed_high == found_high,
+          $sformatf("VWIN %0d..%0d, probes %0d up from 32 and %0d down from 31 end at %0d..%0d", found_low,
+                    found_high, up_codes.size(), down_codes.size(), probed_low, probed_high));
+    check("vref_edges_found", found_low >= any_low && found_low <= sure_low
+          && found_high >= sure_high && found_high <= any_high,
+          $sformatf("VWIN %0d..%0d, sweep %0d(%0d)..%0d(%0d)", found_low, found_high, sure_low, any_low,
+                    sure_high, any_high));
+    check("vref_centre", int'(codes[5:0]) == (found_low + found_high) / 2
+          && int'(codes[5:0]) >= (any_low + sure_high) / 2 && int'(codes[5:0]) <= (sure_low + any_high) / 2,
+          $sformatf("VREF code %0d, sweep centre %0d..%0d", codes[5:0], (any_low + sure_high) / 2,
+                    (sure_low + any_high) / 2));
+  endtask
+
   // cases; the PRBS7 run and the bench's own words, in words
   int run_words = 2048;
   int user_words = 512;
 
   initial begin
     longint cycles_taken;
-    logic [15:0] status, codes, failed;
+    logic [15:0] codes;
 
     if (!$value$plusargs("case=%s", case_name)) begin
       $display("FAIL: plusargs: no +case=NAME");
@@ -422,6 +589,7 @@ module sigla_logic_tb;
     end
     void'($value$plusargs("cycle_limit=%d", cycle_limit));
     void'($value$plusargs("run_words=%d", run_words));
+    void'($value$plusargs("wake_ns=%f", wake_ns));
     $display("case = %s", case_name);
     reset_logic();
 
@@ -468,24 +636,56 @@ module sigla_logic_tb;
       // no eye anywhere: error and time-out, parked, within the time-out and the cycle limit
       "eye_closed", "stuck_low": begin
         write_register(TIMEOUT, 16'(FAIL_TIMEOUT_WORDS));
-        bring_up(16'h0000, cycles_taken);
-        $display("bring_up_cycles = %0d", cycles_taken);
-        read_register(STATUS, status);
-        read_register(FAILDQ, failed);
-        read_maps();
-        check("error_raised", error && !trained, $sformatf("status 0x%04h", status));
-        check("training_failed", status[3] && status[4] && status[11:8] == STATE_FAIL,
-              $sformatf("status 0x%04h", status));
-        check("time_out_reached", cycles_taken >= 2 * FAIL_TIMEOUT_WORDS && cycles_taken < 3 * FAIL_TIMEOUT_WORDS,
-              $sformatf("%0d cycles from start to stop", cycles_taken));
-        check("parked", dq_park && !strobe_run && !rx_en, "drivers and strobe parked");
+        failed_bring_up();
         if (case_name == "eye_closed") begin
-          check("no_pass", common == 64'd0 && failed == 16'h00ff, $sformatf("failed DQ 0x%02h", failed));
+          check("no_pass", common == 64'd0 && failed_dq == 16'h00ff, $sformatf("failed DQ 0x%02h", failed_dq));
         end else begin
-          check("dead_dq", maps[3] == 64'd0 && failed == 16'h0008,
-                $sformatf("failed DQ 0x%02h, DQ 3 map 0x%016h", failed, maps[3]));
+          check("dead_dq", maps[3] == 64'd0 && failed_dq == 16'h0008,
+                $sformatf("failed DQ 0x%02h, DQ 3 map 0x%016h", failed_dq, maps[3]));
           check("live_dq", maps[0] != 64'd0 && maps[7] != 64'd0, "the other DQ pass somewhere");
         end
+      end
+
+      // a dwell of 0 on a dead link is raised to the floor and fails; a long dwell still times out
+      "dwell_zero", "long_dwell_closed": begin
+        logic [15:0] dwell;
+        write_register(TIMEOUT, 16'(FAIL_TIMEOUT_WORDS));
+        write_register(DWELL, case_name == "dwell_zero" ? 16'd0 : 16'd64);
+        read_register(DWELL, dwell);
+        check("dwell_floor", int'(dwell) == (case_name == "dwell_zero" ? DWELL_FLOOR : 64),
+              $sformatf("DWELL reads %0d", dwell));
+        failed_bring_up();
+        check("never_trained", !trained_seen, "trained never asserted");
+        check("no_pass", common == 64'd0 && failed_dq == 16'h00ff, $sformatf("failed DQ 0x%02h", failed_dq));
+      end
+
+      // 64 words a probe on a healthy eye must train inside the phase limits
+      "long_dwell": begin
+        write_register(DWELL, 16'd64);
+        bring_up(16'h0000, cycles_taken);
+        $display("bring_up_cycles = %0d", cycles_taken);
+        check_training();
+        check_prbs(512);
+      end
+
+      // a short settle and a wake count under the floor, then idle and back at the slowest VREF wake
+      "idle_short_settle": begin
+        logic [15:0] wake;
+        bring_up(16'h0000, cycles_taken);
+        check_training();
+        write_register(SETTLE, 16'd1);
+        write_register(WAKE, 16'd1);
+        read_register(WAKE, wake);
+        check("wake_floor", int'(wake) == WAKE_FLOOR, $sformatf("WAKE reads %0d", wake));
+        idle_round_trip(1'b0);
+      end
+
+      // minimum overdrive raised until both VREF edges fall inside the range
+      "narrow_eye": begin
+        bring_up(16'h0000, cycles_taken);
+        $display("bring_up_cycles = %0d", cycles_taken);
+        check_training();
+        check_vref_search();
       end
 
       // forced codes, then the code counters pushed past both ends
@@ -519,6 +719,7 @@ module sigla_logic_tb;
       default: check("case_name", 1'b0, $sformatf("unknown case %s", case_name));
     endcase
 
+    check_wake_margin();
     finish_case();
   end
 

@@ -97,5 +97,76 @@ def test_late_eye_must_flip_the_slip():
 def test_every_case_is_listed():
     names = [case[0] for case in logic.CASES]
     assert names[:5] == logic.CORNERS
-    assert {"eye_closed", "stuck_low", "strobe_cut", "late_ui", "saturate"} <= set(names)
+    assert {"eye_closed", "stuck_low", "strobe_cut", "late_ui", "saturate", "dwell_zero", "long_dwell",
+            "long_dwell_closed", "idle_short_settle", "narrow_eye"} <= set(names)
+    assert set(logic.NARROWED) <= set(names)
     assert len(set(names)) == len(names)
+
+
+def test_slowest_wake_is_the_larger_in_either_order():
+    text = (CASES / "logic_params.txt").read_text()
+    assert logic.slowest_wake_ns(text) == pytest.approx(37.895)
+    swapped = text.replace("strobe_wake_ns 21.2009391", "strobe_wake_ns 41.5")
+    assert logic.slowest_wake_ns(swapped) == pytest.approx(41.5)
+    assert logic.parameter(text, "ui_ps") == 500.0
+
+
+@pytest.mark.parametrize("old, new", [
+    ("vref_wake_ns 37.895\n", ""),
+    ("vref_wake_ns 37.895", "vref_wake_ns 37.895 ns"),
+    ("vref_wake_ns 37.895", "vref_wake_ns 37,895"),
+    ("vref_wake_ns 37.895", "vref_wake_ns 37.895\nvref_wake_ns 12.0"),
+    ("strobe_wake_ns 21.2009391", "strobe_wake_ns 0"),
+])
+def test_missing_or_garbled_wake_fails(old, new):
+    text = (CASES / "logic_params.txt").read_text()
+    with pytest.raises(logic.LogError):
+        logic.slowest_wake_ns(text.replace(old, new))
+
+
+def test_narrowed_parameters():
+    text = (CASES / "logic_params.txt").read_text()
+    changed = logic.narrowed(text, {"slicer_min_overdrive_mv": 330.0, "slicer_offset_mv": 30.0})
+    assert logic.parameter(changed, "slicer_min_overdrive_mv") == 330.0
+    assert logic.parameter(changed, "slicer_offset_mv") == 30.0
+    assert logic.slowest_wake_ns(changed) == pytest.approx(37.895)
+    assert changed.splitlines()[0].startswith("# Written by sigla.logic")
+    assert len(changed.splitlines()) == len(text.splitlines()) + 1
+    for case in logic.NARROWED.values():
+        assert case["slicer_min_overdrive_mv"] > 100.0
+
+
+def test_narrowing_that_widens_or_names_nothing_fails():
+    text = (CASES / "logic_params.txt").read_text()
+    with pytest.raises(logic.LogError):
+        logic.narrowed(text, {"slicer_min_overdrive_mv": 1.0})
+    with pytest.raises(logic.LogError):
+        logic.narrowed(text, {"slicer_offset_mv": 30.0})
+    with pytest.raises(logic.LogError):
+        logic.narrowed(text, {"slicer_min_overdrive_mv": 330.0, "slicer_gain": 2.0})
+
+
+def test_lint_findings():
+    text = (CASES / "logic_lint_findings.log").read_text()
+    findings = logic.lint_findings(text)
+    assert len(findings) == 6
+    assert sum("PINCONNECTEMPTY" in line for line in findings) == 1
+    assert sum("SYNCASYNCNET" in line for line in findings) == 1
+    assert logic.lint_findings("- V e r i l a t i o n   R e p o r t: Verilator 5.046\n") == []
+    assert logic.lint_findings("%Error: rtl/sigla_regs.sv:3:1: syntax error, unexpected module\n") != []
+
+
+def fake_lint(monkeypatch, text, code):
+    def run(command, log, cwd=None):
+        pathlib.Path(log).write_text(text)
+        return code
+    monkeypatch.setattr(logic, "run", run)
+
+
+def test_lint_counts_findings_and_fails_when_unreadable(monkeypatch, tmp_path):
+    fake_lint(monkeypatch, "- V e r i l a t i o n   R e p o r t\n", 0)
+    assert logic.lint(tmp_path) == 0
+    fake_lint(monkeypatch, (CASES / "logic_lint_findings.log").read_text(), 1)
+    assert logic.lint(tmp_path) == 12
+    fake_lint(monkeypatch, "Segmentation fault\n", 139)
+    assert logic.lint(tmp_path) is None
