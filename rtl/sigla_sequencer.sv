@@ -125,11 +125,11 @@ module sigla_sequencer (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      probe_state <= PROBE_IDLE;
-      probe_left  <= 16'd0;
-      probe_fails <= 8'd0;
+      probe_state    <= PROBE_IDLE;
+      probe_left     <= 16'd0;
+      probe_fails    <= 8'd0;
       probe_compared <= 1'b0;
-      probe_done  <= 1'b0;
+      probe_done     <= 1'b0;
     end else begin
       probe_done <= 1'b0;
       if (probe_go) begin
@@ -141,9 +141,9 @@ module sigla_sequencer (
             if (delay_walk) begin
               probe_left <= settle_words;
             end else if (probe_left == 16'd0) begin
-              probe_state <= PROBE_DWELL;
-              probe_left  <= dwell_words;
-              probe_fails <= 8'd0;
+              probe_state    <= PROBE_DWELL;
+              probe_left     <= dwell_words;
+              probe_fails    <= 8'd0;
               probe_compared <= 1'b0;
             end else if (word_start) begin
               probe_left <= probe_left - 16'd1;
@@ -153,8 +153,8 @@ module sigla_sequencer (
               probe_state <= PROBE_IDLE;
               probe_done  <= 1'b1;
             end else if (word_start) begin
-              probe_left  <= probe_left - 16'd1;
-              probe_fails <= probe_fails | word_fail;
+              probe_left     <= probe_left - 16'd1;
+              probe_fails    <= probe_fails | word_fail;
               probe_compared <= 1'b1;
             end
           default: ;
@@ -165,8 +165,8 @@ module sigla_sequencer (
 
   // Phase limit. A probe takes settle + dwell + 1 words, and a phase holds up to 64 probes, a delay
   // walk of up to 63 words, the eye search's 32 and the wake wait, so the limit never falls below
-  // 64 x (settle + dwell + 4) + wake words and TIMEOUT can only lengthen it. Three register stages
-  // keep the adders off the sequencer's paths; the inputs are registers that software sets before start.
+  // 64 x (settle + dwell + 4) + wake words and TIMEOUT can only lengthen it. The sum is pipelined over
+  // three registers to keep the adders off the sequencer's paths, as its inputs are set before start.
   logic [16:0] probe_words;
   logic [23:0] sweep_words, phase_limit;
 
