@@ -570,6 +570,34 @@ table, moving the widest failing band to code 32 so that both passing runs end a
 The training itself meets the cut eye of the plan's DR-7 in normal operation: at tt, ``ff_cold``
 and ``ff_hot`` the longest common run already touches code 0 or 63.
 
+The review of the specified slice found four loops that could not fail as they should.
+
+A dwell of 0 words trained a dead link. The probe ended without comparing a word, so every code
+passed on a closed eye and STATUS read trained. DWELL now stores at least 4 words, and a probe that
+compared no word fails every DQ. The floor makes that second guard unreachable through the
+registers, so it stays as a backstop.
+
+The idle exit and bring-up waited the training settle count, which had no floor. With a settle of
+1 word the strobe started before VREF had woken, and the model lost every user word after exit.
+Both waits now count their own WAKE register (default 8 words), with a floor of 7 words (56 ns).
+Six words would leave 10.1 ns over the slowest wake (VREF at ``ss_cold``, 37.9 ns), too close to
+the 10 ns of ``idle_wake_margin``.
+
+The fixed phase time-out of 4096 words was shorter than one delay sweep at a dwell of 64, so a
+healthy eye ended in the fail state after 8232 cycles. Each phase's limit is now the larger of
+TIMEOUT and 64 x (settle + dwell + 4) + wake words. The 4 rather than 2 covers the delay walk of up
+to 63 words and the eye search's 32.
+
+The model's eye is wider than the VREF range, so the search's failing-edge branches never ran in
+the bench. A case with a narrowed eye (a larger least overdrive and an offset written into a copy of
+the tt parameters) now runs them. A code at an edge passes some 16-word windows and fails others,
+so the bench checks the found edges against a band of at most 2 codes and each probe of the
+search exactly.
+
+Verilator's ``-Wall`` reported six findings (a synchronous and an asynchronous use of one net in
+the assertion block, two empty counter pins, four unused signals). They were removed by
+restructuring, and the logic bench now fails on any lint finding.
+
 Logic flow
 ----------
 
