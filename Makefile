@@ -38,6 +38,11 @@ plots:
 	$(PYTHON) -m sigla.plots bathtub build/sim/tt/model/model_params.txt doc/bathtub_tt.png --work build/plots/tt
 	$(PYTHON) -m sigla.plots training build/sim/tt/model/model_params.txt doc/training_tt.png --work build/plots/tt
 
+# model/params from the blocks bench under signoff, which simulates the drawn strobe_rx
+.PHONY: params
+params:
+	for corner in tt ss_hot ss_cold ff_cold ff_hot; do $(PYTHON) -m sigla.model signoff-params --corner $$corner || exit 1; done
+
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/strobe_rx.py
 

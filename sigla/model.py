@@ -6,9 +6,11 @@ import json
 import math
 import os
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy
@@ -157,6 +159,18 @@ def step_tables(dq_file, strobe_file, vdd):
     if not scalars["strobe_low_v"] < -0.5 * vdd:
         raise ModelError("the parked strobe pair is not p low, n high")
     return scalars, {name: tables[name].tolist() for name in STEP_TABLES}
+
+
+def netlist_source(figures):
+    """The netlist the block figures came from, by strobe_rx_extracted (1 for an extraction)."""
+    if "strobe_rx_extracted" not in figures:
+        raise ModelError("the blocks printed no strobe_rx_extracted, so the netlist is unknown")
+    extracted = figures["strobe_rx_extracted"]
+    if extracted == 1:
+        return "extracted strobe_rx and the other blocks' schematics"
+    if extracted == 0:
+        return "schematic"
+    raise ModelError(f"strobe_rx_extracted = {extracted!r} is neither 0 nor 1")
 
 
 def header_lines(corner, command, source):
@@ -327,7 +341,8 @@ def run(folder, figures, rate=RATE):
     folder.mkdir(parents=True, exist_ok=True)
     corner = spice.corner_name()
     params = folder / "model_params.txt"
-    make_params(params, folder / "steps", figures, corner, "sigla.model.run in the blocks bench", "schematic", rate)
+    make_params(params, folder / "steps", figures, corner, "sigla.model.run in the blocks bench",
+                netlist_source(figures), rate)
     _written[folder.resolve()] = params
 
     sources = HARNESS_SOURCES + sorted(str(path.relative_to(spice.ROOT)) for path in (spice.ROOT / "rtl").glob("*.sv"))
@@ -409,11 +424,67 @@ def lane_comparison(folder, figures, record, rate=RATE):
     }
 
 
+# committed parameters from the signoff bench
+
+SIGNOFF_CONFIG = "signoff/sigla.toml"
+SIGNOFF_TIMEOUT = 3 * 3600
+
+
+def signoff_run_folder(out, corner):
+    return pathlib.Path(out) / "spec" / "blocks" / corner
+
+
+def bench_completed(stdout, corner):
+    """Whether signoff's summary of the blocks run at the corner lists figures, not a fault."""
+    prefix = f"blocks {corner}: "
+    lines = [line[len(prefix):] for line in stdout.splitlines() if line.startswith(prefix)]
+    if len(lines) != 1:
+        raise ModelError(f"signoff printed {len(lines)} summaries of the blocks run at {corner}, not one")
+    return re.match(r"\w+=\S+(,|$)", lines[0]) is not None
+
+
+def adopt_params(folder, corner, target, started, stdout):
+    """The run's model parameters under a header that names the command and the netlist."""
+    if not bench_completed(stdout, corner):
+        raise ModelError(f"the blocks bench failed at {corner}, see {folder / 'command.log'}")
+    log = folder / "command.log"
+    source = folder / "model" / "model_params.txt"
+    for path in (log, source):
+        if not path.exists() or path.stat().st_mtime < started:
+            raise ModelError(f"the blocks run at {corner} left no fresh {path.name} in {folder}")
+    netlist = netlist_source(spice.parse_figures(log.read_text()))
+    read_params(source)
+    command = f"python3 -m sigla.model signoff-params --corner {corner}"
+    header = header_lines(corner, command, netlist)
+    header.insert(1, f"# It keeps the model_params.txt of `signoff sim {SIGNOFF_CONFIG} blocks --corner {corner}`.")
+    body = [line for line in source.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    pathlib.Path(target).write_text("\n".join(header + body) + "\n")
+    read_params(target)
+    return netlist
+
+
+def signoff_params(corner):
+    """Run the blocks bench under signoff, which simulates the drawn strobe_rx, and keep its parameters
+    as model/params/CORNER.txt. Rows that fail at the corner do not stop it, a failed bench does."""
+    out = spice.ROOT / "build" / "signoff" / f"params_{corner}"
+    command = ["signoff", "sim", SIGNOFF_CONFIG, "blocks", "--corner", corner, "--out", str(out)]
+    started = time.time()
+    done = subprocess.run(command, cwd=spice.ROOT, capture_output=True, text=True, timeout=SIGNOFF_TIMEOUT)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    (out.parent / f"params_{corner}.log").write_text(done.stdout + done.stderr)
+    target = spice.ROOT / "model" / "params" / f"{corner}.txt"
+    netlist = adopt_params(signoff_run_folder(out, corner), corner, target, started, done.stdout)
+    print(f"wrote {target.relative_to(spice.ROOT)} from the {netlist}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sigla.model")
-    parser.add_argument("command", choices=["params"])
+    parser.add_argument("command", choices=["params", "signoff-params"])
     parser.add_argument("--corner", required=True)
     args = parser.parse_args(argv)
+    if args.command == "signoff-params":
+        return signoff_params(args.corner)
 
     from sigla import bench
 
@@ -426,7 +497,7 @@ def main(argv=None):
     target = spice.ROOT / "model" / "params" / f"{args.corner}.txt"
     target.parent.mkdir(parents=True, exist_ok=True)
     make_params(target, folder / "steps", figures, args.corner,
-                f"python3 -m sigla.model params --corner {args.corner}", "schematic")
+                f"python3 -m sigla.model params --corner {args.corner}", netlist_source(figures))
     print(f"wrote {target.relative_to(spice.ROOT)}")
     return 0
 
