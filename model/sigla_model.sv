@@ -70,6 +70,7 @@ module sigla_model (
   real last_edge_ps;
   real scan_ps;
   bit strobe_high;
+  bit pair_high;
   real dqs_time[$];
   bit dqs_rising[$];
   bit slicer_q[2][DQ];
@@ -87,9 +88,10 @@ module sigla_model (
   localparam real NEVER_PS = 1.0e30;
   real en_on_ps;
   real en_off_ps;
-  bit en_before;
   int wake_violations;
-  real wake_margin_ps;
+  bit preamble_pending;
+  real shortest_wait_ps;
+  int waits_measured;
   longint cycle;
   longint strobe_start_cycle;
   bit strobe_before;
@@ -137,14 +139,16 @@ module sigla_model (
     random_state = 32'h2545f491;
     started_lines = 0;
     strobe_high = 0;
+    pair_high = 0;
     even_decided = 0;
     even_held = 0;
     reading = 0;
     en_on_ps = NEVER_PS;
     en_off_ps = NEVER_PS;
-    en_before = 0;
     wake_violations = 0;
-    wake_margin_ps = NEVER_PS;
+    preamble_pending = 0;
+    shortest_wait_ps = NEVER_PS;
+    waits_measured = 0;
     cycle = 0;
     strobe_start_cycle = -1;
     strobe_before = 0;
@@ -232,42 +236,66 @@ module sigla_model (
   // strobe_rx: thresholds at +-hysteresis/2 on the pair, scanned up to the pushed bits. The scan
   // steps SCAN_PS and looks again at every picosecond of a step that crosses, so a runt shorter
   // than a step is not seen.
-  function automatic void scan_strobe();
-    real half_v;
-    real threshold;
+  function automatic real crossing_ps(real from_ps, real threshold, bit rising);
     real previous_v;
     real now;
     real fine_ps;
-    bit crossed;
+    fine_ps = from_ps;
+    previous_v = strobe_differential(fine_ps);
+    now = strobe_differential(fine_ps + 1.0);
+    while (rising ? now <= threshold : now >= threshold) begin
+      fine_ps += 1.0;
+      previous_v = now;
+      now = strobe_differential(fine_ps + 1.0);
+    end
+    return fine_ps + (threshold - previous_v) / (now - previous_v);
+  endfunction
+
+  function automatic void push_dqs(real t_ps, bit rising);
+    strobe_high = rising;
+    dqs_time.push_back(t_ps + clock_delay_ps(rising));
+    dqs_rising.push_back(rising);
+  endfunction
+
+  // Until strobe_rx has woken its output stays low, so a pair edge in that time is lost. Once awake
+  // the output follows the pair, and a pair already high gives a late rising edge at the wake time.
+  function automatic void scan_strobe();
+    real half_v;
+    real threshold;
+    real now;
+    real edge_ps;
+    real awake_ps;
     half_v = hysteresis_mv[hyst_code] * 0.5e-3;
+    awake_ps = en_on_ps + strobe_wake_ps;
     while (scan_ps + SCAN_PS < strobe_line.horizon()) begin
       if (!rx_en) begin
-        if (strobe_high) begin
-          strobe_high = 0;
-          dqs_time.push_back(scan_ps + clock_delay_ps(1'b0));
-          dqs_rising.push_back(1'b0);
-        end
+        pair_high = 0;
+        if (strobe_high) push_dqs(scan_ps, 1'b0);
         scan_ps += SCAN_PS;
         continue;
       end
-      threshold = strobe_high ? -half_v : half_v;
+
+      // pair crossing, awake or not
+      threshold = pair_high ? -half_v : half_v;
       now = strobe_differential(scan_ps + SCAN_PS);
-      crossed = strobe_high ? now < threshold : now > threshold;
-      // a pair that toggles before strobe_rx has woken gives no edge the slicers can trust
-      if (crossed && !receiver_valid(scan_ps + SCAN_PS, strobe_wake_ps)) begin
-        wake_violations++;
-      end else if (crossed) begin
-        fine_ps = scan_ps;
-        previous_v = strobe_differential(fine_ps);
-        now = strobe_differential(fine_ps + 1.0);
-        while (strobe_high ? now >= threshold : now <= threshold) begin
-          fine_ps += 1.0;
-          previous_v = now;
-          now = strobe_differential(fine_ps + 1.0);
+      if (pair_high ? now < threshold : now > threshold) begin
+        edge_ps = crossing_ps(scan_ps, threshold, !pair_high);
+        pair_high = !pair_high;
+        if (preamble_pending) begin
+          preamble_pending = 0;
+          waits_measured++;
+          if (edge_ps - en_on_ps < shortest_wait_ps) shortest_wait_ps = edge_ps - en_on_ps;
         end
-        strobe_high = !strobe_high;
-        dqs_time.push_back(fine_ps + (threshold - previous_v) / (now - previous_v) + clock_delay_ps(strobe_high));
-        dqs_rising.push_back(strobe_high);
+        if (edge_ps >= awake_ps && edge_ps < en_off_ps)
+          push_dqs(edge_ps, pair_high);
+        else
+          wake_violations++;
+      end
+
+      // output catching up with the pair at the wake time
+      if (strobe_high != pair_high && scan_ps + SCAN_PS >= awake_ps && scan_ps < en_off_ps) begin
+        push_dqs(scan_ps > awake_ps ? scan_ps : awake_ps, pair_high);
+        wake_violations++;
       end
       scan_ps += SCAN_PS;
     end
@@ -322,24 +350,26 @@ module sigla_model (
     end
   endfunction
 
+  // en reaches strobe_rx and vref_dac as the sequencer's state changes, whereas the serialiser
+  // takes strobe_run and the data at the next clk_ser edge.
+  always @(posedge rx_en) begin
+    en_on_ps = $realtime;
+    en_off_ps = NEVER_PS;
+  end
+
+  always @(negedge rx_en) en_off_ps = $realtime;
+
   // transmit: slot k of this edge's data leaves one clk_ser period later plus k UI
   always @(posedge clk_ser) begin
     real now_ps;
     now_ps = $realtime;
     if ($isunknown({ser_data, strobe_run, dq_park, rx_en, vref_code, delay_code, hyst_code}))
       $fatal(1, "sigla_model: unknown input at %0t", $time);
-    if (rx_en && !en_before) begin
-      en_on_ps = now_ps;
-      en_off_ps = NEVER_PS;
-    end else if (!rx_en && en_before) begin
-      en_off_ps = now_ps;
-    end
-    en_before = rx_en;
 
-    // a new strobe burst: its first pair opens the memory core's framing
+    // a new strobe burst: its first pair opens the memory core's framing, and its first pair edge
+    // ends the wait since en rose
     if (strobe_run && !strobe_before) begin
-      if (rx_en && now_ps - en_on_ps - slowest_wake_ps < wake_margin_ps)
-        wake_margin_ps = now_ps - en_on_ps - slowest_wake_ps;
+      preamble_pending = rx_en;
       strobe_start_cycle = cycle;
       pair_bits.delete();
       pair_time.delete();

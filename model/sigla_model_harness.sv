@@ -17,6 +17,7 @@ module sigla_model_harness;
   localparam int USER_WORDS = 64;
   localparam int IDLE_WORDS = 32;
   localparam int AFTER_WORDS = 128;
+  localparam int IDLE_PHASES = 8;
   localparam int IDLE_STATE = 9;
   localparam int NO_WORD = 1000000;
 
@@ -168,6 +169,43 @@ module sigla_model_harness;
     return -1;
   endfunction
 
+  // One idle entry, a stay of IDLE_WORDS and phase clk_ser cycles, and the exit; words are compared
+  // from checked_from to the end. exit_words is NO_WORD when no word after the exit matches.
+  task automatic idle_round_trip(input int phase, input int word_lag, input int checked_from,
+                                 input logic [15:0] codes, input logic [15:0] latency, output int exit_words,
+                                 output int errors, output int compared, output int changed, output int cycles_in);
+    logic [15:0] codes_after, latency_after;
+    int exit_clock, first_good;
+    apb_write(CTRL, 16'h0006);
+    cycles_in = 0;
+    while (logic_top.sequencer.state != IDLE_STATE && cycles_in < WAIT_LIMIT_CYCLES) begin
+      @(posedge clk_ser);
+      cycles_in++;
+    end
+    repeat (2 * IDLE_WORDS + phase) @(posedge clk_ser);
+    apb_write(CTRL, 16'h0002);
+    exit_clock = word_clock;
+    repeat (2 * AFTER_WORDS) @(posedge clk_ser);
+    apb_read(CODES, codes_after);
+    apb_read(LATENCY, latency_after);
+    changed = (codes_after[5:0] != codes[5:0]) + (codes_after[13:8] != codes[13:8]) + (codes_after[14] != codes[14])
+              + (latency_after[3:0] != latency[3:0]);
+
+    first_good = NO_WORD;
+    errors = 0;
+    compared = 0;
+    if (word_lag >= 0) begin
+      for (int clock = word_clock - 1; clock > exit_clock && word_good(clock, word_lag); clock--)
+        first_good = clock;
+      for (int clock = checked_from; clock < word_clock; clock++)
+        if (sent.exists(clock - word_lag)) begin
+          compared++;
+          if (!word_good(clock, word_lag)) errors++;
+        end
+    end
+    exit_words = first_good == NO_WORD ? NO_WORD : first_good - exit_clock;
+  endtask
+
   // APB, driven between clock edges
   task automatic apb_write(input logic [5:0] address, input logic [15:0] data);
     @(negedge clk_ser);
@@ -302,53 +340,49 @@ module sigla_model_harness;
     $display("model_margin_early_ps = %0d", early_ps);
     $display("train_margin_ps = %0d", early_ps < late_ps ? early_ps : late_ps);
 
-    // Idle with user words: entry, a stay, exit. The exit time runs from the write that clears
-    // the request to the first received word that matches the one sent at the trained latency.
-    // Every word sent from USER_WORDS/2 before entry to the end is compared, the last before
-    // idle and the first after it included.
+    // Idle round trips with user words, the exit requested at IDLE_PHASES instants a clk_ser cycle
+    // apart. The exit time runs from the write that clears the request to the first received word
+    // that matches the one sent at the trained latency, and the worst is kept. Every word sent from
+    // USER_WORDS/2 before the first entry to the end is compared, the last before each idle and the
+    // first after it included.
     begin
-      logic [15:0] codes_after, latency_after;
-      int entry_clock, exit_clock, first_good, word_lag, idle_errors, compared, cycles_in;
+      int word_lag, checked_from, idle_errors, compared, codes_changed, worst_exit, entry_cycles;
+      model.shortest_wait_ps = model.NEVER_PS;
+      model.waits_measured = 0;
       apb_write(CTRL, 16'h0002);
       repeat (2 * USER_WORDS) @(posedge clk_ser);
       word_lag = word_latency(word_clock - USER_WORDS / 2, word_clock);
-      entry_clock = word_clock;
-      apb_write(CTRL, 16'h0006);
-      cycles_in = 0;
-      while (logic_top.sequencer.state != IDLE_STATE && cycles_in < WAIT_LIMIT_CYCLES) begin
-        @(posedge clk_ser);
-        cycles_in++;
-      end
-      repeat (2 * IDLE_WORDS) @(posedge clk_ser);
-      apb_write(CTRL, 16'h0002);
-      exit_clock = word_clock;
-      repeat (2 * AFTER_WORDS) @(posedge clk_ser);
-      apb_read(CODES, codes_after);
-      apb_read(LATENCY, latency_after);
-
-      first_good = NO_WORD;
+      checked_from = word_clock - USER_WORDS / 2;
       idle_errors = 0;
       compared = 0;
-      if (word_lag >= 0) begin
-        for (int clock = word_clock - 1; clock > exit_clock && word_good(clock, word_lag); clock--)
-          first_good = clock;
-        for (int clock = entry_clock - USER_WORDS / 2; clock < word_clock; clock++)
-          if (sent.exists(clock - word_lag)) begin
-            compared++;
-            if (!word_good(clock, word_lag)) idle_errors++;
-          end
+      codes_changed = 0;
+      worst_exit = 0;
+      entry_cycles = 0;
+      for (int phase = 0; phase < IDLE_PHASES; phase++) begin
+        int exit_words, errors, words_compared, changed, cycles_in;
+        idle_round_trip(phase, word_lag, checked_from, codes, latency, exit_words, errors, words_compared, changed,
+                        cycles_in);
+        $display("model_idle_exit_phase%0d = %0d", phase, exit_words);
+        checked_from = word_clock;
+        idle_errors += errors;
+        compared += words_compared;
+        codes_changed += changed;
+        if (exit_words > worst_exit) worst_exit = exit_words;
+        if (cycles_in > entry_cycles) entry_cycles = cycles_in;
       end
       $display("model_user_word_latency = %0d", word_lag);
-      $display("model_idle_entry_cycles = %0d", cycles_in);
+      $display("model_idle_entry_cycles = %0d", entry_cycles);
       $display("model_idle_words_compared = %0d", compared);
       $display("model_idle_word_errors = %0d", word_lag < 0 ? NO_WORD : idle_errors);
       // a word lost on the way in or out fails the whole exit
-      $display("idle_exit_word_clocks = %0d",
-               first_good == NO_WORD || idle_errors != 0 ? NO_WORD : first_good - exit_clock);
-      $display("idle_codes_changed = %0d", (codes_after[5:0] != codes[5:0]) + (codes_after[13:8] != codes[13:8])
-               + (codes_after[14] != codes[14]) + (latency_after[3:0] != latency[3:0]));
+      $display("idle_exit_word_clocks = %0d", idle_errors != 0 || word_lag < 0 ? NO_WORD : worst_exit);
+      $display("idle_codes_changed = %0d", codes_changed);
       $display("model_wake_violations = %0d", model.wake_violations);
-      $display("model_wake_margin_ns = %0.3f", model.wake_margin_ps * 1e-3);
+      // no wait measured on every exit leaves the figure out, which fails the bench
+      if (model.waits_measured == IDLE_PHASES) begin
+        $display("model_idle_wait_ns = %0.3f", model.shortest_wait_ps * 1e-3);
+        $display("idle_wake_margin_ns = %0.3f", (model.shortest_wait_ps - model.slowest_wake_ps) * 1e-3);
+      end
     end
     $finish;
   end

@@ -334,6 +334,27 @@ def stretch_eye(binary, folder, params, vref_code, gain=2.0, bits=1024):
     return height * 1e3, width / ui
 
 
+HARNESS_FIGURES = ["train_timeouts", "model_errors", "model_bits", "train_margin_ps", "model_vref_code",
+                   "model_delay_code", "model_slip", "model_latency_ui", "model_trained", "model_train_words",
+                   "model_margin_early_ps", "model_margin_late_ps", "model_logic_word_errors", "idle_exit_word_clocks",
+                   "idle_codes_changed", "model_idle_word_errors", "model_idle_words_compared",
+                   "model_user_word_latency", "model_wake_violations", "idle_wake_margin_ns"]
+
+
+def harness_figures(printed, scalars):
+    """The harness figures that the bench reports; a missing or non-finite one, a short run, or a wake
+    margin that is not the exit's wait less the slower wake time in scalars, fails."""
+    for name in HARNESS_FIGURES + ["model_idle_wait_ns"]:
+        measure.figure(printed, name, "model harness")
+    if printed["model_bits"] < 100000:
+        raise ModelError(f"the model compared {printed['model_bits']:.0f} bits, fewer than 100000")
+    margin = printed["model_idle_wait_ns"] - max(scalars["strobe_wake_ns"], scalars["vref_wake_ns"])
+    if abs(printed["idle_wake_margin_ns"] - margin) > 0.01:
+        raise ModelError(f"the harness printed idle_wake_margin_ns = {printed['idle_wake_margin_ns']:g}, "
+                         f"its wait less the slower wake time is {margin:g}")
+    return {name: printed[name] for name in HARNESS_FIGURES}
+
+
 def run(folder, figures, rate=RATE):
     """Model figures at the corner and bit rate: parameters, bring-up through the real logic, PRBS7
     and margin."""
@@ -352,17 +373,8 @@ def run(folder, figures, rate=RATE):
         probe_build = pool.submit(build, PROBE_SOURCES, "sigla_channel_probe", build_folder("probe"))
         harness, channel = harness_build.result(), probe_build.result()
 
-    figures_out = simulate(harness, [f"+model_params={params}"], folder, "harness.log")
-    needed = ["train_timeouts", "model_errors", "model_bits", "train_margin_ps", "model_vref_code", "model_delay_code",
-              "model_slip", "model_latency_ui", "model_trained", "model_train_words", "model_margin_early_ps",
-              "model_margin_late_ps", "model_logic_word_errors", "idle_exit_word_clocks", "idle_codes_changed",
-              "model_idle_word_errors", "model_idle_words_compared", "model_user_word_latency", "model_wake_violations",
-              "model_wake_margin_ns"]
-    for name in needed:
-        measure.figure(figures_out, name, "model harness")
-    if figures_out["model_bits"] < 100000:
-        raise ModelError(f"the model compared {figures_out['model_bits']:.0f} bits, fewer than 100000")
-    result = {name: figures_out[name] for name in needed}
+    printed = simulate(harness, [f"+model_params={params}"], folder, "harness.log")
+    result = harness_figures(printed, read_params(params)[0])
     height, width = stretch_eye(channel, folder / "stretch", params, int(result["model_vref_code"]))
     result["model_eye_height_2x_mv"] = height
     result["model_eye_width_2x_ui"] = width
@@ -453,6 +465,8 @@ def adopt_params(folder, corner, target, started, stdout):
         if not path.exists() or path.stat().st_mtime < started:
             raise ModelError(f"the blocks run at {corner} left no fresh {path.name} in {folder}")
     netlist = netlist_source(spice.parse_figures(log.read_text()))
+    if netlist == "schematic":
+        raise ModelError(f"the blocks run at {corner} simulated the schematic strobe_rx, not its extraction")
     read_params(source)
     command = f"python3 -m sigla.model signoff-params --corner {corner}"
     header = header_lines(corner, command, netlist)

@@ -240,13 +240,160 @@ def test_lane_at_another_rate_fails(tmp_path, monkeypatch, model_rate, lane_rate
         model.lane_comparison(tmp_path, block_figures(), lane_record_at(lane_rate), model_rate)
 
 
-def test_harness_refuses_params_of_another_rate(tmp_path, monkeypatch):
-    # built at 2.4 Gb/s, the model stops at the first clk_ser period that is not 8 UI of its parameters
-    fake_steps(monkeypatch)
-    params = params_at(tmp_path, 2.0e9)
+@pytest.fixture(scope="module")
+def harness():
     sources = model.HARNESS_SOURCES + sorted(str(path.relative_to(spice.ROOT)) for path in (spice.ROOT / "rtl").glob("*.sv"))
-    harness = model.build(sources, "sigla_model_harness", spice.ROOT / "build" / "model_harness_test_2g4",
-                          {"UI_PS": model.ui_ps(2.4e9)})
+    return model.build(sources, "sigla_model_harness", spice.ROOT / "build" / "model_harness_test_2g0",
+                       {"UI_PS": model.ui_ps(2.0e9)})
+
+
+def test_harness_refuses_params_of_another_rate(harness, tmp_path, monkeypatch):
+    # built at 2 Gb/s, the model stops at the first clk_ser period that is not 8 UI of its parameters
+    fake_steps(monkeypatch)
+    params = params_at(tmp_path, 2.4e9)
     with pytest.raises(model.ModelError):
         model.simulate(harness, [f"+model_params={params}"], tmp_path, "harness.log")
-    assert "clk_ser period differs from 4000.0 ps" in (tmp_path / "harness.log").read_text()
+    assert "clk_ser period differs from 3333.3 ps" in (tmp_path / "harness.log").read_text()
+
+
+# idle exit against the wake times, on the committed tt parameters
+
+TT = spice.ROOT / "model" / "params" / "tt.txt"
+NO_WORD = 1000000
+
+
+def with_wake(tmp_path, name, value):
+    lines = [f"{name} {value}" if line.startswith(f"{name} ") else line for line in TT.read_text().splitlines()]
+    path = tmp_path / f"{name}_{value}.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def idle_run(harness, params, folder):
+    printed = model.simulate(harness, [f"+model_params={params}"], folder, "harness.log")
+    return model.harness_figures(printed, model.read_params(params)[0]), printed
+
+
+def test_idle_exit_keeps_every_word(harness, tmp_path):
+    scalars = model.read_params(TT)[0]
+    figures, printed = idle_run(harness, TT, tmp_path)
+    assert figures["model_trained"] == 1
+    assert figures["model_idle_word_errors"] == 0
+    assert figures["model_wake_violations"] == 0
+    assert figures["idle_codes_changed"] == 0
+    assert 8 < figures["idle_exit_word_clocks"] <= 64
+    assert figures["idle_exit_word_clocks"] == max(printed[f"model_idle_exit_phase{phase}"] for phase in range(8))
+    slower = max(scalars["strobe_wake_ns"], scalars["vref_wake_ns"])
+    assert figures["idle_wake_margin_ns"] == pytest.approx(printed["model_idle_wait_ns"] - slower, abs=2e-3)
+    assert figures["idle_wake_margin_ns"] >= 10
+
+
+@pytest.mark.parametrize("name", ["strobe_wake_ns", "vref_wake_ns"])
+def test_wake_longer_than_the_wait_loses_words(harness, tmp_path, name):
+    params = with_wake(tmp_path, name, 150)
+    figures, printed = idle_run(harness, params, tmp_path)
+    assert figures["idle_wake_margin_ns"] == pytest.approx(printed["model_idle_wait_ns"] - 150, abs=2e-3)
+    assert figures["idle_wake_margin_ns"] < 0
+    assert figures["model_idle_word_errors"] > 0
+    assert figures["idle_exit_word_clocks"] == NO_WORD
+    assert figures["model_wake_violations"] > 0
+
+
+# harness figures
+
+def printed_figures(**changes):
+    printed = {name: 0.0 for name in model.HARNESS_FIGURES}
+    printed.update(model_bits=131072.0, model_trained=1.0, model_idle_wait_ns=72.0, idle_wake_margin_ns=35.0)
+    printed.update(changes)
+    return printed
+
+
+@pytest.mark.parametrize("strobe, vref", [(21.0, 37.0), (37.0, 21.0)])
+def test_wake_margin_is_the_wait_less_the_slower_wake(strobe, vref):
+    scalars = {"strobe_wake_ns": strobe, "vref_wake_ns": vref}
+    assert model.harness_figures(printed_figures(), scalars)["idle_wake_margin_ns"] == 35.0
+    for wrong in (51.0, -35.0, 17.5, 70.0):
+        with pytest.raises(model.ModelError, match="wake"):
+            model.harness_figures(printed_figures(idle_wake_margin_ns=wrong), scalars)
+
+
+def test_missing_or_garbled_harness_figure_fails():
+    scalars = {"strobe_wake_ns": 21.0, "vref_wake_ns": 37.0}
+    for name in ("idle_wake_margin_ns", "model_idle_wait_ns", "idle_exit_word_clocks"):
+        printed = printed_figures()
+        del printed[name]
+        with pytest.raises(measure.MeasureError, match=name):
+            model.harness_figures(printed, scalars)
+    with pytest.raises(measure.MeasureError):
+        model.harness_figures(printed_figures(idle_wake_margin_ns=float("nan")), scalars)
+    with pytest.raises(model.ModelError, match="fewer"):
+        model.harness_figures(printed_figures(model_bits=4096.0), scalars)
+
+
+# the netlist in the header
+
+def test_netlist_source_follows_the_extraction_flag():
+    assert model.netlist_source({"strobe_rx_extracted": 1.0}) == "extracted strobe_rx and the other blocks' schematics"
+    assert model.netlist_source({"strobe_rx_extracted": 0.0}) == "schematic"
+    with pytest.raises(model.ModelError, match="strobe_rx_extracted"):
+        model.netlist_source({})
+    with pytest.raises(model.ModelError, match="neither"):
+        model.netlist_source({"strobe_rx_extracted": 0.5})
+
+
+def test_run_header_names_the_extraction(tmp_path, monkeypatch):
+    fake_steps(monkeypatch)
+    figures = dict(block_figures(), strobe_rx_extracted=1.0)
+    path = tmp_path / "model_params.txt"
+    model.make_params(path, tmp_path / "steps", figures, "tt", "a test", model.netlist_source(figures))
+    assert path.read_text().startswith("# Generated by `a test` from the extracted strobe_rx and the other blocks' "
+                                       "schematics at corner tt")
+
+
+# parameters kept from a signoff run
+
+SUMMARY = "blocks ss_cold: reset_sync_ok=1, vref_code00_mv=353.1, strobe_rx_extracted=1 and 402 more\n"
+
+
+def signoff_run(tmp_path, extracted=1, params=RAMP):
+    folder = model.signoff_run_folder(tmp_path / "out", "ss_cold")
+    (folder / "model").mkdir(parents=True)
+    (folder / "command.log").write_text(f"vref_code00_mv = 353.1\nstrobe_rx_extracted = {extracted}\n")
+    (folder / "model" / "model_params.txt").write_text(params.read_text())
+    return folder
+
+
+def test_bench_summary_with_figures_is_a_completed_run():
+    assert model.bench_completed("signoff 1\n" + SUMMARY + "row x, pass: 1\n", "ss_cold")
+    fault = "blocks ss_cold: the command of bench blocks exited with 1: flag raised; see build/x/command.log\n"
+    assert not model.bench_completed(fault, "ss_cold")
+    with pytest.raises(model.ModelError, match="not one"):
+        model.bench_completed(SUMMARY, "tt")
+    with pytest.raises(model.ModelError, match="not one"):
+        model.bench_completed(SUMMARY + SUMMARY, "ss_cold")
+
+
+def test_adopted_params_name_command_and_netlist(tmp_path):
+    folder = signoff_run(tmp_path)
+    target = tmp_path / "ss_cold.txt"
+    assert model.adopt_params(folder, "ss_cold", target, 0.0, SUMMARY).startswith("extracted strobe_rx")
+    lines = target.read_text().splitlines()
+    assert lines[0].startswith("# Generated by `python3 -m sigla.model signoff-params --corner ss_cold` from the "
+                               "extracted strobe_rx and the other blocks' schematics at corner ss_cold on ")
+    assert lines[1] == "# It keeps the model_params.txt of `signoff sim signoff/sigla.toml blocks --corner ss_cold`."
+    assert model.read_params(target) == model.read_params(RAMP)
+
+
+def test_adopting_a_failed_stale_or_schematic_run_fails(tmp_path):
+    target = tmp_path / "ss_cold.txt"
+    fault = "blocks ss_cold: the command of bench blocks exited with 1: flag raised; see x\n"
+    with pytest.raises(model.ModelError, match="failed"):
+        model.adopt_params(signoff_run(tmp_path / "fault"), "ss_cold", target, 0.0, fault)
+    with pytest.raises(model.ModelError, match="fresh"):
+        model.adopt_params(signoff_run(tmp_path / "stale"), "ss_cold", target, 4e9, SUMMARY)
+    with pytest.raises(model.ModelError, match="schematic"):
+        model.adopt_params(signoff_run(tmp_path / "schematic", extracted=0), "ss_cold", target, 0.0, SUMMARY)
+    with pytest.raises(model.ModelError, match="garbled"):
+        model.adopt_params(signoff_run(tmp_path / "garbled", params=CASES / "model_params_garbled.txt"), "ss_cold",
+                           target, 0.0, SUMMARY)
+    assert not target.exists()
