@@ -6,9 +6,11 @@ import json
 import math
 import os
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy
@@ -157,6 +159,18 @@ def step_tables(dq_file, strobe_file, vdd):
     if not scalars["strobe_low_v"] < -0.5 * vdd:
         raise ModelError("the parked strobe pair is not p low, n high")
     return scalars, {name: tables[name].tolist() for name in STEP_TABLES}
+
+
+def netlist_source(figures):
+    """The netlist the block figures came from, by strobe_rx_extracted (1 for an extraction)."""
+    if "strobe_rx_extracted" not in figures:
+        raise ModelError("the blocks printed no strobe_rx_extracted, so the netlist is unknown")
+    extracted = figures["strobe_rx_extracted"]
+    if extracted == 1:
+        return "extracted strobe_rx and the other blocks' schematics"
+    if extracted == 0:
+        return "schematic"
+    raise ModelError(f"strobe_rx_extracted = {extracted!r} is neither 0 nor 1")
 
 
 def header_lines(corner, command, source):
@@ -320,6 +334,27 @@ def stretch_eye(binary, folder, params, vref_code, gain=2.0, bits=1024):
     return height * 1e3, width / ui
 
 
+HARNESS_FIGURES = ["train_timeouts", "model_errors", "model_bits", "train_margin_ps", "model_vref_code",
+                   "model_delay_code", "model_slip", "model_latency_ui", "model_trained", "model_train_words",
+                   "model_margin_early_ps", "model_margin_late_ps", "model_logic_word_errors", "idle_exit_word_clocks",
+                   "idle_codes_changed", "model_idle_word_errors", "model_idle_words_compared",
+                   "model_user_word_latency", "model_wake_violations", "idle_wake_margin_ns"]
+
+
+def harness_figures(printed, scalars):
+    """The harness figures that the bench reports; a missing or non-finite one, a short run, or a wake
+    margin that is not the exit's wait less the slower wake time in scalars, fails."""
+    for name in HARNESS_FIGURES + ["model_idle_wait_ns"]:
+        measure.figure(printed, name, "model harness")
+    if printed["model_bits"] < 100000:
+        raise ModelError(f"the model compared {printed['model_bits']:.0f} bits, fewer than 100000")
+    margin = printed["model_idle_wait_ns"] - max(scalars["strobe_wake_ns"], scalars["vref_wake_ns"])
+    if abs(printed["idle_wake_margin_ns"] - margin) > 0.01:
+        raise ModelError(f"the harness printed idle_wake_margin_ns = {printed['idle_wake_margin_ns']:g}, "
+                         f"its wait less the slower wake time is {margin:g}")
+    return {name: printed[name] for name in HARNESS_FIGURES}
+
+
 def run(folder, figures, rate=RATE):
     """Model figures at the corner and bit rate: parameters, bring-up through the real logic, PRBS7
     and margin."""
@@ -327,7 +362,8 @@ def run(folder, figures, rate=RATE):
     folder.mkdir(parents=True, exist_ok=True)
     corner = spice.corner_name()
     params = folder / "model_params.txt"
-    make_params(params, folder / "steps", figures, corner, "sigla.model.run in the blocks bench", "schematic", rate)
+    make_params(params, folder / "steps", figures, corner, "sigla.model.run in the blocks bench",
+                netlist_source(figures), rate)
     _written[folder.resolve()] = params
 
     sources = HARNESS_SOURCES + sorted(str(path.relative_to(spice.ROOT)) for path in (spice.ROOT / "rtl").glob("*.sv"))
@@ -337,17 +373,8 @@ def run(folder, figures, rate=RATE):
         probe_build = pool.submit(build, PROBE_SOURCES, "sigla_channel_probe", build_folder("probe"))
         harness, channel = harness_build.result(), probe_build.result()
 
-    figures_out = simulate(harness, [f"+model_params={params}"], folder, "harness.log")
-    needed = ["train_timeouts", "model_errors", "model_bits", "train_margin_ps", "model_vref_code", "model_delay_code",
-              "model_slip", "model_latency_ui", "model_trained", "model_train_words", "model_margin_early_ps",
-              "model_margin_late_ps", "model_logic_word_errors", "idle_exit_word_clocks", "idle_codes_changed",
-              "model_idle_word_errors", "model_idle_words_compared", "model_user_word_latency", "model_wake_violations",
-              "model_wake_margin_ns"]
-    for name in needed:
-        measure.figure(figures_out, name, "model harness")
-    if figures_out["model_bits"] < 100000:
-        raise ModelError(f"the model compared {figures_out['model_bits']:.0f} bits, fewer than 100000")
-    result = {name: figures_out[name] for name in needed}
+    printed = simulate(harness, [f"+model_params={params}"], folder, "harness.log")
+    result = harness_figures(printed, read_params(params)[0])
     height, width = stretch_eye(channel, folder / "stretch", params, int(result["model_vref_code"]))
     result["model_eye_height_2x_mv"] = height
     result["model_eye_width_2x_ui"] = width
@@ -409,11 +436,69 @@ def lane_comparison(folder, figures, record, rate=RATE):
     }
 
 
+# committed parameters from the signoff bench
+
+SIGNOFF_CONFIG = "signoff/sigla.toml"
+SIGNOFF_TIMEOUT = 3 * 3600
+
+
+def signoff_run_folder(out, corner):
+    return pathlib.Path(out) / "spec" / "blocks" / corner
+
+
+def bench_completed(stdout, corner):
+    """Whether signoff's summary of the blocks run at the corner lists figures, not a fault."""
+    prefix = f"blocks {corner}: "
+    lines = [line[len(prefix):] for line in stdout.splitlines() if line.startswith(prefix)]
+    if len(lines) != 1:
+        raise ModelError(f"signoff printed {len(lines)} summaries of the blocks run at {corner}, not one")
+    return re.match(r"\w+=\S+(,|$)", lines[0]) is not None
+
+
+def adopt_params(folder, corner, target, started, stdout):
+    """The run's model parameters under a header that names the command and the netlist."""
+    if not bench_completed(stdout, corner):
+        raise ModelError(f"the blocks bench failed at {corner}, see {folder / 'command.log'}")
+    log = folder / "command.log"
+    source = folder / "model" / "model_params.txt"
+    for path in (log, source):
+        if not path.exists() or path.stat().st_mtime < started:
+            raise ModelError(f"the blocks run at {corner} left no fresh {path.name} in {folder}")
+    netlist = netlist_source(spice.parse_figures(log.read_text()))
+    if netlist == "schematic":
+        raise ModelError(f"the blocks run at {corner} simulated the schematic strobe_rx, not its extraction")
+    read_params(source)
+    command = f"python3 -m sigla.model signoff-params --corner {corner}"
+    header = header_lines(corner, command, netlist)
+    header.insert(1, f"# It keeps the model_params.txt of `signoff sim {SIGNOFF_CONFIG} blocks --corner {corner}`.")
+    body = [line for line in source.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    pathlib.Path(target).write_text("\n".join(header + body) + "\n")
+    read_params(target)
+    return netlist
+
+
+def signoff_params(corner):
+    """Run the blocks bench under signoff, which simulates the drawn strobe_rx, and keep its parameters
+    as model/params/CORNER.txt. Rows that fail at the corner do not stop it, a failed bench does."""
+    out = spice.ROOT / "build" / "signoff" / f"params_{corner}"
+    command = ["signoff", "sim", SIGNOFF_CONFIG, "blocks", "--corner", corner, "--out", str(out)]
+    started = time.time()
+    done = subprocess.run(command, cwd=spice.ROOT, capture_output=True, text=True, timeout=SIGNOFF_TIMEOUT)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    (out.parent / f"params_{corner}.log").write_text(done.stdout + done.stderr)
+    target = spice.ROOT / "model" / "params" / f"{corner}.txt"
+    netlist = adopt_params(signoff_run_folder(out, corner), corner, target, started, done.stdout)
+    print(f"wrote {target.relative_to(spice.ROOT)} from the {netlist}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sigla.model")
-    parser.add_argument("command", choices=["params"])
+    parser.add_argument("command", choices=["params", "signoff-params"])
     parser.add_argument("--corner", required=True)
     args = parser.parse_args(argv)
+    if args.command == "signoff-params":
+        return signoff_params(args.corner)
 
     from sigla import bench
 
@@ -426,7 +511,7 @@ def main(argv=None):
     target = spice.ROOT / "model" / "params" / f"{args.corner}.txt"
     target.parent.mkdir(parents=True, exist_ok=True)
     make_params(target, folder / "steps", figures, args.corner,
-                f"python3 -m sigla.model params --corner {args.corner}", "schematic")
+                f"python3 -m sigla.model params --corner {args.corner}", netlist_source(figures))
     print(f"wrote {target.relative_to(spice.ROOT)}")
     return 0
 
