@@ -169,21 +169,48 @@ def lint_findings(text):
     return [line for line in text.splitlines() if LINT_FINDING.match(line)]
 
 
-def cross_checks(results):
-    """One UI more latency must flip the slip of the same corner."""
-    failures = []
+def sampling_shift_ui(delays, ui_ps, reference_code, late_code):
+    """Whole UI by which the late case samples earlier than the reference, from the delay table.
+
+    A shift that lies near half a UI is not decided, so it raises."""
+    shift = (delays[reference_code] - delays[late_code]) / ui_ps
+    if abs(shift - round(shift)) > 0.35:
+        raise LogError(f"the late eye samples {shift:.2f} UI from the reference, too near half a UI to decide")
+    return round(shift)
+
+
+def cross_checks(results, delays, ui_ps):
+    """One UI more latency must come out of the framing: the slip flips unless training chose an
+    eye a whole odd number of UI away, and the bit lag moves by exactly what slip and eye imply."""
     reference, late = results.get("tt"), results.get("late_ui")
-    if reference and late:
-        slips = reference["figures"].get("slip"), late["figures"].get("slip")
-        if None in slips or slips[0] == slips[1]:
-            failures.append(f"late_ui: slip {slips[1]} against {slips[0]} at tt, it must flip")
+    if not (reference and late):
+        return []
+    names = ("slip", "delay_code", "bit_lag")
+    values = [tuple(case["figures"].get(name) for name in names) for case in (reference, late)]
+    (slip, code, lag), (late_slip, late_code, late_lag) = values
+    if None in (slip, code, lag, late_slip, late_code, late_lag):
+        return [f"late_ui: the tt or late_ui log lacks one of {', '.join(names)}"]
+    try:
+        shift = sampling_shift_ui(delays, ui_ps, code, late_code)
+    except (LogError, IndexError) as error:
+        return [f"late_ui: {error}"]
+
+    flipped = slip != late_slip
+    failures = []
+    if flipped != (shift % 2 == 0):
+        failures.append(f"late_ui: slip {late_slip} against {slip} at tt with the eye {shift} UI earlier, "
+                        f"it must {'flip' if shift % 2 == 0 else 'stay'}")
+    allowed = (shift, shift + 2) if flipped else (shift + 1,)
+    if late_lag - lag not in allowed:
+        failures.append(f"late_ui: bit lag {late_lag} against {lag} at tt, expected a change of "
+                        f"{' or '.join(map(str, allowed))}")
     return failures
 
 
-def summary(results, expected, broken):
+def summary(results, expected, broken, checks=()):
     """failures, cases; a missing or broken case counts as a failure."""
     failures = sum(result["failures"] for result in results.values())
-    failures += len(cross_checks(results))
+    failures += len(checks)
     failures += len([name for name in expected if name not in results])
     return failures, len(results) - len(broken)
 
@@ -342,9 +369,14 @@ def main(argv=None):
             for check in results[name]["failed"]:
                 print(f"{name}: {check} failed", file=sys.stderr)
 
-    for message in cross_checks(results):
+    try:
+        reference = (params / "tt.txt").read_text()
+        messages = cross_checks(results, delay_table(reference), parameter(reference, "ui_ps"))
+    except (OSError, LogError) as error:
+        messages = [f"late_ui: {error}"]
+    for message in messages:
         print(message, file=sys.stderr)
-    failures, count = summary(results, expected, broken)
+    failures, count = summary(results, expected, broken, messages)
     failures += 1 if findings is None else findings
     for name in CORNERS:
         figures = results.get(name, {}).get("figures", {})

@@ -76,22 +76,45 @@ def test_cut_shift_needs_maps_table_and_a_failing_code():
         logic.cut_shift_ps((1 << 64) - 1, logic.delay_table(table))
 
 
-def result(failures, slip=None):
-    figures = {} if slip is None else {"slip": slip}
+def result(failures, slip=None, code=None, lag=None):
+    figures = {name: value for name, value in (("slip", slip), ("delay_code", code), ("bit_lag", lag))
+               if value is not None}
     return {"checks": 4, "failures": failures, "failed": [], "figures": figures}
+
+
+# a delay table of 10 ps a code and a 100 ps UI, so ten codes are one UI
+DELAYS = [1000.0 + 10.0 * code for code in range(64)]
 
 
 def test_summary_counts_failures_and_missing_cases():
     results = {"tt": result(0, 0), "late_ui": result(2, 1), "eye_closed": result(1)}
     assert logic.summary(results, ["tt", "late_ui", "eye_closed", "stuck_low"], []) == (4, 3)
     assert logic.summary(results, ["tt", "late_ui", "eye_closed"], ["eye_closed"]) == (3, 2)
+    assert logic.summary(results, ["tt", "late_ui", "eye_closed"], [], ["a cross-check"]) == (4, 3)
 
 
-def test_late_eye_must_flip_the_slip():
-    assert logic.cross_checks({"tt": result(0, 0), "late_ui": result(0, 1)}) == []
-    assert logic.cross_checks({"tt": result(0, 1), "late_ui": result(0, 0)}) == []
-    assert len(logic.cross_checks({"tt": result(0, 1), "late_ui": result(0, 1)})) == 1
-    assert len(logic.cross_checks({"tt": result(0, 0), "late_ui": result(0)})) == 1
+def test_late_eye_at_the_same_code_must_flip_the_slip():
+    assert logic.cross_checks({"tt": result(0, 0, 30, 44), "late_ui": result(0, 1, 30, 44)}, DELAYS, 100.0) == []
+    assert logic.cross_checks({"tt": result(0, 1, 30, 44), "late_ui": result(0, 0, 30, 46)}, DELAYS, 100.0) == []
+    assert len(logic.cross_checks({"tt": result(0, 1, 30, 44), "late_ui": result(0, 1, 30, 44)}, DELAYS, 100.0)) == 2
+    assert len(logic.cross_checks({"tt": result(0, 0, 30, 44), "late_ui": result(0, None, 30, 44)}, DELAYS, 100.0)) == 1
+
+
+def test_late_eye_one_ui_earlier_keeps_the_slip():
+    # training picked the eye one UI earlier (code 38 to 28), so the lag grows by two bits unslipped
+    assert logic.cross_checks({"tt": result(0, 1, 38, 44), "late_ui": result(0, 1, 28, 46)}, DELAYS, 100.0) == []
+    assert len(logic.cross_checks({"tt": result(0, 1, 38, 44), "late_ui": result(0, 0, 28, 46)}, DELAYS, 100.0)) == 2
+    assert len(logic.cross_checks({"tt": result(0, 1, 38, 44), "late_ui": result(0, 1, 28, 44)}, DELAYS, 100.0)) == 1
+    # one UI later rather than earlier gives no lag change, so the sign of the shift counts
+    assert len(logic.cross_checks({"tt": result(0, 1, 28, 44), "late_ui": result(0, 1, 38, 46)}, DELAYS, 100.0)) == 1
+
+
+def test_late_eye_near_half_a_ui_is_undecided():
+    assert len(logic.cross_checks({"tt": result(0, 1, 30, 44), "late_ui": result(0, 1, 25, 46)}, DELAYS, 100.0)) == 1
+    with pytest.raises(logic.LogError):
+        logic.sampling_shift_ui(DELAYS, 100.0, 30, 25)
+    assert logic.sampling_shift_ui(DELAYS, 100.0, 38, 28) == 1
+    assert logic.sampling_shift_ui(DELAYS, 100.0, 28, 38) == -1
 
 
 def test_every_case_is_listed():
