@@ -640,9 +640,9 @@ the falling and rising insertion delays rather than the unsigned duty-cycle erro
 Every DQ line of the model started at the same instant, although the code gives each a skew of
 4 ps a DQ across the byte. Verilator 5.046 drops a function call inside a constructor argument, so
 ``new(..., first_slot_ps + skew_ps(dq) + ...)`` took no skew; a 25-line file shows it. The origin
-is now worked out into a variable before ``new()``. With the skew the typical corner trains to
-delay code 16 and keeps 200 ps of margin (harness on the parameters in ``model/params``), where it
-trained to 17 with 208 ps before.
+is now worked out into a variable before ``new()``. With the skew the typical corner trained to
+delay code 16 and kept 200 ps of margin (harness on the parameters of the schematic receiver then
+in ``model/params``), where it trained to 17 with 208 ps before.
 
 At 2.4 Gb/s the model first stopped after 5 us with a clock period that differed from its
 parameters. A UI of 416.666667 ps is off Verilator's 1 fs grid, so each ``clk_ser`` period (8 UI)
@@ -678,6 +678,29 @@ were lost and the first good word came 19 word clocks after the exit request. Th
 ``settle_words`` (64 ns) covers the measured wake times, and the idle rows hold only while it does.
 The VREF wake time is measured with the byte's load on ``vref`` (16 slicer reference inputs and
 80 fF of route), where it was first measured with two slicer inputs.
+
+The idle-exit figure could not fail, because it is set by the logic's own count (the wait, the
+preamble and the receive latency) whatever the wake times, and fails only when a word is lost.
+The model did hold ``strobe_rx`` and VREF invalid after ``en``, but it sampled ``en`` one
+``clk_ser`` period late and printed the wait only as far as ``strobe_run``. The first preamble edge
+reaches ``strobe_rx`` about 8 ns after ``strobe_run``, and the first slicer decision about 2.5 ns
+after that, so a 70 ns VREF wake against a printed wait of 64 ns met no decision before it had
+woken and lost nothing. From 71 ns words were lost, but no case ran there. The model now takes
+``en`` at the sequencer's state change, and until its wake ``strobe_rx``'s output stays low and
+drops the pair's edges, while slicer decisions against an unwoken VREF are random. The wait is
+measured from ``en`` to the first pair edge at ``strobe_rx``'s input, on idle exits at eight
+request phases, and ``blocks`` prints it less the slower wake time as ``idle_wake_margin_ns``
+(46.7 ns at tt, model on the parameters of ``signoff sim signoff/sigla.toml blocks --corner tt``).
+A test with a 150 ns wake on either block sees lost words and a negative margin.
+
+The committed parameters of the logic bench came from the receiver's schematic while every signoff
+run simulates its extraction, and their header said "schematic" whatever the run used. The header
+now names the netlist that the run simulated, and ``make params`` writes the files from the
+``blocks`` bench under ``signoff sim``, so from the extraction. On those files the typical corner
+trains to delay code 48 with an eye of codes 34 to 63, and the logic bench's late-UI case chose
+the eye one UI earlier (code 14). Its cross-check had assumed that the same eye is found and that
+the slip must flip, so it failed although every word arrived. The check now works out from the
+delay table how many UI the chosen eye moved and asks for the slip and bit lag that follow.
 
 Sign-off configuration
 ----------------------
