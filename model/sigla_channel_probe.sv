@@ -1,4 +1,5 @@
-// Slicer input of the model's DQ channel for given victim and aggressor bits, written on a time grid
+// Slicer input of the model's DQ channel for given victim and aggressor bits, written on a time grid,
+// and optionally the slicer clock instants that the model's strobe path gives
 `timescale 1ps / 1fs
 
 module sigla_channel_probe;
@@ -7,6 +8,8 @@ module sigla_channel_probe;
   bit_line victim;
   bit_line left;
   bit_line right;
+  bit_line strobe;
+  bit_line strobe_aggressor;
 
   function automatic bit_line read_stream(int fd, string path, string kind, real ui_ps);
     real origin_ps;
@@ -23,6 +26,8 @@ module sigla_channel_probe;
       "victim": begin rise_id = DQ_RISE; fall_id = DQ_FALL; end
       "left": begin rise_id = XTALK_A1; fall_id = -1; end
       "right": begin rise_id = XTALK_A2; fall_id = -1; end
+      "strobe": begin rise_id = STROBE_RISE; fall_id = STROBE_FALL; end
+      "strobe_aggressor": begin rise_id = XTALK_A3; fall_id = -1; end
       default: $fatal(1, "%s: unknown stream %s", path, kind);
     endcase
     line = new(count + 8, origin_ps, ui_ps, rise_id, fall_id, gain, initial_level != 0);
@@ -35,11 +40,54 @@ module sigla_channel_probe;
     return line;
   endfunction
 
+  function automatic real strobe_differential(real t_ps);
+    real level;
+    level = need("strobe_low_v") + strobe.value(t_ps);
+    if (strobe_aggressor != null) level += strobe_aggressor.value(t_ps);
+    return level;
+  endfunction
+
+  // strobe_rx thresholds at +-hysteresis/2 on the pair, from the parked state (p low), on a 1 ps
+  // grid; each crossing goes out as "time rising" at the slicer clock pin, rising 1 for dqs_d.
+  function automatic int write_clocks(int out, real start_ps, real stop_ps, int delay_code, int hysteresis_code);
+    real half_v;
+    real threshold;
+    real previous_v;
+    real now_v;
+    real t;
+    bit high;
+    int count;
+    half_v = 0.5 * receiver_hysteresis_v(hysteresis_code);
+    high = 0;
+    count = 0;
+    t = start_ps;
+    previous_v = strobe_differential(t);
+    while (t + 1.0 <= stop_ps) begin
+      now_v = strobe_differential(t + 1.0);
+      threshold = high ? -half_v : half_v;
+      if (high ? now_v < threshold : now_v > threshold) begin
+        high = !high;
+        $fwrite(out, "%.4f %0d\n", t + (threshold - previous_v) / (now_v - previous_v)
+                + receiver_clock_delay_ps(high, delay_code), high);
+        count++;
+      end
+      previous_v = now_v;
+      t += 1.0;
+    end
+    return count;
+  endfunction
+
   initial begin
     string params;
     string stimulus;
     string wave;
     string kind;
+    string word;
+    string clocks;
+    bit want_clocks;
+    int vref_code;
+    int delay_code;
+    int hysteresis_code;
     int fd;
     int out;
     real start_ps;
@@ -53,6 +101,8 @@ module sigla_channel_probe;
     if (!$value$plusargs("model_params=%s", params)) $fatal(1, "+model_params=PATH is required");
     if (!$value$plusargs("stimulus=%s", stimulus)) $fatal(1, "+stimulus=PATH is required");
     if (!$value$plusargs("wave=%s", wave)) $fatal(1, "+wave=PATH is required");
+    want_clocks = $value$plusargs("clocks=%s", clocks);
+    vref_code = -1;
     load(params);
     ui_ps = need("ui_ps");
 
@@ -60,16 +110,26 @@ module sigla_channel_probe;
     if (fd == 0) $fatal(1, "cannot open %s", stimulus);
     if ($fscanf(fd, " probe %f %f %f", start_ps, stop_ps, step_ps_probe) != 3 || step_ps_probe <= 0.0)
       $fatal(1, "%s: garbled probe line", stimulus);
-    while ($fscanf(fd, " stream %s", kind) == 1) begin
+    while ($fscanf(fd, " %s", word) == 1) begin
+      if (word == "receiver") begin
+        if ($fscanf(fd, " %d %d %d", vref_code, delay_code, hysteresis_code) != 3)
+          $fatal(1, "%s: garbled receiver line", stimulus);
+        continue;
+      end
+      if (word != "stream" || $fscanf(fd, " %s", kind) != 1) $fatal(1, "%s: garbled line at %s", stimulus, word);
       case (kind)
         "victim": victim = read_stream(fd, stimulus, kind, ui_ps);
         "left": left = read_stream(fd, stimulus, kind, ui_ps);
         "right": right = read_stream(fd, stimulus, kind, ui_ps);
+        "strobe": strobe = read_stream(fd, stimulus, kind, ui_ps);
+        "strobe_aggressor": strobe_aggressor = read_stream(fd, stimulus, kind, ui_ps);
         default: $fatal(1, "%s: unknown stream %s", stimulus, kind);
       endcase
     end
     $fclose(fd);
     if (victim == null) $fatal(1, "%s: no victim stream", stimulus);
+    if (want_clocks && (strobe == null || vref_code < 0))
+      $fatal(1, "%s: clock instants need a strobe stream and a receiver line", stimulus);
 
     out = $fopen(wave, "w");
     if (out == 0) $fatal(1, "cannot write %s", wave);
@@ -85,6 +145,14 @@ module sigla_channel_probe;
     end
     $fclose(out);
     $display("probe_points = %0d", points);
+
+    if (want_clocks) begin
+      out = $fopen(clocks, "w");
+      if (out == 0) $fatal(1, "cannot write %s", clocks);
+      $display("probe_clocks = %0d", write_clocks(out, start_ps, stop_ps, delay_code, hysteresis_code));
+      $display("probe_threshold_v = %.7f", slicer_threshold_v(vref_code));
+      $fclose(out);
+    end
     $finish;
   end
 

@@ -189,4 +189,35 @@ package sigla_model_pkg;
     endfunction
   endclass
 
+  // receive path at the codes, as the lane and the plots read it
+
+  // strobe_rx hysteresis at its code, 3 being the top one
+  function automatic real receiver_hysteresis_v(int code);
+    case (code)
+      0: return need("strobe_hysteresis_code0_mv") * 1e-3;
+      1: return need("strobe_hysteresis_code1_mv") * 1e-3;
+      2: return need("strobe_hysteresis_code2_mv") * 1e-3;
+      3: return need("strobe_hysteresis_top_mv") * 1e-3;
+      default: $fatal(1, "model parameters: no hysteresis code %0d", code);
+    endcase
+    return 0.0;
+  endfunction
+
+  // slicer threshold: the VREF table at the code less the byte's droop, plus the slicer offset
+  function automatic real slicer_threshold_v(int code);
+    if (code < 0 || code >= CODES) $fatal(1, "model parameters: no VREF code %0d", code);
+    return vref_mv[code] * 1e-3 - need("vref_droop_mv") * 1e-3 + need("slicer_offset_mv") * 1e-3;
+  endfunction
+
+  // From a strobe_rx threshold crossing to the slicer clock pin, as the byte model clocks its
+  // slicers. The falling edge keeps the tables' difference at code 0 and adds the receiver's
+  // duty-cycle error.
+  function automatic real receiver_clock_delay_ps(bit rising, int code);
+    real delay;
+    if (code < 0 || code >= CODES) $fatal(1, "model parameters: no delay code %0d", code);
+    delay = need("strobe_rx_delay_ps") + delay_ps[code];
+    if (!rising) delay += need("strobe_rx_dcd_ps") + need("delay_fall_insertion_ps") - need("delay_insertion_ps");
+    return delay;
+  endfunction
+
 endpackage

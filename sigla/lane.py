@@ -16,6 +16,9 @@ RESET_RELEASE = 2.3e-9
 AGGRESSOR_SEEDS = {"aggressor1": 0x1234, "aggressor2": 0x2B5D, "aggressor3": 0x6C01}
 AGGRESSOR_EDGE = 40e-12
 
+# the deck ties strobe_rx's hysteresis pins high, its top code
+HYSTERESIS_CODE = 3
+
 # Output slot of each serialiser input: the bit in slot k of a word leaves k UI after the word's first.
 # d0..d7 -> slot, from the 8:1 bench of tx_serial8.
 SLOT_OF_INPUT = (0, 1, 2, 3, 4, 5, 6, 7)
@@ -204,12 +207,23 @@ def run(folder, blocks, rate, edges, trained=None, standins=()):
                     "soa_warnings": soa_warnings((lane_folder / "run.log").read_text()),
                     "slicer_stress_v": slicer_stress(lane_folder / "stress.txt", vectors, stressed)})
     record = json.loads((lane_folder / "lane.json").read_text())
-    record.update({"vref_code": vref, "delay_code": delay, "corner": spice.corner_name(),
+    record.update({"vref_code": vref, "delay_code": delay, "hysteresis_code": HYSTERESIS_CODE,
+                   "corner": spice.corner_name(), "strobe_first_rise_s": strobe_start(record, strobe_edges, bit0_pad),
                    "aggressors": [{"name": name, "seed": seed, "first_edge_s": float(boundary),
                                    "edge_s": AGGRESSOR_EDGE, "count": count}
                                   for name, seed in AGGRESSOR_SEEDS.items()]})
     (lane_folder / "lane.json").write_text(json.dumps(record))
     return figures
+
+
+def strobe_start(record, strobe_edges, bit0_pad):
+    """First rising strobe edge at the driver input, in the lane run's time.
+
+    The clock run places it against serial bit 0 at the pads, where the strobe and DQ drivers are
+    alike with like loads, so the same lead holds at their inputs. Serial position 0 starts slip
+    UI ahead of bit 0 of the record."""
+    position0 = record["bit0_serial_s"] - record["slip"] * record["ui"]
+    return float(position0 + strobe_edges[0] - bit0_pad)
 
 
 def stress_probes():
@@ -262,6 +276,12 @@ def analyse(lane_folder, bits, slip, launch, ui, vdd):
     compared, errors, framed_off = measure.framed_errors(positions[inside], slicers[inside], values[inside],
                                                          bits, slip, SKIP_BITS, bits.size - slip)
 
+    # sampling margin of the compared decisions, against VREF as the slicer sees it
+    filed, _, window = measure.framed_window(positions[inside], slicers[inside], slip, SKIP_BITS, bits.size - slip)
+    data_crossings, _ = measure.crossings(time, wave["dq"] - wave["vref"], 0.0)
+    margin_edges, margin_slicers = decided[inside][window], slicers[inside][window]
+    margin_even, margin_odd, margin = measure.sampling_margin(margin_edges, margin_slicers, data_crossings)
+
     # latency from the word-clock edge that launches a word to the capture of its first bit
     held = positions[inside] - slip
     firsts = (held >= SKIP_BITS) & (numpy.mod(held, WORD_BITS) == 0)
@@ -291,9 +311,14 @@ def analyse(lane_folder, bits, slip, launch, ui, vdd):
         "energy_pj_per_bit": per_bit * 1e12,
         "vref_mv": vref_level * 1e3,
         "strobe_swing_mv": swing * 1e3,
+        "sampling_margin_ps": margin * 1e12,
+        "sampling_margin_even_ps": margin_even * 1e12,
+        "sampling_margin_odd_ps": margin_odd * 1e12,
     }
     record = {**figures, "bits_compared": compared, "ui": ui, "bits": bits.tolist(), "slip": slip,
               "bit0_serial_s": bit0_serial, "eye_start_bit": SKIP_BITS, "first_bit": start,
-              "sent": stream[SKIP_BITS:].tolist(), "vref_v": vref_level}
+              "sent": stream[SKIP_BITS:].tolist(), "vref_v": vref_level,
+              "margin_bits": filed[window].tolist(), "margin_slicers": margin_slicers.tolist(),
+              "margin_edges_s": margin_edges.tolist()}
     (lane_folder / "lane.json").write_text(json.dumps(record))
     return figures

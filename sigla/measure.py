@@ -123,15 +123,56 @@ def framed_errors(positions, slicers, values, sent, slip, first, last):
         raise MeasureError("bits sent must be 0 or 1 and the slip 0 or 1")
     if not 0 <= first < last <= sent.size:
         raise MeasureError("comparison window outside the bits sent")
+    filed, off, window = framed_window(positions, slicers, slip, first, last)
+    compared = int(numpy.count_nonzero(window))
+    errors = int(numpy.count_nonzero(values[window] != sent[filed[window]]))
+    return compared, errors, int(numpy.count_nonzero(off[window]))
+
+
+def framed_window(positions, slicers, slip, first, last):
+    """The bit each decision is filed as, whether it is framed off, and whether it lies in [first, last)."""
+    positions = numpy.asarray(positions, dtype=int)
+    slicers = numpy.asarray(slicers, dtype=int)
     held = positions - slip
     off = numpy.mod(held - slicers, 2)
     filed = held - off
     window = (filed >= first) & (filed < last)
     if numpy.unique(filed[window]).size != filed[window].size:
         raise MeasureError("two decisions filed as the same bit")
-    compared = int(numpy.count_nonzero(window))
-    errors = int(numpy.count_nonzero(values[window] != sent[filed[window]]))
-    return compared, errors, int(numpy.count_nonzero(off[window]))
+    return filed, off, window
+
+
+def nearest_crossing(edges, crossings):
+    """Time from each clock edge to the nearest data crossing, before or after it."""
+    edges = numpy.asarray(edges, dtype=float)
+    crossings = numpy.asarray(crossings, dtype=float)
+    if edges.ndim != 1 or crossings.ndim != 1 or edges.size == 0 or crossings.size == 0:
+        raise MeasureError("a margin needs clock edges and data crossings")
+    if not (numpy.all(numpy.isfinite(edges)) and numpy.all(numpy.isfinite(crossings))):
+        raise MeasureError("clock edges and data crossings must be finite")
+    if numpy.any(numpy.diff(crossings) < 0):
+        raise MeasureError("data crossings must be in time order")
+    index = numpy.searchsorted(crossings, edges)
+    before = crossings[numpy.clip(index - 1, 0, crossings.size - 1)]
+    after = crossings[numpy.clip(index, 0, crossings.size - 1)]
+    return numpy.minimum(numpy.abs(edges - before), numpy.abs(after - edges))
+
+
+def sampling_margin(edges, slicers, crossings):
+    """Smallest time from a clock edge to the nearest data crossing, for the even slicer (0), the
+    odd one (1) and the worse of the two. Both slicers must have edges."""
+    edges = numpy.asarray(edges, dtype=float)
+    slicers = numpy.asarray(slicers, dtype=int)
+    if edges.shape != slicers.shape or not numpy.all(numpy.isin(slicers, (0, 1))):
+        raise MeasureError("one slicer, 0 or 1, for each clock edge")
+    margins = nearest_crossing(edges, crossings)
+    worst = []
+    for slicer in (0, 1):
+        own = margins[slicers == slicer]
+        if own.size == 0:
+            raise MeasureError(f"no edge of the {('even', 'odd')[slicer]} slicer")
+        worst.append(float(own.min()))
+    return worst[0], worst[1], min(worst)
 
 
 def serial_start(time, signal, stream, ui, threshold, earliest, spread=64):

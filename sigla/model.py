@@ -373,8 +373,79 @@ def lane_streams(record):
     return streams
 
 
+def lane_strobe_streams(record, stop):
+    """The strobe pair toggling every UI from its first rising edge, and its aggressor, as the lane ran them."""
+    ui = float(record["ui"])
+    first = float(record["strobe_first_rise_s"])
+    count = int(math.ceil((stop - first) / ui)) + 1
+    if count < 4:
+        raise ModelError("the lane record's strobe starts after the run ends")
+    streams = [("strobe", first, 1.0, 0, numpy.arange(count) % 2 == 0)]
+    aggressor = [entry for entry in record["aggressors"] if entry["name"] == "aggressor3"]
+    if len(aggressor) != 1:
+        raise ModelError("the lane record has no single aggressor3")
+    levels = measure.prbs(15, int(aggressor[0]["count"]), seed=int(aggressor[0]["seed"]))
+    streams.append(("strobe_aggressor", float(aggressor[0]["first_edge_s"]), 1.0, levels[0], levels))
+    return streams
+
+
+def receive_probe(binary, folder, params, streams, receiver, stop, tag):
+    """Slicer input and slicer clock instants of the model for given streams and codes (VREF,
+    delay, hysteresis). Returns time, wave, clock times, their slicer (0 even, 1 odd) and the
+    slicer threshold."""
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f"probe 0 {stop * 1e12:.6f} 1", "receiver " + " ".join(str(int(code)) for code in receiver)]
+    for kind, origin, gain, initial, bits in streams:
+        lines.append(f"stream {kind} {origin * 1e12:.6f} {gain:.6g} {int(initial)} {len(bits)}")
+        lines += [str(int(bit)) for bit in bits]
+    stimulus = folder / f"{tag}_stimulus.txt"
+    wave_file = folder / f"{tag}_wave.txt"
+    clock_file = folder / f"{tag}_clocks.txt"
+    stimulus.write_text("\n".join(lines) + "\n")
+    clock_file.unlink(missing_ok=True)
+    printed = simulate(binary, [f"+model_params={pathlib.Path(params).resolve()}", f"+stimulus={stimulus}",
+                                f"+wave={wave_file}", f"+clocks={clock_file}"], folder, f"{tag}.log")
+    threshold = measure.figure(printed, "probe_threshold_v", "channel probe")
+    wave = numpy.loadtxt(wave_file, ndmin=2)
+    clocks = numpy.loadtxt(clock_file, ndmin=2)
+    if wave.shape[1] != 2 or wave.shape[0] < 2 or clocks.shape[1] != 2:
+        raise ModelError(f"{folder}: garbled probe output")
+    if clocks.shape[0] != measure.figure(printed, "probe_clocks", "channel probe"):
+        raise ModelError(f"{clock_file}: not the clock count that the probe printed")
+    if not numpy.all(numpy.isin(clocks[:, 1], (0, 1))):
+        raise ModelError(f"{clock_file}: an edge is neither rising nor falling")
+    return wave[:, 0] * 1e-12, wave[:, 1], clocks[:, 0] * 1e-12, 1 - clocks[:, 1].astype(int), threshold
+
+
+def matched_decisions(record, times, slicers, best):
+    """The model's clock edges at the bits and slicers that the lane compared.
+
+    best is the model's sampling instant of bit eye_start_bit, and a clock samples the bit whose
+    eye centre is nearest, as in the lane. Every compared decision of the lane must have exactly
+    one edge of the model."""
+    ui, first = float(record["ui"]), int(record["eye_start_bit"])
+    bits = numpy.asarray(record["margin_bits"], dtype=int)
+    lane_slicers = numpy.asarray(record["margin_slicers"], dtype=int)
+    if bits.ndim != 1 or bits.size == 0 or bits.shape != lane_slicers.shape:
+        raise ModelError("the lane record's compared decisions are garbled")
+    sampled = measure.sampled_positions(times, best, first, ui)
+    found = {}
+    for index, key in enumerate(zip(sampled.tolist(), numpy.asarray(slicers).tolist())):
+        if key in found:
+            raise ModelError(f"two model clock edges sample bit {key[0]} on the same slicer")
+        found[key] = index
+    missing = [key for key in zip(bits.tolist(), lane_slicers.tolist()) if key not in found]
+    if missing:
+        raise ModelError(f"the model samples {len(missing)} of the lane's {bits.size} compared decisions "
+                         f"on no edge of the same slicer, the first bit {missing[0][0]}")
+    index = [found[key] for key in zip(bits.tolist(), lane_slicers.tolist())]
+    return numpy.asarray(times)[index], lane_slicers
+
+
 def lane_comparison(folder, figures, record, rate=RATE):
-    """Eye of the model's channel on the lane's own bits and aggressor patterns, and its error against the lane."""
+    """Eye and sampling margin of the model on the lane's own bits, aggressor patterns and codes, and
+    their errors against the lane."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     if isinstance(record, (str, pathlib.Path)):
@@ -392,20 +463,38 @@ def lane_comparison(folder, figures, record, rate=RATE):
     model_ui = read_params(params)[0]["ui_ps"] * 1e-12
     if abs(ui - model_ui) > 1e-15:
         raise ModelError(f"the model ran a {model_ui * 1e12:.3f} ps UI, the lane {ui * 1e12:.3f} ps")
+    for name in ("vref_code", "delay_code", "hysteresis_code", "strobe_first_rise_s", "margin_bits", "margin_slicers",
+                 "sampling_margin_ps"):
+        if name not in record:
+            raise ModelError(f"the lane record has no {name}")
     channel = build(PROBE_SOURCES, "sigla_channel_probe", build_folder("probe"))
 
     bits = numpy.asarray(record["bits"], dtype=int)
     streams = lane_streams(record)
-    start = float(record["bit0_serial_s"]) + int(record["eye_start_bit"]) * ui
+    first = int(record["eye_start_bit"])
+    start = float(record["bit0_serial_s"]) + first * ui
     stop = float(record["bit0_serial_s"]) + (bits.size + 3) * ui
     time, wave = probe(channel, folder, params, streams, 0.0, stop, tag="lane")
-    height, width, _, _ = measure.eye(time, wave, bits[int(record["eye_start_bit"]):], ui, start, float(record["vref_v"]))
+    height, width, _, _ = measure.eye(time, wave, bits[first:], ui, start, float(record["vref_v"]))
     height_mv, width_ui = height * 1e3, width / ui
+
+    # the same bits again with the strobe path, sampled against the model's own threshold
+    receiver = (record["vref_code"], record["delay_code"], record["hysteresis_code"])
+    time, wave, clocks, slicers, threshold = receive_probe(
+        channel, folder, params, streams + lane_strobe_streams(record, stop), receiver, stop, "lane_receive")
+    _, _, best, _ = measure.eye(time, wave, bits[first:], ui, start, threshold)
+    edges, slicers = matched_decisions(record, clocks, slicers, best)
+    data_crossings, _ = measure.crossings(time, wave, threshold)
+    even, odd, margin = measure.sampling_margin(edges, slicers, data_crossings)
     return {
         "model_eye_height_mv": height_mv,
         "model_eye_width_ui": width_ui,
         "model_eye_height_error_pct": error_pct(height_mv, record["eye_height_mv"]),
         "model_eye_width_error_pct": error_pct(width_ui, record["eye_width_ui"]),
+        "model_sampling_margin_ps": margin * 1e12,
+        "model_sampling_margin_even_ps": even * 1e12,
+        "model_sampling_margin_odd_ps": odd * 1e12,
+        "model_margin_error_pct": error_pct(margin * 1e12, record["sampling_margin_ps"]),
     }
 
 

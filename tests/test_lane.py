@@ -1,9 +1,10 @@
 import json
+import pathlib
 
 import numpy
 import pytest
 
-from sigla import lane, measure, spice
+from sigla import lane, measure, model, spice
 
 
 def test_vref_code_nearest_mid_swing():
@@ -60,10 +61,12 @@ def ramp_wave(time, starts, levels, edge):
     return wave
 
 
-def synthetic_lane(folder, slip=0, late=0, flipped=(), closed=False, currents=(1e-3, 0.5e-3, 0.5e-3, 0.3e-3)):
+def synthetic_lane(folder, slip=0, late=0, flipped=(), closed=False, currents=(1e-3, 0.5e-3, 0.5e-3, 0.3e-3),
+                   even_shift=0.0, odd_shift=0.0):
     """An ideal lane written as ngspice's wrdata would: bit p at the slicer from arrival + p UI,
-    the even slicer clocked mid-bit on even positions (late shifts the strobe by whole UI), and
-    each capture holding the decision it took. Returns the launch times of the words."""
+    the even slicer clocked mid-bit on even positions (late shifts the strobe by whole UI, and each
+    phase may be shifted on its own), and each capture holding the decision it took. Returns the
+    launch times of the words."""
     launch = 2e-9 + 4e-9 * numpy.arange(lane.WORDS)
     bits = measure.prbs(7, lane.WORDS * lane.WORD_BITS)
     stream = numpy.concatenate([numpy.zeros(slip, dtype=int), bits])[:bits.size]
@@ -78,13 +81,13 @@ def synthetic_lane(folder, slip=0, late=0, flipped=(), closed=False, currents=(1
     serial = ramp_wave(time, numpy.concatenate([[0.0], starts - 1.5e-9]), numpy.concatenate([[0.0], VDD * stream]),
                        40e-12)
 
-    even_edges = arrival + (numpy.arange(0, stream.size + 6, 2) + late + 0.5) * UI
-    odd_edges = even_edges + UI
+    even_edges = arrival + (numpy.arange(0, stream.size + 6, 2) + late + 0.5) * UI + even_shift
+    odd_edges = even_edges - even_shift + UI + odd_shift
     wave = {name: numpy.zeros_like(time) for name in NAMES}
     wave["dq"], wave["dq_serial"] = dq, serial
     wave["vref"][:] = VDD / 2
     wave["dqs_d"] = numpy.where(numpy.mod(time - even_edges[0], 2 * UI) < UI, VDD, 0.0) * (time > even_edges[0])
-    wave["dqs_d_b"] = numpy.where(wave["dqs_d"] > 0, 0.0, VDD) * (time > odd_edges[0] - UI)
+    wave["dqs_d_b"] = numpy.where(numpy.mod(time - odd_edges[0], 2 * UI) < UI, VDD, 0.0) * (time > odd_edges[0])
     sample = lambda when: stream[numpy.clip(((when - arrival) // UI).astype(int), 0, stream.size - 1)]
     even_values, odd_values = sample(even_edges), sample(odd_edges)
     for index in flipped:
@@ -119,6 +122,30 @@ def test_analyse_clean_lane_known_answers(tmp_path):
     assert figures["strobe_swing_mv"] == pytest.approx(2400, abs=1)
     record = json.loads((tmp_path / "lane.json").read_text())
     assert record["bit0_serial_s"] == pytest.approx(launch[0] + 1.5e-9 + 20e-12, abs=3e-12)
+
+
+def test_analyse_sampling_margin_known_answers(tmp_path):
+    # VREF is crossed 20 ps into each bit, so a mid-bit clock is 230 ps behind the crossing before it.
+    # The clock steps sit on a 2 ps grid and cross vdd/2 up to a picosecond off.
+    bits, launch = synthetic_lane(tmp_path)
+    figures = lane.analyse(tmp_path, bits, 0, launch, UI, VDD)
+    assert figures["sampling_margin_even_ps"] == pytest.approx(230, abs=1.5)
+    assert figures["sampling_margin_odd_ps"] == pytest.approx(230, abs=1.5)
+    # odd clock 60 ps late: 210 ps ahead of the crossing after it
+    bits, launch = synthetic_lane(tmp_path, odd_shift=60e-12)
+    figures = lane.analyse(tmp_path, bits, 0, launch, UI, VDD)
+    assert figures["sampling_margin_odd_ps"] == pytest.approx(210, abs=1.5)
+    assert figures["sampling_margin_even_ps"] == pytest.approx(230, abs=1.5)
+    assert figures["sampling_margin_ps"] == pytest.approx(210, abs=1.5)
+    # even clock 80 ps early: 150 ps behind the crossing before it, and the worse phase
+    bits, launch = synthetic_lane(tmp_path, even_shift=-80e-12, odd_shift=60e-12)
+    figures = lane.analyse(tmp_path, bits, 0, launch, UI, VDD)
+    assert figures["errors"] == 0
+    assert figures["sampling_margin_even_ps"] == pytest.approx(150, abs=1.5)
+    assert figures["sampling_margin_ps"] == pytest.approx(150, abs=1.5)
+    record = json.loads((tmp_path / "lane.json").read_text())
+    assert len(record["margin_bits"]) == len(record["margin_slicers"]) == figures["bits"]
+    assert all(bit % 2 == slicer for bit, slicer in zip(record["margin_bits"], record["margin_slicers"]))
 
 
 def test_analyse_counts_errors_framing_and_a_closed_eye(tmp_path):
@@ -185,3 +212,103 @@ def test_record_keeps_the_bits_sent(tmp_path):
     assert record["bits"] == bits.tolist()
     assert record["bits_compared"] == figures["bits"]
     assert record["slip"] == 1
+
+
+# the model's receive timing on the lane's bits
+
+RAMP = pathlib.Path(__file__).parent / "cases" / "model_params_ramp.txt"
+
+
+@pytest.fixture(scope="module")
+def probe_binary():
+    return model.build(model.PROBE_SOURCES, "sigla_channel_probe", spice.ROOT / "build" / "model_probe_lane_test")
+
+
+def strobe_streams(first, count, aggressor_at=None):
+    aggressor = [0] * count if aggressor_at is None else [0, 1] + [1] * (count - 2)
+    origin = 0.0 if aggressor_at is None else aggressor_at - 500e-12
+    return [("strobe", first, 1.0, 0, [1, 0] * (count // 2)), ("strobe_aggressor", origin, 1.0, 0, aggressor)]
+
+
+def test_model_clock_instants_known_answers(probe_binary, tmp_path):
+    # The ramp pair rises 12 mV/ps from -1.2 V, so it crosses +14 mV (half the top hysteresis)
+    # 101.17 ps after its edge; then strobe_rx 160 ps and code 5 of the table 350 ps. The falling
+    # edge adds the duty-cycle error (4 ps) and the falling table's offset (-10 ps).
+    victim = [("victim", 0.0, 1.0, 0, [0, 1] * 8)]
+    time, wave, clocks, slicers, threshold = model.receive_probe(
+        probe_binary, tmp_path, RAMP, victim + strobe_streams(1000e-12, 8), (31, 5, 3), 4.5e-9, "known")
+    rising = 1000 + 101.1667 + 160 + 350
+    expected = [rising + 1000 * n + offset for n in range(3) for offset in (0, 494)]
+    assert clocks[:6] * 1e12 == pytest.approx(expected, abs=0.01)
+    assert list(slicers[:6]) == [0, 1] * 3
+    assert threshold == pytest.approx(0.5825 - 0.002, abs=1e-6)
+    # hysteresis code 0 (10 mV) crosses at 100.42 ps
+    _, _, clocks, _, _ = model.receive_probe(
+        probe_binary, tmp_path, RAMP, victim + strobe_streams(1000e-12, 8), (31, 5, 0), 4.5e-9, "code0")
+    assert clocks[0] * 1e12 == pytest.approx(1000 + 1.205 / 0.012 + 510, abs=0.01)
+    # an aggressor that rose 50 ps ahead of the edge adds 40 mV less 0.3 mV/ps after its peak, which
+    # pulls the crossing in to 99.06 ps
+    _, _, clocks, _, _ = model.receive_probe(
+        probe_binary, tmp_path, RAMP, victim + strobe_streams(1000e-12, 8, aggressor_at=950e-12), (31, 5, 3),
+        4.5e-9, "aggressor")
+    assert clocks[0] * 1e12 == pytest.approx(1000 + 1.159 / 0.0117 + 510, abs=0.01)
+
+
+def test_model_clocks_need_a_strobe_and_codes(probe_binary, tmp_path):
+    victim = [("victim", 0.0, 1.0, 0, [0, 1] * 8)]
+    with pytest.raises(model.ModelError):
+        model.receive_probe(probe_binary, tmp_path, RAMP, victim, (31, 5, 3), 4.5e-9, "no_strobe")
+    with pytest.raises(model.ModelError):
+        model.receive_probe(probe_binary, tmp_path, RAMP, victim + strobe_streams(1000e-12, 8), (31, 5, 4), 4.5e-9,
+                            "bad_code")
+
+
+def comparison_record():
+    aggressor = {"first_edge_s": 1e-9, "edge_s": 40e-12, "count": 50}
+    return {"ui": 500e-12, "eye_start_bit": 4, "strobe_first_rise_s": 2e-9,
+            "margin_bits": [4, 5, 6, 7], "margin_slicers": [0, 1, 0, 1],
+            "aggressors": [dict(aggressor, name="aggressor3", seed=9)]}
+
+
+def test_model_edges_matched_to_the_lanes_decisions():
+    record = comparison_record()
+    # bit 4 is sampled best at 3 ns; the model's edges 20 ps late, one extra at each end
+    times = 3e-9 + 20e-12 + 500e-12 * numpy.arange(-1, 5)
+    slicers = numpy.array([1, 0, 1, 0, 1, 0])
+    edges, matched = model.matched_decisions(record, times, slicers, 3e-9)
+    assert edges == pytest.approx(times[1:5])
+    assert list(matched) == [0, 1, 0, 1]
+    # the model's phases swapped against the lane's
+    with pytest.raises(model.ModelError, match="4 of the lane's 4"):
+        model.matched_decisions(record, times, 1 - slicers, 3e-9)
+    with pytest.raises(model.ModelError, match="garbled"):
+        model.matched_decisions(dict(record, margin_slicers=[0, 1]), times, slicers, 3e-9)
+
+
+def test_lane_strobe_toggles_from_its_first_edge():
+    streams = {kind: stream for kind, *stream in model.lane_strobe_streams(comparison_record(), 5e-9)}
+    origin, _, initial, levels = streams["strobe"]
+    assert origin == 2e-9 and initial == 0
+    assert list(levels) == [1, 0, 1, 0, 1, 0, 1]
+    assert list(streams["strobe_aggressor"][3]) == list(measure.prbs(15, 50, seed=9))
+    record = comparison_record()
+    record["aggressors"] = []
+    with pytest.raises(model.ModelError, match="aggressor3"):
+        model.lane_strobe_streams(record, 5e-9)
+
+
+def test_comparison_refuses_a_record_without_margins(tmp_path, monkeypatch):
+    monkeypatch.setitem(model._written, (tmp_path / "model").resolve(), RAMP)
+    bits, launch = synthetic_lane(tmp_path)
+    lane.analyse(tmp_path, bits, 0, launch, UI, VDD)
+    record = json.loads((tmp_path / "lane.json").read_text())
+    record.update({"vref_code": 31, "delay_code": 5, "hysteresis_code": 3, "strobe_first_rise_s": 2e-9,
+                   "aggressors": comparison_record()["aggressors"]})
+    for name in ("margin_bits", "strobe_first_rise_s", "sampling_margin_ps"):
+        garbled = dict(record)
+        del garbled[name]
+        with pytest.raises(model.ModelError, match=name):
+            model.lane_comparison(tmp_path / "model", {}, garbled)
+    (tmp_path / "garbled.json").write_text(json.dumps(record)[:-40])
+    with pytest.raises(ValueError):
+        model.lane_comparison(tmp_path / "model", {}, tmp_path / "garbled.json")

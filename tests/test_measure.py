@@ -1,7 +1,12 @@
+import json
+import pathlib
+
 import numpy
 import pytest
 
 from sigla import measure
+
+CASES = pathlib.Path(__file__).parent / "cases"
 
 
 UI = 500e-12
@@ -210,3 +215,46 @@ def test_supply_energy_sign_and_window():
         measure.supply_energy(time, current, 1.2, 5e-9, 11e-9)
     with pytest.raises(measure.MeasureError):
         measure.supply_energy(time, current[:-1], 1.2, 1e-9, 2e-9)
+
+
+# sampling margin
+
+def margin_case():
+    case = json.loads((CASES / "margin_known.json").read_text())
+    time = numpy.array(case["time_ps"]) * 1e-12
+    crossings, _ = measure.crossings(time, numpy.array(case["data_v"]), case["vref_v"])
+    return case, crossings, numpy.array(case["edges_ps"]) * 1e-12, numpy.array(case["slicers"])
+
+
+def test_nearest_crossing_on_either_side():
+    case, crossings, edges, _ = margin_case()
+    assert crossings * 1e12 == pytest.approx([100, 600, 1400], abs=1e-6)
+    assert measure.nearest_crossing(edges, crossings) * 1e12 == pytest.approx([200, 100, 150], abs=1e-6)
+    # edges ahead of the first crossing and past the last
+    assert measure.nearest_crossing([40e-12, 1500e-12], crossings) * 1e12 == pytest.approx([60, 100], abs=1e-6)
+
+
+def test_sampling_margin_picks_the_worse_phase_in_both_orders():
+    case, crossings, edges, slicers = margin_case()
+    even, odd, worst = measure.sampling_margin(edges, slicers, crossings)
+    assert (even * 1e12, odd * 1e12) == pytest.approx((case["even_ps"], case["odd_ps"]), abs=1e-6)
+    assert worst == odd
+    even, odd, worst = measure.sampling_margin(edges, 1 - slicers, crossings)
+    assert (even * 1e12, odd * 1e12) == pytest.approx((case["odd_ps"], case["even_ps"]), abs=1e-6)
+    assert worst == even
+
+
+def test_sampling_margin_rejects_a_missing_phase_or_garbled_input():
+    _, crossings, edges, slicers = margin_case()
+    with pytest.raises(measure.MeasureError, match="odd"):
+        measure.sampling_margin(edges, numpy.zeros_like(slicers), crossings)
+    with pytest.raises(measure.MeasureError):
+        measure.sampling_margin(edges, slicers[:2], crossings)
+    with pytest.raises(measure.MeasureError):
+        measure.sampling_margin(edges, slicers + 1, crossings)
+    with pytest.raises(measure.MeasureError):
+        measure.sampling_margin(edges, slicers, [])
+    with pytest.raises(measure.MeasureError):
+        measure.nearest_crossing([numpy.nan], crossings)
+    with pytest.raises(measure.MeasureError):
+        measure.nearest_crossing(edges, crossings[::-1])
