@@ -312,3 +312,10 @@ def test_comparison_refuses_a_record_without_margins(tmp_path, monkeypatch):
     (tmp_path / "garbled.json").write_text(json.dumps(record)[:-40])
     with pytest.raises(ValueError):
         model.lane_comparison(tmp_path / "model", {}, tmp_path / "garbled.json")
+
+
+def test_strobe_start_from_the_clock_run():
+    # serial position 0 starts one UI (the slip) ahead of bit 0, and the strobe 300 ps ahead of it at the pads
+    record = {"bit0_serial_s": 10e-9, "slip": 1, "ui": 500e-12}
+    assert lane.strobe_start(record, numpy.array([3.2e-9, 4.2e-9]), 3.5e-9) == pytest.approx(9.2e-9)
+    assert lane.strobe_start(dict(record, slip=0), numpy.array([3.9e-9]), 3.5e-9) == pytest.approx(10.4e-9)
