@@ -217,13 +217,21 @@ def run(folder, blocks, rate, edges, trained=None, standins=()):
 
 
 def strobe_start(record, strobe_edges, bit0_pad):
-    """First rising strobe edge at the driver input, in the lane run's time.
+    """First rising strobe edge at the driver input, in the lane run's time, on the grid of the
+    strobe's steady edges.
 
-    The clock run places it against serial bit 0 at the pads, where the strobe and DQ drivers are
-    alike with like loads, so the same lead holds at their inputs. Serial position 0 starts slip
-    UI ahead of bit 0 of the record."""
+    The clock run places the strobe against serial bit 0 at the pads, where the strobe and DQ
+    drivers are alike with like loads, so the same lead holds at their inputs. The first edge
+    leaves from the parked pair about 9 ps behind the later ones (tt), so the median phase of the
+    edges after it is taken. Serial position 0 starts slip UI ahead of bit 0 of the record."""
+    strobe_edges = numpy.asarray(strobe_edges, dtype=float)
+    if strobe_edges.size < 3:
+        raise spice.SimulationError("too few strobe edges in the clock run")
+    period = 2 * record["ui"]
+    count = numpy.arange(1, strobe_edges.size)
+    first = strobe_edges[0] + float(numpy.median(strobe_edges[1:] - strobe_edges[0] - period * count))
     position0 = record["bit0_serial_s"] - record["slip"] * record["ui"]
-    return float(position0 + strobe_edges[0] - bit0_pad)
+    return float(position0 + first - bit0_pad)
 
 
 def stress_probes():

@@ -317,5 +317,11 @@ def test_comparison_refuses_a_record_without_margins(tmp_path, monkeypatch):
 def test_strobe_start_from_the_clock_run():
     # serial position 0 starts one UI (the slip) ahead of bit 0, and the strobe 300 ps ahead of it at the pads
     record = {"bit0_serial_s": 10e-9, "slip": 1, "ui": 500e-12}
-    assert lane.strobe_start(record, numpy.array([3.2e-9, 4.2e-9]), 3.5e-9) == pytest.approx(9.2e-9)
-    assert lane.strobe_start(dict(record, slip=0), numpy.array([3.9e-9]), 3.5e-9) == pytest.approx(10.4e-9)
+    steady = 1e-9 * numpy.arange(6)
+    assert lane.strobe_start(record, 3.2e-9 + steady, 3.5e-9) == pytest.approx(9.2e-9)
+    assert lane.strobe_start(dict(record, slip=0), 3.9e-9 + steady, 3.5e-9) == pytest.approx(10.4e-9)
+    # a first edge 9 ps late is put back on the grid of the later ones
+    late = 3.2e-9 + steady + numpy.where(steady == 0, 9e-12, 0.0)
+    assert lane.strobe_start(record, late, 3.5e-9) == pytest.approx(9.2e-9, abs=1e-15)
+    with pytest.raises(spice.SimulationError):
+        lane.strobe_start(record, late[:2], 3.5e-9)
