@@ -161,12 +161,15 @@ class StoredRuns:
         self.files = {"up": CASES / up, "down": CASES / down}
         self.wake = None
         self.delay = CASES / "strobe_rx_no_delay_run.txt"
+        self.log = CASES / "strobe_rx_delay_recovered.log"
+        self.may_fail = {}
         if folder is not None:
             self.delay = folder / "delay.txt"
-            time, diff, out = square_answer(150e-12, 158e-12)
+            time, diff, out = square_answer(150e-12, 158e-12, edges=12)
             write_columns(self.delay, time, 0.6 + diff / 2, 0.6 - diff / 2, out, numpy.full_like(time, 1.2))
 
-    def __call__(self, deck, tag, params=None):
+    def __call__(self, deck, tag, params=None, may_fail=()):
+        self.may_fail[tag] = may_fail
         if tag == "delay":
             return {"current_ua": 900.0}
         if tag == "wake":
@@ -176,6 +179,8 @@ class StoredRuns:
     def path(self, tag, name):
         if tag == "wake":
             return self.wake
+        if tag == "delay" and name == "run.log":
+            return self.log
         if tag == "delay":
             return self.delay
         return self.files["up" if name.startswith("hyst_up") else "down"]
@@ -198,6 +203,27 @@ def test_measure_on_case_files(tmp_path):
     assert figures["strobe_rx_missed_edges"] == 0
     assert figures["strobe_wake_edges"] == 0
     assert figures["strobe_wake_ns"] == pytest.approx(21.10, abs=0.02)
+    assert runs.may_fail["delay"] == ("singular matrix",)
+
+
+def test_measure_refuses_a_singular_operating_point_that_did_not_recover(tmp_path):
+    runs = StoredRuns(folder=tmp_path)
+    runs.log = CASES / "strobe_rx_delay_singular.log"
+    with pytest.raises(ValueError, match="singular"):
+        strobe_rx.measure(runs)
+
+
+def test_delay_is_taken_after_the_edges_from_the_parked_pair_settle():
+    # the first six edges come 60 ps late, as from the parked pair through the line
+    time, diff, out = square_answer(150e-12, 158e-12, edges=12)
+    late_time, late_diff, late_out = square_answer(210e-12, 218e-12, edges=12)
+    first = 0.2e-9 + 6 * 0.5e-9
+    out = numpy.where(time < first, late_out, out)
+    answers = strobe_rx.edge_delays(time, diff, out, 0.6)
+    steady = strobe_rx.delay_figures(answers, settle=strobe_rx.STEADY_AFTER)
+    early = strobe_rx.delay_figures(answers, settle=2)
+    assert steady["strobe_rx_delay_ps"] == pytest.approx(154.0, abs=1.5)
+    assert early["strobe_rx_delay_ps"] > 170.0
 
 
 def write_columns(path, x, *waves):

@@ -8,7 +8,10 @@ import numpy
 
 from sigla.spice import ROOT, read_wrdata
 
-CELLS = ["strobe_rx"]
+CELLS = ["strobe_rx", "tx_driver", "pad_esd", "interposer"]
+
+# Edges through the line reach their steady delay after about three periods from the parked pair
+STEADY_AFTER = 6
 GDS = ROOT / "build" / "gds" / "strobe_rx.gds"
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
 CODES = 4
@@ -136,11 +139,15 @@ def measure(sim):
         if code == CODES - 1:
             figures["strobe_offset_nominal_mv"] = 1e3 * offset
 
-    delay = sim("benches/strobe_rx_delay.sp", "delay")
+    # The drivers' operating point can meet a singular matrix and recover by gmin stepping
+    delay = sim("benches/strobe_rx_delay.sp", "delay", may_fail=("singular matrix",))
+    log = sim.path("delay", "run.log").read_text()
+    if "singular matrix" in log and "stepping completed" not in log:
+        raise ValueError("strobe_rx delay: the operating point did not recover from a singular matrix")
     time, waves = read_wrdata(sim.path("delay", "delay.txt"), ["inp", "inn", "out", "vdd"])
     half = float(numpy.median(waves["vdd"])) / 2
     answers = edge_delays(time, waves["inp"] - waves["inn"], waves["out"], half)
-    figures.update(delay_figures(answers))
+    figures.update(delay_figures(answers, settle=STEADY_AFTER))
     figures["strobe_rx_current_ua"] = delay["current_ua"]
 
     woken = sim("benches/strobe_rx_wake.sp", "wake")
