@@ -644,6 +644,20 @@ is now worked out into a variable before ``new()``. With the skew the typical co
 delay code 16 and kept 200 ps of margin (harness on the parameters of the schematic receiver then
 in ``model/params``), where it trained to 17 with 208 ps before.
 
+The first comparison of sampling margins on the lane's own bits (``signoff sim signoff/sigla.toml
+lane --corner tt``, ``strobe_rx`` extracted, codes 31/48/1) gave 224.9 ps on the lane and 164.7 ps
+on the model, an error of 26.8% against the specification's 20%. Strobe and data reached the
+receiver within 7 ps of the lane, but the model's slicer clocks came about 70 ps early: from the
+pair's crossing at ``strobe_rx`` to ``dqs_d`` the lane took 2739 ps and the model 2676 ps
+(242.8 ps of ``strobe_rx`` and 2432.7 ps of table). The ``strobe_rx`` delay had been measured
+with 60 ps edges from 50 ohm, while the interposer delivers about 12 mV/ps at the crossing and a
+slope that falls after it. Runs of the extracted receiver at tt gave 242.8 ps with the old
+source, 269.9 ps with 200 ps linear edges and 301.9 ps fed through the lane's own drivers, pads
+and interposer, and the strobe delay sweep driven by ``strobe_rx`` itself in place of its
+inverter stand-in moved the table by only 2 ps (schematic). The delay bench now feeds the
+receiver through the strobe path and averages the edges after the first six, which leave the
+parked pair later.
+
 At 2.4 Gb/s the model first stopped after 5 us with a clock period that differed from its
 parameters. A UI of 416.666667 ps is off Verilator's 1 fs grid, so each ``clk_ser`` period (8 UI)
 came out 0.66 fs longer than the parameter file's, and the drift reached the model's 1 ps check.
