@@ -485,8 +485,8 @@ def lane_comparison(folder, figures, record, rate=RATE):
     params = _written.get(folder.resolve())
     if params is None:
         params = folder / "model_params.txt"
-        make_params(params, folder / "steps", figures, spice.corner_name(), "sigla.model.lane_comparison", "schematic",
-                    rate)
+        make_params(params, folder / "steps", figures, spice.corner_name(), "sigla.model.lane_comparison",
+                    netlist_source(figures), rate)
     model_ui = read_params(params)[0]["ui_ps"] * 1e-12
     if abs(ui - model_ui) > 1e-15:
         raise ModelError(f"the model ran a {model_ui * 1e12:.3f} ps UI, the lane {ui * 1e12:.3f} ps")
