@@ -1,4 +1,4 @@
-"""Results table from a signoff run: python3 -m sigla.results build/signoff/sigla [--rst]"""
+"""Results table from a signoff run: python3 -m sigla.results build/signoff/sigla [--rst | --short]"""
 
 import csv
 import pathlib
@@ -158,6 +158,15 @@ def table(run, limits=None):
     return "\n".join(lines) + "\n"
 
 
+def short(markdown):
+    """Only the figures that the specification limits, for the README."""
+    lines = markdown.splitlines()
+    if len(lines) < 3:
+        raise ResultsError("not a Markdown table")
+    kept = [line for line in lines[2:] if line.strip().strip("|").split("|")[2].strip()]
+    return "\n".join(lines[:2] + kept) + "\n"
+
+
 def restructured(markdown):
     """The Markdown table as a reStructuredText list-table, for the datasheet."""
     rows = [line.strip().strip("|").split("|") for line in markdown.splitlines() if line.strip()]
@@ -173,7 +182,9 @@ def restructured(markdown):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) not in (2, 3) or (len(sys.argv) == 3 and sys.argv[2] != "--rst"):
+    if len(sys.argv) not in (2, 3) or (len(sys.argv) == 3 and sys.argv[2] not in ("--rst", "--short")):
         sys.exit(__doc__)
     text = table(sys.argv[1])
-    sys.stdout.write(restructured(text) if len(sys.argv) == 3 else text)
+    if len(sys.argv) == 3:
+        text = restructured(text) if sys.argv[2] == "--rst" else short(text)
+    sys.stdout.write(text)

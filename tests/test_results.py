@@ -156,3 +156,12 @@ def test_restructured_refuses_a_ragged_or_headless_table():
         results.restructured("| a | b |\n|---|---|\n| 1 |\n")
     with pytest.raises(results.ResultsError):
         results.restructured("| a | b |\n| 1 | 2 |\n")
+
+
+def test_short_table_keeps_only_limited_figures():
+    text = "| Figure | Source | Specification | tt |\n|---|---|---|---|\n| a | lane | at least 1 | 2 |\n| b | lane |  | 3 |\n"
+    kept = results.short(text)
+    assert "| a |" in kept and "| b |" not in kept
+    assert kept.splitlines()[:2] == text.splitlines()[:2]
+    with pytest.raises(results.ResultsError):
+        results.short("| a |")
