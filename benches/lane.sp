@@ -129,6 +129,8 @@ xcapture_even bit_even bit_even_b dqs_d_b q_even high vdd_bench 0 sg13g2_dfrbp_1
 xcapture_odd bit_odd bit_odd_b dqs_d q_odd high vdd_bench 0 sg13g2_dfrbp_1
 
 .option reltol=2e-3
+* KLU runs the transient in about a third of the time of the default solver; no .noise here
+.option klu
 
 * the kit's safe-operating check, reported per device in the log
 .param SWSOA=1

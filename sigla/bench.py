@@ -1,29 +1,32 @@
 """Command benches `blocks` and `lane`: python3 -m sigla.bench blocks|lane [--corner NAME] [--only a,b]."""
 
 import argparse
-import importlib
+import multiprocessing
 import os
-import pathlib
 import sys
-import traceback
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 
-from sigla import spice
+from sigla import blockruns, lane, model, spice
+from sigla.blockruns import measure_blocks, show, work_folder
 
-# Longest first (vref_dac takes about six minutes at tt, the last seven blocks a minute or less
-# together), so that a pool of workers ends its blocks together.
+# Longest first, so that the slots end their runs together
 BLOCKS = ["reset_sync", "vref_dac", "strobe_rx", "strobe_buf", "strobe_delay", "serialiser", "slicer", "tx_driver",
           "channel", "pad_esd", "clk_buf", "clk_div2", "ser_mux2", "ser_mux2_hr"]
 
-# Block runs at once in one bench. signoff gives a command one core and runs benches side by side;
-# in a fault's run it gives two, and the blocks at five corners would take over an hour on them.
-WORKERS = 3
+# The blocks bench keeps the blocks that print a row's figure or feed the model, because the fault on
+# a model row reruns that whole bench at five corners. Blocks measured for their flags only run in
+# the lane bench, which also runs at every corner and fails on their flags just the same.
+ROW_BLOCKS = ["vref_dac", "strobe_rx", "strobe_delay", "slicer", "tx_driver"]
+FLAG_BLOCKS = ["reset_sync", "strobe_buf", "serialiser", "pad_esd", "clk_buf", "clk_div2", "ser_mux2", "ser_mux2_hr"]
 
-# The divider reset's sweeps (34 runs a corner) run in the lane bench, in a thread of their own from
-# its start, so that a fault on a blocks row does not rerun them.
-BESIDE_LANE = ["reset_sync"]
+# ngspice runs at once in one bench, every block's own parallel runs included. signoff starts up to
+# eight commands on eight cores, the five lanes first and then the blocks corners, and in a fault
+# it gives the blocks reruns two cores and runs two corners at once. One run for a blocks bench and
+# two for a lane keep the sum near eight when all five lanes run, and the lanes' transients, the
+# longest runs of sign-off, get the second slot. SIGLA_JOBS overrides both.
+SLOTS = {"blocks": 1, "lane": 2, "lane24": 2}
 
-# The blocks bench yields to the lanes, whose transients are the longest single runs of sign-off.
+# The blocks bench yields to the lanes, which set the length of the whole run.
 BLOCKS_NICE = 5
 
 
@@ -67,57 +70,12 @@ def raised_flags(figures, names):
     return raised
 
 
-class Simulator:
-    """Runs one block's decks in folders of its own under the bench folder."""
-
-    def __init__(self, folder, cells=None):
-        self.folder = pathlib.Path(folder)
-        self.cells = cells
-
-    def __call__(self, deck, tag, params=None, may_fail=()):
-        return spice.run_deck(deck, self.folder / tag, params=params, may_fail=may_fail, cells=self.cells)
-
-    def path(self, tag, name):
-        return self.folder / tag / name
-
-
-def work_folder(corner):
-    folder = os.environ.get("SIGNOFF_DIR")
-    if folder:
-        return pathlib.Path(folder)
-    return spice.ROOT / "build" / "sim" / corner
-
-
-def measure_block(name, folder):
-    module = importlib.import_module(f"sigla.blocks.{name}")
-    return module.measure(Simulator(folder / name, getattr(module, "CELLS", None)))
-
-
-def measure_blocks(names, folder, workers):
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {name: pool.submit(measure_block, name, folder) for name in names}
-    figures, failed = {}, []
-    for name, future in futures.items():
-        try:
-            figures.update(future.result())
-        except Exception:
-            failed.append(name)
-            traceback.print_exc()
-    return figures, failed
-
-
-def show(figures):
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
-    sys.stdout.flush()
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sigla.bench")
     parser.add_argument("bench", choices=["blocks", "lane", "lane24"])
     parser.add_argument("--corner", default=None)
     parser.add_argument("--only", default="")
-    parser.add_argument("--jobs", type=int, default=int(os.environ.get("SIGLA_JOBS", WORKERS)))
+    parser.add_argument("--jobs", type=int, default=None)
     args = parser.parse_args(argv)
 
     if args.corner:
@@ -127,35 +85,41 @@ def main(argv=None):
     corner = spice.corner_name()
     folder = work_folder(corner)
     folder.mkdir(parents=True, exist_ok=True)
-
-    if args.bench == "blocks":
-        os.nice(BLOCKS_NICE)
-    beside = BESIDE_LANE if args.bench == "lane" and not args.only else []
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        side = pool.submit(measure_blocks, beside, folder, 1) if beside else None
-        status = run_bench(parser, args, folder)
-        if side is None:
-            return status
-        figures, failed = side.result()
-    show(figures)
-    if failed:
-        print(f"blocks failed: {' '.join(failed)}", file=sys.stderr)
-        return 1
-    return max(status, flagged(raised_flags(figures, beside)))
-
-
-def run_bench(parser, args, folder):
-    from sigla import lane, model
-
-    rate = 2.4e9 if args.bench == "lane24" else 2.0e9
-    wanted = set(lane.CODE_BLOCKS) | set(model.MODEL_BLOCKS)
-    default = [name for name in BLOCKS if name not in BESIDE_LANE and (args.bench == "blocks" or name in wanted)]
-    names = [name for name in args.only.split(",") if name] or default
+    names = [name for name in args.only.split(",") if name]
     unknown = sorted(set(names) - set(BLOCKS))
     if unknown:
         parser.error(f"unknown blocks {unknown}")
+    jobs = args.jobs or int(os.environ.get("SIGLA_JOBS") or SLOTS[args.bench])
+    blockruns.set_slots(jobs)
+    clock = blockruns.CpuClock()
 
-    figures, failed = measure_blocks(names, folder, args.jobs)
+    if args.bench == "blocks":
+        os.nice(BLOCKS_NICE)
+    beside = [] if names or args.bench != "lane" else FLAG_BLOCKS
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        side = pool.submit(measure_blocks, beside, folder) if beside else None
+        status = run_bench(args, names, folder)
+        if side is not None:
+            figures, failed = side.result()
+            show(figures)
+            if failed:
+                print(f"blocks failed: {' '.join(failed)}", file=sys.stderr)
+                status = 1
+            else:
+                status = max(status, flagged(raised_flags(figures, beside)))
+
+    # CPU of every run the bench waited for, blocks, model and transient together
+    show({f"{args.bench}_cpu_min": clock.seconds() / 60})
+    return status
+
+
+def run_bench(args, names, folder):
+    rate = 2.4e9 if args.bench == "lane24" else 2.0e9
+    if not names:
+        names = ROW_BLOCKS if args.bench == "blocks" else sorted(set(lane.CODE_BLOCKS) | set(model.MODEL_BLOCKS))
+        names = [name for name in BLOCKS if name in names]
+
+    figures, failed = measure_blocks(names, folder)
     show(figures)
     if failed:
         print(f"blocks failed: {' '.join(failed)}", file=sys.stderr)
@@ -165,7 +129,8 @@ def run_bench(parser, args, folder):
         return flagged(raised)
 
     # the model trains the real logic at the lane's rate on parameters from the block runs just made
-    trained = model.run(folder / "model", figures, rate)
+    with blockruns.slot():
+        trained = model.run(folder / "model", figures, rate)
     show(trained)
     if args.bench == "blocks":
         return flagged(raised)
@@ -173,12 +138,30 @@ def run_bench(parser, args, folder):
         print("the logic did not train on the model, so the lane has no codes", file=sys.stderr)
         return 1
     codes = {"vref": trained["model_vref_code"], "delay": trained["model_delay_code"], "slip": trained["model_slip"]}
-    edges = lane.clocks(folder / args.bench, rate)
-    lane_figures = lane.run(folder / args.bench, figures, rate, edges, trained=codes)
+    with blockruns.slot():
+        edges = lane.clocks(folder / args.bench, rate)
+        lane_figures, transient = transient_in_child(folder / args.bench, figures, rate, edges, codes)
     show(lane_figures)
+    show({"lane_transient_cpu_min": transient / 60, "lane_cpu_s_per_bit": transient / (lane.WORDS * lane.WORD_BITS)})
     if args.bench == "lane":
         show(model.lane_comparison(folder / "model", figures, folder / args.bench / "run" / "lane.json"))
     return flagged(raised + raised_flags(lane_figures, ["lane"]))
+
+
+def transient_in_child(folder, figures, rate, edges, codes):
+    """The lane's transient and its CPU seconds.
+
+    The transient runs in a process of its own, because the divider and flag runs beside it end
+    in the same window and the bench's own child usage would count them too."""
+    context = multiprocessing.get_context("spawn")
+    with ProcessPoolExecutor(max_workers=1, mp_context=context) as pool:
+        return pool.submit(timed_transient, folder, figures, rate, edges, codes).result()
+
+
+def timed_transient(folder, figures, rate, edges, codes):
+    clock = blockruns.CpuClock()
+    lane_figures = lane.run(folder, figures, rate, edges, trained=codes)
+    return lane_figures, clock.seconds()
 
 
 def flagged(raised):

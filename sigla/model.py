@@ -415,12 +415,12 @@ def main(argv=None):
     parser.add_argument("--corner", required=True)
     args = parser.parse_args(argv)
 
-    from sigla import bench
+    from sigla import blockruns
 
     os.environ["SIGNOFF_CORNER"] = args.corner
     folder = spice.ROOT / "build" / "sim_model" / args.corner
-    figures, failed = bench.measure_blocks(MODEL_BLOCKS, folder, 1)
-    bench.show(figures)
+    figures, failed = blockruns.measure_blocks(MODEL_BLOCKS, folder)
+    blockruns.show(figures)
     if failed:
         raise ModelError(f"blocks failed: {' '.join(failed)}")
     target = spice.ROOT / "model" / "params" / f"{args.corner}.txt"

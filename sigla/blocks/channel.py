@@ -171,7 +171,7 @@ def plot(target, corners):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    from sigla.bench import Simulator
+    from sigla.blockruns import Simulator
 
     figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=100)
     for corner in corners:
