@@ -97,7 +97,7 @@ def main(argv=None):
         os.nice(BLOCKS_NICE)
     beside = [] if names or args.bench != "lane" else FLAG_BLOCKS
     with ThreadPoolExecutor(max_workers=1) as pool:
-        side = pool.submit(measure_blocks, beside, folder) if beside else None
+        side = pool.submit(measure_blocks, beside, folder, background=True) if beside else None
         status = run_bench(args, names, folder)
         if side is not None:
             figures, failed = side.result()

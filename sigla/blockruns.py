@@ -2,6 +2,7 @@
 
 import contextlib
 import importlib
+import math
 import os
 import pathlib
 import resource
@@ -12,40 +13,64 @@ from concurrent.futures import ThreadPoolExecutor
 
 from sigla import spice
 
-# ngspice runs at once in one process. Blocks run their own decks two at a time, so a count of
-# block workers alone says little about the load; every run takes one of these slots instead.
-_slots = threading.BoundedSemaphore(1)
-_slot_count = 1
+class Slots:
+    """ngspice runs at once in one process, with runs on the bench's critical path served first.
+
+    Blocks run their own decks two at a time, so a count of block workers alone says little about
+    the load; every run takes one of these slots instead."""
+
+    def __init__(self, count):
+        if count < 1:
+            raise ValueError(f"at least one simulation slot is needed, not {count}")
+        self.count = count
+        self.free = count
+        self.waiting = {False: 0, True: 0}
+        self.condition = threading.Condition()
+
+    @contextlib.contextmanager
+    def held(self, background=False):
+        with self.condition:
+            self.waiting[background] += 1
+            while not self.free or (background and self.waiting[False]):
+                self.condition.wait()
+            self.waiting[background] -= 1
+            self.free -= 1
+            self.condition.notify_all()
+        try:
+            yield
+        finally:
+            with self.condition:
+                self.free += 1
+                self.condition.notify_all()
+
+
+_slots = Slots(1)
 
 
 def set_slots(count):
-    global _slots, _slot_count
-    if count < 1:
-        raise ValueError(f"at least one simulation slot is needed, not {count}")
-    _slots = threading.BoundedSemaphore(count)
-    _slot_count = count
+    global _slots
+    _slots = Slots(count)
 
 
 def slot_count():
-    return _slot_count
+    return _slots.count
 
 
-@contextlib.contextmanager
-def slot():
-    """Holds one simulation slot, for runs that do not go through a Simulator."""
-    with _slots:
-        yield
+def slot(background=False):
+    """One simulation slot, for runs that do not go through a Simulator."""
+    return _slots.held(background)
 
 
 class Simulator:
     """Runs one block's decks in folders of its own under the bench folder."""
 
-    def __init__(self, folder, cells=None):
+    def __init__(self, folder, cells=None, background=False):
         self.folder = pathlib.Path(folder)
         self.cells = cells
+        self.background = background
 
     def __call__(self, deck, tag, params=None, may_fail=()):
-        with _slots:
+        with _slots.held(self.background):
             return spice.run_deck(deck, self.folder / tag, params=params, may_fail=may_fail, cells=self.cells)
 
     def path(self, tag, name):
@@ -59,20 +84,21 @@ def work_folder(corner):
     return spice.ROOT / "build" / "sim" / corner
 
 
-def measure_block(name, folder):
+def measure_block(name, folder, background=False):
     module = importlib.import_module(f"sigla.blocks.{name}")
-    return module.measure(Simulator(folder / name, getattr(module, "CELLS", None)))
+    return module.measure(Simulator(folder / name, getattr(module, "CELLS", None), background))
 
 
-def measure_blocks(names, folder, workers=None):
+def measure_blocks(names, folder, background=False):
     """Figures of the named blocks, and the names of those that failed.
 
-    Every block gets a thread unless workers is given; the slots bound the runs at once."""
+    Every block gets a thread; the slots bound the runs at once. Background runs wait while a
+    foreground run waits."""
     names = list(names)
     if not names:
         return {}, []
-    with ThreadPoolExecutor(max_workers=workers or len(names)) as pool:
-        futures = {name: pool.submit(measure_block, name, folder) for name in names}
+    with ThreadPoolExecutor(max_workers=len(names)) as pool:
+        futures = {name: pool.submit(measure_block, name, folder, background) for name in names}
     figures, failed = {}, []
     for name, future in futures.items():
         try:
@@ -100,7 +126,7 @@ def child_cpu_seconds(usage=None):
         seconds = float(usage.ru_utime) + float(usage.ru_stime)
     except (AttributeError, TypeError, ValueError) as error:
         raise UsageError(f"unreadable resource usage {usage!r}") from error
-    if not seconds >= 0 or seconds == float("inf"):
+    if not (seconds >= 0 and math.isfinite(seconds)):
         raise UsageError(f"resource usage of {seconds} s")
     return seconds
 
@@ -108,13 +134,13 @@ def child_cpu_seconds(usage=None):
 class CpuClock:
     """CPU seconds of the children waited for between start and each reading."""
 
-    def __init__(self, read=child_cpu_seconds):
-        self.read = read
-        self.start = read()
+    def __init__(self, read=None):
+        self.read = read or child_cpu_seconds
+        self.start = self.read()
 
     def seconds(self):
         spent = self.read() - self.start
-        if spent <= 0:
+        if not (spent > 0 and math.isfinite(spent)):
             # every bench waits for at least one ngspice run, so nothing spent means a broken reading
             raise UsageError(f"children spent {spent} CPU-s, so no run was counted")
         return spent

@@ -1,8 +1,9 @@
+import tomllib
 import types
 
 import pytest
 
-from sigla import bench
+from sigla import bench, blockruns, model, spice
 
 
 def test_flags_in_bounds_pass():
@@ -34,38 +35,106 @@ def test_every_flag_belongs_to_a_block_or_the_lane():
 
 @pytest.fixture
 def fake_runs(monkeypatch, tmp_path):
-    """Block runs that return the divider figures set in runs.divider, and a bench body that passes."""
+    """Block runs that return the flag figures set in runs.beside, and a bench body that passes."""
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.delenv("SIGLA_JOBS", raising=False)
     monkeypatch.setattr(bench.os, "nice", lambda step: 0)
-    runs = types.SimpleNamespace(calls=[], divider={"divider_reset_split_points": 0, "divider_reset_margin_ps": 300})
+    runs = types.SimpleNamespace(calls=[], slots=[], beside=passing_flags(), cpu=[100.0, 160.0])
 
-    def measure(names, folder, workers):
+    def measure(names, folder, background=False):
         runs.calls.append(list(names))
-        return dict(runs.divider), []
+        return dict(runs.beside), []
+
+    def body(args, names, folder):
+        runs.calls.append(args.bench)
+        runs.slots.append(blockruns.slot_count())
+        return 0
 
     monkeypatch.setattr(bench, "measure_blocks", measure)
-    monkeypatch.setattr(bench, "run_bench", lambda parser, args, folder: runs.calls.append(args.bench) or 0)
+    monkeypatch.setattr(bench, "run_bench", body)
+    monkeypatch.setattr(blockruns, "child_cpu_seconds", lambda: runs.cpu.pop(0))
     return runs
 
 
-def test_lane_runs_the_divider_sweep_beside_it(fake_runs):
+def passing_flags():
+    figures = {"divider_reset_split_points": 0, "divider_reset_margin_ps": 300, "serialiser_errors": 0,
+               "ser_mux2_order_errors": 0, "ser_mux2_hr_order_errors": 0, "clk_div2_early_toggles": 0,
+               "strobe_buf_far_edge_ps": 42, "strobe_buf_far_swing_mv": 1150, "strobe_buf_dcd_ps": 1,
+               "strobe_buf_phase_skew_ps": 1}
+    return figures
+
+
+def test_lane_runs_the_flag_blocks_beside_it(fake_runs):
     assert bench.main(["lane", "--corner", "tt"]) == 0
-    assert ["reset_sync"] in fake_runs.calls and "lane" in fake_runs.calls
+    assert bench.FLAG_BLOCKS in fake_runs.calls and "lane" in fake_runs.calls
 
 
-def test_blocks_and_the_fast_lane_leave_the_divider_out(fake_runs):
+def test_blocks_and_the_fast_lane_leave_the_flag_blocks_out(fake_runs):
+    fake_runs.cpu = [0.0, 30.0, 30.0, 90.0]
     assert bench.main(["blocks", "--corner", "tt"]) == 0
     assert bench.main(["lane24", "--corner", "tt"]) == 0
-    assert ["reset_sync"] not in fake_runs.calls
+    assert bench.FLAG_BLOCKS not in fake_runs.calls
 
 
-@pytest.mark.parametrize("name, value", [("divider_reset_split_points", 1), ("divider_reset_margin_ps", 99)])
-def test_divider_flag_fails_the_lane(fake_runs, name, value):
-    fake_runs.divider[name] = value
+def test_row_blocks_and_flag_blocks_split_the_blocks():
+    assert not set(bench.ROW_BLOCKS) & set(bench.FLAG_BLOCKS)
+    assert set(bench.ROW_BLOCKS) | set(bench.FLAG_BLOCKS) | {"channel"} == set(bench.BLOCKS)
+    assert set(model.MODEL_BLOCKS) <= set(bench.ROW_BLOCKS)
+
+
+def test_every_row_figure_of_the_blocks_bench_stays_in_it():
+    # figure prefixes of the row blocks; the model prints the rest
+    with open(spice.ROOT / "signoff" / "sigla.limits.toml", "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    printed_by = {"driver_": "tx_driver", "strobe_": "strobe_rx", "vref_": "vref_dac", "delay_": "strobe_delay",
+                  "slicer_": "slicer"}
+    for row in rows:
+        bench_name, _, figure = row["figure"].partition(".")
+        if bench_name != "blocks":
+            continue
+        owners = [block for prefix, block in printed_by.items() if figure.startswith(prefix)]
+        assert not owners or set(owners) <= set(bench.ROW_BLOCKS), row["name"]
+
+
+@pytest.mark.parametrize("name, value", [("divider_reset_split_points", 1), ("divider_reset_margin_ps", 99),
+                                         ("serialiser_errors", 1), ("strobe_buf_far_edge_ps", 61)])
+def test_flag_of_a_moved_block_fails_the_lane(fake_runs, name, value):
+    fake_runs.beside[name] = value
     assert bench.main(["lane", "--corner", "tt"]) == 1
 
 
-def test_divider_figures_missing_fail_the_lane(fake_runs):
-    fake_runs.divider.clear()
+def test_flag_figures_missing_fail_the_lane(fake_runs):
+    fake_runs.beside.clear()
     assert bench.main(["lane", "--corner", "tt"]) == 1
+
+
+def test_bench_prints_its_cpu_minutes(fake_runs, capsys):
+    assert bench.main(["lane", "--corner", "tt"]) == 0
+    assert "lane_cpu_min = 1\n" in capsys.readouterr().out
+
+
+def test_slots_default_per_bench_and_jobs_override(fake_runs, monkeypatch):
+    fake_runs.cpu = [0.0, 1.0] * 3
+    bench.main(["blocks", "--corner", "tt"])
+    bench.main(["lane", "--corner", "tt"])
+    monkeypatch.setenv("SIGLA_JOBS", "3")
+    bench.main(["blocks", "--corner", "tt"])
+    assert fake_runs.slots == [1, 2, 3]
+
+
+def test_slots_in_ci_stay_near_the_core_count():
+    # five lanes and three blocks corners side by side on eight cores
+    assert 5 * bench.SLOTS["lane"] + 3 * bench.SLOTS["blocks"] <= 13
+    assert 5 * bench.SLOTS["lane"] <= 10
+
+
+def test_garbled_cpu_usage_fails_the_bench(fake_runs):
+    fake_runs.cpu = [100.0, float("nan")]
+    with pytest.raises(blockruns.UsageError):
+        bench.main(["lane", "--corner", "tt"])
+
+
+def test_unknown_block_is_refused(fake_runs):
+    with pytest.raises(SystemExit):
+        bench.main(["blocks", "--corner", "tt", "--only", "nokit_block"])
