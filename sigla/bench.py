@@ -119,12 +119,15 @@ def run_bench(args, names, folder):
         names = ROW_BLOCKS if args.bench == "blocks" else sorted(set(lane.CODE_BLOCKS) | set(model.MODEL_BLOCKS))
         names = [name for name in BLOCKS if name in names]
 
-    figures, failed = measure_blocks(names, folder)
+    # The lanes measure the model's blocks again, since benches share no results, but only for
+    # what the model and the lane take. Their flags are the blocks bench's.
+    lanes = args.bench != "blocks"
+    figures, failed = measure_blocks(names, folder, for_model=lanes)
     show(figures)
     if failed:
         print(f"blocks failed: {' '.join(failed)}", file=sys.stderr)
         return 1
-    raised = raised_flags(figures, names)
+    raised = raised_flags(figures, [name for name in names if not (lanes and name in ROW_BLOCKS)])
     if not set(model.MODEL_BLOCKS) <= set(names):
         return flagged(raised)
 

@@ -84,12 +84,15 @@ def work_folder(corner):
     return spice.ROOT / "build" / "sim" / corner
 
 
-def measure_block(name, folder, background=False):
+def measure_block(name, folder, background=False, for_model=False):
+    """A block's figures; for_model takes its short measurement where it has one, which prints
+    what the model and the lane use and leaves out runs that only rows and flags need."""
     module = importlib.import_module(f"sigla.blocks.{name}")
-    return module.measure(Simulator(folder / name, getattr(module, "CELLS", None), background))
+    measure = getattr(module, "measure_for_model", module.measure) if for_model else module.measure
+    return measure(Simulator(folder / name, getattr(module, "CELLS", None), background))
 
 
-def measure_blocks(names, folder, background=False):
+def measure_blocks(names, folder, background=False, for_model=False):
     """Figures of the named blocks, and the names of those that failed.
 
     Every block gets a thread; the slots bound the runs at once. Background runs wait while a
@@ -98,7 +101,7 @@ def measure_blocks(names, folder, background=False):
     if not names:
         return {}, []
     with ThreadPoolExecutor(max_workers=len(names)) as pool:
-        futures = {name: pool.submit(measure_block, name, folder, background) for name in names}
+        futures = {name: pool.submit(measure_block, name, folder, background, for_model) for name in names}
     figures, failed = {}, []
     for name, future in futures.items():
         try:

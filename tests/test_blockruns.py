@@ -41,7 +41,7 @@ def test_no_slots_is_refused():
 
 
 def test_failed_block_is_named_and_the_others_kept(monkeypatch, tmp_path):
-    def measure_block(name, folder, background=False):
+    def measure_block(name, folder, background=False, for_model=False):
         if name == "broken":
             raise RuntimeError("no operating point")
         return {f"{name}_ps": 3.0}
@@ -119,3 +119,13 @@ def test_background_run_takes_a_free_slot():
         thread.start()
         assert done.wait(2)
         thread.join()
+
+
+def test_model_measurement_is_taken_where_a_block_has_one(monkeypatch, tmp_path):
+    full = types.SimpleNamespace(measure=lambda sim: {"full": 1.0}, measure_for_model=lambda sim: {"short": 1.0})
+    plain = types.SimpleNamespace(measure=lambda sim: {"plain": 1.0})
+    modules = {"sigla.blocks.full": full, "sigla.blocks.plain": plain}
+    monkeypatch.setattr(blockruns.importlib, "import_module", modules.__getitem__)
+    assert blockruns.measure_block("full", tmp_path) == {"full": 1.0}
+    assert blockruns.measure_block("full", tmp_path, for_model=True) == {"short": 1.0}
+    assert blockruns.measure_block("plain", tmp_path, for_model=True) == {"plain": 1.0}

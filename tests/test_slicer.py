@@ -153,3 +153,25 @@ def test_peak_stress_takes_the_largest_either_order():
     assert slicer.peak_stress_v(bench(stress_tail=1.44, stress_reset=1.52)) == pytest.approx(1.52)
     with pytest.raises(ValueError):
         slicer.peak_stress_v({"stress_tail": 1.5, "stress_set": 1.4})
+
+
+def test_model_measurement_matches_the_full_one_with_fewer_runs(tmp_path):
+    full = slicer.measure(FakeSim(tmp_path / "full", least_mv=20.0))
+    short = slicer.measure_for_model(FakeSim(tmp_path / "short", least_mv=20.0))
+    assert short == {name: full[name] for name in ("slicer_tcq_ps", "slicer_min_overdrive_mv")}
+    assert not any(path.name.startswith("tcq_full") for path in (tmp_path / "short").iterdir())
+
+
+def test_model_measurement_fails_without_a_figure(tmp_path):
+    with pytest.raises(slicer.measurement.MeasureError):
+        slicer.measure_for_model(FakeSim(tmp_path / "search", least_mv=None))
+    undecided = FakeSim(tmp_path / "middle", least_mv=20.0)
+
+    def middle_wrong(deck, tag, params=None, may_fail=()):
+        figures = FakeSim.__call__(undecided, deck, tag, params, may_fail)
+        if tag == "tcq_mid":
+            figures["captured_high"] = 0.0
+        return figures
+    middle_wrong.path = undecided.path
+    with pytest.raises(slicer.measurement.MeasureError):
+        slicer.measure_for_model(middle_wrong)

@@ -286,3 +286,13 @@ def test_measure_counts_wrong_byte_decisions(tmp_path):
     # every odd decision in the 64-decision window is wrong
     figures = vref_dac.measure(FakeSim(700.0, tmp_path, odd_inverted=True))
     assert figures["vref_byte_decision_errors"] == 32
+
+
+def test_model_measurement_leaves_out_the_byte_steps(tmp_path):
+    full = vref_dac.measure(FakeSim(700.0, tmp_path / "full"))
+    sim = FakeSim(700.0, tmp_path / "short")
+    short = vref_dac.measure_for_model(sim)
+    assert sim.byte_runs == ["byte_spread"]
+    for name in ["vref_droop_mv", "vref_wake_ns", "vref_code00_mv", "vref_code63_mv", "vref_spread_mv"]:
+        assert short[name] == full[name]
+    assert "vref_settle_byte_ns" not in short

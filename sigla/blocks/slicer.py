@@ -141,6 +141,25 @@ def run(sim, tag, vref, low, high, stress):
     return figures
 
 
+def measure_for_model(sim):
+    """The clock-to-output time and least overdrive that the model takes. The runs at three VREF
+    levels only feed flags, which the blocks bench checks."""
+    stress = []
+    middle = run(sim, "tcq_mid", MID_VREF, MID_VREF - OVERDRIVE, MID_VREF + OVERDRIVE, stress)
+    if not decided(middle):
+        raise measurement.MeasureError("the slicer got the middle VREF run wrong")
+
+    def passes(overdrive_mv):
+        step = overdrive_mv / 1e3
+        tag = f"sense_{overdrive_mv:.3f}mv"
+        return decided(run(sim, tag, MID_VREF, MID_VREF - step, MID_VREF + step, stress))
+
+    least = least_overdrive_mv(passes)
+    if least is None:
+        raise measurement.MeasureError("the slicer failed at the top of its overdrive search")
+    return {"slicer_tcq_ps": worst_tcq_ps(middle), "slicer_min_overdrive_mv": least}
+
+
 def measure(sim):
     stress = []
     middle = run(sim, "tcq_mid", MID_VREF, MID_VREF - OVERDRIVE, MID_VREF + OVERDRIVE, stress)

@@ -253,6 +253,15 @@ def measure(sim):
     return figures
 
 
+def measure_for_model(sim):
+    """The code table, wake time and droop that the model and the lane take. The byte's full-scale
+    steps only feed a flag, which the blocks bench checks."""
+    figures = own_figures(sim)
+    byte, _ = byte_spread(sim)
+    figures.update(byte)
+    return figures
+
+
 def own_figures(sim):
     codes = sim("benches/vref_dac_codes.sp", "codes")
     table = [codes[f"vref_code{code:02d}_mv"] for code in range(CODES)]
