@@ -10,14 +10,20 @@ from sigla import blockruns, lane, model, spice
 from sigla.blockruns import measure_blocks, show, work_folder
 
 # Longest first, so that the slots end their runs together
-BLOCKS = ["reset_sync", "vref_dac", "strobe_rx", "strobe_buf", "strobe_delay", "serialiser", "slicer", "tx_driver",
-          "channel", "pad_esd", "clk_buf", "clk_div2", "ser_mux2", "ser_mux2_hr"]
+BLOCKS = ["reset_sync", "vref_dac", "vref_steps", "strobe_rx", "strobe_buf", "strobe_delay", "serialiser", "slicer",
+          "tx_driver", "channel", "pad_esd", "clk_buf", "clk_div2", "ser_mux2", "ser_mux2_hr"]
 
 # The blocks bench keeps the blocks that print a row's figure or feed the model, because the fault on
-# a model row reruns that whole bench at five corners. Blocks measured for their flags only run in
-# the lane bench, which also runs at every corner and fails on their flags just the same.
+# a model row reruns that whole bench at five corners. Blocks (and VREF's byte steps) measured for
+# their flags only run in the lane bench, which also runs at every corner and fails on their flags
+# just the same.
 ROW_BLOCKS = ["vref_dac", "strobe_rx", "strobe_delay", "slicer", "tx_driver"]
-FLAG_BLOCKS = ["reset_sync", "strobe_buf", "serialiser", "pad_esd", "clk_buf", "clk_div2", "ser_mux2", "ser_mux2_hr"]
+FLAG_BLOCKS = ["reset_sync", "vref_steps", "strobe_buf", "serialiser", "pad_esd", "clk_buf", "clk_div2", "ser_mux2",
+               "ser_mux2_hr"]
+
+# Parts of a block that the lane bench measures apart. The blocks bench measures the rest
+# (measure_for_rows), and a block's whole measurement, as --only runs it, prints both parts' flags.
+PARTS = {"vref_dac": ["vref_steps"]}
 
 # ngspice runs at once in one bench, every block's own parallel runs included. signoff starts up to
 # eight commands on eight cores, the five lanes first and then the blocks corners, and in a fault
@@ -43,9 +49,10 @@ FLAGS = {
     "strobe_rx": [("strobe_rx_missed_edges", None, 0)],
     "slicer": [("slicer_decision_errors", None, 0), ("slicer_overdrive_search_failed", None, 0),
                ("slicer_soa_warnings", None, 0), ("slicer_stress_peak_v", None, 1.58)],
-    # settle_words is 8 word clocks, 64 ns
     "vref_dac": [("vref_byte_soa_warnings", None, 0), ("vref_byte_decision_errors", None, 0),
-                 ("vref_spread_mv", None, 10), ("vref_droop_mv", -4, 4), ("vref_settle_byte_ns", None, 52)],
+                 ("vref_spread_mv", None, 10), ("vref_droop_mv", -4, 4)],
+    # settle_words is 8 word clocks, 64 ns
+    "vref_steps": [("vref_step_soa_warnings", None, 0), ("vref_settle_byte_ns", None, 52)],
     # the falling table clocks the odd slicer; it runs 28 ps short of the rising one at ss_hot, and a
     # table that misses its loads is off by hundreds
     "strobe_delay": [("delay_fall_step_min_ps", 0, None), ("delay_fall_step_max_ps", None, 25),
@@ -57,8 +64,11 @@ FLAGS = {
 }
 
 
-def raised_flags(figures, names):
-    """Flags of the named blocks (or "lane") that are missing or out of bounds."""
+def raised_flags(figures, names, whole=False):
+    """Flags of the named blocks (or "lane") that are missing or out of bounds; whole takes in the
+    flags of the parts that a block's whole measurement prints."""
+    if whole:
+        names = [part for name in names for part in [name] + PARTS.get(name, [])]
     raised = []
     for name in names:
         for figure, least, most in FLAGS.get(name, []):
@@ -115,19 +125,25 @@ def main(argv=None):
 
 def run_bench(args, names, folder):
     rate = 2.4e9 if args.bench == "lane24" else 2.0e9
-    if not names:
-        names = ROW_BLOCKS if args.bench == "blocks" else sorted(set(lane.CODE_BLOCKS) | set(model.MODEL_BLOCKS))
-        names = [name for name in BLOCKS if name in names]
-
-    # The lanes measure the model's blocks again, since benches share no results, but only for
-    # what the model and the lane take. Their flags are the blocks bench's.
     lanes = args.bench != "blocks"
-    figures, failed = measure_blocks(names, folder, for_model=lanes)
+    if lanes:
+        # The lanes measure the model's blocks again, since benches share no results, but only
+        # for what the model and the lane take. Their flags are the blocks bench's.
+        variant = "model"
+        wanted = names or set(lane.CODE_BLOCKS) | set(model.MODEL_BLOCKS)
+        flagged_names = [name for name in wanted if name not in ROW_BLOCKS]
+    else:
+        variant = None if names else "rows"
+        wanted = names or ROW_BLOCKS
+        flagged_names = wanted
+    names = [name for name in BLOCKS if name in wanted]
+
+    figures, failed = measure_blocks(names, folder, variant=variant)
     show(figures)
     if failed:
         print(f"blocks failed: {' '.join(failed)}", file=sys.stderr)
         return 1
-    raised = raised_flags(figures, [name for name in names if not (lanes and name in ROW_BLOCKS)])
+    raised = raised_flags(figures, flagged_names, whole=variant is None)
     if not set(model.MODEL_BLOCKS) <= set(names):
         return flagged(raised)
 

@@ -84,15 +84,15 @@ def work_folder(corner):
     return spice.ROOT / "build" / "sim" / corner
 
 
-def measure_block(name, folder, background=False, for_model=False):
-    """A block's figures; for_model takes its short measurement where it has one, which prints
-    what the model and the lane use and leaves out runs that only rows and flags need."""
+def measure_block(name, folder, background=False, variant=None):
+    """A block's figures, from its measure_for_VARIANT where it has one (for example "model", what
+    the model and the lane take), or else from its whole measurement."""
     module = importlib.import_module(f"sigla.blocks.{name}")
-    measure = getattr(module, "measure_for_model", module.measure) if for_model else module.measure
+    measure = getattr(module, f"measure_for_{variant}", module.measure) if variant else module.measure
     return measure(Simulator(folder / name, getattr(module, "CELLS", None), background))
 
 
-def measure_blocks(names, folder, background=False, for_model=False):
+def measure_blocks(names, folder, background=False, variant=None):
     """Figures of the named blocks, and the names of those that failed.
 
     Every block gets a thread; the slots bound the runs at once. Background runs wait while a
@@ -101,7 +101,7 @@ def measure_blocks(names, folder, background=False, for_model=False):
     if not names:
         return {}, []
     with ThreadPoolExecutor(max_workers=len(names)) as pool:
-        futures = {name: pool.submit(measure_block, name, folder, background, for_model) for name in names}
+        futures = {name: pool.submit(measure_block, name, folder, background, variant) for name in names}
     figures, failed = {}, []
     for name, future in futures.items():
         try:

@@ -12,12 +12,23 @@ def test_flags_in_bounds_pass():
     assert bench.raised_flags(figures, ["vref_dac", "channel"]) == []
 
 
+def test_whole_measurement_takes_in_the_flags_of_its_parts():
+    figures = {"vref_byte_soa_warnings": 0, "vref_byte_decision_errors": 0, "vref_spread_mv": 6.5,
+               "vref_droop_mv": -0.8}
+    assert bench.raised_flags(figures, ["vref_dac"]) == []
+    assert bench.raised_flags(figures, ["vref_dac"], whole=True) == ["vref_step_soa_warnings was not printed",
+                                                                     "vref_settle_byte_ns was not printed"]
+    figures.update(vref_step_soa_warnings=0, vref_settle_byte_ns=52.5)
+    assert bench.raised_flags(figures, ["vref_dac"], whole=True) == [
+        "vref_settle_byte_ns = 52.5 is outside [None, 52]"]
+
+
 @pytest.mark.parametrize("name, value", [("vref_spread_mv", 10.1), ("vref_droop_mv", 4.1), ("vref_droop_mv", -4.1),
                                          ("vref_byte_decision_errors", 1), ("vref_settle_byte_ns", 52.5)])
 def test_each_bound_raises(name, value):
     figures = {"vref_byte_soa_warnings": 0, "vref_byte_decision_errors": 0, "vref_spread_mv": 6.5,
-               "vref_droop_mv": -0.8, "vref_settle_byte_ns": 45.7, name: value}
-    raised = bench.raised_flags(figures, ["vref_dac"])
+               "vref_droop_mv": -0.8, "vref_step_soa_warnings": 0, "vref_settle_byte_ns": 45.7, name: value}
+    raised = bench.raised_flags(figures, ["vref_dac", "vref_steps"])
     assert len(raised) == 1 and name in raised[0]
 
 
@@ -61,7 +72,7 @@ def passing_flags():
     figures = {"divider_reset_split_points": 0, "divider_reset_margin_ps": 300, "serialiser_errors": 0,
                "ser_mux2_order_errors": 0, "ser_mux2_hr_order_errors": 0, "clk_div2_early_toggles": 0,
                "strobe_buf_far_edge_ps": 42, "strobe_buf_far_swing_mv": 1150, "strobe_buf_dcd_ps": 1,
-               "strobe_buf_phase_skew_ps": 1}
+               "strobe_buf_phase_skew_ps": 1, "vref_step_soa_warnings": 0, "vref_settle_byte_ns": 45.7}
     return figures
 
 
@@ -98,7 +109,8 @@ def test_every_row_figure_of_the_blocks_bench_stays_in_it():
 
 
 @pytest.mark.parametrize("name, value", [("divider_reset_split_points", 1), ("divider_reset_margin_ps", 99),
-                                         ("serialiser_errors", 1), ("strobe_buf_far_edge_ps", 61)])
+                                         ("serialiser_errors", 1), ("strobe_buf_far_edge_ps", 61),
+                                         ("vref_settle_byte_ns", 52.5), ("vref_step_soa_warnings", 1)])
 def test_flag_of_a_moved_block_fails_the_lane(fake_runs, name, value):
     fake_runs.beside[name] = value
     assert bench.main(["lane", "--corner", "tt"]) == 1
@@ -138,3 +150,56 @@ def test_garbled_cpu_usage_fails_the_bench(fake_runs):
 def test_unknown_block_is_refused(fake_runs):
     with pytest.raises(SystemExit):
         bench.main(["blocks", "--corner", "tt", "--only", "nokit_block"])
+
+
+@pytest.fixture
+def fake_blocks(monkeypatch, tmp_path):
+    """Block runs that record their names and variant, and a model that trains."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setattr(bench.os, "nice", lambda step: 0)
+    runs = types.SimpleNamespace(calls=[], figures={})
+
+    def measure(names, folder, background=False, variant=None):
+        runs.calls.append((list(names), variant))
+        return dict(runs.figures), []
+
+    monkeypatch.setattr(bench, "measure_blocks", measure)
+    monkeypatch.setattr(bench.model, "run", lambda folder, figures, rate: {"model_trained": 1})
+    monkeypatch.setattr(blockruns, "child_cpu_seconds", iter([10.0, 70.0]).__next__)
+    return runs
+
+
+def test_blocks_bench_measures_its_row_part(fake_blocks, capsys):
+    fake_blocks.figures = {"vref_byte_soa_warnings": 0, "vref_byte_decision_errors": 0, "vref_spread_mv": 6.5,
+                           "vref_droop_mv": -0.8, "strobe_rx_missed_edges": 0, "slicer_decision_errors": 0,
+                           "slicer_overdrive_search_failed": 0, "slicer_soa_warnings": 0,
+                           "slicer_stress_peak_v": 1.5, "delay_fall_step_min_ps": 5, "delay_fall_step_max_ps": 20,
+                           "delay_fall_range_ps": 700, "delay_fall_tracking_ps": 10}
+    assert bench.main(["blocks", "--corner", "tt"]) == 0
+    assert fake_blocks.calls == [(bench.ROW_BLOCKS, "rows")]
+    assert "blocks_cpu_min = 1\n" in capsys.readouterr().out
+
+
+def test_blocks_bench_with_only_measures_whole_blocks(fake_blocks):
+    fake_blocks.figures = {"vref_byte_soa_warnings": 0, "vref_byte_decision_errors": 0, "vref_spread_mv": 6.5,
+                           "vref_droop_mv": -0.8}
+    assert bench.main(["blocks", "--corner", "tt", "--only", "vref_dac"]) == 1
+    assert fake_blocks.calls == [(["vref_dac"], None)]
+
+
+def test_lane_measures_the_model_part_and_leaves_row_flags_out(fake_blocks, monkeypatch, capsys):
+    fake_blocks.figures = passing_flags()
+    trained = {"model_trained": 1, "train_timeouts": 0, "model_vref_code": 31, "model_delay_code": 48,
+               "model_slip": 1}
+    monkeypatch.setattr(bench.model, "run", lambda folder, figures, rate: trained)
+    monkeypatch.setattr(bench.model, "lane_comparison", lambda folder, figures, record: {})
+    monkeypatch.setattr(bench.lane, "clocks", lambda folder, rate: "edges")
+    lane_figures = {"framing_errors": 0, "slicer_stress_v": 1.5}
+    monkeypatch.setattr(bench, "transient_in_child", lambda *args: (lane_figures, 176.0 * 4))
+    assert bench.main(["lane", "--corner", "tt"]) == 0
+    foreground = [call for call in fake_blocks.calls if call[1] == "model"]
+    assert foreground == [([name for name in bench.BLOCKS if name in {"channel", *bench.model.MODEL_BLOCKS}], "model")]
+    assert (bench.FLAG_BLOCKS, None) in fake_blocks.calls
+    out = capsys.readouterr().out
+    assert "lane_cpu_s_per_bit = 4\n" in out and "lane_transient_cpu_min = 11.7333\n" in out

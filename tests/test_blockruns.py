@@ -41,7 +41,7 @@ def test_no_slots_is_refused():
 
 
 def test_failed_block_is_named_and_the_others_kept(monkeypatch, tmp_path):
-    def measure_block(name, folder, background=False, for_model=False):
+    def measure_block(name, folder, background=False, variant=None):
         if name == "broken":
             raise RuntimeError("no operating point")
         return {f"{name}_ps": 3.0}
@@ -127,5 +127,5 @@ def test_model_measurement_is_taken_where_a_block_has_one(monkeypatch, tmp_path)
     modules = {"sigla.blocks.full": full, "sigla.blocks.plain": plain}
     monkeypatch.setattr(blockruns.importlib, "import_module", modules.__getitem__)
     assert blockruns.measure_block("full", tmp_path) == {"full": 1.0}
-    assert blockruns.measure_block("full", tmp_path, for_model=True) == {"short": 1.0}
-    assert blockruns.measure_block("plain", tmp_path, for_model=True) == {"plain": 1.0}
+    assert blockruns.measure_block("full", tmp_path, variant="model") == {"short": 1.0}
+    assert blockruns.measure_block("plain", tmp_path, variant="model") == {"plain": 1.0}

@@ -296,3 +296,23 @@ def test_model_measurement_leaves_out_the_byte_steps(tmp_path):
     for name in ["vref_droop_mv", "vref_wake_ns", "vref_code00_mv", "vref_code63_mv", "vref_spread_mv"]:
         assert short[name] == full[name]
     assert "vref_settle_byte_ns" not in short
+
+
+def test_rows_and_steps_split_the_full_measurement(tmp_path):
+    full = vref_dac.measure(FakeSim(700.0, tmp_path / "full"))
+    rows_sim, steps_sim = FakeSim(700.0, tmp_path / "rows"), FakeSim(700.0, tmp_path / "steps")
+    rows = vref_dac.measure_for_rows(rows_sim)
+    steps = vref_dac.measure_steps(steps_sim)
+    assert rows_sim.byte_runs == ["byte_spread"]
+    assert sorted(steps_sim.byte_runs) == ["byte_fall", "byte_rise"]
+    assert not set(rows) & set(steps)
+    assert {**rows, **steps} == full
+
+
+def test_spread_and_step_warnings_are_counted_apart(tmp_path):
+    # the slicer case's four warnings fall on devices outside the byte's own slicers
+    figures = vref_dac.measure(FakeSim(700.0, tmp_path, log="slicer_soa_three.log"))
+    assert figures["vref_byte_soa_warnings"] == 0 and figures["vref_step_soa_warnings"] == 0
+    assert figures["vref_byte_soa_bench_warnings"] == 4
+    # two steps at this idle level, each with the same log
+    assert figures["vref_step_soa_bench_warnings"] == 8

@@ -242,24 +242,50 @@ def measure(sim):
     if figures["vref_step_fall_ns"] > figures["vref_step_rise_ns"]:
         steps.append(byte_step(sim, False))
 
-    step = lsb([figures[f"vref_code{code:02d}_mv"] for code in range(CODES)]) / 1e3
     figures.update(byte)
-    figures["vref_settle_byte_ns"] = max(settle_ns(time, vref, STEP_AT, STEP_AT + STEP_HOLD, step)
-                                         for time, vref, _ in steps)
-    figures["vref_byte_steps"] = float(len(steps))
-    warnings = [spread_warnings] + [counts for _, _, counts in steps]
-    figures["vref_byte_soa_warnings"] = float(sum(own for own, _ in warnings))
-    figures["vref_byte_soa_bench_warnings"] = float(sum(others for _, others in warnings))
+    figures.update(step_figures(figures, steps))
+    figures["vref_byte_soa_warnings"], figures["vref_byte_soa_bench_warnings"] = map(float, spread_warnings)
+    return figures
+
+
+def measure_for_rows(sim):
+    """Everything but the byte's full-scale steps, which only feed a flag and run in the lane
+    bench (block vref_steps), so that a fault on a model row does not rerun them."""
+    figures = own_figures(sim)
+    byte, spread_warnings = byte_spread(sim)
+    figures.update(byte)
+    figures["vref_byte_soa_warnings"], figures["vref_byte_soa_bench_warnings"] = map(float, spread_warnings)
     return figures
 
 
 def measure_for_model(sim):
-    """The code table, wake time and droop that the model and the lane take. The byte's full-scale
-    steps only feed a flag, which the blocks bench checks."""
+    """The code table, wake time and droop that the model and the lane take."""
     figures = own_figures(sim)
     byte, _ = byte_spread(sim)
     figures.update(byte)
     return figures
+
+
+def measure_steps(sim):
+    """Settling of the byte's full-scale steps and their safe-operating warnings. The code and
+    settle runs come first, because they set the step and which directions run."""
+    figures = own_figures(sim)
+    steps = [byte_step(sim, True)]
+    if figures["vref_step_fall_ns"] > figures["vref_step_rise_ns"]:
+        steps.append(byte_step(sim, False))
+    return step_figures(figures, steps)
+
+
+def step_figures(figures, steps):
+    """Settling and safe-operating warnings of the byte's steps; spread and steps count their
+    warnings apart, since the blocks bench runs the spread and the lane bench the steps."""
+    step = lsb([figures[f"vref_code{code:02d}_mv"] for code in range(CODES)]) / 1e3
+    return {
+        "vref_settle_byte_ns": max(settle_ns(time, vref, STEP_AT, STEP_AT + STEP_HOLD, step) for time, vref, _ in steps),
+        "vref_byte_steps": float(len(steps)),
+        "vref_step_soa_warnings": float(sum(own for _, _, (own, _) in steps)),
+        "vref_step_soa_bench_warnings": float(sum(others for _, _, (_, others) in steps)),
+    }
 
 
 def own_figures(sim):
