@@ -129,8 +129,13 @@ xcapture_even bit_even bit_even_b dqs_d_b q_even high vdd_bench 0 sg13g2_dfrbp_1
 xcapture_odd bit_odd bit_odd_b dqs_d q_odd high vdd_bench 0 sg13g2_dfrbp_1
 
 .option reltol=2e-3
-* KLU runs the transient in about a third of the time of the default solver; no .noise here
+* KLU runs the transient in half the time of the default solver. Under KLU the operating
+* point's gmin stepping hits singular matrices on the PSP noise nodes and source stepping fails,
+* so gmin stepping is skipped and a 1e12 ohm shunt (1 pA/V, the size of gmin) gives every node a
+* DC path; source stepping then lands on the default solver's operating point.
 .option klu
+.option rshunt=1e12
+.option gminsteps=0
 
 * the kit's safe-operating check, reported per device in the log
 .param SWSOA=1
