@@ -130,18 +130,17 @@ xcapture_odd bit_odd bit_odd_b dqs_d q_odd high vdd_bench 0 sg13g2_dfrbp_1
 
 .option reltol=2e-3
 * KLU runs the transient in half the time of the default solver. Under KLU the operating
-* point's gmin stepping hits singular matrices on the PSP noise nodes and source stepping fails,
-* so gmin stepping is skipped and a 1e12 ohm shunt (1 pA/V, the size of gmin) gives every node a
-* DC path; source stepping then lands on the default solver's operating point.
+* point's Newton, gmin and source stepping hit singular matrices on the PSP noise nodes, so the
+* run goes straight to the transient operating point (optran below), where they end anyway.
 .option klu
-.option rshunt=1e12
-.option gminsteps=0
 
 * the kit's safe-operating check, reported per device in the log
 .param SWSOA=1
 
 .control
 echo soa check on
+* no first iteration, gmin or source stepping; 10 us at 100 ns steps, no supply ramp
+optran 0 0 0 100n 10u 0
 run
 wrdata lane.txt v(ck) v(dq_far) v(vref) v(dqs_d) v(dqs_d_b) v(bit_even) v(bit_odd) i(vtx) i(vrx) i(vstrobe) i(vvref) v(strobe_p_far) v(strobe_n_far) v(clk250) v(dq_serial)
 .endc
