@@ -26,11 +26,14 @@ FLAG_BLOCKS = ["reset_sync", "vref_steps", "strobe_buf", "serialiser", "pad_esd"
 PARTS = {"vref_dac": ["vref_steps"]}
 
 # ngspice runs at once in one bench, every block's own parallel runs included. signoff starts up to
-# eight commands on eight cores, the five lanes first and then the blocks corners, and in a fault
-# it gives the blocks reruns two cores and runs two corners at once. One run for a blocks bench and
-# two for a lane keep the sum near eight when all five lanes run, and the lanes' transients, the
-# longest runs of sign-off, get the second slot. SIGLA_JOBS overrides both.
-SLOTS = {"blocks": 1, "lane": 2, "lane24": 2}
+# eight commands on eight cores, the five lanes first and then the blocks corners, so a blocks
+# bench takes its second and third slot only while a core is idle: one run each while the lanes
+# run, and up to three in the fault on a model row, where signoff runs two corners at once on two
+# of the eight cores and the other faults end early. A lane keeps two, because its transient, the
+# longest run of sign-off, holds one and the flag blocks share the other. SIGLA_JOBS sets a fixed
+# count.
+SLOTS = {"blocks": 3, "lane": 2, "lane24": 2}
+GATED = {"blocks"}
 
 # The blocks bench yields to the lanes, which set the length of the whole run.
 BLOCKS_NICE = 5
@@ -99,8 +102,8 @@ def main(argv=None):
     unknown = sorted(set(names) - set(BLOCKS))
     if unknown:
         parser.error(f"unknown blocks {unknown}")
-    jobs = args.jobs or int(os.environ.get("SIGLA_JOBS") or SLOTS[args.bench])
-    blockruns.set_slots(jobs)
+    fixed = args.jobs or int(os.environ.get("SIGLA_JOBS") or 0)
+    blockruns.set_slots(fixed or SLOTS[args.bench], gated=not fixed and args.bench in GATED)
     clock = blockruns.CpuClock()
 
     if args.bench == "blocks":

@@ -13,26 +13,42 @@ from concurrent.futures import ThreadPoolExecutor
 
 from sigla import spice
 
+# seconds between looks at the load while an extra slot waits for an idle core
+LOAD_POLL = 5.0
+
+
+def idle_cores():
+    return (os.cpu_count() or 1) - os.getloadavg()[0]
+
+
 class Slots:
     """ngspice runs at once in one process, with runs on the bench's critical path served first.
 
     Blocks run their own decks two at a time, so a count of block workers alone says little about
-    the load; every run takes one of these slots instead."""
+    the load; every run takes one of these slots instead. With gated set, only the first slot is
+    always there, and each further one waits until the machine has an idle core."""
 
-    def __init__(self, count):
+    def __init__(self, count, gated=False, idle=None):
         if count < 1:
             raise ValueError(f"at least one simulation slot is needed, not {count}")
         self.count = count
         self.free = count
+        self.gated = gated
+        self.idle = idle or idle_cores
         self.waiting = {False: 0, True: 0}
         self.condition = threading.Condition()
+
+    def _blocked(self, background):
+        if not self.free or (background and self.waiting[False]):
+            return True
+        return self.gated and self.free < self.count and self.idle() < 1
 
     @contextlib.contextmanager
     def held(self, background=False):
         with self.condition:
             self.waiting[background] += 1
-            while not self.free or (background and self.waiting[False]):
-                self.condition.wait()
+            while self._blocked(background):
+                self.condition.wait(LOAD_POLL if self.gated else None)
             self.waiting[background] -= 1
             self.free -= 1
             self.condition.notify_all()
@@ -47,9 +63,9 @@ class Slots:
 _slots = Slots(1)
 
 
-def set_slots(count):
+def set_slots(count, gated=False):
     global _slots
-    _slots = Slots(count)
+    _slots = Slots(count, gated)
 
 
 def slot_count():

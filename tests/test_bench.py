@@ -59,7 +59,7 @@ def fake_runs(monkeypatch, tmp_path):
 
     def body(args, names, folder):
         runs.calls.append(args.bench)
-        runs.slots.append(blockruns.slot_count())
+        runs.slots.append((blockruns.slot_count(), blockruns._slots.gated))
         return 0
 
     monkeypatch.setattr(bench, "measure_blocks", measure)
@@ -132,13 +132,13 @@ def test_slots_default_per_bench_and_jobs_override(fake_runs, monkeypatch):
     bench.main(["lane", "--corner", "tt"])
     monkeypatch.setenv("SIGLA_JOBS", "3")
     bench.main(["blocks", "--corner", "tt"])
-    assert fake_runs.slots == [1, 2, 3]
+    assert fake_runs.slots == [(3, True), (2, False), (3, False)]
 
 
 def test_slots_in_ci_stay_near_the_core_count():
-    # five lanes and three blocks corners side by side on eight cores
-    assert 5 * bench.SLOTS["lane"] + 3 * bench.SLOTS["blocks"] <= 13
-    assert 5 * bench.SLOTS["lane"] <= 10
+    # five lanes and three blocks corners side by side on eight cores, the blocks at one run each
+    assert 5 * bench.SLOTS["lane"] + 3 <= 13
+    assert bench.GATED == {"blocks"}
 
 
 def test_garbled_cpu_usage_fails_the_bench(fake_runs):

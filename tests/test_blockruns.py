@@ -129,3 +129,28 @@ def test_model_measurement_is_taken_where_a_block_has_one(monkeypatch, tmp_path)
     assert blockruns.measure_block("full", tmp_path) == {"full": 1.0}
     assert blockruns.measure_block("full", tmp_path, variant="model") == {"short": 1.0}
     assert blockruns.measure_block("plain", tmp_path, variant="model") == {"plain": 1.0}
+
+
+def test_gated_slots_add_runs_only_on_idle_cores(monkeypatch):
+    monkeypatch.setattr(blockruns, "LOAD_POLL", 0.01)
+    idle = [0.0]
+    slots = blockruns.Slots(3, gated=True, idle=lambda: idle[0])
+    started = threading.Event()
+
+    def second():
+        with slots.held():
+            started.set()
+
+    with slots.held():
+        thread = threading.Thread(target=second)
+        thread.start()
+        assert not started.wait(0.2)
+        idle[0] = 1.5
+        assert started.wait(2)
+        thread.join()
+
+
+def test_gated_first_slot_never_waits_for_the_load():
+    slots = blockruns.Slots(3, gated=True, idle=lambda: -20.0)
+    with slots.held():
+        assert slots.free == 2
