@@ -164,6 +164,7 @@ def run_bench(args, names, folder):
         edges = lane.clocks(folder / args.bench, rate)
         lane_figures, transient = transient_in_child(folder / args.bench, figures, rate, edges, codes)
     show(lane_figures)
+    # per simulated bit, every word of the run
     show({"lane_transient_cpu_min": transient / 60, "lane_cpu_s_per_bit": transient / (lane.WORDS * lane.WORD_BITS)})
     if args.bench == "lane":
         show(model.lane_comparison(folder / "model", figures, folder / args.bench / "run" / "lane.json"))
