@@ -129,19 +129,14 @@ xcapture_even bit_even bit_even_b dqs_d_b q_even high vdd_bench 0 sg13g2_dfrbp_1
 xcapture_odd bit_odd bit_odd_b dqs_d q_odd high vdd_bench 0 sg13g2_dfrbp_1
 
 .option reltol=2e-3
-* KLU runs the transient in half the time of the default solver. Under KLU the first Newton
-* iteration and gmin stepping hit singular matrices on the PSP noise nodes, so the control block
-* skips them; source stepping then leaves the transient operating point a start it can settle
-* from, which a cold start is not.
-.option klu
+* The default solver, not KLU: under KLU the operating point met singular matrices on the PSP
+* noise nodes, and no one set of options reached it at every corner.
 
 * the kit's safe-operating check, reported per device in the log
 .param SWSOA=1
 
 .control
 echo soa check on
-* no first iteration or gmin stepping; source stepping, then 10 us at 100 ns steps
-optran 0 0 1 100n 10u 0
 run
 wrdata lane.txt v(ck) v(dq_far) v(vref) v(dqs_d) v(dqs_d_b) v(bit_even) v(bit_odd) i(vtx) i(vrx) i(vstrobe) i(vvref) v(strobe_p_far) v(strobe_n_far) v(clk250) v(dq_serial)
 .endc
