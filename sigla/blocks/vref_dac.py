@@ -251,8 +251,7 @@ def measure(sim):
 def measure_for_rows(sim):
     """Everything but the byte's full-scale steps, which only feed a flag and run in the lane
     bench (block vref_steps), so that a fault on a model row does not rerun them."""
-    figures = own_figures(sim)
-    byte, spread_warnings = byte_spread(sim)
+    byte, spread_warnings, figures = spread_beside_own(sim)
     figures.update(byte)
     figures["vref_byte_soa_warnings"], figures["vref_byte_soa_bench_warnings"] = map(float, spread_warnings)
     return figures
@@ -260,10 +259,18 @@ def measure_for_rows(sim):
 
 def measure_for_model(sim):
     """The code table, wake time and droop that the model and the lane take."""
-    figures = own_figures(sim)
-    byte, _ = byte_spread(sim)
+    byte, _, figures = spread_beside_own(sim)
     figures.update(byte)
     return figures
+
+
+def spread_beside_own(sim):
+    # The spread run is the longest and needs no code figure, so it starts with the code runs.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        spread_run = pool.submit(byte_spread, sim)
+        figures = own_figures(sim)
+        byte, spread_warnings = spread_run.result()
+    return byte, spread_warnings, figures
 
 
 def measure_steps(sim):
