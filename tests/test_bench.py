@@ -1,3 +1,5 @@
+import subprocess
+import sys
 import tomllib
 import types
 
@@ -203,3 +205,17 @@ def test_lane_measures_the_model_part_and_leaves_row_flags_out(fake_blocks, monk
     assert (bench.FLAG_BLOCKS, None) in fake_blocks.calls
     out = capsys.readouterr().out
     assert "lane_cpu_s_per_bit = 4\n" in out and "lane_transient_cpu_min = 11.7333\n" in out
+
+
+def test_transient_cpu_counts_the_run_and_fails_without_one(monkeypatch, tmp_path):
+    def lane_run(folder, figures, rate, edges, trained=None):
+        subprocess.run([sys.executable, "-c", "sum(range(2 * 10 ** 6))"], check=True)
+        return {"bits": 151.0}
+
+    monkeypatch.setattr(bench.lane, "run", lane_run)
+    figures, seconds = bench.timed_transient(tmp_path, {}, 2e9, None, {})
+    assert figures == {"bits": 151.0} and 0 < seconds < 30
+
+    monkeypatch.setattr(bench.lane, "run", lambda folder, figures, rate, edges, trained=None: {"bits": 151.0})
+    with pytest.raises(blockruns.UsageError):
+        bench.timed_transient(tmp_path, {}, 2e9, None, {})
