@@ -1,29 +1,41 @@
 """Command benches `blocks` and `lane`: python3 -m sigla.bench blocks|lane [--corner NAME] [--only a,b]."""
 
 import argparse
-import importlib
+import multiprocessing
 import os
-import pathlib
 import sys
-import traceback
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 
-from sigla import spice
+from sigla import blockruns, lane, model, spice
+from sigla.blockruns import measure_blocks, show, work_folder
 
-# Longest first (vref_dac takes about six minutes at tt, the last seven blocks a minute or less
-# together), so that a pool of workers ends its blocks together.
-BLOCKS = ["reset_sync", "vref_dac", "strobe_rx", "strobe_buf", "strobe_delay", "serialiser", "slicer", "tx_driver",
-          "channel", "pad_esd", "clk_buf", "clk_div2", "ser_mux2", "ser_mux2_hr"]
+# Longest first, so that the slots end their runs together
+BLOCKS = ["reset_sync", "vref_dac", "vref_steps", "strobe_rx", "strobe_buf", "strobe_delay", "serialiser", "slicer",
+          "tx_driver", "channel", "pad_esd", "clk_buf", "clk_div2", "ser_mux2", "ser_mux2_hr"]
 
-# Block runs at once in one bench. signoff gives a command one core and runs benches side by side;
-# in a fault's run it gives two, and the blocks at five corners would take over an hour on them.
-WORKERS = 3
+# The blocks bench keeps the blocks that print a row's figure or feed the model, because the fault on
+# a model row reruns that whole bench at five corners. Blocks (and VREF's byte steps) measured for
+# their flags only run in the lane bench, which also runs at every corner and fails on their flags
+# just the same.
+ROW_BLOCKS = ["vref_dac", "strobe_rx", "strobe_delay", "slicer", "tx_driver"]
+FLAG_BLOCKS = ["reset_sync", "vref_steps", "strobe_buf", "serialiser", "pad_esd", "clk_buf", "clk_div2", "ser_mux2",
+               "ser_mux2_hr"]
 
-# The divider reset's sweeps (34 runs a corner) run in the lane bench, in a thread of their own from
-# its start, so that a fault on a blocks row does not rerun them.
-BESIDE_LANE = ["reset_sync"]
+# Parts of a block that the lane bench measures apart. The blocks bench measures the rest
+# (measure_for_rows), and a block's whole measurement, as --only runs it, prints both parts' flags.
+PARTS = {"vref_dac": ["vref_steps"]}
 
-# The blocks bench yields to the lanes, whose transients are the longest single runs of sign-off.
+# ngspice runs at once in one bench, every block's own parallel runs included. signoff starts up to
+# eight commands on eight cores, the five lanes first and then the blocks corners, so a blocks
+# bench takes its second and third slot only while a core is idle: one run each while the lanes
+# run, and up to three in the fault on a model row, where signoff runs two corners at once on two
+# of the eight cores and the other faults end early. A lane keeps two, because its transient, the
+# longest run of sign-off, holds one and the flag blocks share the other. SIGLA_JOBS sets a fixed
+# count.
+SLOTS = {"blocks": 3, "lane": 2, "lane24": 2}
+GATED = {"blocks"}
+
+# The blocks bench yields to the lanes, which set the length of the whole run.
 BLOCKS_NICE = 5
 
 
@@ -40,9 +52,10 @@ FLAGS = {
     "strobe_rx": [("strobe_rx_missed_edges", None, 0)],
     "slicer": [("slicer_decision_errors", None, 0), ("slicer_overdrive_search_failed", None, 0),
                ("slicer_soa_warnings", None, 0), ("slicer_stress_peak_v", None, 1.58)],
-    # settle_words is 8 word clocks, 64 ns
     "vref_dac": [("vref_byte_soa_warnings", None, 0), ("vref_byte_decision_errors", None, 0),
-                 ("vref_spread_mv", None, 10), ("vref_droop_mv", -4, 4), ("vref_settle_byte_ns", None, 52)],
+                 ("vref_spread_mv", None, 10), ("vref_droop_mv", -4, 4)],
+    # settle_words is 8 word clocks, 64 ns
+    "vref_steps": [("vref_step_soa_warnings", None, 0), ("vref_settle_byte_ns", None, 52)],
     # the falling table clocks the odd slicer; it runs 28 ps short of the rising one at ss_hot, and a
     # table that misses its loads is off by hundreds
     "strobe_delay": [("delay_fall_step_min_ps", 0, None), ("delay_fall_step_max_ps", None, 25),
@@ -54,8 +67,11 @@ FLAGS = {
 }
 
 
-def raised_flags(figures, names):
-    """Flags of the named blocks (or "lane") that are missing or out of bounds."""
+def raised_flags(figures, names, whole=False):
+    """Flags of the named blocks (or "lane") that are missing or out of bounds; whole takes in the
+    flags of the parts that a block's whole measurement prints."""
+    if whole:
+        names = [part for name in names for part in [name] + PARTS.get(name, [])]
     raised = []
     for name in names:
         for figure, least, most in FLAGS.get(name, []):
@@ -67,57 +83,12 @@ def raised_flags(figures, names):
     return raised
 
 
-class Simulator:
-    """Runs one block's decks in folders of its own under the bench folder."""
-
-    def __init__(self, folder, cells=None):
-        self.folder = pathlib.Path(folder)
-        self.cells = cells
-
-    def __call__(self, deck, tag, params=None, may_fail=()):
-        return spice.run_deck(deck, self.folder / tag, params=params, may_fail=may_fail, cells=self.cells)
-
-    def path(self, tag, name):
-        return self.folder / tag / name
-
-
-def work_folder(corner):
-    folder = os.environ.get("SIGNOFF_DIR")
-    if folder:
-        return pathlib.Path(folder)
-    return spice.ROOT / "build" / "sim" / corner
-
-
-def measure_block(name, folder):
-    module = importlib.import_module(f"sigla.blocks.{name}")
-    return module.measure(Simulator(folder / name, getattr(module, "CELLS", None)))
-
-
-def measure_blocks(names, folder, workers):
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {name: pool.submit(measure_block, name, folder) for name in names}
-    figures, failed = {}, []
-    for name, future in futures.items():
-        try:
-            figures.update(future.result())
-        except Exception:
-            failed.append(name)
-            traceback.print_exc()
-    return figures, failed
-
-
-def show(figures):
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
-    sys.stdout.flush()
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sigla.bench")
     parser.add_argument("bench", choices=["blocks", "lane", "lane24"])
     parser.add_argument("--corner", default=None)
     parser.add_argument("--only", default="")
-    parser.add_argument("--jobs", type=int, default=int(os.environ.get("SIGLA_JOBS", WORKERS)))
+    parser.add_argument("--jobs", type=int, default=None)
     args = parser.parse_args(argv)
 
     if args.corner:
@@ -127,45 +98,61 @@ def main(argv=None):
     corner = spice.corner_name()
     folder = work_folder(corner)
     folder.mkdir(parents=True, exist_ok=True)
-
-    if args.bench == "blocks":
-        os.nice(BLOCKS_NICE)
-    beside = BESIDE_LANE if args.bench == "lane" and not args.only else []
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        side = pool.submit(measure_blocks, beside, folder, 1) if beside else None
-        status = run_bench(parser, args, folder)
-        if side is None:
-            return status
-        figures, failed = side.result()
-    show(figures)
-    if failed:
-        print(f"blocks failed: {' '.join(failed)}", file=sys.stderr)
-        return 1
-    return max(status, flagged(raised_flags(figures, beside)))
-
-
-def run_bench(parser, args, folder):
-    from sigla import lane, model
-
-    rate = 2.4e9 if args.bench == "lane24" else 2.0e9
-    wanted = set(lane.CODE_BLOCKS) | set(model.MODEL_BLOCKS)
-    default = [name for name in BLOCKS if name not in BESIDE_LANE and (args.bench == "blocks" or name in wanted)]
-    names = [name for name in args.only.split(",") if name] or default
+    names = [name for name in args.only.split(",") if name]
     unknown = sorted(set(names) - set(BLOCKS))
     if unknown:
         parser.error(f"unknown blocks {unknown}")
+    fixed = args.jobs or int(os.environ.get("SIGLA_JOBS") or 0)
+    blockruns.set_slots(fixed or SLOTS[args.bench], gated=not fixed and args.bench in GATED)
+    clock = blockruns.CpuClock()
 
-    figures, failed = measure_blocks(names, folder, args.jobs)
+    if args.bench == "blocks":
+        os.nice(BLOCKS_NICE)
+    beside = [] if names or args.bench != "lane" else FLAG_BLOCKS
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        side = pool.submit(measure_blocks, beside, folder, background=True) if beside else None
+        status = run_bench(args, names, folder)
+        if side is not None:
+            figures, failed = side.result()
+            show(figures)
+            if failed:
+                print(f"blocks failed: {' '.join(failed)}", file=sys.stderr)
+                status = 1
+            else:
+                status = max(status, flagged(raised_flags(figures, beside)))
+
+    # CPU of every run the bench waited for, blocks, model and transient together
+    show({f"{args.bench}_cpu_min": clock.seconds() / 60})
+    return status
+
+
+def run_bench(args, names, folder):
+    rate = 2.4e9 if args.bench == "lane24" else 2.0e9
+    lanes = args.bench != "blocks"
+    if lanes:
+        # The lanes measure the model's blocks again, since benches share no results, but only
+        # for what the model and the lane take. Their flags are the blocks bench's.
+        variant = "model"
+        wanted = names or set(lane.CODE_BLOCKS) | set(model.MODEL_BLOCKS)
+        flagged_names = [name for name in wanted if name not in ROW_BLOCKS]
+    else:
+        variant = None if names else "rows"
+        wanted = names or ROW_BLOCKS
+        flagged_names = wanted
+    names = [name for name in BLOCKS if name in wanted]
+
+    figures, failed = measure_blocks(names, folder, variant=variant)
     show(figures)
     if failed:
         print(f"blocks failed: {' '.join(failed)}", file=sys.stderr)
         return 1
-    raised = raised_flags(figures, names)
+    raised = raised_flags(figures, flagged_names, whole=variant is None)
     if not set(model.MODEL_BLOCKS) <= set(names):
         return flagged(raised)
 
     # the model trains the real logic at the lane's rate on parameters from the block runs just made
-    trained = model.run(folder / "model", figures, rate)
+    with blockruns.slot():
+        trained = model.run(folder / "model", figures, rate)
     show(trained)
     if args.bench == "blocks":
         return flagged(raised)
@@ -173,12 +160,31 @@ def run_bench(parser, args, folder):
         print("the logic did not train on the model, so the lane has no codes", file=sys.stderr)
         return 1
     codes = {"vref": trained["model_vref_code"], "delay": trained["model_delay_code"], "slip": trained["model_slip"]}
-    edges = lane.clocks(folder / args.bench, rate)
-    lane_figures = lane.run(folder / args.bench, figures, rate, edges, trained=codes)
+    with blockruns.slot():
+        edges = lane.clocks(folder / args.bench, rate)
+        lane_figures, transient = transient_in_child(folder / args.bench, figures, rate, edges, codes)
     show(lane_figures)
+    # per simulated bit, every word of the run
+    show({"lane_transient_cpu_min": transient / 60, "lane_cpu_s_per_bit": transient / (lane.WORDS * lane.WORD_BITS)})
     if args.bench == "lane":
         show(model.lane_comparison(folder / "model", figures, folder / args.bench / "run" / "lane.json"))
     return flagged(raised + raised_flags(lane_figures, ["lane"]))
+
+
+def transient_in_child(folder, figures, rate, edges, codes):
+    """The lane's transient and its CPU seconds.
+
+    The transient runs in a process of its own, because the divider and flag runs beside it end
+    in the same window and the bench's own child usage would count them too."""
+    context = multiprocessing.get_context("spawn")
+    with ProcessPoolExecutor(max_workers=1, mp_context=context) as pool:
+        return pool.submit(timed_transient, folder, figures, rate, edges, codes).result()
+
+
+def timed_transient(folder, figures, rate, edges, codes):
+    clock = blockruns.CpuClock()
+    lane_figures = lane.run(folder, figures, rate, edges, trained=codes)
+    return lane_figures, clock.seconds()
 
 
 def flagged(raised):

@@ -589,12 +589,12 @@ def main(argv=None):
     if args.command == "signoff-params":
         return signoff_params(args.corner)
 
-    from sigla import bench
+    from sigla import blockruns
 
     os.environ["SIGNOFF_CORNER"] = args.corner
     folder = spice.ROOT / "build" / "sim_model" / args.corner
-    figures, failed = bench.measure_blocks(MODEL_BLOCKS, folder, 1)
-    bench.show(figures)
+    figures, failed = blockruns.measure_blocks(MODEL_BLOCKS, folder)
+    blockruns.show(figures)
     if failed:
         raise ModelError(f"blocks failed: {' '.join(failed)}")
     target = spice.ROOT / "model" / "params" / f"{args.corner}.txt"
