@@ -10,7 +10,7 @@ from sigla import spice
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 
 # lane figures at every corner, as the lane bench printed them (transistors, strobe_rx extracted),
-# and the divider reset's sweeps that run beside the lane (schematic)
+# and the blocks that run beside the lane for their flags (schematic)
 LANE = [
     ("PRBS7 bits compared at the framed position", "bits", "at least 127", "{:.0f}", "lane"),
     ("PRBS7 errors", "errors", "0", "{:.0f}", "lane"),
@@ -28,6 +28,11 @@ LANE = [
     ("sampling margin, slicer clock to the nearest data crossing, lane / model (ps)",
      ("sampling_margin_ps", "model_sampling_margin_ps"), "", "{:.0f} / {:.0f}", "lane"),
     ("model sampling margin against the lane (% error)", "model_margin_error_pct", "at most 20", "{:.1f}", "lane"),
+    ("strobe_buf edge at the far slicer clock, 20-80% (ps)", "strobe_buf_far_edge_ps", "", "{:.1f}", "schematic"),
+    ("VREF full-scale settling with the byte's load (ns)", "vref_settle_byte_ns", "", "{:.1f}", "schematic"),
+    ("CPU of the lane bench / its transient (minutes)", ("lane_cpu_min", "lane_transient_cpu_min"), "",
+     "{:.1f} / {:.1f}", "cpu"),
+    ("CPU of the lane's transient a simulated bit (s)", "lane_cpu_s_per_bit", "", "{:.2f}", "cpu"),
     ("divider reset: release points split, synchronised / direct (of 17)",
      ("divider_reset_split_points", "divider_reset_split_points_direct"), "0 / ", "{:.0f} / {:.0f}", "schematic"),
     ("divider reset: release clear of the dividers' cycle boundary (ps)", "divider_reset_margin_ps", "", "{:.0f}",
@@ -55,9 +60,8 @@ BLOCKS = [
     ("strobe_rx hysteresis, lowest / top code (mV)", ("strobe_hysteresis_code0_mv", "strobe_hysteresis_top_mv"),
      "9 to 11 / 27 to 33 (tt); top 20 to 40", "{:.1f} / {:.1f}", "extracted"),
     ("strobe_rx delay (ps)", "strobe_rx_delay_ps", "", "{:.0f}", "extracted"),
-    ("strobe_buf edge at the far slicer clock, 20-80% (ps)", "strobe_buf_far_edge_ps", "", "{:.1f}", "schematic"),
     ("VREF spread at the decisions, 16 slicers (mV)", "vref_spread_mv", "", "{:.1f}", "schematic"),
-    ("VREF full-scale settling with the byte's load (ns)", "vref_settle_byte_ns", "", "{:.1f}", "schematic"),
+    ("CPU of the blocks bench (minutes)", "blocks_cpu_min", "", "{:.1f}", "cpu"),
     ("interposer line impedance at 1 GHz (ohm)", ("driver_line_impedance_re_ohm", "driver_line_impedance_im_ohm"), "",
      "{:.0f} {:+.0f}j", "schematic"),
     ("driver return loss at 1 GHz against the line (dB)", "driver_return_loss_line_db", "", "{:.1f}", "schematic"),
@@ -84,6 +88,7 @@ SOURCES = {
     "model": "model",
     "extracted": "extracted",
     "schematic": "schematic",
+    "cpu": "the run itself",
 }
 
 
