@@ -758,3 +758,27 @@ them (24 CPU-minutes a corner are left in ``blocks``). ``blocks`` also runs at a
 (nice 5), so that the lanes' block runs and transients, the longest chain of the rows, take the
 cores first. The next clean-clone run took 2798 s for the rows and 740 s for the faults, 3667 s
 in all on 8 cores.
+
+A clean-clone run of the landed slice later took 6438 s on 8 cores (rows 4606 s, faults 1670 s),
+because five ``blocks`` corners ran three blocks each beside the five lanes and the load reached 34.
+The ``blocks`` bench now keeps only the blocks that print a row's figure or feed the model
+(``vref_dac`` without its byte steps, ``strobe_rx``, ``strobe_delay``, ``slicer``, ``tx_driver``),
+about 12 CPU-minutes a corner against 24, so the fault on ``train_margin`` reruns less. The blocks
+measured only for their flags (the divider reset, VREF's byte steps as ``vref_steps``,
+``strobe_buf``, the serialiser, ``pad_esd``, the clock buffer, divider and muxes) run in the lane
+bench at every corner with the same flags. Every ngspice run takes a slot: a lane holds two, and
+``blocks`` takes its second and third only while a core is idle. The lane's own block runs skip
+what neither the model nor the lane reads (the slicer's three-VREF runs and VREF's byte steps).
+At tt the blocks bench's 216 figures and the lane's 209 block figures were unchanged.
+
+KLU ran the lane's transient in 9 to 12 CPU-minutes against 22 at tt and 35 at ``ss_cold`` with the
+default solver. Bits, errors, framing errors and trained codes agreed exactly with the
+default-solver run of 253e74f, and latency, eye, energy, strobe swing and slicer stress within
+0.25% at tt, ``ss_hot``, ``ss_cold`` and ``ff_cold``. The operating point failed. With
+``.option klu`` alone, Newton and gmin stepping met singular matrices on the PSP noise nodes,
+source stepping failed and ngspice fell back to its transient operating point, whose log the
+runner rejects. A 1e12 ohm shunt with gmin stepping off cleaned the operating point at tt but not
+the transient's own, and skipping the first Newton iteration and gmin stepping cleaned ``ff_cold``
+but failed at ``ss_cold`` with "timestep too small". The lane stays on the default solver. The
+next step is an operating point from the default solver written out and a KLU transient started
+from it.
