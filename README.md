@@ -159,7 +159,12 @@ runs the tests.
 
 The `lane` bench (`sigla/bench.py`, deck `benches/lane.sp`) first measures the blocks that the
 model needs, then builds the model's parameters at the same corner, trains the real logic on the
-model in Verilator, and takes the VREF code, delay code and slip that training found. The lane
+model in Verilator, and takes the VREF code, delay code and slip that training found. Beside it, in
+the same bench, run the blocks that are measured only for their flags: the divider reset's
+sweeps, VREF's byte steps, `strobe_buf`, the serialiser, `pad_esd`, the clock buffer, divider and
+muxes. The `blocks` bench keeps the blocks that print a row's figure or feed the model, so a fault
+on a model row reruns only those. Every ngspice run of a bench takes one of its slots (two for a
+lane, up to three for `blocks` while a core is idle), and each bench prints its own CPU time. The lane
 then runs one DQ and the strobe for 22 words of PRBS7 from its operating point, with the dividers
 in reset at the start, so VREF and every code start settled.
 
@@ -184,6 +189,15 @@ bits. The bench flip-flops, the other seven DQ and the aggressors have a supply 
 is not counted. The model's eye is then taken on the lane's own bits and aggressor patterns, and
 its error against the transistors is printed.
 
+The receive timing is compared the same way. For every compared decision the lane takes the time
+from the slicer's clock edge at its pin to the nearest crossing of VREF by the data at its input,
+before or after the edge, and prints the smallest over the decisions, worst of the two phases
+(`sampling_margin_ps`). The model computes its slicer clock instants from the same strobe bits
+through its channel steps, `strobe_rx` thresholds and delay, and the delay tables at the trained
+code, and takes the same margin on its own waveform. `model_margin_error_pct` is their
+difference against the lane's, so `strobe_rx`'s delay, the delay line and the buffer are
+checked against the transistors as well as the eye.
+
 The kit's safe-operating check is on in the lane and slicer decks. The models print a warning at
 every evaluation, Newton trial solutions included, so the lane prints its count, and a flag holds
 the largest terminal voltage of its own slicers' devices, read from the accepted points.
@@ -204,18 +218,20 @@ clock enable. It holds the register block, the bring-up sequencer, the 16:8 stag
 PRBS7 generator and a self-synchronising checker for each DQ, and the two training loops on
 saturating 6-bit up/down counters.
 
-Bring-up enables the bias with the strobe pair parked, waits `settle_words`, starts the strobe and
+Bring-up enables the bias with the strobe pair parked, waits `wake_words`, starts the strobe and
 PRBS7, then sweeps all 64 delay codes at VREF code 32. At each code it waits `settle_words` and
-counts word errors over `dwell_words`. The passing codes of the eight DQ are ANDed into the common
+counts word errors over `dwell_words` (at least 4 words, and a probe that compared no word
+fails). The passing codes of the eight DQ are ANDed into the common
 eye, and the delay is centred on its longest run, even when code 0 or 63 cuts it. The VREF search
 then walks up and down to the first failing code on each side and centres between them, and a
 second strobe pass follows. Last, every DQ sends a framed word (0xF948). An odd bit offset at the
 receiver flips the slip, and the word is accepted only at an even offset on every DQ. Every wait
-has a time-out, and a loop that finds no passing code sets its error bit and parks the slice. The
+has a time-out, at least 64 x (settle + dwell + 4) + wake words a phase, and a loop that finds no
+passing code sets its error bit and parks the slice. The
 checker fails a word whose last seven bits are all zero, so a DQ stuck low never passes.
 
-Idle parks the slice with every code kept, and its exit waits out the wake times of `strobe_rx`
-and `vref_dac` before the strobe restarts. The register map and the modes, idle included, are in
+Idle parks the slice with every code kept, and its exit waits `wake_words` (default 8, at least
+7 words, 56 ns) so that `strobe_rx` and `vref_dac` have woken before the strobe restarts. The register map and the modes, idle included, are in
 the datasheet (`doc/datasheet.rst`).
 
 The `logic` bench (`python3 -m sigla.logic`) closes both loops around the model in Verilator:
@@ -223,7 +239,17 @@ bring-up and 2,048 words of PRBS7 with each corner's model parameters (`model/pa
 calibration that cannot succeed, one DQ stuck low, an eye cut by the end of the delay range, an eye
 one UI off the framing, both counters saturating at 0 and 63, and three idle cases: entry with user
 words in flight and exit after a stay, exit at once after the request, and a request during
-training. A reset test in Icarus checks that no output is unknown during or after reset.
+training. Five more cases cover loops that must fail or must not: a dwell of 0 on a closed eye
+(must fail), a long dwell on a closed eye (must time out), a long dwell on a healthy eye (must
+train), a settle and wake of 1 word with an idle round trip at `ss_cold` (no word lost, the wake
+register at its floor), and a narrowed eye in which the VREF search must find both edges. Every
+case checks the exit wait against the slower wake time of its parameters. The bench fails on any
+finding of Verilator's `-Wall` lint. A reset test in Icarus checks that no output is unknown
+during or after reset.
+
+The logic bench runs on the committed parameter files `model/params/`, written by `make params`
+from the `blocks` bench under `signoff sim` at each corner, so from the extracted `strobe_rx`.
+Each file's header names the command, the netlist and the date.
 
 ## Model
 
@@ -238,6 +264,12 @@ with a least overdrive inside which the decision is random with a fixed seed. Th
 come from ngspice at the corner and the tables from the block runs that the same bench has just
 made. The model assumes no noise and no jitter, so any error rate quoted from it is an estimate
 under that assumption.
+
+`strobe_rx` and VREF are invalid from `en` low until their measured wake times after `en` rises:
+the receiver's output stays low and drops the pair's edges, and a decision against an unwoken
+VREF is random, so an exit wait shorter than the wake loses words. The idle run exits at eight
+request phases and prints the worst exit time and the wait from `en` to the first pair edge less
+the slower wake time (`idle_wake_margin_ns`).
 
 `model/budget.py` sums the eye budget of the plan (reflection, crosstalk, offset, kickback,
 jitter) from the block figures, with the plan's values where no block measures a term, and says
@@ -317,13 +349,16 @@ compares the schematic of the present circuit with its extraction, each from a `
 | hysteresis, code 1 (mV) | 17.8 / 16.9 | 17.5 / 16.6 | 17.1 / 16.2 | 17.1 / 16.3 | 15.3 / 14.3 |
 | hysteresis, code 2 (mV) | 25.0 / 24.1 | 25.4 / 24.4 | 22.8 / 21.9 | 24.0 / 23.0 | 23.3 / 22.4 |
 | hysteresis, top code (mV) | 32.4 / 31.4 | 33.5 / 32.3 | 28.4 / 27.6 | 31.0 / 30.1 | 31.8 / 30.7 |
-| delay at 1 GHz (ps) | 186 / 243 | 255 / 336 | 208 / 281 | 148 / 189 | 209 / 253 |
+| delay at 1 GHz, 60 ps edges (ps) | 186 / 243 | 255 / 336 | 208 / 281 | 148 / 189 | 209 / 253 |
 | duty-cycle error (ps) | 0.7 / 1.2 | 2.1 / 2.4 | 9.3 / 10.6 | 4.1 / 5.4 | 11.7 / 14.4 |
 | first edge after parking (ps) | 209 / 282 | 311 / 413 | 193 / 274 | 163 / 217 | 312 / 368 |
 | wake-up (ns) | 21.20 / 21.28 | 21.30 / 21.42 | 21.19 / 21.30 | 21.15 / 21.21 | 21.30 / 21.36 |
 | supply current (uA) | 2063 / 2062 | 1637 / 1643 | 1536 / 1534 | 2550 / 2548 | 2759 / 2766 |
 
-The wiring takes off about 0.9 mV from every code and adds 40 to 80 ps of delay. Over 30
+The delay rows of this table were measured with 60 ps edges from 50 ohm. The `blocks` bench now
+feeds the receiver through the strobe drivers, pads and interposer, because a slower edge adds
+delay, and gives 302 ps at tt extracted (`signoff sim signoff/sigla.toml lane --corner tt` on
+2026-12-22). The wiring takes off about 0.9 mV from every code and adds 40 to 80 ps of delay. Over 30
 fixed-seed mismatch samples at tt the offset spans -6.9 to +9.3 mV on the schematic (sigma
 4.2 mV) and -5.1 to +5.6 mV extracted (sigma 3.1 mV), against a limit of +-10 mV. The extraction
 splits every device into its fingers, each with a mismatch draw of its own, so the two sets of
@@ -343,7 +378,7 @@ schematic.
 - At the crossed corner with slow transistors and fast passives (`ss_bcs_hot`, 125 °C, 1.14 V)
   the slicer makes one wrong decision in its bench, an open item (`doc/crossed_corners.rst`).
   The present `strobe_rx` passes at all ten crossed corners on its schematic.
-- `strobe_rx` takes 243 ps at tt and 336 ps at `ss_hot` extracted, its inputs carry about 185 fF
+- `strobe_rx` takes 302 ps at tt extracted when fed through the interposer, its inputs carry about 185 fF
   each, and it draws about 2.1 mA at tt, 0.6 mA more than before it was drawn. Training absorbs
   the delay, but it adds to the strobe path's jitter. Its offset over mismatch (-5.1 to +5.6 mV
   extracted, -6.9 to +9.3 mV on the schematic) leaves little room inside +-10 mV, because the
