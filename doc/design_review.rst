@@ -131,9 +131,11 @@ Second review
        those outputs invalid for that time and exit must wait longer.
      - ``blocks`` measures both wake times at every corner, VREF's with the byte's load. The model
        takes them as parameters: a strobe edge or a slicer decision before they have passed is
-       counted as a violation and decided at random. Exit waits ``settle_words`` (64 ns) with the
-       pair parked; the logic bench's idle cases check the wait and that the model counted no
-       violation, and ``idle_exit`` fails if any word is lost.
+       counted as a violation and decided at random, and ``strobe_rx``'s output drops the pair's
+       edges until it has woken. Exit waits WAKE (default 64 ns, at least 56 ns) with the pair
+       parked; the logic bench's cases check the wait against the slower wake time, and
+       ``idle_exit`` and ``idle_wake_margin`` fail if a word is lost or the wait is short (see
+       RS-7).
    * - R2-4
      - high
      - No block could park the strobe pair with p low and n high, so idle would leave zero
@@ -363,55 +365,71 @@ redesign and stay open until it lands.
        24.8 to 35.9 mV over 30 samples of the extraction at tt).
      - The mismatch bench sweeps the lowest code as well as the top one; the design notes give
        the equation that the circuit follows, checked against the four codes.
-     - RS3_COVER
+     - Rows ``strobe_hysteresis_top_mismatch`` (five corners) and ``strobe_hysteresis_low_mismatch``
+       (tt) over the 30 samples of ``strobe_offset``; the design notes' "Hysteresis of the present
+       circuit" (the equation within 0.13 mV of the four codes at tt, schematic).
    * - RS-4
      - high
      - A dwell of 0 words trained a dead link and reported success, because the probe ended
        without comparing a word.
-     - RS4_FIX
-     - RS4_COVER
+     - DWELL stores at least 4 words, and a probe that compared no word fails every DQ.
+     - Logic bench cases ``dwell_zero`` (closed eye, must fail with its error bit and never report
+       trained) and ``long_dwell_closed``; row ``logic_failures``.
    * - RS-5
      - medium
      - The idle-exit wait was the training settle with no floor: with a settle of 1 word the model
        counted 350 wake violations and lost every user word after exit.
-     - RS5_FIX
-     - RS5_COVER
+     - Its own register WAKE (default 8 words, floor 7 words, 56 ns) for bring-up and idle exit.
+     - Logic bench case ``idle_short_settle`` (settle and wake written as 1 at ``ss_cold``: WAKE
+       reads 7 and no word is lost); every case checks the wait against the slower wake time;
+       row ``idle_wake_margin``.
    * - RS-6
      - medium
      - The per-phase time-out did not grow with settle and dwell, so a dwell of 64 words on a
        healthy eye ended in the fail state.
-     - RS6_FIX
-     - RS6_COVER
+     - A phase runs for at least 64 x (settle + dwell + 4) + wake words, whatever TIMEOUT holds.
+     - Logic bench case ``long_dwell`` (dwell 64 on a healthy eye trains), and
+       ``long_dwell_closed`` still times out.
    * - RS-7
      - high
      - The idle-exit figure could not fail: with ``vref_wake_ns`` at 0 or 70 ns the model still
        printed 13 word clocks, no violation and no lost word.
-     - RS7_FIX
-     - RS7_COVER
+     - The model takes ``en`` at the sequencer's state change, drops ``strobe_rx``'s edges and
+       decides at random against VREF until their wake times, and measures the wait to the first
+       pair edge on exits at eight request phases.
+     - ``test_model.py`` runs the model with a wake of 150 ns on either block and sees lost words and
+       a negative margin; rows ``idle_exit`` and ``idle_wake_margin`` at every corner.
    * - RS-8
      - medium
      - The VREF search never found an edge in the bench, because the VREF range lies inside the
        eye, so its failing-edge branches never ran.
      - A bench case with a narrowed eye.
-     - RS8_COVER
+     - Logic bench case ``narrow_eye`` (a larger least overdrive and an offset in a copy of the tt
+       parameters): the search finds both edges and centres between them, and each probe is checked.
    * - RS-9
      - medium
      - The model's agreement covered the transmit side and the channel only, and the bathtub's
        noise and jitter were allowances.
      - The lane and the model print the sampling margin on the same bits; the bathtub takes its
        noise and jitter from ``.noise`` runs.
-     - RS9_COVER
+     - Row ``model_margin_error`` at every corner. The first comparison found the model's receive
+       delay 63 ps short at tt (26.8%), because ``strobe_rx``'s delay was measured with 60 ps
+       edges; it is now measured through the strobe path (design notes, Model). The bathtub's
+       noise from ``.noise`` runs is not built (``review_bathtub_noise`` in ``signoff/pending``).
    * - RS-10
      - medium
      - The logic bench trained on committed parameters of the schematic receiver, and their
        header said "from the schematic" whatever netlist the run used.
-     - RS10_FIX
-     - RS10_COVER
+     - The header names the netlist that the run simulated, and ``make params`` writes the files
+       from the ``blocks`` bench under ``signoff sim`` (extracted ``strobe_rx``).
+     - The headers of ``model/params/*.txt``; ``test_model.py`` checks the netlist's name.
    * - RS-11
      - medium
      - Five mutations of the measurement code survived the tests.
      - Known-answer tests for each.
-     - RS11_COVER
+     - ``tests/test_lane_stress.py``, ``tests/test_eye.py`` and added cases in
+       ``tests/test_strobe_rx.py`` and ``tests/test_results.py``; each mutation was applied to a
+       copy and failed a test.
    * - RS-12
      - low
      - The datasheet took its figures from three runs, held CI history and listed misses that had
@@ -424,12 +442,15 @@ redesign and stay open until it lands.
        against which the driver's return loss is about 8.7 dB.
      - The specified row stays; ``blocks`` prints the return loss against the line as
        information.
-     - RS13_COVER
+     - ``driver_return_loss_line_db`` and the line's impedance at every corner in ``blocks``
+       (information, in the datasheet's results).
    * - RS-14
      - high
      - A clean-clone ``.ci/run`` took 6438 s and 719 CPU-minutes on 8 cores, 13 minutes inside
        its two hours.
-     - RS14_FIX
+     - ``blocks`` keeps only the blocks of its rows and the model, the flag-only blocks run in the lane
+       bench, every ngspice run takes a bench slot, and the benches print their CPU. KLU was tried
+       on the lane and left out, because its operating point failed at ``ss_cold``.
      - RS14_COVER
 
 Review of the change after the specified slice
