@@ -49,7 +49,7 @@ FLAGS = {
     "ser_mux2": [("ser_mux2_order_errors", None, 0)],
     "ser_mux2_hr": [("ser_mux2_hr_order_errors", None, 0)],
     # an edge that out misses at 1 GHz would otherwise read as a period of delay
-    "strobe_rx": [("strobe_rx_missed_edges", None, 0)],
+    "strobe_rx": [("strobe_rx_missed_edges", None, 0), ("strobe_rx_line_missed_edges", None, 0)],
     "slicer": [("slicer_decision_errors", None, 0), ("slicer_overdrive_search_failed", None, 0),
                ("slicer_soa_warnings", None, 0), ("slicer_stress_peak_v", None, 1.58)],
     "vref_dac": [("vref_byte_soa_warnings", None, 0), ("vref_byte_decision_errors", None, 0),

@@ -174,7 +174,7 @@ def fake_blocks(monkeypatch, tmp_path):
 
 def test_blocks_bench_measures_its_row_part(fake_blocks, capsys):
     fake_blocks.figures = {"vref_byte_soa_warnings": 0, "vref_byte_decision_errors": 0, "vref_spread_mv": 6.5,
-                           "vref_droop_mv": -0.8, "strobe_rx_missed_edges": 0, "slicer_decision_errors": 0,
+                           "vref_droop_mv": -0.8, "strobe_rx_missed_edges": 0, "strobe_rx_line_missed_edges": 0, "slicer_decision_errors": 0,
                            "slicer_overdrive_search_failed": 0, "slicer_soa_warnings": 0,
                            "slicer_stress_peak_v": 1.5, "delay_fall_step_min_ps": 5, "delay_fall_step_max_ps": 20,
                            "delay_fall_range_ps": 700, "delay_fall_tracking_ps": 10}

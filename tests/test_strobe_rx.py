@@ -179,9 +179,9 @@ class StoredRuns:
     def path(self, tag, name):
         if tag == "wake":
             return self.wake
-        if tag == "delay" and name == "run.log":
+        if tag == "line" and name == "run.log":
             return self.log
-        if tag == "delay":
+        if tag in ("delay", "line"):
             return self.delay
         return self.files["up" if name.startswith("hyst_up") else "down"]
 
@@ -203,7 +203,10 @@ def test_measure_on_case_files(tmp_path):
     assert figures["strobe_rx_missed_edges"] == 0
     assert figures["strobe_wake_edges"] == 0
     assert figures["strobe_wake_ns"] == pytest.approx(21.10, abs=0.02)
-    assert runs.may_fail["delay"] == ("singular matrix",)
+    assert figures["strobe_rx_delay_fast_edge_ps"] == pytest.approx(154.0, abs=1.5)
+    assert figures["strobe_rx_line_missed_edges"] == 0
+    assert figures["strobe_rx_line_first_edges_missed"] == 0
+    assert runs.may_fail["line"] == ("singular matrix",)
 
 
 def test_measure_refuses_a_singular_operating_point_that_did_not_recover(tmp_path):
@@ -251,7 +254,9 @@ class CodeRuns(StoredRuns):
         write_columns(self.wake, time, *waves)
 
     def path(self, tag, name):
-        if tag == "delay":
+        if tag == "line" and name == "run.log":
+            return self.log
+        if tag in ("delay", "line"):
             return self.delay
         return self.wake if tag == "wake" else self.folder / name
 
@@ -431,3 +436,30 @@ def test_delay_of_a_dead_output_or_garbled_input_fails():
         strobe_rx.edge_delays(time, diff[:-1], out, 0.6)
     with pytest.raises(ValueError):
         strobe_rx.edge_delays(time, numpy.full_like(diff, numpy.nan), out, 0.6)
+
+
+def test_line_figures_count_first_and_steady_misses_apart():
+    # a missed rising edge leaves the falling one after it nothing to answer, so both count
+    time, diff, out = square_answer(300e-12, 300e-12, miss=(0, 1), edges=12)
+    figures = strobe_rx.line_figures(strobe_rx.edge_delays(time, diff, out, 0.6))
+    assert figures["strobe_rx_line_first_edges_missed"] == 2
+    assert figures["strobe_rx_line_missed_edges"] == 0
+    assert figures["strobe_rx_delay_ps"] == pytest.approx(300, abs=1.5)
+    time, diff, out = square_answer(300e-12, 300e-12, miss=(8, 9), edges=12)
+    figures = strobe_rx.line_figures(strobe_rx.edge_delays(time, diff, out, 0.6))
+    assert figures["strobe_rx_line_first_edges_missed"] == 0
+    assert figures["strobe_rx_line_missed_edges"] == 2
+
+
+def test_an_edge_cut_off_by_the_end_of_the_run_is_dropped_not_missed():
+    time, diff, out = square_answer(300e-12, 300e-12, edges=8)
+    # end the run 200 ps after the last input edge, before its 300 ps answer
+    last = 0.2e-9 + 7 * 0.5e-9
+    keep = time <= last + 200e-12
+    answers = strobe_rx.edge_delays(time[keep], diff[keep], out[keep], 0.6)
+    assert len(answers) == 7
+    assert all(delay is not None for _, delay in answers)
+    # a missed edge with a whole spacing left to answer in still counts
+    time, diff, out = square_answer(300e-12, 300e-12, miss=(7,), edges=8)
+    answers = strobe_rx.edge_delays(time, diff, out, 0.6)
+    assert len(answers) == 8 and answers[-1][1] is None

@@ -139,16 +139,23 @@ def measure(sim):
         if code == CODES - 1:
             figures["strobe_offset_nominal_mv"] = 1e3 * offset
 
-    # The drivers' operating point can meet a singular matrix and recover by gmin stepping
-    delay = sim("benches/strobe_rx_delay.sp", "delay", may_fail=("singular matrix",))
-    log = sim.path("delay", "run.log").read_text()
-    if "singular matrix" in log and "stepping completed" not in log:
-        raise ValueError("strobe_rx delay: the operating point did not recover from a singular matrix")
+    delay = sim("benches/strobe_rx_delay.sp", "delay")
     time, waves = read_wrdata(sim.path("delay", "delay.txt"), ["inp", "inn", "out", "vdd"])
     half = float(numpy.median(waves["vdd"])) / 2
-    answers = edge_delays(time, waves["inp"] - waves["inn"], waves["out"], half)
-    figures.update(delay_figures(answers, settle=STEADY_AFTER))
+    fast = delay_figures(edge_delays(time, waves["inp"] - waves["inn"], waves["out"], half))
+    figures["strobe_rx_delay_fast_edge_ps"] = fast.pop("strobe_rx_delay_ps")
+    figures["strobe_rx_dcd_fast_edge_ps"] = fast.pop("strobe_rx_dcd_ps")
+    figures.update(fast)
     figures["strobe_rx_current_ua"] = delay["current_ua"]
+
+    # The drivers' operating point can meet a singular matrix and recover by gmin stepping
+    sim("benches/strobe_rx_delay_line.sp", "line", may_fail=("singular matrix",))
+    log = sim.path("line", "run.log").read_text()
+    if "singular matrix" in log and "stepping completed" not in log:
+        raise ValueError("strobe_rx delay: the operating point did not recover from a singular matrix")
+    time, waves = read_wrdata(sim.path("line", "delay.txt"), ["inp", "inn", "out", "vdd"])
+    half = float(numpy.median(waves["vdd"])) / 2
+    figures.update(line_figures(edge_delays(time, waves["inp"] - waves["inn"], waves["out"], half)))
 
     woken = sim("benches/strobe_rx_wake.sp", "wake")
     figures["strobe_rx_off_current_na"] = woken["off_current_na"]
@@ -174,10 +181,15 @@ def edge_delays(time, diff, out, half):
     if len(inputs) < 2:
         raise ValueError("the input makes fewer than two edges")
     outputs = [(_interpolate(time, out, i, half), sense) for i, sense in _crossings(out, half)]
+    # An edge so near the end of the run that it had less than one input spacing to answer in is
+    # dropped rather than counted as missed.
+    spacing = float(numpy.median(numpy.diff([moment for moment, _ in inputs])))
     answers = []
     for index, (start, sense) in enumerate(inputs):
         stop = inputs[index + 1][0] if index + 1 < len(inputs) else time[-1]
         found = [moment for moment, direction in outputs if direction == sense and start < moment <= stop]
+        if not found and index + 1 == len(inputs) and stop - start < spacing:
+            continue
         answers.append((sense > 0, found[0] - start if found else None))
     return answers
 
@@ -199,6 +211,16 @@ def delay_figures(answers, settle=2):
     if answers[0][1] is not None:
         figures["strobe_rx_first_edge_ps"] = 1e12 * answers[0][1]
     return figures
+
+
+def line_figures(answers):
+    """Figures of the run fed through the strobe path: the delay and duty-cycle error of the steady
+    edges, the edges missed among them, and the edges missed while the line leaves the parked pair."""
+    figures = delay_figures(answers, settle=STEADY_AFTER)
+    first = answers[:STEADY_AFTER]
+    return {"strobe_rx_delay_ps": figures["strobe_rx_delay_ps"], "strobe_rx_dcd_ps": figures["strobe_rx_dcd_ps"],
+            "strobe_rx_line_missed_edges": float(sum(delay is None for _, delay in answers[STEADY_AFTER:])),
+            "strobe_rx_line_first_edges_missed": float(sum(delay is None for _, delay in first))}
 
 
 # drawn figures
