@@ -473,7 +473,7 @@ def eye_plot(folder, out):
     axes.axhline(record["vref_v"], color="tab:red", linewidth=0.8)
     axes.set_xlabel("time from mid-eye (ps)")
     axes.set_ylabel("slicer input (V)")
-    axes.set_title(f"DQ at the slicer input, transistor lane (schematic), {record['corner']}\n"
+    axes.set_title(f"DQ at the slicer input, transistor lane (data path schematic), {record['corner']}\n"
                    f"{height * 1e3:.0f} mV, {width / ui:.2f} UI over {index} UI", fontsize=8)
     figure.tight_layout()
     figure.savefig(out)

@@ -1,6 +1,7 @@
 """Results table from a signoff run: python3 -m sigla.results build/signoff/sigla [--rst | --short]"""
 
 import csv
+import statistics
 import pathlib
 import sys
 import tomllib
@@ -78,8 +79,19 @@ ROWS = [
     ("strobe delay range (ps)", "delay_range", "at least 500", "{:.0f}", "schematic"),
     ("largest strobe delay step (ps)", "delay_step_slow", "at most 25 (slow)", "{:.1f}", "schematic"),
     ("smallest strobe delay step (ps)", "delay_monotonic", "above 0", "{:.1f}", "schematic"),
+    ("largest terminal voltage of any slicer device, slicer bench (V)", "slicer_stress", "at most 1.5", "{:.3f}",
+     "schematic"),
 ]
 
+
+# rows over fixed-seed mismatch samples, which signoff runs at the typical corner
+MISMATCH = [
+    ("strobe_rx offset over mismatch, lowest to highest (mV)", "strobe_offset", "within +-10", "extracted", 2),
+    ("strobe_rx top-code hysteresis over mismatch (mV)", "strobe_hysteresis_top_mismatch", "20 to 40", "extracted", 2),
+    ("strobe_rx lowest-code hysteresis over mismatch (mV)", "strobe_hysteresis_low_mismatch", "5 to 15", "extracted", 2),
+    ("VREF worst DNL over mismatch (LSB)", "vref_dnl_mismatch", "under 0.5", "schematic", 4),
+]
+MISMATCH_CORNER = "tt"
 
 # The lane simulates the extracted strobe_rx with every other block as its schematic. signoff's
 # table of values calls every row schematic, so the source is kept here by row.
@@ -122,6 +134,22 @@ def judged_corners(limits=None):
     return {row["name"]: list(row.get("corners", CORNERS)) for row in rows}
 
 
+def mismatch_lines(values):
+    """One line a sampled row: the range and sigma of its samples at the typical corner."""
+    lines = []
+    for label, row, limit, source, digits in MISMATCH:
+        prefix = f"{MISMATCH_CORNER} sample "
+        samples = [value for (name, where), (value, _) in values.items()
+                   if name == row and where.startswith(prefix)]
+        if len(samples) < 2:
+            raise ResultsError(f"row {row} has {len(samples)} mismatch samples at {MISMATCH_CORNER}")
+        sigma = statistics.stdev(samples)
+        text = f"{min(samples):.{digits}f} to {max(samples):.{digits}f} (sigma {sigma:.{digits}f}, {len(samples)} samples)"
+        cells = [text if corner == MISMATCH_CORNER else "" for corner in CORNERS]
+        lines.append(f"| {label} | {SOURCES[source]} | {limit} | " + " | ".join(cells) + " |")
+    return lines
+
+
 def cell(template, values):
     return template.format(*values)
 
@@ -160,6 +188,7 @@ def table(run, limits=None):
                 raise ResultsError(f"row {row} has no value at {corner}")
             cells.append(cell(template, [found[0]]) if found else "")
         lines.append(f"| {label} | {SOURCES[source]} | {limit} | " + " | ".join(cells) + " |")
+    lines += mismatch_lines(values)
     return "\n".join(lines) + "\n"
 
 

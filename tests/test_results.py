@@ -67,10 +67,14 @@ driver_return_loss_line_db = 9.6
 """
 
 
-def every_row(skip=()):
-    """A value of every block row at every corner but the (row, corner) pairs in skip."""
-    return [(row, corner, 10.0 + index) for _, row, _, _, _ in results.ROWS
+def every_row(skip=(), samples=(1.0, 3.0, 2.0)):
+    """A value of every block row at every corner but the (row, corner) pairs in skip, and the given
+    samples of every mismatch row at tt."""
+    rows = [(row, corner, 10.0 + index) for _, row, _, _, _ in results.ROWS
             for index, corner in enumerate(results.CORNERS) if (row, corner) not in skip]
+    rows += [(row, f"tt sample {number}", value) for _, row, _, _, _ in results.MISMATCH
+             for number, value in enumerate(samples, 1)]
+    return rows
 
 
 def test_table_puts_each_corner_in_its_column(tmp_path):
@@ -169,3 +173,19 @@ def test_short_table_keeps_only_limited_figures():
     assert kept.splitlines()[:2] == text.splitlines()[:2]
     with pytest.raises(results.ResultsError):
         results.short("| a |")
+
+
+def test_mismatch_rows_give_the_range_and_sigma_at_tt(tmp_path):
+    make_run(tmp_path, LANE, every_row(samples=(-2.0, 4.0, 1.0)))
+    text = results.table(tmp_path)
+    offset = next(line for line in text.splitlines() if line.startswith("| strobe_rx offset over mismatch"))
+    cells = offset.split("|")[4:9]
+    assert cells[0].strip() == "-2.00 to 4.00 (sigma 3.00, 3 samples)"
+    assert all(not cell.strip() for cell in cells[1:])
+
+
+def test_a_mismatch_row_without_samples_fails(tmp_path):
+    rows = [row for row in every_row() if row[0] != "strobe_hysteresis_low_mismatch"]
+    make_run(tmp_path, LANE, rows)
+    with pytest.raises(results.ResultsError):
+        results.table(tmp_path)
