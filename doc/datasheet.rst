@@ -34,10 +34,10 @@ parks the slice in idle with its codes kept.
      - 1.97 pJ/bit
      - transistor lane
    * - Idle exit to the first error-free word
-     - 13 word clocks at every corner (limit 64)
+     - 14 word clocks at every corner, worst of eight request phases (limit 64)
      - model
    * - Bring-up time at tt
-     - 5591 word clocks (44.7 us)
+     - 5593 word clocks (44.7 us)
      - model with the real logic
 
 Architecture
@@ -253,14 +253,14 @@ during training is taken when training ends.
 Results
 -------
 
-Every figure below comes from one ``.ci/run`` on a clean clone of commit 253e74f on
-2026-12-21, unless a paragraph names another run. The run of 4ef51fb on the same circuits gave the
-same figures, the divider reset's included. The source column says what made each figure.
+Every table and plot below comes from one ``.ci/run`` on a clean clone of commit 8a5a7ac on
+2026-12-22, unless a paragraph names another run. The source column says what made each figure.
 "Transistors (strobe_rx extracted)" is the one-DQ transistor lane, in which ``strobe_rx`` is its
 extracted netlist (capacitance only) and every other block its schematic. "Model" is the
 real-number model with the real logic, on parameters from the block simulations of the same run
-at that corner. The table was written by ``python3 -m sigla.results build/signoff/sigla --rst``
-from that run's folder.
+at that corner. "The run itself" is the CPU time that the bench read from its own simulations.
+Mismatch rows are run at tt only, over fixed seeds. The table was written by ``python3 -m
+sigla.results build/signoff/sigla --rst`` from that run's folder.
 
 .. list-table::
    :header-rows: 1
@@ -277,7 +277,7 @@ from that run's folder.
      - transistors (strobe_rx extracted)
      - at least 127
      - 151
-     - 152
+     - 151
      - 152
      - 151
      - 152
@@ -300,35 +300,35 @@ from that run's folder.
    * - VREF code / delay code / slip, trained on the model
      - transistors (strobe_rx extracted)
      -
-     - 31 / 48 / 1
-     - 31 / 13 / 0
-     - 31 / 24 / 0
-     - 31 / 25 / 1
-     - 31 / 46 / 0
+     - 31 / 46 / 1
+     - 31 / 40 / 1
+     - 31 / 20 / 0
+     - 31 / 22 / 1
+     - 31 / 44 / 0
    * - latency, word clock to capture (UI)
      - transistors (strobe_rx extracted)
      -
-     - 9.60
-     - 8.73
-     - 8.69
-     - 9.69
+     - 9.55
+     - 9.58
      - 8.58
+     - 9.64
+     - 8.53
    * - eye height at the slicer input (mV)
      - transistors (strobe_rx extracted)
      - at least 450 (slow)
-     - 1190
-     - 1096
-     - 1122
-     - 1257
+     - 1191
+     - 1099
+     - 1123
+     - 1258
      - 1253
    * - eye width at the slicer input (UI)
      - transistors (strobe_rx extracted)
      - at least 0.6 (slow)
-     - 0.920
-     - 0.876
+     - 0.922
+     - 0.878
      - 0.874
-     - 0.970
-     - 0.948
+     - 0.972
+     - 0.950
    * - energy (pJ/bit)
      - transistors (strobe_rx extracted)
      - at most 8 (tt)
@@ -341,34 +341,82 @@ from that run's folder.
      - transistors (strobe_rx extracted)
      -
      - 2365
-     - 2165
-     - 2263
-     - 2500
-     - 2468
+     - 2166
+     - 2264
+     - 2506
+     - 2467
    * - largest terminal voltage of the lane's slicers (V)
      - transistors (strobe_rx extracted)
      - at most 1.6
      - 1.500
-     - 1.434
-     - 1.513
-     - 1.539
-     - 1.476
+     - 1.438
+     - 1.514
+     - 1.545
+     - 1.477
    * - model eye height against the lane (% error)
      - transistors (strobe_rx extracted)
      - at most 20
-     - 0.2
-     - 1.1
-     - 0.5
      - 0.1
+     - 0.8
+     - 0.4
+     - 0.0
      - 0.0
    * - model eye width against the lane (% error)
      - transistors (strobe_rx extracted)
      - at most 20
-     - 1.7
-     - 1.4
+     - 1.5
+     - 1.1
      - 1.8
-     - 0.8
-     - 2.5
+     - 0.6
+     - 2.3
+   * - sampling margin, slicer clock to the nearest data crossing, lane / model (ps)
+     - transistors (strobe_rx extracted)
+     -
+     - 203 / 201
+     - 181 / 199
+     - 188 / 208
+     - 210 / 218
+     - 205 / 200
+   * - model sampling margin against the lane (% error)
+     - transistors (strobe_rx extracted)
+     - at most 20
+     - 1.3
+     - 10.0
+     - 10.3
+     - 3.5
+     - 2.2
+   * - strobe_buf edge at the far slicer clock, 20-80% (ps)
+     - schematic
+     -
+     - 42.3
+     - 53.7
+     - 46.6
+     - 35.1
+     - 40.1
+   * - VREF full-scale settling with the byte's load (ns)
+     - schematic
+     -
+     - 33.9
+     - 42.3
+     - 45.7
+     - 28.5
+     - 27.6
+   * - CPU of the lane bench / its transient (minutes)
+     - the run itself
+     -
+     - 40.4 / 12.7
+     - 41.6 / 13.8
+     - 54.0 / 23.4
+     - 43.0 / 16.3
+     - 39.2 / 13.4
+   * - CPU of the lane's transient a simulated bit (s)
+     - the run itself
+     -
+     - 4.31
+     - 4.70
+     - 7.99
+     - 5.57
+     - 4.58
    * - divider reset: release points split, synchronised / direct (of 17)
      - schematic
      - 0 /
@@ -412,19 +460,19 @@ from that run's folder.
    * - model: sampling margin after training (ps)
      - model
      - at least 75
-     - 160
-     - 200
+     - 199
      - 208
      - 216
-     - 160
+     - 192
+     - 192
    * - model: VREF code / delay code / slip
      - model
      -
-     - 31 / 48 / 1
-     - 31 / 13 / 0
-     - 31 / 24 / 0
-     - 31 / 25 / 1
-     - 31 / 46 / 0
+     - 31 / 46 / 1
+     - 31 / 40 / 1
+     - 31 / 20 / 0
+     - 31 / 22 / 1
+     - 31 / 44 / 0
    * - model: eye with the aggressor swing doubled (mV / UI)
      - model
      - 450 / 0.6 (stretch)
@@ -433,14 +481,22 @@ from that run's folder.
      - 1075 / 0.916
      - 1252 / 0.966
      - 1237 / 0.954
-   * - model: idle exit to the first error-free word (word clocks)
+   * - model: idle exit to the first error-free word, worst of eight request phases (word clocks)
      - model
      - at most 64
-     - 13
-     - 13
-     - 13
-     - 13
-     - 13
+     - 14
+     - 14
+     - 14
+     - 14
+     - 14
+   * - model: idle exit's wait less the slower wake time (ns)
+     - model
+     - at least 10
+     - 46.7
+     - 35.2
+     - 34.5
+     - 49.4
+     - 48.2
    * - model: codes changed across idle
      - model
      - 0
@@ -452,11 +508,11 @@ from that run's folder.
    * - model: user words compared around idle / lost
      - model
      -
-     - 157 / 0
-     - 157 / 0
-     - 157 / 0
-     - 157 / 0
-     - 157 / 0
+     - 1029 / 0
+     - 1029 / 0
+     - 1029 / 0
+     - 1029 / 0
+     - 1029 / 0
    * - strobe_rx wake time from a parked pair (ns)
      - extracted
      -
@@ -484,19 +540,11 @@ from that run's folder.
    * - strobe_rx delay (ps)
      - extracted
      -
-     - 243
-     - 336
-     - 281
-     - 189
-     - 253
-   * - strobe_buf edge at the far slicer clock, 20-80% (ps)
-     - schematic
-     -
-     - 42.3
-     - 53.7
-     - 46.6
-     - 35.1
-     - 40.1
+     - 302
+     - 411
+     - 345
+     - 236
+     - 306
    * - VREF spread at the decisions, 16 slicers (mV)
      - schematic
      -
@@ -505,14 +553,30 @@ from that run's folder.
      - 7.5
      - 7.6
      - 7.2
-   * - VREF full-scale settling with the byte's load (ns)
+   * - CPU of the blocks bench (minutes)
+     - the run itself
+     -
+     - 12.9
+     - 13.0
+     - 13.7
+     - 11.2
+     - 11.4
+   * - interposer line impedance at 1 GHz (ohm)
      - schematic
      -
-     - 33.9
-     - 42.3
-     - 45.7
-     - 28.5
-     - 27.6
+     - 56 -41j
+     - 66 -53j
+     - 52 -36j
+     - 48 -32j
+     - 61 -47j
+   * - driver return loss at 1 GHz against the line (dB)
+     - schematic
+     -
+     - 9.6
+     - 9.1
+     - 11.0
+     - 10.4
+     - 8.0
    * - driver return loss at 1 GHz (dB)
      - schematic
      - at least 10
@@ -585,21 +649,68 @@ from that run's folder.
      - 10.0
      - 7.2
      - 8.7
+   * - largest terminal voltage of any slicer device, slicer bench (V)
+     - schematic
+     - at most 1.5
+     - 1.514
+     - 1.493
+     - 1.556
+     - 1.519
+     - 1.457
+   * - strobe_rx offset over mismatch, lowest to highest (mV)
+     - extracted
+     - within +-10
+     - -5.12 to 5.65 (sigma 3.13, 30 samples)
+     -
+     -
+     -
+     -
+   * - strobe_rx top-code hysteresis over mismatch (mV)
+     - extracted
+     - 20 to 40
+     - 24.75 to 35.94 (sigma 2.70, 30 samples)
+     -
+     -
+     -
+     -
+   * - strobe_rx lowest-code hysteresis over mismatch (mV)
+     - extracted
+     - 5 to 15
+     - 6.04 to 13.27 (sigma 2.10, 30 samples)
+     -
+     -
+     -
+     -
+   * - VREF worst DNL over mismatch (LSB)
+     - schematic
+     - under 0.5
+     - 0.0102 to 0.0186 (sigma 0.0027, 10 samples)
+     -
+     -
+     -
+     -
 
-In the same run, at tt: the ``strobe_rx`` offset over 30 fixed-seed mismatch samples of the
-extracted netlist spans -5.1 to +5.6 mV (limit ±10 mV), the VREF DNL over 10 samples is at most
-0.019 LSB (limit 0.5), the logic bench ran 13 cases with 0 failures, and the Icarus reset test found
-0 unknown outputs. ``signoff run signoff/strobe_rx.toml`` gave SIGNOFF PASS (DRC, LVS, extraction
-and the top code at the five corners).
+In the same run the logic bench ran 18 cases with 0 failures and no finding of Verilator's
+``-Wall`` lint, and the Icarus reset test found 0 unknown outputs. ``signoff run
+signoff/strobe_rx.toml`` gave SIGNOFF PASS (DRC, LVS, extraction and the top code at the five
+corners). ``signoff run signoff/sigla.toml`` met 42 of its 45 rows and ended SIGNOFF OPEN: the
+three that failed are the slicer's rows, each in ``signoff/pending``.
 
 The byte's divider reset was swept over 17 release instants across one 1 GHz period at every
-corner of the same run (schematic, ``reset_sync`` with a near and a far DQ, run by the lane
-bench alongside its own block runs). With the synchroniser
-no release put the two DQ's first 250 MHz edges in different cycles, the near-far skew was 3.7 to
-4.0 ps, and the release landed 270 to 476 ps clear of the dividers' cycle boundary. Released
-directly, one to three of the 17 instants split the two DQ by a cycle. The idle run kept every
-code, lost none of its 157 compared user words, and waited 26 to 41 ns longer than the slower of
-the two wake times at each corner.
+corner (schematic, ``reset_sync`` with a near and a far DQ). With the synchroniser no release put
+the two DQ's first 250 MHz edges in different cycles, and the release landed 270 to 476 ps clear of
+the dividers' cycle boundary. Released directly, one to three of the 17 instants split the two DQ
+by a cycle. The idle run exited at eight request phases at every corner, kept every code, lost
+none of its 1029 compared user words, and waited 34.5 to 49.4 ns longer than the slower of the
+two wake times.
+
+The sampling margin is the time from each slicer's clock edge at its pin to the nearest crossing
+of VREF by the data at its input, the smallest over the compared decisions and the worse of the
+two phases. The model takes it on the lane's own bits through its own strobe path, so the
+comparison covers ``strobe_rx``'s delay, the delay line and the buffer. The two agree within 1.3 to
+10.3% over the five corners. ``strobe_rx``'s delay here is measured through the strobe drivers,
+pads and interposer, because the edge that the line delivers makes it about 60 ps longer than
+60 ps edges from 50 ohm (302 against 243 ps at tt).
 
 Bit counts and what they prove
 ..............................
@@ -611,16 +722,16 @@ show that the eye is open and the logic frames every word. They prove no error r
 below puts an assumed Gaussian noise of 2.8 mV rms and jitter of 2.8 ps rms on the model's eye at
 tt, each sized to use up one allowance of the eye budget at a BER of 1e-12 (the slicer's 40 mV of
 height and the 20 ps aperture a side). Under that assumption the eye is 442 ps (0.88 UI) wide at
-1e-12. That is an estimate from the model, not a measurement.
+1e-12. That is an estimate from the model, not a measurement, and its noise and jitter are
+allowances, not figures from ``.noise`` runs.
 
 Trained codes
 .............
 
-The codes come from the real logic training on the model at each corner. The codes of each corner
-are in the table above, in the rows of VREF code, delay code and slip. The lane's and the model's
-are the same codes, because the lane takes what training found. The trained VREF code sits at 31 at
-every corner, because the VREF search passes up to both ends of the range and centres between them.
-The delay code and the slip follow the strobe path's delay at each corner.
+The codes come from the real logic training on the model at each corner, and the lane runs on
+them. The trained VREF code sits at 31 at every corner, because the VREF search passes up to both
+ends of the range and centres between them. The delay code and the slip follow the strobe path's
+delay at each corner.
 
 Energy
 ......
@@ -628,9 +739,9 @@ Energy
 Energy per bit is the charge drawn from the DQ's transmit and receive supplies, plus one eighth of
 the strobe path (both strobe drivers, ``strobe_rx``, ``strobe_delay``, ``strobe_buf``) and of
 ``vref_dac``, times VDD, over 128 bits of the transistor lane. The transmit supply feeds
-``clk_buf``, both dividers, the serialiser and the driver with its pad; the receive supply feeds the
-DQ's two slicers. The logic, the kit flip-flops of the bench and of the memory core, the other
-seven DQ and the aggressors are on supplies of their own and are not counted. At tt it is
+``clk_buf``, both dividers, the serialiser and the driver with its pad, and the receive supply
+feeds the DQ's two slicers. The logic, the kit flip-flops of the bench and of the memory core, the
+other seven DQ and the aggressors are on supplies of their own and are not counted. At tt it is
 1.97 pJ/bit against the specification's 8.
 
 Logic implementation
@@ -654,89 +765,91 @@ each figure from the flow's own reports, and the derate from what OpenSTA report
      - 0
      - 0
    * - worst setup / hold slack, slow corner (ns)
-     - 0.233 / 0.170
+     - 0.282 / 0.168
      - at least 0
    * - worst setup / hold slack, fast corner (ns)
-     - 0.961 / 0.093
+     - 0.970 / 0.052
      - at least 0
    * - derate applied (%)
      - 5.0
      - at least 5
    * - cells (flip-flops)
-     - 9988 (1577)
+     - 10278 (1667)
      -
    * - cell area / core area (um2)
-     - 183521 / 345072
+     - 196010 / 366944
      -
-   * - flow run time in CI (minutes, 4 threads)
-     - 8.2
+   * - flow run time (minutes, 4 threads)
+     - 11.4
      -
 
 Stretch rows
 ............
 
-The stretch rows are printed and gate nothing. The 2.4 Gb/s lane is no longer part of CI (see
-below) and runs as ``make lane24``: the model first trains the logic at that rate and the
-transistor lane then runs on its codes. In the CI run of 4ef51fb, where it was still a bench of
-``signoff/sigla.toml`` (``strobe_rx`` extracted), it compared 151 bits at the framed position with
-0 errors and 0 framing errors on codes 31 / 14 / 1, with an eye of 1166 mV and 0.905 UI and
-1.90 pJ/bit. ``make lane24`` on commit d8d2e04 (every block its schematic, ``strobe_rx`` too)
-compared 151 bits with 0 errors and 0 framing errors on codes 31 / 18 / 1, with an eye of 1168 mV
-and 0.907 UI and 1.90 pJ/bit. With the aggressors' swing doubled, the model's eye is at least
-1033 mV and 0.912 UI over the five corners (rows ``aggressor_2x_height`` and
-``aggressor_2x_width``, 450 mV and 0.6 UI).
+The stretch rows are printed and gate nothing. With the aggressors' swing doubled, the model's eye
+is at least 1033 mV and 0.912 UI over the five corners of this run (rows ``aggressor_2x_height``
+and ``aggressor_2x_width``, 450 mV and 0.6 UI). The 2.4 Gb/s lane is not part of CI and runs as
+``make lane24``, so its figures come from other runs on the circuits of the time: the CI run of
+4ef51fb (``strobe_rx`` extracted) compared 151 bits at the framed position with 0 errors and 0
+framing errors, with an eye of 1166 mV and 0.905 UI and 1.90 pJ/bit, and ``make lane24`` on
+d8d2e04 (every block its schematic) compared 151 bits with 0 errors. It has not been run since the
+receiver's delay was measured through the line.
 
 Continuous integration
 ......................
 
 ``.ci/run`` builds the layout of ``strobe_rx``, runs the tests of the measurement code, then
 ``signoff run`` whole on ``signoff/strobe_rx.toml`` and ``signoff/sigla.toml``, and prints the
-open items and its own wall time and core count. CI allows two hours. In the run of 4ef51fb the
-rows of ``signoff/sigla.toml`` took 78 minutes (4662 s) on 8 cores, and the CI run that landed
-that commit did not finish in the two hours: its fault on ``train_margin`` reruns ``blocks`` at
-five corners on the two cores that signoff gives each fault, about 27 minutes a corner.
-
-The bench layout was changed for it. ``blocks`` runs three blocks at once at a lower priority, the
-divider reset's sweeps run in the lane bench alongside its block runs (so the fault no longer reruns
-them), and the 2.4 Gb/s lane left CI for ``make lane24``. A clean-clone run of d8d2e04, which had
-only the first of these and shared the machine with a slicer study and ``make lane24``, met 38 of
-38 rows in 5068 s. The clean-clone run of 253e74f, with all three, met 38 of 38 rows in 2798 s,
-caught the three faults of ``signoff/sigla.toml`` in 740 s and the one of ``signoff/strobe_rx.toml``,
-and ended SIGNOFF PASS on both configurations. ``.ci/run`` took 3667 s in all on 8 cores.
-
-The specification aims at 30 minutes, and the plan's review expected about 130 CPU-minutes. The
-lane's transient at five corners (22 CPU-minutes at tt, about 35 at ``ss_cold``), the blocks and
-their rerun under the fault make up most of the time.
+open items and its own wall time and core count. CI allows two hours. This run took CI_WALL s on 8
+cores, of which the specification's rows took 2824 s and the faults FAULT_WALL s. Each bench's CPU
+time is in the results table: ``blocks`` 11.2 to 13.7 CPU-minutes a corner, the lane bench 39.2 to
+54.0 CPU-minutes a corner, of which its transient takes 12.7 to 23.4 (4.3 to 8.0 CPU-seconds a
+simulated bit). The flow took 11.4 minutes on 4 threads. The rows come to about 330 CPU-minutes (280 of them the
+lane and ``blocks`` benches, the rest estimated for the flow, the logic and the mismatch decks),
+and the faults to about 100 more, so a 2-core machine would take three to four hours, over CI's
+two. The design
+notes keep the history of CI's time.
 
 Misses and open items
 .....................
 
-No binding row of the specification missed in this run. Everything still open is listed in
-``signoff/pending``, which CI prints after every run:
+Every binding row of the specification was met in this run except those of the slicer's redesign,
+which is the next piece of work. Everything still open is a row of ``signoff/pending``, which CI
+prints after every run:
 
-- ``release_run``: ``signoff run signoff/sigla.toml --release`` has not been run (see below).
-- ``review_slicer_soa_crossed``: at the crossed corners with slow NMOS and fast PMOS or a high
-  supply (``sf``, ``fs`` at 1.26 V), the slicer's boosted tail overshoots to about 1.6 V and the
-  kit's safe-operating check warns, up to 1594 times in the slicer bench. The kick scales with
-  VDD, while its need is set at ``ss_cold`` and 1.14 V. Two attempts are recorded in the design
-  notes; the second met the slicer's own bench at every crossed corner but left the lane at
-  ``ss_cold`` without an operating point, and was reverted.
-- ``crossed_slicer``: at ``ss_bcs_hot`` (slow transistors, fast passives, 125 °C, 1.14 V) the
-  slicer bench makes one wrong decision.
+- ``sigla:spec:slicer_capture_slack`` and ``sigla:spec:slicer_offset``: not built. The present
+  slicer decides about 290 ps after its clock at ``ss_cold``, against a capture 500 ps later, and
+  has no mismatch bench.
+- ``sigla:spec:slicer_stress``: the slicer bench puts 1.556 V across a device at ``ss_cold``, and
+  1.514 V and 1.519 V at tt and ``ff_cold`` (schematic), over 1.5 V, because its boosted tail's
+  kick grows with VDD.
+- ``review_slicer_soa_crossed`` and ``crossed_slicer``: at the crossed corners the slicer's
+  boosted tail overshoots and the kit's safe-operating check warns (up to 1594 warnings, 1.61 V),
+  and at ``ss_bcs_hot`` the slicer bench makes one wrong decision. Two attempts are recorded in
+  the design notes.
 - ``review_lane_soa_count``: the kit's models warn on Newton trial solutions as well as on
   accepted points, so the lane's count of safe-operating warnings is printed but not held to
-  zero. The lane's slicers are held to 1.6 V from their accepted points instead.
-
-Crossed corners are run outside CI (``make crossed``, ``doc/crossed_corners.rst``). The present
-``strobe_rx`` was run there on its schematic only. The routed logic's GDS has not been through DRC
-or LVS, because the flow's own LVS target fails as installed. The README lists the budgets of the
-plan that the design misses.
+  zero. The lane's slicers are held to 1.6 V from their accepted points.
+- ``flow_drc_lvs``: the routed logic's GDS has had no DRC or LVS, because the stock flow's own
+  LVS target fails as installed.
+- ``crossed_strobe_rx_extracted``: the crossed corners have been run on the schematic of
+  ``strobe_rx`` only.
+- ``strobe_hysteresis_code0_corners``: the lowest hysteresis code reads 7.2 mV at ``ff_hot``
+  (extracted) and 3.6 to 10.1 mV over 30 mismatch samples there, against 10 mV at tt.
+- ``strobe_rx_first_edge_line``: fed through the interposer, ``strobe_rx`` misses the first
+  strobe edge after parking at ``ss_hot``. The four-cycle preamble absorbs it.
+- ``strobe_rx_startup_leak``: the receiver's start-up leak conducts whenever it is enabled and
+  adds 18 uA to its reference.
+- ``review_bathtub_noise``: the bathtub's noise and jitter are still assumed allowances.
+- ``read_path``: the read path of the specification's later work is not built.
+- ``release_run``: ``signoff run signoff/sigla.toml --release`` has not been run, because the
+  items above are open.
 
 Release
 .......
 
 ``signoff run signoff/sigla.toml --release`` has not been run. It asks that nothing be open, and
-the slicer's crossed-corner items above still are.
+the items above are.
 
 Plots
 -----
@@ -747,17 +860,17 @@ Plots
 
 .. figure:: eye_tt.png
 
-   Eye at the slicer input, transistor lane at tt, from the lane of the CI run of 4ef51fb, which gave the same figures as the run above (its data
-   path is schematic).
+   Eye at the slicer input, transistor lane at tt of the run above (data path schematic,
+   ``strobe_rx`` extracted).
 
 .. figure:: bathtub_tt.png
 
-   Bathtub from the model at tt on the parameters of the CI run of 4ef51fb (the same as the run above), with the assumed noise and
+   Bathtub from the model at tt on the parameters of the run above, with the assumed noise and
    jitter given in the title.
 
 .. figure:: training_tt.png
 
-   Bring-up on the model at tt on the parameters of the CI run of 4ef51fb (the same as the run above): codes against word clocks,
+   Bring-up on the model at tt on the parameters of the run above: codes against word clocks,
    and the pass map of the first sweep.
 
 .. figure:: strobe_rx_layout.png

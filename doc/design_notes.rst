@@ -658,6 +658,16 @@ inverter stand-in moved the table by only 2 ps (schematic). The delay bench now 
 receiver through the strobe path and averages the edges after the first six, which leave the
 parked pair later.
 
+The first bench through the strobe path replaced the 60 ps run outright, and its missed-edge flag
+then stopped the ``blocks`` bench at ``ss_hot`` and ``ss_cold``. At ``ss_cold`` the last edge had
+not been answered when the run ended, so an edge with less than one input spacing left to answer
+in is now dropped rather than counted. At ``ss_hot`` the receiver missed the first edge after
+parking: the line's slow first edge from the parked pair does not move it within the 500 ps before
+the next (extracted, ``signoff sim signoff/sigla.toml blocks --corner ss_hot``). The 60 ps run
+stays as it was, with its flag on every edge and the first edge after parking (413 ps at
+``ss_hot``). The run through the strobe path gives the delay that the model and the lane take, its
+flag holds the steady edges, and its first-edge misses are printed and listed as an open item.
+
 At 2.4 Gb/s the model first stopped after 5 us with a clock period that differed from its
 parameters. A UI of 416.666667 ps is off Verilator's 1 fs grid, so each ``clk_ser`` period (8 UI)
 came out 0.66 fs longer than the parameter file's, and the drift reached the model's 1 ps check.

@@ -49,47 +49,39 @@ schematics. The logic goes through the kit's stock OpenROAD flow in every CI run
 
 ## Results
 
-Every figure below is from one `.ci/run` on a clean clone on 2026-12-21 (commit 253e74f), whose
-`signoff run signoff/sigla.toml` spent 47 minutes on its rows on 8 cores. The source column says
-what made each figure: the transistor lane runs the extracted netlist of `strobe_rx` (capacitance
-only) with every other block as its schematic, and the rows marked "model" come from the
-real-number model with the real logic, on parameters from the same run's block simulations at
-that corner. A short transistor run proves no low error rate, ngspice's devices are silent in
-transient, and the model assumes no noise or jitter, so no error rate is claimed from these
-counts. The table was written by `python3 -m sigla.results build/signoff/sigla` from that run.
+The figures that the specification limits, from one `.ci/run` on a clean clone of commit 8a5a7ac
+on 2026-12-22. The source column says what made each figure: the transistor lane runs the
+extracted netlist of `strobe_rx` (capacitance only) with every other block as its schematic, and
+the rows marked "model" come from the real-number model with the real logic, on parameters from
+the same run's block simulations at that corner. Mismatch rows run at tt over fixed seeds. A
+short transistor run proves no low error rate, ngspice's devices are silent in transient, and the
+model assumes no noise or jitter, so no error rate is claimed from these counts. The table was
+written by `python3 -m sigla.results build/signoff/sigla --short` from that run, and the
+datasheet (`doc/datasheet.rst`) gives the whole table, the figures without a limit and the CPU
+time of each bench.
 
 | Figure | Source | Specification | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| PRBS7 bits compared at the framed position | transistors (strobe_rx extracted) | at least 127 | 151 | 152 | 152 | 151 | 152 |
+| PRBS7 bits compared at the framed position | transistors (strobe_rx extracted) | at least 127 | 151 | 151 | 152 | 151 | 152 |
 | PRBS7 errors | transistors (strobe_rx extracted) | 0 | 0 | 0 | 0 | 0 | 0 |
 | decisions framed one bit off | transistors (strobe_rx extracted) | 0 | 0 | 0 | 0 | 0 | 0 |
-| VREF code / delay code / slip, trained on the model | transistors (strobe_rx extracted) |  | 31 / 48 / 1 | 31 / 13 / 0 | 31 / 24 / 0 | 31 / 25 / 1 | 31 / 46 / 0 |
-| latency, word clock to capture (UI) | transistors (strobe_rx extracted) |  | 9.60 | 8.73 | 8.69 | 9.69 | 8.58 |
-| eye height at the slicer input (mV) | transistors (strobe_rx extracted) | at least 450 (slow) | 1190 | 1096 | 1122 | 1257 | 1253 |
-| eye width at the slicer input (UI) | transistors (strobe_rx extracted) | at least 0.6 (slow) | 0.920 | 0.876 | 0.874 | 0.970 | 0.948 |
+| eye height at the slicer input (mV) | transistors (strobe_rx extracted) | at least 450 (slow) | 1191 | 1099 | 1123 | 1258 | 1253 |
+| eye width at the slicer input (UI) | transistors (strobe_rx extracted) | at least 0.6 (slow) | 0.922 | 0.878 | 0.874 | 0.972 | 0.950 |
 | energy (pJ/bit) | transistors (strobe_rx extracted) | at most 8 (tt) | 1.97 | 1.72 | 1.71 | 2.21 | 2.30 |
-| strobe swing at the receive pads, differential p-p (mV) | transistors (strobe_rx extracted) |  | 2365 | 2165 | 2263 | 2500 | 2468 |
-| largest terminal voltage of the lane's slicers (V) | transistors (strobe_rx extracted) | at most 1.6 | 1.500 | 1.434 | 1.513 | 1.539 | 1.476 |
-| model eye height against the lane (% error) | transistors (strobe_rx extracted) | at most 20 | 0.2 | 1.1 | 0.5 | 0.1 | 0.0 |
-| model eye width against the lane (% error) | transistors (strobe_rx extracted) | at most 20 | 1.7 | 1.4 | 1.8 | 0.8 | 2.5 |
+| largest terminal voltage of the lane's slicers (V) | transistors (strobe_rx extracted) | at most 1.6 | 1.500 | 1.438 | 1.514 | 1.545 | 1.477 |
+| model eye height against the lane (% error) | transistors (strobe_rx extracted) | at most 20 | 0.1 | 0.8 | 0.4 | 0.0 | 0.0 |
+| model eye width against the lane (% error) | transistors (strobe_rx extracted) | at most 20 | 1.5 | 1.1 | 1.8 | 0.6 | 2.3 |
+| model sampling margin against the lane (% error) | transistors (strobe_rx extracted) | at most 20 | 1.3 | 10.0 | 10.3 | 3.5 | 2.2 |
 | divider reset: release points split, synchronised / direct (of 17) | schematic | 0 /  | 0 / 3 | 0 / 1 | 0 / 2 | 0 / 3 | 0 / 1 |
-| divider reset: release clear of the dividers' cycle boundary (ps) | schematic |  | 476 | 276 | 270 | 369 | 385 |
 | model: PRBS7 bits compared after training | model | at least 100000 | 131072 | 131072 | 131072 | 131072 | 131072 |
 | model: PRBS7 errors after training | model | 0 | 0 | 0 | 0 | 0 | 0 |
 | model: training loops ended by a time-out | model | 0 | 0 | 0 | 0 | 0 | 0 |
-| model: sampling margin after training (ps) | model | at least 75 | 160 | 200 | 208 | 216 | 160 |
-| model: VREF code / delay code / slip | model |  | 31 / 48 / 1 | 31 / 13 / 0 | 31 / 24 / 0 | 31 / 25 / 1 | 31 / 46 / 0 |
+| model: sampling margin after training (ps) | model | at least 75 | 199 | 208 | 216 | 192 | 192 |
 | model: eye with the aggressor swing doubled (mV / UI) | model | 450 / 0.6 (stretch) | 1150 / 0.938 | 1033 / 0.912 | 1075 / 0.916 | 1252 / 0.966 | 1237 / 0.954 |
-| model: idle exit to the first error-free word (word clocks) | model | at most 64 | 13 | 13 | 13 | 13 | 13 |
+| model: idle exit to the first error-free word, worst of eight request phases (word clocks) | model | at most 64 | 14 | 14 | 14 | 14 | 14 |
+| model: idle exit's wait less the slower wake time (ns) | model | at least 10 | 46.7 | 35.2 | 34.5 | 49.4 | 48.2 |
 | model: codes changed across idle | model | 0 | 0 | 0 | 0 | 0 | 0 |
-| model: user words compared around idle / lost | model |  | 157 / 0 | 157 / 0 | 157 / 0 | 157 / 0 | 157 / 0 |
-| strobe_rx wake time from a parked pair (ns) | extracted |  | 21.3 | 21.4 | 21.3 | 21.2 | 21.4 |
-| VREF wake time with the byte's load (ns) | schematic |  | 25.7 | 37.3 | 37.9 | 22.9 | 24.1 |
 | strobe_rx hysteresis, lowest / top code (mV) | extracted | 9 to 11 / 27 to 33 (tt); top 20 to 40 | 10.0 / 31.4 | 9.2 / 32.3 | 10.6 / 27.6 | 9.6 / 30.1 | 7.2 / 30.7 |
-| strobe_rx delay (ps) | extracted |  | 243 | 336 | 281 | 189 | 253 |
-| strobe_buf edge at the far slicer clock, 20-80% (ps) | schematic |  | 42.3 | 53.7 | 46.6 | 35.1 | 40.1 |
-| VREF spread at the decisions, 16 slicers (mV) | schematic |  | 6.5 | 5.6 | 7.5 | 7.6 | 7.2 |
-| VREF full-scale settling with the byte's load (ns) | schematic |  | 33.9 | 42.3 | 45.7 | 28.5 | 27.6 |
 | driver return loss at 1 GHz (dB) | schematic | at least 10 | 28.1 | 20.6 | 23.3 | 21.9 | 24.0 |
 | strobe_rx output edges while waking | extracted | 0 | 0 | 0 | 0 | 0 | 0 |
 | VREF at code 0 (% of VDDQ) | schematic | at most 30 | 29.43 | 29.45 | 29.43 | 29.44 | 29.46 |
@@ -99,14 +91,16 @@ counts. The table was written by `python3 -m sigla.results build/signoff/sigla` 
 | strobe delay range (ps) | schematic | at least 500 | 728 | 1005 | 931 | 543 | 628 |
 | largest strobe delay step (ps) | schematic | at most 25 (slow) |  | 17.8 | 16.2 |  |  |
 | smallest strobe delay step (ps) | schematic | above 0 | 8.6 | 12.2 | 10.0 | 7.2 | 8.7 |
+| largest terminal voltage of any slicer device, slicer bench (V) | schematic | at most 1.5 | 1.514 | 1.493 | 1.556 | 1.519 | 1.457 |
+| strobe_rx offset over mismatch, lowest to highest (mV) | extracted | within +-10 | -5.12 to 5.65 (sigma 3.13, 30 samples) |  |  |  |  |
+| strobe_rx top-code hysteresis over mismatch (mV) | extracted | 20 to 40 | 24.75 to 35.94 (sigma 2.70, 30 samples) |  |  |  |  |
+| strobe_rx lowest-code hysteresis over mismatch (mV) | extracted | 5 to 15 | 6.04 to 13.27 (sigma 2.10, 30 samples) |  |  |  |  |
+| VREF worst DNL over mismatch (LSB) | schematic | under 0.5 | 0.0102 to 0.0186 (sigma 0.0027, 10 samples) |  |  |  |  |
 
-The same run met every row of the specification (38 of 38), caught its four faults and ended
-SIGNOFF PASS on both configurations; `.ci/run` took 3667 s on 8 cores. The logic went through the stock
-OpenROAD flow with no route violation and positive setup and hold slack at both corners with the
-5% derate, the logic bench ran its 13 cases with no failure, and the transistor lane at 2.4 Gb/s
-compared its bits with no error (a stretch row, since run outside CI as `make lane24`). The datasheet (`doc/datasheet.rst`) gives these
-figures, the mismatch runs, the misses and the open items. Each open item is a row of
-`signoff/pending`, which CI prints after every run.
+The same run met 42 of the 45 rows of `signoff/sigla.toml` and ended SIGNOFF OPEN. The three rows
+that failed are the slicer's (`slicer_capture_slack` and `slicer_offset`, not built, and
+`slicer_stress`, 1.556 V at `ss_cold` against 1.5 V), all in `signoff/pending`, which CI prints
+after every run with the other open items. `signoff/strobe_rx.toml` ended SIGNOFF PASS. CI_SENTENCE
 
 ## Running it
 
