@@ -792,3 +792,18 @@ the transient's own, and skipping the first Newton iteration and gmin stepping c
 but failed at ``ss_cold`` with "timestep too small". The lane stays on the default solver. The
 next step is an operating point from the default solver written out and a KLU transient started
 from it.
+
+The clean-clone CI run of 8a5a7ac met every row that is not pending (42 of 45) in 2824 s, but two
+of its three faults were not caught, because each stopped its bench rather than failing its row,
+and signoff counts a crash as no catch. The checker fault (``checker_passes_zero_words``) leaves
+two signals unused, so the logic bench's new lint found them and the bench exited non-zero. Lint
+findings now count as failures of ``logic_failures`` and only a lint that cannot run stops the
+bench (the patched copy then gives 5 failures and exit 0). The driver fault
+(``predriver_pullup_narrow``) weakens the pre-driver of every ``tx_driver``, and the receiver's
+delay bench then drove its pair through that driver, so ``strobe_rx`` answered no steady edge at
+tt, ``ss_hot`` and ``ss_cold`` and the ``blocks`` bench stopped. A 50 ohm source with 40 ps edges
+now feeds the pads and interposer in that bench (300.2 against 302.7 ps at tt, extracted), so the
+receiver's bench no longer depends on the driver. The whole run took 3804 s on 8 cores (the
+faults 835 s), over the aim of 60 minutes: the lanes' transients at ``ss_cold`` (23.4 CPU-minutes)
+and the fault's five ``blocks`` corners on two cores set it.
+

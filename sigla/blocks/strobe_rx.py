@@ -8,7 +8,7 @@ import numpy
 
 from sigla.spice import ROOT, read_wrdata
 
-CELLS = ["strobe_rx", "tx_driver", "pad_esd", "interposer"]
+CELLS = ["strobe_rx", "pad_esd", "interposer"]
 
 # Edges through the line reach their steady delay after about three periods from the parked pair
 STEADY_AFTER = 6
@@ -148,7 +148,7 @@ def measure(sim):
     figures.update(fast)
     figures["strobe_rx_current_ua"] = delay["current_ua"]
 
-    # The drivers' operating point can meet a singular matrix and recover by gmin stepping
+    # The line's operating point can meet a singular matrix and recover by gmin stepping
     sim("benches/strobe_rx_delay_line.sp", "line", may_fail=("singular matrix",))
     log = sim.path("line", "run.log").read_text()
     if "singular matrix" in log and "stepping completed" not in log:
