@@ -694,7 +694,15 @@ In the same run the logic bench ran 18 cases with 0 failures and no finding of V
 ``-Wall`` lint, and the Icarus reset test found 0 unknown outputs. ``signoff run
 signoff/strobe_rx.toml`` gave SIGNOFF PASS (DRC, LVS, extraction and the top code at the five
 corners). ``signoff run signoff/sigla.toml`` met 42 of its 45 rows and ended SIGNOFF OPEN: the
-three that failed are the slicer's rows, each in ``signoff/pending``.
+three that failed are the slicer's rows, each in ``signoff/pending``. Two of its three faults
+were not caught, because each stopped its bench instead of failing its row (the design notes,
+CI time), and the run ended SIGNOFF FAIL. Both were mended after the run: lint findings now count
+as failures of the logic row, and ``strobe_rx``'s delay bench is fed from a 50 ohm source through
+the pads and interposer rather than through ``tx_driver``. That moves the receiver's delay from
+302, 411, 345, 236 and 306 ps (table below) to 299, 397, 333, 242 and 308 ps at tt, ``ss_hot``,
+``ss_cold``, ``ff_cold`` and ``ff_hot`` (the ``strobe_rx`` block alone on the same extracted
+netlists, ``python3 -m sigla.bench blocks --only strobe_rx`` on 2026-12-22). No full run of the
+mended commit was made before this datasheet was written.
 
 The byte's divider reset was swept over 17 release instants across one 1 GHz period at every
 corner (schematic, ``reset_sync`` with a near and a far DQ). With the synchroniser no release put
@@ -710,7 +718,7 @@ two phases. The model takes it on the lane's own bits through its own strobe pat
 comparison covers ``strobe_rx``'s delay, the delay line and the buffer. The two agree within 1.3 to
 10.3% over the five corners. ``strobe_rx``'s delay here is measured through the strobe drivers,
 pads and interposer, because the edge that the line delivers makes it about 60 ps longer than
-60 ps edges from 50 ohm (302 against 243 ps at tt).
+60 ps edges straight into the receiver (302 against 243 ps at tt).
 
 Bit counts and what they prove
 ..............................
@@ -800,8 +808,8 @@ Continuous integration
 
 ``.ci/run`` builds the layout of ``strobe_rx``, runs the tests of the measurement code, then
 ``signoff run`` whole on ``signoff/strobe_rx.toml`` and ``signoff/sigla.toml``, and prints the
-open items and its own wall time and core count. CI allows two hours. This run took CI_WALL s on 8
-cores, of which the specification's rows took 2824 s and the faults FAULT_WALL s. Each bench's CPU
+open items and its own wall time and core count. CI allows two hours. This run took 3804 s on 8
+cores, of which the specification's rows took 2824 s and the faults 835 s. Each bench's CPU
 time is in the results table: ``blocks`` 11.2 to 13.7 CPU-minutes a corner, the lane bench 39.2 to
 54.0 CPU-minutes a corner, of which its transient takes 12.7 to 23.4 (4.3 to 8.0 CPU-seconds a
 simulated bit). The flow took 11.4 minutes on 4 threads. The rows come to about 330 CPU-minutes (280 of them the

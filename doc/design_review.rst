@@ -451,7 +451,8 @@ redesign and stay open until it lands.
      - ``blocks`` keeps only the blocks of its rows and the model, the flag-only blocks run in the lane
        bench, every ngspice run takes a bench slot, and the benches print their CPU. KLU was tried
        on the lane and left out, because its operating point failed at ``ss_cold``.
-     - RS14_COVER
+     - The datasheet's CPU-minutes of each bench. The clean-clone run of 8a5a7ac took 3804 s on 8
+       cores, over the aim of 60 minutes (``ci_wall_time`` in ``signoff/pending``).
 
 Review of the change after the specified slice
 ----------------------------------------------
