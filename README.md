@@ -244,7 +244,9 @@ finding of Verilator's `-Wall` lint. A reset test in Icarus checks that no outpu
 during or after reset.
 
 The logic bench runs on the committed parameter files `model/params/`, written by `make params`
-from the `blocks` bench under `signoff sim` at each corner, so from the extracted `strobe_rx`.
+from the `blocks` bench under `signoff sim` at each corner, so from the extracted `strobe_rx`
+(from commit 8a5a7ac, before the receiver's delay bench moved to a 50 ohm source; the open items
+say why).
 Each file's header names the command, the netlist and the date.
 
 ## Model
