@@ -807,3 +807,10 @@ receiver's bench no longer depends on the driver. The whole run took 3804 s on 8
 faults 835 s), over the aim of 60 minutes: the lanes' transients at ``ss_cold`` (23.4 CPU-minutes)
 and the fault's five ``blocks`` corners on two cores set it.
 
+
+A faults-only run of f68e7b5 (``signoff run signoff/sigla.toml --only faults``, 4905 s with its
+clean pass) caught the checker and VREF faults but not the driver fault: at ``ss_hot`` and
+``ss_cold`` the planted driver stops training, the harness makes no idle exit, and ``run()`` then
+stopped on the missing idle wake margin. A link that never trained now reports its training
+figures without the idle wait and margin, so ``train_margin`` fails on its own figure and the idle
+rows get no value. That mend has unit tests but no fault run yet.

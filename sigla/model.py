@@ -344,8 +344,15 @@ HARNESS_FIGURES = ["train_timeouts", "model_errors", "model_bits", "train_margin
 def harness_figures(printed, scalars):
     """The harness figures that the bench reports; a missing or non-finite one, a short run, or a wake
     margin that is not the exit's wait less the slower wake time in scalars, fails."""
+    # A link that never trained makes no idle exit to measure, so its wait and margin go unprinted
+    # and the idle rows get no value; the training figures still fail their own rows.
+    wake = ["idle_wake_margin_ns", "model_idle_wait_ns"]
+    trained = measure.figure(printed, "model_trained", "model harness") == 1
     for name in HARNESS_FIGURES + ["model_idle_wait_ns"]:
-        measure.figure(printed, name, "model harness")
+        if trained or name not in wake:
+            measure.figure(printed, name, "model harness")
+    if not trained:
+        return {name: printed[name] for name in HARNESS_FIGURES if name in printed}
     if printed["model_bits"] < 100000:
         raise ModelError(f"the model compared {printed['model_bits']:.0f} bits, fewer than 100000")
     margin = printed["model_idle_wait_ns"] - max(scalars["strobe_wake_ns"], scalars["vref_wake_ns"])

@@ -397,3 +397,15 @@ def test_adopting_a_failed_stale_or_schematic_run_fails(tmp_path):
         model.adopt_params(signoff_run(tmp_path / "garbled", params=CASES / "model_params_garbled.txt"), "ss_cold",
                            target, 0.0, SUMMARY)
     assert not target.exists()
+
+
+def test_untrained_link_reports_its_training_without_an_idle_margin():
+    scalars = {"strobe_wake_ns": 21.0, "vref_wake_ns": 37.0}
+    printed = printed_figures(model_trained=0.0, train_timeouts=1.0, train_margin_ps=0.0)
+    del printed["idle_wake_margin_ns"], printed["model_idle_wait_ns"]
+    figures = model.harness_figures(printed, scalars)
+    assert "idle_wake_margin_ns" not in figures
+    assert figures["train_timeouts"] == 1.0 and figures["train_margin_ps"] == 0.0
+    del printed["train_margin_ps"]
+    with pytest.raises(measure.MeasureError, match="train_margin_ps"):
+        model.harness_figures(printed, scalars)
