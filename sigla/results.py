@@ -1,8 +1,8 @@
 """Results table from a signoff run: python3 -m sigla.results build/signoff/sigla [--rst | --short]"""
 
 import csv
-import statistics
 import pathlib
+import statistics
 import sys
 import tomllib
 
@@ -134,11 +134,15 @@ def judged_corners(limits=None):
     return {row["name"]: list(row.get("corners", CORNERS)) for row in rows}
 
 
+def row_line(label, source, limit, cells):
+    return f"| {label} | {SOURCES[source]} | {limit} | " + " | ".join(cells) + " |"
+
+
 def mismatch_lines(values):
     """One line a sampled row: the range and sigma of its samples at the typical corner."""
     lines = []
+    prefix = f"{MISMATCH_CORNER} sample "
     for label, row, limit, source, digits in MISMATCH:
-        prefix = f"{MISMATCH_CORNER} sample "
         samples = [value for (name, where), (value, _) in values.items()
                    if name == row and where.startswith(prefix)]
         if len(samples) < 2:
@@ -146,7 +150,7 @@ def mismatch_lines(values):
         sigma = statistics.stdev(samples)
         text = f"{min(samples):.{digits}f} to {max(samples):.{digits}f} (sigma {sigma:.{digits}f}, {len(samples)} samples)"
         cells = [text if corner == MISMATCH_CORNER else "" for corner in CORNERS]
-        lines.append(f"| {label} | {SOURCES[source]} | {limit} | " + " | ".join(cells) + " |")
+        lines.append(row_line(label, source, limit, cells))
     return lines
 
 
@@ -163,7 +167,7 @@ def figure_lines(logs, entries, bench):
             if not all(name in logs[corner] for name in names):
                 raise ResultsError(f"the {bench} bench printed no {names} at {corner}")
             cells.append(cell(template, [logs[corner][name] for name in names]))
-        lines.append(f"| {label} | {SOURCES[source]} | {limit} | " + " | ".join(cells) + " |")
+        lines.append(row_line(label, source, limit, cells))
     return lines
 
 
@@ -187,7 +191,7 @@ def table(run, limits=None):
             if found is None and corner in judged[row]:
                 raise ResultsError(f"row {row} has no value at {corner}")
             cells.append(cell(template, [found[0]]) if found else "")
-        lines.append(f"| {label} | {SOURCES[source]} | {limit} | " + " | ".join(cells) + " |")
+        lines.append(row_line(label, source, limit, cells))
     lines += mismatch_lines(values)
     return "\n".join(lines) + "\n"
 
