@@ -2,6 +2,7 @@
 CORNER ?= tt
 PYTHON ?= python3
 GDS = build/gds/strobe_rx.gds
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
 # a half-written layout is not left behind for the next make to trust
 .DELETE_ON_ERROR:
@@ -50,8 +51,8 @@ params: layout
 layout: $(GDS)
 
 # redrawn when the script or the netlist that it takes its sizes from changes
-$(GDS): layout/strobe_rx.py spice/strobe_rx.sp
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/strobe_rx.py
+build/gds/strobe_rx.gds build/lef/strobe_rx.lef &: layout/strobe_rx.py layout/lef.py spice/strobe_rx.sp
+	$(KLAYOUT) layout/strobe_rx.py
 
 layout-png: layout
 	$(PYTHON) layout/strobe_rx_png.py

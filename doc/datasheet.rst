@@ -815,8 +815,8 @@ time is in the results table: ``blocks`` 11.2 to 13.7 CPU-minutes a corner, the 
 simulated bit). The flow took 11.4 minutes on 4 threads. The rows come to about 330 CPU-minutes (280 of them the
 lane and ``blocks`` benches, the rest estimated for the flow, the logic and the mismatch decks),
 and the faults to about 100 more, so a 2-core machine would take three to four hours, over CI's
-two. The design
-notes keep the history of CI's time.
+two. The landing run of e5c12c5, after the two crashed faults were mended, passed in
+3585 s on 8 cores with every fault caught. The design notes keep the history of CI's time.
 
 Misses and open items
 .....................
@@ -884,3 +884,7 @@ Plots
 .. figure:: strobe_rx_layout.png
 
    Layout of ``strobe_rx`` (``make layout-png``), 136.4 by 102.5 um.
+
+``make layout`` also writes the block's LEF abstract (``build/lef/strobe_rx.lef``): its size, each
+port's pin on its own metal and the rest of the metal as obstruction. signoff's lef, drc and lvs
+checks passed on it (``signoff run signoff/strobe_rx.toml --only drc,lvs,lef``, 2026-12-22).

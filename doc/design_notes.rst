@@ -814,3 +814,8 @@ clean pass) caught the checker and VREF faults but not the driver fault: at ``ss
 stopped on the missing idle wake margin. A link that never trained now reports its training
 figures without the idle wait and margin, so ``train_margin`` fails on its own figure and the idle
 rows get no value. That mend has unit tests but no fault run yet.
+
+The landing CI run of e5c12c5 on a clean clone passed in 3585 s on 8 cores, so the driver fault
+(``predriver_pullup_narrow``) was caught there with the mend for an untrained link, and CI came
+under 60 minutes with about 15 s to spare. The slicer's redesign and the read path will add to it,
+so the lane on KLU from an operating point of the default solver stays the next step for CI time.

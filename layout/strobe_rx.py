@@ -3,11 +3,16 @@
 import os
 import pathlib
 import re
+import sys
 
 import klayout.db as db
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from lef import write_lef  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUTPUT = pathlib.Path(os.environ.get("STROBE_RX_GDS", ROOT / "build" / "gds" / "strobe_rx.gds"))
+ABSTRACT = pathlib.Path(os.environ.get("STROBE_RX_LEF", ROOT / "build" / "lef" / "strobe_rx.lef"))
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0), "via1": (19, 0),
@@ -787,5 +792,6 @@ if __name__ == "__main__":
     block = build()
     block.route()
     block.canvas.write(OUTPUT)
+    write_lef(block.canvas.layout, block.canvas.top, ABSTRACT, PORTS, outputs=["out"])
     box = block.canvas.top.dbbox()
     print(f"strobe_rx: {box.width():.1f} x {box.height():.1f} um, written to {OUTPUT}")
