@@ -452,7 +452,8 @@ redesign and stay open until it lands.
        bench, every ngspice run takes a bench slot, and the benches print their CPU. KLU was tried
        on the lane and left out, because its operating point failed at ``ss_cold``.
      - The datasheet's CPU-minutes of each bench. The clean-clone run of 8a5a7ac took 3804 s on 8
-       cores, over the aim of 60 minutes (``ci_wall_time`` in ``signoff/pending``).
+       cores; the landing runs of e5c12c5 and 47d73c6 took 3585 s and 3462 s on 8 cores, under
+       60 minutes, every fault caught.
 
 Review of the change after the specified slice
 ----------------------------------------------
