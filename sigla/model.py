@@ -161,13 +161,17 @@ def step_tables(dq_file, strobe_file, vdd):
     return scalars, {name: tables[name].tolist() for name in STEP_TABLES}
 
 
+# Cells that the model's figures and steps come through besides strobe_rx, simulated from their schematics
+SCHEMATIC_CELLS = ["tx_driver", "pad_esd", "slicer", "vref_dac", "strobe_delay", "strobe_buf"]
+
+
 def netlist_source(figures):
     """The netlist the block figures came from, by strobe_rx_extracted (1 for an extraction)."""
     if "strobe_rx_extracted" not in figures:
         raise ModelError("the blocks printed no strobe_rx_extracted, so the netlist is unknown")
     extracted = figures["strobe_rx_extracted"]
     if extracted == 1:
-        return "extracted strobe_rx and the other blocks' schematics"
+        return f"extracted strobe_rx and the schematics of {', '.join(SCHEMATIC_CELLS[:-1])} and {SCHEMATIC_CELLS[-1]}"
     if extracted == 0:
         return "schematic"
     raise ModelError(f"strobe_rx_extracted = {extracted!r} is neither 0 nor 1")
@@ -534,6 +538,23 @@ def lane_comparison(folder, figures, record, rate=RATE):
 
 # committed parameters from the signoff bench
 
+def source_commit(root=None):
+    """The commit that the parameters are simulated from, and whether tracked files differ from it.
+
+    model/params itself is left out, because make params rewrites it corner by corner."""
+    root = root or spice.ROOT
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=root, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                                  ":(exclude)model/params"], cwd=root, capture_output=True, text=True,
+                                 check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise ModelError(f"cannot read the commit of {root}: {error}") from None
+    if not re.fullmatch(r"[0-9a-f]{7,}", head):
+        raise ModelError(f"git gave {head!r} as the commit of {root}")
+    return f"commit {head}" + (" with uncommitted changes" if changed else "")
+
 SIGNOFF_CONFIG = "signoff/sigla.toml"
 SIGNOFF_TIMEOUT = 3 * 3600
 
@@ -551,8 +572,8 @@ def bench_completed(stdout, corner):
     return re.match(r"\w+=\S+(,|$)", lines[0]) is not None
 
 
-def adopt_params(folder, corner, target, started, stdout):
-    """The run's model parameters under a header that names the command and the netlist."""
+def adopt_params(folder, corner, target, started, stdout, commit):
+    """The run's model parameters under a header that names the command, the commit and the netlist."""
     if not bench_completed(stdout, corner):
         raise ModelError(f"the blocks bench failed at {corner}, see {folder / 'command.log'}")
     log = folder / "command.log"
@@ -566,7 +587,8 @@ def adopt_params(folder, corner, target, started, stdout):
     read_params(source)
     command = f"python3 -m sigla.model signoff-params --corner {corner}"
     header = header_lines(corner, command, netlist)
-    header.insert(1, f"# It keeps the model_params.txt of `signoff sim {SIGNOFF_CONFIG} blocks --corner {corner}`.")
+    header.insert(1, f"# It keeps the model_params.txt of `signoff sim {SIGNOFF_CONFIG} blocks --corner {corner}` "
+                     f"run on {commit}.")
     body = [line for line in source.read_text().splitlines() if line.strip() and not line.startswith("#")]
     pathlib.Path(target).write_text("\n".join(header + body) + "\n")
     read_params(target)
@@ -578,12 +600,13 @@ def signoff_params(corner):
     as model/params/CORNER.txt. Rows that fail at the corner do not stop it, a failed bench does."""
     out = spice.ROOT / "build" / "signoff" / f"params_{corner}"
     command = ["signoff", "sim", SIGNOFF_CONFIG, "blocks", "--corner", corner, "--out", str(out)]
+    commit = source_commit()
     started = time.time()
     done = subprocess.run(command, cwd=spice.ROOT, capture_output=True, text=True, timeout=SIGNOFF_TIMEOUT)
     out.parent.mkdir(parents=True, exist_ok=True)
     (out.parent / f"params_{corner}.log").write_text(done.stdout + done.stderr)
     target = spice.ROOT / "model" / "params" / f"{corner}.txt"
-    netlist = adopt_params(signoff_run_folder(out, corner), corner, target, started, done.stdout)
+    netlist = adopt_params(signoff_run_folder(out, corner), corner, target, started, done.stdout, commit)
     print(f"wrote {target.relative_to(spice.ROOT)} from the {netlist}")
     return 0
 
