@@ -33,7 +33,10 @@ MIDDLE_CODE = 32
 # The model's eye is wider than the VREF range, so the narrowed case raises the slicer's least
 # overdrive in a copy of the corner's parameters until both VREF edges fall inside the range, and
 # gives the slicer an offset so that the centre moves off the start code.
-NARROWED = {"narrow_eye": {"slicer_min_overdrive_mv": 330.0, "slicer_offset_mv": 30.0}}
+# At 330 and 30 mV the low edge sat at codes 1 to 4, where the zeros' upper tail spreads over three
+# VREF steps and its band came out 3 codes wide. At 380 and 60 mV both edges go from every window
+# passing to none in one or two codes, and so do settings 10 mV either side.
+NARROWED = {"narrow_eye": {"slicer_min_overdrive_mv": 380.0, "slicer_offset_mv": 60.0}}
 
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 MODEL = [ROOT / "model" / "sigla_model_pkg.sv", ROOT / "model" / "sigla_model.sv"]
