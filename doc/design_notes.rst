@@ -594,6 +594,20 @@ the tt parameters) now runs them. A code at an edge passes some 16-word windows 
 so the bench checks the found edges against a band of at most 2 codes and each probe of the
 search exactly.
 
+When the model parameters were regenerated after ``strobe_rx``'s delay bench moved to a 50 ohm
+source, only the receiver's delay and duty-cycle lines changed (299.2 ps against 301.9 ps at tt,
+extracted, ``make params`` on commit 7787073),
+yet the narrowed case failed ``vref_edge_bands``: its low edge read codes 1 to 4, a band of 3
+codes. With 330 mV of least overdrive and 30 mV of offset the low edge sat at the bottom of the
+range, where the upper tail of the zeros' levels holds only a few bits a window over three VREF
+steps, so the 2-code band had passed on the older files by the luck of the random decisions. We
+scanned the overdrive from 300 to 400 mV and the offset from -30 to 60 mV and now use 380 mV and
+60 mV. There the edges are at codes 9 and 39 and each goes from every window passing to every
+window failing within one code, the search finds both and centres at code 24, 7 codes off its
+start. Every setting within 10 mV of overdrive or offset, and strobe shifts of up to 6 ps, kept
+both bands at 2 codes or less (the model with the real logic, tt parameters from ``make params``,
+``python3 -m sigla.logic``). The band check itself is unchanged.
+
 Verilator's ``-Wall`` reported six findings (a synchronous and an asynchronous use of one net in
 the assertion block, two empty counter pins, four unused signals). They were removed by
 restructuring, and the logic bench now fails on any lint finding.

@@ -245,9 +245,10 @@ during or after reset.
 
 The logic bench runs on the committed parameter files `model/params/`, written by `make params`
 from the `blocks` bench under `signoff sim` at each corner, so from the extracted `strobe_rx`
-(from commit 8a5a7ac, before the receiver's delay bench moved to a 50 ohm source; the open items
-say why).
-Each file's header names the command, the netlist and the date.
+with the receiver's delay measured from a 50 ohm source. Each file's header names the command,
+the commit it was simulated on, the extracted and schematic cells, and the date. The five corners
+run one after the other and took 29 minutes with two ngspice runs at once, about 53
+CPU-minutes (`SIGLA_JOBS=2 make params` on commit 7787073, 2026-12-22).
 
 ## Model
 
