@@ -51,7 +51,7 @@ params: layout
 layout: $(GDS)
 
 # redrawn when the script or the netlist that it takes its sizes from changes
-build/gds/strobe_rx.gds build/lef/strobe_rx.lef &: layout/strobe_rx.py layout/lef.py spice/strobe_rx.sp
+build/gds/strobe_rx.gds build/lef/strobe_rx.lef &: layout/strobe_rx.py layout/lef.py layout/netlist.py spice/strobe_rx.sp
 	$(KLAYOUT) layout/strobe_rx.py
 
 layout-png: layout

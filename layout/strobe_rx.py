@@ -2,13 +2,13 @@
 
 import os
 import pathlib
-import re
 import sys
 
 import klayout.db as db
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from lef import write_lef  # noqa: E402
+from netlist import read_subckt  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUTPUT = pathlib.Path(os.environ.get("STROBE_RX_GDS", ROOT / "build" / "gds" / "strobe_rx.gds"))
@@ -23,40 +23,11 @@ LAYERS = {
 
 # schematic
 NETLIST = pathlib.Path(os.environ.get("STROBE_RX_NETLIST", ROOT / "spice" / "strobe_rx.sp"))
-PORTS = ["inp", "inn", "en", "hyst1", "hyst0", "out", "vdd", "vss"]
-SCALE = {"u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
-LENGTHS = {"w", "l"}
-
-
-def read_devices(path):
-    """{name: (model, nodes, sizes in um)} for every device of the schematic."""
-    lines = []
-    for line in path.read_text().splitlines():
-        line = line.split("$")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    found = {}
-    for line in lines:
-        words = line.split()
-        if not words or not words[0].upper().startswith("X"):
-            continue
-        nodes = [word for word in words[1:] if "=" not in word]
-        sizes = {}
-        for key, value in (word.split("=", 1) for word in words if "=" in word):
-            number = re.fullmatch(r"([0-9.eE+-]+)([unpm]?)", value.lower())
-            if number is None:
-                raise RuntimeError(f"{path}: {words[0]} has a size {key}={value} that cannot be read")
-            # a bare w or l is in metres, a bare ng or m a count
-            unit = SCALE[number.group(2)] if number.group(2) else (1e6 if key.lower() in LENGTHS else 1.0)
-            sizes[key.lower()] = float(number.group(1)) * unit
-        found[words[0]] = (nodes.pop(), nodes, sizes)
-    return found
-
 
 # every device's model, nodes and sizes in um, read once; the drawing takes its sizes from here
-DEVICES = read_devices(NETLIST)
+SCHEMATIC = read_subckt(NETLIST, "strobe_rx")
+DEVICES = SCHEMATIC.devices
+PORTS = SCHEMATIC.ports
 DRAWN = set()
 
 # drawn as equal parallel units
