@@ -34,7 +34,7 @@ signoff:
 	signoff run signoff/sigla.toml
 
 # the crossed corners, outside CI; doc/crossed_corners.rst records the last run
-crossed:
+crossed: layout
 	$(PYTHON) -m sigla.crossed
 
 plots:

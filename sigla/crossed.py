@@ -18,6 +18,7 @@ from sigla import spice
 BLOCKS = ["serialiser", "tx_driver", "channel", "clk_buf", "clk_div2", "ser_mux2", "ser_mux2_hr", "pad_esd",
           "strobe_delay", "strobe_buf", "strobe_rx", "slicer", "vref_dac"]
 FOLDER = spice.ROOT / "build" / "crossed"
+CONFIG = spice.ROOT / "signoff" / "sigla.toml"
 
 
 class Corner(NamedTuple):
@@ -65,7 +66,7 @@ WORKS = {
     "strobe_delay": [("delay_step_min_ps", 0, None), ("delay_fall_step_min_ps", 0, None),
                      ("delay_fall_tracking_ps", None, 50)],
     "strobe_buf": [("strobe_buf_far_edge_ps", None, 60), ("strobe_buf_far_swing_mv", 0.9, None)],
-    "strobe_rx": [("strobe_wake_edges", None, 0)],
+    "strobe_rx": [("strobe_wake_edges", None, 0), ("strobe_rx_extracted", 1, None)],
     "slicer": [("slicer_decision_errors", None, 0), ("slicer_overdrive_search_failed", None, 0),
                ("slicer_soa_warnings", None, 0)],
     "vref_dac": [("vref_byte_decision_errors", None, 0), ("vref_byte_soa_warnings", None, 0),
@@ -91,10 +92,41 @@ def header(corner):
     return spice.corner_header(corner.record(), "crossed")
 
 
-def netlist(block):
-    """The block's own leaf cells, so that a leaf being edited elsewhere stays out of the run."""
-    cells = getattr(importlib.import_module(f"sigla.blocks.{block}"), "CELLS", [])
-    leaves = [spice.ROOT / "spice" / f"{cell}.sp" for cell in cells]
+def drawn_cells():
+    """Cells that signoff simulates from their extracted layout."""
+    with open(CONFIG, "rb") as handle:
+        return {cell["name"] for cell in tomllib.load(handle).get("cell", []) if cell.get("layout")}
+
+
+def block_cells(block):
+    return getattr(importlib.import_module(f"sigla.blocks.{block}"), "CELLS", [])
+
+
+def extract(cells):
+    """{cell: netlist} from signoff's own extraction of each drawn cell, the netlist that its benches simulate."""
+    folder = FOLDER / "extracted"
+    found = {}
+    for cell in sorted(cells):
+        path = folder / f"{cell}.spice"
+        done = subprocess.run(["signoff", "extract", str(CONFIG.relative_to(spice.ROOT)), cell, "--to", str(folder)],
+                              cwd=spice.ROOT, capture_output=True, text=True)
+        if done.returncode != 0 or not path.is_file():
+            raise SystemExit(f"signoff extract failed for {cell} (exit {done.returncode}): {(done.stdout + done.stderr).strip()}")
+        found[cell] = path
+    return found
+
+
+def netlist(block, extracted):
+    """The block's own leaf cells, so that a leaf being edited elsewhere stays out of the run.
+
+    A drawn cell comes from its extraction, as under signoff, and a drawn cell without one stops the run.
+    """
+    missing = sorted((set(block_cells(block)) & drawn_cells()) - set(extracted))
+    if missing:
+        raise ValueError(f"{block}: no extraction of the drawn {' '.join(missing)}")
+    if gone := sorted(str(path) for cell, path in extracted.items() if cell in block_cells(block) and not path.is_file()):
+        raise ValueError(f"{block}: no file {' '.join(gone)}")
+    leaves = [extracted.get(cell, spice.ROOT / "spice" / f"{cell}.sp") for cell in block_cells(block)]
     return "".join(f".include {leaf}\n" for leaf in leaves if leaf.exists())
 
 
@@ -161,10 +193,10 @@ def judge(corner, block, figures, rows):
     return failures
 
 
-def run(corner, block, rows):
+def run(corner, block, rows, extracted=None):
     folder = FOLDER / corner.name
     (folder / block).mkdir(parents=True, exist_ok=True)
-    (folder / block / "netlist.spice").write_text(netlist(block))
+    (folder / block / "netlist.spice").write_text(netlist(block, extracted or {}))
     env = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"),
                SIGNOFF_NETLIST=str(folder / block / "netlist.spice"), SIGNOFF_DIR=str(folder),
                SIGNOFF_CORNER=corner.name)
@@ -231,13 +263,14 @@ def main(argv=None):
         return 0
 
     rows = locked_rows()
+    extracted = extract({cell for block in blocks for cell in block_cells(block)} & drawn_cells())
     for corner in corners:
         (FOLDER / corner.name).mkdir(parents=True, exist_ok=True)
         (FOLDER / corner.name / "header.spice").write_text(header(corner))
 
     start = time.monotonic()
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = [pool.submit(run, corner, block, rows) for block in blocks for corner in corners]
+        futures = [pool.submit(run, corner, block, rows, extracted) for block in blocks for corner in corners]
         runs = [future.result() for future in futures]
     wall = time.monotonic() - start
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

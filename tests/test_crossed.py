@@ -86,7 +86,8 @@ def test_lock_holds_return_loss_at_ten_db():
 
 @pytest.mark.parametrize("value, fails", [(19.9, True), (20.0, False), (40.0, False), (40.1, True)])
 def test_locked_row_with_both_bounds(value, fails):
-    failures = judge({"strobe_hysteresis_top_mv": value, "strobe_wake_edges": 0.0}, block="strobe_rx")
+    failures = judge({"strobe_hysteresis_top_mv": value, "strobe_wake_edges": 0.0,
+                      "strobe_rx_extracted": 1.0}, block="strobe_rx")
     assert bool(failures) == fails
 
 
@@ -255,3 +256,57 @@ def test_strobe_buf_swing_scales_with_vdd(corner, swing, fails):
                                          ("delay_fall_tracking_ps", 51.0)])
 def test_broken_delay_table_fails(name, value):
     assert judge(dict(FLAGS["strobe_delay"], **{name: value}), "strobe_delay")
+
+
+# the drawn strobe_rx from its extraction
+
+def test_drawn_receiver_comes_from_its_extraction(tmp_path):
+    extraction = tmp_path / "strobe_rx.spice"
+    extraction.write_text(cases("strobe_rx_extracted_cell.spice"))
+    text = crossed.netlist("strobe_rx", {"strobe_rx": extraction})
+    assert f".include {extraction}\n" in text
+    assert "spice/strobe_rx.sp" not in text
+    assert "spice/pad_esd.sp" in text
+
+
+def test_drawn_receiver_without_its_extraction_stops_the_run(tmp_path):
+    with pytest.raises(ValueError, match="no extraction of the drawn strobe_rx"):
+        crossed.netlist("strobe_rx", {})
+    with pytest.raises(ValueError, match="no file"):
+        crossed.netlist("strobe_rx", {"strobe_rx": tmp_path / "strobe_rx.spice"})
+
+
+def test_blocks_without_a_drawn_cell_keep_their_schematics():
+    assert crossed.netlist("tx_driver", {}).splitlines() == [f".include {spice.ROOT / 'spice' / name}.sp"
+                                                              for name in ("tx_driver", "pad_esd")]
+
+
+@pytest.mark.parametrize("value, fails", [(1.0, False), (0.0, True)])
+def test_receiver_run_on_its_schematic_fails(value, fails):
+    figures = {"strobe_hysteresis_top_mv": 30.0, "strobe_wake_edges": 0.0, "strobe_rx_extracted": value}
+    assert bool(judge(figures, block="strobe_rx")) == fails
+
+
+def fake_extract(monkeypatch, tmp_path, returncode, writes):
+    monkeypatch.setattr(crossed, "FOLDER", tmp_path)
+
+    def extract(command, **kwargs):
+        assert command[:2] == ["signoff", "extract"] and "strobe_rx" in command
+        if writes:
+            (tmp_path / "extracted").mkdir(exist_ok=True)
+            (tmp_path / "extracted" / "strobe_rx.spice").write_text(cases("strobe_rx_extracted_cell.spice"))
+        return subprocess.CompletedProcess(command, returncode, stdout="", stderr="")
+
+    monkeypatch.setattr(crossed.subprocess, "run", extract)
+
+
+def test_extraction_is_signoffs_own(monkeypatch, tmp_path):
+    fake_extract(monkeypatch, tmp_path, 0, True)
+    assert crossed.extract({"strobe_rx"}) == {"strobe_rx": tmp_path / "extracted" / "strobe_rx.spice"}
+
+
+@pytest.mark.parametrize("returncode, writes", [(1, True), (0, False)])
+def test_failed_extraction_stops_the_run(monkeypatch, tmp_path, returncode, writes):
+    fake_extract(monkeypatch, tmp_path, returncode, writes)
+    with pytest.raises(SystemExit, match="signoff extract failed for strobe_rx"):
+        crossed.extract({"strobe_rx"})
