@@ -7,7 +7,10 @@ the balance between its pull-up and pull-down, or on an RC against a drive curre
 between. We therefore also run the transmit-side blocks at crossed corners, outside CI, with
 ``python3 -m sigla.crossed``. Each block's own bench runs once per corner, exactly as
 ``python3 -m sigla.bench blocks --only BLOCK`` runs it, with a corner header in the form that
-signoff writes and only the block's own leaf cells included. At most two ngspice runs go at once.
+signoff writes and only the block's own leaf cells included. A drawn cell (``strobe_rx``) is
+included as the netlist that ``signoff extract`` writes from its layout, which is the one that
+signoff's own benches simulate, and the run stops when that extraction fails. At most two
+ngspice runs go at once.
 
 The blocks are ``channel``, ``tx_driver``, ``pad_esd``, ``clk_buf``, ``clk_div2``, ``ser_mux2``,
 ``ser_mux2_hr`` and the DQ serialiser level. The receive-side blocks and the lane are not part
@@ -213,8 +216,55 @@ The slicer's failures are open items of ``signoff/pending`` (``crossed_slicer`` 
 ``strobe_rx`` was changed after these runs, when it was drawn: the mirror diodes got a bleed, the
 latch went to minimum length and the buffers grew. The figures above are those of the receiver as
 it stood before. The present receiver's schematic was run again at the ten corners on 2026-12-21
-(``python3 -m sigla.crossed --only strobe_rx``, 3.7 minutes on two workers). It passes at every
-one: the top code lies between 28.4 mV (``fs_cold_low``) and 35.5 mV (``sf_hot_high``), no edge
-comes out while it wakes, no strobe edge is missed, and the first edge after parking comes
-127 ps (``ff_wcs_cold``) to 397 ps (``ss_bcs_hot``) after the input's. The extracted netlist was
-not run at crossed corners.
+(``python3 -m sigla.crossed --only strobe_rx``, 3.7 minutes on two workers). It passed at every
+one: the top code lay between 28.4 mV (``fs_cold_low``) and 35.5 mV (``sf_hot_high``), no edge
+came out while it woke, no strobe edge was missed, and the first edge after parking came
+127 ps (``ff_wcs_cold``) to 397 ps (``ss_bcs_hot``) after the input's.
+
+
+Extracted receiver
+------------------
+
+``strobe_rx`` is drawn, so the crossed run now simulates the netlist that ``signoff extract``
+writes from its layout (capacitance only, 780 fF of wiring), with the pad and the interposer
+from their own models as in the ``blocks`` bench. ``python3 -m sigla.crossed --only strobe_rx
+--jobs 1`` ran it at the ten corners on 2026-12-22 in 24.5 minutes on one ngspice process (130
+to 167 s a corner), and ``--corners tt`` added the typical corner through the same headers. The
+``tt`` row matches the extracted figures of the sign-off runs (10.0 and 31.4 mV, first edge
+after 282 ps).
+
+Extracted ``strobe_rx`` (``python3 -m sigla.crossed --only strobe_rx``, 2026-12-22). "line first
+missed" counts first strobe edges after parking that the receiver misses when it is fed through
+the strobe drivers, pads and interposer:
+
+============  ========  ===========  ==========  ========  ===============  =================  =========  ========  =======
+Corner        top (mV)  code 0 (mV)  delay (ps)  DCD (ps)  first edge (ps)  line first missed  wake (ns)  off (nA)  on (uA)
+============  ========  ===========  ==========  ========  ===============  =================  =========  ========  =======
+tt            31.4      10.0         299         0.4       282              0                  21.3       57        2062
+sf_cold_low   28.0      9.4          297         11.2      265              0                  21.3       2         1905
+sf_cold_high  31.0      10.8         255         3.3       219              0                  21.2       2         2278
+sf_hot_low    32.2      7.6          363         1.7       426              1                  21.4       1955      2026
+sf_hot_high   34.3      9.0          321         7.3       369              0                  21.4       2071      2413
+fs_cold_low   27.4      9.6          306         4.7       260              0                  21.3       3         1779
+fs_cold_high  30.7      11.2         262         2.8       212              0                  21.2       3         2130
+fs_hot_low    30.3      7.4          364         9.9       404              0                  21.4       3688      1910
+fs_hot_high   34.1      9.6          321         14.5      347              0                  21.3       3907      2264
+ss_bcs_hot    30.9      6.8          431         6.9       493              1                  21.5       815       1835
+ff_wcs_cold   29.2      10.0         222         7.1       169              0                  21.2       10        2202
+============  ========  ===========  ==========  ========  ===============  =================  =========  ========  =======
+
+The extracted receiver passes every crossed check at every corner. The top code lies between
+27.4 mV (``fs_cold_low``) and 34.3 mV (``sf_hot_high``), inside the locked 20 to 40 mV, no edge
+comes out while it wakes, and no edge of the 50 ohm source or of the line after the first is
+missed. Against the schematic run above, the wiring takes 1.0 to 1.2 mV off the top code at
+the two corners that bound it, and it delays the first edge after parking by 42 ps at
+``ff_wcs_cold`` (now 169 ps) and by 96 ps at ``ss_bcs_hot`` (now 493 ps).
+
+Two results are not checked here but matter elsewhere. Fed through the line, the receiver
+misses the first strobe edge after parking at ``sf_hot_low`` and ``ss_bcs_hot``, as it does at
+``ss_hot`` in the sign-off run. The four-cycle preamble absorbs one edge, so the lane loses no
+bit, but the receiver has no margin on that edge at the slow hot corners. Code 0 falls to
+6.8 mV at ``ss_bcs_hot`` and 7.4 to 7.6 mV at the hot, low-supply skewed corners. No row holds
+code 0 away from ``tt``. Both points are kept with the open items on the first edge and on
+code 0 at the corners. The disabled block's current rises to 2.0 to 3.9 uA at 125 C with
+skewed transistors, against at most 815 nA at ``ss_bcs_hot``, and no row holds it either.
