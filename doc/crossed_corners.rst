@@ -4,7 +4,7 @@ Crossed corners
 The sign-off corners move NMOS and PMOS together and keep the kit's resistors and capacitors in
 step with them (``wcs`` at the slow corners, ``bcs`` at the fast ones). A circuit that leans on
 the balance between its pull-up and pull-down, or on an RC against a drive current, can fail in
-between. We therefore also run the transmit-side blocks at crossed corners, outside CI, with
+between. We therefore also run every block's own bench at crossed corners, outside CI, with
 ``python3 -m sigla.crossed``. Each block's own bench runs once per corner, exactly as
 ``python3 -m sigla.bench blocks --only BLOCK`` runs it, with a corner header in the form that
 signoff writes and only the block's own leaf cells included. A drawn cell (``strobe_rx``) is
@@ -13,8 +13,9 @@ signoff's own benches simulate, and the run stops when that extraction fails. At
 ngspice runs go at once.
 
 The blocks are ``channel``, ``tx_driver``, ``pad_esd``, ``clk_buf``, ``clk_div2``, ``ser_mux2``,
-``ser_mux2_hr`` and the DQ serialiser level. The receive-side blocks and the lane are not part
-of this run.
+``ser_mux2_hr`` and the DQ serialiser level on the transmit side, and ``strobe_delay``,
+``strobe_buf``, ``strobe_rx``, ``slicer`` and ``vref_dac`` on the receive side. The lane is not
+part of this run.
 
 Corners
 -------

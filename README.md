@@ -144,7 +144,7 @@ row, outside CI because it would put CI over its two hours):
 logic` runs the logic's benches, and `make flow` takes the logic through the kit's stock OpenROAD
 flow (ORFS under `FLOW_HOME`, about 15 minutes on 4 threads) into `build/flow`. Outside signoff the same benches run with `python3 -m sigla.bench
 blocks --corner tt --only strobe_rx`, which writes its run folders under `build/sim/`. `make
-crossed` runs the transmit-side blocks at crossed corners (outside CI, recorded in
+crossed` runs each block's own bench at crossed corners (outside CI, recorded in
 `doc/crossed_corners.rst`), and `python3 -m model.budget FILE` sums the eye budget from a file of
 block figures.
 
