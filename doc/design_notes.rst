@@ -143,6 +143,25 @@ stepping prints thousands, so the count starts at the transient's first point. B
 runs a deck's ``.tran`` a second time after a control block that already ran it, so every such
 block ends with ``quit``.
 
+The offset bench ramps ``inp`` across VREF at code 31 one way and back, one decision a
+nanosecond, first at 2 mV a decision over +-40 mV and then at 0.2 mV a decision about the coarse
+trip points, and reads the input difference at the pins as the clock starts to rise. Its first
+cut counted the first decision after the operating point, which came out high whatever the
+input, because the boost node starts uncharged. The ramp now waits 3 ns at its start and the
+decisions of the first 2 ns are not counted.
+
+Near the trip point the decisions alternate over a band of 0.8 to 1.2 mV (tt, 30 samples),
+although the input at the pins moves one way only, so a decision tilts the next one toward the
+other value. Each trip point is taken at the band's far end. That leaves the offset as it is and folds
+the band into the printed hysteresis (0.5 to 1.2 mV).
+
+After the receive pad was added to the deck every mismatch sample drew new values (sample 1 went
+from 15.5 to -7.3 mV at tt), so samples of two versions of a deck cannot be compared one by one.
+
+The slicer has a systematic offset of 3.0 mV at tt. Over the 30 samples the mean is 2.5 mV and
+the sigma 6.1 mV, so +15 mV lies only 2.0 sigma above the mean: the row holds on its 30 samples,
+but about 2% of slicers would exceed it. The cause of the systematic part has not been looked for.
+
 Strobe receiver
 ---------------
 

@@ -90,6 +90,8 @@ MISMATCH = [
     ("strobe_rx top-code hysteresis over mismatch (mV)", "strobe_hysteresis_top_mismatch", "20 to 40", "extracted", 2),
     ("strobe_rx lowest-code hysteresis over mismatch (mV)", "strobe_hysteresis_low_mismatch", "5 to 15", "extracted", 2),
     ("VREF worst DNL over mismatch (LSB)", "vref_dnl_mismatch", "under 0.5", "schematic", 4),
+    ("slicer offset at VREF code 31 over mismatch, lowest to highest (mV)", "slicer_offset", "within +-15",
+     "schematic", 2),
 ]
 MISMATCH_CORNER = "tt"
 

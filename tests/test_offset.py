@@ -43,6 +43,10 @@ def test_ramp_down_first_gives_the_same():
     assert measured("slicer_offset_down_first.txt") == pytest.approx(measured("slicer_offset_plus5.txt"), abs=1e-6)
 
 
+def test_warm_up_decision_is_not_counted():
+    assert measured("slicer_offset_warm_up.txt") == pytest.approx(measured("slicer_offset_plus5.txt"), abs=1e-6)
+
+
 # sign
 def test_swapped_inputs_flip_the_offset():
     value, hysteresis, _ = measured("slicer_offset_plus5.txt", swap_inputs=True)

@@ -23,7 +23,9 @@ def staircase(start, stop, step, first_ns=3):
     return numpy.concatenate([numpy.full(first_ns, start), out, back, [start]])
 
 
-def waveform(levels, trip_up, trip_down):
+def waveform(levels, trip_up, trip_down, warm_up_high=False):
+    """Rows of the waveform; warm_up_high makes the first decision high, as the real slicer's
+    is after its operating point."""
     rows = []
     state = 0 if levels[0] < trip_up else 1
     previous_level, previous_state = levels[0], state
@@ -31,6 +33,10 @@ def waveform(levels, trip_up, trip_down):
         if state == 0 and level > trip_up:
             state = 1
         elif state == 1 and level < trip_down:
+            state = 0
+        if warm_up_high and period == 0:
+            state = 1
+        elif warm_up_high and period == 1:
             state = 0
         for phase in PHASES:
             time = (period + phase) * 1e-9
@@ -52,6 +58,7 @@ def main():
     write("slicer_offset_plus5.txt", waveform(staircase(-0.005, 0.015, 0.00025), 0.0061, 0.0039))
     write("slicer_offset_down_first.txt", waveform(staircase(0.015, -0.005, -0.00025), 0.0061, 0.0039))
     write("slicer_offset_minus3.txt", waveform(staircase(-0.012, 0.008, 0.00025), -0.0024, -0.0036))
+    write("slicer_offset_warm_up.txt", waveform(staircase(-0.005, 0.015, 0.00025), 0.0061, 0.0039, True))
     write("slicer_offset_no_edge.txt", waveform(staircase(-0.005, 0.002, 0.00025), 0.0061, 0.0039))
     rows = waveform(staircase(-0.005, 0.015, 0.00025), 0.0061, 0.0039)
     text = [" time              v(clk)            v(inp)            v(inn)            v(q)              v(qb)"]
