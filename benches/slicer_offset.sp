@@ -1,6 +1,7 @@
 Slicer offset at VREF code 31, inp ramped up and down across VREF at 1 GHz
-* Cost: about 60 devices (slicer, capture flip-flop, clock inverters, pad) over 87 ns of coarse
-* ramp and about 110 ns of fine ramp, so about 12 device-us and 35 CPU-seconds a sample at tt.
+* Cost: about 70 devices (slicer, capture flip-flop, clock inverters, pad, hold capacitor) over
+* 87 ns of coarse ramp and about 110 ns of fine ramp, so about 14 device-us a sample. A sample
+* took 31 CPU-seconds at tt, so the row's 30 samples cost about 16 CPU-minutes.
 
 vdd vdd 0 {vdd}
 vslicer vdds 0 {vdd}

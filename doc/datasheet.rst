@@ -704,6 +704,13 @@ the pads and interposer rather than through ``tx_driver``. That moves the receiv
 netlists, ``python3 -m sigla.bench blocks --only strobe_rx`` on 2026-12-22). No full run of the
 mended commit was made before this datasheet was written.
 
+The slicer's offset row was built after that run. Its bench ramps the data input across VREF at
+code 31 both ways over many 1 GHz decisions, with VREF behind the DAC's output resistance and
+hold capacitor and ``q`` loaded by the capture flip-flop, and reads the trip points at the slicer's
+pins. Over 30 fixed-seed mismatch samples of the slicer's schematic (``signoff sim
+signoff/sigla.toml slicer_offset --samples 30`` on 2026-12-22) the offset spans -8.18 to 13.78 mV
+at tt (sigma 6.13 mV) against +-15 mV. DATASHEET_CORNERS With nominal devices it is 3.0 mV at tt.
+
 The byte's divider reset was swept over 17 release instants across one 1 GHz period at every
 corner (schematic, ``reset_sync`` with a near and a far DQ). With the synchroniser no release put
 the two DQ's first 250 MHz edges in different cycles, and the release landed 270 to 476 ps clear of
@@ -825,9 +832,10 @@ Every binding row of the specification was met in this run except those of the s
 which is the next piece of work. Everything still open is a row of ``signoff/pending``, which CI
 prints after every run:
 
-- ``sigla:spec:slicer_capture_slack`` and ``sigla:spec:slicer_offset``: not built. The present
-  slicer decides about 290 ps after its clock at ``ss_cold``, against a capture 500 ps later, and
-  has no mismatch bench.
+- ``sigla:spec:slicer_capture_slack``: not built. The present slicer decides about 290 ps after
+  its clock at ``ss_cold``, against a capture 500 ps later.
+- ``review_slicer_model_offset``: the model adds no slicer offset, while the slicer's nominal
+  offset (3.0 mV at tt) exceeds the least overdrive that the model takes there (2.3 mV).
 - ``sigla:spec:slicer_stress``: the slicer bench puts 1.556 V across a device at ``ss_cold``, and
   1.514 V and 1.519 V at tt and ``ff_cold`` (schematic), over 1.5 V, because its boosted tail's
   kick grows with VDD.

@@ -356,8 +356,8 @@ redesign and stay open until it lands.
      - The boosted tail drives ``set_b`` to -0.42 V at ``ss_cold`` (1.556 V across a device) and
        overstresses devices at the crossed corners.
      - Pending: a kick that does not grow with VDD, or another front end.
-     - Pending: rows ``slicer_stress`` and ``slicer_offset``; the crossed corners
-       (``review_slicer_soa_crossed``, ``crossed_slicer``).
+     - Pending: row ``slicer_stress``; the crossed corners (``review_slicer_soa_crossed``,
+       ``crossed_slicer``).
    * - RS-3
      - medium
      - Hysteresis does not follow the thesis's equation (it predicts 62 to 95 mV at the pads, 10.8
@@ -453,6 +453,19 @@ redesign and stay open until it lands.
        on the lane and left out, because its operating point failed at ``ss_cold``.
      - The datasheet's CPU-minutes of each bench. The clean-clone run of 8a5a7ac took 3804 s on 8
        cores, over the aim of 60 minutes (``ci_wall_time`` in ``signoff/pending``).
+   * - RS-15
+     - medium
+     - Nothing measured the slicer's offset, so row ``slicer_offset`` had no bench, and the model's
+       assumption that the nominal offset lies inside the least overdrive rested on no figure.
+     - A bench that ramps ``inp`` across VREF at code 31 both ways at 1 GHz, with the capture
+       flip-flop on ``q`` and VREF behind the DAC's output resistance and hold capacitor, and
+       reads the trip points at the pins.
+     - Row ``slicer_offset`` over 30 samples at tt: -8.18 to 13.78 mV (sigma 6.13 mV, schematic,
+       ``signoff sim signoff/sigla.toml slicer_offset --samples 30`` on 2026-12-22); CORNERS_PLACEHOLDER
+       The nominal offset of 3.0 mV at tt exceeds the 2.3 mV least overdrive that the model
+       takes there and adds no offset for (open: ``review_slicer_model_offset``).
+       ``tests/test_offset.py`` holds the measurement to known answers, the sign and the warm-up
+       decision.
 
 Review of the change after the specified slice
 ----------------------------------------------
