@@ -709,7 +709,12 @@ code 31 both ways over many 1 GHz decisions, with VREF behind the DAC's output r
 hold capacitor and ``q`` loaded by the capture flip-flop, and reads the trip points at the slicer's
 pins. Over 30 fixed-seed mismatch samples of the slicer's schematic (``signoff sim
 signoff/sigla.toml slicer_offset --samples 30`` on 2026-12-22) the offset spans -8.18 to 13.78 mV
-at tt (sigma 6.13 mV) against +-15 mV. DATASHEET_CORNERS With nominal devices it is 3.0 mV at tt.
+at tt (sigma 6.13 mV) against +-15 mV, which is where signoff judges the row. With the same
+samples at the other corners (``--corner ss_hot,ss_cold,ff_cold,ff_hot``) it spans -9.61 to
+12.61 mV at ``ss_hot``, -8.46 to 12.27 mV at ``ss_cold``, -7.08 to 15.17 mV at ``ff_cold`` and
+-8.01 to 14.93 mV at ``ff_hot``. Sample 23, the highest at tt as well, is 0.17 mV over the limit
+at ``ff_cold``. With nominal devices (``--samples 0``) the offset is 3.01 mV at tt and 1.86 to
+4.28 mV over the five corners.
 
 The byte's divider reset was swept over 17 release instants across one 1 GHz period at every
 corner (schematic, ``reset_sync`` with a near and a far DQ). With the synchroniser no release put
@@ -834,6 +839,8 @@ prints after every run:
 
 - ``sigla:spec:slicer_capture_slack``: not built. The present slicer decides about 290 ps after
   its clock at ``ss_cold``, against a capture 500 ps later.
+- ``slicer_offset_corners``: one of the 30 mismatch samples of the slicer's offset is 15.17 mV
+  at ``ff_cold``, over the +-15 mV that the row holds at tt.
 - ``review_slicer_model_offset``: the model adds no slicer offset, while the slicer's nominal
   offset (3.0 mV at tt) exceeds the least overdrive that the model takes there (2.3 mV).
 - ``sigla:spec:slicer_stress``: the slicer bench puts 1.556 V across a device at ``ss_cold``, and

@@ -159,8 +159,11 @@ After the receive pad was added to the deck every mismatch sample drew new value
 from 15.5 to -7.3 mV at tt), so samples of two versions of a deck cannot be compared one by one.
 
 The slicer has a systematic offset of 3.0 mV at tt. Over the 30 samples the mean is 2.5 mV and
-the sigma 6.1 mV, so +15 mV lies only 2.0 sigma above the mean: the row holds on its 30 samples,
-but about 2% of slicers would exceed it. The cause of the systematic part has not been looked for.
+the sigma 6.1 mV, so +15 mV lies only 2.0 sigma above the mean: the row holds on its 30 samples
+at tt, but about 2% of slicers would exceed it, and at ``ff_cold`` one sample does (15.17 mV).
+The systematic part comes from the unlike sources of the two inputs. Fed with VREF from 50 ohm
+and a pad like the data, the nominal slicer reads 0.16 mV at tt (a scratch copy of the deck).
+The bench keeps the byte's sources, because that offset is the byte's too.
 
 Strobe receiver
 ---------------

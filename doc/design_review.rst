@@ -461,7 +461,8 @@ redesign and stay open until it lands.
        flip-flop on ``q`` and VREF behind the DAC's output resistance and hold capacitor, and
        reads the trip points at the pins.
      - Row ``slicer_offset`` over 30 samples at tt: -8.18 to 13.78 mV (sigma 6.13 mV, schematic,
-       ``signoff sim signoff/sigla.toml slicer_offset --samples 30`` on 2026-12-22); CORNERS_PLACEHOLDER
+       ``signoff sim signoff/sigla.toml slicer_offset --samples 30`` on 2026-12-22). The same samples at the other four corners span -9.61 to 15.17 mV, one
+       sample 0.17 mV over at ``ff_cold`` (open: ``slicer_offset_corners``).
        The nominal offset of 3.0 mV at tt exceeds the 2.3 mV least overdrive that the model
        takes there and adds no offset for (open: ``review_slicer_model_offset``).
        ``tests/test_offset.py`` holds the measurement to known answers, the sign and the warm-up
