@@ -18,9 +18,8 @@ xcapture bit bitb capclk q vdd vdd 0 sg13g2_dfrbp_1
 * VREF at code 31 (76 of the string's 153 units) from an ideal source behind the DAC's output
 * resistance and its 6 pF hold capacitor. 3.1 kOhm is the DAC's largest at code 31 over the
 * five corners (ss_cold, against 0.97 kOhm at tt, DC runs of the DAC schematic on 2026-12-22),
-* so the slicer's own kickback on inn is
-* worst. The byte's other 15 slicers are left off, because their kicks move VREF for every
-* slicer alike and are the VREF spread's business.
+* so the slicer's own kickback on inn is worst. The byte's other 15 slicers are left off,
+* because their kicks move VREF for every slicer alike and are the VREF spread's business.
 .param vref31 = {vdd * 76 / 153}
 vref vref_ideal 0 {vref31}
 rdac vref_ideal inn 3.1k
