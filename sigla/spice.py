@@ -65,7 +65,7 @@ def corner_name():
     return os.environ.get("SIGNOFF_CORNER", "tt")
 
 
-def corner_spice(params=None, cells=None, standins=()):
+def corner_spice(params=None, cells=None, standins=(), corner=None):
     """Text of corner.spice: kit models, the IP's cells, kit standard cells and the channel.
 
     Outside signoff, cells (names of files in spice/, spice/top/ or channel/) limits what is
@@ -89,11 +89,13 @@ def corner_spice(params=None, cells=None, standins=()):
         if missing and not netlist:
             raise SimulationError(f"no netlist for {sorted(missing)}")
     if header and netlist:
+        if corner:
+            raise SimulationError(f"corner {corner} asked for inside a signoff run, whose header sets its own")
         lines = [f".include {header}", f".include {netlist}"]
     elif header or netlist:
         raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set together")
     else:
-        lines = [local_header(corner_name()).rstrip()]
+        lines = [local_header(corner or corner_name()).rstrip()]
         lines += [f".include {path}" for path in leaves]
     lines.append(f".include {STDCELL}")
     lines += [f".include {path}" for path in others]
@@ -134,7 +136,7 @@ def with_corner(text):
     return f"{title}\n.include corner.spice\n{body}"
 
 
-def run_deck(deck, folder, params=None, may_fail=(), timeout=None, cells=None, standins=()):
+def run_deck(deck, folder, params=None, may_fail=(), timeout=None, cells=None, standins=(), corner=None):
     """Run one deck in its own folder and return the figures it printed.
 
     There is no wall-clock limit unless timeout (s) is given: signoff ends a bench at its own
@@ -147,7 +149,7 @@ def run_deck(deck, folder, params=None, may_fail=(), timeout=None, cells=None, s
     path = ROOT / deck if not str(deck).lstrip().startswith("*") else None
     text = path.read_text() if path else str(deck)
     (folder / "deck.sp").write_text(with_corner(text))
-    (folder / "corner.spice").write_text(corner_spice(params, cells, standins))
+    (folder / "corner.spice").write_text(corner_spice(params, cells, standins, corner))
     (folder / ".spiceinit").write_text(spiceinit())
     env = dict(os.environ, HOME=str(folder), SPICE_USERINIT_DIR=str(folder))
     try:
