@@ -254,7 +254,7 @@ def node_noise(corner, work, levels):
         outputs = free(parity)
         sources = quiet_inputs() + f"vhold_ckb ckb 0 {levels['ck']:.6f}\n"
         source = {node: f"vhold{index}" for index, node in enumerate(holds)}
-        sources += "".join(f"{source[node]} {node} 0 {levels.get(node, 0.6):.6f}\n" for node in holds)
+        sources += "".join(f"{source[node]} {node} 0 dc {levels.get(node, 0.6):.6f} ac 1\n" for node in holds)
         lines = []
         # each output is referred to its own stage's held input, so its gain is never zero
         runs = [(f"v({node})", source[previous(node)], node) for node in outputs]
@@ -281,27 +281,44 @@ def node_noise(corner, work, levels):
     return sigma, front
 
 
+def edge_slopes(time, wave, level, after, span=3e-12):
+    """Slopes (V/s) of the first rising and the first falling crossing of level after a time,
+    each a least-squares line through the points within span of the crossing."""
+    time = numpy.asarray(time, dtype=float)
+    wave = numpy.asarray(wave, dtype=float)
+    if time.shape != wave.shape or time.size < 3 or numpy.any(numpy.diff(time) <= 0):
+        raise NoiseError("a waveform needs rising times and as many values")
+    found = []
+    for sense in (1, -1):
+        above = sense * (wave - level) > 0
+        index = numpy.nonzero(~above[:-1] & above[1:] & (time[1:] > after))[0]
+        if index.size == 0:
+            raise NoiseError(f"no {'rising' if sense > 0 else 'falling'} crossing of {level:g} V after {after:g} s")
+        first = index[0]
+        at = time[first] + (level - wave[first]) * (time[first + 1] - time[first]) / (wave[first + 1] - wave[first])
+        near = numpy.abs(time - at) <= span
+        if near.sum() < 2:
+            near = numpy.zeros(time.shape, dtype=bool)
+            near[first:first + 2] = True
+        found.append(float(numpy.polyfit(time[near] - at, wave[near], 1)[0]))
+    return tuple(found)
+
+
 def slopes(corner, work, levels):
     """Rising and falling slopes of every stage output where the next stage trips, and of the
     pair's difference at zero, at the corner's steady running."""
-    lines = ["tran 1p 8n", "let pair = v(inp) - v(inn)",
-             f"meas tran pair_rise deriv pair when pair=0 rise=1 td={SETTLED_S:g}",
-             f"meas tran pair_fall deriv pair when pair=0 fall=1 td={SETTLED_S:g}",
-             "let supply = v(vdd)[0]", "let half = supply / 2"]
     nodes = [node for chain in CHAINS for node in chain[1:]]
-    names = {}
-    for index, node in enumerate(nodes):
-        level = levels.get(node)
-        at = f"{level:.6f}" if level is not None else "$&half"
-        for edge in ("rise", "fall"):
-            names[node, edge] = f"slope{index}_{edge}"
-            lines.append(f"meas tran slope{index}_{edge} deriv v({node}) when v({node})={at} {edge}=1 td={SETTLED_S:g}")
-    body = strobe_front(corner) + "\n.control\n" + "\n".join(lines) + "\n.endc"
-    figures = spice.run_deck(deck("strobe path edge slopes", body), pathlib.Path(work) / "slopes",
-                             cells=STROBE_CELLS, corner=corner)
-    found = {key: value for key, value in zip(names, needed(figures, list(names.values()), "strobe path transient"))}
-    pair = needed(figures, ("pair_rise", "pair_fall"), "strobe path transient")
-    return found, tuple(pair)
+    vectors = ["v(inp)", "v(inn)", "v(vdd)"] + [f"v({node})" for node in nodes]
+    body = strobe_front(corner) + f"\n.control\ntran 1p {RUN_S:g}\nwrdata slopes.txt {' '.join(vectors)}\n.endc"
+    folder = pathlib.Path(work) / "slopes"
+    spice.run_deck(deck("strobe path edge slopes", body), folder, cells=STROBE_CELLS, corner=corner)
+    time, columns = read_spectrum_rows(folder / "slopes.txt", len(vectors))
+    supply = float(columns[2][0])
+    found = {}
+    for node, wave in zip(nodes, columns[3:]):
+        found[node] = edge_slopes(time, wave, level_at(node, levels, supply), SETTLED_S)
+    pair = edge_slopes(time, columns[0] - columns[1], 0.0, SETTLED_S)
+    return found, pair
 
 
 def strobe(corner, work):
@@ -310,7 +327,7 @@ def strobe(corner, work):
     levels = trip_levels(corner, work)
     sigma, front = node_noise(corner, work, levels)
     edge, pair = slopes(corner, work, levels)
-    stages = {node: edge_jitter(sigma[node], edge[node, "rise"], edge[node, "fall"]) for node in sigma}
+    stages = {node: edge_jitter(sigma[node], *edge[node]) for node in sigma}
     front_jitter = edge_jitter(front, *pair)
     blocks = {}
     for node, jitter in stages.items():
@@ -321,7 +338,7 @@ def strobe(corner, work):
     result["strobe_rx_front_noise_mv"] = front * 1e3
     result["strobe_jitter_ps"] = root_sum_square(list(stages.values()) + [front_jitter]) * 1e12
     result["strobe_stages"] = len(stages) + 1
-    return result, {node: (sigma[node], edge[node, "rise"], edge[node, "fall"], stages[node]) for node in stages}
+    return result, {node: (sigma[node], *edge[node], stages[node]) for node in stages}
 
 
 # summary for the bathtub
