@@ -7,7 +7,7 @@ KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 # a half-written layout is not left behind for the next make to trust
 .DELETE_ON_ERROR:
 
-.PHONY: all test blocks lane lane24 logic flow signoff crossed plots layout layout-png clean
+.PHONY: all test blocks lane lane24 logic flow signoff crossed plots noise layout layout-png clean
 
 all: test
 
@@ -37,10 +37,15 @@ signoff:
 crossed:
 	$(PYTHON) -m sigla.crossed
 
+# slicer noise and strobe jitter from .noise runs at every corner, about 3 CPU-minutes a corner
+noise:
+	for corner in tt ss_hot ss_cold ff_cold ff_hot; do $(PYTHON) -m sigla.noise --corner $$corner || exit 1; done
+
 plots:
 	$(PYTHON) -m sigla.blocks.channel --plot doc/channel_loss.png --corner tt
 	$(PYTHON) -m sigla.plots eye build/sim/tt/lane/run doc/eye_tt.png
-	$(PYTHON) -m sigla.plots bathtub build/sim/tt/model/model_params.txt doc/bathtub_tt.png --work build/plots/tt
+	$(PYTHON) -m sigla.noise --corner tt --out build/noise/tt/noise.txt
+	$(PYTHON) -m sigla.plots bathtub build/sim/tt/model/model_params.txt doc/bathtub_tt.png --work build/plots/tt --noise build/noise/tt/noise.txt
 	$(PYTHON) -m sigla.plots training build/sim/tt/model/model_params.txt doc/training_tt.png --work build/plots/tt
 
 # model/params from the blocks bench under signoff, which simulates the drawn strobe_rx

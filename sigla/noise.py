@@ -53,6 +53,8 @@ def read_spectrum(path, columns=1):
         raise NoiseError(f"missing noise spectrum {path}")
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
+        if line.startswith("#"):
+            continue
         parts = line.split()
         try:
             if len(parts) != 2 * columns:
@@ -357,7 +359,7 @@ def read_summary(path):
     corner, values = None, {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if line.startswith("#"):
-            found = re.search(r" at corner (\S+)", line)
+            found = re.search(r" at corner ([A-Za-z0-9_]+)", line)
             corner = corner or (found and found.group(1))
             continue
         parts = line.split()

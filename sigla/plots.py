@@ -9,13 +9,12 @@ import sys
 
 import numpy
 
-from sigla import lane, measure, model, spice
+from sigla import lane, measure, model, noise, spice
 
-# The model has no noise or jitter and ngspice's devices are silent in transient, so the bathtub
-# assumes both. Each spends one allowance of the eye budget at BER 1e-12 (7.03 sigma a side).
-# The 40 mV slicer allowance of eye height; VREF training takes out the static offset.
+# Without a summary of the .noise runs the bathtub falls back on assumed noise and jitter, each
+# spending one allowance of the eye budget at BER 1e-12 (7.03 sigma a side): the slicer's 40 mV
+# of eye height and the 20 ps aperture a side.
 NOISE_MV = 2.8
-# The 20 ps aperture allowance of sampling margin a side.
 JITTER_PS = 2.8
 
 BER_TARGET = 1e-12
@@ -322,8 +321,22 @@ def _pyplot():
     return pyplot
 
 
-def bathtub_plot(params, out, work):
+def noise_and_jitter(summary, corner):
+    """Slicer noise (mV), strobe jitter (ps rms) and a line naming their source."""
+    if summary is None:
+        return NOISE_MV, JITTER_PS, "assumed allowances"
+    try:
+        noise_corner, noise_mv, jitter_ps = noise.read_summary(summary)
+    except noise.NoiseError as error:
+        raise PlotError(str(error)) from None
+    if noise_corner != corner:
+        raise PlotError(f"the noise summary is from {noise_corner}, the parameters from {corner}")
+    return noise_mv, jitter_ps, f".noise at {corner}"
+
+
+def bathtub_plot(params, out, work, summary=None):
     scalars, tables, corner = read_parameters(params)
+    noise_mv, jitter_ps, source = noise_and_jitter(summary, corner)
     figures, _ = train(params, work)
     vref_code, delay_code = int(figures["model_vref_code"]), int(figures["model_delay_code"])
     ui_ps = scalars["ui_ps"]
@@ -345,7 +358,7 @@ def bathtub_plot(params, out, work):
     overdrive = scalars["slicer_min_overdrive_mv"] * 1e-3
     args = (time, wave, bits, ui, centre, threshold, overdrive)
     span = BATHTUB_SPAN_UI * ui
-    offsets, rates = bathtub(*args, NOISE_MV * 1e-3, JITTER_PS * 1e-12, span, BATHTUB_STEP_PS * 1e-12)
+    offsets, rates = bathtub(*args, noise_mv * 1e-3, jitter_ps * 1e-12, span, BATHTUB_STEP_PS * 1e-12)
     _, silent = bathtub(*args, 1e-6, 0.0, span, BATHTUB_STEP_PS * 1e-12)
 
     # trained sampling points against the eye centre; bit 0 left the driver at skip ui
@@ -355,8 +368,8 @@ def bathtub_plot(params, out, work):
     quiet_low, quiet_high = width_at(offsets, silent, BER_TARGET, at=0.0)
     skew = BYTE_SKEW_PS * 1e-12
     result = {
-        "bathtub_noise_mv": NOISE_MV,
-        "bathtub_jitter_ps": JITTER_PS,
+        "bathtub_noise_mv": noise_mv,
+        "bathtub_jitter_ps": jitter_ps,
         "bathtub_vref_code": vref_code,
         "bathtub_delay_code": delay_code,
         "bathtub_width_ps": (high - low) * 1e12,
@@ -374,7 +387,7 @@ def bathtub_plot(params, out, work):
     figure, axes = pyplot.subplots(figsize=(5.6, 3.4), dpi=100)
     floor = 1e-18
     axes.semilogy(offsets / ui, numpy.maximum(rates, floor), color="tab:blue", linewidth=1.2,
-                  label=f"noise {NOISE_MV:g} mV, jitter {JITTER_PS:g} ps rms")
+                  label=f"noise {noise_mv:.2g} mV, jitter {jitter_ps:.2g} ps rms ({source})")
     axes.semilogy(offsets / ui, numpy.maximum(silent, floor), color="0.6", linewidth=0.8, linestyle="--",
                   label="model alone (no noise, no jitter)")
     axes.axhline(BER_TARGET, color="tab:red", linewidth=0.6)
@@ -390,14 +403,17 @@ def bathtub_plot(params, out, work):
     axes.set_ylim(floor, 1.0)
     axes.set_xlabel("sampling point from the eye centre (UI)")
     axes.set_ylabel("bit error rate")
-    axes.set_title(f"Bathtub from the model at {corner}, VREF code {vref_code}, delay code {delay_code}\n"
-                   f"{bits.size} bits of PRBS7, assumed Gaussian noise {NOISE_MV:g} mV and jitter {JITTER_PS:g} ps rms",
-                   fontsize=8)
+    if summary is None:
+        heading = f"assumed Gaussian noise {noise_mv:g} mV and jitter {jitter_ps:g} ps rms"
+    else:
+        heading = f"noise {noise_mv:.2g} mV and jitter {jitter_ps:.2g} ps rms from .noise at {corner}"
+    axes.set_title(f"Bathtub estimate from the model at {corner}, VREF code {vref_code}, delay code {delay_code}\n"
+                   f"{bits.size} bits of PRBS7, {heading}", fontsize=8)
     axes.tick_params(labelsize=7)
     axes.legend(fontsize=6, loc="lower left")
     figure.tight_layout()
     figure.savefig(out)
-    return result
+    return result, {"bathtub_noise_mv": source, "bathtub_jitter_ps": source}
 
 
 def training_plot(params, out, work):
@@ -443,7 +459,7 @@ def training_plot(params, out, work):
     map_axes.tick_params(labelsize=7)
     figure.tight_layout()
     figure.savefig(out)
-    return {"training_words": trained, "training_strobe_pass_codes": int(numpy.all(passing, axis=0).sum())}
+    return {"training_words": trained, "training_strobe_pass_codes": int(numpy.all(passing, axis=0).sum())}, {}
 
 
 def eye_plot(folder, out):
@@ -492,19 +508,24 @@ def main(argv=None):
         command.add_argument("out")
         command.add_argument("--work", default=str(spice.ROOT / "build" / "plots"),
                              help="folder for the Verilator builds and runs")
+        if name == "bathtub":
+            command.add_argument("--noise", help="summary of `python3 -m sigla.noise` at the parameters' corner; "
+                                                 "without it the noise and jitter are assumed")
     args = parser.parse_args(argv)
 
     if args.command == "eye":
         eye_plot(args.run, args.out)
         return 0
-    plot = bathtub_plot if args.command == "bathtub" else training_plot
     try:
-        figures = plot(args.params, args.out, args.work)
+        if args.command == "bathtub":
+            figures, sources = bathtub_plot(args.params, args.out, args.work, args.noise)
+        else:
+            figures, sources = training_plot(args.params, args.out, args.work)
     except (PlotError, model.ModelError, measure.MeasureError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}" + (f"  # {sources[name]}" if name in sources else ""))
     return 0
 
 
