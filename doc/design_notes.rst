@@ -549,6 +549,34 @@ term. It gave 21 mV against the plan's 120 mV, because the peak crosstalk of two
 aggressors depends on their edges, not on the 1 GHz tone. The plan's value stays until a bench
 measures the peak.
 
+Bathtub noise and jitter
+------------------------
+
+A ``.noise`` run of the slicer at its DC operating point says nothing about a decision, because
+there the StrongARM sits at the end of evaluation with its latch resolved, and the input's gain to
+the mid nodes was 0.05. The noise deck now holds the slicer at the start of evaluation instead:
+the clock is high, ideal sources hold ``mid_p`` and ``mid_n`` at VDD and the boost node at its
+mean from the clock edge to the latch taking over, and the pair's differential drain current is
+read in those sources. The input-referred density is weighted by the response of a mean over the
+integration window. We take the window from the transient as the integral of the pair's gm, from
+the precharge devices turning off until the mid nodes are one latch NMOS threshold below VDD,
+over the gm at the hold point, because thermal noise goes with gm. At tt that is 37 ps. Counted
+from the clock's mid-point to the latch (69 ps) the window would give about 0.40 mV in place of
+0.55 mV, but until the precharge devices let go they restore the mid nodes and clear what the
+pair has integrated.
+
+The strobe path's ``.noise`` run with every stage held at its threshold did not converge, because
+the gains of some fifty inverting stages multiply. Each chain (``strobe_rx``'s output buffer, the
+delay line, ``strobe_buf`` and ``clk_buf``) now has every other node held by an ideal source at its
+stage's trip level, found by a DC sweep of the held nodes where each free output crosses its own
+input. Every free node then carries the noise of its own stage alone, and a second run holds the
+other half. The output noise over 1 MHz to 100 GHz is divided by the node's slower edge at the next
+stage's trip level, from a transient of the whole path fed through the pads and interposer. With
+its input held the stage's noise builds up over its own bandwidth rather than the few tens of
+picoseconds of an edge, so these figures are on the high side. ``strobe_rx``'s preamplifier is
+referred to its input at zero difference, where the latch holds its state, and divided by the
+pair's slope there.
+
 Logic
 -----
 

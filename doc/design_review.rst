@@ -414,8 +414,9 @@ redesign and stay open until it lands.
        noise and jitter from ``.noise`` runs.
      - Row ``model_margin_error`` at every corner. The first comparison found the model's receive
        delay 63 ps short at tt (26.8%), because ``strobe_rx``'s delay was measured with 60 ps
-       edges; it is now measured through the strobe path (design notes, Model). The bathtub's
-       noise from ``.noise`` runs is not built (``review_bathtub_noise`` in ``signoff/pending``).
+       edges; it is now measured through the strobe path (design notes, Model). The bathtub
+       takes the slicer's noise and the strobe path's jitter from ``.noise`` runs at its corner
+       (``python3 -m sigla.noise``, ``test_noise.py``): 0.55 mV and 1.23 ps rms at tt (schematic).
    * - RS-10
      - medium
      - The logic bench trained on committed parameters of the schematic receiver, and their

@@ -16,7 +16,7 @@ STROBE_PATH = "benches/strobe_path_noise.sp"
 SLICER_CELLS = ["slicer"]
 STROBE_CELLS = ["strobe_rx", "strobe_delay", "strobe_buf", "slicer", "pad_esd", "interposer", "clk_buf", "ser_mux2_hr"]
 
-# slicer input and the strobe pair's common mode, mid-supply at tt
+# slicer input common mode, mid-supply at tt
 COMMON_MODE_V = 0.6
 BAND_HZ = (1e6, 1e11)
 POINTS_PER_DECADE = 10
@@ -34,10 +34,6 @@ BLOCKS = {"strobe": "strobe_rx", "xdelay": "strobe_delay", "dqs_line": "strobe_d
 SWEEP_V = (0.25, 0.95, 1e-3)
 SETTLED_S = 5e-9
 RUN_S = 8e-9
-
-# the figure file that the bathtub reads
-SUMMARY_NAMES = ("noise_corner", "slicer_noise_mv", "slicer_integration_ps", "slicer_density_nv", "strobe_jitter_ps",
-                 "strobe_rx_front_jitter_ps")
 
 
 class NoiseError(ValueError):
@@ -162,7 +158,7 @@ def slicer(corner, work):
 
 # strobe path
 
-def strobe_front(corner):
+def strobe_front():
     """The pair's source, as the receiver's delay bench puts it through the pads and interposer."""
     return f"""
 vsp ps 0 pulse(0 {{vdd}} 1n 40p 40p 460p 1n)
@@ -214,14 +210,14 @@ wrdata trips.txt {' '.join(f'v({node})' for node in outputs)}
         folder = pathlib.Path(work) / f"trips_{parity}"
         spice.run_deck(deck(f"strobe path trip levels, parity {parity}", body), folder, cells=STROBE_CELLS,
                        corner=corner)
-        sweep, columns = read_spectrum_rows(folder / "trips.txt", len(outputs))
+        sweep, columns = read_columns(folder / "trips.txt", len(outputs))
         for node, column in zip(outputs, columns):
             levels[previous(node)] = crossing(sweep, column)
     return levels
 
 
-def read_spectrum_rows(path, columns):
-    """A wrdata file of several vectors over one sweep (rising, not only positive)."""
+def read_columns(path, columns):
+    """The sweep and the vectors of a wrdata file of several vectors over one sweep."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise NoiseError(f"missing sweep {path}")
@@ -311,10 +307,10 @@ def slopes(corner, work, levels):
     pair's difference at zero, at the corner's steady running."""
     nodes = [node for chain in CHAINS for node in chain[1:]]
     vectors = ["v(inp)", "v(inn)", "v(vdd)"] + [f"v({node})" for node in nodes]
-    body = strobe_front(corner) + f"\n.control\ntran 1p {RUN_S:g}\nwrdata slopes.txt {' '.join(vectors)}\n.endc"
+    body = strobe_front() + f"\n.control\ntran 1p {RUN_S:g}\nwrdata slopes.txt {' '.join(vectors)}\n.endc"
     folder = pathlib.Path(work) / "slopes"
     spice.run_deck(deck("strobe path edge slopes", body), folder, cells=STROBE_CELLS, corner=corner)
-    time, columns = read_spectrum_rows(folder / "slopes.txt", len(vectors))
+    time, columns = read_columns(folder / "slopes.txt", len(vectors))
     supply = float(columns[2][0])
     found = {}
     for node, wave in zip(nodes, columns[3:]):

@@ -147,6 +147,9 @@ blocks --corner tt --only strobe_rx`, which writes its run folders under `build/
 crossed` runs the transmit-side blocks at crossed corners (outside CI, recorded in
 `doc/crossed_corners.rst`), and `python3 -m model.budget FILE` sums the eye budget from a file of
 block figures.
+`make noise` runs the slicer's and the strobe path's `.noise` decks at every corner (about three
+CPU-minutes a corner, one ngspice at a time) and writes `build/noise/CORNER/noise.txt`, which the
+bathtub of `make plots` reads.
 
 Python needs NumPy and Matplotlib (`requirements.txt`) and KLayout's `klayout.db` module; pytest
 runs the tests.
@@ -260,8 +263,9 @@ half the hysteresis, its delay), the delay table and the buffer. The even slicer
 rising `dqs_d` edge and the odd one at the falling, against the VREF table less the byte's droop,
 with a least overdrive inside which the decision is random with a fixed seed. The step responses
 come from ngspice at the corner and the tables from the block runs that the same bench has just
-made. The model assumes no noise and no jitter, so any error rate quoted from it is an estimate
-under that assumption.
+made. The model itself has no noise and no jitter. The bathtub adds the slicer's noise and the
+strobe path's jitter from `.noise` runs at its corner, so any error rate quoted from it is an
+estimate that rests on those two figures.
 
 `strobe_rx` and VREF are invalid from `en` low until their measured wake times after `en` rises:
 the receiver's output stays low and drops the pair's edges, and a decision against an unwoken
