@@ -54,3 +54,7 @@ xmux_p high low ckbuf ckbuf_b strobe_p_serial vdd 0 ser_mux2_hr
 xmux_n low high ckbuf ckbuf_b strobe_n_serial vdd 0 ser_mux2_hr
 cw_serial_p strobe_p_serial 0 20f
 cw_serial_n strobe_n_serial 0 20f
+
+* At ss_cold the transient's operating point found no solution at the default reltol (timestep
+* too small at a pad's ESD diode), and source stepping reaches it at the lane's 2e-3.
+.option reltol=2e-3
