@@ -727,11 +727,66 @@ The transistor lane compares 151 to 152 bits a corner at the bit position that w
 defines, and the model compares 131,072 bits a corner after training (16,384 a DQ). ngspice's
 devices are silent in transient and the model adds no noise or jitter of its own, so these counts
 show that the eye is open and the logic frames every word. They prove no error rate. The bathtub
-below puts an assumed Gaussian noise of 2.8 mV rms and jitter of 2.8 ps rms on the model's eye at
-tt, each sized to use up one allowance of the eye budget at a BER of 1e-12 (the slicer's 40 mV of
-height and the 20 ps aperture a side). Under that assumption the eye is 442 ps (0.88 UI) wide at
-1e-12. That is an estimate from the model, not a measurement, and its noise and jitter are
-allowances, not figures from ``.noise`` runs.
+below puts Gaussian noise and jitter on the model's eye at tt, both from ``.noise`` runs of the
+schematics at that corner (table below): the slicer's input-referred noise of 0.55 mV rms and the
+strobe path's jitter of 1.23 ps rms. With them the eye is 462 ps (0.92 UI) wide at 1e-12. That is an
+estimate from the model that rests on those two figures, not a measurement. With the eye budget's
+allowances in their place (2.8 mV and 2.8 ps rms, one allowance each at 1e-12) the same eye is
+442 ps (0.88 UI) wide.
+
+Noise and jitter
+................
+
+The slicer's noise is referred to its input and averaged over the integration window, the time
+for which the input pair's charge builds up on the mid nodes before the latch takes over. The
+strobe path's jitter is the root-sum-square of each stage's output noise over its slower edge,
+from ``strobe_rx`` to the slicer clocks, with the transmit ``clk_buf`` added. The delay line's 44
+stages make almost all of it. Each of those stages is held at its trip level, where its noise
+builds up over more time than an edge takes, so the jitter is on the high side. The figures come
+from ``python3 -m sigla.noise --corner C`` (``make noise``) on the schematics at commit
+5d053a3 (2026-12-22).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Slicer noise (mV rms)
+     - Window (ps)
+     - Strobe jitter (ps rms)
+     - ``strobe_delay`` (ps rms)
+     - ``strobe_rx`` (ps rms)
+   * - tt
+     - 0.55
+     - 37
+     - 1.23
+     - 1.23
+     - 0.069
+   * - ss_hot
+     - 0.63
+     - 48
+     - 2.04
+     - 2.03
+     - 0.108
+   * - ss_cold
+     - 0.41
+     - 64
+     - 1.47
+     - 1.47
+     - 0.076
+   * - ff_cold
+     - 0.48
+     - 28
+     - 0.78
+     - 0.77
+     - 0.046
+   * - ff_hot
+     - 0.82
+     - 18
+     - 1.19
+     - 1.19
+     - 0.072
+
+Left out are the transmit side's muxes and drivers, the VREF DAC's noise and supply noise.
 
 Trained codes
 .............
@@ -848,7 +903,6 @@ prints after every run:
   strobe edge after parking at ``ss_hot``. The four-cycle preamble absorbs it.
 - ``strobe_rx_startup_leak``: the receiver's start-up leak conducts whenever it is enabled and
   adds 18 uA to its reference.
-- ``review_bathtub_noise``: the bathtub's noise and jitter are still assumed allowances.
 - ``read_path``: the read path of the specification's later work is not built.
 - ``release_run``: ``signoff run signoff/sigla.toml --release`` has not been run, because the
   items above are open.
