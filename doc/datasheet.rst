@@ -927,8 +927,8 @@ Plots
 
 .. figure:: bathtub_tt.png
 
-   Bathtub from the model at tt on the parameters of the run above, with the assumed noise and
-   jitter given in the title.
+   Bathtub estimate from the model at tt on the parameters of the run above, with the slicer
+   noise and strobe jitter of the ``.noise`` runs at tt (schematic) given in the title.
 
 .. figure:: training_tt.png
 
