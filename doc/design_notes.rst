@@ -577,6 +577,10 @@ picoseconds of an edge, so these figures are on the high side. ``strobe_rx``'s p
 referred to its input at zero difference, where the latch holds its state, and divided by the
 pair's slope there.
 
+At ``ss_cold`` the path's transient found no operating point at the default ``reltol`` (timestep
+too small at a far-end pad's ESD diode). At the lane's 2e-3 source stepping reaches it, and tt
+moved by less than 0.1%.
+
 Logic
 -----
 

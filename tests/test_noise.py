@@ -145,3 +145,20 @@ def test_bathtub_refuses_a_summary_from_another_corner():
 
 def test_unknown_corner_fails(capsys):
     assert noise.main(["--corner", "nokit"]) == 1
+
+
+def test_a_figure_missing_from_the_log_fails():
+    assert noise.needed({"gm_hold": 1.3e-3}, ["gm_hold"], "slicer noise") == [1.3e-3]
+    with pytest.raises(noise.NoiseError):
+        noise.needed({"gm_hold": 1.3e-3}, ["gm_hold", "gm_area"], "slicer noise")
+    with pytest.raises(noise.NoiseError):
+        noise.needed({"gm_hold": math.nan}, ["gm_hold"], "slicer noise")
+
+
+def test_garbled_sweep_fails(tmp_path):
+    path = tmp_path / "trips.txt"
+    path.write_text("0.25 1.2 0.25\n" * 20)
+    with pytest.raises(noise.NoiseError):
+        noise.read_columns(path, 2)
+    with pytest.raises(noise.NoiseError):
+        noise.read_columns(tmp_path / "absent.txt", 2)
