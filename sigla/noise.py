@@ -32,6 +32,8 @@ BLOCKS = {"strobe": "strobe_rx", "xdelay": "strobe_delay", "dqs_line": "strobe_d
           "dqs_d": "strobe_buf", "xclk": "clk_buf", "ckbuf": "clk_buf"}
 
 SWEEP_V = (0.25, 0.95, 1e-3)
+# hold level of a chain's last node, whose own noise is never read
+END_HOLD_V = 0.6
 SETTLED_S = 5e-9
 RUN_S = 8e-9
 
@@ -192,7 +194,7 @@ def free(parity):
 
 
 def quiet_inputs():
-    return f"vinp inp 0 dc {{vdd/2}} ac 1\nvinn inn 0 dc {{vdd/2}}\n"
+    return "vinp inp 0 dc {vdd/2} ac 1\nvinn inn 0 dc {vdd/2}\n"
 
 
 def trip_levels(corner, work):
@@ -252,7 +254,7 @@ def node_noise(corner, work, levels):
         outputs = free(parity)
         sources = quiet_inputs() + f"vhold_ckb ckb 0 {levels['ck']:.6f}\n"
         source = {node: f"vhold{index}" for index, node in enumerate(holds)}
-        sources += "".join(f"{source[node]} {node} 0 dc {levels.get(node, 0.6):.6f} ac 1\n" for node in holds)
+        sources += "".join(f"{source[node]} {node} 0 dc {levels.get(node, END_HOLD_V):.6f} ac 1\n" for node in holds)
         lines = []
         # each output is referred to its own stage's held input, so its gain is never zero
         runs = [(f"v({node})", source[previous(node)], node) for node in outputs]
