@@ -729,10 +729,11 @@ devices are silent in transient and the model adds no noise or jitter of its own
 show that the eye is open and the logic frames every word. They prove no error rate. The bathtub
 below puts Gaussian noise and jitter on the model's eye at tt, both from ``.noise`` runs of the
 schematics at that corner (table below): the slicer's input-referred noise of 0.55 mV rms and the
-strobe path's jitter of 1.23 ps rms. With them the eye is 462 ps (0.92 UI) wide at 1e-12. That is an
-estimate from the model that rests on those two figures, not a measurement. With the eye budget's
-allowances in their place (2.8 mV and 2.8 ps rms, one allowance each at 1e-12) the same eye is
-442 ps (0.88 UI) wide.
+strobe path's jitter of 1.23 ps rms. With them the eye is 462 ps (0.92 UI) wide at 1e-12, on the
+model's parameters from ``signoff sim signoff/sigla.toml blocks --corner tt`` at commit 5d053a3
+(``strobe_rx`` extracted, the other blocks schematic). That is an estimate from the model that
+rests on those two figures, not a measurement. With the eye budget's allowances in their place
+(2.8 mV and 2.8 ps rms, one allowance each at 1e-12) the same eye is 442 ps (0.88 UI) wide.
 
 Noise and jitter
 ................
@@ -927,8 +928,9 @@ Plots
 
 .. figure:: bathtub_tt.png
 
-   Bathtub estimate from the model at tt on the parameters of the run above, with the slicer
-   noise and strobe jitter of the ``.noise`` runs at tt (schematic) given in the title.
+   Bathtub estimate from the model at tt on the parameters of the blocks run named under Bit
+   counts, with the slicer noise and strobe jitter of the ``.noise`` runs at tt (schematic) given
+   in the title.
 
 .. figure:: training_tt.png
 
