@@ -96,8 +96,8 @@ xslicer_odd dq_far vref dqs_d_b q_odd q_odd_b vdd_rx 0 slicer
 rbyte_dq byte_dq_source byte_dq 50
 xbyte_slicer_even byte_dq vref dqs_d_far byte_q_even byte_q_even_b vdd_bench 0 slicer m=7 copies=7
 xbyte_slicer_odd byte_dq vref dqs_d_b_far byte_q_odd byte_q_odd_b vdd_bench 0 slicer m=7 copies=7
-xbyte_capture_even byte_bit_even byte_bit_even_b dqs_d_b_far byte_q_even high vdd_bench 0 sg13g2_dfrbp_1 m=7
-xbyte_capture_odd byte_bit_odd byte_bit_odd_b dqs_d_far byte_q_odd high vdd_bench 0 sg13g2_dfrbp_1 m=7
+xbyte_capture_even byte_bit_even byte_bit_even_b dqs_d_far byte_q_even high vdd_bench 0 sg13g2_dfrbp_1 m=7
+xbyte_capture_odd byte_bit_odd byte_bit_odd_b dqs_d_b_far byte_q_odd high vdd_bench 0 sg13g2_dfrbp_1 m=7
 
 * strobe receive: pads, receiver at its top hysteresis code, delay line
 xpad_p_rx strobe_p_far vdd_strobe 0 pad_esd
@@ -124,9 +124,11 @@ cw_dqs_b3 dqs_d_b_r3 0 20f
 rw_dqs_b4 dqs_d_b_r3 dqs_d_b_far 17.5
 cw_dqs_b4 dqs_d_b_far 0 20f
 
-* memory-core capture, each slicer on the opposite strobe edge
-xcapture_even bit_even bit_even_b dqs_d_b q_even high vdd_bench 0 sg13g2_dfrbp_1
-xcapture_odd bit_odd bit_odd_b dqs_d q_odd high vdd_bench 0 sg13g2_dfrbp_1
+* memory-core capture on each slicer's own strobe phase, one period after its decision
+* The slicer's SR latch holds its output through precharge, so the flip-flop has the whole
+* period less its setup. The opposite phase left it 500 ps, and ss_cold used nearly all of it.
+xcapture_even bit_even bit_even_b dqs_d q_even high vdd_bench 0 sg13g2_dfrbp_1
+xcapture_odd bit_odd bit_odd_b dqs_d_b q_odd high vdd_bench 0 sg13g2_dfrbp_1
 
 .option reltol=2e-3
 * The default solver, not KLU: under KLU the operating point met singular matrices on the PSP

@@ -3,7 +3,7 @@ Slicer clock-to-q, capture, energy, clock load, kickback and device stress
 
 Vdd vdd 0 {vdd}
 
-* clock through a kit inverter, rising at about 1.06, 2.06, 3.06 and 4.06 ns
+* clock through a kit inverter, rising at about 1.06, 2.06, 3.06, 4.06 and 5.06 ns
 Vck ck0 0 pulse(0 {vdd} 0.5n 40p 40p 460p 1n)
 Xck clkdrv ck0 vdd 0 sg13g2_inv_1
 Vclk clkdrv clk 0
@@ -22,16 +22,19 @@ Rdata data inp 50
 Vslicer vdds 0 {vdd}
 Xslicer inp inn clk q qb vdds 0 slicer
 
-* capture flop on the opposite edge, about one UI after each decision
-Xcapclk1 capclkb ck0 vdd 0 sg13g2_inv_1
-Xcapclk2 capclk capclkb vdd 0 sg13g2_inv_1
+* capture flop on the slicer's phase, one period after each decision
+* Its clock has an inverter of its own, so that the slicer's clock edge and charge stay as before.
+Xcapclk capclk ck0 vdd 0 sg13g2_inv_1
 Xcapture qcap qcapb capclk q vdd vdd 0 sg13g2_dfrbp_1
 
 .meas tran tcq_rise trig v(clk) val='vdd/2' rise=3 targ v(q) val='vdd/2' rise=1 td=3n
 .meas tran tcq_fall trig v(clk) val='vdd/2' rise=4 targ v(q) val='vdd/2' fall=1 td=4n
-.meas tran captured_low1 find v(qcap) at=3.0n
-.meas tran captured_high find v(qcap) at=4.0n
-.meas tran captured_low2 find v(qcap) at=4.85n
+.meas tran captured_low1 find v(qcap) at=3.9n
+.meas tran captured_high find v(qcap) at=4.9n
+.meas tran captured_low2 find v(qcap) at=5.9n
+* slicer output at mid-supply to the capture edge that takes it
+.meas tran window_rise trig v(q) val='vdd/2' rise=1 td=3n targ v(capclk) val='vdd/2' rise=4
+.meas tran window_fall trig v(q) val='vdd/2' fall=1 td=4n targ v(capclk) val='vdd/2' rise=5
 .meas tran clk_charge integ i(Vclk) from=2.9n to=3.3n
 .meas tran supply_charge integ i(Vslicer) from=2.55n to=4.55n
 .meas tran supply_level find v(vdds) at=3n
@@ -45,6 +48,6 @@ Xcapture qcap qcapb capclk q vdd vdd 0 sg13g2_dfrbp_1
 .meas tran soa_switch param='SWSOA'
 
 .control
-tran 2p 4.9n
+tran 2p 5.95n
 .endc
 .end

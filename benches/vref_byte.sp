@@ -42,11 +42,11 @@ Xodd data_near vref dqs_b_near q_odd q_odd_b vdd_rx 0 slicer
 Xeven_far data_far vref dqs_far q_even_far q_even_far_b vdd_rx 0 slicer m=7 copies=7
 Xodd_far data_far vref dqs_b_far q_odd_far q_odd_far_b vdd_rx 0 slicer m=7 copies=7
 
-* memory-core capture on the opposite edges
-Xcapture_even bit_even bit_even_b dqs_b_near q_even vdd_bench vdd_bench 0 sg13g2_dfrbp_1
-Xcapture_odd bit_odd bit_odd_b dqs_near q_odd vdd_bench vdd_bench 0 sg13g2_dfrbp_1
-Xcapture_even_far bit_even_far bit_even_far_b dqs_b_far q_even_far vdd_bench vdd_bench 0 sg13g2_dfrbp_1 m=7
-Xcapture_odd_far bit_odd_far bit_odd_far_b dqs_far q_odd_far vdd_bench vdd_bench 0 sg13g2_dfrbp_1 m=7
+* memory-core capture, each slicer's flip-flop on its own strobe phase
+Xcapture_even bit_even bit_even_b dqs_near q_even vdd_bench vdd_bench 0 sg13g2_dfrbp_1
+Xcapture_odd bit_odd bit_odd_b dqs_b_near q_odd vdd_bench vdd_bench 0 sg13g2_dfrbp_1
+Xcapture_even_far bit_even_far bit_even_far_b dqs_far q_even_far vdd_bench vdd_bench 0 sg13g2_dfrbp_1 m=7
+Xcapture_odd_far bit_odd_far bit_odd_far_b dqs_b_far q_odd_far vdd_bench vdd_bench 0 sg13g2_dfrbp_1 m=7
 
 * proves that the check was on in this run
 .meas tran soa_switch param='SWSOA'

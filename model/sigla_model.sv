@@ -77,6 +77,7 @@ module sigla_model (
   bit slicer_q_before[2][DQ];
   real slicer_ready_ps[2];
   bit even_decided;
+  bit odd_decided;
   bit even_held;
   logic [DQ-1:0] even_captured;
   logic [2*DQ-1:0] pair_bits[$];
@@ -141,6 +142,7 @@ module sigla_model (
     strobe_high = 0;
     pair_high = 0;
     even_decided = 0;
+    odd_decided = 0;
     even_held = 0;
     reading = 0;
     en_on_ps = NEVER_PS;
@@ -309,10 +311,10 @@ module sigla_model (
     return horizon;
   endfunction
 
-  // Each slicer's flip-flop is clocked by the opposite strobe edge and takes the decision before
-  // the latest one when clock-to-q has not elapsed. A pair is complete when the odd bit is taken.
-  // A delay code that steps back by more than an edge spacing would reorder edges, and the
-  // overtaken one is dropped, as the line would swallow it.
+  // Each slicer's flip-flop is clocked by the slicer's own strobe edge, so it takes the decision of
+  // one period before, or the one ahead of it when clock-to-q has not elapsed. A pair is complete
+  // when the odd bit is taken. A delay code that steps back by more than an edge spacing would
+  // reorder edges, and the overtaken one is dropped, as the line would swallow it.
   function automatic void slicer_edge(real t_ps, bit rising);
     int side;
     logic [DQ-1:0] taken;
@@ -320,17 +322,17 @@ module sigla_model (
     if (t_ps <= last_edge_ps) return;
     last_edge_ps = t_ps;
 
-    // capture of the other slicer
+    // capture of this slicer's last decision
     for (int dq = 0; dq < DQ; dq++)
-      taken[dq] = slicer_ready_ps[1 - side] <= t_ps ? slicer_q[1 - side][dq] : slicer_q_before[1 - side][dq];
-    if (rising && even_held) begin
+      taken[dq] = slicer_ready_ps[side] <= t_ps ? slicer_q[side][dq] : slicer_q_before[side][dq];
+    if (rising && even_decided) begin
+      even_captured = taken;
+      even_held = 1;
+    end
+    if (!rising && even_held && odd_decided) begin
       pair_bits.push_back({taken, even_captured});
       pair_time.push_back(t_ps);
       even_held = 0;
-    end
-    if (!rising && even_decided) begin
-      even_captured = taken;
-      even_held = 1;
     end
 
     // decision of this slicer
@@ -339,7 +341,8 @@ module sigla_model (
       slicer_q[side][dq] = decide(dq, t_ps);
     end
     slicer_ready_ps[side] = t_ps + tcq_ps;
-    even_decided = rising;
+    if (rising) even_decided = 1;
+    else odd_decided = even_decided;
   endfunction
 
   function automatic void decide_ready();
@@ -375,6 +378,7 @@ module sigla_model (
       pair_time.delete();
       even_held = 0;
       even_decided = 0;
+      odd_decided = 0;
       reading = 0;
     end
     strobe_before = strobe_run;

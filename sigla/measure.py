@@ -71,22 +71,20 @@ def _level(value, vdd):
 def decisions(time, even_clock, odd_clock, even_capture, odd_capture, vdd, settle=0.45e-9):
     """Slicer decisions in time order, with the values that the capture flip-flops hold for them.
 
-    The even slicer decides at each rising edge of even_clock and its capture flip-flop takes the
-    decision at the next rising edge of odd_clock; the odd slicer the other way round. A capture
+    Each slicer decides at a rising edge of its own clock, and its capture flip-flop, on the same
+    clock, takes that decision at the clock's next rising edge, one period later. A capture
     output is read settle seconds after its clock edge, and a level between 30% and 70% of vdd is
     returned as -1 (unknown), which every comparison counts as an error. Returns decision times,
     slicer (0 even, 1 odd), capture times and values."""
     time, even_clock, odd_clock, even_capture, odd_capture = _checked(
         time, even_clock, odd_clock, even_capture, odd_capture)
-    edges = [rising_edges(time, even_clock, vdd / 2), rising_edges(time, odd_clock, vdd / 2)]
     events = []
-    for slicer, (own, other, data) in enumerate(((edges[0], edges[1], even_capture),
-                                                 (edges[1], edges[0], odd_capture))):
-        for edge in own:
-            later = other[other > edge]
-            if later.size == 0 or later[0] + settle > time[-1]:
+    for slicer, (clock, data) in enumerate(((even_clock, even_capture), (odd_clock, odd_capture))):
+        edges = rising_edges(time, clock, vdd / 2)
+        for edge, later in zip(edges[:-1], edges[1:]):
+            if later + settle > time[-1]:
                 continue
-            events.append((edge, slicer, later[0], _level(numpy.interp(later[0] + settle, time, data), vdd)))
+            events.append((edge, slicer, later, _level(numpy.interp(later + settle, time, data), vdd)))
     events.sort()
     if not events:
         raise MeasureError("no slicer decision was captured")

@@ -92,7 +92,7 @@ def synthetic_lane(folder, slip=0, late=0, flipped=(), closed=False, currents=(1
     even_values, odd_values = sample(even_edges), sample(odd_edges)
     for index in flipped:
         even_values[index] = 1 - even_values[index]
-    for name, edges, values in (("bit_even", odd_edges, even_values), ("bit_odd", even_edges[1:], odd_values)):
+    for name, edges, values in (("bit_even", even_edges[1:], even_values), ("bit_odd", odd_edges[1:], odd_values)):
         for edge, value in zip(edges, values):
             wave[name][time >= edge] = VDD * value
     for name, current in zip(("i_tx", "i_rx", "i_strobe", "i_vref"), currents):
@@ -113,8 +113,8 @@ def test_analyse_clean_lane_known_answers(tmp_path):
     assert figures["bits"] == bits.size - lane.SKIP_BITS
     assert figures["eye_height_mv"] == pytest.approx(1200, abs=1)
     assert figures["eye_width_ui"] == pytest.approx(1.0, abs=0.01)
-    # captured one UI after a mid-bit decision: 3 ns + 0.75 ns after the word clock
-    assert figures["latency_ui"] == pytest.approx(7.5, abs=0.02)
+    # captured one period after a mid-bit decision: 3 ns + 1.25 ns after the word clock
+    assert figures["latency_ui"] == pytest.approx(8.5, abs=0.02)
     # the clock sits mid-bit, 20 ps ahead of the eye's centre behind a 40 ps edge
     assert figures["sampling_offset_ps"] == pytest.approx(-20, abs=2)
     # (1 + 0.5 + (0.5 + 0.3) / 8) mA at 1.2 V for one UI a bit

@@ -66,15 +66,29 @@ def test_decisions_pair_each_slicer_with_its_capture():
     even_clock, odd_clock = strobe(time)
     even_edges = measure.rising_edges(time, even_clock, 0.6)
     odd_edges = measure.rising_edges(time, odd_clock, 0.6)
-    # even slicer decisions are captured on the odd clock, and the other way round
-    even_capture = held(time, odd_edges, [1, 0, 1, 1, 0, 0])
-    odd_capture = held(time, even_edges[1:], [0, 0, 1, 0, 1])
+    # each slicer's decision is captured on its own clock one period later
+    even_capture = held(time, even_edges[1:], [1, 0, 1, 1, 0])
+    odd_capture = held(time, odd_edges[1:], [0, 0, 1, 0, 1])
     decided, slicers, captured, values = measure.decisions(time, even_clock, odd_clock, even_capture, odd_capture,
                                                            1.2, settle=0.2e-9)
     assert numpy.all(numpy.diff(decided) > 0)
     assert list(slicers[:6]) == [0, 1, 0, 1, 0, 1]
     assert list(values[:6]) == [1, 0, 0, 0, 1, 1]
-    assert numpy.allclose(captured - decided, UI, atol=2e-12)
+    assert numpy.allclose(captured - decided, 2 * UI, atol=2e-12)
+
+
+def test_decisions_read_the_own_phase_not_the_opposite_one():
+    # captures that change on the opposite phase are read half a period after they change
+    time = numpy.arange(0.0, 6e-9, 1e-12)
+    even_clock, odd_clock = strobe(time)
+    even_edges = measure.rising_edges(time, even_clock, 0.6)
+    odd_edges = measure.rising_edges(time, odd_clock, 0.6)
+    even_capture = held(time, odd_edges, [1, 0, 1, 1, 0, 0])
+    odd_capture = held(time, even_edges[1:], [0, 0, 1, 0, 1])
+    _, slicers, captured, values = measure.decisions(time, even_clock, odd_clock, even_capture, odd_capture,
+                                                     1.2, settle=0.2e-9)
+    assert list(values[slicers == 0][:4]) == [1, 0, 1, 1]
+    assert numpy.all(numpy.isin(numpy.round(captured[slicers == 0] * 1e12), numpy.round(even_edges * 1e12)))
 
 
 def test_decisions_unknown_level_and_no_clock():

@@ -1,8 +1,9 @@
-"""Slicer figures: clock-to-q, least overdrive, clock load, energy, kickback and device stress."""
+"""Slicer figures: clock-to-q, capture slack, least overdrive, clock load, energy, kickback and device stress."""
 
 import pathlib
 import re
 
+from sigla import lane
 from sigla import measure as measurement
 from sigla import spice
 
@@ -15,6 +16,25 @@ HIGH_VREF = 0.85
 OVERDRIVE = 0.05
 DATA_LOW = 0.05
 DATA_HIGH = 1.1
+
+# capture slack at these VREF codes; the DAC string has 45 + 63 + 45 equal units and code k taps
+# 45 + k units above vss
+VREF_CODES = (0, 31, 63)
+STRING_UNITS = 153
+BOTTOM_UNITS = 45
+
+# Capture flip-flop timing deck. Its data source switches relative to CLOCK_SOURCE, the source time
+# of the clock edge under test. Setup and hold are the closest data edges that still leave the
+# flip-flop's clock-to-q within PUSHOUT of its value with the data far away, found by bisection to
+# TIMING_RANGE / 2**TIMING_STEPS.
+SETUP_DECK = "benches/capture_setup.sp"
+CLOCK_SOURCE = 2.0e-9
+SETUP_LEADS = (-50e-12, 450e-12)
+HOLD_LAGS = (-300e-12, 300e-12)
+EARLY_CHANGE = 600e-12
+LATE_BACK = 900e-12
+PUSHOUT = 0.1
+TIMING_STEPS = 8
 
 # Overdrive search at MID_VREF, in mV. The answer is the lowest passing point found,
 # so it lies within SEARCH_HIGH_MV / 2**SEARCH_STEPS above the true edge.
@@ -131,11 +151,102 @@ def least_overdrive_mv(passes, high_mv=SEARCH_HIGH_MV, steps=SEARCH_STEPS):
     return high
 
 
+def code_vref(code, vdd):
+    return vdd * (BOTTOM_UNITS + code) / STRING_UNITS
+
+
+def capture_slack_ps(runs, setup):
+    """Worst time from the slicer output at mid-supply to the capture edge that takes it, less the
+    flip-flop's setup for that data edge. runs are slicer bench figures, setup holds seconds for
+    "rise" and "fall"."""
+    if not runs:
+        raise measurement.MeasureError("no slicer run for the capture slack")
+    slacks = [figure(figures, f"window_{edge}") - setup[edge] for figures in runs for edge in ("rise", "fall")]
+    return min(slacks) * 1e12
+
+
+def capture_hold_ps(runs, hold):
+    """Worst slicer clock-to-q less the flip-flop's hold for a data edge in the same sense, because the
+    slicer's next decision reaches the flip-flop on the clock edge that captures the last one."""
+    if not runs:
+        raise measurement.MeasureError("no slicer run for the capture hold")
+    margins = [figure(figures, f"tcq_{edge}") - hold[edge] for figures in runs for edge in ("rise", "fall")]
+    return min(margins) * 1e12
+
+
+def flop_tcq(figures, rise):
+    """The flip-flop's clock-to-q at the edge under test, or None when it did not take the new value."""
+    bench = "capture flip-flop bench"
+    high = measurement.figure(figures, "output_level", bench) > measurement.figure(figures, "supply_level", bench) / 2
+    if "output_at" not in figures or high != bool(rise):
+        return None
+    return measurement.figure(figures, "output_at", bench) - measurement.figure(figures, "clock_at", bench)
+
+
+def earliest_passing(passes, low, high, steps=TIMING_STEPS):
+    """Smallest passing value of a bisection between low and high, assuming every larger one passes.
+    Returns low when it passes and None when high fails."""
+    if not passes(high):
+        return None
+    if passes(low):
+        return low
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def flop_window(sim, kind, rise):
+    """Setup (kind "setup") or hold ("hold") of the capture flip-flop at the corner, in seconds.
+
+    rise is the sense of the data edge that the flip-flop must take (setup) or must not take (hold)."""
+    runs = {}
+
+    def trial(offset):
+        if offset not in runs:
+            if kind == "setup":
+                params = {"data_rise": int(rise), "data_change": CLOCK_SOURCE - offset,
+                          "data_back": CLOCK_SOURCE + LATE_BACK}
+            else:
+                params = {"data_rise": int(not rise), "data_change": CLOCK_SOURCE - EARLY_CHANGE,
+                          "data_back": CLOCK_SOURCE + offset}
+            tag = f"{kind}_{'rise' if rise else 'fall'}_{offset * 1e12:+.2f}ps"
+            runs[offset] = sim(SETUP_DECK, tag, params=params, may_fail=("output_at",))
+        return runs[offset]
+
+    low, high = SETUP_LEADS if kind == "setup" else HOLD_LAGS
+    taken = rise if kind == "setup" else not rise
+    reference = flop_tcq(trial(high), taken)
+    if reference is None:
+        raise measurement.MeasureError(f"the capture flip-flop failed its {kind} run with the data far away")
+
+    def passes(offset):
+        tcq = flop_tcq(trial(offset), taken)
+        return tcq is not None and tcq <= (1 + PUSHOUT) * reference
+
+    offset = earliest_passing(passes, low, high)
+    figures = runs[offset]
+    bench = "capture flip-flop bench"
+    clock = measurement.figure(figures, "clock_at", bench)
+    if kind == "setup":
+        return clock - measurement.figure(figures, "change_at", bench)
+    return measurement.figure(figures, "back_at", bench) - clock
+
+
+def flop_timing(sim):
+    """Setup and hold of the capture flip-flop for rising and falling data, in seconds."""
+    return ({edge: flop_window(sim, "setup", edge == "rise") for edge in ("rise", "fall")},
+            {edge: flop_window(sim, "hold", edge == "rise") for edge in ("rise", "fall")})
+
+
 def run(sim, tag, vref, low, high, stress):
     """One run of the deck; its safe-operating count and peak stress are added to stress."""
     params = {"vref": vref, "vlow": low, "vhigh": high}
     sim.path(tag, "run.log").unlink(missing_ok=True)
-    figures = sim(DECK, tag, params=params, may_fail=("tcq_rise", "tcq_fall"))
+    figures = sim(DECK, tag, params=params, may_fail=("tcq_rise", "tcq_fall", "window_rise", "window_fall"))
     own, others = soa_warnings_in(sim.path(tag, "run.log"), ["xslicer"])
     stress.append((own, others, peak_stress_v(figures)))
     return figures
@@ -184,6 +295,20 @@ def measure(sim):
     errors += len(wrong)
     if not wrong:
         results["slicer_tcq_full_ps"] = max(worst_tcq_ps(figures) for figures in full.values())
+
+    # capture slack at 50 mV on three codes, and the hold figure on the full-swing runs
+    vdd = lane.corner_vdd()
+    coded = [run(sim, f"capture_code{code:02d}", code_vref(code, vdd), code_vref(code, vdd) - OVERDRIVE,
+                 code_vref(code, vdd) + OVERDRIVE, stress) for code in VREF_CODES]
+    undecided = [figures for figures in coded if not decided(figures)]
+    errors += len(undecided)
+    setup, hold = flop_timing(sim)
+    results["capture_setup_ps"] = max(setup.values()) * 1e12
+    results["capture_hold_ps"] = max(hold.values()) * 1e12
+    if not undecided:
+        results["slicer_capture_slack_ps"] = capture_slack_ps(coded, setup)
+    if not wrong:
+        results["slicer_capture_hold_ps"] = capture_hold_ps(list(full.values()), hold)
     results["slicer_decision_errors"] = float(errors)
 
     least = least_overdrive_mv(passes)
