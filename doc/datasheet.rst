@@ -50,7 +50,7 @@ Every DQ has the same transmit chain: the 16:8 stage and its slip in the logic, 
 can be parked with p low and n high. The receive side of the byte shares one ``strobe_rx``, one
 ``strobe_delay``, one ``strobe_buf`` that spans the byte, and one ``vref_dac`` that serves all 16
 slicers. The memory core's first deserialiser stage is a kit flip-flop behind each slicer, clocked
-on the opposite strobe edge.
+by the slicer's own strobe phase.
 
 ::
 
@@ -64,6 +64,38 @@ on the opposite strobe edge.
 
 The README gives the one-DQ lane in more detail, and the design notes give the reasons for the
 circuits.
+
+Capture timing
+..............
+
+Each slicer decides on a rising edge of its strobe phase (``dqs_d`` for the even slicer,
+``dqs_d_b`` for the odd one) and holds its output through the following precharge. Its capture
+flip-flop in the memory core is clocked by the same phase and takes that decision one strobe
+period (1000 ps at 2 Gb/s) later, on the edge that starts the slicer's next decision. The memory
+core therefore needs the slicer's output one setup time ahead of that edge, and it must hold the
+old value until the slicer's next output arrives, at least the flip-flop's hold after the edge.
+The lane's latency from the word clock to the capture of a word's first bit includes this period.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure at ``ss_cold``
+     - Value
+     - Limit
+   * - capture slack, 50 mV overdrive, worst of VREF codes 0, 31 and 63 (ps)
+     - 418
+     - at least 100
+   * - kit flip-flop setup, worse data edge (ps)
+     - 170
+     -
+   * - slicer clock-to-q less the flip-flop's hold, full swing (ps)
+     - 233
+     -
+
+The figures are from ``signoff sim signoff/sigla.toml blocks --corner ss_cold`` on commit
+cdab7dc (schematic). The slack is measured to the flip-flop's own clock inverter, about 30 ps
+ahead of the slicer's clock, so it is about 30 ps short of what the lane's shared net gives.
 
 Ports
 -----
@@ -825,9 +857,9 @@ Every binding row of the specification was met in this run except those of the s
 which is the next piece of work. Everything still open is a row of ``signoff/pending``, which CI
 prints after every run:
 
-- ``sigla:spec:slicer_capture_slack`` and ``sigla:spec:slicer_offset``: not built. The present
-  slicer decides about 290 ps after its clock at ``ss_cold``, against a capture 500 ps later, and
-  has no mismatch bench.
+- ``sigla:spec:slicer_offset``: not built. The slicer has no mismatch bench. (The capture slack
+  that stood here is met since the capture moved to the slicer's own strobe phase, as under
+  Capture timing.)
 - ``sigla:spec:slicer_stress``: the slicer bench puts 1.556 V across a device at ``ss_cold``, and
   1.514 V and 1.519 V at tt and ``ff_cold`` (schematic), over 1.5 V, because its boosted tail's
   kick grows with VDD.

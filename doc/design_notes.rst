@@ -137,6 +137,26 @@ at the driver pad's diode), so the change was reverted before it could be debugg
 crossed-corner items stay open. The new inverter and release nodes need an operating-point seed
 in the lane deck, or the precharge change must go, before it is tried again.
 
+The memory core first captured each slicer on the opposite strobe phase, half a period after
+its decision. At ``ss_cold`` with 50 mV of overdrive the slicer's output crossed mid-supply 292 ps
+after its clock, and the kit flip-flop took it only until about 320 ps, so the least overdrive
+that the bench printed (13.3 mV) was the flip-flop going metastable. The slicer's SR latch holds
+its output through precharge, so the flip-flop now sits on the slicer's own phase and takes the
+decision one period later, in the same clock edge that starts the next one. That gives the whole
+period less the flip-flop's setup, and it needs the slicer's fastest clock-to-q to stay above the
+flip-flop's hold. The receive latency grows by one UI.
+
+The capture slack is read in the slicer bench at VREF codes 0, 31 and 63 with 50 mV of overdrive,
+from ``q`` at mid-supply to the next rising edge of the flip-flop's clock, less the setup measured
+at the corner on a short deck of the kit flip-flop (``sg13g2_dfrbp_1``). Setup and hold are the
+closest data edges that keep its clock-to-q within 10% of its value with the data far away. The
+flip-flop's clock has an inverter of its own, which switches about 30 ps ahead of the slicer's
+more heavily loaded one, so the figure is about 30 ps short of the lane's, where both share one
+net. With the same-phase capture (``signoff sim blocks --corner ss_cold``, schematic, commit
+cdab7dc) the worst slack is 418 ps, at code 0 on a falling decision (383 ps clock-to-q, 588 ps to
+the capture edge, 170 ps setup), and code 31 leaves 674 ps to the edge. The least overdrive of the
+same run reads 1.6 mV, now that the flip-flop no longer limits it.
+
 With a 50 ps step limit the slicer's byte bench printed 1745 safe-operating warnings from trial
 voltages such as 4.4 V across a flip-flop; with 10 ps it printed none. The operating point's gmin
 stepping prints thousands, so the count starts at the transient's first point. Batch ngspice also

@@ -331,8 +331,9 @@ The slice as specified (every row met at the five corners, ``strobe_rx`` extract
 designer would: its netlists and benches, short block runs at tt and ``ss_cold`` with their
 waveforms, the receiver's hysteresis over 30 mismatch samples of its extraction, the logic bench
 with added register cases, the model with altered wake times, the OpenROAD run and its reports,
-and mutations of the measurement code. The slicer's cases (RS-1, RS-2) belong to the slicer's
-redesign and stay open until it lands.
+and mutations of the measurement code. The capture timing of RS-1 was met by moving the capture
+flip-flop to the slicer's own strobe phase. The slicer's stress (RS-2) belongs to its redesign and
+stays open until that lands.
 
 .. list-table::
    :header-rows: 1
@@ -348,9 +349,12 @@ redesign and stay open until it lands.
      - At ``ss_cold`` the slicer's output crosses mid-supply 292 ps after its clock with 50 mV of
        overdrive, and the capture flip-flop on the opposite strobe edge accepts it only until
        about 320 ps. The printed least overdrive (13.3 mV) is that flip-flop going metastable.
-     - Pending: a slicer with timing margin at ``ss_cold`` (the next piece of work).
-     - Pending: row ``slicer_capture_slack`` (``sigla:spec:slicer_capture_slack`` in
-       ``signoff/pending``).
+     - Timing: the capture flip-flop moved to the slicer's own strobe phase, one period after
+       the decision, which the slicer's SR latch holds through precharge. The slicer's own
+       redesign (stress) is pending.
+     - Row ``slicer_capture_slack``: 418 ps at ``ss_cold`` (``signoff sim blocks``, schematic),
+       worst of codes 0, 31 and 63; the other four corners from the slicer block alone, as the
+       design notes give.
    * - RS-2
      - high
      - The boosted tail drives ``set_b`` to -0.42 V at ``ss_cold`` (1.556 V across a device) and
@@ -492,8 +496,8 @@ Every finding below is open, because the parts it bears on are not built yet. Ea
        gate drive, so a 100 ps slack on the opposite edge could never be met.
      - A bounded kick or another front end, every device inside 1.5 V, the slack at 50 mV of
        overdrive, capture possibly one period later.
-     - ``slicer_capture_slack`` and ``slicer_stress`` at the five corners (open with RS-1 and
-       RS-2).
+     - ``slicer_capture_slack`` (capture now one period later, as under RS-1) and
+       ``slicer_stress`` at the five corners (open with RS-2).
    * - RC-4
      - high
      - A bidirectional deck roughly doubles the devices and simulates at least 254 compared bits

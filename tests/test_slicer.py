@@ -12,6 +12,7 @@ def bench(**override):
     figures = {"tcq_rise": 180e-12, "tcq_fall": 230e-12, "supply_level": 1.2, "supply_charge": -200e-15,
                "clk_charge": 12e-15, "inn_max": 0.603, "inn_min": 0.598,
                "captured_low1": 0.0, "captured_high": 1.2, "captured_low2": 0.0,
+               "window_rise": 760e-12, "window_fall": 700e-12,
                "stress_tail": 1.41, "stress_set": 1.38, "stress_reset": 1.37}
     figures.update(override)
     return figures
@@ -79,6 +80,111 @@ def test_missing_figures_raise():
         slicer.captured(partial)
 
 
+# An ideal flip-flop: setup 120 ps for rising data and 90 for falling, hold -20 ps for rising
+# data and 10 for falling, clock-to-q 150 ps. The kit inverter delays every source edge by 20 ps.
+FLOP_SETUP = {1: 120e-12, 0: 90e-12}
+FLOP_HOLD = {1: -20e-12, 0: 10e-12}
+FLOP_CLOCK = 2.03e-9
+
+
+def ideal_flop(params):
+    rise = params["data_rise"]
+    change, back = params["data_change"] + 20e-12, params["data_back"] + 20e-12
+    taken = rise if FLOP_CLOCK - change >= FLOP_SETUP[rise] else 1 - rise
+    if back - FLOP_CLOCK < FLOP_HOLD[1 - rise]:
+        taken = 1 - rise
+    figures = {"clock_at": FLOP_CLOCK, "change_at": change, "back_at": back, "supply_level": 1.2,
+               "output_level": 1.2 * taken}
+    if taken == rise:
+        figures["output_at"] = FLOP_CLOCK + 150e-12
+    return figures
+
+
+def test_code_vref_taps_the_string():
+    assert slicer.code_vref(0, 1.14) == pytest.approx(0.3353, abs=1e-4)
+    assert slicer.code_vref(31, 1.14) == pytest.approx(0.5663, abs=1e-4)
+    assert slicer.code_vref(63, 1.14) == pytest.approx(0.8047, abs=1e-4)
+
+
+def test_capture_slack_known_answer():
+    # 760 - 120 and 700 - 90: the falling decision is worse
+    runs = [bench()]
+    setup = {"rise": 120e-12, "fall": 90e-12}
+    assert slicer.capture_slack_ps(runs, setup) == pytest.approx(610.0)
+    # the rising window short instead: the setups must follow their own edges
+    assert slicer.capture_slack_ps([bench(window_rise=680e-12)], setup) == pytest.approx(560.0)
+    assert slicer.capture_slack_ps([bench(window_rise=680e-12)], {"rise": 90e-12, "fall": 120e-12}) \
+        == pytest.approx(580.0)
+
+
+def test_capture_slack_worst_code_either_order():
+    slow = bench(window_rise=400e-12, window_fall=450e-12)
+    setup = {"rise": 100e-12, "fall": 100e-12}
+    assert slicer.capture_slack_ps([bench(), slow], setup) == pytest.approx(300.0)
+    assert slicer.capture_slack_ps([slow, bench()], setup) == pytest.approx(300.0)
+
+
+def test_capture_slack_missing_or_garbled_input_fails():
+    setup = {"rise": 100e-12, "fall": 100e-12}
+    partial = bench()
+    del partial["window_fall"]
+    with pytest.raises(slicer.measurement.MeasureError):
+        slicer.capture_slack_ps([bench(), partial], setup)
+    with pytest.raises(slicer.measurement.MeasureError):
+        slicer.capture_slack_ps([bench(window_rise=float("nan"))], setup)
+    with pytest.raises(slicer.measurement.MeasureError):
+        slicer.capture_slack_ps([], setup)
+    with pytest.raises(KeyError):
+        slicer.capture_slack_ps([bench()], {"rise": 100e-12})
+
+
+def test_capture_hold_takes_the_fastest_edge_against_its_own_hold():
+    # 180 - (-20) and 230 - 10: the rising edge has the larger margin
+    hold = {"rise": -20e-12, "fall": 10e-12}
+    assert slicer.capture_hold_ps([bench()], hold) == pytest.approx(200.0)
+    fast = bench(tcq_rise=230e-12, tcq_fall=60e-12)
+    assert slicer.capture_hold_ps([bench(), fast], hold) == pytest.approx(50.0)
+    assert slicer.capture_hold_ps([fast, bench()], hold) == pytest.approx(50.0)
+    partial = bench()
+    del partial["tcq_rise"]
+    with pytest.raises(slicer.measurement.MeasureError):
+        slicer.capture_hold_ps([partial], hold)
+
+
+def test_flop_tcq_needs_the_new_value():
+    taken = {"clock_at": 2.03e-9, "output_at": 2.18e-9, "output_level": 1.2, "supply_level": 1.2}
+    assert slicer.flop_tcq(taken, True) == pytest.approx(150e-12)
+    assert slicer.flop_tcq(taken, False) is None
+    assert slicer.flop_tcq({k: v for k, v in taken.items() if k != "output_at"}, True) is None
+    with pytest.raises(slicer.measurement.MeasureError):
+        slicer.flop_tcq({k: v for k, v in taken.items() if k != "clock_at"}, True)
+
+
+def test_earliest_passing_bisects_and_keeps_the_range_ends():
+    assert slicer.earliest_passing(lambda value: value >= 37.0, 0.0, 128.0, steps=7) == pytest.approx(37.0, abs=1.0)
+    assert slicer.earliest_passing(lambda value: value >= 37.0, 0.0, 128.0, steps=7) >= 37.0
+    assert slicer.earliest_passing(lambda value: True, 0.0, 128.0) == 0.0
+    assert slicer.earliest_passing(lambda value: False, 0.0, 128.0) is None
+
+
+def test_flop_timing_known_answers():
+    setup, hold = slicer.flop_timing(lambda deck, tag, params=None, may_fail=(): ideal_flop(params))
+    resolution = 500e-12 / 2 ** slicer.TIMING_STEPS
+    assert FLOP_SETUP[1] <= setup["rise"] <= FLOP_SETUP[1] + resolution
+    assert FLOP_SETUP[0] <= setup["fall"] <= FLOP_SETUP[0] + resolution
+    assert FLOP_HOLD[1] <= hold["rise"] <= FLOP_HOLD[1] + 600e-12 / 2 ** slicer.TIMING_STEPS
+    assert FLOP_HOLD[0] <= hold["fall"] <= FLOP_HOLD[0] + 600e-12 / 2 ** slicer.TIMING_STEPS
+
+
+def test_flop_timing_fails_when_the_flop_never_takes_the_data():
+    def broken(deck, tag, params=None, may_fail=()):
+        figures = ideal_flop(params)
+        figures.pop("output_at", None)
+        return figures
+    with pytest.raises(slicer.measurement.MeasureError):
+        slicer.flop_timing(broken)
+
+
 class FakeSim:
     """Stands in for the runner; every run writes one of the cases as its log."""
 
@@ -89,6 +195,8 @@ class FakeSim:
         self.log = log
 
     def __call__(self, deck, tag, params=None, may_fail=()):
+        if deck == slicer.SETUP_DECK:
+            return ideal_flop(params)
         overdrive_mv = (params["vhigh"] - params["vref"]) * 1e3
         figures = bench()
         if params["vref"] == self.wrong_vref and params["vlow"] == slicer.DATA_LOW:
@@ -109,6 +217,10 @@ def test_measure_reports_search_and_decisions(tmp_path):
     assert results["slicer_overdrive_search_failed"] == 0
     assert 20.0 <= results["slicer_min_overdrive_mv"] <= 20.0 + 100.0 / 128
     assert results["slicer_tcq_full_ps"] == pytest.approx(230.0)
+    # 700 ps to the edge after a falling decision, less the 90 ps setup of falling data
+    assert 610.0 - 2.0 <= results["slicer_capture_slack_ps"] <= 610.0
+    # 180 ps clock-to-q against the -20 ps hold of rising data is 200 ps, 230 against 10 is 220
+    assert 200.0 - 3.0 <= results["slicer_capture_hold_ps"] <= 200.0
 
 
 def test_measure_flags_failures_without_figures(tmp_path):
@@ -119,6 +231,7 @@ def test_measure_flags_failures_without_figures(tmp_path):
     assert "slicer_tcq_full_ps" not in results
     assert "slicer_tcq_low_vref_ps" not in results
     assert results["slicer_tcq_high_vref_ps"] == pytest.approx(230.0)
+    assert "slicer_capture_hold_ps" not in results
 
 
 def test_soa_counts_transient_warnings_of_the_slicer_only():
@@ -141,7 +254,7 @@ def test_measure_sums_soa_warnings_over_runs(tmp_path):
     assert healthy["slicer_stress_peak_v"] == pytest.approx(1.41)
     stressed = slicer.measure(FakeSim(tmp_path, least_mv=20.0, log="slicer_soa_three.log"))
     runs = stressed["slicer_soa_runs"]
-    assert runs == 4 + slicer.SEARCH_STEPS + 1
+    assert runs == 4 + len(slicer.VREF_CODES) + slicer.SEARCH_STEPS + 1
     assert stressed["slicer_soa_warnings"] == 3 * runs
     assert stressed["slicer_soa_bench_warnings"] == runs
     with pytest.raises(ValueError):
@@ -175,3 +288,17 @@ def test_model_measurement_fails_without_a_figure(tmp_path):
     middle_wrong.path = undecided.path
     with pytest.raises(slicer.measurement.MeasureError):
         slicer.measure_for_model(middle_wrong)
+
+
+def test_wrong_decision_at_a_code_leaves_no_slack(tmp_path):
+    sim = FakeSim(tmp_path, least_mv=20.0)
+
+    def wrong_at_code31(deck, tag, params=None, may_fail=()):
+        figures = FakeSim.__call__(sim, deck, tag, params, may_fail)
+        if tag == "capture_code31":
+            figures["captured_high"] = 0.0
+        return figures
+    wrong_at_code31.path = sim.path
+    results = slicer.measure(wrong_at_code31)
+    assert "slicer_capture_slack_ps" not in results
+    assert results["slicer_decision_errors"] == 1

@@ -64,7 +64,7 @@ def worst_tcq_ps(figures):
 
 
 def captured(figures):
-    """True when the capture flop took low, high, low, one UI after each decision."""
+    """True when the capture flop took low, high, low, one period after each decision."""
     half = figure(figures, "supply_level") / 2
     bits = [figure(figures, name) > half for name in ("captured_low1", "captured_high", "captured_low2")]
     return bits == [False, True, False]

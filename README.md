@@ -43,7 +43,7 @@ schematics. The logic goes through the kit's stock OpenROAD flow in every CI run
  vref_dac --> slicer x2 <------------------------------------------------------------------------------+
   (code)  |    |  |
           |    v  v
-          |  kit flip-flops on the opposite strobe edges (the memory core's first stage) -> logic checker
+          |  kit flip-flops, each on its slicer's strobe phase one period later (the memory core's first stage) -> logic checker
           +--> 14 other slicers of the byte
 ```
 
