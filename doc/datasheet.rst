@@ -78,24 +78,45 @@ The lane's latency from the word clock to the capture of a word's first bit incl
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 40 10 10 10 10 10 10
 
-   * - Figure at ``ss_cold``
-     - Value
+   * - Figure (ps)
+     - tt
+     - ``ss_hot``
+     - ``ss_cold``
+     - ``ff_cold``
+     - ``ff_hot``
      - Limit
-   * - capture slack, 50 mV overdrive, worst of VREF codes 0, 31 and 63 (ps)
+   * - capture slack, 50 mV overdrive, worst of VREF codes 0, 31 and 63
+     - 589
+     - 437
      - 418
+     - 696
+     - 692
      - at least 100
-   * - kit flip-flop setup, worse data edge (ps)
+   * - kit flip-flop setup, worse data edge
+     - 116
+     - 173
      - 170
+     - 86
+     - 98
      -
-   * - slicer clock-to-q less the flip-flop's hold, full swing (ps)
+   * - full-swing slicer clock-to-q less the flip-flop's hold, worse edge
+     - 182
+     - 254
      - 233
+     - 137
+     - 155
      -
 
-The figures are from ``signoff sim signoff/sigla.toml blocks --corner ss_cold`` on commit
-cdab7dc (schematic). The slack is measured to the flip-flop's own clock inverter, about 30 ps
-ahead of the slicer's clock, so it is about 30 ps short of what the lane's shared net gives.
+The ``ss_cold`` column is from ``signoff sim signoff/sigla.toml blocks --corner ss_cold`` on
+commit cdab7dc, and the other columns from the slicer block alone (``python3 -m sigla.bench
+blocks --only slicer --corner C``) on commit 9fbba8b, all on the schematic. The slack is measured
+to the flip-flop's own clock inverter, 24 to 30 ps ahead of the slicer's clock, so it is about
+30 ps short of what the lane's shared net gives. With this capture the lane at tt (``signoff sim
+signoff/sigla.toml lane --corner tt``, commit cdab7dc, ``strobe_rx`` extracted) compared 151 bits
+with no error and none framed off, at a latency of 10.56 UI, one UI more than in the results
+below, which predate the change.
 
 Ports
 -----

@@ -155,7 +155,10 @@ more heavily loaded one, so the figure is about 30 ps short of the lane's, where
 net. With the same-phase capture (``signoff sim blocks --corner ss_cold``, schematic, commit
 cdab7dc) the worst slack is 418 ps, at code 0 on a falling decision (383 ps clock-to-q, 588 ps to
 the capture edge, 170 ps setup), and code 31 leaves 674 ps to the edge. The least overdrive of the
-same run reads 1.6 mV, now that the flip-flop no longer limits it.
+same run reads 1.6 mV, now that the flip-flop no longer limits it. The slicer block alone
+(``python3 -m sigla.bench blocks --only slicer``, schematic) gave 589, 437, 696 and 692 ps of slack
+at tt, ``ss_hot``, ``ff_cold`` and ``ff_hot``. The hold side is tightest at ``ff_cold``, where the
+fastest full-swing clock-to-q less the flip-flop's hold leaves 137 ps.
 
 With a 50 ps step limit the slicer's byte bench printed 1745 safe-operating warnings from trial
 voltages such as 4.4 V across a flip-flop; with 10 ps it printed none. The operating point's gmin
