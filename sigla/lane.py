@@ -276,8 +276,10 @@ def analyse(lane_folder, bits, slip, launch, ui, vdd):
     start = launch[0] + SKIP_BITS * ui
     height, width, best, _ = measure.eye(time, wave["dq"], stream[SKIP_BITS:], ui, start, vref_level)
 
+    # The captures are read 70% of a period after their edge, past the opposite phase's edge, so
+    # flip-flops wired to the opposite phase show the next decision and count errors.
     decided, slicers, captured, values = measure.decisions(time, wave["dqs_d"], wave["dqs_d_b"], wave["bit_even"],
-                                                           wave["bit_odd"], vdd, settle=0.45 * 2 * ui)
+                                                           wave["bit_odd"], vdd, settle=0.7 * 2 * ui)
     positions = measure.sampled_positions(decided, best, SKIP_BITS, ui)
     # a decision at a sampled position past the stream sees the serialiser repeat its last word
     inside = (positions >= 0) & (positions < stream.size)

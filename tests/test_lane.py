@@ -62,7 +62,7 @@ def ramp_wave(time, starts, levels, edge):
 
 
 def synthetic_lane(folder, slip=0, late=0, flipped=(), closed=False, currents=(1e-3, 0.5e-3, 0.5e-3, 0.3e-3),
-                   even_shift=0.0, odd_shift=0.0):
+                   even_shift=0.0, odd_shift=0.0, opposite=False):
     """An ideal lane written as ngspice's wrdata would: bit p at the slicer from arrival + p UI,
     the even slicer clocked mid-bit on even positions (late shifts the strobe by whole UI, and each
     phase may be shifted on its own), and each capture holding the decision it took. Returns the
@@ -92,7 +92,10 @@ def synthetic_lane(folder, slip=0, late=0, flipped=(), closed=False, currents=(1
     even_values, odd_values = sample(even_edges), sample(odd_edges)
     for index in flipped:
         even_values[index] = 1 - even_values[index]
-    for name, edges, values in (("bit_even", even_edges[1:], even_values), ("bit_odd", odd_edges[1:], odd_values)):
+    captures = (("bit_even", even_edges[1:], even_values), ("bit_odd", odd_edges[1:], odd_values))
+    if opposite:
+        captures = (("bit_even", odd_edges, even_values), ("bit_odd", even_edges[1:], odd_values))
+    for name, edges, values in captures:
         for edge, value in zip(edges, values):
             wave[name][time >= edge] = VDD * value
     for name, current in zip(("i_tx", "i_rx", "i_strobe", "i_vref"), currents):
@@ -122,6 +125,13 @@ def test_analyse_clean_lane_known_answers(tmp_path):
     assert figures["strobe_swing_mv"] == pytest.approx(2400, abs=1)
     record = json.loads((tmp_path / "lane.json").read_text())
     assert record["bit0_serial_s"] == pytest.approx(launch[0] + 1.5e-9 + 20e-12, abs=3e-12)
+
+
+def test_analyse_counts_errors_with_captures_on_the_opposite_phase(tmp_path):
+    # flip-flops that take each decision half a period after it show the next one when read
+    bits, launch = synthetic_lane(tmp_path, opposite=True)
+    figures = lane.analyse(tmp_path, bits, 0, launch, UI, VDD)
+    assert figures["errors"] > figures["bits"] // 4
 
 
 def test_analyse_sampling_margin_known_answers(tmp_path):
