@@ -302,3 +302,19 @@ def test_wrong_decision_at_a_code_leaves_no_slack(tmp_path):
     results = slicer.measure(wrong_at_code31)
     assert "slicer_capture_slack_ps" not in results
     assert results["slicer_decision_errors"] == 1
+
+
+def test_code_runs_take_vref_from_the_run_supply(tmp_path):
+    sim = FakeSim(tmp_path, least_mv=20.0)
+    seen = {}
+
+    def low_supply(deck, tag, params=None, may_fail=()):
+        figures = FakeSim.__call__(sim, deck, tag, params, may_fail)
+        if deck == slicer.DECK:
+            figures["supply_level"] = 1.14
+            seen[tag] = params
+        return figures
+    low_supply.path = sim.path
+    slicer.measure(low_supply)
+    assert seen["capture_code00"]["vref"] == pytest.approx(0.3353, abs=1e-4)
+    assert seen["capture_code63"]["vhigh"] == pytest.approx(0.8547, abs=1e-4)

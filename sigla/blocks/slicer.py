@@ -3,7 +3,6 @@
 import pathlib
 import re
 
-from sigla import lane
 from sigla import measure as measurement
 from sigla import spice
 
@@ -297,7 +296,8 @@ def measure(sim):
         results["slicer_tcq_full_ps"] = max(worst_tcq_ps(figures) for figures in full.values())
 
     # capture slack at 50 mV on three codes, and the hold figure on the full-swing runs
-    vdd = lane.corner_vdd()
+    # The supply is read from a run, because the crossed corners are not in the corner table.
+    vdd = figure(middle, "supply_level")
     coded = [run(sim, f"capture_code{code:02d}", code_vref(code, vdd), code_vref(code, vdd) - OVERDRIVE,
                  code_vref(code, vdd) + OVERDRIVE, stress) for code in VREF_CODES]
     undecided = [figures for figures in coded if not decided(figures)]
