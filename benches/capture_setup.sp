@@ -23,6 +23,7 @@ Xload load q vdd 0 sg13g2_inv_1
 .meas tran output_level find v(q) at=2.95n
 .meas tran supply_level find v(vdd) at=1n
 
+* the blocks bench makes about 40 runs of this deck, a minute of CPU at tt
 .control
 tran 1p 3n
 .endc

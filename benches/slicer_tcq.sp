@@ -47,6 +47,7 @@ Xcapture qcap qcapb capclk q vdd vdd 0 sg13g2_dfrbp_1
 * proves that the kit's safe-operating check was on in this run
 .meas tran soa_switch param='SWSOA'
 
+* about 65 devices over 5.95 ns a run, 15 runs in the blocks bench at ss_cold
 .control
 tran 2p 5.95n
 .endc
