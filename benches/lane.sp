@@ -130,6 +130,10 @@ cw_dqs_b4 dqs_d_b_far 0 20f
 xcapture_even bit_even bit_even_b dqs_d q_even high vdd_bench 0 sg13g2_dfrbp_1
 xcapture_odd bit_odd bit_odd_b dqs_d_b q_odd high vdd_bench 0 sg13g2_dfrbp_1
 
+* The capture flip-flops start holding a low, as their slicers do. Without it source stepping
+* failed at ss_cold once each flip-flop shared its slicer's clock.
+.nodeset v(bit_even)=0 v(bit_odd)=0 v(byte_bit_even)=0 v(byte_bit_odd)=0
+
 .option reltol=2e-3
 * The default solver, not KLU: under KLU the operating point met singular matrices on the PSP
 * noise nodes, and no one set of options reached it at every corner.
