@@ -164,7 +164,8 @@ With each capture flip-flop on its slicer's clock, the lane at ``ss_cold`` found
 point (gmin and source stepping failed, then "timestep too small" at the DQ driver pad's diode),
 while the same deck with the old wiring converged. A ``.nodeset`` that starts the four capture
 outputs low, as their slicers are at the operating point, lets source stepping complete. The tt
-deck of that bench, rerun with it, gave the same bits, errors, latency and margin as before.
+deck of that bench, rerun with it, gave the same bits, errors, latency and margin as before, and
+the ``ss_cold`` deck compared 152 bits with no error and none framed off (latency 9.57 UI).
 
 With a 50 ps step limit the slicer's byte bench printed 1745 safe-operating warnings from trial
 voltages such as 4.4 V across a flip-flop; with 10 ps it printed none. The operating point's gmin
