@@ -50,7 +50,7 @@ Every DQ has the same transmit chain: the 16:8 stage and its slip in the logic, 
 can be parked with p low and n high. The receive side of the byte shares one ``strobe_rx``, one
 ``strobe_delay``, one ``strobe_buf`` that spans the byte, and one ``vref_dac`` that serves all 16
 slicers. The memory core's first deserialiser stage is a kit flip-flop behind each slicer, clocked
-on the opposite strobe edge.
+by the slicer's own strobe phase.
 
 ::
 
@@ -64,6 +64,59 @@ on the opposite strobe edge.
 
 The README gives the one-DQ lane in more detail, and the design notes give the reasons for the
 circuits.
+
+Capture timing
+..............
+
+Each slicer decides on a rising edge of its strobe phase (``dqs_d`` for the even slicer,
+``dqs_d_b`` for the odd one) and holds its output through the following precharge. Its capture
+flip-flop in the memory core is clocked by the same phase and takes that decision one strobe
+period (1000 ps at 2 Gb/s) later, on the edge that starts the slicer's next decision. The memory
+core therefore needs the slicer's output one setup time ahead of that edge, and it must hold the
+old value until the slicer's next output arrives, at least the flip-flop's hold after the edge.
+The lane's latency from the word clock to the capture of a word's first bit includes this period.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10 10 10
+
+   * - Figure (ps)
+     - tt
+     - ``ss_hot``
+     - ``ss_cold``
+     - ``ff_cold``
+     - ``ff_hot``
+     - Limit
+   * - capture slack, 50 mV overdrive, worst of VREF codes 0, 31 and 63
+     - 589
+     - 437
+     - 418
+     - 696
+     - 692
+     - at least 100
+   * - kit flip-flop setup, worse data edge
+     - 116
+     - 173
+     - 170
+     - 86
+     - 98
+     -
+   * - full-swing slicer clock-to-q less the flip-flop's hold, worse edge
+     - 182
+     - 254
+     - 233
+     - 137
+     - 155
+     -
+
+The ``ss_cold`` column is from ``signoff sim signoff/sigla.toml blocks --corner ss_cold`` on
+commit cdab7dc, and the other columns from the slicer block alone (``python3 -m sigla.bench
+blocks --only slicer --corner C``) on commit 9fbba8b, all on the schematic. The slack is measured
+to the flip-flop's own clock inverter, 24 to 30 ps ahead of the slicer's clock, so it is about
+30 ps short of what the lane's shared net gives. With this capture the lane at tt (``signoff sim
+signoff/sigla.toml lane --corner tt``, commit cdab7dc, ``strobe_rx`` extracted) compared 151 bits
+with no error and none framed off, at a latency of 10.56 UI, one UI more than in the results
+below, which predate the change.
 
 Ports
 -----
@@ -893,8 +946,6 @@ Every binding row of the specification was met in this run except those of the s
 which is the next piece of work. Everything still open is a row of ``signoff/pending``, which CI
 prints after every run:
 
-- ``sigla:spec:slicer_capture_slack``: not built. The present slicer decides about 290 ps after
-  its clock at ``ss_cold``, against a capture 500 ps later.
 - ``slicer_offset_corners``: one of the 30 mismatch samples of the slicer's offset is 15.17 mV
   at ``ff_cold``, over the +-15 mV that the row holds at tt.
 - ``review_slicer_model_offset``: the model adds no slicer offset, while the slicer's nominal
