@@ -10,7 +10,8 @@ vslicer vdds 0 {vdd}
 vck ck0 0 pulse(0 {vdd} 0.5n 40p 40p 460p 1n)
 xck clk ck0 vdd 0 sg13g2_inv_1
 
-* capture flip-flop on the opposite edge, as in the byte
+* capture flip-flop as the load on q, on the opposite edge; the byte now clocks it on the
+* slicer's own phase, and this deck has not been run that way
 xcapclk1 capclkb ck0 vdd 0 sg13g2_inv_1
 xcapclk2 capclk capclkb vdd 0 sg13g2_inv_1
 xcapture bit bitb capclk q vdd vdd 0 sg13g2_dfrbp_1

@@ -20,8 +20,8 @@ vvref vref_level 0 0.6
 rvref vref_level vref 1k
 xslicer_even byte_dq vref dqs_d q_even q_even_b vdd_bench 0 slicer
 xslicer_odd byte_dq vref dqs_d_b q_odd q_odd_b vdd_bench 0 slicer
-xcapture_even bit_even bit_even_b dqs_d_b q_even high vdd_bench 0 sg13g2_dfrbp_1
-xcapture_odd bit_odd bit_odd_b dqs_d q_odd high vdd_bench 0 sg13g2_dfrbp_1
+xcapture_even bit_even bit_even_b dqs_d q_even high vdd_bench 0 sg13g2_dfrbp_1
+xcapture_odd bit_odd bit_odd_b dqs_d_b q_odd high vdd_bench 0 sg13g2_dfrbp_1
 
 * strobe route across the byte, 400 um estimated as 70 ohm and 80 fF a phase
 rw_dqs1 dqs_d dqs_d_r1 17.5
@@ -45,8 +45,8 @@ cw_dqs_b4 dqs_d_b_far 0 20f
 * m does not multiply the kit's MIM inside a subcircuit, so the slicer's copies does.
 xbyte_slicer_even byte_dq vref dqs_d_far byte_q_even byte_q_even_b vdd_bench 0 slicer m=7 copies=7
 xbyte_slicer_odd byte_dq vref dqs_d_b_far byte_q_odd byte_q_odd_b vdd_bench 0 slicer m=7 copies=7
-xbyte_capture_even byte_bit_even byte_bit_even_b dqs_d_b_far byte_q_even high vdd_bench 0 sg13g2_dfrbp_1 m=7
-xbyte_capture_odd byte_bit_odd byte_bit_odd_b dqs_d_far byte_q_odd high vdd_bench 0 sg13g2_dfrbp_1 m=7
+xbyte_capture_even byte_bit_even byte_bit_even_b dqs_d_far byte_q_even high vdd_bench 0 sg13g2_dfrbp_1 m=7
+xbyte_capture_odd byte_bit_odd byte_bit_odd_b dqs_d_b_far byte_q_odd high vdd_bench 0 sg13g2_dfrbp_1 m=7
 
 * transmit clock buffer, loaded by the strobe pair's half-rate muxes
 xclk ck ckb ckbuf ckbuf_b vdd 0 clk_buf
