@@ -952,7 +952,11 @@ prints after every run:
   offset (3.0 mV at tt) exceeds the least overdrive that the model takes there (2.3 mV).
 - ``sigla:spec:slicer_stress``: the slicer bench puts 1.556 V across a device at ``ss_cold``, and
   1.514 V and 1.519 V at tt and ``ff_cold`` (schematic), over 1.5 V, because its boosted tail's
-  kick grows with VDD.
+  kick grows with VDD. A slicer without boost met the row at the five corners but had an offset
+  of -21.85 to 44.17 mV over the 30 samples at tt and found no lane operating point at
+  ``ss_cold``, so it was not taken (design notes, third attempt).
+- ``model_params_capture``: the logic bench's parameters were written before the capture moved
+  to the slicer's own phase.
 - ``review_slicer_soa_crossed`` and ``crossed_slicer``: at the crossed corners the slicer's
   boosted tail overshoots and the kit's safe-operating check warns (up to 1594 warnings, 1.61 V),
   and at ``ss_bcs_hot`` the slicer bench makes one wrong decision. Two attempts are recorded in

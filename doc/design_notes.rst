@@ -195,6 +195,68 @@ The systematic part comes from the unlike sources of the two inputs. Fed with VR
 and a pad like the data, the nominal slicer reads 0.16 mV at tt (a scratch copy of the deck).
 The bench keeps the byte's sources, because that offset is the byte's too.
 
+Slicer without boost (third attempt, not taken)
+-----------------------------------------------
+
+The third attempt removed the boost altogether, with the MIM and the ``copies`` parameter. It was
+an NMOS StrongARM with a clocked tail and clocked discharge of the mid nodes, a PMOS pair on
+``set_b`` and ``reset_b`` for the low VREF codes (its source node precharged to VDD while the clock
+is low and floating on a MOS capacitor while it is high), and outputs pulled up by 2 um PMOS from
+the latch nodes against small holding inverters instead of the NAND latch. Pairs of 4 um (NMOS at
+L = 0.3 um, PMOS at 0.2 um) kept the clock load at 14.9 fF and the kickback at 3.4 mV at tt, as
+before. On the slicer bench (schematic, ``python3 -m sigla.bench blocks --only slicer``) it met the
+stress row at every corner, 1.385 to 1.449 V, printed no safe-operating warning at the ten crossed
+corners (peak 1.499 V at ``fs_cold_high``), and decided in 218 ps at tt and 309 ps at ``ss_cold``
+with 50 mV at code 31. Under ``signoff sim blocks`` at ``ss_cold`` and ``ff_cold`` every row was
+met (capture slack 402.7 and 686.1 ps, stress 1.421 and 1.449 V).
+
+It was not taken, for three reasons found the same day. Its offset over the 30 mismatch samples
+at tt spans -21.85 to 44.17 mV (sigma 16.1 mV, 14 samples past +-15 mV, ``signoff sim
+slicer_offset --samples 30``), against -8.18 to 13.78 mV for the boosted slicer. The pairs alone
+account for about 5 mV, so most of it is likely the 1 um by 0.13 um latch NMOS, whose mismatch is
+no longer divided by a large boosted pair gain (not yet checked by a run of the latch alone). At
+``ss_hot`` and ``ss_cold`` the latch nodes hang near 0.6 V, where Vtn + |Vtp| is about VDD, for up
+to 300 ps, so a 10 mV decision at code 0 (and at code 63 at ``ss_cold``) is not resolved before
+precharge, and the offset bench finds no trip point there at all. And the lane at ``ss_cold``
+found no operating point with it (source stepping failed, then "timestep too small" at the DQ
+driver pad's diode), also with ``.nodeset`` on every slicer output and latch node and with
+``.option rshunt=1e12``. The next attempt needs a larger latch for offset, more regeneration gain
+at the slow corners and an operating-point seed that the lane accepts. Its netlist, as run::
+
+   .subckt slicer inp inn clk q qb vdd vss
+   Xtail tail clk vss vss sg13_lv_nmos w=2.6u l=0.13u ng=2
+   Xin_np mid_p inp tail vss sg13_lv_nmos w=4u l=0.3u ng=2
+   Xin_nn mid_n inn tail vss sg13_lv_nmos w=4u l=0.3u ng=2
+   Xdis_p mid_p clk vss vss sg13_lv_nmos w=1u l=0.13u
+   Xdis_n mid_n clk vss vss sg13_lv_nmos w=1u l=0.13u
+   Xpre_pt ptail clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+   Xcap_pt vss ptail vss vss sg13_lv_nmos w=2u l=1u
+   Xin_pp set_b inp ptail vdd sg13_lv_pmos w=4u l=0.2u ng=2
+   Xin_pn reset_b inn ptail vdd sg13_lv_pmos w=4u l=0.2u ng=2
+   Xlatch_np set_b reset_b mid_p vss sg13_lv_nmos w=1u l=0.13u
+   Xlatch_nn reset_b set_b mid_n vss sg13_lv_nmos w=1u l=0.13u
+   Xlatch_pp set_b reset_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+   Xlatch_pn reset_b set_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+   Xpre_sp set_b clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+   Xpre_rp reset_b clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+   Xpre_mp mid_p clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+   Xpre_mn mid_n clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+   Xset q set_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+   Xreset qb reset_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+   Xhold_qp q qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+   Xhold_qn q qb vss vss sg13_lv_nmos w=0.3u l=0.13u
+   Xhold_qbp qb q vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+   Xhold_qbn qb q vss vss sg13_lv_nmos w=0.3u l=0.13u
+   cw_tail tail vss 1f
+   cw_ptail ptail vss 1f
+   cw_mid_p mid_p vss 1f
+   cw_mid_n mid_n vss 1f
+   cw_set_b set_b vss 1f
+   cw_reset_b reset_b vss 1f
+   cw_q q vss 2f
+   cw_qb qb vss 2f
+   .ends slicer
+
 Strobe receiver
 ---------------
 

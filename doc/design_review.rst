@@ -359,7 +359,9 @@ stays open until that lands.
      - high
      - The boosted tail drives ``set_b`` to -0.42 V at ``ss_cold`` (1.556 V across a device) and
        overstresses devices at the crossed corners.
-     - Pending: a kick that does not grow with VDD, or another front end.
+     - Pending: a kick that does not grow with VDD, or another front end. A slicer without
+       boost met the stress row at the five corners but lost offset and the lane's operating
+       point at ``ss_cold``, so it was not taken (design notes, third attempt).
      - Pending: row ``slicer_stress``; the crossed corners (``review_slicer_soa_crossed``,
        ``crossed_slicer``).
    * - RS-3
