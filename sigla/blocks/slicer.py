@@ -134,13 +134,8 @@ def soa_warnings_in(path, instances):
     return soa_warnings(path.read_text(), instances)
 
 
-def least_overdrive_mv(passes, high_mv=SEARCH_HIGH_MV, steps=SEARCH_STEPS):
-    """Bisect for the smallest passing overdrive, assuming every larger one passes.
-
-    Returns None when the top of the range fails, so no figure rests on the range end."""
-    if not passes(high_mv):
-        return None
-    low, high = 0.0, high_mv
+def narrow(passes, low, high, steps):
+    """Bisect between a failing low and a passing high; returns the passing end."""
     for _ in range(steps):
         middle = (low + high) / 2
         if passes(middle):
@@ -148,6 +143,15 @@ def least_overdrive_mv(passes, high_mv=SEARCH_HIGH_MV, steps=SEARCH_STEPS):
         else:
             low = middle
     return high
+
+
+def least_overdrive_mv(passes, high_mv=SEARCH_HIGH_MV, steps=SEARCH_STEPS):
+    """Bisect for the smallest passing overdrive, assuming every larger one passes.
+
+    Returns None when the top of the range fails, so no figure rests on the range end."""
+    if not passes(high_mv):
+        return None
+    return narrow(passes, 0.0, high_mv, steps)
 
 
 def code_vref(code, vdd):
@@ -189,13 +193,7 @@ def earliest_passing(passes, low, high, steps=TIMING_STEPS):
         return None
     if passes(low):
         return low
-    for _ in range(steps):
-        middle = (low + high) / 2
-        if passes(middle):
-            high = middle
-        else:
-            low = middle
-    return high
+    return narrow(passes, low, high, steps)
 
 
 def flop_window(sim, kind, rise):
