@@ -109,14 +109,11 @@ The lane's latency from the word clock to the capture of a word's first bit incl
      - 155
      -
 
-The ``ss_cold`` column is from ``signoff sim signoff/sigla.toml blocks --corner ss_cold`` on
-commit cdab7dc, and the other columns from the slicer block alone (``python3 -m sigla.bench
-blocks --only slicer --corner C``) on commit 9fbba8b, all on the schematic. The slack is measured
+The table is from the ``blocks`` bench of the run under Results (schematic). The slack is measured
 to the flip-flop's own clock inverter, 24 to 30 ps ahead of the slicer's clock, so it is about
-30 ps short of what the lane's shared net gives. With this capture the lane at tt (``signoff sim
-signoff/sigla.toml lane --corner tt``, commit cdab7dc, ``strobe_rx`` extracted) compared 151 bits
-with no error and none framed off, at a latency of 10.56 UI, one UI more than in the results
-below, which predate the change.
+30 ps short of what the lane's shared net gives. The capture adds one UI to the lane's latency
+(9.54 to 10.65 UI over the five corners in the results, against 8.5 to 9.6 UI with the capture on
+the opposite phase).
 
 Ports
 -----
@@ -306,7 +303,7 @@ during training is taken when training ends.
 Results
 -------
 
-Every table and plot below comes from one ``.ci/run`` on a clean clone of commit 8a5a7ac on
+Every table and plot below comes from one ``.ci/run`` on a clean clone of commit 89ac84d on
 2026-12-22, unless a paragraph names another run. The source column says what made each figure.
 "Transistors (strobe_rx extracted)" is the one-DQ transistor lane, in which ``strobe_rx`` is its
 extracted netlist (capacitance only) and every other block its schematic. "Model" is the
@@ -354,18 +351,18 @@ sigla.results build/signoff/sigla --rst`` from that run's folder.
      - transistors (strobe_rx extracted)
      -
      - 31 / 46 / 1
-     - 31 / 40 / 1
+     - 31 / 41 / 1
      - 31 / 20 / 0
      - 31 / 22 / 1
      - 31 / 44 / 0
    * - latency, word clock to capture (UI)
      - transistors (strobe_rx extracted)
      -
-     - 9.55
-     - 9.58
-     - 8.58
-     - 9.64
-     - 8.53
+     - 10.56
+     - 10.57
+     - 9.57
+     - 10.65
+     - 9.54
    * - eye height at the slicer input (mV)
      - transistors (strobe_rx extracted)
      - at least 450 (slow)
@@ -397,7 +394,7 @@ sigla.results build/signoff/sigla --rst`` from that run's folder.
      - 2166
      - 2264
      - 2506
-     - 2467
+     - 2468
    * - largest terminal voltage of the lane's slicers (V)
      - transistors (strobe_rx extracted)
      - at most 1.6
@@ -405,7 +402,7 @@ sigla.results build/signoff/sigla --rst`` from that run's folder.
      - 1.438
      - 1.514
      - 1.545
-     - 1.477
+     - 1.478
    * - model eye height against the lane (% error)
      - transistors (strobe_rx extracted)
      - at most 20
@@ -425,19 +422,19 @@ sigla.results build/signoff/sigla --rst`` from that run's folder.
    * - sampling margin, slicer clock to the nearest data crossing, lane / model (ps)
      - transistors (strobe_rx extracted)
      -
-     - 203 / 201
-     - 181 / 199
-     - 188 / 208
-     - 210 / 218
-     - 205 / 200
+     - 203 / 197
+     - 198 / 201
+     - 188 / 195
+     - 209 / 212
+     - 205 / 202
    * - model sampling margin against the lane (% error)
      - transistors (strobe_rx extracted)
      - at most 20
+     - 2.9
+     - 1.5
+     - 3.8
+     - 1.2
      - 1.3
-     - 10.0
-     - 10.3
-     - 3.5
-     - 2.2
    * - strobe_buf edge at the far slicer clock, 20-80% (ps)
      - schematic
      -
@@ -457,19 +454,19 @@ sigla.results build/signoff/sigla --rst`` from that run's folder.
    * - CPU of the lane bench / its transient (minutes)
      - the run itself
      -
-     - 40.4 / 12.7
-     - 41.6 / 13.8
-     - 54.0 / 23.4
-     - 43.0 / 16.3
-     - 39.2 / 13.4
+     - 36.5 / 12.3
+     - 36.4 / 12.4
+     - 53.0 / 25.9
+     - 38.6 / 15.3
+     - 35.6 / 12.6
    * - CPU of the lane's transient a simulated bit (s)
      - the run itself
      -
-     - 4.31
-     - 4.70
-     - 7.99
-     - 5.57
-     - 4.58
+     - 4.18
+     - 4.21
+     - 8.82
+     - 5.21
+     - 4.28
    * - divider reset: release points split, synchronised / direct (of 17)
      - schematic
      - 0 /
@@ -513,16 +510,16 @@ sigla.results build/signoff/sigla --rst`` from that run's folder.
    * - model: sampling margin after training (ps)
      - model
      - at least 75
-     - 199
-     - 208
-     - 216
      - 192
+     - 216
+     - 206
+     - 189
      - 192
    * - model: VREF code / delay code / slip
      - model
      -
      - 31 / 46 / 1
-     - 31 / 40 / 1
+     - 31 / 41 / 1
      - 31 / 20 / 0
      - 31 / 22 / 1
      - 31 / 44 / 0
@@ -593,11 +590,11 @@ sigla.results build/signoff/sigla --rst`` from that run's folder.
    * - strobe_rx delay (ps)
      - extracted
      -
-     - 302
-     - 411
-     - 345
-     - 236
-     - 306
+     - 299
+     - 397
+     - 333
+     - 242
+     - 308
    * - VREF spread at the decisions, 16 slicers (mV)
      - schematic
      -
@@ -609,11 +606,11 @@ sigla.results build/signoff/sigla --rst`` from that run's folder.
    * - CPU of the blocks bench (minutes)
      - the run itself
      -
-     - 12.9
-     - 13.0
-     - 13.7
-     - 11.2
-     - 11.4
+     - 12.1
+     - 12.6
+     - 12.8
+     - 10.4
+     - 10.1
    * - interposer line impedance at 1 GHz (ohm)
      - schematic
      -
@@ -742,28 +739,28 @@ sigla.results build/signoff/sigla --rst`` from that run's folder.
      -
      -
      -
+   * - slicer offset at VREF code 31 over mismatch, lowest to highest (mV)
+     - schematic
+     - within +-15
+     - -8.18 to 13.78 (sigma 6.13, 30 samples)
+     -
+     -
+     -
+     -
 
-In the same run the logic bench ran 18 cases with 0 failures and no finding of Verilator's
-``-Wall`` lint, and the Icarus reset test found 0 unknown outputs. ``signoff run
-signoff/strobe_rx.toml`` gave SIGNOFF PASS (DRC, LVS, extraction and the top code at the five
-corners). ``signoff run signoff/sigla.toml`` met 42 of its 45 rows and ended SIGNOFF OPEN: the
-three that failed are the slicer's rows, each in ``signoff/pending``. Two of its three faults
-were not caught, because each stopped its bench instead of failing its row (the design notes,
-CI time), and the run ended SIGNOFF FAIL. Both were mended after the run: lint findings now count
-as failures of the logic row, and ``strobe_rx``'s delay bench is fed from a 50 ohm source through
-the pads and interposer rather than through ``tx_driver``. That moves the receiver's delay from
-302, 411, 345, 236 and 306 ps (table below) to 299, 397, 333, 242 and 308 ps at tt, ``ss_hot``,
-``ss_cold``, ``ff_cold`` and ``ff_hot`` (the ``strobe_rx`` block alone on the same extracted
-netlists, ``python3 -m sigla.bench blocks --only strobe_rx`` on 2026-12-22). No full run of the
-mended commit was made before this datasheet was written.
+In the same run the logic bench ran its cases with no failure and no finding of Verilator's
+``-Wall`` lint. ``signoff run signoff/strobe_rx.toml`` gave SIGNOFF PASS (DRC, LVS, LEF,
+extraction, the top code at the five corners and its layout fault caught). ``signoff run
+signoff/sigla.toml`` met 44 of its 45 rows and caught its three faults, and ended SIGNOFF OPEN: the
+row that failed is ``slicer_stress`` (1.556 V at ``ss_cold``), which is in ``signoff/pending``.
 
-The slicer's offset row was built after that run. Its bench ramps the data input across VREF at
+The slicer's offset bench ramps the data input across VREF at
 code 31 both ways over many 1 GHz decisions, with VREF behind the DAC's output resistance and
 hold capacitor and ``q`` loaded by the capture flip-flop, and reads the trip points at the slicer's
-pins. Over 30 fixed-seed mismatch samples of the slicer's schematic (``signoff sim
-signoff/sigla.toml slicer_offset --samples 30`` on 2026-12-22) the offset spans -8.18 to 13.78 mV
-at tt (sigma 6.13 mV) against +-15 mV, which is where signoff judges the row. With the same
-samples at the other corners (``--corner ss_hot,ss_cold,ff_cold,ff_hot``) it spans -9.61 to
+pins. Over 30 fixed-seed mismatch samples of the slicer's schematic the offset spans -8.18 to
+13.78 mV at tt in this run (sigma 6.13 mV) against +-15 mV, which is where signoff judges the row.
+With the same samples at the other corners, outside the run (``signoff sim signoff/sigla.toml
+slicer_offset --samples 30 --corner ss_hot,ss_cold,ff_cold,ff_hot`` on 2026-12-22), (``--corner ss_hot,ss_cold,ff_cold,ff_hot``) it spans -9.61 to
 12.61 mV at ``ss_hot``, -8.46 to 12.27 mV at ``ss_cold``, -7.08 to 15.17 mV at ``ff_cold`` and
 -8.01 to 14.93 mV at ``ff_hot``. Sample 23, the highest at tt as well, is 0.17 mV over the limit
 at ``ff_cold``. With nominal devices (``--samples 0``) the offset is 3.01 mV at tt and 1.86 to
@@ -780,8 +777,8 @@ two wake times.
 The sampling margin is the time from each slicer's clock edge at its pin to the nearest crossing
 of VREF by the data at its input, the smallest over the compared decisions and the worse of the
 two phases. The model takes it on the lane's own bits through its own strobe path, so the
-comparison covers ``strobe_rx``'s delay, the delay line and the buffer. The two agree within 1.3 to
-10.3% over the five corners. ``strobe_rx``'s delay here is measured through the strobe drivers,
+comparison covers ``strobe_rx``'s delay, the delay line and the buffer. The two agree within 1.2 to
+3.8% over the five corners. ``strobe_rx``'s delay here is measured through the strobe drivers,
 pads and interposer, because the edge that the line delivers makes it about 60 ps longer than
 60 ps edges straight into the receiver (302 against 243 ps at tt).
 
@@ -929,22 +926,25 @@ Continuous integration
 
 ``.ci/run`` builds the layout of ``strobe_rx``, runs the tests of the measurement code, then
 ``signoff run`` whole on ``signoff/strobe_rx.toml`` and ``signoff/sigla.toml``, and prints the
-open items and its own wall time and core count. CI allows two hours. This run took 3804 s on 8
-cores, of which the specification's rows took 2824 s and the faults 835 s. Each bench's CPU
-time is in the results table: ``blocks`` 11.2 to 13.7 CPU-minutes a corner, the lane bench 39.2 to
-54.0 CPU-minutes a corner, of which its transient takes 12.7 to 23.4 (4.3 to 8.0 CPU-seconds a
+open items and its own wall time and core count. CI allows two hours. This run took 3940 s on 8
+cores, of which the specification's rows took 2887 s and the faults 927 s. Two lane benches of a
+separate check ran beside it for its first 30 minutes, so it is slower than CI alone would be. Each bench's CPU
+time is in the results table: ``blocks`` 10.1 to 12.8 CPU-minutes a corner, the lane bench 35.6 to
+53.0 CPU-minutes a corner, of which its transient takes 12.3 to 25.9 (4.2 to 8.8 CPU-seconds a
 simulated bit). The flow took 11.4 minutes on 4 threads. The rows come to about 330 CPU-minutes (280 of them the
 lane and ``blocks`` benches, the rest estimated for the flow, the logic and the mismatch decks),
 and the faults to about 100 more, so a 2-core machine would take three to four hours, over CI's
-two. The landing run of e5c12c5, after the two crashed faults were mended, passed in
-3585 s on 8 cores with every fault caught. The design notes keep the history of CI's time.
+two. The landing runs of e5c12c5 and 47d73c6 passed in 3585 and 3462 s on 8 cores. Since then
+the slicer's offset bench (30 mismatch samples, about 18 CPU-minutes) and the capture flip-flop's
+timing runs (about a CPU-minute a corner) joined the run. The design notes keep the history of
+CI's time.
 
 Misses and open items
 .....................
 
-Every binding row of the specification was met in this run except those of the slicer's redesign,
-which is the next piece of work. Everything still open is a row of ``signoff/pending``, which CI
-prints after every run:
+Every binding row of the specification was met in this run except ``slicer_stress``, which
+stands with its best figure after three recorded attempts. Everything still open is a row of
+``signoff/pending``, which CI prints after every run:
 
 - ``slicer_offset_corners``: one of the 30 mismatch samples of the slicer's offset is 15.17 mV
   at ``ff_cold``, over the +-15 mV that the row holds at tt.
@@ -956,7 +956,7 @@ prints after every run:
   of -21.85 to 44.17 mV over the 30 samples at tt and found no lane operating point at
   ``ss_cold``, so it was not taken (design notes, third attempt).
 - ``model_params_capture``: the logic bench's parameters were written before the capture moved
-  to the slicer's own phase.
+  to the slicer's own phase, and hold the older least overdrive at the slow corners.
 - ``review_slicer_soa_crossed`` and ``crossed_slicer``: at the crossed corners the slicer's
   boosted tail overshoots and the kit's safe-operating check warns (up to 1594 warnings, 1.61 V),
   and at ``ss_bcs_hot`` the slicer bench makes one wrong decision. Two attempts are recorded in
@@ -966,12 +966,14 @@ prints after every run:
   zero. The lane's slicers are held to 1.6 V from their accepted points.
 - ``flow_drc_lvs``: the routed logic's GDS has had no DRC or LVS, because the stock flow's own
   LVS target fails as installed.
-- ``crossed_strobe_rx_extracted``: the crossed corners have been run on the schematic of
-  ``strobe_rx`` only.
+- ``strobe_rx_lef_foreign``: the receiver's LEF abstract gives a FOREIGN offset of 0 0 with a
+  non-zero ORIGIN, which signoff's check accepts but no flow has placed yet.
 - ``strobe_hysteresis_code0_corners``: the lowest hysteresis code reads 7.2 mV at ``ff_hot``
-  (extracted) and 3.6 to 10.1 mV over 30 mismatch samples there, against 10 mV at tt.
+  (extracted) and 3.6 to 10.1 mV over 30 mismatch samples there, and 6.8 mV at the crossed
+  corner ``ss_bcs_hot``, against 10 mV at tt.
 - ``strobe_rx_first_edge_line``: fed through the interposer, ``strobe_rx`` misses the first
-  strobe edge after parking at ``ss_hot``. The four-cycle preamble absorbs it.
+  strobe edge after parking at ``ss_hot`` and at the crossed corners ``sf_hot_low`` and
+  ``ss_bcs_hot``. The four-cycle preamble absorbs it.
 - ``strobe_rx_startup_leak``: the receiver's start-up leak conducts whenever it is enabled and
   adds 18 uA to its reference.
 - ``read_path``: the read path of the specification's later work is not built.

@@ -979,3 +979,8 @@ The landing CI run of e5c12c5 on a clean clone passed in 3585 s on 8 cores, so t
 (``predriver_pullup_narrow``) was caught there with the mend for an untrained link, and CI came
 under 60 minutes with about 15 s to spare. The slicer's redesign and the read path will add to it,
 so the lane on KLU from an operating point of the default solver stays the next step for CI time.
+
+The clean-clone run of 89ac84d, the first with the slicer's offset bench over 30 samples and the
+capture flip-flop's timing runs in ``blocks``, took 3940 s on 8 cores (rows 2887 s, faults 927 s),
+with two lane benches of a separate check beside it for its first 30 minutes. It met 44 of 45
+rows and caught every fault.

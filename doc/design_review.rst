@@ -460,7 +460,8 @@ stays open until that lands.
        on the lane and left out, because its operating point failed at ``ss_cold``.
      - The datasheet's CPU-minutes of each bench. The clean-clone run of 8a5a7ac took 3804 s on 8
        cores; the landing runs of e5c12c5 and 47d73c6 took 3585 s and 3462 s on 8 cores, under
-       60 minutes, every fault caught.
+       60 minutes, every fault caught. The run of 89ac84d, with the slicer's offset bench added,
+       took 3940 s with a separate check beside it (``ci_wall_time`` in ``signoff/pending``).
    * - RS-15
      - medium
      - Nothing measured the slicer's offset, so row ``slicer_offset`` had no bench, and the model's

@@ -49,7 +49,7 @@ schematics. The logic goes through the kit's stock OpenROAD flow in every CI run
 
 ## Results
 
-The figures that the specification limits, from one `.ci/run` on a clean clone of commit 8a5a7ac
+The figures that the specification limits, from one `.ci/run` on a clean clone of commit 89ac84d
 on 2026-12-22. The source column says what made each figure: the transistor lane runs the
 extracted netlist of `strobe_rx` (capacitance only) with every other block as its schematic, and
 the rows marked "model" come from the real-number model with the real logic, on parameters from
@@ -68,15 +68,15 @@ time of each bench.
 | eye height at the slicer input (mV) | transistors (strobe_rx extracted) | at least 450 (slow) | 1191 | 1099 | 1123 | 1258 | 1253 |
 | eye width at the slicer input (UI) | transistors (strobe_rx extracted) | at least 0.6 (slow) | 0.922 | 0.878 | 0.874 | 0.972 | 0.950 |
 | energy (pJ/bit) | transistors (strobe_rx extracted) | at most 8 (tt) | 1.97 | 1.72 | 1.71 | 2.21 | 2.30 |
-| largest terminal voltage of the lane's slicers (V) | transistors (strobe_rx extracted) | at most 1.6 | 1.500 | 1.438 | 1.514 | 1.545 | 1.477 |
+| largest terminal voltage of the lane's slicers (V) | transistors (strobe_rx extracted) | at most 1.6 | 1.500 | 1.438 | 1.514 | 1.545 | 1.478 |
 | model eye height against the lane (% error) | transistors (strobe_rx extracted) | at most 20 | 0.1 | 0.8 | 0.4 | 0.0 | 0.0 |
 | model eye width against the lane (% error) | transistors (strobe_rx extracted) | at most 20 | 1.5 | 1.1 | 1.8 | 0.6 | 2.3 |
-| model sampling margin against the lane (% error) | transistors (strobe_rx extracted) | at most 20 | 1.3 | 10.0 | 10.3 | 3.5 | 2.2 |
+| model sampling margin against the lane (% error) | transistors (strobe_rx extracted) | at most 20 | 2.9 | 1.5 | 3.8 | 1.2 | 1.3 |
 | divider reset: release points split, synchronised / direct (of 17) | schematic | 0 /  | 0 / 3 | 0 / 1 | 0 / 2 | 0 / 3 | 0 / 1 |
 | model: PRBS7 bits compared after training | model | at least 100000 | 131072 | 131072 | 131072 | 131072 | 131072 |
 | model: PRBS7 errors after training | model | 0 | 0 | 0 | 0 | 0 | 0 |
 | model: training loops ended by a time-out | model | 0 | 0 | 0 | 0 | 0 | 0 |
-| model: sampling margin after training (ps) | model | at least 75 | 199 | 208 | 216 | 192 | 192 |
+| model: sampling margin after training (ps) | model | at least 75 | 192 | 216 | 206 | 189 | 192 |
 | model: eye with the aggressor swing doubled (mV / UI) | model | 450 / 0.6 (stretch) | 1150 / 0.938 | 1033 / 0.912 | 1075 / 0.916 | 1252 / 0.966 | 1237 / 0.954 |
 | model: idle exit to the first error-free word, worst of eight request phases (word clocks) | model | at most 64 | 14 | 14 | 14 | 14 | 14 |
 | model: idle exit's wait less the slower wake time (ns) | model | at least 10 | 46.7 | 35.2 | 34.5 | 49.4 | 48.2 |
@@ -96,13 +96,13 @@ time of each bench.
 | strobe_rx top-code hysteresis over mismatch (mV) | extracted | 20 to 40 | 24.75 to 35.94 (sigma 2.70, 30 samples) |  |  |  |  |
 | strobe_rx lowest-code hysteresis over mismatch (mV) | extracted | 5 to 15 | 6.04 to 13.27 (sigma 2.10, 30 samples) |  |  |  |  |
 | VREF worst DNL over mismatch (LSB) | schematic | under 0.5 | 0.0102 to 0.0186 (sigma 0.0027, 10 samples) |  |  |  |  |
+| slicer offset at VREF code 31 over mismatch, lowest to highest (mV) | schematic | within +-15 | -8.18 to 13.78 (sigma 6.13, 30 samples) |  |  |  |  |
 
-The same run met 42 of the 45 rows of `signoff/sigla.toml` and ended SIGNOFF OPEN. The three rows
-that failed are the slicer's (`slicer_capture_slack` and `slicer_offset`, not built, and
-`slicer_stress`, 1.556 V at `ss_cold` against 1.5 V), all in `signoff/pending`, which CI prints
-after every run with the other open items. `signoff/strobe_rx.toml` ended SIGNOFF PASS. Two of the three faults of `signoff/sigla.toml` stopped
-their benches rather than failing their rows, so that run ended SIGNOFF FAIL. Both were mended
-after it, as the datasheet says, and `.ci/run` took 3804 s on 8 cores.
+The same run met 44 of the 45 rows of `signoff/sigla.toml`, caught its three faults and ended
+SIGNOFF OPEN. The row that failed is the slicer's `slicer_stress` (1.556 V at `ss_cold` against
+1.5 V), in `signoff/pending` with its three recorded attempts; CI prints that list after every run
+with the other open items. `signoff/strobe_rx.toml` ended SIGNOFF PASS, and `.ci/run` took 3940 s
+on 8 cores, with a separate check running beside it for its first 30 minutes.
 
 ## Running it
 
