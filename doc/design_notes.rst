@@ -215,7 +215,7 @@ at tt spans -21.85 to 44.17 mV (sigma 16.1 mV, 14 samples past +-15 mV, ``signof
 slicer_offset --samples 30``), against -8.18 to 13.78 mV for the boosted slicer. The pairs alone
 account for about 5 mV, so most of it is likely the 1 um by 0.13 um latch NMOS, whose mismatch is
 no longer divided by a large boosted pair gain (not yet checked by a run of the latch alone). At
-``ss_hot`` and ``ss_cold`` the latch nodes hang near 0.6 V, where Vtn + |Vtp| is about VDD, for up
+``ss_hot`` and ``ss_cold`` the latch nodes hang near 0.6 V, where Vtn plus the magnitude of Vtp is about VDD, for up
 to 300 ps, so a 10 mV decision at code 0 (and at code 63 at ``ss_cold``) is not resolved before
 precharge, and the offset bench finds no trip point there at all. And the lane at ``ss_cold``
 found no operating point with it (source stepping failed, then "timestep too small" at the DQ
