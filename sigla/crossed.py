@@ -121,12 +121,13 @@ def netlist(block, extracted):
 
     A drawn cell comes from its extraction, as under signoff, and a drawn cell without one stops the run.
     """
-    missing = sorted((set(block_cells(block)) & drawn_cells()) - set(extracted))
+    cells = block_cells(block)
+    missing = sorted((set(cells) & drawn_cells()) - set(extracted))
     if missing:
         raise ValueError(f"{block}: no extraction of the drawn {' '.join(missing)}")
-    if gone := sorted(str(path) for cell, path in extracted.items() if cell in block_cells(block) and not path.is_file()):
+    if gone := sorted(str(path) for cell, path in extracted.items() if cell in cells and not path.is_file()):
         raise ValueError(f"{block}: no file {' '.join(gone)}")
-    leaves = [extracted.get(cell, spice.ROOT / "spice" / f"{cell}.sp") for cell in block_cells(block)]
+    leaves = [extracted.get(cell, spice.ROOT / "spice" / f"{cell}.sp") for cell in cells]
     return "".join(f".include {leaf}\n" for leaf in leaves if leaf.exists())
 
 

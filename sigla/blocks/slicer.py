@@ -25,7 +25,7 @@ BOTTOM_UNITS = 45
 # Capture flip-flop timing deck. Its data source switches relative to CLOCK_SOURCE, the source time
 # of the clock edge under test. Setup and hold are the closest data edges that still leave the
 # flip-flop's clock-to-q within PUSHOUT of its value with the data far away, found by bisection to
-# TIMING_RANGE / 2**TIMING_STEPS.
+# their search range over 2**TIMING_STEPS.
 SETUP_DECK = "benches/capture_setup.sp"
 CLOCK_SOURCE = 2.0e-9
 SETUP_LEADS = (-50e-12, 450e-12)
