@@ -204,16 +204,10 @@ def read_params(path):
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip() or line.startswith("#"):
             continue
-        parts = line.split()
         try:
-            if len(parts) != 2:
-                raise ValueError
-            value = float(parts[1])
-            if not math.isfinite(value):
-                raise ValueError
+            key, value = spice.name_value(line)
         except ValueError:
             raise ModelError(f"{path}:{number}: garbled line {line!r}") from None
-        key = parts[0]
         if key.endswith("]") and "[" in key:
             name, index = key[:-1].split("[", 1)
             if not index.isdigit():

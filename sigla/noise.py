@@ -220,16 +220,14 @@ wrdata trips.txt {' '.join(f'v({node})' for node in outputs)}
 
 def read_columns(path, columns):
     """The sweep and the vectors of a wrdata file of several vectors over one sweep."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise NoiseError(f"missing sweep {path}")
     try:
-        data = numpy.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise NoiseError(f"{path}: garbled ({error})") from None
-    if data.shape[1] != 2 * columns or data.shape[0] < LEAST_POINTS or not numpy.all(numpy.isfinite(data)):
-        raise NoiseError(f"{path}: {data.shape} values, expected {2 * columns} columns")
-    return data[:, 0], data[:, 1::2].T
+        sweep, waves = spice.read_wrdata(path, range(columns))
+    except (spice.SimulationError, ValueError) as error:
+        raise NoiseError(f"{path}: unreadable sweep ({error})") from None
+    data = numpy.array([waves[column] for column in range(columns)])
+    if sweep.size < LEAST_POINTS or not numpy.all(numpy.isfinite(sweep)) or not numpy.all(numpy.isfinite(data)):
+        raise NoiseError(f"{path}: {sweep.size} points or values not finite")
+    return sweep, data
 
 
 def previous(node):
@@ -360,16 +358,13 @@ def read_summary(path):
             found = re.search(r" at corner ([A-Za-z0-9_]+)", line)
             corner = corner or (found and found.group(1))
             continue
-        parts = line.split()
         try:
-            if len(parts) != 2 or not re.fullmatch(r"[a-z_0-9]+", parts[0]):
-                raise ValueError
-            value = float(parts[1])
-            if not math.isfinite(value):
+            name, value = spice.name_value(line)
+            if not re.fullmatch(r"[a-z_0-9]+", name):
                 raise ValueError
         except ValueError:
             raise NoiseError(f"{path}:{number}: garbled line {line!r}") from None
-        values[parts[0]] = value
+        values[name] = value
     missing = [name for name in ("slicer_noise_mv", "strobe_jitter_ps") if name not in values]
     if corner is None:
         missing.append("the corner in its header")

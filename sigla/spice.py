@@ -1,5 +1,6 @@
 """ngspice runs for the Sigla benches."""
 
+import math
 import os
 import pathlib
 import re
@@ -108,6 +109,17 @@ def spiceinit():
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     lines += [f"osdi {path}" for path in sorted(OSDI.glob("*.osdi"))]
     return "\n".join(lines) + "\n"
+
+
+def name_value(line):
+    """Name and finite value of a `name value` line; anything else raises ValueError."""
+    parts = line.split()
+    if len(parts) != 2:
+        raise ValueError(line)
+    value = float(parts[1])
+    if not math.isfinite(value):
+        raise ValueError(line)
+    return parts[0], value
 
 
 def parse_figures(text):
