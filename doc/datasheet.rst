@@ -958,9 +958,10 @@ stands with its best figure after three recorded attempts. Everything still open
 - ``model_params_capture``: the logic bench's parameters were written before the capture moved
   to the slicer's own phase, and hold the older least overdrive at the slow corners.
 - ``review_slicer_soa_crossed`` and ``crossed_slicer``: at the crossed corners the slicer's
-  boosted tail overshoots and the kit's safe-operating check warns (up to 1594 warnings, 1.61 V),
-  and at ``ss_bcs_hot`` the slicer bench makes one wrong decision. Two attempts are recorded in
-  the design notes.
+  boosted tail overshoots and the kit's safe-operating check warns (up to 644 warnings and
+  1.584 V at ``sf_cold_high``, schematic, ``python3 -m sigla.crossed --only slicer`` on
+  2026-12-22), and at ``ss_bcs_hot`` the slicer bench makes one wrong decision. Three attempts are
+  recorded in the design notes.
 - ``review_lane_soa_count``: the kit's models warn on Newton trial solutions as well as on
   accepted points, so the lane's count of safe-operating warnings is printed but not held to
   zero. The lane's slicers are held to 1.6 V from their accepted points.
@@ -976,6 +977,7 @@ stands with its best figure after three recorded attempts. Everything still open
   ``ss_bcs_hot``. The four-cycle preamble absorbs it.
 - ``strobe_rx_startup_leak``: the receiver's start-up leak conducts whenever it is enabled and
   adds 18 uA to its reference.
+- ``slicer_layout``: the slicer is not drawn, so every run simulates its schematic.
 - ``read_path``: the read path of the specification's later work is not built.
 - ``release_run``: ``signoff run signoff/sigla.toml --release`` has not been run, because the
   items above are open.
