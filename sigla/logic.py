@@ -50,6 +50,9 @@ FIGURE = re.compile(r"^(\w+) = (-?\d+)\s*$")
 PASS_MAP = re.compile(r"^pass map of DQ (\d): ([0-9a-f]{16})\s*$", re.MULTILINE)
 DELAY = re.compile(r"^delay_ps\[(\d+)\]\s+(\S+)\s*$", re.MULTILINE)
 LINT_FINDING = re.compile(r"^%(Warning|Error)(-[A-Z0-9_]+)?: (?!Exiting due to)")
+RESET_COUNT = re.compile(r"^reset_unknown_outputs = (\d+)\s*$", re.MULTILINE)
+RESET_VERDICT = re.compile(r"^(PASS|FAIL): (reset|bring_up): (.*)$", re.MULTILINE)
+ASSERTION_ERROR = re.compile(r"^ERROR: .*$", re.MULTILINE)
 
 
 class LogError(RuntimeError):
@@ -94,10 +97,24 @@ def read_case(path, name):
 
 
 def parse_reset(text):
-    match = re.search(r"^reset_unknown_outputs = (\d+)\s*$", text, re.MULTILINE)
-    if not match or not re.search(r"^(PASS|FAIL): reset: ", text, re.MULTILINE):
+    """Outputs seen unknown by the reset test. A count of 0 stands only on a full bring-up with no
+    assertion error; a log without its count and both verdicts, or whose verdict disagrees with its
+    count, raises."""
+    counts = RESET_COUNT.findall(text)
+    verdicts = RESET_VERDICT.findall(text)
+    if len(counts) != 1 or sorted(name for _, name, _ in verdicts) != ["bring_up", "reset"]:
         raise LogError("reset test: no result")
-    return int(match.group(1))
+    verdict = {name: (result, detail) for result, name, detail in verdicts}
+    count = int(counts[0])
+    if (verdict["reset"][0] == "PASS") != (count == 0):
+        raise LogError(f"reset test: {verdict['reset'][0]} with {count} unknown outputs")
+    if count == 0:
+        errors = ASSERTION_ERROR.findall(text)
+        if errors:
+            raise LogError(f"reset test: {len(errors)} assertion errors, the first: {errors[0].strip()}")
+        if verdict["bring_up"][0] != "PASS":
+            raise LogError(f"reset test: the bring-up fell short: {verdict['bring_up'][1].strip()}")
+    return count
 
 
 def common_map(text):
@@ -292,9 +309,16 @@ def build_bench(folder, standin):
     return folder / "verilator" / "sigla_logic_tb"
 
 
-def reset_test(folder):
+def reset_test(folder, root=ROOT):
+    """The reset test in Icarus on the logic and benches under root; the unknown outputs, or None."""
     image = folder / "reset.vvp"
-    command = ["iverilog", "-g2012", "-o", str(image), str(RESET_BENCH), *map(str, RTL)]
+    benches = [root / "tb" / path.name for path in [RESET_BENCH, *STANDIN]]
+    rtl = sorted((root / "rtl").glob("*.sv"))
+    missing = [str(path) for path in benches if not path.exists()] + ([] if rtl else [str(root / "rtl")])
+    if missing:
+        print("reset test: missing " + ", ".join(missing), file=sys.stderr)
+        return None
+    command = ["iverilog", "-g2012", "-o", str(image), *map(str, [*benches, *rtl])]
     if run(command, folder / "iverilog_build.log") != 0:
         return None
     log = folder / "reset.log"

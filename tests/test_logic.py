@@ -1,10 +1,14 @@
 import pathlib
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 from sigla import logic
 
 CASES = pathlib.Path(__file__).parent / "cases"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
 def test_known_log():
@@ -47,11 +51,76 @@ def test_missing_or_foreign_log_fails(tmp_path):
 def test_reset_log():
     text = (CASES / "logic_reset.log").read_text()
     assert logic.parse_reset(text) == 0
-    assert logic.parse_reset(text.replace("outputs = 0", "outputs = 2")) == 2
+    failed = text.replace("outputs = 0", "outputs = 2").replace("PASS: reset: every output known",
+                                                                  "FAIL: reset: 2 outputs unknown")
+    assert logic.parse_reset(failed) == 2
+
+
+def test_reset_count_of_a_short_bring_up():
+    text = (CASES / "logic_reset.log").read_text()
+    short = text.replace("PASS: bring_up:", "FAIL: bring_up:")
     with pytest.raises(logic.LogError):
-        logic.parse_reset(text.replace("reset_unknown_outputs = 0\n", ""))
+        logic.parse_reset(short)
+    unknown = short.replace("outputs = 0", "outputs = 1").replace("PASS: reset: every output known",
+                                                                   "FAIL: reset: 1 outputs unknown")
+    assert logic.parse_reset(unknown) == 1
+
+
+@pytest.mark.parametrize("old, new", [
+    ("reset_unknown_outputs = 0\n", ""),
+    ("reset_unknown_outputs = 0\n", "reset_unknown_outputs = 0\nreset_unknown_outputs = 0\n"),
+    ("reset_unknown_outputs = 0", "reset_unknown_outputs = none"),
+    ("PASS: reset:", "FAIL: reset:"),
+    ("PASS: reset: every output known", "PASS: reset: every output known\nPASS: reset: again"),
+    ("PASS: bring_up:", "bring_up:"),
+    ("PASS: reset:", "ERROR: rtl/sigla_sequencer.sv:520: unknown sequencer state 4\nPASS: reset:"),
+])
+def test_garbled_or_inconsistent_reset_log_fails(old, new):
+    text = (CASES / "logic_reset.log").read_text()
+    assert old in text
+    with pytest.raises(logic.LogError):
+        logic.parse_reset(text.replace(old, new))
+
+
+def test_reset_log_with_unknowns_and_a_pass_fails():
+    text = (CASES / "logic_reset.log").read_text()
+    with pytest.raises(logic.LogError):
+        logic.parse_reset(text.replace("outputs = 0", "outputs = 2"))
     with pytest.raises(logic.LogError):
         logic.parse_reset("")
+
+
+def copy_logic(folder):
+    for name in ("rtl", "tb"):
+        shutil.copytree(ROOT / name, folder / name)
+    (folder / "out").mkdir()
+    return folder
+
+
+def test_reset_test_counts_an_unreset_register(tmp_path):
+    product = (ROOT / "rtl" / "sigla_tx_lane.sv").read_bytes()
+    clean = copy_logic(tmp_path / "clean")
+    planted = copy_logic(tmp_path / "planted")
+    patch = CASES / "tx_lane_high_half_unreset.patch"
+    subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)], cwd=planted, check=True,
+                   capture_output=True)
+    assert "high_half <= 8'd0;" not in (planted / "rtl" / "sigla_tx_lane.sv").read_text()
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        counts = list(pool.map(lambda root: logic.reset_test(root / "out", root=root), [clean, planted]))
+    assert counts == [0, 1]
+    log = (planted / "out" / "reset.log").read_text()
+    assert "unknown output ser_data: 64 bits" in log
+    assert "FAIL: reset: 1 outputs unknown" in log
+    assert (ROOT / "rtl" / "sigla_tx_lane.sv").read_bytes() == product
+
+
+def test_reset_test_without_its_bench_does_not_run(tmp_path):
+    root = copy_logic(tmp_path)
+    (root / "tb" / "sigla_model_standin.sv").unlink()
+    assert logic.reset_test(root / "out", root=root) is None
+    shutil.rmtree(root / "rtl")
+    assert logic.reset_test(root / "out", root=root) is None
 
 
 def test_cut_shift_moves_the_failing_band_to_the_middle():
