@@ -16,6 +16,10 @@ from sigla import spice
 # seconds between looks at the load while an extra slot waits for an idle core
 LOAD_POLL = 5.0
 
+# Background runs (the lane's flag-only blocks) sit below the blocks bench, which runs at nice 5,
+# and below the lanes' own runs, because they set no figure that the model or a transient waits for.
+BACKGROUND_NICE = 10
+
 
 def idle_cores():
     return (os.cpu_count() or 1) - os.getloadavg()[0]
@@ -86,8 +90,10 @@ class Simulator:
         self.background = background
 
     def __call__(self, deck, tag, params=None, may_fail=()):
+        nice = BACKGROUND_NICE if self.background else 0
         with _slots.held(self.background):
-            return spice.run_deck(deck, self.folder / tag, params=params, may_fail=may_fail, cells=self.cells)
+            return spice.run_deck(deck, self.folder / tag, params=params, may_fail=may_fail, cells=self.cells,
+                                  nice=nice)
 
     def path(self, tag, name):
         return self.folder / tag / name

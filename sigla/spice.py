@@ -148,11 +148,12 @@ def with_corner(text):
     return f"{title}\n.include corner.spice\n{body}"
 
 
-def run_deck(deck, folder, params=None, may_fail=(), timeout=None, cells=None, standins=(), corner=None):
+def run_deck(deck, folder, params=None, may_fail=(), timeout=None, cells=None, standins=(), corner=None, nice=0):
     """Run one deck in its own folder and return the figures it printed.
 
     There is no wall-clock limit unless timeout (s) is given: signoff ends a bench at its own
-    `minutes`, and a limit here below that would fail a slow but healthy run.
+    `minutes`, and a limit here below that would fail a slow but healthy run. nice lowers the
+    run's priority by that step.
 
     deck is a path under the project or the text of a deck. The deck
     includes corner.spice, which this writes beside it."""
@@ -165,8 +166,10 @@ def run_deck(deck, folder, params=None, may_fail=(), timeout=None, cells=None, s
     (folder / ".spiceinit").write_text(spiceinit())
     env = dict(os.environ, HOME=str(folder), SPICE_USERINIT_DIR=str(folder))
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True,
-                              text=True, timeout=timeout)
+        command = ["ngspice", "-b", "deck.sp"]
+        if nice:
+            command = ["nice", "-n", str(nice)] + command
+        done = subprocess.run(command, cwd=folder, env=env, capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"{deck}: ngspice time-out after {timeout} s") from error
     log = done.stdout + done.stderr

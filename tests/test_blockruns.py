@@ -12,7 +12,7 @@ from sigla import blockruns
 def test_simulations_at_once_stay_within_the_slots(monkeypatch, tmp_path):
     running, peak, lock = [0], [0], threading.Lock()
 
-    def run_deck(deck, folder, params=None, may_fail=(), cells=None):
+    def run_deck(deck, folder, params=None, may_fail=(), cells=None, nice=0):
         with lock:
             running[0] += 1
             peak[0] = max(peak[0], running[0])
@@ -33,6 +33,21 @@ def test_simulations_at_once_stay_within_the_slots(monkeypatch, tmp_path):
     finally:
         blockruns.set_slots(1)
     assert peak[0] == 2
+
+
+def test_background_runs_yield_to_the_blocks_bench(monkeypatch, tmp_path):
+    steps = {}
+
+    def run_deck(deck, folder, params=None, may_fail=(), cells=None, nice=0):
+        steps[folder.name] = nice
+        return {}
+
+    monkeypatch.setattr(blockruns.spice, "run_deck", run_deck)
+    blockruns.Simulator(tmp_path)("deck.sp", "row")
+    blockruns.Simulator(tmp_path, background=True)("deck.sp", "flag")
+    assert steps == {"row": 0, "flag": 10}
+    # the blocks bench itself runs at nice 5, so the flag runs must sit lower still
+    assert blockruns.BACKGROUND_NICE > 5
 
 
 def test_no_slots_is_refused():

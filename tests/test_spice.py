@@ -1,4 +1,5 @@
 import pathlib
+import types
 
 import pytest
 
@@ -76,3 +77,17 @@ def test_record_without_a_required_key_fails(key):
     record = {name: value for name, value in RECORD.items() if name != key}
     with pytest.raises(spice.SimulationError, match=key):
         spice.corner_header(record, "probe")
+
+
+def test_a_niced_run_starts_ngspice_under_nice(monkeypatch, tmp_path):
+    commands = []
+
+    def run(command, **options):
+        commands.append(command)
+        return types.SimpleNamespace(returncode=0, stdout="x = 1\n", stderr="")
+
+    monkeypatch.setattr(spice.subprocess, "run", run)
+    deck = "* title\n.end\n"
+    assert spice.run_deck(deck, tmp_path / "plain", corner="tt") == {"x": 1.0}
+    spice.run_deck(deck, tmp_path / "niced", corner="tt", nice=10)
+    assert commands == [["ngspice", "-b", "deck.sp"], ["nice", "-n", "10", "ngspice", "-b", "deck.sp"]]
