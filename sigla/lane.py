@@ -85,17 +85,6 @@ def pwl(times, levels, edge):
     return " ".join(f"{when:.6g} {level:.6g}" for when, level in points)
 
 
-def continued(text, width=100):
-    lines, line = [], ""
-    for word in text.split():
-        if len(line) + len(word) > width:
-            lines.append(line)
-            line = "+"
-        line += " " + word
-    lines.append(line)
-    return "\n".join(lines)
-
-
 def words(bits):
     """Serialiser inputs for each word: inputs[word, input]."""
     frames = bits.reshape(-1, WORD_BITS)
@@ -134,17 +123,17 @@ def stimulus(codes, words_at, boundary, ui, vdd, stream, stop, byte_source):
     for index in range(WORD_BITS):
         levels = [0.0] + [vdd * bit for bit in inputs[:, index]]
         times = numpy.concatenate([[0.0], change])
-        lines.append(continued(f"vword{index} word{index} 0 pwl({pwl(times, levels, 40e-12)})"))
+        lines.append(spice.continued(f"vword{index} word{index} 0 pwl({pwl(times, levels, 40e-12)})"))
     count = int((stop - boundary) / ui) + 2
     edges = boundary + ui * numpy.arange(count)
     for name, seed in AGGRESSOR_SEEDS.items():
         levels = [vdd * bit for bit in measure.prbs(15, count, seed=seed)]
         times = numpy.concatenate([[0.0], edges[1:]])
-        lines.append(continued(f"v{name} {name}_source 0 pwl({pwl(times, levels, AGGRESSOR_EDGE)})"))
+        lines.append(spice.continued(f"v{name} {name}_source 0 pwl({pwl(times, levels, AGGRESSOR_EDGE)})"))
     far, edge = byte_source
     levels = [0.0] + [vdd * bit for bit in stream]
     times = numpy.concatenate([[0.0], far + ui * numpy.arange(stream.size) - edge / 2])
-    lines.append(continued(f"vbyte_dq byte_dq_source 0 pwl({pwl(times, levels, edge)})"))
+    lines.append(spice.continued(f"vbyte_dq byte_dq_source 0 pwl({pwl(times, levels, edge)})"))
     return "\n".join(lines) + "\n", launch, count
 
 
@@ -197,9 +186,7 @@ def run(folder, blocks, rate, edges, trained=None, standins=()):
     (lane_folder / "stimulus.spice").write_text(text)
     stressed = stress_probes()
     vectors = sorted({name for vector, _ in stressed.values() for name in vector.values()} - {"0"})
-    # quit ends the last control block, or batch ngspice runs the deck's .tran a second time
-    (lane_folder / "probes.spice").write_text(
-        ".control\n" + continued("wrdata stress.txt " + " ".join(f"v({name})" for name in vectors)) + "\nquit\n.endc\n")
+    (lane_folder / "probes.spice").write_text(stress.wrdata_control("stress.txt", vectors))
     spice.run_deck("benches/lane.sp", lane_folder, standins=standins)
 
     figures = analyse(lane_folder, bits, slip, launch, ui, vdd)

@@ -122,6 +122,18 @@ def name_value(line):
     return parts[0], value
 
 
+def continued(text, width=100):
+    """A long netlist or control line broken into continuation lines."""
+    lines, line = [], ""
+    for word in text.split():
+        if len(line) + len(word) > width:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    lines.append(line)
+    return "\n".join(lines)
+
+
 def parse_figures(text):
     figures = {}
     for line in text.splitlines():

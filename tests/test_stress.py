@@ -63,3 +63,37 @@ def test_peak_fails_on_a_missing_or_bad_waveform():
     waves["x1.tail"] = numpy.full(11, numpy.nan)
     with pytest.raises(measure.MeasureError):
         stress.peak(time, waves, vector, devices)
+
+
+def test_a_continued_device_line_reads_as_one_device():
+    text = ".subckt cont a b vss\nXn a b\n+ vss vss sg13_lv_nmos\n+ w=1u l=0.13u\nXc a vss cap_cmim w=5u l=5u\n.ends\n"
+    ports, devices = stress.subcircuit(text, "cont")
+    assert ports == ["a", "b", "vss"]
+    assert devices == [("xn", "a", "b", "vss", "vss")]
+
+
+@pytest.mark.parametrize("line", ["Xinv a b vdd vss sg13g2_inv_1", "Mn a b vss vss nmos w=1u l=0.13u",
+                                  "Xhv a b vss vss sg13_hv_nmos w=1u l=0.45u"])
+def test_a_device_that_is_not_read_fails(line):
+    text = f".subckt mixed a b vdd vss\nXn a b vss vss sg13_lv_nmos w=1u l=0.13u\n{line}\n.ends\n"
+    with pytest.raises(measure.MeasureError, match="unread"):
+        stress.subcircuit(text, "mixed")
+
+
+def test_instance_connections_from_a_deck():
+    deck = "title\n* Xs a b c pair\nXs in\n+ out vdd_rx 0 pair copies=7\nXother q 0 pair\n"
+    assert stress.instance(deck, "xs") == (["in", "out", "vdd_rx", "0"], "pair")
+    with pytest.raises(measure.MeasureError):
+        stress.instance(deck, "xmissing")
+    with pytest.raises(measure.MeasureError):
+        stress.instance(deck + "Xs a b c d pair\n", "xs")
+
+
+def test_wrdata_control_writes_every_vector_and_quits():
+    vectors = [f"x1.node{index}" for index in range(12)]
+    text = stress.wrdata_control("stress.txt", vectors)
+    lines = text.splitlines()
+    assert lines[0] == ".control" and lines[-2:] == ["quit", ".endc"]
+    assert all(line.startswith("+") for line in lines[2:-2])
+    words = " ".join(line.lstrip("+") for line in lines[1:-2]).split()
+    assert words == ["wrdata", "stress.txt"] + [f"v({name})" for name in vectors]
