@@ -40,10 +40,6 @@ Xcapture qcap qcapb capclk q vdd vdd 0 sg13g2_dfrbp_1
 .meas tran supply_level find v(vdds) at=3n
 .meas tran inn_max max v(inn) from=2.5n to=4.6n
 .meas tran inn_min min v(inn) from=2.5n to=4.6n
-* largest gate voltages of the boosted devices, tail and latch PMOS
-.meas tran stress_tail max par('v(clk) - v(xslicer.boost)') from=2.5n to=4.6n
-.meas tran stress_set max par('v(vdds) - v(xslicer.set_b)') from=2.5n to=4.6n
-.meas tran stress_reset max par('v(vdds) - v(xslicer.reset_b)') from=2.5n to=4.6n
 * proves that the kit's safe-operating check was on in this run
 .meas tran soa_switch param='SWSOA'
 
@@ -51,4 +47,7 @@ Xcapture qcap qcapb capclk q vdd vdd 0 sg13g2_dfrbp_1
 .control
 tran 2p 5.95n
 .endc
+
+* terminal voltages of every slicer device, written after the run
+.include probes.spice
 .end

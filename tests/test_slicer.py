@@ -1,8 +1,10 @@
 import math
 import pathlib
 
+import numpy
 import pytest
 
+from sigla import spice
 from sigla.blocks import slicer
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -12,8 +14,7 @@ def bench(**override):
     figures = {"tcq_rise": 180e-12, "tcq_fall": 230e-12, "supply_level": 1.2, "supply_charge": -200e-15,
                "clk_charge": 12e-15, "inn_max": 0.603, "inn_min": 0.598,
                "captured_low1": 0.0, "captured_high": 1.2, "captured_low2": 0.0,
-               "window_rise": 760e-12, "window_fall": 700e-12,
-               "stress_tail": 1.41, "stress_set": 1.38, "stress_reset": 1.37}
+               "window_rise": 760e-12, "window_fall": 700e-12}
     figures.update(override)
     return figures
 
@@ -185,14 +186,52 @@ def test_flop_timing_fails_when_the_flop_never_takes_the_data():
         slicer.flop_timing(broken)
 
 
-class FakeSim:
-    """Stands in for the runner; every run writes one of the cases as its log."""
+# Node voltages of a healthy run: the supply and clock high, boost kicked to -0.21 V, so the tail
+# device's 1.41 V gate to source is the largest, and every other node at vss.
+HEALTHY = {"vdds": 1.2, "clk": 1.2, "xslicer.boost": -0.21}
+END = 5.95e-9
 
-    def __init__(self, folder, wrong_vref=None, least_mv=None, log="slicer_soa_clean.log"):
+
+def probed_vectors(path):
+    """Vectors of the wrdata line in a probes file, in order."""
+    words = " ".join(line.strip().lstrip("+") for line in path.read_text().splitlines()).split()
+    start = words.index("wrdata") + 2
+    assert words[start - 1] == slicer.STRESS_FILE
+    vectors = []
+    for word in words[start:]:
+        if not (word.startswith("v(") and word.endswith(")")):
+            break
+        vectors.append(word[2:-1])
+    return vectors
+
+
+def write_stress(path, vectors, late=None, early=None, points=120):
+    """A wrdata file of the vectors at their HEALTHY levels, with late levels from STRESS_FROM on and
+    early ones before it."""
+    time = numpy.linspace(0.0, END, points)
+    after = time >= slicer.STRESS_FROM
+    columns = []
+    for name in vectors:
+        base = HEALTHY.get(name, 0.0)
+        wave = numpy.where(after, (late or {}).get(name, base), (early or {}).get(name, base))
+        columns += [time, wave]
+    numpy.savetxt(path, numpy.column_stack(columns))
+
+
+class FakeSim:
+    """Stands in for the runner; every run writes one of the cases as its log, and the node voltages
+    asked for by the run's probes file, with late levels for the runs named in stress.
+
+    written is "healthy", or "missing", "garbled", "short" or "column" for a broken stress file."""
+
+    def __init__(self, folder, wrong_vref=None, least_mv=None, log="slicer_soa_clean.log", stress=None,
+                 written="healthy"):
         self.folder = pathlib.Path(folder)
         self.wrong_vref = wrong_vref
         self.least_mv = least_mv
         self.log = log
+        self.stress = stress or {}
+        self.written = written
 
     def __call__(self, deck, tag, params=None, may_fail=()):
         if deck == slicer.SETUP_DECK:
@@ -205,7 +244,24 @@ class FakeSim:
             del figures["tcq_fall"]
         self.path(tag, "run.log").parent.mkdir(parents=True, exist_ok=True)
         self.path(tag, "run.log").write_text((CASES / self.log).read_text())
+        self.write_stress(tag)
         return figures
+
+    def write_stress(self, tag):
+        vectors = probed_vectors(self.path(tag, "probes.spice"))
+        path = self.path(tag, slicer.STRESS_FILE)
+        if self.written == "missing":
+            return
+        if self.written == "garbled":
+            path.write_text("0.0 1.2 0.0 garbled\n")
+        elif self.written == "short":
+            write_stress(path, vectors)
+            kept = [line for line in path.read_text().splitlines() if float(line.split()[0]) < 2e-9]
+            path.write_text("\n".join(kept) + "\n")
+        elif self.written == "column":
+            write_stress(path, vectors[:-1])
+        else:
+            write_stress(path, vectors, late=self.stress.get(tag))
 
     def path(self, tag, name):
         return self.folder / tag / name
@@ -261,11 +317,92 @@ def test_measure_sums_soa_warnings_over_runs(tmp_path):
         slicer.measure(FakeSim(tmp_path, least_mv=20.0, log="slicer_soa_garbled.log"))
 
 
-def test_peak_stress_takes_the_largest_either_order():
-    assert slicer.peak_stress_v(bench(stress_tail=1.52, stress_set=1.44)) == pytest.approx(1.52)
-    assert slicer.peak_stress_v(bench(stress_tail=1.44, stress_reset=1.52)) == pytest.approx(1.52)
-    with pytest.raises(ValueError):
-        slicer.peak_stress_v({"stress_tail": 1.5, "stress_set": 1.4})
+# q overshooting VDD to 1.46 V over q_stack at -0.1 V puts 1.56 V on xq_nf's drain to source, and
+# mid_p at -0.3 V puts 1.5 V on the precharge PMOS's; none of them is the tail's or a latch PMOS's gate.
+# The clock sits at 1.1 V under MID_LOW so that the PMOS's gate to drain stays below its drain to source.
+OVERSHOOT = {"q": 1.46, "xslicer.q_stack": -0.1}
+MID_LOW = {"xslicer.mid_p": -0.3, "clk": 1.1}
+
+
+def test_every_device_of_the_slicer_is_probed_on_the_deck_nets():
+    vector, devices = slicer.stress_probes()
+    names = {device[0] for device in devices}
+    assert len(devices) == 22
+    assert {"xtail", "xq_nf", "xpre_mp", "xinput_p", "xboost_reset"} <= names
+    assert "xboost" not in names
+    assert vector["vdd"] == "vdds" and vector["vss"] == "0" and vector["q"] == "q"
+    assert vector["mid_p"] == "xslicer.mid_p"
+    assert "0" not in slicer.probed(vector)
+    deck = (spice.ROOT / slicer.DECK).read_text()
+    assert ".include probes.spice" in deck
+    assert "xslicer.boost" not in deck.lower()
+
+
+@pytest.mark.parametrize("late, value, device, pair", [
+    ({}, 1.41, "xtail", "vgs"),
+    (OVERSHOOT, 1.56, "xq_nf", "vds"),
+    (MID_LOW, 1.5, "xpre_mp", "vds"),
+])
+def test_stress_peak_known_answers(tmp_path, late, value, device, pair):
+    vector, devices = slicer.stress_probes()
+    path = tmp_path / "stress.txt"
+    write_stress(path, slicer.probed(vector), late=late)
+    peak, name, found = slicer.stress_peak(path, vector, devices)
+    assert peak == pytest.approx(value, rel=1e-9)
+    assert (name, found) == (device, pair)
+
+
+def test_stress_before_the_warm_up_is_left_out(tmp_path):
+    vector, devices = slicer.stress_probes()
+    path = tmp_path / "stress.txt"
+    write_stress(path, slicer.probed(vector), early={"xslicer.boost": -0.6})
+    assert slicer.stress_peak(path, vector, devices)[0] == pytest.approx(1.41, rel=1e-9)
+    assert slicer.stress_peak(path, vector, devices, start=0.0)[0] == pytest.approx(1.8, rel=1e-9)
+    # the window runs to the end of the run
+    data = numpy.loadtxt(path)
+    data[-1, 1 + 2 * slicer.probed(vector).index("q")] = 1.46
+    data[-1, 1 + 2 * slicer.probed(vector).index("xslicer.q_stack")] = -0.1
+    numpy.savetxt(path, data)
+    assert slicer.stress_peak(path, vector, devices)[0] == pytest.approx(1.56, rel=1e-9)
+
+
+@pytest.mark.parametrize("first, second, value, tag, device", [
+    (OVERSHOOT, MID_LOW, 1.56, "tcq_full_0.34", "xq_nf"),
+    (MID_LOW, OVERSHOOT, 1.56, "capture_code63", "xq_nf"),
+    ({"xslicer.mid_p": -0.4, "clk": 1.1}, OVERSHOOT, 1.6, "tcq_full_0.34", "xpre_mp"),
+])
+def test_measure_takes_the_worst_run_in_either_order(tmp_path, capsys, first, second, value, tag, device):
+    sim = FakeSim(tmp_path, least_mv=20.0, stress={"tcq_full_0.34": first, "capture_code63": second})
+    results = slicer.measure(sim)
+    assert results["slicer_stress_peak_v"] == pytest.approx(value, rel=1e-9)
+    line = capsys.readouterr().err.strip().splitlines()[-1]
+    assert f"xslicer.{device} vds in run {tag}" in line
+    assert spice.FIGURE.match(line) is None
+
+
+@pytest.mark.parametrize("written, error", [
+    ("missing", spice.SimulationError),
+    ("garbled", slicer.measurement.MeasureError),
+    ("short", slicer.measurement.MeasureError),
+    ("column", spice.SimulationError),
+])
+def test_a_missing_or_garbled_stress_file_fails(tmp_path, written, error):
+    with pytest.raises(error):
+        slicer.measure(FakeSim(tmp_path, least_mv=20.0, written=written))
+
+
+def test_a_stress_file_left_by_an_earlier_run_is_not_read(tmp_path):
+    slicer.measure(FakeSim(tmp_path, least_mv=20.0))
+    with pytest.raises(spice.SimulationError):
+        slicer.measure(FakeSim(tmp_path, least_mv=20.0, written="missing"))
+
+
+def test_a_non_finite_stress_sample_fails(tmp_path):
+    vector, devices = slicer.stress_probes()
+    path = tmp_path / "stress.txt"
+    write_stress(path, slicer.probed(vector), late={"xslicer.tail": float("nan")})
+    with pytest.raises(slicer.measurement.MeasureError):
+        slicer.stress_peak(path, vector, devices)
 
 
 def test_model_measurement_matches_the_full_one_with_fewer_runs(tmp_path):
@@ -318,3 +455,6 @@ def test_code_runs_take_vref_from_the_run_supply(tmp_path):
     slicer.measure(low_supply)
     assert seen["capture_code00"]["vref"] == pytest.approx(0.3353, abs=1e-4)
     assert seen["capture_code63"]["vhigh"] == pytest.approx(0.8547, abs=1e-4)
+    # the full-swing data runs from vss to the run's supply
+    for vref in (slicer.LOW_VREF, slicer.MID_VREF, slicer.HIGH_VREF):
+        assert (seen[f"tcq_full_{vref:.2f}"]["vlow"], seen[f"tcq_full_{vref:.2f}"]["vhigh"]) == (0.0, 1.14)

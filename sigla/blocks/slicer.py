@@ -2,9 +2,11 @@
 
 import pathlib
 import re
+import sys
+from typing import NamedTuple
 
 from sigla import measure as measurement
-from sigla import spice
+from sigla import spice, stress
 
 CELLS = ["slicer"]
 
@@ -13,8 +15,14 @@ MID_VREF = 0.6
 LOW_VREF = 0.34
 HIGH_VREF = 0.85
 OVERDRIVE = 0.05
-DATA_LOW = 0.05
-DATA_HIGH = 1.1
+DATA_LOW = 0.0
+
+# the slicer instance of the deck, whose devices' terminal voltages are written to STRESS_FILE
+INSTANCE = "xslicer"
+STRESS_FILE = "stress.txt"
+# Stress is read from 2.5 ns on, as the deck's own figures are, because the run starts from an
+# operating point rather than a steady cycle and the first decision only warms up the boost node.
+STRESS_FROM = 2.5e-9
 
 # capture slack at these VREF codes; the DAC string has 45 + 63 + 45 equal units and code k taps
 # 45 + k units above vss
@@ -122,9 +130,47 @@ def soa_warnings(log, instances):
     return own, others
 
 
-def peak_stress_v(figures):
-    """Largest gate-source voltage on the tail device and the latch PMOS."""
-    return max(figure(figures, name) for name in ("stress_tail", "stress_set", "stress_reset"))
+class RunStress(NamedTuple):
+    tag: str
+    own: int
+    others: int
+    peak: float
+    device: str
+    pair: str
+
+
+def stress_probes():
+    """Terminal vectors and devices of the deck's slicer, from its instance line and spice/slicer.sp."""
+    connections, cell = stress.instance((spice.ROOT / DECK).read_text(), INSTANCE)
+    ports, devices = stress.subcircuit((spice.ROOT / "spice" / f"{cell}.sp").read_text(), cell)
+    return stress.probes(INSTANCE, connections, ports, devices), devices
+
+
+def probed(vector):
+    return sorted(set(vector.values()) - {"0"})
+
+
+def stress_peak(path, vector, devices, start=STRESS_FROM):
+    """Largest terminal voltage of any device from start to the end of a written run, with the device
+    and pair."""
+    try:
+        time, waves = spice.read_wrdata(path, probed(vector))
+    except ValueError as error:
+        raise measurement.MeasureError(f"{path}: {error}") from None
+    kept = time >= start
+    if not kept.any():
+        raise measurement.MeasureError(f"{path} ends before {start * 1e9:g} ns")
+    return stress.peak(time[kept], {name: wave[kept] for name, wave in waves.items()}, vector, devices)
+
+
+def worst_stress(runs):
+    """The run with the largest device stress, printed as a plain line for the reader of the log."""
+    if not runs:
+        raise measurement.MeasureError("no slicer run for the stress figure")
+    worst = max(runs, key=lambda record: record.peak)
+    print(f"slicer stress peak {worst.peak:.3f} V on {INSTANCE}.{worst.device} {worst.pair} in run {worst.tag}",
+          file=sys.stderr)
+    return worst
 
 
 def soa_warnings_in(path, instances):
@@ -239,28 +285,33 @@ def flop_timing(sim):
             {edge: flop_window(sim, "hold", edge == "rise") for edge in ("rise", "fall")})
 
 
-def run(sim, tag, vref, low, high, stress):
-    """One run of the deck; its safe-operating count and peak stress are added to stress."""
+def run(sim, tag, vref, low, high, stressed):
+    """One run of the deck; its safe-operating count and device stress are added to stressed."""
     params = {"vref": vref, "vlow": low, "vhigh": high}
-    sim.path(tag, "run.log").unlink(missing_ok=True)
+    vector, devices = stress_probes()
+    for name in ("run.log", STRESS_FILE):
+        sim.path(tag, name).unlink(missing_ok=True)
+    sim.path(tag, "probes.spice").parent.mkdir(parents=True, exist_ok=True)
+    sim.path(tag, "probes.spice").write_text(stress.wrdata_control(STRESS_FILE, probed(vector)))
+
     figures = sim(DECK, tag, params=params, may_fail=("tcq_rise", "tcq_fall", "window_rise", "window_fall"))
-    own, others = soa_warnings_in(sim.path(tag, "run.log"), ["xslicer"])
-    stress.append((own, others, peak_stress_v(figures)))
+    own, others = soa_warnings_in(sim.path(tag, "run.log"), [INSTANCE])
+    stressed.append(RunStress(tag, own, others, *stress_peak(sim.path(tag, STRESS_FILE), vector, devices)))
     return figures
 
 
 def measure_for_model(sim):
     """The clock-to-output time and least overdrive that the model takes. The runs at three VREF
     levels only feed flags, which the blocks bench checks."""
-    stress = []
-    middle = run(sim, "tcq_mid", MID_VREF, MID_VREF - OVERDRIVE, MID_VREF + OVERDRIVE, stress)
+    stressed = []
+    middle = run(sim, "tcq_mid", MID_VREF, MID_VREF - OVERDRIVE, MID_VREF + OVERDRIVE, stressed)
     if not decided(middle):
         raise measurement.MeasureError("the slicer got the middle VREF run wrong")
 
     def passes(overdrive_mv):
         step = overdrive_mv / 1e3
         tag = f"sense_{overdrive_mv:.3f}mv"
-        return decided(run(sim, tag, MID_VREF, MID_VREF - step, MID_VREF + step, stress))
+        return decided(run(sim, tag, MID_VREF, MID_VREF - step, MID_VREF + step, stressed))
 
     least = least_overdrive_mv(passes)
     if least is None:
@@ -269,15 +320,19 @@ def measure_for_model(sim):
 
 
 def measure(sim):
-    stress = []
-    middle = run(sim, "tcq_mid", MID_VREF, MID_VREF - OVERDRIVE, MID_VREF + OVERDRIVE, stress)
-    full = {vref: run(sim, f"tcq_full_{vref:.2f}", vref, DATA_LOW, DATA_HIGH, stress)
+    stressed = []
+    middle = run(sim, "tcq_mid", MID_VREF, MID_VREF - OVERDRIVE, MID_VREF + OVERDRIVE, stressed)
+
+    # Full-swing data from vss to VDD. The supply is read from a run, because the crossed corners
+    # are not in the corner table.
+    vdd = figure(middle, "supply_level")
+    full = {vref: run(sim, f"tcq_full_{vref:.2f}", vref, DATA_LOW, vdd, stressed)
             for vref in (LOW_VREF, MID_VREF, HIGH_VREF)}
 
     def passes(overdrive_mv):
         step = overdrive_mv / 1e3
         tag = f"sense_{overdrive_mv:.3f}mv"
-        return decided(run(sim, tag, MID_VREF, MID_VREF - step, MID_VREF + step, stress))
+        return decided(run(sim, tag, MID_VREF, MID_VREF - step, MID_VREF + step, stressed))
 
     results = {}
     errors = 0
@@ -294,10 +349,8 @@ def measure(sim):
         results["slicer_tcq_full_ps"] = max(worst_tcq_ps(figures) for figures in full.values())
 
     # capture slack at 50 mV on three codes, and the hold figure on the full-swing runs
-    # The supply is read from a run, because the crossed corners are not in the corner table.
-    vdd = figure(middle, "supply_level")
     coded = [run(sim, f"capture_code{code:02d}", code_vref(code, vdd), code_vref(code, vdd) - OVERDRIVE,
-                 code_vref(code, vdd) + OVERDRIVE, stress) for code in VREF_CODES]
+                 code_vref(code, vdd) + OVERDRIVE, stressed) for code in VREF_CODES]
     undecided = [figures for figures in coded if not decided(figures)]
     errors += len(undecided)
     setup, hold = flop_timing(sim)
@@ -319,8 +372,8 @@ def measure(sim):
     results["slicer_clk_cap_ff"] = clk_cap_ff(middle)
     results["slicer_energy_fj"] = energy_fj(middle)
     results["slicer_kickback_mv"] = kickback_mv(middle, MID_VREF)
-    results["slicer_soa_warnings"] = float(sum(own for own, _, _ in stress))
-    results["slicer_soa_bench_warnings"] = float(sum(others for _, others, _ in stress))
-    results["slicer_stress_peak_v"] = max(peak for _, _, peak in stress)
-    results["slicer_soa_runs"] = float(len(stress))
+    results["slicer_soa_warnings"] = float(sum(record.own for record in stressed))
+    results["slicer_soa_bench_warnings"] = float(sum(record.others for record in stressed))
+    results["slicer_stress_peak_v"] = worst_stress(stressed).peak
+    results["slicer_soa_runs"] = float(len(stressed))
     return results
