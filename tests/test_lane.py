@@ -286,7 +286,7 @@ def test_model_edges_matched_to_the_lanes_decisions():
     times = 3e-9 + 20e-12 + 500e-12 * numpy.arange(-1, 5)
     slicers = numpy.array([1, 0, 1, 0, 1, 0])
     edges, matched = model.matched_decisions(record, times, slicers, 3e-9)
-    assert edges == pytest.approx(times[1:5])
+    assert edges * 1e12 == pytest.approx(times[1:5] * 1e12, abs=1e-6)
     assert list(matched) == [0, 1, 0, 1]
     # the model's phases swapped against the lane's
     with pytest.raises(model.ModelError, match="4 of the lane's 4"):
@@ -328,8 +328,8 @@ def test_strobe_start_from_the_clock_run():
     # serial position 0 starts one UI (the slip) ahead of bit 0, and the strobe 300 ps ahead of it at the pads
     record = {"bit0_serial_s": 10e-9, "slip": 1, "ui": 500e-12}
     steady = 1e-9 * numpy.arange(6)
-    assert lane.strobe_start(record, 3.2e-9 + steady, 3.5e-9) == pytest.approx(9.2e-9)
-    assert lane.strobe_start(dict(record, slip=0), 3.9e-9 + steady, 3.5e-9) == pytest.approx(10.4e-9)
+    assert lane.strobe_start(record, 3.2e-9 + steady, 3.5e-9) * 1e12 == pytest.approx(9200.0, abs=1e-3)
+    assert lane.strobe_start(dict(record, slip=0), 3.9e-9 + steady, 3.5e-9) * 1e12 == pytest.approx(10400.0, abs=1e-3)
     # a first edge 9 ps late is put back on the grid of the later ones
     late = 3.2e-9 + steady + numpy.where(steady == 0, 9e-12, 0.0)
     assert lane.strobe_start(record, late, 3.5e-9) == pytest.approx(9.2e-9, abs=1e-15)

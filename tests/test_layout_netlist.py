@@ -19,7 +19,7 @@ def test_ports_and_parameters_of_the_named_subcircuit():
     pair = netlist.read_subckt(CASE, "pair")
     assert pair.name == "pair"
     assert pair.ports == ["inp", "inn", "tail", "outp", "outm", "vdd", "vss"]
-    assert pair.params == pytest.approx({"copies": 2, "unit": 0.5e-6})
+    assert pair.params == pytest.approx({"copies": 2, "unit": 0.5e-6}, rel=1e-9)
 
 
 def test_devices_with_their_model_nodes_and_sizes_in_micrometres():
@@ -53,7 +53,7 @@ def test_scale_factors():
     assert netlist.number("2meg") == 2e6
     assert netlist.number("2M") == pytest.approx(2e-3)
     assert netlist.number("1.5e-3k") == pytest.approx(1.5)
-    assert netlist.evaluate("{-(1u+1u)/4}", {}) == pytest.approx(-0.5e-6)
+    assert netlist.evaluate("{-(1u+1u)/4}", {}) == pytest.approx(-0.5e-6, rel=1e-9)
 
 
 def test_another_subcircuit_in_the_file_stays_apart():

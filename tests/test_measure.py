@@ -222,7 +222,8 @@ def test_eye_needs_both_levels_and_a_long_enough_waveform():
 def test_supply_energy_sign_and_window():
     time = numpy.linspace(0.0, 10e-9, 1001)
     current = numpy.full(time.shape, -1e-3)
-    assert measure.supply_energy(time, current, 1.2, 2e-9, 6e-9) == pytest.approx(1.2 * 1e-3 * 4e-9)
+    # 1 mA from 1.2 V for 4 ns is 4.8 pJ
+    assert measure.supply_energy(time, current, 1.2, 2e-9, 6e-9) * 1e12 == pytest.approx(4.8, rel=1e-9)
     pulse = numpy.where((time > 4e-9) & (time < 5e-9), -2e-3, 0.0)
     assert measure.supply_energy(time, pulse, 1.0, 0.0, 10e-9) == pytest.approx(2e-12, rel=0.02)
     with pytest.raises(measure.MeasureError):

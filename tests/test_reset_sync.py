@@ -100,10 +100,12 @@ def test_sweep_points_and_bracket():
     result = reset_sync.sweep(chain(3.27e-9))
     assert len(result.points) == reset_sync.STEPS + 1 + reset_sync.EDGE_STEPS
     releases = [row[0] for row in result.points[:reset_sync.STEPS + 1]]
-    assert releases[0] == pytest.approx(3.0e-9) and releases[-1] == pytest.approx(4.0e-9)
+    assert releases[0] * 1e12 == pytest.approx(3000.0, abs=1e-3)
+    assert releases[-1] * 1e12 == pytest.approx(4000.0, abs=1e-3)
     early, late = result.bracket
     assert early[3] <= 3.27e-9 < late[3]
-    assert late[0] - early[0] == pytest.approx(PERIOD / reset_sync.STEPS / 2 ** reset_sync.EDGE_STEPS)
+    assert (late[0] - early[0]) * 1e12 == pytest.approx(PERIOD * 1e12 / reset_sync.STEPS / 2 ** reset_sync.EDGE_STEPS,
+                                                       rel=1e-6)
     assert result.boundary() == pytest.approx(3.27e-9, abs=1e-12)
 
 

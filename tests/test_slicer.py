@@ -153,7 +153,7 @@ def test_capture_hold_takes_the_fastest_edge_against_its_own_hold():
 
 def test_flop_tcq_needs_the_new_value():
     taken = {"clock_at": 2.03e-9, "output_at": 2.18e-9, "output_level": 1.2, "supply_level": 1.2}
-    assert slicer.flop_tcq(taken, True) == pytest.approx(150e-12)
+    assert slicer.flop_tcq(taken, True) * 1e12 == pytest.approx(150.0, abs=1e-6)
     assert slicer.flop_tcq(taken, False) is None
     assert slicer.flop_tcq({k: v for k, v in taken.items() if k != "output_at"}, True) is None
     with pytest.raises(slicer.measurement.MeasureError):

@@ -334,10 +334,10 @@ def test_measure_with_missing_file_raises():
 
 # drawn figures
 def test_spice_values():
-    assert strobe_rx.spice_value("1.5e-15") == pytest.approx(1.5e-15)
-    assert strobe_rx.spice_value("2f") == pytest.approx(2e-15)
-    assert strobe_rx.spice_value("0.5fF") == pytest.approx(0.5e-15)
-    assert strobe_rx.spice_value("3p") == pytest.approx(3e-12)
+    assert strobe_rx.spice_value("1.5e-15") == pytest.approx(1.5e-15, rel=1e-9)
+    assert strobe_rx.spice_value("2f") == pytest.approx(2e-15, rel=1e-9)
+    assert strobe_rx.spice_value("0.5fF") == pytest.approx(0.5e-15, rel=1e-9)
+    assert strobe_rx.spice_value("3p") == pytest.approx(3e-12, rel=1e-9)
     assert strobe_rx.spice_value("1meg") == pytest.approx(1e6)
     with pytest.raises(ValueError):
         strobe_rx.spice_value("f2")
@@ -347,7 +347,7 @@ def test_wiring_sums_only_the_cell_through_an_include():
     lines = strobe_rx.subcircuit_lines(CASES / "strobe_rx_extracted_top.spice", "strobe_rx")
     count, total = strobe_rx.wiring_capacitance(lines)
     assert count == 3
-    assert total == pytest.approx(4.0e-15)
+    assert total * 1e15 == pytest.approx(4.0, rel=1e-9)
 
 
 def test_schematic_has_no_wiring_and_no_area(tmp_path):

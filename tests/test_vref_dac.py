@@ -160,8 +160,8 @@ def test_swapped_phases_give_the_same_decisions():
     even, odd = clocks(time)
     forward = vref_dac.decisions(time, even, odd, VDD, 2e-9, 18e-9)
     backward = vref_dac.decisions(time, odd, even, VDD, 2e-9, 18e-9)
-    assert numpy.allclose(forward, backward)
-    assert numpy.allclose(numpy.diff(forward), vref_dac.PERIOD / 2)
+    assert numpy.allclose(forward * 1e12, backward * 1e12, rtol=0, atol=1e-3)
+    assert numpy.allclose(numpy.diff(forward) * 1e12, vref_dac.PERIOD / 2 * 1e12, rtol=0, atol=1e-3)
 
 
 def exponential_step(time, start, final, step_at, tau):
