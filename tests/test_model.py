@@ -110,7 +110,7 @@ def test_unsettled_step_fails():
 def test_edge_time_takes_the_one_edge_in_its_sense():
     time = numpy.arange(0.0, 1e-9, 1e-12)
     wave = numpy.where(time > 400e-12, 1.2, 0.0)
-    assert model.edge_time(time, wave, 1.2, True, "din") == pytest.approx(400.5e-12)
+    assert model.edge_time(time, wave, 1.2, True, "din") * 1e12 == pytest.approx(400.5, abs=1e-6)
     with pytest.raises(model.ModelError):
         model.edge_time(time, wave, 1.2, False, "din")
 
@@ -239,6 +239,72 @@ def test_lane_at_another_rate_fails(tmp_path, monkeypatch, model_rate, lane_rate
     monkeypatch.setitem(model._written, tmp_path.resolve(), params_at(tmp_path, model_rate))
     with pytest.raises(model.ModelError, match="UI"):
         model.lane_comparison(tmp_path, block_figures(), lane_record_at(lane_rate), model_rate)
+
+
+# A stand-in for the Verilator probe. The slicer input carries bit n from 2 ns + n UI with a 40 ps
+# edge, so it crosses the 0.6 V threshold 20 ps into the bit, and each slicer clocks mid-bit on
+# the bits of its own parity, moved by a shift of its own.
+COMPARED_UI = 500e-12
+COMPARED_START = 2e-9
+COMPARED_BITS = measure.prbs(7, 96)
+COMPARED_FIRST = 8
+
+
+def compared_record(lane_margin_ps):
+    aggressor = {"first_edge_s": 1e-9, "edge_s": 40e-12, "count": 120}
+    positions = list(range(COMPARED_FIRST, COMPARED_BITS.size - 4))
+    return {"ui": COMPARED_UI, "bits": COMPARED_BITS.tolist(), "bit0_serial_s": COMPARED_START,
+            "aggressors": [dict(aggressor, name=name, seed=seed)
+                           for name, seed in (("aggressor1", 5), ("aggressor2", 7), ("aggressor3", 9))],
+            "eye_start_bit": COMPARED_FIRST, "eye_height_mv": 1200.0, "eye_width_ui": 0.9, "vref_v": 0.6,
+            "vref_code": 31, "delay_code": 5, "hysteresis_code": 3, "strobe_first_rise_s": 1.8e-9,
+            "margin_bits": positions, "margin_slicers": [position % 2 for position in positions],
+            "sampling_margin_ps": lane_margin_ps}
+
+
+def compared_wave():
+    time = numpy.arange(0.0, COMPARED_START + (COMPARED_BITS.size + 3) * COMPARED_UI, 1e-12)
+    index = numpy.clip(numpy.floor((time - COMPARED_START) / COMPARED_UI).astype(int), 0, COMPARED_BITS.size - 1)
+    level = 1.2 * COMPARED_BITS[index]
+    before = 1.2 * COMPARED_BITS[numpy.maximum(index - 1, 0)]
+    into = numpy.clip((time - COMPARED_START - index * COMPARED_UI) / 40e-12, 0.0, 1.0)
+    return time, before + (level - before) * into
+
+
+def stub_model(monkeypatch, even_shift, odd_shift, slicers=(0, 1)):
+    time, wave = compared_wave()
+    positions = numpy.arange(COMPARED_BITS.size)
+    parity = positions % 2
+    clocks = COMPARED_START + (positions + 0.5) * COMPARED_UI + numpy.where(parity == 0, even_shift, odd_shift)
+    keep = numpy.isin(parity, slicers)
+    monkeypatch.setattr(model, "build", lambda *arguments, **options: "no binary")
+    monkeypatch.setattr(model, "probe", lambda *arguments, **options: (time, wave))
+    monkeypatch.setattr(model, "receive_probe",
+                        lambda *arguments, **options: (time, wave, clocks[keep], parity[keep], 0.6))
+
+
+@pytest.mark.parametrize("even_shift, odd_shift, even_ps, odd_ps, margin_ps, error_pct", [
+    # odd clock 60 ps late, 210 ps ahead of the next crossing, against the lane's 200 ps
+    (0.0, 60e-12, 230.0, 210.0, 210.0, 5.0),
+    # even clock 80 ps early, 150 ps behind its crossing
+    (-80e-12, 0.0, 150.0, 230.0, 150.0, 25.0),
+])
+def test_lane_comparison_takes_the_worse_phase(tmp_path, monkeypatch, even_shift, odd_shift, even_ps, odd_ps,
+                                               margin_ps, error_pct):
+    stub_model(monkeypatch, even_shift, odd_shift)
+    monkeypatch.setitem(model._written, tmp_path.resolve(), RAMP)
+    figures = model.lane_comparison(tmp_path, block_figures(), compared_record(200.0))
+    assert figures["model_sampling_margin_even_ps"] == pytest.approx(even_ps, abs=0.01)
+    assert figures["model_sampling_margin_odd_ps"] == pytest.approx(odd_ps, abs=0.01)
+    assert figures["model_sampling_margin_ps"] == pytest.approx(margin_ps, abs=0.01)
+    assert figures["model_margin_error_pct"] == pytest.approx(error_pct, abs=0.01)
+
+
+def test_lane_comparison_without_odd_clocks_fails(tmp_path, monkeypatch):
+    stub_model(monkeypatch, 0.0, 0.0, slicers=(0,))
+    monkeypatch.setitem(model._written, tmp_path.resolve(), RAMP)
+    with pytest.raises(model.ModelError, match="no edge of the same slicer"):
+        model.lane_comparison(tmp_path, block_figures(), compared_record(200.0))
 
 
 @pytest.fixture(scope="module")

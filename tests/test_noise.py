@@ -1,5 +1,7 @@
 import math
 import pathlib
+import re
+import shutil
 
 import numpy
 import pytest
@@ -15,7 +17,16 @@ def test_white_slicer_noise_over_its_window():
     frequency, (density,) = noise.read_spectrum(CASES / "slicer_white.txt")
     assert frequency[0] == pytest.approx(1e6)
     assert frequency[-1] == pytest.approx(1e11)
-    assert noise.integrated(frequency, density, 40e-12) == pytest.approx(math.sqrt(16e-18 / 80e-12), rel=0.03)
+    assert noise.integrated(frequency, density, 40e-12) * 1e3 == pytest.approx(math.sqrt(16e-18 / 80e-12) * 1e3,
+                                                                               rel=0.005)
+
+
+def test_white_tail_above_the_sweep():
+    # A 10 ps window keeps a tenth of the variance above 100 GHz, where the sweep has ended, so
+    # a tail taken at twice its size reads 5% high.
+    frequency, (density,) = noise.read_spectrum(CASES / "slicer_white.txt")
+    assert noise.integrated(frequency, density, 10e-12) * 1e3 == pytest.approx(math.sqrt(16e-18 / 20e-12) * 1e3,
+                                                                               rel=0.01)
 
 
 def test_longer_window_averages_more_noise_away():
@@ -51,14 +62,44 @@ def test_spectrum_with_the_wrong_column_count_fails():
 # stage jitter
 
 def test_jitter_is_noise_over_the_slower_edge_in_both_orders():
-    assert noise.edge_jitter(2e-3, 20e9, -40e9) == pytest.approx(0.1e-12)
-    assert noise.edge_jitter(2e-3, 40e9, -20e9) == pytest.approx(0.1e-12)
-    assert noise.edge_jitter(2e-3, 40e9, -80e9) == pytest.approx(0.05e-12)
+    # 2 mV over 20 mV/ps is 0.1 ps, over 40 mV/ps 0.05 ps
+    assert noise.edge_jitter(2e-3, 20e9, -40e9) * 1e12 == pytest.approx(0.1, rel=1e-9)
+    assert noise.edge_jitter(2e-3, 40e9, -20e9) * 1e12 == pytest.approx(0.1, rel=1e-9)
+    assert noise.edge_jitter(2e-3, 40e9, -80e9) * 1e12 == pytest.approx(0.05, rel=1e-9)
 
 
 def test_swapped_edges_fail():
     with pytest.raises(noise.NoiseError):
         noise.edge_jitter(2e-3, -20e9, 40e9)
+
+
+def spectra_runs(monkeypatch, skip=()):
+    """ngspice replaced by stage_flat.txt as every spectrum a .noise deck writes, except those in skip."""
+    def run_deck(deck, folder, **options):
+        folder = pathlib.Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        for name in re.findall(r"^wrdata (noise_\d+\.txt) ", deck, re.MULTILINE):
+            if (folder.name, name) not in skip:
+                shutil.copy(CASES / "stage_flat.txt", folder / name)
+        return {}
+    monkeypatch.setattr(noise.spice, "run_deck", run_deck)
+
+
+def test_front_noise_is_referred_to_the_input(tmp_path, monkeypatch):
+    # 3.162 mV rms at the output over a gain of 5 is 0.632 mV at the input
+    spectra_runs(monkeypatch)
+    sigma, front = noise.node_noise("tt", tmp_path, {"ck": 0.6})
+    output_mv = math.sqrt(1e-16 * (1e11 - 1e6)) * 1e3
+    assert front * 1e3 == pytest.approx(output_mv / 5, rel=1e-6)
+    assert set(sigma) == set(noise.free(0)) | set(noise.free(1))
+    assert sigma["dqs_d"] * 1e3 == pytest.approx(output_mv, rel=1e-6)
+
+
+def test_front_noise_without_its_spectrum_fails(tmp_path, monkeypatch):
+    front_run = len(noise.free(0))
+    spectra_runs(monkeypatch, skip={("noise_0", f"noise_{front_run}.txt")})
+    with pytest.raises(noise.NoiseError, match="missing"):
+        noise.node_noise("tt", tmp_path, {"ck": 0.6})
 
 
 def test_root_sum_square():

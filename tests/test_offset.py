@@ -69,6 +69,26 @@ def test_memory_band_is_measured_to_its_far_end():
     assert band == pytest.approx(0.002)
 
 
+@pytest.mark.parametrize("decided, trips, widest", [
+    # rising ramp 0 0 1 0 1 1 1 (band 2 mV), falling ramp 1 1 0 1 0 1 0 (band 4 mV)
+    ([0, 0, 1, 0, 1, 1, 1, 1, 0, 1, 0, 1, 0], (3.5, 0.5), 4.0),
+    # rising ramp 0 1 0 1 0 1 1 (band 4 mV), falling ramp 1 1 1 0 1 0 0 (band 2 mV)
+    ([0, 1, 0, 1, 0, 1, 1, 1, 1, 0, 1, 0, 0], (4.5, 1.5), 4.0),
+])
+@pytest.mark.parametrize("down_first", [False, True])
+def test_wider_mixed_band_is_taken_from_either_ramp(decided, trips, widest, down_first):
+    difference = numpy.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 5.0, 4.0, 3.0, 2.0, 1.0, 0.0])
+    decided = numpy.array(decided)
+    if down_first:
+        # mirrored about 3 mV, so the ramp runs down first and the wider band lies on the other ramp
+        difference, decided = 6.0 - difference, 1 - decided
+        trips = (6.0 - trips[1], 6.0 - trips[0])
+    value, hysteresis, band = offset.offset(difference * 1e-3, decided)
+    assert value * 1e3 == pytest.approx((trips[0] + trips[1]) / 2, abs=1e-9)
+    assert hysteresis * 1e3 == pytest.approx(trips[0] - trips[1], abs=1e-9)
+    assert band * 1e3 == pytest.approx(widest, abs=1e-9)
+
+
 # missing or garbled input
 def test_ramp_without_edge_raises():
     with pytest.raises(offset.OffsetError, match="no edge"):
