@@ -2,6 +2,7 @@
 
 import pathlib
 
+import numpy
 import pytest
 
 from sigla.blocks import slicer
@@ -59,8 +60,16 @@ def slicer_run():
     return {"tcq_rise": 180e-12, "tcq_fall": 230e-12, "supply_level": 1.2, "supply_charge": -200e-15,
             "clk_charge": 12e-15, "inn_max": 0.603, "inn_min": 0.598,
             "captured_low1": 0.0, "captured_high": 1.2, "captured_low2": 0.0,
-            "window_rise": 760e-12, "window_fall": 700e-12,
-            "stress_tail": 1.41, "stress_set": 1.38, "stress_reset": 1.37}
+            "window_rise": 760e-12, "window_fall": 700e-12}
+
+
+def write_quiet_stress(folder):
+    """Every vector that the run's probes file asks for, held at 0 V over the run."""
+    words = " ".join(line.strip().lstrip("+") for line in (folder / "probes.spice").read_text().splitlines()).split()
+    vectors = [word for word in words if word.startswith("v(")]
+    time = numpy.linspace(0.0, 6e-9, 50)
+    numpy.savetxt(folder / slicer.STRESS_FILE, numpy.column_stack([column for _ in vectors
+                                                                    for column in (time, numpy.zeros_like(time))]))
 
 
 class Runs:
@@ -76,6 +85,7 @@ class Runs:
         log = self.path(tag, "run.log")
         log.parent.mkdir(parents=True, exist_ok=True)
         log.write_text((CASES / "slicer_soa_clean.log").read_text())
+        write_quiet_stress(log.parent)
         return slicer_run()
 
     def path(self, tag, name):
