@@ -41,12 +41,14 @@ crossed: layout
 noise:
 	for corner in tt ss_hot ss_cold ff_cold ff_hot; do $(PYTHON) -m sigla.noise --corner $$corner || exit 1; done
 
+# the plots of the datasheet, from the folders of the last `signoff run signoff/sigla.toml`
+RUN ?= build/signoff/sigla/spec
 plots:
 	$(PYTHON) -m sigla.blocks.channel --plot doc/channel_loss.png --corner tt
-	$(PYTHON) -m sigla.plots eye build/sim/tt/lane/run doc/eye_tt.png
+	$(PYTHON) -m sigla.plots eye $(RUN)/lane/tt/lane/run doc/eye_tt.png
 	$(PYTHON) -m sigla.noise --corner tt --out build/noise/tt/noise.txt
-	$(PYTHON) -m sigla.plots bathtub build/sim/tt/model/model_params.txt doc/bathtub_tt.png --work build/plots/tt --noise build/noise/tt/noise.txt
-	$(PYTHON) -m sigla.plots training build/sim/tt/model/model_params.txt doc/training_tt.png --work build/plots/tt
+	$(PYTHON) -m sigla.plots bathtub $(RUN)/blocks/tt/model/model_params.txt doc/bathtub_tt.png --work build/plots/tt --noise build/noise/tt/noise.txt
+	$(PYTHON) -m sigla.plots training $(RUN)/blocks/tt/model/model_params.txt doc/training_tt.png --work build/plots/tt
 
 # model/params from the blocks bench under signoff, which simulates the drawn strobe_rx
 .PHONY: params
