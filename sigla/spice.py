@@ -19,6 +19,11 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation
                    r"Unable to open input file|could not find|singular matrix|^Too (few|many) parameters for subcircuit|"
                    r"meas(ure)?\s+\w+\s+\S+.*failed!", re.IGNORECASE)
 
+SINGULAR = re.compile(r"^Warning: singular matrix:\s+check node \S+$")
+STEPPING_START = re.compile(r"^Note: Starting (dynamic gmin|true gmin|source) stepping$", re.IGNORECASE)
+STEPPING_FAILED = re.compile(r"^Warning: (dynamic gmin|true gmin|source) stepping failed$", re.IGNORECASE)
+STEPPING_DONE = re.compile(r"^Note: (dynamic gmin|true gmin|source) stepping completed$", re.IGNORECASE)
+
 
 class SimulationError(RuntimeError):
     pass
@@ -143,10 +148,34 @@ def parse_figures(text):
     return figures
 
 
+def stepping_trials(lines):
+    """Indices of the singular-matrix warnings printed while the operating point steps gmin or the
+    sources, when one of those steppings then completes.
+
+    ngspice retries such a step, or goes on to the next stepping, so the warning marks a trial and
+    not the solution. Steppings that all fail, or any other message among them, leave the warnings
+    as errors."""
+    trials, block = set(), None
+    for index, line in enumerate(lines):
+        text = line.strip()
+        if STEPPING_START.match(text):
+            block = [] if block is None else block
+        elif STEPPING_DONE.match(text) and block is not None:
+            trials.update(block)
+            block = None
+        elif block is not None and SINGULAR.match(text):
+            block.append(index)
+        elif block is not None and text and not STEPPING_FAILED.match(text) and not text.startswith("OSDI(debug)"):
+            block = None
+    return trials
+
+
 def check_log(text, may_fail=()):
-    for line in text.splitlines():
+    lines = text.splitlines()
+    trials = stepping_trials(lines)
+    for index, line in enumerate(lines):
         if ERROR.search(line):
-            if any(name in line.lower() for name in may_fail):
+            if index in trials or any(name in line.lower() for name in may_fail):
                 continue
             raise SimulationError(line.strip())
 

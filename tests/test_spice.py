@@ -91,3 +91,41 @@ def test_a_niced_run_starts_ngspice_under_nice(monkeypatch, tmp_path):
     assert spice.run_deck(deck, tmp_path / "plain", corner="tt") == {"x": 1.0}
     spice.run_deck(deck, tmp_path / "niced", corner="tt", nice=10)
     assert commands == [["ngspice", "-b", "deck.sp"], ["nice", "-n", "10", "ngspice", "-b", "deck.sp"]]
+
+
+def test_a_singular_matrix_inside_a_completed_gmin_stepping_is_a_trial():
+    spice.check_log((CASES / "strobe_rx_delay_recovered.log").read_text())
+    trial = "\n".join(["Note: Starting dynamic gmin stepping", "Warning: singular matrix:  check node xvref.tap20",
+                       "", "OSDI(debug) n.x1.nsg13_lv_nmos: PSP103VA: Vgs=1.7 has exceeded Vgs_max=1.6",
+                       "Warning: singular matrix:  check node x1.tail", "Note: Dynamic gmin stepping completed"])
+    spice.check_log(trial)
+    assert spice.stepping_trials(trial.splitlines()) == {1, 4}
+    # gmin stepping fails with singular matrices and source stepping then finds the point
+    handed_on = "\n".join(["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
+                           "Note: Starting true gmin stepping", "Warning: singular matrix:  check node n.x1.nsg13#NOI",
+                           "Warning: True gmin stepping failed", "Note: Starting source stepping",
+                           "Note: Source stepping completed"])
+    spice.check_log(handed_on)
+    assert spice.stepping_trials(handed_on.splitlines()) == {3}
+
+
+@pytest.mark.parametrize("log", [
+    "Warning: singular matrix:  check node xdriver_p.pg1\ncurrent_ua = 2.05e+03\n",
+    "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node x1.tail\n"
+    "Warning: Dynamic gmin stepping failed\n",
+    "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node x1.tail\n",
+    "Warning: singular matrix:  check node x1.tail\nNote: Starting dynamic gmin stepping\n"
+    "Note: Dynamic gmin stepping completed\n",
+    "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node x1.tail\n"
+    "Error: timestep too small\nNote: Dynamic gmin stepping completed\n",
+    "Note: Starting true gmin stepping\nWarning: singular matrix:  check node x1.tail\n"
+    "Warning: True gmin stepping failed\nNote: Starting source stepping\nWarning: source stepping failed\n",
+])
+def test_a_singular_matrix_outside_a_completed_gmin_stepping_fails(log):
+    with pytest.raises(spice.SimulationError, match="singular matrix|timestep"):
+        spice.check_log(log)
+
+
+def test_the_receivers_unrecovered_operating_point_fails():
+    with pytest.raises(spice.SimulationError, match="singular matrix"):
+        spice.check_log((CASES / "strobe_rx_delay_singular.log").read_text())

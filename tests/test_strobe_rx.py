@@ -161,7 +161,6 @@ class StoredRuns:
         self.files = {"up": CASES / up, "down": CASES / down}
         self.wake = None
         self.delay = CASES / "strobe_rx_no_delay_run.txt"
-        self.log = CASES / "strobe_rx_delay_recovered.log"
         self.may_fail = {}
         if folder is not None:
             self.delay = folder / "delay.txt"
@@ -179,8 +178,6 @@ class StoredRuns:
     def path(self, tag, name):
         if tag == "wake":
             return self.wake
-        if tag == "line" and name == "run.log":
-            return self.log
         if tag in ("delay", "line"):
             return self.delay
         return self.files["up" if name.startswith("hyst_up") else "down"]
@@ -206,14 +203,7 @@ def test_measure_on_case_files(tmp_path):
     assert figures["strobe_rx_delay_fast_edge_ps"] == pytest.approx(154.0, abs=1.5)
     assert figures["strobe_rx_line_missed_edges"] == 0
     assert figures["strobe_rx_line_first_edges_missed"] == 0
-    assert runs.may_fail["line"] == ("singular matrix",)
-
-
-def test_measure_refuses_a_singular_operating_point_that_did_not_recover(tmp_path):
-    runs = StoredRuns(folder=tmp_path)
-    runs.log = CASES / "strobe_rx_delay_singular.log"
-    with pytest.raises(ValueError, match="singular"):
-        strobe_rx.measure(runs)
+    assert runs.may_fail["line"] == ()
 
 
 def test_delay_is_taken_after_the_edges_from_the_parked_pair_settle():
@@ -254,8 +244,6 @@ class CodeRuns(StoredRuns):
         write_columns(self.wake, time, *waves)
 
     def path(self, tag, name):
-        if tag == "line" and name == "run.log":
-            return self.log
         if tag in ("delay", "line"):
             return self.delay
         return self.wake if tag == "wake" else self.folder / name

@@ -148,11 +148,7 @@ def measure(sim):
     figures.update(fast)
     figures["strobe_rx_current_ua"] = delay["current_ua"]
 
-    # The line's operating point can meet a singular matrix and recover by gmin stepping
-    sim("benches/strobe_rx_delay_line.sp", "line", may_fail=("singular matrix",))
-    log = sim.path("line", "run.log").read_text()
-    if "singular matrix" in log and "stepping completed" not in log:
-        raise ValueError("strobe_rx delay: the operating point did not recover from a singular matrix")
+    sim("benches/strobe_rx_delay_line.sp", "line")
     time, waves = read_wrdata(sim.path("line", "delay.txt"), ["inp", "inn", "out", "vdd"])
     half = float(numpy.median(waves["vdd"])) / 2
     figures.update(line_figures(edge_delays(time, waves["inp"] - waves["inn"], waves["out"], half)))
