@@ -3,8 +3,8 @@
 .include stimulus.spice
 
 * supplies, one source for each share of the energy
-* The run starts from the operating point with the dividers in reset, which takes source
-* stepping and about a minute, so that VREF and every code start settled.
+* The run starts from the operating point with everything in reset, so that VREF and every code
+* start settled.
 vtx vdd_tx 0 {vdd}
 vrx vdd_rx 0 {vdd}
 vstrobe vdd_strobe 0 {vdd}
@@ -96,8 +96,8 @@ xslicer_odd dq_far vref dqs_d_b q_odd q_odd_b vdd_rx 0 slicer
 rbyte_dq byte_dq_source byte_dq 50
 xbyte_slicer_even byte_dq vref dqs_d_far byte_q_even byte_q_even_b vdd_bench 0 slicer m=7 copies=7
 xbyte_slicer_odd byte_dq vref dqs_d_b_far byte_q_odd byte_q_odd_b vdd_bench 0 slicer m=7 copies=7
-xbyte_capture_even byte_bit_even byte_bit_even_b dqs_d_far byte_q_even high vdd_bench 0 sg13g2_dfrbp_1 m=7
-xbyte_capture_odd byte_bit_odd byte_bit_odd_b dqs_d_b_far byte_q_odd high vdd_bench 0 sg13g2_dfrbp_1 m=7
+xbyte_capture_even byte_bit_even byte_bit_even_b dqs_d_far byte_q_even rstb vdd_bench 0 sg13g2_dfrbp_1 m=7
+xbyte_capture_odd byte_bit_odd byte_bit_odd_b dqs_d_b_far byte_q_odd rstb vdd_bench 0 sg13g2_dfrbp_1 m=7
 
 * strobe receive: pads, receiver at its top hysteresis code, delay line
 xpad_p_rx strobe_p_far vdd_strobe 0 pad_esd
@@ -127,16 +127,21 @@ cw_dqs_b4 dqs_d_b_far 0 20f
 * memory-core capture on each slicer's own strobe phase, one period after its decision
 * The slicer's SR latch holds its output through precharge, so the flip-flop has the whole
 * period less its setup. The opposite phase left it 500 ps, and ss_cold used nearly all of it.
-xcapture_even bit_even bit_even_b dqs_d q_even high vdd_bench 0 sg13g2_dfrbp_1
-xcapture_odd bit_odd bit_odd_b dqs_d_b q_odd high vdd_bench 0 sg13g2_dfrbp_1
+xcapture_even bit_even bit_even_b dqs_d q_even rstb vdd_bench 0 sg13g2_dfrbp_1
+xcapture_odd bit_odd bit_odd_b dqs_d_b q_odd rstb vdd_bench 0 sg13g2_dfrbp_1
 
-* The capture flip-flops start holding a low, as their slicers do. Without it source stepping
-* failed at ss_cold once each flip-flop shared its slicer's clock.
-.nodeset v(bit_even)=0 v(bit_odd)=0 v(byte_bit_even)=0 v(byte_bit_odd)=0
+* start from reset
+* rstb holds the capture flip-flops clear and the strobe pair parked (p low, n high) through the
+* operating point, so dqs_d is low and dqs_d_b high. The even slicers precharge with their SR
+* latches holding either state, and the odd ones decide the parked DQ (low) against VREF; both
+* start with q low, as the cleared flip-flops read them.
+.ic v(q_even)=0 v(q_even_b)={vdd} v(q_odd)=0 v(q_odd_b)={vdd}
+.ic v(byte_q_even)=0 v(byte_q_even_b)={vdd} v(byte_q_odd)=0 v(byte_q_odd_b)={vdd}
 
-.option reltol=2e-3
-* The default solver, not KLU: under KLU the operating point met singular matrices on the PSP
-* noise nodes, and no one set of options reached it at every corner.
+* KLU, with gmin stepping straight away
+* The first plain Newton solve of the operating point meets a singular matrix on a PSP noise node
+* under KLU, and gmin stepping then converges, so noopiter skips that attempt.
+.option reltol=2e-3 klu noopiter
 
 * the kit's safe-operating check, reported per device in the log
 .param SWSOA=1
