@@ -371,8 +371,9 @@ stays open until that lands.
        24.8 to 35.9 mV over 30 samples of the extraction at tt).
      - The mismatch bench sweeps the lowest code as well as the top one; the design notes give
        the equation that the circuit follows, checked against the four codes.
-     - Rows ``strobe_hysteresis_top_mismatch`` (five corners) and ``strobe_hysteresis_low_mismatch``
-       (tt) over the 30 samples of ``strobe_offset``; the design notes' "Hysteresis of the present
+     - Rows ``strobe_hysteresis_top_mismatch`` and ``strobe_hysteresis_low_mismatch`` over the 30
+       samples of ``strobe_offset``, which signoff runs at tt alone, because a row with samples and no
+       corners runs there; the design notes' "Hysteresis of the present
        circuit" (the equation within 0.13 mV of the four codes at tt, schematic).
    * - RS-4
      - high
@@ -500,7 +501,7 @@ Every finding below is open, because the parts it bears on are not built yet. Ea
      - A toggling postamble of one cycle, the gate closed after its last falling edge, the pair
        parked half a word more before ``oe`` falls.
      - ``gate_false_edges`` at every corner on the read lane; a read burst's last word compared
-       (open: ``review_read_path``).
+       (open: ``read_path``).
    * - RC-2
      - high
      - Gate training that centres on the passing span lands before the preamble when bursts are
@@ -508,7 +509,7 @@ Every finding below is open, because the parts it bears on are not built yet. Ea
      - Find the first rising edge in 500 ps steps and open the gate 1 ns before it in a parked
        preamble of 2 ns.
      - ``gate_margin`` at least 500 ps (model); a logic case with short gaps between bursts
-       (open: ``review_read_path``).
+       (open: ``read_path``).
    * - RC-3
      - high
      - A rail-to-rail StrongARM with no boost at ``ss_cold`` and VREF code 31 has about 0.52 V of
@@ -523,17 +524,17 @@ Every finding below is open, because the parts it bears on are not built yet. Ea
        and a turnaround, about 2.6 times the lane's device-time.
      - Cost every deck as devices times simulated ns from a KLU run before it joins CI; write and
        read lanes may run side by side.
-     - CI wall time and each bench's CPU-minutes in the datasheet (open: ``review_read_path``).
+     - CI wall time and each bench's CPU-minutes in the datasheet (open: ``read_path``).
    * - RC-5
      - medium
      - Copying the write framing to reads flips the transmit slip on an odd read offset and moves
        every later write word by one bit.
      - Reads are framed on the receive side by a read bit offset; read training never touches the
        write slip.
-     - A logic case in which write and read need opposite parities (open: ``review_read_path``).
+     - A logic case in which write and read need opposite parities (open: ``read_path``).
    * - RC-6
      - medium
      - An idle request during a read burst parks the controller's drivers while the memory still
        drives, and cuts a strobe pulse at an open gate.
      - An idle request during a read is taken after the gate has closed.
-     - A logic case with an idle request mid-read (open: ``review_read_path``).
+     - A logic case with an idle request mid-read (open: ``read_path``).
