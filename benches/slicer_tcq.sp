@@ -14,9 +14,12 @@ Xrref vref0 inn 0 rppd w=0.5u l=5u
 Xcref inn 0 cap_cmim w=36.5u l=36.5u
 .ic v(inn)={vref}
 
-* data from 50 ohm, changing at the clock falling edges
-* The first decision (high) only warms up the boost node, then low, high, low.
-Vdata data 0 pwl(0 {vhigh} 1.55n {vhigh} 1.59n {vlow} 2.55n {vlow} 2.59n {vhigh} 3.55n {vhigh} 3.59n {vlow})
+* data from 50 ohm, changing half a UI after each clock edge
+* In the byte the next bit reaches a slicer about 250 ps after its clock, and here it is always
+* the opposite one, so every decision regenerates against a flipping input. The first decision
+* (high) only warms up the boost node, then low, high, low.
+Vdata data 0 pwl(0 {vhigh} 1.30n {vhigh} 1.34n {vlow} 2.30n {vlow} 2.34n {vhigh} 3.30n {vhigh} 3.34n {vlow}
++ 4.30n {vlow} 4.34n {vhigh})
 Rdata data inp 50
 
 Vslicer vdds 0 {vdd}
@@ -35,6 +38,9 @@ Xcapture qcap qcapb capclk q vdd vdd 0 sg13g2_dfrbp_1
 * slicer output at mid-supply to the capture edge that takes it
 .meas tran window_rise trig v(q) val='vdd/2' rise=1 td=3n targ v(capclk) val='vdd/2' rise=4
 .meas tran window_fall trig v(q) val='vdd/2' fall=1 td=4n targ v(capclk) val='vdd/2' rise=5
+* slicer output at mid-supply to its own clock's falling edge, where precharge starts
+.meas tran resolve_rise trig v(q) val='vdd/2' rise=1 td=3n targ v(clk) val='vdd/2' fall=1 td=3n
+.meas tran resolve_fall trig v(q) val='vdd/2' fall=1 td=4n targ v(clk) val='vdd/2' fall=1 td=4n
 .meas tran clk_charge integ i(Vclk) from=2.9n to=3.3n
 .meas tran supply_charge integ i(Vslicer) from=2.55n to=4.55n
 .meas tran supply_level find v(vdds) at=3n

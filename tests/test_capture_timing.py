@@ -60,7 +60,7 @@ def slicer_run():
     return {"tcq_rise": 180e-12, "tcq_fall": 230e-12, "supply_level": 1.2, "supply_charge": -200e-15,
             "clk_charge": 12e-15, "inn_max": 0.603, "inn_min": 0.598,
             "captured_low1": 0.0, "captured_high": 1.2, "captured_low2": 0.0,
-            "window_rise": 760e-12, "window_fall": 700e-12}
+            "window_rise": 760e-12, "window_fall": 700e-12, "resolve_rise": 290e-12, "resolve_fall": 240e-12}
 
 
 def write_quiet_stress(folder):

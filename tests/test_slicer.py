@@ -14,7 +14,7 @@ def bench(**override):
     figures = {"tcq_rise": 180e-12, "tcq_fall": 230e-12, "supply_level": 1.2, "supply_charge": -200e-15,
                "clk_charge": 12e-15, "inn_max": 0.603, "inn_min": 0.598,
                "captured_low1": 0.0, "captured_high": 1.2, "captured_low2": 0.0,
-               "window_rise": 760e-12, "window_fall": 700e-12}
+               "window_rise": 760e-12, "window_fall": 700e-12, "resolve_rise": 290e-12, "resolve_fall": 240e-12}
     figures.update(override)
     return figures
 
@@ -125,6 +125,28 @@ def test_capture_slack_worst_code_either_order():
     assert slicer.capture_slack_ps([slow, bench()], setup) == pytest.approx(300.0)
 
 
+def test_resolve_slack_known_answer_either_order():
+    # 240 ps from the falling decision to precharge is the worse of the two
+    assert slicer.resolve_slack_ps([bench()]) == pytest.approx(240.0, abs=0.01)
+    swapped = bench(resolve_rise=240e-12, resolve_fall=290e-12)
+    assert slicer.resolve_slack_ps([swapped]) == pytest.approx(240.0, abs=0.01)
+    # a code whose decision lands after precharge began reads negative, whichever run comes first
+    late = bench(resolve_fall=-30e-12)
+    assert slicer.resolve_slack_ps([bench(), late]) == pytest.approx(-30.0, abs=0.01)
+    assert slicer.resolve_slack_ps([late, bench()]) == pytest.approx(-30.0, abs=0.01)
+
+
+def test_resolve_slack_missing_or_garbled_input_fails():
+    partial = bench()
+    del partial["resolve_rise"]
+    with pytest.raises(slicer.measurement.MeasureError):
+        slicer.resolve_slack_ps([bench(), partial])
+    with pytest.raises(slicer.measurement.MeasureError):
+        slicer.resolve_slack_ps([bench(resolve_fall=float("nan"))])
+    with pytest.raises(slicer.measurement.MeasureError):
+        slicer.resolve_slack_ps([])
+
+
 def test_capture_slack_missing_or_garbled_input_fails():
     setup = {"rise": 100e-12, "fall": 100e-12}
     partial = bench()
@@ -225,10 +247,11 @@ class FakeSim:
     written is "healthy", or "missing", "garbled", "short" or "column" for a broken stress file."""
 
     def __init__(self, folder, wrong_vref=None, least_mv=None, log="slicer_soa_clean.log", stress=None,
-                 written="healthy"):
+                 written="healthy", code_least_mv=None):
         self.folder = pathlib.Path(folder)
         self.wrong_vref = wrong_vref
         self.least_mv = least_mv
+        self.code_least_mv = code_least_mv or {}
         self.log = log
         self.stress = stress or {}
         self.written = written
@@ -240,7 +263,9 @@ class FakeSim:
         figures = bench()
         if params["vref"] == self.wrong_vref and params["vlow"] == slicer.DATA_LOW:
             figures["captured_low2"] = 1.2
-        if tag.startswith("sense_") and (self.least_mv is None or overdrive_mv < self.least_mv):
+        least = next((value for code, value in self.code_least_mv.items() if tag.startswith(f"sense_{code}_")),
+                     self.least_mv)
+        if tag.startswith("sense_") and (least is None or overdrive_mv < least):
             del figures["tcq_fall"]
         self.path(tag, "run.log").parent.mkdir(parents=True, exist_ok=True)
         self.path(tag, "run.log").write_text((CASES / self.log).read_text())
@@ -275,14 +300,29 @@ def test_measure_reports_search_and_decisions(tmp_path):
     assert results["slicer_tcq_full_ps"] == pytest.approx(230.0)
     # 700 ps to the edge after a falling decision, less the 90 ps setup of falling data
     assert 610.0 - 2.0 <= results["slicer_capture_slack_ps"] <= 610.0
+    assert results["slicer_resolve_slack_ps"] == pytest.approx(240.0, abs=0.01)
     # 180 ps clock-to-q against the -20 ps hold of rising data is 200 ps, 230 against 10 is 220
     assert 200.0 - 3.0 <= results["slicer_capture_hold_ps"] <= 200.0
 
 
+def test_least_overdrive_is_searched_at_each_end_code_apart(tmp_path):
+    step = 100.0 / 128
+    results = slicer.measure(FakeSim(tmp_path, least_mv=20.0, code_least_mv={"code00": 35.0, "code63": 12.0}))
+    assert 20.0 <= results["slicer_min_overdrive_mv"] <= 20.0 + step
+    assert 35.0 <= results["slicer_min_overdrive_code00_mv"] <= 35.0 + step
+    assert 12.0 <= results["slicer_min_overdrive_code63_mv"] <= 12.0 + step
+    # one end code that fails at the top of its search is counted, and its figure left out
+    failing = slicer.measure(FakeSim(tmp_path / "failing", least_mv=20.0, code_least_mv={"code63": 150.0}))
+    assert failing["slicer_overdrive_search_failed"] == 1
+    assert "slicer_min_overdrive_code63_mv" not in failing
+    assert 20.0 <= failing["slicer_min_overdrive_code00_mv"] <= 20.0 + step
+
+
 def test_measure_flags_failures_without_figures(tmp_path):
     results = slicer.measure(FakeSim(tmp_path, wrong_vref=slicer.LOW_VREF))
-    assert results["slicer_overdrive_search_failed"] == 1
+    assert results["slicer_overdrive_search_failed"] == 3
     assert "slicer_min_overdrive_mv" not in results
+    assert "slicer_min_overdrive_code00_mv" not in results
     assert results["slicer_decision_errors"] == 1
     assert "slicer_tcq_full_ps" not in results
     assert "slicer_tcq_low_vref_ps" not in results
@@ -310,7 +350,8 @@ def test_measure_sums_soa_warnings_over_runs(tmp_path):
     assert healthy["slicer_stress_peak_v"] == pytest.approx(1.41)
     stressed = slicer.measure(FakeSim(tmp_path, least_mv=20.0, log="slicer_soa_three.log"))
     runs = stressed["slicer_soa_runs"]
-    assert runs == 4 + len(slicer.VREF_CODES) + slicer.SEARCH_STEPS + 1
+    # four clock-to-q runs, the coded runs, and three searches of a top run and SEARCH_STEPS steps
+    assert runs == 4 + len(slicer.VREF_CODES) + 3 * (slicer.SEARCH_STEPS + 1)
     assert stressed["slicer_soa_warnings"] == 3 * runs
     assert stressed["slicer_soa_bench_warnings"] == runs
     with pytest.raises(ValueError):

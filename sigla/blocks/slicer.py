@@ -214,6 +214,14 @@ def capture_slack_ps(runs, setup):
     return min(slacks) * 1e12
 
 
+def resolve_slack_ps(runs):
+    """Worst time from q at mid-supply to the slicer's own clock falling edge, over both decisions of
+    each run, because the SR latch keeps only a decision resolved before precharge starts."""
+    if not runs:
+        raise measurement.MeasureError("no slicer run for the resolve slack")
+    return min(figure(figures, f"resolve_{edge}") for figures in runs for edge in ("rise", "fall")) * 1e12
+
+
 def capture_hold_ps(runs, hold):
     """Worst slicer clock-to-q less the flip-flop's hold for a data edge in the same sense, because the
     slicer's next decision reaches the flip-flop on the clock edge that captures the last one."""
@@ -294,7 +302,8 @@ def run(sim, tag, vref, low, high, stressed):
     sim.path(tag, "probes.spice").parent.mkdir(parents=True, exist_ok=True)
     sim.path(tag, "probes.spice").write_text(stress.wrdata_control(STRESS_FILE, probed(vector)))
 
-    figures = sim(DECK, tag, params=params, may_fail=("tcq_rise", "tcq_fall", "window_rise", "window_fall"))
+    figures = sim(DECK, tag, params=params,
+                  may_fail=("tcq_rise", "tcq_fall", "window_rise", "window_fall", "resolve_rise", "resolve_fall"))
     own, others = soa_warnings_in(sim.path(tag, "run.log"), [INSTANCE])
     stressed.append(RunStress(tag, own, others, *stress_peak(sim.path(tag, STRESS_FILE), vector, devices)))
     return figures
@@ -329,11 +338,6 @@ def measure(sim):
     full = {vref: run(sim, f"tcq_full_{vref:.2f}", vref, DATA_LOW, vdd, stressed)
             for vref in (LOW_VREF, MID_VREF, HIGH_VREF)}
 
-    def passes(overdrive_mv):
-        step = overdrive_mv / 1e3
-        tag = f"sense_{overdrive_mv:.3f}mv"
-        return decided(run(sim, tag, MID_VREF, MID_VREF - step, MID_VREF + step, stressed))
-
     results = {}
     errors = 0
     if decided(middle):
@@ -348,7 +352,7 @@ def measure(sim):
     if not wrong:
         results["slicer_tcq_full_ps"] = max(worst_tcq_ps(figures) for figures in full.values())
 
-    # capture slack at 50 mV on three codes, and the hold figure on the full-swing runs
+    # capture and resolve slack at 50 mV on three codes, and the hold figure on the full-swing runs
     coded = [run(sim, f"capture_code{code:02d}", code_vref(code, vdd), code_vref(code, vdd) - OVERDRIVE,
                  code_vref(code, vdd) + OVERDRIVE, stressed) for code in VREF_CODES]
     undecided = [figures for figures in coded if not decided(figures)]
@@ -358,16 +362,25 @@ def measure(sim):
     results["capture_hold_ps"] = max(hold.values()) * 1e12
     if not undecided:
         results["slicer_capture_slack_ps"] = capture_slack_ps(coded, setup)
+        results["slicer_resolve_slack_ps"] = resolve_slack_ps(coded)
     if not wrong:
         results["slicer_capture_hold_ps"] = capture_hold_ps(list(full.values()), hold)
     results["slicer_decision_errors"] = float(errors)
 
-    least = least_overdrive_mv(passes)
-    if least is None:
-        results["slicer_overdrive_search_failed"] = 1.0
-    else:
-        results["slicer_overdrive_search_failed"] = 0.0
-        results["slicer_min_overdrive_mv"] = least
+    # least overdrive at mid-swing, which the model takes, and at the end codes
+    searches = {"slicer_min_overdrive_mv": ("", MID_VREF)}
+    searches.update({f"slicer_min_overdrive_code{code:02d}_mv": (f"code{code:02d}_", code_vref(code, vdd))
+                     for code in (VREF_CODES[0], VREF_CODES[-1])})
+    failed = 0
+    for name, (prefix, vref) in searches.items():
+        least = least_overdrive_mv(lambda overdrive_mv: decided(
+            run(sim, f"sense_{prefix}{overdrive_mv:.3f}mv", vref, vref - overdrive_mv / 1e3, vref + overdrive_mv / 1e3,
+                stressed)))
+        if least is None:
+            failed += 1
+        else:
+            results[name] = least
+    results["slicer_overdrive_search_failed"] = float(failed)
 
     results["slicer_clk_cap_ff"] = clk_cap_ff(middle)
     results["slicer_energy_fj"] = energy_fj(middle)
