@@ -50,10 +50,10 @@ FLAGS = {
     "ser_mux2_hr": [("ser_mux2_hr_order_errors", None, 0)],
     # an edge that out misses at 1 GHz would otherwise read as a period of delay
     "strobe_rx": [("strobe_rx_missed_edges", None, 0), ("strobe_rx_line_missed_edges", None, 0)],
-    # The slicer's stress figure is a row's figure, so its 1.58 V bound is a goal of
-    # signoff/sigla.toml, which signoff judges at every corner like the row itself.
-    "slicer": [("slicer_decision_errors", None, 0), ("slicer_overdrive_search_failed", None, 0),
-               ("slicer_soa_warnings", None, 0)],
+    # The slicer's stress and its safe-operating warnings are judged by signoff at every corner, the
+    # stress by a goal on its row's figure and the warnings by a row of signoff/sigla.toml, so that
+    # a miss stands as its own item and not as every row of the corner.
+    "slicer": [("slicer_decision_errors", None, 0), ("slicer_overdrive_search_failed", None, 0)],
     "vref_dac": [("vref_byte_soa_warnings", None, 0), ("vref_byte_decision_errors", None, 0),
                  ("vref_spread_mv", None, 10), ("vref_droop_mv", -4, 4)],
     # settle_words is 8 word clocks, 64 ns
