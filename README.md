@@ -106,9 +106,11 @@ on 8 cores, with a separate check running beside it for its first 30 minutes.
 
 ## Running it
 
-The sign-off tool `signoff` must be on the PATH, with ngspice 45, Verilator 5, Icarus Verilog 13,
-OpenROAD and Yosys, the stock OpenROAD flow under `FLOW_HOME` and the IHP SG13G2 kit under
-`PDK_ROOT`. The project needs `signoff` but does not contain it. Its
+The sign-off tool `signoff` must be on the PATH, with ngspice 45, KLayout, Verilator 5, Icarus
+Verilog 13, OpenROAD and Yosys, the stock OpenROAD flow under `FLOW_HOME`, the IHP SG13G2 kit under
+`PDK_ROOT`, and Python 3.11 with pip as `python3`. Every make target that runs Python first
+installs the packages of `requirements.txt` (NumPy, Matplotlib, pytest and KLayout's `klayout.db`
+module) once. The project needs `signoff` but does not contain it. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on the list of open items in `signoff/pending`.
 
@@ -151,9 +153,6 @@ block figures.
 CPU-minutes a corner, one ngspice at a time) and writes `build/noise/CORNER/noise.txt`, which the
 bathtub of `make plots` reads.
 
-Python needs NumPy and Matplotlib (`requirements.txt`) and KLayout's `klayout.db` module; pytest
-runs the tests.
-
 ## How the lane is run
 
 The `lane` bench (`sigla/bench.py`, deck `benches/lane.sp`) first measures the blocks that the
@@ -163,9 +162,12 @@ the same bench, run the blocks that are measured only for their flags: the divid
 sweeps, VREF's byte steps, `strobe_buf`, the serialiser, `pad_esd`, the clock buffer, divider and
 muxes. The `blocks` bench keeps the blocks that print a row's figure or feed the model, so a fault
 on a model row reruns only those. Every ngspice run of a bench takes one of its slots (two for a
-lane, up to three for `blocks` while a core is idle), and each bench prints its own CPU time. The lane
-then runs one DQ and the strobe for 22 words of PRBS7 from its operating point, with the dividers
-in reset at the start, so VREF and every code start settled.
+lane, up to three for `blocks` while a core is idle), and each bench prints its own CPU time. The
+flag-only runs go at nice 10, below the `blocks` bench (nice 5) and the lane's own runs. The lane
+then runs one DQ and the strobe for 22 words of PRBS7 from its operating point with everything in
+reset, so VREF and every code start settled. The bench's `rstb` clears the dividers, the word
+flip-flops and the capture flip-flops and keeps the strobe pair parked, and the slicer outputs
+start low, as the parked DQ and the cleared flip-flops leave them. The transient runs on KLU.
 
 The lane loads its strobe and VREF as the byte does. Each strobe phase drives its own slicer and
 capture flip-flop near `strobe_buf`, then 400 um of route (70 ohm and 80 fF), then the other seven
@@ -199,7 +201,9 @@ checked against the transistors as well as the eye.
 
 The kit's safe-operating check is on in the lane and slicer decks. The models print a warning at
 every evaluation, Newton trial solutions included, so the lane prints its count, and a flag holds
-the largest terminal voltage of its own slicers' devices, read from the accepted points.
+the largest terminal voltage of its own slicers' devices, read from the accepted points. The
+slicer bench reads the same figure from every device of `spice/slicer.sp` over each of its runs,
+and prints the worst device, pair and run.
 
 A short run proves no low error rate, and ngspice's devices are silent in transient. The bit
 counts are those simulated, and no error rate is claimed from them.
@@ -208,7 +212,8 @@ Both benches also hold the flags of a broken block or lane (for example the fall
 the strobe buffer's far-pin edge, the slicer's decision errors, VREF's spread and settling with
 the byte's load, and the lane's decisions framed one bit off). They are listed with their bounds in
 `sigla/bench.py`, and a flag out of bounds or missing makes the bench exit non-zero, so every row
-of that corner fails.
+of that corner fails. A bound on a row's own figure is a goal of `signoff/sigla.toml` instead
+(the slicer's stress at 1.58 V), so that signoff judges it at every corner.
 
 ## Logic
 
@@ -243,8 +248,10 @@ training. Five more cases cover loops that must fail or must not: a dwell of 0 o
 train), a settle and wake of 1 word with an idle round trip at `ss_cold` (no word lost, the wake
 register at its floor), and a narrowed eye in which the VREF search must find both edges. Every
 case checks the exit wait against the slower wake time of its parameters. The bench fails on any
-finding of Verilator's `-Wall` lint. A reset test in Icarus checks that no output is unknown
-during or after reset.
+finding of Verilator's `-Wall` lint. A reset test in Icarus checks every output after every edge
+of `clk_ser` from reset on, through a bring-up on the stand-in model, user words, an idle round
+trip, a second reset among user words and a start on forced codes, and fails on any unknown
+output or on a bring-up that falls short.
 
 The logic bench runs on the committed parameter files `model/params/`, written by `make params`
 from the `blocks` bench under `signoff sim` at each corner, so from the extracted `strobe_rx`
