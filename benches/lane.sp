@@ -132,9 +132,9 @@ xcapture_odd bit_odd bit_odd_b dqs_d_b q_odd rstb vdd_bench 0 sg13g2_dfrbp_1
 
 * start from reset
 * rstb holds the capture flip-flops clear and the strobe pair parked (p low, n high) through the
-* operating point, so dqs_d is low and dqs_d_b high. The even slicers precharge with their SR
-* latches holding either state, and the odd ones decide the parked DQ (low) against VREF; both
-* start with q low, as the cleared flip-flops read them.
+* operating point, so dqs_d is low and dqs_d_b high. The even slicers precharge and the odd ones
+* evaluate, and either can hold both states at DC, so .ic starts every q low, as the parked DQ
+* and the cleared flip-flops leave them.
 .ic v(q_even)=0 v(q_even_b)={vdd} v(q_odd)=0 v(q_odd_b)={vdd}
 .ic v(byte_q_even)=0 v(byte_q_even_b)={vdd} v(byte_q_odd)=0 v(byte_q_odd_b)={vdd}
 

@@ -195,6 +195,32 @@ The systematic part comes from the unlike sources of the two inputs. Fed with VR
 and a pad like the data, the nominal slicer reads 0.16 mV at tt (a scratch copy of the deck).
 The bench keeps the byte's sources, because that offset is the byte's too.
 
+The slicer bench first read its stress figure from three node pairs (``clk`` less ``boost``, and
+VDD less ``set_b`` and ``reset_b``), the ones that we expected the boost to stress, with data
+between 0.05 and 1.1 V. Computed from the six terminal voltages of every device over the same
+runs, one run read 152 mV more (``ff_cold``, code 63, 50 mV: 1.349 V printed, 1.501 V on
+``xq_nf``). The bench now writes every node of the slicer, with the devices read from
+``spice/slicer.sp`` and the nets from the deck's own instance line, takes every device from
+2.5 ns on and drives the full-swing data from 0 to VDD. With the data still changing at the
+clock's fall it read 1.566, 1.532, 1.591, 1.562 and 1.501 V at tt, ``ss_hot``, ``ss_cold``,
+``ff_cold`` and ``ff_hot`` (schematic), the worst on the precharge PMOS of ``mid_p`` (Vds) in the
+full-swing run at a VREF of 0.34 V, where the kicked tail drags ``mid_p`` to -0.45 V as the clock
+and the data fall together.
+
+In the byte the next bit reaches a slicer about half a UI after its clock edge, while the latch
+still regenerates, so the bench now changes its data there, always to the opposite bit. That
+moved the worst device to the precharge PMOS of ``set_b`` (Vgd), which sees ``set_b`` pulled below
+vss while the clock is high: 1.569, 1.505, 1.611, 1.617 and 1.550 V at the five corners, with 42
+and 645 safe-operating warnings from the kit's check at ``ss_cold`` and ``ff_cold`` (schematic,
+``python3 -m sigla.bench blocks --only slicer``, 2026-12-23). The same runs leave 103.4 ps at
+``ss_cold`` from ``q`` at mid-supply to the clock's falling edge, worst of codes 0, 31 and 63 and
+of both decisions (120.4 ps at ``ss_hot``, 217.9 ps or more elsewhere), and the least overdrive,
+now also searched at codes 0 and 63, is at most 4.7 mV. The warnings count and a 1.58 V bound on
+the stress were flags of the bench, which stopped the ``blocks`` bench and with it every row of
+the corner. They are now a row (``slicer_soa``) and a goal of ``signoff/sigla.toml``, which
+signoff judges at every corner, and their misses are open items beside ``slicer_stress`` until
+the slicer is redesigned.
+
 Slicer without boost (third attempt, not taken)
 -----------------------------------------------
 
@@ -643,6 +669,32 @@ lane therefore prints its count, and a flag holds the largest terminal voltage o
 slicers' devices, read from the accepted points (1.50 V at tt). A 10 ps limit was not tried on
 the lane.
 
+The capture flip-flops had their reset tied high, and once each sat on its slicer's own clock
+the operating point at ``ss_cold`` needed a ``.nodeset`` that started their outputs low. Under
+KLU the first plain Newton solve met a singular matrix at a PSP noise node, and in the operating
+point that gmin stepping then found at ``ss_cold`` (an ``op`` run of that deck), the odd slicer's
+outputs both sat at 0.51 V and its flip-flop held a one, whatever the ``.nodeset`` asked for. The
+flip-flops now reset from the bench's ``rstb``, which also keeps the strobe pair parked through
+the operating point, so ``dqs_d`` is low and ``dqs_d_b`` high, and ``.ic`` starts every slicer
+output low with its complement high, as the parked DQ and the cleared flip-flops leave them. The
+evaluating slicer is bistable at DC, so the ``.ic`` is what picks its state: an ``op`` run, which
+ignores it, found the outputs high on the default solver and low on KLU. Every transient below
+started with each slicer output, flip-flop and strobe phase at its reset value on both solvers
+at all five corners. With ``noopiter`` KLU goes straight to gmin stepping, and where gmin
+stepping fails (tt) source stepping finds the point. Those steppings print singular-matrix
+warnings for their trial steps (tt, ``ss_hot``), which the log check took for failures. A
+singular matrix met while the operating point steps gmin or the sources is now a trial when one
+of the steppings completes, and an error otherwise.
+
+The same decks on both solvers, on the same block runs and trained codes at each corner (scratch
+runs outside signoff with signoff's corner header and the extracted ``strobe_rx``, 2026-12-23),
+gave the same bits, errors, framing errors and codes at all five corners, and every other lane
+figure within 0.83% (the odd phase's sampling margin at ``ff_cold``, 0.6 ps). The model's errors
+against the lane moved by at most 0.19 percentage points. The safe-operating count, which holds
+trial solutions, differs by up to 5%. The transient took 12.3, 13.3 and 11.5 CPU-minutes on KLU
+at ``ss_cold``, ``ff_cold`` and ``ff_hot`` against 23.1, 18.3 and 16.1 on the default solver, on
+a machine loaded by other runs, so the lane now runs on KLU.
+
 Crossed corners
 ---------------
 
@@ -715,6 +767,16 @@ table, moving the widest failing band to code 32 so that both passing runs end a
 
 The training itself meets the cut eye of the plan's DR-7 in normal operation: at tt, ``ff_cold``
 and ``ff_hot`` the longest common run already touches code 0 or 63.
+
+The reset test first looked at the outputs at four instants and during register reads and never
+started the sequencer, so a copy without the reset of ``high_half`` in ``sigla_tx_lane.sv`` still
+passed, with ``ser_data`` unknown at 43 ns. It now checks every output 1 ns after every edge of
+``clk_ser`` through a bring-up on the stand-in model, user words, an idle round trip, a second
+reset in the middle of user words and a start on forced codes, and a test applies that slip to a
+copy and requires the count to rise. Icarus 13 returns 1 for ``$isunknown`` of a concatenation
+even when every bit is known, so the bench counts unknown bits instead. The model's own guard in
+``sigla_model.sv`` uses that form and runs only in Verilator, which is two-state, so it would stop
+every run if the model were ever compiled in Icarus.
 
 The review of the specified slice found four loops that could not fail as they should.
 
