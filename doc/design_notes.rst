@@ -215,7 +215,11 @@ and 645 safe-operating warnings from the kit's check at ``ss_cold`` and ``ff_col
 ``python3 -m sigla.bench blocks --only slicer``, 2026-12-23). The same runs leave 103.4 ps at
 ``ss_cold`` from ``q`` at mid-supply to the clock's falling edge, worst of codes 0, 31 and 63 and
 of both decisions (120.4 ps at ``ss_hot``, 217.9 ps or more elsewhere), and the least overdrive,
-now also searched at codes 0 and 63, is at most 4.7 mV. The warnings count and a 1.58 V bound on
+now also searched at codes 0 and 63, is at most 4.7 mV. At ``ss_cold`` the binding case is code 0
+on a low decision: ``q`` falls 390 ps after the clock, which stays high for 494 ps at the pin. A
+reading of the same deadline by hand from the slicer's waveforms, made before the bench had it,
+gave 77.5 ps there; the 26 ps between the two readings has not been traced to a difference of
+stimulus. The warnings count and a 1.58 V bound on
 the stress were flags of the bench, which stopped the ``blocks`` bench and with it every row of
 the corner. They are now a row (``slicer_soa``) and a goal of ``signoff/sigla.toml``, which
 signoff judges at every corner, and their misses are open items beside ``slicer_stress`` until

@@ -63,6 +63,11 @@ BLOCKS = [
      "9 to 11 / 27 to 33 (tt); top 20 to 40", "{:.1f} / {:.1f}", "extracted"),
     ("strobe_rx delay (ps)", "strobe_rx_delay_ps", "", "{:.0f}", "extracted"),
     ("VREF spread at the decisions, 16 slicers (mV)", "vref_spread_mv", "", "{:.1f}", "schematic"),
+    ("slicer least overdrive at VREF code 0 / mid-swing / code 63 (mV)",
+     ("slicer_min_overdrive_code00_mv", "slicer_min_overdrive_mv", "slicer_min_overdrive_code63_mv"), "",
+     "{:.1f} / {:.1f} / {:.1f}", "schematic"),
+    ("slicer safe-operating warnings of the kit's models, slicer bench (project row slicer_soa)",
+     "slicer_soa_warnings", "", "{:.0f}", "schematic"),
     ("CPU of the blocks bench (minutes)", "blocks_cpu_min", "", "{:.1f}", "cpu"),
     ("interposer line impedance at 1 GHz (ohm)", ("driver_line_impedance_re_ohm", "driver_line_impedance_im_ohm"), "",
      "{:.0f} {:+.0f}j", "schematic"),
@@ -82,6 +87,10 @@ ROWS = [
     ("smallest strobe delay step (ps)", "delay_monotonic", "above 0", "{:.1f}", "schematic"),
     ("largest terminal voltage of any slicer device, slicer bench (V)", "slicer_stress", "at most 1.5", "{:.3f}",
      "schematic"),
+    ("slicer output to its own clock's fall, 50 mV, codes 0, 31 and 63 (ps)", "slicer_resolve_slack", "at least 100",
+     "{:.1f}", "schematic"),
+    ("slicer output to the capture edge less setup, 50 mV, codes 0, 31 and 63 (ps)", "slicer_capture_slack",
+     "at least 100", "{:.1f}", "schematic"),
 ]
 
 

@@ -64,6 +64,10 @@ vref_wake_ns = 25.7
 driver_line_impedance_re_ohm = 55.7
 driver_line_impedance_im_ohm = -4CORNER.0
 driver_return_loss_line_db = 9.6
+slicer_min_overdrive_code00_mv = 0.78
+slicer_min_overdrive_mv = 2.34
+slicer_min_overdrive_code63_mv = CORNER.5
+slicer_soa_warnings = 4CORNER
 """
 
 
@@ -101,6 +105,13 @@ def test_table_puts_each_corner_in_its_column(tmp_path):
     assert line.split("|")[4:9] == [" 56 -40j ", " 56 -41j ", " 56 -42j ", " 56 -43j ", " 56 -44j "]
     clear = next(line for line in text.splitlines() if line.startswith("| divider reset: release clear"))
     assert clear.split("|")[4:9] == [" 400 ", " 410 ", " 420 ", " 430 ", " 440 "]
+    least = next(line for line in text.splitlines() if line.startswith("| slicer least overdrive"))
+    # code 0 first and code 63 last, whose value differs at each corner
+    assert least.split("|")[4] == " 0.8 / 2.3 / 0.5 " and least.split("|")[8] == " 0.8 / 2.3 / 4.5 "
+    warnings = next(line for line in text.splitlines() if line.startswith("| slicer safe-operating"))
+    assert warnings.split("|")[4:9] == [" 40 ", " 41 ", " 42 ", " 43 ", " 44 "]
+    resolve = next(line for line in text.splitlines() if line.startswith("| slicer output to its own clock"))
+    assert resolve.split("|")[3] == " at least 100 " and resolve.split("|")[4] == " 10.0 "
 
 
 def test_missing_lane_figure_or_run_fails(tmp_path):
