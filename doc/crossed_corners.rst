@@ -81,7 +81,9 @@ to 20 s and every other block at most 6 s. The ``tt`` rows were run through the 
 reference (1.1 minutes) and match the figures that ``python3 -m sigla.bench blocks --corner tt``
 prints exactly. ``python3 -m sigla.crossed --table`` prints every saved figure.
 
-Every block figure below is from the schematic, since no block is drawn yet.
+The transmit-side figures below are from the schematic, which is all that those blocks have. The
+receive side was run on the schematic too, before ``strobe_rx`` was drawn; its extracted netlist
+has a section of its own at the end.
 
 Driver at its default leg code into the open line (schematic):
 
