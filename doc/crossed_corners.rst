@@ -202,10 +202,20 @@ At ``ss_bcs_hot`` its wake run fails: the output answers the first strobe edge o
 it, so the bench stops. Code 0 falls to 7.6 and 7.8 mV at ``sf_hot_low`` and ``fs_hot_low`` (no row
 holds it away from tt).
 
-The slicer makes every decision at nine corners, but at ``ss_bcs_hot`` one decision is wrong
-(``slicer_decision_errors`` = 1, least overdrive 35.2 mV). Its boosted tail overstresses devices
-where NMOS is slow or the supply high: the kit's safe-operating check warns 261, 644, 324 and 48
-times at ``sf_cold_low``, ``sf_cold_high``, ``sf_hot_high`` and ``fs_cold_high`` (peak 1.58 V).
+In that run the slicer made every decision at nine corners, but at ``ss_bcs_hot`` one decision
+was wrong (``slicer_decision_errors`` = 1, least overdrive 35.2 mV), and the kit's safe-operating
+check warned 261, 644, 324 and 48 times at ``sf_cold_low``, ``sf_cold_high``, ``sf_hot_high`` and
+``fs_cold_high``, with a peak of 1.58 V on the three node pairs that the bench then read. The
+slicer's own bench was run again at the ten corners on 2026-12-23 (``python3 -m sigla.crossed
+--only slicer --jobs 1``, 26.5 CPU-minutes), with its stress read from every device and its data
+changing to the opposite bit half a UI after each clock. It made every decision at every corner,
+with a least overdrive of at most 4.7 mV at codes 0, 31 and 63 and a capture slack of at least
+395.8 ps. Its stress exceeds the locked 1.5 V at seven corners, from 1.525 V (``fs_cold_low``) to
+1.700 V (``sf_cold_high``), and stays under it at ``sf_hot_low`` (1.477 V), ``fs_hot_low``
+(1.452 V) and ``ss_bcs_hot`` (1.490 V). The kit's check warns 297, 19,800, 748, 10,580 and 12,520
+times at ``sf_cold_low``, ``sf_cold_high``, ``sf_hot_high``, ``fs_cold_high`` and
+``ff_wcs_cold``. At ``ss_bcs_hot`` ``q`` crosses mid-supply only 82.2 ps before the clock falls,
+under the 100 ps of ``slicer_resolve_slack`` (172.3 ps or more at the other corners).
 
 ``vref_dac`` meets its rows at every corner (29.43 to 29.46% and 70.52 to 70.56%, 64 codes,
 spread at most 7.2 mV, settling with the byte's load at most 37.6 ns), but its byte bench carries

@@ -75,6 +75,10 @@ period (1000 ps at 2 Gb/s) later, on the edge that starts the slicer's next deci
 core therefore needs the slicer's output one setup time ahead of that edge, and it must hold the
 old value until the slicer's next output arrives, at least the flip-flop's hold after the edge.
 The lane's latency from the word clock to the capture of a word's first bit includes this period.
+The SR latch keeps only a decision that has resolved before the slicer's clock falls and
+precharge starts, and in the byte the next bit reaches the slicer about half a UI after its clock
+edge, so the slicer's own deadline comes first: its ``q`` must cross mid-supply before the clock
+falls, with the data already changing to the next bit.
 
 .. list-table::
    :header-rows: 1
@@ -87,12 +91,19 @@ The lane's latency from the word clock to the capture of a word's first bit incl
      - ``ff_cold``
      - ``ff_hot``
      - Limit
+   * - ``q`` at mid-supply to the slicer's own clock fall, 50 mV overdrive, data changing half a UI after the clock, worst of VREF codes 0, 31 and 63
+     - 217.9
+     - 120.4
+     - 103.4
+     - 286.8
+     - 286.4
+     - at least 100
    * - capture slack, 50 mV overdrive, worst of VREF codes 0, 31 and 63
-     - 589
-     - 437
-     - 418
-     - 696
-     - 692
+     - 588.6
+     - 434.0
+     - 410.5
+     - 695.8
+     - 692.2
      - at least 100
    * - kit flip-flop setup, worse data edge
      - 116
@@ -102,16 +113,18 @@ The lane's latency from the word clock to the capture of a word's first bit incl
      - 98
      -
    * - full-swing slicer clock-to-q less the flip-flop's hold, worse edge
-     - 182
-     - 254
-     - 233
-     - 137
-     - 155
+     - 184
+     - 252
+     - 231
+     - 140
+     - 157
      -
 
-The table is from the ``blocks`` bench of the run under Results (schematic). The slack is measured
-to the flip-flop's own clock inverter, 24 to 30 ps ahead of the slicer's clock, so it is about
-30 ps short of what the lane's shared net gives. The capture adds one UI to the lane's latency
+The table is from the ``blocks`` bench of the run under Results (schematic). The first row binds:
+at ``ss_cold`` a low decision at code 0 reaches mid-supply 390 ps after the clock, which stays high
+for 494 ps at the slicer's pin. The capture slack is measured to the flip-flop's own clock
+inverter, 24 to 30 ps ahead of the slicer's clock, so it is about 30 ps short of what the lane's
+shared net gives. The capture adds one UI to the lane's latency
 (9.54 to 10.65 UI over the five corners in the results, against 8.5 to 9.6 UI with the capture on
 the opposite phase).
 
@@ -303,8 +316,8 @@ during training is taken when training ends.
 Results
 -------
 
-Every table and plot below comes from one ``.ci/run`` on a clean clone of commit 89ac84d on
-2026-12-22, unless a paragraph names another run. The source column says what made each figure.
+Every table and plot below comes from one ``.ci/run`` on a clean clone of commit 9acd52c on
+2026-12-23, unless a paragraph names another run. The source column says what made each figure.
 "Transistors (strobe_rx extracted)" is the one-DQ transistor lane, in which ``strobe_rx`` is its
 extracted netlist (capacitance only) and every other block its schematic. "Model" is the
 real-number model with the real logic, on parameters from the block simulations of the same run
@@ -377,7 +390,7 @@ sigla.results build/signoff/sigla --rst`` from that run's folder.
      - 0.922
      - 0.878
      - 0.874
-     - 0.972
+     - 0.970
      - 0.950
    * - energy (pJ/bit)
      - transistors (strobe_rx extracted)
@@ -393,14 +406,14 @@ sigla.results build/signoff/sigla --rst`` from that run's folder.
      - 2365
      - 2166
      - 2264
-     - 2506
-     - 2468
-   * - largest terminal voltage of the lane's slicers (V)
+     - 2504
+     - 2467
+   * - largest terminal voltage of the lane's slicers, flagged over 1.6 by the lane bench (V)
      - transistors (strobe_rx extracted)
-     - at most 1.6
+     -
      - 1.500
      - 1.438
-     - 1.514
+     - 1.513
      - 1.545
      - 1.478
    * - model eye height against the lane (% error)
@@ -417,7 +430,7 @@ sigla.results build/signoff/sigla --rst`` from that run's folder.
      - 1.5
      - 1.1
      - 1.8
-     - 0.6
+     - 0.8
      - 2.3
    * - sampling margin, slicer clock to the nearest data crossing, lane / model (ps)
      - transistors (strobe_rx extracted)
@@ -425,16 +438,16 @@ sigla.results build/signoff/sigla --rst`` from that run's folder.
      - 203 / 197
      - 198 / 201
      - 188 / 195
-     - 209 / 212
+     - 210 / 212
      - 205 / 202
    * - model sampling margin against the lane (% error)
      - transistors (strobe_rx extracted)
      - at most 20
      - 2.9
      - 1.5
-     - 3.8
+     - 4.2
+     - 0.9
      - 1.2
-     - 1.3
    * - strobe_buf edge at the far slicer clock, 20-80% (ps)
      - schematic
      -
@@ -454,19 +467,19 @@ sigla.results build/signoff/sigla --rst`` from that run's folder.
    * - CPU of the lane bench / its transient (minutes)
      - the run itself
      -
-     - 36.5 / 12.3
-     - 36.4 / 12.4
-     - 53.0 / 25.9
-     - 38.6 / 15.3
-     - 35.6 / 12.6
+     - 31.4 / 8.6
+     - 30.8 / 8.1
+     - 34.7 / 9.4
+     - 31.7 / 10.1
+     - 30.4 / 8.8
    * - CPU of the lane's transient a simulated bit (s)
      - the run itself
      -
-     - 4.18
-     - 4.21
-     - 8.82
-     - 5.21
-     - 4.28
+     - 2.94
+     - 2.76
+     - 3.20
+     - 3.44
+     - 2.99
    * - divider reset: release points split, synchronised / direct (of 17)
      - schematic
      - 0 /
@@ -603,14 +616,30 @@ sigla.results build/signoff/sigla --rst`` from that run's folder.
      - 7.5
      - 7.6
      - 7.2
+   * - slicer least overdrive at VREF code 0 / mid-swing / code 63 (mV)
+     - schematic
+     -
+     - 0.8 / 2.3 / 3.1
+     - 0.8 / 2.3 / 3.9
+     - 1.6 / 1.6 / 3.1
+     - 1.6 / 3.1 / 4.7
+     - 1.6 / 2.3 / 3.9
+   * - slicer safe-operating warnings of the kit's models, slicer bench (project row slicer_soa)
+     - schematic
+     -
+     - 0
+     - 0
+     - 42
+     - 645
+     - 0
    * - CPU of the blocks bench (minutes)
      - the run itself
      -
-     - 12.1
-     - 12.6
-     - 12.8
+     - 12.2
+     - 12.4
+     - 12.3
+     - 10.3
      - 10.4
-     - 10.1
    * - interposer line impedance at 1 GHz (ohm)
      - schematic
      -
@@ -702,11 +731,27 @@ sigla.results build/signoff/sigla --rst`` from that run's folder.
    * - largest terminal voltage of any slicer device, slicer bench (V)
      - schematic
      - at most 1.5
-     - 1.514
-     - 1.493
-     - 1.556
-     - 1.519
-     - 1.457
+     - 1.569
+     - 1.505
+     - 1.611
+     - 1.617
+     - 1.550
+   * - slicer output to its own clock's fall, 50 mV, codes 0, 31 and 63 (ps)
+     - schematic
+     - at least 100
+     - 217.9
+     - 120.4
+     - 103.4
+     - 286.8
+     - 286.4
+   * - slicer output to the capture edge less setup, 50 mV, codes 0, 31 and 63 (ps)
+     - schematic
+     - at least 100
+     - 588.6
+     - 434.0
+     - 410.5
+     - 695.8
+     - 692.2
    * - strobe_rx offset over mismatch, lowest to highest (mV)
      - extracted
      - within +-10
@@ -749,10 +794,13 @@ sigla.results build/signoff/sigla --rst`` from that run's folder.
      -
 
 In the same run the logic bench ran its cases with no failure and no finding of Verilator's
-``-Wall`` lint. ``signoff run signoff/strobe_rx.toml`` gave SIGNOFF PASS (DRC, LVS, LEF,
-extraction, the top code at the five corners and its layout fault caught). ``signoff run
-signoff/sigla.toml`` met 44 of its 45 rows and caught its three faults, and ended SIGNOFF OPEN: the
-row that failed is ``slicer_stress`` (1.556 V at ``ss_cold``), which is in ``signoff/pending``.
+``-Wall`` lint, and the reset test in Icarus saw no unknown output through its bring-up.
+``signoff run signoff/strobe_rx.toml`` gave SIGNOFF PASS (DRC, LVS, LEF, extraction, the top code
+at the five corners and its layout fault caught). ``signoff run signoff/sigla.toml`` caught its
+three faults and ended SIGNOFF OPEN. Of the specified slice's rows only ``slicer_stress`` failed
+(1.617 V at ``ff_cold``), with the project's ``slicer_soa`` row and the 1.58 V goal on the same
+figure; the rows of the later work that are not built yet failed as not measured. All of them are
+in ``signoff/pending``.
 
 The slicer's offset bench ramps the data input across VREF at
 code 31 both ways over many 1 GHz decisions, with VREF behind the DAC's output resistance and
@@ -777,8 +825,8 @@ two wake times.
 The sampling margin is the time from each slicer's clock edge at its pin to the nearest crossing
 of VREF by the data at its input, the smallest over the compared decisions and the worse of the
 two phases. The model takes it on the lane's own bits through its own strobe path, so the
-comparison covers ``strobe_rx``'s delay, the delay line and the buffer. The two agree within 1.2 to
-3.8% over the five corners. ``strobe_rx``'s delay here is measured through the strobe drivers,
+comparison covers ``strobe_rx``'s delay, the delay line and the buffer. The two agree within 0.9 to
+4.2% over the five corners. ``strobe_rx``'s delay here is measured through the strobe drivers,
 pads and interposer, because the edge that the line delivers makes it about 60 ps longer than
 60 ps edges straight into the receiver (302 against 243 ps at tt).
 
@@ -792,10 +840,12 @@ show that the eye is open and the logic frames every word. They prove no error r
 below puts Gaussian noise and jitter on the model's eye at tt, both from ``.noise`` runs of the
 schematics at that corner (table below): the slicer's input-referred noise of 0.55 mV rms and the
 strobe path's jitter of 1.23 ps rms. With them the eye is 462 ps (0.92 UI) wide at 1e-12, on the
-model's parameters from ``signoff sim signoff/sigla.toml blocks --corner tt`` at commit 5d053a3
-(``strobe_rx`` extracted, the other blocks schematic). That is an estimate from the model that
+model's parameters of the ``blocks`` bench at tt of the run under Results (``strobe_rx``
+extracted, the other blocks schematic; ``make plots``). That is an estimate from the model that
 rests on those two figures, not a measurement. With the eye budget's allowances in their place
-(2.8 mV and 2.8 ps rms, one allowance each at 1e-12) the same eye is 442 ps (0.88 UI) wide.
+(2.8 mV and 2.8 ps rms, one allowance each at 1e-12) the eye was 442 ps (0.88 UI) wide on the
+parameters of an earlier run (``signoff sim signoff/sigla.toml blocks --corner tt`` at commit
+5d053a3), which was not repeated.
 
 Noise and jitter
 ................
@@ -924,19 +974,54 @@ receiver's delay was measured through the line.
 Continuous integration
 ......................
 
-``.ci/run`` builds the layout of ``strobe_rx``, runs the tests of the measurement code, then
-``signoff run`` whole on ``signoff/strobe_rx.toml`` and ``signoff/sigla.toml``, and prints the
-open items and its own wall time and core count. CI allows two hours. This run took 3940 s on 8
-cores, of which the specification's rows took 2887 s and the faults 927 s. Two lane benches of a
-separate check ran beside it for its first 30 minutes, so it is slower than CI alone would be. Each bench's CPU
-time is in the results table: ``blocks`` 10.1 to 12.8 CPU-minutes a corner, the lane bench 35.6 to
-53.0 CPU-minutes a corner, of which its transient takes 12.3 to 25.9 (4.2 to 8.8 CPU-seconds a
-simulated bit). The flow took 11.4 minutes on 4 threads. The rows come to about 330 CPU-minutes (280 of them the
-lane and ``blocks`` benches, the rest estimated for the flow, the logic and the mismatch decks),
-and the faults to about 100 more, so a 2-core machine would take three to four hours, over CI's
-two. The landing runs of e5c12c5 and 47d73c6 passed in 3585 and 3462 s on 8 cores. Since then
-the slicer's offset bench (30 mismatch samples, about 18 CPU-minutes) and the capture flip-flop's
-timing runs (about a CPU-minute a corner) joined the run. The design notes keep the history of
+``.ci/run`` builds the layout of ``strobe_rx``, runs ``signoff run`` whole on
+``signoff/strobe_rx.toml`` and ``signoff/sigla.toml`` with the tests of the measurement code
+beside it, and prints the open items, its own wall time, its core count and the CPU-minutes of
+everything it waited for. This run took 2450 s and 295 CPU-minutes on 8 cores, of which the
+specification's rows took 2112 s and the faults 320 s, 50 s over the 40 minutes aimed at on the
+way to the specification's 30 (``ci_wall_time`` in ``signoff/pending``). The run of 6270542, the
+same benches a commit earlier, took 2749 s and 332 CPU-minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - CPU (this run)
+     - tt
+     - ``ss_hot``
+     - ``ss_cold``
+     - ``ff_cold``
+     - ``ff_hot``
+   * - ``lane`` bench (CPU-minutes)
+     - 31.4
+     - 30.8
+     - 34.7
+     - 31.7
+     - 30.4
+   * - its transient on KLU (CPU-minutes)
+     - 8.6
+     - 8.1
+     - 9.4
+     - 10.1
+     - 8.8
+   * - the transient a simulated bit (CPU-seconds)
+     - 2.94
+     - 2.76
+     - 3.20
+     - 3.44
+     - 2.99
+   * - ``blocks`` bench (CPU-minutes)
+     - 12.2
+     - 12.4
+     - 12.3
+     - 10.3
+     - 10.4
+
+The flow took 12.8 minutes on 4 threads. The driver fault reruns ``blocks`` at tt alone. On a
+2-core machine the same 295 CPU-minutes would take at least 2.5 hours, over CI's two. Run alone at
+tt, the lane's flag-only blocks take 10.7 CPU-minutes (the divider reset's 34 runs 6.3 of them,
+VREF's byte steps 3.1), the delay line's tables 3.1 and the model about 5.5, and each bench of a
+corner runs them again, because benches share no results. The design notes keep the history of
 CI's time.
 
 Misses and open items
@@ -946,22 +1031,24 @@ Every binding row of the specification was met in this run except ``slicer_stres
 stands with its best figure after three recorded attempts. Everything still open is a row of
 ``signoff/pending``, which CI prints after every run:
 
+- ``sigla:spec:slicer_stress``, ``sigla:goals:spec.slicer_stress`` and ``sigla:spec:slicer_soa``:
+  read from every device with the data changing half a UI after each clock, the slicer bench puts
+  1.569, 1.505, 1.611, 1.617 and 1.550 V across a device at tt, ``ss_hot``, ``ss_cold``,
+  ``ff_cold`` and ``ff_hot`` (schematic), over 1.5 V at every corner and over the 1.58 V goal at
+  ``ss_cold`` and ``ff_cold``, where the kit's safe-operating check also warns (42 and 645 times).
+  The boosted tail drags ``set_b`` and ``mid_p`` below vss. The lane's own slicers reach 1.513 V at
+  ``ss_cold`` and 1.545 V at ``ff_cold``. A slicer without boost was tried as the third attempt
+  and not taken (design notes).
 - ``slicer_offset_corners``: one of the 30 mismatch samples of the slicer's offset is 15.17 mV
   at ``ff_cold``, over the +-15 mV that the row holds at tt.
 - ``review_slicer_model_offset``: the model adds no slicer offset, while the slicer's nominal
   offset (3.0 mV at tt) exceeds the least overdrive that the model takes there (2.3 mV).
-- ``sigla:spec:slicer_stress``: the slicer bench puts 1.556 V across a device at ``ss_cold``, and
-  1.514 V and 1.519 V at tt and ``ff_cold`` (schematic), over 1.5 V, because its boosted tail's
-  kick grows with VDD. A slicer without boost met the row at the five corners but had an offset
-  of -21.85 to 44.17 mV over the 30 samples at tt and found no lane operating point at
-  ``ss_cold``, so it was not taken (design notes, third attempt).
 - ``model_params_capture``: the logic bench's parameters were written before the capture moved
   to the slicer's own phase, and hold the older least overdrive at the slow corners.
 - ``review_slicer_soa_crossed`` and ``crossed_slicer``: at the crossed corners the slicer's
-  boosted tail overshoots and the kit's safe-operating check warns (up to 644 warnings and
-  1.584 V at ``sf_cold_high``, schematic, ``python3 -m sigla.crossed --only slicer`` on
-  2026-12-22), and at ``ss_bcs_hot`` the slicer bench makes one wrong decision. Three attempts are
-  recorded in the design notes.
+  stress reaches 1.700 V at ``sf_cold_high`` and the kit's safe-operating check warns at five of
+  them, and at ``ss_bcs_hot`` its output crosses mid-supply only 82.2 ps before its clock falls
+  (schematic, ``python3 -m sigla.crossed --only slicer`` on 2026-12-23).
 - ``review_lane_soa_count``: the kit's models warn on Newton trial solutions as well as on
   accepted points, so the lane's count of safe-operating warnings is printed but not held to
   zero. The lane's slicers are held to 1.6 V from their accepted points.
@@ -978,7 +1065,12 @@ stands with its best figure after three recorded attempts. Everything still open
 - ``strobe_rx_startup_leak``: the receiver's start-up leak conducts whenever it is enabled and
   adds 18 uA to its reference.
 - ``slicer_layout``: the slicer is not drawn, so every run simulates its schematic.
-- ``read_path``: the read path of the specification's later work is not built.
+- ``review_logic_settle`` and ``review_logic_checks``: SETTLE has no floor against VREF's
+  settling, and some checks of the logic bench cannot fail; both wait for the logic's next change.
+- ``ci_wall_time``: CI took 2450 s, over the 40 minutes aimed at (above).
+- ``sigla:spec:strobe_supply_sensitivity`` and ``sigla:spec:supply_margin``: the sampling point
+  under supply noise is not built.
+- ``read_path`` and its nine rows: the read path of the specification's later work is not built.
 - ``release_run``: ``signoff run signoff/sigla.toml --release`` has not been run, because the
   items above are open.
 
@@ -991,25 +1083,32 @@ the items above are.
 Plots
 -----
 
+The four plots below were drawn by ``make plots RUN=DIR`` from the folders of the run named under
+Results (``DIR`` is that run's ``build/signoff/sigla/spec``), after the run.
+
 .. figure:: channel_loss.png
 
-   Interposer loss, the project's channel model at tt (``python3 -m sigla.blocks.channel --plot``).
+   Interposer loss, the project's channel model at tt (``python3 -m sigla.blocks.channel --plot
+   doc/channel_loss.png --corner tt``).
 
 .. figure:: eye_tt.png
 
-   Eye at the slicer input, transistor lane at tt of the run above (data path schematic,
-   ``strobe_rx`` extracted).
+   Eye at the slicer input, transistor lane at tt of the run under Results (data path schematic,
+   ``strobe_rx`` extracted), from its folder ``lane/tt/lane/run`` (``python3 -m sigla.plots eye``).
 
 .. figure:: bathtub_tt.png
 
-   Bathtub estimate from the model at tt on the parameters of the blocks run named under Bit
-   counts, with the slicer noise and strobe jitter of the ``.noise`` runs at tt (schematic) given
-   in the title.
+   Bathtub estimate from the model at tt on the parameters of the same run's ``blocks`` bench at
+   tt (``blocks/tt/model/model_params.txt``), with the slicer noise and strobe jitter of the
+   ``.noise`` runs at tt (schematic, ``python3 -m sigla.noise --corner tt``) given in the title
+   (``python3 -m sigla.plots bathtub``).
 
 .. figure:: training_tt.png
 
-   Bring-up on the model at tt on the parameters of the run above: codes against word clocks,
-   and the pass map of the first sweep.
+   Bring-up on the model at tt on the same parameters: codes against word clocks, and the pass
+   map of the first sweep (``python3 -m sigla.plots training``). The plot counts word clocks
+   from reset and reaches run after 5598; the results count from the write that starts
+   bring-up (5593).
 
 .. figure:: strobe_rx_layout.png
 

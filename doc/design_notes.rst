@@ -1050,3 +1050,17 @@ The clean-clone run of 89ac84d, the first with the slicer's offset bench over 30
 capture flip-flop's timing runs in ``blocks``, took 3940 s on 8 cores (rows 2887 s, faults 927 s),
 with two lane benches of a separate check beside it for its first 30 minutes. It met 44 of 45
 rows and caught every fault.
+
+The review of the repairs measured CI at 3691 s and 367 CPU-minutes on 8 cores, with the driver
+fault rerunning ``blocks`` at five corners and the flow starting late. The driver fault now aims
+at a project row, ``train_margin_tt``, so it reruns one ``blocks`` corner (caught at 32 ps against
+75). The lock lists the logic's and the flow's rows first, the lane's flag-only runs go at nice 10
+below the ``blocks`` bench, the tests run beside sign-off, and the lane's transient runs on KLU:
+8.3 to 11.1 CPU-minutes a corner and 2.8 to 3.8 CPU-seconds a simulated bit, against 12.3 to 25.9
+and 4.2 to 8.8 on the default solver in the run of 89ac84d. The clean-clone run of 6270542 took
+2749 s and 332 CPU-minutes on 8 cores (rows 2361 s, faults 362 s), and the run of 9acd52c, with
+the same benches, 2450 s and 295 CPU-minutes (rows 2112 s, faults 320 s). Both are over the 40
+minutes aimed at, because the rows' CPU alone needs about 35 to 40 minutes with every core busy. Run alone at
+tt, the lane's flag-only blocks take 10.7 CPU-minutes (the divider reset's 34 runs 6.3, VREF's
+byte steps 3.1), the delay line's tables 3.1 and the model about 5.5, the ``blocks`` bench's total
+less its block runs. Those, with the lane's transient, are where the next CPU can come from.

@@ -538,3 +538,242 @@ Every finding below is open, because the parts it bears on are not built yet. Ea
        drives, and cuts a strobe pulse at an open gate.
      - An idle request during a read is taken after the gate has closed.
      - A logic case with an idle request mid-read (open: ``read_path``).
+
+Review of the repairs and the slicer's third attempt
+----------------------------------------------------
+
+The slice after the repairs was read again by four readers side by side (the slicer with hand
+numbers from the kit's mismatch coefficients, the logic, model and bench, the documents and
+tests, and CI's time), with a clean-clone CI run, slicer runs with every node written and a
+mutation round on the measurement code. The slicer's own findings (RR-2 to RR-5 and RR-7) belong
+to its redesign and stay open with it. The logic's RR-9 and RR-10 change the registers and the
+training, and stay open for the next change of the logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RR-1
+     - high
+     - The slicer bench's stress figure read three node pairs, while the row holds every terminal
+       voltage of every device. Computed over every device the same runs read up to 152 mV more.
+     - The figure is the largest of the six terminal voltages of every device of ``spice/slicer.sp``
+       over each run after warm-up, with the worst device, pair and run printed, and the
+       full-swing data goes from 0 to VDD through its source.
+     - ``blocks`` prints ``slicer_stress_peak_v`` from every device at the five corners: 1.569,
+       1.505, 1.611, 1.617 and 1.550 V at tt, ``ss_hot``, ``ss_cold``, ``ff_cold`` and ``ff_hot``
+       with the byte's data timing (schematic, the clean-clone CI run of 9acd52c), so the row stays open
+       (``sigla:spec:slicer_stress``) with its goal at 1.58 V and the kit's warnings
+       (``slicer_soa``). ``tests/test_slicer.py`` holds known answers in which ``q`` over
+       ``xq_nf`` and ``mid_p`` below vss set the peak.
+   * - RR-2
+     - high
+     - The SR latch's ``qb`` floats during the common-mode fall and overshoots VDD by 0.25 V.
+     - An output stage that holds both outputs at every instant of a decision.
+     - The every-device stress figure of RR-1 (open with the slicer's redesign:
+       ``sigla:spec:slicer_stress``).
+   * - RR-3
+     - high
+     - The third attempt (no boost, clocked discharge of the mid nodes) cannot meet the offset row
+       by area, because the latch's mismatch reaches the input divided by about 1.
+     - Keep the integrating StrongARM and size its pair for offset.
+     - ``slicer_offset`` at tt and the other corners (open: ``sigla:spec:slicer_stress``,
+       ``slicer_offset_corners``).
+   * - RR-4
+     - high
+     - A kick that is independent of VDD still overstresses with the data at the rail, and today's
+       kick grows with VDD.
+     - A kick that falls as VDD rises, release devices and the boost reset before ``clk_b`` rises.
+     - ``slicer_stress`` and the crossed corners (open: ``sigla:spec:slicer_stress``,
+       ``review_slicer_soa_crossed``).
+   * - RR-5
+     - medium
+     - The boosted slicer's offset sigma is 6.1 mV, so the row holds on its 30 samples by draw.
+     - The pair sized as in RR-3, the sigma printed beside the row.
+     - ``slicer_offset`` (open: ``slicer_offset_corners``).
+   * - RR-6
+     - medium
+     - The lane at ``ss_cold`` needed a ``.nodeset`` on the capture flip-flops, whose reset was tied
+       high, and one slicer of each pair evaluated at the operating point.
+     - The capture flip-flops reset from the bench's ``rstb``, which also holds the strobe pair
+       parked through the operating point, and ``.ic`` on the slicer outputs matches that state.
+       No ``.nodeset`` is left. The same start gives KLU its operating point.
+     - The transients start from the reset state at the five corners on both solvers, and a
+       comparison of the two on the same codes gave the same bits, errors, framing errors and
+       codes and every other lane figure within 0.83% (design notes, "Lane"), so the lane runs on
+       KLU; the clean-clone CI run of 9acd52c ran it so at the five corners.
+   * - RR-7
+     - medium
+     - The slicer bench changes its data at the clock's falling edge, so no bench decides against
+       an input that flips while the latch regenerates.
+     - The bench's data changes to the opposite bit half a UI after each clock edge, and the
+       least overdrive is searched at codes 0 and 63 as well as at mid-swing.
+     - Row ``slicer_resolve_slack`` met at the five corners, 103.4 ps at ``ss_cold`` the least
+       (the clean-clone CI run of 9acd52c); the same stimulus raised the stress and the kit's warnings, which stay open
+       with RR-1.
+   * - RR-8
+     - high
+     - The reset test looked at the outputs at four instants and never started the sequencer, so a
+       copy without the reset of ``high_half`` passed.
+     - Every output is checked after every ``clk_ser`` edge through a bring-up on the stand-in
+       model in Icarus, an idle round trip and a second reset.
+     - ``tests/test_logic.py`` applies that slip as a deliberate-test-bug patch to a copy and
+       requires the test to fail (``ser_data`` unknown at 43 ns); row ``logic_reset_unknowns`` on
+       the clean logic (0 in the clean-clone CI run of 9acd52c).
+   * - RR-9
+     - high
+     - SETTLE has no floor and the model's VREF follows its code at once, so a settle of one word
+       trains on the model though VREF needs 27.6 to 45.7 ns.
+     - A SETTLE floor that covers the measured settling, and VREF settling in the model.
+     - A logic case with a short settle (open: ``review_logic_settle``).
+   * - RR-10
+     - medium
+     - Two bench checks cannot fail, a one-code common eye reports trained, FAILDQ stays 0 when the
+       DQ eyes do not overlap, and registers written during training are used live.
+     - Compared bits at least the bits sent, maps checked against the model's eye, a minimum-eye
+       register, FAILDQ for a DQ off the others, registers captured at start.
+     - Logic cases (open: ``review_logic_checks``).
+   * - RR-11
+     - high
+     - CI took 3691 s and 367 CPU-minutes on 8 cores. The driver fault reran ``blocks`` at five
+       corners, the flow started late, the lanes' flag runs starved ``blocks``, and the lane's
+       transient took 10.8 to 21.4 CPU-minutes a corner on the default solver.
+     - The driver fault aims at a project row ``train_margin_tt``, the lock lists the flow and the
+       logic first, the flag runs sit at nice 10, the tests run beside sign-off, and the lane's
+       transient runs on KLU from its reset operating point.
+     - The clean-clone CI run of 9acd52c took 2450 s and 295 CPU-minutes on 8 cores (rows
+       2112 s, faults 320 s), every fault caught (the driver fault at tt, 32 ps against 75), the
+       lane's transient 8.1 to 10.1 CPU-minutes a corner and 2.8 to 3.4 CPU-seconds a bit. That
+       is 50 s over the 40 minutes aimed at and over the specification's 30 (open:
+       ``ci_wall_time``).
+   * - RR-12
+     - medium
+     - The plots came from an earlier run than the tables, ``make plots`` read folders that
+       signoff does not write, RS-3 claimed five corners for rows run at tt, five RC rows named a
+       pending key that did not exist, the CI row stated a 60-minute aim, and the lane slicers'
+       1.6 V flag was shown as a limit.
+     - ``make plots`` reads the folders of the last ``signoff run`` (``RUN=``), each caption names
+       its command, and every claim says what ran. The lane's flag is labelled as a flag.
+     - Reading of the datasheet, the README and this table against the clean-clone CI run of 9acd52c.
+   * - RR-13
+     - medium
+     - Seven slips in the measurement code survived the tests, and tests compared values in
+       seconds with ``pytest.approx``'s default tolerance.
+     - A known-answer test for each slip, and values compared in ps, fF or pJ or with ``rel=``.
+     - Each slip applied to a copy fails a named test (slip and test: the band without ``abs`` in the
+       slicer offset's mixed band, ``test_offset.py``; the smaller setup and the dropped push-out,
+       ``test_capture_timing.py``; the faster edge, the gain and the tail's factor of 2,
+       ``test_noise.py``; the even phase alone, ``test_model.py``); the seven together fail 13 of
+       675 tests. The strobe receiver's hysteresis keeps its sign on purpose and has no ``abs`` to
+       drop, so the band slip was applied where ``abs`` stands.
+   * - RR-14
+     - high
+     - The strobe path turns supply noise into sampling error (4.1 ps/mV at tt, 7.8 at
+       ``ss_cold``), and every bench ties it to an ideal supply.
+     - A regulated or replica-biased rail for the delay line, a supply-noise term in the budget
+       and the model, and a bench that moves the path's supply.
+     - ``strobe_supply_sensitivity`` and ``supply_margin`` (open: both rows in
+       ``signoff/pending``).
+
+Review of the plan change after the repairs
+-------------------------------------------
+
+The plan for the slicer's direction, the simulation cost and the read path was read again with
+its rows as locked. Every finding but PC-2 is open until its part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Will be covered by
+   * - PC-1
+     - high
+     - The controller's strobe path lags the pad by 3.2 to 8.2 UI, so with one toggling preamble
+       cycle bits 0 to 4 of every read burst are never sampled.
+     - A read preamble of at least the slowest lag in UI over two plus one toggling cycles.
+     - ``read_prbs_all`` and ``read_model_prbs`` with every bit compared (open: ``read_path``).
+   * - PC-2
+     - high
+     - The capture slack measures to an edge a period away, while the SR latch keeps only a
+       decision resolved before its clock falls. Today's slicer leaves 77.5 ps at ``ss_cold``,
+       code 0.
+     - Row ``slicer_resolve_slack`` at codes 0, 31 and 63 with the data changing half a UI after
+       the clock; the low codes on a PMOS pair.
+     - Row ``slicer_resolve_slack`` built and met on today's slicer (see RR-7); the PMOS pair
+       for the low codes waits for the slicer's redesign (open: ``sigla:spec:slicer_stress``).
+   * - PC-3
+     - high
+     - A read transient of 8 bursts and a float costs 1.7 to 2 times the write transient, and the
+       listed levers do not bring CI under 40 minutes with it.
+     - One multi-word burst with one float, about the size of the write lane.
+     - CI's wall time and the lane's CPU a bit in both directions (open: ``read_path``,
+       ``ci_wall_time``).
+   * - PC-4
+     - high
+     - A floating read pair toggles after about 16 ns of float, so gate training on a quiet model
+       takes a noise edge for the preamble.
+     - A first edge counts after 1.5 ns of steady low and the burst's own edge count; the model's
+       float decays and picks up the aggressors.
+     - ``gate_margin`` and ``gate_false_edges`` (open: both rows).
+   * - PC-5
+     - medium
+     - An idle request while a read is in its latency parks the drivers into the memory's burst,
+       and reset parks them the same way.
+     - A count of reads outstanding, which idle, writes and parking wait for; the drivers float in
+       reset.
+     - Logic cases (open: ``read_path``).
+
+Review of the supply-noise plan
+-------------------------------
+
+The plan for the sampling point under supply noise was read by concrete cases from the measured
+sensitivities. Every finding is open until the regulated rail is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Will be covered by
+   * - PS-1
+     - high
+     - A figure at the trained code depends on training and passes a negative slope.
+     - The largest magnitude over codes 0, 31 and 63, both edges, the steeper half of +-30 mV.
+     - ``strobe_supply_sensitivity`` with a known-answer test of a -4 ps/mV path (open).
+   * - PS-2
+     - high
+     - A DC slope passes a regulator that rejects little at 50 MHz, and a regulator fed from an
+       ideal source is never moved.
+     - One moved source feeds every supply pin of the path and its regulator, from DC to 100 MHz.
+     - ``strobe_supply_sensitivity`` (open).
+   * - PS-3
+     - high
+     - A matched delay on the DQ path is not available, because the DQ reach the StrongARM as
+       analog levels.
+     - The lever is dropped.
+     - Reading of the plan; no DQ-path delay is built.
+   * - PS-4
+     - high
+     - A passing slope does not hold the margin when the supply drifts after training.
+     - A model row for drift and noise after training, and a logic case with a drifting supply.
+     - ``supply_margin`` (open).
+   * - PS-5
+     - high
+     - Only a regulated or replica-biased rail reaches 1.5 ps/mV, and a lower rail moves the step,
+       the monotonic room, the wake time and the read preamble.
+     - Regulation of about 28 dB from DC to 100 MHz, with the delay rows and the idle wake
+       measured on the regulated rail.
+     - ``delay_range``, ``delay_step_slow``, ``delay_monotonic`` and ``idle_wake_margin`` on the
+       regulated rail (open: ``sigla:spec:strobe_supply_sensitivity``).

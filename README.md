@@ -49,8 +49,8 @@ schematics. The logic goes through the kit's stock OpenROAD flow in every CI run
 
 ## Results
 
-The figures that the specification limits, from one `.ci/run` on a clean clone of commit 89ac84d
-on 2026-12-22. The source column says what made each figure: the transistor lane runs the
+The figures that the specification limits, from one `.ci/run` on a clean clone of commit 9acd52c
+on 2026-12-23. The source column says what made each figure: the transistor lane runs the
 extracted netlist of `strobe_rx` (capacitance only) with every other block as its schematic, and
 the rows marked "model" come from the real-number model with the real logic, on parameters from
 the same run's block simulations at that corner. Mismatch rows run at tt over fixed seeds. A
@@ -66,12 +66,11 @@ time of each bench.
 | PRBS7 errors | transistors (strobe_rx extracted) | 0 | 0 | 0 | 0 | 0 | 0 |
 | decisions framed one bit off | transistors (strobe_rx extracted) | 0 | 0 | 0 | 0 | 0 | 0 |
 | eye height at the slicer input (mV) | transistors (strobe_rx extracted) | at least 450 (slow) | 1191 | 1099 | 1123 | 1258 | 1253 |
-| eye width at the slicer input (UI) | transistors (strobe_rx extracted) | at least 0.6 (slow) | 0.922 | 0.878 | 0.874 | 0.972 | 0.950 |
+| eye width at the slicer input (UI) | transistors (strobe_rx extracted) | at least 0.6 (slow) | 0.922 | 0.878 | 0.874 | 0.970 | 0.950 |
 | energy (pJ/bit) | transistors (strobe_rx extracted) | at most 8 (tt) | 1.97 | 1.72 | 1.71 | 2.21 | 2.30 |
-| largest terminal voltage of the lane's slicers (V) | transistors (strobe_rx extracted) | at most 1.6 | 1.500 | 1.438 | 1.514 | 1.545 | 1.478 |
 | model eye height against the lane (% error) | transistors (strobe_rx extracted) | at most 20 | 0.1 | 0.8 | 0.4 | 0.0 | 0.0 |
-| model eye width against the lane (% error) | transistors (strobe_rx extracted) | at most 20 | 1.5 | 1.1 | 1.8 | 0.6 | 2.3 |
-| model sampling margin against the lane (% error) | transistors (strobe_rx extracted) | at most 20 | 2.9 | 1.5 | 3.8 | 1.2 | 1.3 |
+| model eye width against the lane (% error) | transistors (strobe_rx extracted) | at most 20 | 1.5 | 1.1 | 1.8 | 0.8 | 2.3 |
+| model sampling margin against the lane (% error) | transistors (strobe_rx extracted) | at most 20 | 2.9 | 1.5 | 4.2 | 0.9 | 1.2 |
 | divider reset: release points split, synchronised / direct (of 17) | schematic | 0 /  | 0 / 3 | 0 / 1 | 0 / 2 | 0 / 3 | 0 / 1 |
 | model: PRBS7 bits compared after training | model | at least 100000 | 131072 | 131072 | 131072 | 131072 | 131072 |
 | model: PRBS7 errors after training | model | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -91,18 +90,25 @@ time of each bench.
 | strobe delay range (ps) | schematic | at least 500 | 728 | 1005 | 931 | 543 | 628 |
 | largest strobe delay step (ps) | schematic | at most 25 (slow) |  | 17.8 | 16.2 |  |  |
 | smallest strobe delay step (ps) | schematic | above 0 | 8.6 | 12.2 | 10.0 | 7.2 | 8.7 |
-| largest terminal voltage of any slicer device, slicer bench (V) | schematic | at most 1.5 | 1.514 | 1.493 | 1.556 | 1.519 | 1.457 |
+| largest terminal voltage of any slicer device, slicer bench (V) | schematic | at most 1.5 | 1.569 | 1.505 | 1.611 | 1.617 | 1.550 |
+| slicer output to its own clock's fall, 50 mV, codes 0, 31 and 63 (ps) | schematic | at least 100 | 217.9 | 120.4 | 103.4 | 286.8 | 286.4 |
+| slicer output to the capture edge less setup, 50 mV, codes 0, 31 and 63 (ps) | schematic | at least 100 | 588.6 | 434.0 | 410.5 | 695.8 | 692.2 |
 | strobe_rx offset over mismatch, lowest to highest (mV) | extracted | within +-10 | -5.12 to 5.65 (sigma 3.13, 30 samples) |  |  |  |  |
 | strobe_rx top-code hysteresis over mismatch (mV) | extracted | 20 to 40 | 24.75 to 35.94 (sigma 2.70, 30 samples) |  |  |  |  |
 | strobe_rx lowest-code hysteresis over mismatch (mV) | extracted | 5 to 15 | 6.04 to 13.27 (sigma 2.10, 30 samples) |  |  |  |  |
 | VREF worst DNL over mismatch (LSB) | schematic | under 0.5 | 0.0102 to 0.0186 (sigma 0.0027, 10 samples) |  |  |  |  |
 | slicer offset at VREF code 31 over mismatch, lowest to highest (mV) | schematic | within +-15 | -8.18 to 13.78 (sigma 6.13, 30 samples) |  |  |  |  |
 
-The same run met 44 of the 45 rows of `signoff/sigla.toml`, caught its three faults and ended
-SIGNOFF OPEN. The row that failed is the slicer's `slicer_stress` (1.556 V at `ss_cold` against
-1.5 V), in `signoff/pending` with its three recorded attempts; CI prints that list after every run
-with the other open items. `signoff/strobe_rx.toml` ended SIGNOFF PASS, and `.ci/run` took 3940 s
-on 8 cores, with a separate check running beside it for its first 30 minutes.
+In the same run `signoff/sigla.toml` ended SIGNOFF OPEN and caught its three faults. Every row
+of the specified slice was met except the slicer's `slicer_stress` (1.617 V at `ff_cold` and
+1.611 V at `ss_cold` against 1.5 V, read from every slicer device with the data changing half a
+UI after each clock), which stands in `signoff/pending` with its three recorded attempts, beside
+the project's own `slicer_soa` (645 safe-operating warnings at `ff_cold` and 42 at `ss_cold`) and
+the 1.58 V goal on the same figure. The new `slicer_resolve_slack` was met at every corner (103.4 ps
+at `ss_cold` the least). The rows of the later work that are not built yet (the read path and the
+sampling point under supply noise) fail as not measured and are listed there too. CI prints that
+list after every run. `signoff/strobe_rx.toml` ended SIGNOFF PASS, and `.ci/run` took 2450 s and
+295 CPU-minutes on 8 cores, 50 s over the 40 minutes aimed at.
 
 ## Running it
 
@@ -150,8 +156,10 @@ crossed` runs each block's own bench at crossed corners (outside CI, recorded in
 `doc/crossed_corners.rst`), and `python3 -m model.budget FILE` sums the eye budget from a file of
 block figures.
 `make noise` runs the slicer's and the strobe path's `.noise` decks at every corner (about three
-CPU-minutes a corner, one ngspice at a time) and writes `build/noise/CORNER/noise.txt`, which the
-bathtub of `make plots` reads.
+CPU-minutes a corner, one ngspice at a time) and writes `build/noise/CORNER/noise.txt`. `make
+plots` draws the datasheet's plots from the folders of the last `signoff run
+signoff/sigla.toml` (`RUN=` names another run's `build/signoff/sigla/spec`), with the noise at tt
+run again for the bathtub.
 
 ## How the lane is run
 
@@ -382,13 +390,16 @@ These miss a budget of the plan or a case found at crossed corners, not a row of
 specification, and are worth a look before the blocks are drawn. All figures are from the
 schematic.
 
-- At crossed corners (`sf`, and `fs` at 1.26 V) the slicer's boost node overshoots to about
-  1.6 V before its reset device turns on, and the kit's safe-operating check warns. The kick
-  scales with VDD while its need is set at `ss_cold` and 1.14 V, so it needs a front end for low
+- With the byte's data timing the slicer's every-device stress reaches 1.70 V at the crossed
+  corner `sf_cold_high`, and the kit's safe-operating check warns at `sf_cold_low` (297 times),
+  `sf_cold_high` (19,800), `sf_hot_high` (748), `fs_cold_high` (10,580) and `ff_wcs_cold`
+  (12,520) (schematic, `python3 -m sigla.crossed --only slicer`, 2026-12-23). The kick scales
+  with VDD while its need is set at `ss_cold` and 1.14 V, so the slicer needs a front end for low
   VREF whose kick does not scale with supply.
 - At the crossed corner with slow transistors and fast passives (`ss_bcs_hot`, 125 °C, 1.14 V)
-  the slicer makes one wrong decision in its bench, an open item (`doc/crossed_corners.rst`).
-  The present `strobe_rx` passes at all ten crossed corners on its schematic.
+  the slicer makes every decision but leaves 82.2 ps from `q` to its clock's fall, under the
+  100 ps that `slicer_resolve_slack` holds at the sign-off corners (same run,
+  `doc/crossed_corners.rst`). The present `strobe_rx` passes at all ten crossed corners.
 - `strobe_rx` takes 299 ps at tt and 397 ps at `ss_hot` extracted when fed through the interposer, its inputs carry about 185 fF
   each, and it draws about 2.1 mA at tt, 0.6 mA more than before it was drawn. Training absorbs
   the delay, but it adds to the strobe path's jitter. Its offset over mismatch (-5.1 to +5.6 mV
