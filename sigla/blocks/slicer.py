@@ -309,6 +309,13 @@ def run(sim, tag, vref, low, high, stressed):
     return figures
 
 
+def least_at(sim, prefix, vref, stressed):
+    """Least overdrive (mV) that decides right at a VREF level, or None when the search's top fails."""
+    return least_overdrive_mv(lambda overdrive_mv: decided(
+        run(sim, f"sense_{prefix}{overdrive_mv:.3f}mv", vref, vref - overdrive_mv / 1e3, vref + overdrive_mv / 1e3,
+            stressed)))
+
+
 def measure_for_model(sim):
     """The clock-to-output time and least overdrive that the model takes. The runs at three VREF
     levels only feed flags, which the blocks bench checks."""
@@ -317,12 +324,7 @@ def measure_for_model(sim):
     if not decided(middle):
         raise measurement.MeasureError("the slicer got the middle VREF run wrong")
 
-    def passes(overdrive_mv):
-        step = overdrive_mv / 1e3
-        tag = f"sense_{overdrive_mv:.3f}mv"
-        return decided(run(sim, tag, MID_VREF, MID_VREF - step, MID_VREF + step, stressed))
-
-    least = least_overdrive_mv(passes)
+    least = least_at(sim, "", MID_VREF, stressed)
     if least is None:
         raise measurement.MeasureError("the slicer failed at the top of its overdrive search")
     return {"slicer_tcq_ps": worst_tcq_ps(middle), "slicer_min_overdrive_mv": least}
@@ -373,9 +375,7 @@ def measure(sim):
                      for code in (VREF_CODES[0], VREF_CODES[-1])})
     failed = 0
     for name, (prefix, vref) in searches.items():
-        least = least_overdrive_mv(lambda overdrive_mv: decided(
-            run(sim, f"sense_{prefix}{overdrive_mv:.3f}mv", vref, vref - overdrive_mv / 1e3, vref + overdrive_mv / 1e3,
-                stressed)))
+        least = least_at(sim, prefix, vref, stressed)
         if least is None:
             failed += 1
         else:
