@@ -9,15 +9,16 @@ from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from sigla import blockruns, lane, model, spice
 from sigla.blockruns import measure_blocks, show, work_folder
 
-# Longest first, so that the slots end their runs together
-BLOCKS = ["reset_sync", "vref_dac", "vref_steps", "strobe_rx", "strobe_buf", "strobe_delay", "serialiser", "slicer",
+# Longest chain of runs first, so that the slots end their runs together: the delay line's sweep
+# waits for its two fixed-code runs, and VREF's steps for its code table.
+BLOCKS = ["reset_sync", "strobe_delay", "vref_dac", "vref_steps", "strobe_rx", "strobe_buf", "serialiser", "slicer",
           "tx_driver", "channel", "pad_esd", "clk_buf", "clk_div2", "ser_mux2", "ser_mux2_hr"]
 
 # The blocks bench keeps the blocks that print a row's figure or feed the model, because the fault on
 # a model row reruns that whole bench at five corners. Blocks (and VREF's byte steps) measured for
 # their flags only run in the lane bench, which also runs at every corner and fails on their flags
 # just the same.
-ROW_BLOCKS = ["vref_dac", "strobe_rx", "strobe_delay", "slicer", "tx_driver"]
+ROW_BLOCKS = ["strobe_delay", "vref_dac", "strobe_rx", "slicer", "tx_driver"]
 FLAG_BLOCKS = ["reset_sync", "vref_steps", "strobe_buf", "serialiser", "pad_esd", "clk_buf", "clk_div2", "ser_mux2",
                "ser_mux2_hr"]
 
@@ -25,15 +26,14 @@ FLAG_BLOCKS = ["reset_sync", "vref_steps", "strobe_buf", "serialiser", "pad_esd"
 # (measure_for_rows), and a block's whole measurement, as --only runs it, prints both parts' flags.
 PARTS = {"vref_dac": ["vref_steps"]}
 
-# ngspice runs at once in one bench, every block's own parallel runs included. signoff starts up to
-# eight commands on eight cores, the five lanes first and then the blocks corners, so a blocks
-# bench takes its second and third slot only while a core is idle: one run each while the lanes
-# run, and up to three in the fault on a model row, where signoff runs two corners at once on two
-# of the eight cores and the other faults end early. A lane keeps two, because its transient, the
-# longest run of sign-off, holds one and the flag blocks share the other. SIGLA_JOBS sets a fixed
-# count.
-SLOTS = {"blocks": 3, "lane": 2, "lane24": 2}
-GATED = {"blocks"}
+# ngspice runs at once in one bench, every block's own parallel runs included: (most, always there).
+# signoff starts up to eight commands on eight cores, the five lanes first and then the blocks
+# corners. A blocks bench always has one slot and takes more only while a core is idle, as at the
+# end of the rows and in the fault on a model row, which reruns it at tt alone on a nearly idle
+# machine. A lane always keeps two, because its transient, the longest run of sign-off, holds one
+# and the flag blocks share the other, and takes two more on idle cores once its transient is done.
+# SIGLA_JOBS sets a fixed count.
+SLOTS = {"blocks": (6, 1), "lane": (4, 2), "lane24": (4, 2)}
 
 # The blocks bench yields to the lanes, which set the length of the whole run.
 BLOCKS_NICE = 5
@@ -105,7 +105,7 @@ def main(argv=None):
     if unknown:
         parser.error(f"unknown blocks {unknown}")
     fixed = args.jobs or int(os.environ.get("SIGLA_JOBS") or 0)
-    blockruns.set_slots(fixed or SLOTS[args.bench], gated=not fixed and args.bench in GATED)
+    blockruns.set_slots(*((fixed, fixed) if fixed else SLOTS[args.bench]))
     clock = blockruns.CpuClock()
 
     if args.bench == "blocks":

@@ -21,31 +21,44 @@ LOAD_POLL = 5.0
 BACKGROUND_NICE = 10
 
 
-def idle_cores():
-    return (os.cpu_count() or 1) - os.getloadavg()[0]
+def idle_cores(read=None):
+    """Cores with nothing runnable now, from the kernel's count of runnable tasks in /proc/loadavg
+    (the reader itself is one of them). The one-minute load average lags a drop in load by minutes,
+    which is when the extra slots matter."""
+    try:
+        text = read() if read else pathlib.Path("/proc/loadavg").read_text()
+        runnable = int(text.split()[3].split("/")[0])
+    except (OSError, IndexError, ValueError):
+        return (os.cpu_count() or 1) - os.getloadavg()[0]
+    return (os.cpu_count() or 1) - (runnable - 1)
 
 
 class Slots:
     """ngspice runs at once in one process, with runs on the bench's critical path served first.
 
-    Blocks run their own decks two at a time, so a count of block workers alone says little about
-    the load; every run takes one of these slots instead. With gated set, only the first slot is
-    always there, and each further one waits until the machine has an idle core."""
+    Blocks run their own decks several at a time, so a count of block workers alone says little
+    about the load; every run takes one of these slots instead. The first `always` slots are always
+    there; each further one waits until the machine has an idle core."""
 
-    def __init__(self, count, gated=False, idle=None):
-        if count < 1:
-            raise ValueError(f"at least one simulation slot is needed, not {count}")
+    def __init__(self, count, always=None, idle=None):
+        always = count if always is None else always
+        if count < 1 or not 1 <= always <= count:
+            raise ValueError(f"at least one simulation slot, always there, is needed, not {always} of {count}")
         self.count = count
+        self.always = always
         self.free = count
-        self.gated = gated
         self.idle = idle or idle_cores
         self.waiting = {False: 0, True: 0}
         self.condition = threading.Condition()
 
+    @property
+    def gated(self):
+        return self.always < self.count
+
     def _blocked(self, background):
         if not self.free or (background and self.waiting[False]):
             return True
-        return self.gated and self.free < self.count and self.idle() < 1
+        return self.count - self.free >= self.always and self.idle() < 1
 
     @contextlib.contextmanager
     def held(self, background=False):
@@ -67,9 +80,9 @@ class Slots:
 _slots = Slots(1)
 
 
-def set_slots(count, gated=False):
+def set_slots(count, always=None):
     global _slots
-    _slots = Slots(count, gated)
+    _slots = Slots(count, always)
 
 
 def slot_count():

@@ -61,7 +61,7 @@ def fake_runs(monkeypatch, tmp_path):
 
     def body(args, names, folder):
         runs.calls.append(args.bench)
-        runs.slots.append((blockruns.slot_count(), blockruns._slots.gated))
+        runs.slots.append((blockruns.slot_count(), blockruns._slots.always))
         return 0
 
     monkeypatch.setattr(bench, "measure_blocks", measure)
@@ -134,13 +134,12 @@ def test_slots_default_per_bench_and_jobs_override(fake_runs, monkeypatch):
     bench.main(["lane", "--corner", "tt"])
     monkeypatch.setenv("SIGLA_JOBS", "3")
     bench.main(["blocks", "--corner", "tt"])
-    assert fake_runs.slots == [(3, True), (2, False), (3, False)]
+    assert fake_runs.slots == [(6, 1), (4, 2), (3, 3)]
 
 
 def test_slots_in_ci_stay_near_the_core_count():
-    # five lanes and three blocks corners side by side on eight cores, the blocks at one run each
-    assert 5 * bench.SLOTS["lane"] + 3 <= 13
-    assert bench.GATED == {"blocks"}
+    # five lanes and five blocks corners side by side on eight cores, each at the slots always there
+    assert 5 * bench.SLOTS["lane"][1] + 5 * bench.SLOTS["blocks"][1] <= 15
 
 
 def test_garbled_cpu_usage_fails_the_bench(fake_runs):

@@ -149,7 +149,7 @@ def test_model_measurement_is_taken_where_a_block_has_one(monkeypatch, tmp_path)
 def test_gated_slots_add_runs_only_on_idle_cores(monkeypatch):
     monkeypatch.setattr(blockruns, "LOAD_POLL", 0.01)
     idle = [0.0]
-    slots = blockruns.Slots(3, gated=True, idle=lambda: idle[0])
+    slots = blockruns.Slots(3, always=1, idle=lambda: idle[0])
     started = threading.Event()
 
     def second():
@@ -166,6 +166,44 @@ def test_gated_slots_add_runs_only_on_idle_cores(monkeypatch):
 
 
 def test_gated_first_slot_never_waits_for_the_load():
-    slots = blockruns.Slots(3, gated=True, idle=lambda: -20.0)
+    slots = blockruns.Slots(3, always=1, idle=lambda: -20.0)
     with slots.held():
         assert slots.free == 2
+
+
+def test_slots_always_there_never_wait_for_the_load(monkeypatch):
+    monkeypatch.setattr(blockruns, "LOAD_POLL", 0.01)
+    slots = blockruns.Slots(4, always=2, idle=lambda: -20.0)
+    started = threading.Event()
+
+    def third():
+        with slots.held():
+            started.set()
+
+    with slots.held(), slots.held():
+        assert slots.free == 2
+        thread = threading.Thread(target=third)
+        thread.start()
+        assert not started.wait(0.2)
+    assert started.wait(2)
+    thread.join()
+
+
+def test_more_slots_always_there_than_in_all_is_refused():
+    with pytest.raises(ValueError):
+        blockruns.Slots(2, always=3)
+    with pytest.raises(ValueError):
+        blockruns.Slots(2, always=0)
+
+
+def test_idle_cores_from_the_runnable_count(monkeypatch):
+    monkeypatch.setattr(blockruns.os, "cpu_count", lambda: 8)
+    # three runnable besides the reader leave five cores idle
+    assert blockruns.idle_cores(lambda: "7.90 7.50 7.20 4/612 90210\n") == 5
+    assert blockruns.idle_cores(lambda: "0.10 0.20 0.30 12/612 90210\n") == -3
+
+
+def test_idle_cores_fall_back_to_the_load_average_on_a_garbled_line(monkeypatch):
+    monkeypatch.setattr(blockruns.os, "cpu_count", lambda: 8)
+    monkeypatch.setattr(blockruns.os, "getloadavg", lambda: (6.5, 6.0, 5.0))
+    assert blockruns.idle_cores(lambda: "garbled") == pytest.approx(1.5)

@@ -1,6 +1,5 @@
 """reset_sync: divider release across the byte, near and far DQ, with and without the synchroniser."""
 
-import itertools
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy
@@ -73,17 +72,19 @@ class Sweep:
         return (self.bracket[0][3] + self.bracket[1][3]) / 2
 
 
-def sweep(run, first=FIRST_RELEASE, period=PERIOD, steps=STEPS, edge_steps=EDGE_STEPS):
+def sweep(run, first=FIRST_RELEASE, period=PERIOD, steps=STEPS, edge_steps=EDGE_STEPS, each=map):
     """Run release points across one period, ends included, then bisect for the release at
     which the near chain's first edge moves a 1 GHz cycle later. run(release) gives the near
-    and far first edges and the rstb arrival."""
-    points = []
+    and far first edges and the rstb arrival; each(run, releases) runs the evenly spaced points,
+    side by side where it is a pool's map, and gives their results in order."""
+    releases = [float(release) for release in first + period * numpy.arange(steps + 1) / steps]
+    uniform = [(release, *result) for release, result in zip(releases, each(run, releases))]
+    points = list(uniform)
 
     def point(release):
         points.append((release, *run(release)))
         return points[-1]
 
-    uniform = [point(release) for release in first + period * numpy.arange(steps + 1) / steps]
     nears = numpy.array([row[1] for row in uniform])
 
     # one period later in release is one period later at the first edge
@@ -142,16 +143,15 @@ def measure(sim):
     decks = {"sync": text, "direct": text.replace(SYNCHRONISED, DIRECT)}
 
     def runner(variant):
-        count = itertools.count()
-
         def run(release):
-            tag = f"{variant}_{next(count):02d}"
+            tag = f"{variant}_{release * 1e12:.3f}ps"
             figures = sim(decks[variant], tag, params={"release": f"{release * 1e12:.3f}p"})
             vdd = measurement.figure(figures, "vdd_v", DECK)
             return read_point(sim.path(tag, WAVES), vdd, release)
         return run
 
-    # the two sweeps are independent, one ngspice run each at a time
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        sweeps = [pool.submit(sweep, runner(variant)) for variant in ("sync", "direct")]
-    return summary(*(future.result() for future in sweeps))
+    # The two sweeps are independent, and so are the evenly spaced points of each; the bench's slots
+    # bound how many run at once.
+    with ThreadPoolExecutor(max_workers=2) as pool, ThreadPoolExecutor(max_workers=2 * (STEPS + 1)) as points:
+        sweeps = [pool.submit(sweep, runner(variant), each=points.map) for variant in ("sync", "direct")]
+        return summary(*(future.result() for future in sweeps))

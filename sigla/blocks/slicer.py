@@ -3,6 +3,7 @@
 import pathlib
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from typing import NamedTuple
 
 from sigla import measure as measurement
@@ -288,9 +289,12 @@ def flop_window(sim, kind, rise):
 
 
 def flop_timing(sim):
-    """Setup and hold of the capture flip-flop for rising and falling data, in seconds."""
-    return ({edge: flop_window(sim, "setup", edge == "rise") for edge in ("rise", "fall")},
-            {edge: flop_window(sim, "hold", edge == "rise") for edge in ("rise", "fall")})
+    """Setup and hold of the capture flip-flop for rising and falling data, in seconds. The four
+    searches are independent and go side by side."""
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        windows = {(kind, edge): pool.submit(flop_window, sim, kind, edge == "rise")
+                   for kind in ("setup", "hold") for edge in ("rise", "fall")}
+        return tuple({edge: windows[kind, edge].result() for edge in ("rise", "fall")} for kind in ("setup", "hold"))
 
 
 def run(sim, tag, vref, low, high, stressed):
@@ -320,11 +324,13 @@ def measure_for_model(sim):
     """The clock-to-output time and least overdrive that the model takes. The runs at three VREF
     levels only feed flags, which the blocks bench checks."""
     stressed = []
-    middle = run(sim, "tcq_mid", MID_VREF, MID_VREF - OVERDRIVE, MID_VREF + OVERDRIVE, stressed)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        search = pool.submit(least_at, sim, "", MID_VREF, stressed)
+        middle = run(sim, "tcq_mid", MID_VREF, MID_VREF - OVERDRIVE, MID_VREF + OVERDRIVE, stressed)
+        least = search.result()
     if not decided(middle):
         raise measurement.MeasureError("the slicer got the middle VREF run wrong")
 
-    least = least_at(sim, "", MID_VREF, stressed)
     if least is None:
         raise measurement.MeasureError("the slicer failed at the top of its overdrive search")
     return {"slicer_tcq_ps": worst_tcq_ps(middle), "slicer_min_overdrive_mv": least}
@@ -337,8 +343,27 @@ def measure(sim):
     # Full-swing data from vss to VDD. The supply is read from a run, because the crossed corners
     # are not in the corner table.
     vdd = figure(middle, "supply_level")
-    full = {vref: run(sim, f"tcq_full_{vref:.2f}", vref, DATA_LOW, vdd, stressed)
-            for vref in (LOW_VREF, MID_VREF, HIGH_VREF)}
+
+    # Every run and search below is independent of the others, so they go side by side and the
+    # bench's slots bound how many run at once.
+    searches = {"slicer_min_overdrive_mv": ("", MID_VREF)}
+    searches.update({f"slicer_min_overdrive_code{code:02d}_mv": (f"code{code:02d}_", code_vref(code, vdd))
+                     for code in (VREF_CODES[0], VREF_CODES[-1])})
+    with ThreadPoolExecutor(max_workers=16) as pool:
+        full_runs = {vref: pool.submit(run, sim, f"tcq_full_{vref:.2f}", vref, DATA_LOW, vdd, stressed)
+                     for vref in (LOW_VREF, MID_VREF, HIGH_VREF)}
+        # capture and resolve slack at 50 mV on three codes, and the hold figure on the full-swing runs
+        coded_runs = [pool.submit(run, sim, f"capture_code{code:02d}", code_vref(code, vdd),
+                                  code_vref(code, vdd) - OVERDRIVE, code_vref(code, vdd) + OVERDRIVE, stressed)
+                      for code in VREF_CODES]
+        timing = pool.submit(flop_timing, sim)
+        # least overdrive at mid-swing, which the model takes, and at the end codes
+        leasts = {name: pool.submit(least_at, sim, prefix, vref, stressed)
+                  for name, (prefix, vref) in searches.items()}
+        full = {vref: future.result() for vref, future in full_runs.items()}
+        coded = [future.result() for future in coded_runs]
+        setup, hold = timing.result()
+        least = {name: future.result() for name, future in leasts.items()}
 
     results = {}
     errors = 0
@@ -354,12 +379,8 @@ def measure(sim):
     if not wrong:
         results["slicer_tcq_full_ps"] = max(worst_tcq_ps(figures) for figures in full.values())
 
-    # capture and resolve slack at 50 mV on three codes, and the hold figure on the full-swing runs
-    coded = [run(sim, f"capture_code{code:02d}", code_vref(code, vdd), code_vref(code, vdd) - OVERDRIVE,
-                 code_vref(code, vdd) + OVERDRIVE, stressed) for code in VREF_CODES]
     undecided = [figures for figures in coded if not decided(figures)]
     errors += len(undecided)
-    setup, hold = flop_timing(sim)
     results["capture_setup_ps"] = max(setup.values()) * 1e12
     results["capture_hold_ps"] = max(hold.values()) * 1e12
     if not undecided:
@@ -369,19 +390,11 @@ def measure(sim):
         results["slicer_capture_hold_ps"] = capture_hold_ps(list(full.values()), hold)
     results["slicer_decision_errors"] = float(errors)
 
-    # least overdrive at mid-swing, which the model takes, and at the end codes
-    searches = {"slicer_min_overdrive_mv": ("", MID_VREF)}
-    searches.update({f"slicer_min_overdrive_code{code:02d}_mv": (f"code{code:02d}_", code_vref(code, vdd))
-                     for code in (VREF_CODES[0], VREF_CODES[-1])})
-    failed = 0
-    for name, (prefix, vref) in searches.items():
-        least = least_at(sim, prefix, vref, stressed)
-        if least is None:
-            failed += 1
-        else:
-            results[name] = least
-    results["slicer_overdrive_search_failed"] = float(failed)
+    results.update({name: value for name, value in least.items() if value is not None})
+    results["slicer_overdrive_search_failed"] = float(sum(value is None for value in least.values()))
 
+    # in the order of the runs' names, so that a tie names the same run whatever order they ended in
+    stressed.sort(key=lambda record: record.tag)
     results["slicer_clk_cap_ff"] = clk_cap_ff(middle)
     results["slicer_energy_fj"] = energy_fj(middle)
     results["slicer_kickback_mv"] = kickback_mv(middle, MID_VREF)

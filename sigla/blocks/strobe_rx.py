@@ -3,6 +3,7 @@
 import os
 import pathlib
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
@@ -127,7 +128,13 @@ def wake(time, enable, inp, inn, out, supply):
 def measure(sim):
     figures = {}
 
-    sim("benches/strobe_rx_hyst.sp", "hyst")
+    # the four runs are independent and go side by side
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        runs = {tag: pool.submit(sim, f"benches/strobe_rx_{deck}.sp", tag)
+                for tag, deck in (("hyst", "hyst"), ("delay", "delay"), ("line", "delay_line"), ("wake", "wake"))}
+        printed = {tag: future.result() for tag, future in runs.items()}
+    delay, woken = printed["delay"], printed["wake"]
+
     for code, name in enumerate(NAMES):
         _, up = read_wrdata(sim.path("hyst", f"hyst_up_{code}.txt"), ["diff", "out", "vdd"])
         _, down = read_wrdata(sim.path("hyst", f"hyst_down_{code}.txt"), ["diff", "out", "vdd"])
@@ -139,7 +146,6 @@ def measure(sim):
         if code == CODES - 1:
             figures["strobe_offset_nominal_mv"] = 1e3 * offset
 
-    delay = sim("benches/strobe_rx_delay.sp", "delay")
     time, waves = read_wrdata(sim.path("delay", "delay.txt"), ["inp", "inn", "out", "vdd"])
     half = float(numpy.median(waves["vdd"])) / 2
     fast = delay_figures(edge_delays(time, waves["inp"] - waves["inn"], waves["out"], half))
@@ -148,12 +154,10 @@ def measure(sim):
     figures.update(fast)
     figures["strobe_rx_current_ua"] = delay["current_ua"]
 
-    sim("benches/strobe_rx_delay_line.sp", "line")
     time, waves = read_wrdata(sim.path("line", "delay.txt"), ["inp", "inn", "out", "vdd"])
     half = float(numpy.median(waves["vdd"])) / 2
     figures.update(line_figures(edge_delays(time, waves["inp"] - waves["inn"], waves["out"], half)))
 
-    woken = sim("benches/strobe_rx_wake.sp", "wake")
     figures["strobe_rx_off_current_na"] = woken["off_current_na"]
     time, waves = read_wrdata(sim.path("wake", "wake.txt"), ["en", "inp", "inn", "out", "vdd"])
     edges, wake_time = wake(time, waves["en"], waves["inp"], waves["inn"], waves["out"], waves["vdd"])

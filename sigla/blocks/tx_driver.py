@@ -2,6 +2,7 @@
 
 import cmath
 import math
+from concurrent.futures import ThreadPoolExecutor
 
 from sigla.measure import MeasureError, figure
 
@@ -78,8 +79,10 @@ def line_impedance(open_end, shorted):
 
 
 def measure(sim):
-    held = sim(IMPEDANCE_DECK, "rl")
-    wave = sim(TRANSIENT_DECK, "tran")
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        transient = pool.submit(sim, TRANSIENT_DECK, "tran")
+        held = sim(IMPEDANCE_DECK, "rl")
+        wave = transient.result()
 
     high, low = impedance(held, "high"), impedance(held, "low")
     line = line_impedance(impedance(held, "line_open"), impedance(held, "line_short"))

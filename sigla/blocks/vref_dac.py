@@ -275,9 +275,12 @@ def spread_beside_own(sim):
 
 def measure_steps(sim):
     """Settling of the byte's full-scale steps and their safe-operating warnings. The code and
-    settle runs come first, because they set the step and which directions run."""
-    figures = own_figures(sim)
-    steps = [byte_step(sim, True)]
+    settle runs set the settling band and whether the falling step runs too; the rising one always
+    runs, so it starts beside them."""
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        rise_run = pool.submit(byte_step, sim, True)
+        figures = own_figures(sim)
+        steps = [rise_run.result()]
     if figures["vref_step_fall_ns"] > figures["vref_step_rise_ns"]:
         steps.append(byte_step(sim, False))
     return step_figures(figures, steps)
