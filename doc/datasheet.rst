@@ -316,7 +316,7 @@ during training is taken when training ends.
 Results
 -------
 
-Every table and plot below comes from one ``.ci/run`` on a clean clone of commit 9acd52c on
+Every table and plot below comes from one ``.ci/run`` on a clean clone of commit d43dfdd on
 2026-12-23, unless a paragraph names another run. The source column says what made each figure.
 "Transistors (strobe_rx extracted)" is the one-DQ transistor lane, in which ``strobe_rx`` is its
 extracted netlist (capacitance only) and every other block its schematic. "Model" is the
@@ -467,19 +467,19 @@ sigla.results build/signoff/sigla --rst`` from that run's folder.
    * - CPU of the lane bench / its transient (minutes)
      - the run itself
      -
-     - 31.4 / 8.6
-     - 30.8 / 8.1
-     - 34.7 / 9.4
-     - 31.7 / 10.1
-     - 30.4 / 8.8
+     - 30.7 / 8.5
+     - 30.4 / 8.0
+     - 34.1 / 9.0
+     - 31.5 / 10.1
+     - 29.8 / 8.7
    * - CPU of the lane's transient a simulated bit (s)
      - the run itself
      -
-     - 2.94
-     - 2.76
-     - 3.20
-     - 3.44
-     - 2.99
+     - 2.90
+     - 2.73
+     - 3.07
+     - 3.45
+     - 2.98
    * - divider reset: release points split, synchronised / direct (of 17)
      - schematic
      - 0 /
@@ -635,11 +635,11 @@ sigla.results build/signoff/sigla --rst`` from that run's folder.
    * - CPU of the blocks bench (minutes)
      - the run itself
      -
+     - 11.6
+     - 12.0
      - 12.2
-     - 12.4
-     - 12.3
-     - 10.3
-     - 10.4
+     - 10.5
+     - 10.5
    * - interposer line impedance at 1 GHz (ohm)
      - schematic
      -
@@ -977,10 +977,11 @@ Continuous integration
 ``.ci/run`` builds the layout of ``strobe_rx``, runs ``signoff run`` whole on
 ``signoff/strobe_rx.toml`` and ``signoff/sigla.toml`` with the tests of the measurement code
 beside it, and prints the open items, its own wall time, its core count and the CPU-minutes of
-everything it waited for. This run took 2450 s and 295 CPU-minutes on 8 cores, of which the
-specification's rows took 2112 s and the faults 320 s, 50 s over the 40 minutes aimed at on the
-way to the specification's 30 (``ci_wall_time`` in ``signoff/pending``). The run of 6270542, the
-same benches a commit earlier, took 2749 s and 332 CPU-minutes.
+everything it waited for. This run took 2279 s and 292 CPU-minutes on 8 cores, of which the
+specification's rows took 2066 s and the faults 197 s. That is inside the 40 minutes aimed at on the
+way to the specification's 30, which stays open (``ci_wall_time`` in ``signoff/pending``). The run
+of 9acd52c, the same decks before the block runs went side by side, took 2450 s and 295
+CPU-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -993,36 +994,37 @@ same benches a commit earlier, took 2749 s and 332 CPU-minutes.
      - ``ff_cold``
      - ``ff_hot``
    * - ``lane`` bench (CPU-minutes)
-     - 31.4
-     - 30.8
-     - 34.7
-     - 31.7
+     - 30.7
      - 30.4
+     - 34.1
+     - 31.5
+     - 29.8
    * - its transient on KLU (CPU-minutes)
-     - 8.6
-     - 8.1
-     - 9.4
+     - 8.5
+     - 8.0
+     - 9.0
      - 10.1
-     - 8.8
+     - 8.7
    * - the transient a simulated bit (CPU-seconds)
-     - 2.94
-     - 2.76
-     - 3.20
-     - 3.44
-     - 2.99
+     - 2.90
+     - 2.73
+     - 3.07
+     - 3.45
+     - 2.98
    * - ``blocks`` bench (CPU-minutes)
+     - 11.6
+     - 12.0
      - 12.2
-     - 12.4
-     - 12.3
-     - 10.3
-     - 10.4
+     - 10.5
+     - 10.5
 
-The flow took 12.8 minutes on 4 threads. The driver fault reruns ``blocks`` at tt alone. On a
-2-core machine the same 295 CPU-minutes would take at least 2.5 hours, over CI's two. Run alone at
-tt, the lane's flag-only blocks take 10.7 CPU-minutes (the divider reset's 34 runs 6.3 of them,
-VREF's byte steps 3.1), the delay line's tables 3.1 and the model about 5.5, and each bench of a
-corner runs them again, because benches share no results. The design notes keep the history of
-CI's time.
+The flow took 12.3 minutes on 4 threads. The driver fault reruns ``blocks`` at tt alone, and the
+three faults took 197 s against 320 s before, because a block's independent runs now go side by
+side on the idle cores. On a 2-core machine the
+same 292 CPU-minutes would take at least 2.4 hours, over CI's two. Run alone at tt, the lane's
+flag-only blocks take 10.7 CPU-minutes (the divider reset's 34 runs 6.3 of them, VREF's byte
+steps 3.1), the delay line's tables 3.1 and the model about 5.5, and each bench of a corner runs
+them again, because benches share no results. The design notes keep the history of CI's time.
 
 Misses and open items
 .....................
@@ -1067,7 +1069,8 @@ stands with its best figure after three recorded attempts. Everything still open
 - ``slicer_layout``: the slicer is not drawn, so every run simulates its schematic.
 - ``review_logic_settle`` and ``review_logic_checks``: SETTLE has no floor against VREF's
   settling, and some checks of the logic bench cannot fail; both wait for the logic's next change.
-- ``ci_wall_time``: CI took 2450 s, over the 40 minutes aimed at (above).
+- ``ci_wall_time``: CI took 2279 s, inside the 40 minutes aimed at but over the specification's
+  30, and its 292 CPU-minutes would take a 2-core machine over two hours (above).
 - ``sigla:spec:strobe_supply_sensitivity`` and ``sigla:spec:supply_margin``: the sampling point
   under supply noise is not built.
 - ``read_path`` and its nine rows: the read path of the specification's later work is not built.

@@ -1064,3 +1064,15 @@ minutes aimed at, because the rows' CPU alone needs about 35 to 40 minutes with 
 tt, the lane's flag-only blocks take 10.7 CPU-minutes (the divider reset's 34 runs 6.3, VREF's
 byte steps 3.1), the delay line's tables 3.1 and the model about 5.5, the ``blocks`` bench's total
 less its block runs. Those, with the lane's transient, are where the next CPU can come from.
+
+The rows kept every core busy until their last five minutes, when the ``blocks`` benches of the
+fast corners were left with one slicer run at a time and the lanes with their divider reset
+release points, each block's runs being made one after another. The same chains set the driver
+fault's 317 s. A block's independent runs now go side by side: the slicer's searches and full-swing
+runs, the receiver's four decks, the driver's two, the release points of each divider reset sweep
+and VREF's rising byte step beside its code table. A bench's extra simulation slots wait for an
+idle core, read from the kernel's count of runnable tasks rather than the one-minute load average,
+which lags the drop in load by about a minute. ``blocks`` at tt alone then took 2.5 minutes
+against 5.3, with the same figures. The clean-clone run of d43dfdd took 2279 s and 292 CPU-minutes
+(rows 2066 s, faults 197 s), inside the 40 minutes. Its CPU is the same as before, so the 30
+minutes of the specification and a 2-core machine both still need less CPU.

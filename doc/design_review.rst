@@ -646,11 +646,11 @@ training, and stay open for the next change of the logic.
      - The driver fault aims at a project row ``train_margin_tt``, the lock lists the flow and the
        logic first, the flag runs sit at nice 10, the tests run beside sign-off, and the lane's
        transient runs on KLU from its reset operating point.
-     - The clean-clone CI run of 9acd52c took 2450 s and 295 CPU-minutes on 8 cores (rows
-       2112 s, faults 320 s), every fault caught (the driver fault at tt, 32 ps against 75), the
-       lane's transient 8.1 to 10.1 CPU-minutes a corner and 2.8 to 3.4 CPU-seconds a bit. That
-       is 50 s over the 40 minutes aimed at and over the specification's 30 (open:
-       ``ci_wall_time``).
+     - The clean-clone CI run of d43dfdd took 2279 s and 292 CPU-minutes on 8 cores (rows
+       2066 s, faults 197 s), every fault caught (the driver fault at tt, 32 ps against 75), the lane's transient 8.0 to 10.1 CPU-minutes a
+       corner and 2.7 to 3.4 CPU-seconds a bit. That is inside the 40 minutes aimed at and over
+       the specification's 30 (open: ``ci_wall_time``). The run of 9acd52c took 2450 s, before a
+       block's independent runs went side by side.
    * - RR-12
      - medium
      - The plots came from an earlier run than the tables, ``make plots`` read folders that
@@ -659,7 +659,7 @@ training, and stay open for the next change of the logic.
        1.6 V flag was shown as a limit.
      - ``make plots`` reads the folders of the last ``signoff run`` (``RUN=``), each caption names
        its command, and every claim says what ran. The lane's flag is labelled as a flag.
-     - Reading of the datasheet, the README and this table against the clean-clone CI run of 9acd52c.
+     - Reading of the datasheet, the README and this table against the clean-clone CI run of d43dfdd.
    * - RR-13
      - medium
      - Seven slips in the measurement code survived the tests, and tests compared values in

@@ -49,7 +49,7 @@ schematics. The logic goes through the kit's stock OpenROAD flow in every CI run
 
 ## Results
 
-The figures that the specification limits, from one `.ci/run` on a clean clone of commit 9acd52c
+The figures that the specification limits, from one `.ci/run` on a clean clone of commit d43dfdd
 on 2026-12-23. The source column says what made each figure: the transistor lane runs the
 extracted netlist of `strobe_rx` (capacitance only) with every other block as its schematic, and
 the rows marked "model" come from the real-number model with the real logic, on parameters from
@@ -107,8 +107,8 @@ the project's own `slicer_soa` (645 safe-operating warnings at `ff_cold` and 42 
 the 1.58 V goal on the same figure. The new `slicer_resolve_slack` was met at every corner (103.4 ps
 at `ss_cold` the least). The rows of the later work that are not built yet (the read path and the
 sampling point under supply noise) fail as not measured and are listed there too. CI prints that
-list after every run. `signoff/strobe_rx.toml` ended SIGNOFF PASS, and `.ci/run` took 2450 s and
-295 CPU-minutes on 8 cores, 50 s over the 40 minutes aimed at.
+list after every run. `signoff/strobe_rx.toml` ended SIGNOFF PASS, and `.ci/run` took 2279 s and
+292 CPU-minutes on 8 cores, inside the 40 minutes aimed at but over the specification's 30.
 
 ## Running it
 
