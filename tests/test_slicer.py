@@ -31,6 +31,14 @@ def test_energy_clock_load_and_kickback():
     assert slicer.kickback_mv(bench(inn_max=0.601, inn_min=0.596), 0.6) == pytest.approx(4.0)
 
 
+def test_resolved_needs_both_decisions_before_the_clock_falls():
+    assert slicer.resolved(bench())
+    assert not slicer.resolved(bench(resolve_rise=-5e-12))
+    assert not slicer.resolved(bench(resolve_fall=-5e-12))
+    assert not slicer.resolved({key: value for key, value in bench().items() if key != "resolve_fall"})
+    assert not slicer.resolved(bench(captured_high=0.1))
+
+
 def test_decided_needs_every_captured_bit():
     assert slicer.decided(bench())
     assert not slicer.decided(bench(captured_high=0.1))

@@ -86,6 +86,14 @@ def decided(figures):
     return captured(figures)
 
 
+def resolved(figures):
+    """Decided, with q past mid-supply on both decisions before the slicer's clock falls, because
+    the SR latch keeps only a decision resolved before precharge."""
+    if not decided(figures) or "resolve_rise" not in figures or "resolve_fall" not in figures:
+        return False
+    return figure(figures, "resolve_rise") > 0 and figure(figures, "resolve_fall") > 0
+
+
 def kickback_mv(figures, vref):
     high = figure(figures, "inn_max") - vref
     low = vref - figure(figures, "inn_min")
@@ -314,8 +322,9 @@ def run(sim, tag, vref, low, high, stressed):
 
 
 def least_at(sim, prefix, vref, stressed):
-    """Least overdrive (mV) that decides right at a VREF level, or None when the search's top fails."""
-    return least_overdrive_mv(lambda overdrive_mv: decided(
+    """Least overdrive (mV) that the slicer resolves right at a VREF level before its precharge, or
+    None when the search's top fails."""
+    return least_overdrive_mv(lambda overdrive_mv: resolved(
         run(sim, f"sense_{prefix}{overdrive_mv:.3f}mv", vref, vref - overdrive_mv / 1e3, vref + overdrive_mv / 1e3,
             stressed)))
 
