@@ -225,6 +225,14 @@ the corner. They are now a row (``slicer_soa``) and a goal of ``signoff/sigla.to
 signoff judges at every corner, and their misses are open items beside ``slicer_stress`` until
 the slicer is redesigned.
 
+The least overdrive first counted a decision as right when the capture flip-flop, one period
+later, took the right bit. The SR latch holds a late decision through precharge, so that search
+could pass a decision that resolved after the clock fell. It now also needs ``q`` past
+mid-supply on both decisions before the clock falls. On today's slicer that moved only code 0,
+from 1.56 to 5.47 mV at ``ss_cold`` and from 0.78 to 1.56 mV at ``ss_hot``. The mid-swing figure
+that the model takes stayed the same at the five corners (schematic, ``python3 -m sigla.bench
+blocks --only slicer``, 2026-12-23).
+
 Slicer without boost (third attempt, not taken)
 -----------------------------------------------
 
