@@ -32,6 +32,7 @@ module sigla_read_fifo #(
 
   sigla_reset_sync write_reset_sync (.clk(write_clk), .rst_n, .rst_sync_n(write_rst_n));
 
+  // pointers and their synchronised copies
   logic [2:0] write_binary, write_binary_next, write_gray;
   logic [2:0] read_gray_stage, read_gray_synced;
   logic       overflow_seen;
@@ -40,11 +41,11 @@ module sigla_read_fifo #(
   logic       overflow_stage;
 
   // write side
+  assign write_binary_next = write_binary + 3'd1;
 
   // The read pointer reaches this side only on write clock edges, so after a gap write_full can stay
   // high for the first two edges of the next burst. The preamble's edges must come before the first write.
-  assign write_binary_next = write_binary + 3'd1;
-  assign write_full        = (write_gray == {~read_gray_synced[2:1], read_gray_synced[0]});
+  assign write_full = (write_gray == {~read_gray_synced[2:1], read_gray_synced[0]});
 
   always_ff @(posedge write_clk or negedge write_rst_n) begin
     if (!write_rst_n) begin

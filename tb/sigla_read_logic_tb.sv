@@ -390,7 +390,8 @@ module sigla_read_logic_tb;
       framed_count++;
     end
 
-  // Two bursts of three words each, with random captures before and after the data
+  // Two bursts of three words each, with random captures before and after the data, the first
+  // burst's words a cycle apart and the second's back to back
   task automatic align_case(input int offset);
     logic [15:0] data [0:5];
     logic [63:0] stream;
@@ -410,10 +411,13 @@ module sigla_read_logic_tb;
         received = stream[16 * index +: 16];
         received_valid = 1'b1;
         received_first = index == 0;
-        @(negedge clk_ser);
-        received_valid = 1'b0;
-        received_first = 1'b0;
+        if (burst == 0) begin
+          @(negedge clk_ser);
+          received_valid = 1'b0;
+        end
       end
+      @(negedge clk_ser);
+      received_valid = 1'b0;
       repeat (5) @(negedge clk_ser);
     end
     repeat (3) @(posedge clk_ser);
