@@ -1,7 +1,7 @@
 // Read gate training on one training read's view of strobe_rx's output, taken on a start pulse
 // (samples, bit n taken n steps of 500 ps after the read command). We sweep it for the first rising
-// edge that has three low samples before it and exactly the burst's own cycles after it (a high and a
-// low sample each), then one more low. The gate opens two steps before that edge and closes on the step
+// edge that has four low samples before it, so at least 1.5 ns of low, and exactly the burst's own
+// cycles after it (a high and a low sample each), then one more low. The gate opens two steps before that edge and closes on the step
 // after the postamble's last falling edge, both counted in steps from the command. Done rises when the
 // sweep ends, with error set and both positions at zero if no edge qualified.
 module sigla_gate_train #(
@@ -21,7 +21,8 @@ module sigla_gate_train #(
 );
 
   localparam int INDEX_BITS = $clog2(WINDOW);
-  localparam logic [INDEX_BITS-1:0] FIRST = INDEX_BITS'(3);
+  localparam int LOWS = 4;
+  localparam logic [INDEX_BITS-1:0] FIRST = INDEX_BITS'(LOWS);
   // positions and the burst's span fit 9 bits, so WINDOW is at most 512
   localparam logic [8:0] LAST = 9'(WINDOW - 1);
 
@@ -34,9 +35,9 @@ module sigla_gate_train #(
   logic [8:0]            span_end;
   logic [INDEX_BITS-1:0] position, last_position;
 
-  // three lows, the burst's cycles and one low, from the sample three steps before the edge
+  // four lows, the burst's cycles and one low, from the sample four steps before the edge
   assign burst_edges = 7'(preamble_cycles) + 7'(data_cycles) + 7'(postamble_cycles);
-  assign span_end    = {1'b0, burst_edges, 1'b0} + 9'd3;
+  assign span_end    = {1'b0, burst_edges, 1'b0} + 9'(LOWS);
   assign shifted     = view >> (position - FIRST);
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -54,9 +55,9 @@ module sigla_gate_train #(
     end else if (start) begin
       view          <= samples;
       burst_mask    <= ~({WINDOW{1'b1}} << (span_end + 9'd1));
-      burst_bits    <= (CYCLES << 3) & ~({WINDOW{1'b1}} << span_end);
+      burst_bits    <= (CYCLES << LOWS) & ~({WINDOW{1'b1}} << span_end);
       position      <= FIRST;
-      last_position <= INDEX_BITS'(LAST - span_end + 9'd3);
+      last_position <= INDEX_BITS'(LAST - span_end + 9'(LOWS));
       gate_open     <= '0;
       gate_close    <= '0;
 

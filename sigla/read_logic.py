@@ -90,10 +90,10 @@ def sources(root):
 
 def simulate(folder, root=ROOT):
     """The bench's log from Icarus on the logic under root."""
-    folder = pathlib.Path(folder)
+    folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "read_logic.vvp"
-    command = ["iverilog", "-g2012", "-o", str(image), *map(str, sources(pathlib.Path(root)))]
+    command = ["iverilog", "-g2012", "-o", str(image), *map(str, sources(pathlib.Path(root).resolve()))]
     if run(command, folder / "iverilog_build.log", folder) != 0:
         raise LogError(f"the bench did not compile, see {folder / 'iverilog_build.log'}")
     log = folder / "read_logic.log"
@@ -104,10 +104,11 @@ def simulate(folder, root=ROOT):
 
 def lint(module, folder, root=ROOT, files=None):
     """Verilator -Wall findings of one module; a lint that fails with no finding raises."""
-    folder = pathlib.Path(folder)
+    folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     paths = [pathlib.Path(root) / "rtl" / name for name in MODULES[module]] if files is None else files
-    missing = [str(path) for path in paths if not pathlib.Path(path).exists()]
+    paths = [pathlib.Path(path).resolve() for path in paths]
+    missing = [str(path) for path in paths if not path.exists()]
     if missing:
         raise LogError("missing " + ", ".join(missing))
     log = folder / f"lint_{module}.log"

@@ -354,17 +354,18 @@ module sigla_read_logic_tb;
           $sformatf("error %0d with 13 edges expected and %0d with 15, the burst has 14", short_error, long_error));
   endtask
 
-  // A park of 1 ns after a high float leaves two low samples before the first edge, which is too few.
+  // A park of 1.2 ns after a high float leaves three low samples before the first edge, and 1.5 ns of
+  // low takes four.
   task automatic gate_short_park();
     int seed = 31;
     bit finished;
 
     with_burst = 1'b1;
-    first_edge_ps = 9_400;
-    park_ps = 1000;
+    first_edge_ps = 9_100;
+    park_ps = 1200;
     toggles = 0;
     add_float(0, first_edge_ps - 3000, seed);
-    toggle_ps[toggles] = first_edge_ps - 1800;
+    toggle_ps[toggles] = first_edge_ps - 2000;
     toggles++;
     gate_run(finished);
     park_ps = PARK_PS;

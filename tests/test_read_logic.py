@@ -108,6 +108,7 @@ def copy_logic(folder):
 @pytest.mark.parametrize("patch, failing", [
     ("read_logic_gate_first_edge_only.patch",
      ["gate_float", "gate_no_preamble_float", "gate_wrong_length", "gate_short_park"]),
+    ("read_logic_gate_three_lows.patch", ["gate_short_park"]),
     ("read_logic_align_offset_zero_late.patch", ["read_align_offset_0"]),
     ("read_logic_fifo_full_wrong.patch", ["fifo_gaps", "fifo_stopped_clock", "fifo_overflow"]),
 ])
