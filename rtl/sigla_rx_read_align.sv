@@ -31,6 +31,7 @@ module sigla_rx_read_align (
       if (received_valid) begin
         previous   <= received;
         word       <= window[first_bit +: 16];
+        // the word before a burst's first one belongs to the previous burst
         word_valid <= (read_offset == 4'd0) || !received_first;
       end
     end
