@@ -239,7 +239,7 @@ Registers
    * - 0x04
      - SETTLE
      - rw
-     - word clocks waited after each code change, default 8
+     - word clocks waited after each code change, default 8 (64 ns); a write under 8 sets 8
    * - 0x05
      - DWELL
      - rw
@@ -270,6 +270,10 @@ Registers
      - rw
      - word clocks from ``en`` rising to the preamble, at bring-up and idle exit, default 8 (64 ns);
        a write under 7 sets 7 (56 ns)
+   * - 0x0D
+     - MINEYE
+     - rw
+     - [6:0] least width of the common eye in delay codes, default 18; a write under 2 sets 2
    * - 0x10
      - STEP
      - wo
@@ -277,7 +281,7 @@ Registers
    * - 0x11
      - FAILDQ
      - ro
-     - [7:0] DQ with no passing delay code in the last sweep
+     - [7:0] after a failed sweep, DQ that pass no run of MINEYE codes where at least five DQ pass
    * - 0x20 to 0x3F
      - pass maps
      - ro
@@ -292,13 +296,28 @@ Modes
 **Bring-up.** A write of CTRL[0] enables the bias with the strobe pair parked and waits WAKE
 word clocks. The strobe and PRBS7 then start, and the sequencer sweeps all 64 delay codes at
 VREF code 32, waiting SETTLE and counting word errors over DWELL at each. The passing codes of
-the eight DQ are ANDed and the delay is centred on the longest common run. The VREF search walks
-up and down to the first failing code on each side and centres between them, a second strobe
+the eight DQ are ANDed and the delay is centred on the longest common run, which must span at
+least MINEYE codes. The VREF search walks up and down to the first failing code on each side and
+centres between them, a second strobe
 sweep follows at the new VREF, and a framed word (0xF948) on every DQ sets the slip and the
 receive offset. A code passes only when at least one word was compared and none failed. Every
 phase has a time-out, TIMEOUT or the register table's floor if that is longer, so a long dwell
-still trains and a loop that never passes still stops. A loop that finds no passing code sets
-its error bit and parks the slice (state fail).
+still trains and a loop that never passes still stops. A loop that finds no passing code, or a
+sweep whose common eye is narrower than MINEYE, repeats until the time-out, then sets its error
+bit and parks the slice (state fail).
+
+SETTLE, DWELL, WAKE and MINEYE are taken when CTRL[0] starts training and held until it ends, so a
+write during training acts at the next start (and at once on an idle exit). The SETTLE floor covers
+VREF's slowest full-scale step with the byte's load, 45.7 ns at ``ss_cold`` (table below), with
+18 ns to spare for the captures to reach the checkers. The model's VREF moves toward each new
+code with one pole set by ``vref_settle_ns`` of the model parameters (the ``vref_dac`` settle
+bench, schematic, 22.9 to 43.7 ns over the five corners), so a probe that compares too early
+sees it. After a sweep that finds no common eye of
+MINEYE codes, FAILDQ names the DQ to blame: a DQ is flagged when it passes no run of MINEYE codes
+among the codes where at least five DQ pass. A dead DQ, and a DQ whose eye is skewed off the
+others', are both flagged, while a common eye that is closed or narrow on every DQ flags all eight.
+For example, with DQ 3 half a UI late and every eye narrowed by jitter to 13 to 16 codes, the
+``skewed_dq`` case of ``python3 -m sigla.logic`` (model, tt) reads FAILDQ 0x08.
 
 **Run.** The DQ carry PRBS7, checked by the logic's own checkers, or the user's words when
 CTRL[1] is set. The codes can be stepped by STEP or loaded with CTRL[3] and CODES.

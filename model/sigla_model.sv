@@ -48,6 +48,7 @@ module sigla_model (
   real strobe_wake_ps;
   real vref_wake_ps;
   real slowest_wake_ps;
+  real vref_tau_ps;
 
   // failure cases and the margin sweep
   int stuck_low_dq;
@@ -56,6 +57,10 @@ module sigla_model (
   int extra_latency_ui;
   real aggressor_gain;
   real margin_shift_ps;
+  real jitter_ps;
+  int skewed_dq;
+  real dq_skew_ps;
+  int open_code;
 
   // lines
   bit_line dq_line[DQ];
@@ -64,6 +69,12 @@ module sigla_model (
   bit_line strobe_line;
   bit_line strobe_aggressor;
   logic [14:0] aggressor_state[2 * DQ + 1];
+
+  // VREF moving toward its code's level since the last code change
+  bit vref_started;
+  logic [5:0] vref_code_before;
+  real vref_from_v;
+  real vref_change_ps;
 
   // receive state
   bit started_lines;
@@ -121,6 +132,10 @@ module sigla_model (
     vref_wake_ps = need("vref_wake_ns") * 1e3;
     if (strobe_wake_ps < 0 || vref_wake_ps < 0) $fatal(1, "sigla_model: negative wake time");
     slowest_wake_ps = strobe_wake_ps > vref_wake_ps ? strobe_wake_ps : vref_wake_ps;
+    // The block bench gives the time to within half an LSB after a 63-LSB step, so a single pole
+    // has the time constant settle / ln(126).
+    vref_tau_ps = need("vref_settle_ns") * 1e3 / $ln(126.0);
+    if (vref_tau_ps < 0) $fatal(1, "sigla_model: negative VREF settling time");
 
     stuck_low_dq = -1;
     void'($value$plusargs("stuck_low_dq=%d", stuck_low_dq));
@@ -135,6 +150,15 @@ module sigla_model (
     void'($value$plusargs("aggressor_gain=%f", aggressor_gain));
     margin_shift_ps = 0.0;
     if (extra_latency_ui < 0) $fatal(1, "sigla_model: extra_latency_ui must not be negative");
+    jitter_ps = 0.0;
+    void'($value$plusargs("jitter_ps=%f", jitter_ps));
+    skewed_dq = -1;
+    void'($value$plusargs("skewed_dq=%d", skewed_dq));
+    dq_skew_ps = 0.0;
+    void'($value$plusargs("dq_skew_ps=%f", dq_skew_ps));
+    open_code = -1;
+    void'($value$plusargs("open_code=%d", open_code));
+    if (jitter_ps < 0) $fatal(1, "sigla_model: jitter_ps must not be negative");
 
     for (int line = 0; line <= 2 * DQ; line++) aggressor_state[line] = 15'(16'h1234 + 16'h0b5d * line) | 15'd1;
     random_state = 32'h2545f491;
@@ -156,6 +180,8 @@ module sigla_model (
     strobe_before = 0;
     rx_data = '0;
     rx_valid = 1'b0;
+    vref_started = 0;
+    vref_change_ps = 0.0;
   end
 
   // PRBS15 aggressors, x^15 + x^14 + 1
@@ -175,7 +201,13 @@ module sigla_model (
   endfunction
 
   function automatic real skew_ps(int dq);
-    return SKEW_STEP_PS * (dq - (DQ - 1) / 2.0);
+    return SKEW_STEP_PS * (dq - (DQ - 1) / 2.0) + (dq == skewed_dq ? dq_skew_ps : 0.0);
+  endfunction
+
+  // uniform in [-1, 1), for the sampling jitter of the failure cases
+  function automatic real random_unit();
+    void'(random_bit());
+    return (real'(random_state[23:0]) / 8388608.0) - 1.0;
   endfunction
 
   // The origin is worked out ahead of new(): Verilator 5.046 drops a function call inside a
@@ -204,8 +236,17 @@ module sigla_model (
     return strobe_low_v + strobe_line.value(t_ps) + strobe_aggressor.value(t_ps);
   endfunction
 
-  function automatic real threshold_v();
-    return vref_mv[vref_code] * 1e-3 - droop_v + offset_v;
+  // VREF on its way from vref_from_v to the level of the code the model last took
+  function automatic real vref_v(real t_ps);
+    real target_v;
+    target_v = vref_mv[vref_code_before] * 1e-3;
+    if (vref_tau_ps <= 0.0) return target_v;
+    if (t_ps <= vref_change_ps) return vref_from_v;
+    return target_v + (vref_from_v - target_v) * $exp(-(t_ps - vref_change_ps) / vref_tau_ps);
+  endfunction
+
+  function automatic real threshold_v(real t_ps);
+    return vref_v(t_ps) - droop_v + offset_v;
   endfunction
 
   function automatic bit receiver_valid(real t_ps, real wake_ps);
@@ -215,11 +256,17 @@ module sigla_model (
   // A decision against a VREF that has not woken is a coin toss, and counts as a violation.
   function automatic bit decide(int dq, real t_ps);
     real overdrive;
+    real sample_ps;
     if (!receiver_valid(t_ps, vref_wake_ps)) begin
       wake_violations++;
       return random_bit();
     end
-    overdrive = eye_closed ? 0.0 : slicer_input(dq, t_ps) - threshold_v();
+    if (open_code >= 0 && int'(delay_code) != open_code) return random_bit();
+
+    // The failure cases' jitter samples up to 2 x jitter_ps early, because the lines hold no bits
+    // past the data horizon.
+    sample_ps = jitter_ps > 0.0 ? t_ps - jitter_ps * (1.0 + random_unit()) : t_ps;
+    overdrive = eye_closed ? 0.0 : slicer_input(dq, sample_ps) - threshold_v(t_ps);
     if (overdrive >= overdrive_v) return 1'b1;
     if (overdrive <= -overdrive_v) return 1'b0;
     return random_bit();
@@ -368,6 +415,17 @@ module sigla_model (
     now_ps = $realtime;
     if ($isunknown({ser_data, strobe_run, dq_park, rx_en, vref_code, delay_code, hyst_code}))
       $fatal(1, "sigla_model: unknown input at %0t", $time);
+
+    // a new VREF code starts from wherever VREF has got to, ahead of this edge's decisions
+    if (!vref_started) begin
+      vref_code_before = vref_code;
+      vref_from_v = vref_mv[vref_code] * 1e-3;
+      vref_started = 1;
+    end else if (vref_code != vref_code_before) begin
+      vref_from_v = vref_v(now_ps);
+      vref_change_ps = now_ps;
+      vref_code_before = vref_code;
+    end
 
     // a new strobe burst: its first pair opens the memory core's framing, and its first pair edge
     // ends the wait since en rose

@@ -8,7 +8,8 @@ module sigla_eye_finder (
   output logic        found,
   output logic [5:0]  first,
   output logic [5:0]  last,
-  output logic [5:0]  centre
+  output logic [5:0]  centre,
+  output logic [6:0]  length
 );
 
   logic [63:0] remaining;
@@ -65,5 +66,6 @@ module sigla_eye_finder (
   assign first    = best_first;
   assign last     = found ? 6'(best_first + best_length[5:0] - 6'd1) : 6'd0;
   assign centre   = 6'(({1'b0, first} + {1'b0, last}) >> 1);
+  assign length   = best_length;
 
 endmodule

@@ -52,6 +52,7 @@ module sigla_logic (
   logic         start, user_data, idle_request, force_codes, forced_slip;
   logic [5:0]   forced_vref, forced_delay;
   logic [15:0]  settle_words, dwell_words, timeout_words, wake_words;
+  logic [6:0]   min_eye_codes;
   logic [3:0]   step;
   logic [15:0]  status, error_count, word_count;
   logic [5:0]   eye_first, eye_last, vref_low, vref_high;
@@ -64,8 +65,8 @@ module sigla_logic (
     .clk(clk_ser), .rst_n(rst_local_n),
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
     .start, .user_data, .idle_request, .force_codes, .forced_vref, .forced_delay, .forced_slip,
-    .hyst_code, .leg_code, .settle_words, .dwell_words, .timeout_words, .wake_words, .step,
-    .status, .vref_code, .delay_code, .slip, .eye_first, .eye_last, .vref_low, .vref_high,
+    .hyst_code, .leg_code, .settle_words, .dwell_words, .timeout_words, .wake_words, .min_eye_codes,
+    .step, .status, .vref_code, .delay_code, .slip, .eye_first, .eye_last, .vref_low, .vref_high,
     .error_count, .word_count, .latency, .failed_dq, .pass_maps
   );
 
@@ -78,7 +79,7 @@ module sigla_logic (
   sigla_sequencer sequencer (
     .clk(clk_ser), .rst_n(rst_local_n), .word_start,
     .start, .user_data, .idle_request, .force_codes, .forced_vref, .forced_delay, .forced_slip,
-    .settle_words, .dwell_words, .timeout_words, .wake_words, .step,
+    .settle_words, .dwell_words, .timeout_words, .wake_words, .min_eye_codes, .step,
     .rx_valid, .prbs_fail, .frame_match,
     .tx_mode, .slip, .rx_offset, .run_clear, .run_counting,
     .strobe_run, .dq_park, .rx_en, .vref_code, .delay_code,

@@ -24,6 +24,7 @@ module sigla_regs (
   output logic [15:0]  dwell_words,
   output logic [15:0]  timeout_words,
   output logic [15:0]  wake_words,
+  output logic [6:0]   min_eye_codes,
   output logic [3:0]   step,
 
   // status
@@ -44,13 +45,19 @@ module sigla_regs (
 
   localparam logic [5:0] CTRL = 6'h00, STATUS = 6'h01, CODES = 6'h02, ANALOG = 6'h03, SETTLE = 6'h04,
                          DWELL = 6'h05, TIMEOUT = 6'h06, EYE = 6'h07, VWIN = 6'h08, ERRCNT = 6'h09,
-                         WORDS = 6'h0A, LATENCY = 6'h0B, WAKE = 6'h0C, STEP = 6'h10, FAILDQ = 6'h11;
+                         WORDS = 6'h0A, LATENCY = 6'h0B, WAKE = 6'h0C, MINEYE = 6'h0D, STEP = 6'h10,
+                         FAILDQ = 6'h11;
 
   // A dwell under four words compares too few bits to call a dead DQ failing, and at 0 a probe would
   // compare none. The wake floor of 7 words puts 56 ns between en and the first preamble edge, 18 ns
   // over the slowest wake measured with the byte's load (VREF at ss_cold, 37.9 ns), so the 10 ns
   // margin of the specification's row survives a VREF 8 ns slower. The default of 8 leaves 26 ns.
-  localparam logic [15:0] DWELL_FLOOR = 16'd4, WAKE_FLOOR = 16'd7;
+  // The settle floor of 8 words (64 ns) covers VREF's slowest full-scale step with the byte's load
+  // (45.7 ns at ss_cold) and the few clk_ser cycles from a decision to its word in the probe.
+  // An eye of one code has no margin at all, so MINEYE never goes under 2. Its default of 18 codes
+  // is about 150 ps at the finest delay step (8.6 ps, ff_cold), twice the model's 75 ps margin row.
+  localparam logic [15:0] DWELL_FLOOR = 16'd4, WAKE_FLOOR = 16'd7, SETTLE_FLOOR = 16'd8;
+  localparam logic [6:0]  MIN_EYE_FLOOR = 7'd2;
 
   logic write;
 
@@ -73,6 +80,7 @@ module sigla_regs (
       dwell_words   <= 16'd16;
       timeout_words <= 16'd4096;
       wake_words    <= 16'd8;
+      min_eye_codes <= 7'd18;
       step          <= 4'd0;
     end else begin
       start <= 1'b0;
@@ -94,10 +102,11 @@ module sigla_regs (
             hyst_code <= pwdata[1:0];
             leg_code  <= pwdata[15:8];
           end
-          SETTLE:  settle_words  <= pwdata;
+          SETTLE:  settle_words  <= (pwdata < SETTLE_FLOOR) ? SETTLE_FLOOR : pwdata;
           DWELL:   dwell_words   <= (pwdata < DWELL_FLOOR) ? DWELL_FLOOR : pwdata;
           TIMEOUT: timeout_words <= pwdata;
           WAKE:    wake_words    <= (pwdata < WAKE_FLOOR) ? WAKE_FLOOR : pwdata;
+          MINEYE:  min_eye_codes <= (pwdata[6:0] < MIN_EYE_FLOOR) ? MIN_EYE_FLOOR : pwdata[6:0];
           STEP:    step          <= pwdata[3:0];
           default: ;
         endcase
@@ -127,6 +136,7 @@ module sigla_regs (
           DWELL:   prdata = dwell_words;
           TIMEOUT: prdata = timeout_words;
           WAKE:    prdata = wake_words;
+          MINEYE:  prdata = {9'd0, min_eye_codes};
           EYE:     prdata = {2'd0, eye_last, 2'd0, eye_first};
           VWIN:    prdata = {2'd0, vref_high, 2'd0, vref_low};
           ERRCNT:  prdata = error_count;

@@ -2,8 +2,9 @@
 // strobe pass at the new VREF, then the framed word that sets the slip and the receive word offset.
 // Every loop is built on one probe, which waits settle_words and then collects each DQ's word failures
 // over dwell_words, and a probe that compared no word fails. Each phase has its own time-out, which
-// grows with the probe's length, and a loop that finds no passing code repeats until it, so a dead eye
-// ends parked with the error bits set.
+// grows with the probe's length, and a sweep whose common eye is narrower than min_eye_codes repeats
+// until it, so a dead or narrow eye ends parked with the error bits set and the DQ to blame in
+// failed_dq. Settle, dwell, wake and the least eye are held from start to the end of training.
 // Idle is entered from run at a word boundary and keeps every code: the serialiser drains, a
 // half-word postamble follows, the pair parks and the receive side is disabled. Exit enables it
 // with the pair parked, waits wake_words, and restarts with a half-word preamble, so idle costs
@@ -25,6 +26,7 @@ module sigla_sequencer (
   input  logic [15:0]  dwell_words,
   input  logic [15:0]  timeout_words,
   input  logic [15:0]  wake_words,
+  input  logic [6:0]   min_eye_codes,
   input  logic [3:0]   step,
 
   // receive side, one flag a DQ for the word taken at the last word start
@@ -113,6 +115,31 @@ module sigla_sequencer (
   assign vref_at_min  = (vref_code == 6'd0);
   assign delay_at_max = (delay_code == 6'd63);
 
+  // Training runs on the settle, dwell, wake and least eye of its start, so a register written
+  // mid-sweep cannot stretch the probes past the phase limit worked out at start. Outside training
+  // the registers act at once, as on an idle exit.
+  logic [15:0] settle_held, dwell_held, wake_held, settle_used, dwell_used, wake_used;
+  logic [6:0]  min_eye_held, min_eye_used;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      settle_held  <= 16'd0;
+      dwell_held   <= 16'd0;
+      wake_held    <= 16'd0;
+      min_eye_held <= 7'd0;
+    end else if (!busy) begin
+      settle_held  <= settle_words;
+      dwell_held   <= dwell_words;
+      wake_held    <= wake_words;
+      min_eye_held <= min_eye_codes;
+    end
+  end
+
+  assign settle_used  = busy ? settle_held : settle_words;
+  assign dwell_used   = busy ? dwell_held : dwell_words;
+  assign wake_used    = busy ? wake_held : wake_words;
+  assign min_eye_used = busy ? min_eye_held : min_eye_codes;
+
   // probe
   logic [1:0]  probe_state;
   logic [15:0] probe_left;
@@ -134,15 +161,15 @@ module sigla_sequencer (
       probe_done <= 1'b0;
       if (probe_go) begin
         probe_state <= PROBE_SETTLE;
-        probe_left  <= settle_words;
+        probe_left  <= settle_used;
       end else begin
         case (probe_state)
           PROBE_SETTLE:
             if (delay_walk) begin
-              probe_left <= settle_words;
+              probe_left <= settle_used;
             end else if (probe_left == 16'd0) begin
               probe_state    <= PROBE_DWELL;
-              probe_left     <= dwell_words;
+              probe_left     <= dwell_used;
               probe_fails    <= 8'd0;
               probe_compared <= 1'b0;
             end else if (word_start) begin
@@ -166,7 +193,8 @@ module sigla_sequencer (
   // Phase limit. A probe takes settle + dwell + 1 words, and a phase holds up to 64 probes, a delay
   // walk of up to 63 words, the eye search's 32 and the wake wait, so the limit never falls below
   // 64 x (settle + dwell + 4) + wake words and TIMEOUT can only lengthen it. The sum is pipelined over
-  // three registers to keep the adders off the sequencer's paths, as its inputs are set before start.
+  // three registers to keep the adders off the sequencer's paths, as its inputs are set before start
+  // and held through training.
   logic [16:0] probe_words;
   logic [23:0] sweep_words, phase_limit;
 
@@ -176,22 +204,25 @@ module sigla_sequencer (
       sweep_words <= 24'd0;
       phase_limit <= 24'd0;
     end else begin
-      probe_words <= {1'b0, settle_words} + {1'b0, dwell_words} + 17'd4;
-      sweep_words <= {1'b0, probe_words, 6'd0} + {8'd0, wake_words};
+      probe_words <= {1'b0, settle_used} + {1'b0, dwell_used} + 17'd4;
+      sweep_words <= {1'b0, probe_words, 6'd0} + {8'd0, wake_used};
       phase_limit <= (sweep_words > {8'd0, timeout_words}) ? sweep_words : {8'd0, timeout_words};
     end
   end
 
   // longest passing run
-  logic       eye_start, eye_done, eye_found;
+  logic       eye_start, eye_done, eye_found, eye_wide;
   logic [5:0] found_first, found_last, found_centre;
+  logic [6:0] found_length;
 
   sigla_eye_finder eye_finder (
     .clk, .rst_n,
     .start(eye_start), .pass_map(common_map),
     .done(eye_done), .found(eye_found),
-    .first(found_first), .last(found_last), .centre(found_centre)
+    .first(found_first), .last(found_last), .centre(found_centre), .length(found_length)
   );
+
+  assign eye_wide = eye_found && found_length >= min_eye_used;
 
   // VREF window edge and centre
   logic [5:0] vref_edge_low, vref_centre;
@@ -199,12 +230,43 @@ module sigla_sequencer (
   assign vref_edge_low = all_pass ? vref_code : vref_code + 6'd1;
   assign vref_centre   = 6'(({1'b0, vref_edge_low} + {1'b0, vref_high}) >> 1);
 
-  // dead DQ of the last sweep
-  logic [7:0] dq_never_passed;
+  // DQ to blame for a failed sweep. The sweep takes the codes in order, so each DQ's run of codes
+  // that pass both on it and on at least five of the eight DQ is counted as the codes come. A DQ
+  // whose run never reaches min_eye_codes is dead, or its eye misses the others'.
+  logic [3:0] passing_dq;
+  logic       majority_pass;
+  logic [6:0] overlap_run [8];
+  logic [7:0] dq_wide;
 
-  always_comb
+  always_comb begin
+    passing_dq = 4'd0;
     for (int dq = 0; dq < 8; dq++)
-      dq_never_passed[dq] = ~|pass_maps[dq*64 +: 64];
+      passing_dq = passing_dq + {3'd0, probe_pass[dq]};
+  end
+
+  assign majority_pass = (passing_dq >= 4'd5);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int dq = 0; dq < 8; dq++)
+        overlap_run[dq] <= 7'd0;
+      dq_wide <= 8'd0;
+    end else if (state == TRAIN && launch) begin
+      for (int dq = 0; dq < 8; dq++)
+        overlap_run[dq] <= 7'd0;
+      dq_wide <= 8'd0;
+    end else if (state == TRAIN && probe_done) begin
+      for (int dq = 0; dq < 8; dq++) begin
+        if (probe_pass[dq] && majority_pass) begin
+          overlap_run[dq] <= overlap_run[dq] + 7'd1;
+          if (overlap_run[dq] + 7'd1 >= min_eye_used)
+            dq_wide[dq] <= 1'b1;
+        end else begin
+          overlap_run[dq] <= 7'd0;
+        end
+      end
+    end
+  end
 
   assign moving        = (state == DRAIN) || (state == PARK) || (state == RESUME) || (state == PREAMBLE);
   assign busy          = (state != OFF) && (state != RUN) && (state != FAIL) && (state != IDLE) && !moving;
@@ -266,7 +328,7 @@ module sigla_sequencer (
         timed_out    <= 1'b0;
         frame_failed <= 1'b0;
         phase_left   <= phase_limit;
-        wait_left    <= wake_words;
+        wait_left    <= wake_used;
         run_counting <= 1'b0;
       end else if (timed_out_now) begin
         state     <= FAIL;
@@ -283,7 +345,7 @@ module sigla_sequencer (
           BIAS:
             if (wait_left == 16'd0) begin
               state      <= WAKE;
-              wait_left  <= settle_words;
+              wait_left  <= settle_used;
               phase_left <= phase_limit;
             end else if (word_start) begin
               wait_left <= wait_left - 16'd1;
@@ -292,9 +354,9 @@ module sigla_sequencer (
           // strobe and PRBS7 running, wait for captures
           WAKE:
             if (!rx_valid) begin
-              wait_left <= settle_words;
+              wait_left <= settle_used;
             end else if (wait_left == 16'd0) begin
-              wait_left  <= settle_words;
+              wait_left  <= settle_used;
               phase_left <= phase_limit;
               if (force_codes) begin
                 vref_load       <= 1'b1;
@@ -335,11 +397,11 @@ module sigla_sequencer (
               end
             end
 
-          // centre on the longest run of the common eye, or sweep again
+          // centre on the longest run of the common eye, or sweep again when it is too narrow
           EYE:
             if (eye_done) begin
-              failed_dq <= dq_never_passed;
-              if (eye_found) begin
+              failed_dq <= eye_wide ? 8'd0 : ~dq_wide;
+              if (eye_wide) begin
                 eye_first       <= found_first;
                 eye_last        <= found_last;
                 delay_walk      <= 1'b1;
@@ -417,7 +479,7 @@ module sigla_sequencer (
                 latency   <= {1'b0, rx_offset[3:1]};
                 state     <= RUN;
                 run_clear <= 1'b1;
-                wait_left <= settle_words;
+                wait_left <= settle_used;
               end
             end
 

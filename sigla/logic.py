@@ -12,21 +12,30 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 
-# case name, corner of the model parameters, plusargs, cycle limit; strobe_cut gets its strobe shift from tt
-CASES = [(corner, corner, [], 40000) for corner in CORNERS] + [
-    ("eye_closed", "tt", ["+eye_closed=1"], 12000),
-    ("stuck_low", "tt", ["+stuck_low_dq=3"], 12000),
-    ("strobe_cut", "tt", [], 40000),
-    ("late_ui", "tt", ["+extra_latency_ui=1"], 40000),
-    ("saturate", "tt", [], 10000),
-    ("idle", "tt", [], 40000),
-    ("idle_at_once", "tt", [], 40000),
-    ("idle_in_training", "tt", [], 40000),
-    ("dwell_zero", "tt", ["+eye_closed=1"], 12000),
-    ("long_dwell", "tt", [], 60000),
-    ("long_dwell_closed", "tt", ["+eye_closed=1"], 16000),
-    ("idle_short_settle", "ss_cold", [], 40000),
-    ("narrow_eye", "tt", [], 60000),
+# The status a case must end in: trained (run), or strobe training failed at its time-out.
+TRAINED, STROBE_FAILED = "trained", "strobe_failed"
+STATUSES = (TRAINED, STROBE_FAILED)
+
+# case name, corner of the model parameters, plusargs, cycle limit, expected status; strobe_cut gets its
+# strobe shift from tt
+CASES = [(corner, corner, [], 60000, TRAINED) for corner in CORNERS] + [
+    ("eye_closed", "tt", ["+eye_closed=1"], 12000, STROBE_FAILED),
+    ("stuck_low", "tt", ["+stuck_low_dq=3"], 12000, STROBE_FAILED),
+    ("strobe_cut", "tt", [], 40000, TRAINED),
+    ("late_ui", "tt", ["+extra_latency_ui=1"], 40000, TRAINED),
+    ("saturate", "tt", [], 10000, TRAINED),
+    ("idle", "tt", [], 40000, TRAINED),
+    ("idle_at_once", "tt", [], 40000, TRAINED),
+    ("idle_in_training", "tt", [], 40000, TRAINED),
+    ("dwell_zero", "tt", ["+eye_closed=1"], 12000, STROBE_FAILED),
+    ("long_dwell", "tt", [], 60000, TRAINED),
+    ("long_dwell_closed", "tt", ["+eye_closed=1"], 16000, STROBE_FAILED),
+    ("idle_short_settle", "ss_cold", [], 40000, TRAINED),
+    ("narrow_eye", "tt", [], 60000, TRAINED),
+    ("short_settle", "tt", [], 60000, TRAINED),
+    ("skewed_dq", "tt", ["+skewed_dq=3", "+dq_skew_ps=250", "+jitter_ps=150"], 16000, STROBE_FAILED),
+    ("one_code_eye", "tt", ["+open_code=40"], 12000, STROBE_FAILED),
+    ("write_in_training", "tt", [], 40000, TRAINED),
 ]
 MIDDLE_CODE = 32
 
@@ -36,7 +45,7 @@ MIDDLE_CODE = 32
 # At 330 and 30 mV the low edge sat at codes 1 to 4, where the zeros' upper tail spreads over three
 # VREF steps and its band came out 3 codes wide. At 380 and 60 mV both edges go from every window
 # passing to none in one or two codes, and so do settings 10 mV either side.
-NARROWED = {"narrow_eye": {"slicer_min_overdrive_mv": 380.0, "slicer_offset_mv": 60.0}}
+NARROWED = {name: {"slicer_min_overdrive_mv": 380.0, "slicer_offset_mv": 60.0} for name in ("narrow_eye", "short_settle")}
 
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 MODEL = [ROOT / "model" / "sigla_model_pkg.sv", ROOT / "model" / "sigla_model.sv"]
@@ -164,6 +173,14 @@ def parameter(text, name):
         raise LogError(f"the model parameters' {name} is not a number") from error
 
 
+def vref_settle_ns(text):
+    """VREF's full-scale settling time with the byte's load, which every dwell must start after."""
+    settle = parameter(text, "vref_settle_ns")
+    if settle <= 0.0:
+        raise LogError("the model parameters' vref_settle_ns is not positive")
+    return settle
+
+
 def slowest_wake_ns(text):
     """The slower of the strobe_rx and VREF wake times, which the idle exit must wait out."""
     wakes = [parameter(text, name) for name in ("strobe_wake_ns", "vref_wake_ns")]
@@ -242,28 +259,30 @@ def run(command, log, cwd=ROOT):
 
 
 def case_params(folder, params, name, corner):
-    """The parameter file of a case, and the slowest wake time in it."""
+    """The parameter file of a case, and the slowest wake time and VREF settling in it."""
     source = params / f"{corner}.txt"
     text = source.read_text()
     if name in NARROWED:
         text = narrowed(text, NARROWED[name])
         source = folder / f"{name}_params.txt"
         source.write_text(text)
-    return source, slowest_wake_ns(text)
+    return source, slowest_wake_ns(text), vref_settle_ns(text)
 
 
-def run_case(binary, folder, params, name, corner, plusargs, limit):
+def run_case(binary, folder, params, name, corner, plusargs, limit, status):
     try:
-        source, wake_ns = case_params(folder, params, name, corner)
+        if status not in STATUSES:
+            raise LogError(f"no expected status {status!r}")
+        source, wake_ns, settle_ns = case_params(folder, params, name, corner)
     except (OSError, LogError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         return None
     command = [str(binary), f"+case={name}", f"+cycle_limit={limit}", f"+model_params={source}",
-               f"+wake_ns={wake_ns:.3f}"]
+               f"+wake_ns={wake_ns:.3f}", f"+vref_settle_ns={settle_ns:.3f}", f"+expect={status}"]
     return run(command + plusargs, folder / f"{name}.log")
 
 
-def run_cut_case(binary, folder, params, reference, name, corner, plusargs, limit):
+def run_cut_case(binary, folder, params, reference, name, corner, plusargs, limit, status):
     """Waits for the reference run at the same corner, then shifts the strobe by the eye it found."""
     reference.result()
     try:
@@ -272,7 +291,7 @@ def run_cut_case(binary, folder, params, reference, name, corner, plusargs, limi
     except (OSError, LogError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         return None
-    return run_case(binary, folder, params, name, corner, [*plusargs, f"+strobe_shift_ps={shift:.1f}"], limit)
+    return run_case(binary, folder, params, name, corner, [*plusargs, f"+strobe_shift_ps={shift:.1f}"], limit, status)
 
 
 def lint(folder):

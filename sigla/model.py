@@ -42,7 +42,7 @@ CODE_FIGURES = [f"vref_code{code:02d}_mv" for code in range(CODES)] + [f"delay_c
 SCALAR_FIGURES = ["strobe_rx_delay_ps", "strobe_rx_dcd_ps", "strobe_hysteresis_code0_mv", "strobe_hysteresis_code1_mv",
                   "strobe_hysteresis_code2_mv", "strobe_hysteresis_top_mv", "delay_insertion_ps",
                   "delay_fall_insertion_ps", "slicer_min_overdrive_mv", "slicer_tcq_ps", "vref_droop_mv",
-                  "strobe_wake_ns", "vref_wake_ns"]
+                  "strobe_wake_ns", "vref_wake_ns", "vref_settle_ns"]
 
 # The slicer bench searches a symmetric overdrive about VREF, so its nominal offset lies inside
 # slicer_min_overdrive_mv and the model adds none.

@@ -7,11 +7,14 @@ module sigla_logic_tb;
   // register addresses
   localparam logic [5:0] CTRL = 6'h00, STATUS = 6'h01, CODES = 6'h02, SETTLE = 6'h04, DWELL = 6'h05,
                          TIMEOUT = 6'h06, EYE = 6'h07, VWIN = 6'h08, ERRCNT = 6'h09, WORDS = 6'h0A,
-                         LATENCY = 6'h0B, WAKE = 6'h0C, STEP = 6'h10, FAILDQ = 6'h11, MAPS = 6'h20;
+                         LATENCY = 6'h0B, WAKE = 6'h0C, MINEYE = 6'h0D, STEP = 6'h10, FAILDQ = 6'h11,
+                         MAPS = 6'h20;
 
-  localparam logic [3:0] STATE_FAIL = 4'd10, STATE_IDLE = 4'd9, STATE_VREF_UP = 4'd5, STATE_VREF_DOWN = 4'd6;
+  localparam logic [3:0] STATE_FAIL = 4'd10, STATE_IDLE = 4'd9, STATE_VREF_UP = 4'd5, STATE_VREF_DOWN = 4'd6,
+                         STATE_RUN = 4'd8;
+  localparam logic [1:0] PROBE_DWELL = 2'd2;
   localparam int FAIL_TIMEOUT_WORDS = 2048;
-  localparam int DWELL_FLOOR = 4, WAKE_FLOOR = 7;
+  localparam int DWELL_FLOOR = 4, WAKE_FLOOR = 7, SETTLE_FLOOR = 8, MIN_EYE_FLOOR = 2, SKEWED_MIN_EYE = 8;
 
   // least time from en rising to a strobe start over the slower wake time, in ps
   localparam int WAKE_MARGIN_PS = 10000;
@@ -99,6 +102,39 @@ module sigla_logic_tb;
     check("wake_margin", wake_ns > 0.0 && strobe_starts > 0 && least_wake_margin_ps >= WAKE_MARGIN_PS,
           $sformatf("en to strobe start less a wake of %0.1f ns: at least %0d ps over %0d starts", wake_ns,
                     least_wake_margin_ps, strobe_starts));
+  endtask
+
+  // Probes of training as the logic runs them: the dwell of each in clk_ser cycles, and the least
+  // time from a VREF or delay code change to the start of a dwell.
+  real    vref_settle_ns = -1.0;
+  longint code_change_cycle = -1, dwell_start_cycle = -1;
+  longint least_settle_cycles = 64'sd1 << 40;
+  int     dwell_least = 1 << 30, dwell_most = 0, dwells = 0;
+  logic [5:0] vref_before = 6'd0, delay_before = 6'd0;
+
+  always @(posedge clk_ser) begin
+    if (vref_code != vref_before || delay_code != delay_before) code_change_cycle = cycle;
+    vref_before  = vref_code;
+    delay_before = delay_code;
+    if (logic_top.sequencer.busy && logic_top.sequencer.probe_state == PROBE_DWELL && dwell_start_cycle < 0) begin
+      dwell_start_cycle = cycle;
+      if (code_change_cycle >= 0 && cycle - code_change_cycle < least_settle_cycles)
+        least_settle_cycles = cycle - code_change_cycle;
+    end
+    if (logic_top.sequencer.probe_done && dwell_start_cycle >= 0) begin
+      dwells++;
+      if (int'(cycle - dwell_start_cycle) < dwell_least) dwell_least = int'(cycle - dwell_start_cycle);
+      if (int'(cycle - dwell_start_cycle) > dwell_most) dwell_most = int'(cycle - dwell_start_cycle);
+      dwell_start_cycle = -1;
+    end
+  end
+
+  // every dwell of training starts after VREF has settled from its last step
+  task automatic check_settle_wait();
+    $display("least_settle_ns = %0d", least_settle_cycles * PERIOD_PS / 1000);
+    check("settle_wait", vref_settle_ns > 0.0 && dwells > 0 && least_settle_cycles * PERIOD_PS >= $rtoi(vref_settle_ns * 1000.0),
+          $sformatf("least %0d ns from a code change to a dwell over %0d probes, VREF settles in %0.1f ns",
+                    least_settle_cycles * PERIOD_PS / 1000, dwells, vref_settle_ns));
   endtask
 
   // the VREF search's probes as it ends them, and the delay code it ran at
@@ -255,24 +291,25 @@ module sigla_logic_tb;
           $sformatf("delay code %0d, centre %0d", codes[13:8], centre));
     check("vref_centred", vref_low <= 32 && vref_high >= 32 && int'(codes[5:0]) == (vref_low + vref_high) / 2
           && vref_code == codes[5:0], $sformatf("vref code %0d in %0d..%0d", codes[5:0], vref_low, vref_high));
-    for (int dq = 0; dq < 8; dq++)
-      if (maps[dq] != (maps[dq] | common))
-        check("maps", 1'b0, "common eye wider than a DQ's");
   endtask
 
   // the bench's own x^7 + x^6 + 1 check on the captures
   bit         raw_checking = 1'b0;
   logic [6:0] raw_history [8];
   int         raw_bits = 0, raw_errors = 0, raw_ones = 0;
+  int         raw_dq_errors [8], raw_dq_ones [8];
 
   always @(posedge clk_ser) begin
     if (raw_checking && rx_valid)
       for (int dq = 0; dq < 8; dq++)
         for (int k = 0; k < 8; k++) begin
           if (raw_bits >= 8 * 8 * 2) begin
-            if (rx_data[dq*8 + k] != (raw_history[dq][5] ^ raw_history[dq][6]))
+            if (rx_data[dq*8 + k] != (raw_history[dq][5] ^ raw_history[dq][6])) begin
               raw_errors++;
+              raw_dq_errors[dq]++;
+            end
             raw_ones += rx_data[dq*8 + k];
+            raw_dq_ones[dq] += rx_data[dq*8 + k];
           end
           raw_history[dq] = {raw_history[dq][5:0], rx_data[dq*8 + k]};
           raw_bits++;
@@ -306,17 +343,25 @@ module sigla_logic_tb;
 
   bit        sent [8][WINDOW_BITS];
   bit        sent_mask [WINDOW_BITS];
+  bit        due_mask [WINDOW_BITS];
+  bit        user_requested = 1'b0;
   bit        received [8][WINDOW_BITS];
   bit        received_valid [WINDOW_BITS];
   bit        recording = 1'b0;
   longint    window_start = 0;
   logic [31:0] user_state = 32'h1234_5678;
 
+  // Bit positions due to carry user words: every cycle in run after the bench asked for user data.
+  always @(posedge clk_ser)
+    if (psel && penable && pwrite && paddr == CTRL) user_requested = pwdata[1];
+
   always @(posedge clk_ser) begin
     int base;
     if (recording) begin
       base = int'(8 * (cycle - window_start));
       if (base + 16 < WINDOW_BITS) begin
+        for (int i = 0; i < 8; i++)
+          due_mask[base + i] = trained && user_requested;
         if (tx_ready)
           for (int i = 0; i < 16; i++) begin
             sent_mask[base + i] = 1'b1;
@@ -339,7 +384,10 @@ module sigla_logic_tb;
   end
 
   task automatic start_recording();
-    for (int i = 0; i < WINDOW_BITS; i++) sent_mask[i] = 1'b0;
+    for (int i = 0; i < WINDOW_BITS; i++) begin
+      sent_mask[i] = 1'b0;
+      due_mask[i]  = 1'b0;
+    end
     window_start = cycle + 1;
     recording = 1'b1;
   endtask
@@ -353,9 +401,11 @@ module sigla_logic_tb;
     compare_user_words(8 * 2 * words - MAX_LAG - 64);
   endtask
 
-  // Every bit sent from the 64th cycle to last_bit must arrive at one even lag on every DQ.
+  // Every bit sent from the 64th cycle to last_bit must arrive at one even lag on every DQ, and the bits
+  // compared must cover the positions due, less a word at each start or end of run in the range.
   task automatic compare_user_words(input int last_bit);
-    int first_word_bit, lag [8], mismatches [8], even_lags, compared;
+    int first_word_bit, lag [8], mismatches [8], even_lags, compared, due, edges;
+    bit enough;
     logic [15:0] latency;
     for (int dq = 0; dq < 8; dq++) begin
       lag[dq] = -1;
@@ -363,7 +413,14 @@ module sigla_logic_tb;
     end
     first_word_bit = 64 * 8;
     compared = 0;
-    for (int i = first_word_bit; i < last_bit; i++) compared += sent_mask[i];
+    due = 0;
+    edges = 0;
+    for (int i = first_word_bit; i < last_bit; i++) begin
+      compared += sent_mask[i];
+      due += due_mask[i];
+      if (i > first_word_bit && due_mask[i] != due_mask[i - 1]) edges++;
+    end
+    enough = due > 0 && compared >= due - 16 * edges;
     for (int dq = 0; dq < 8; dq++) begin
       for (int candidate = 0; candidate < MAX_LAG && lag[dq] < 0; candidate++) begin
         int errors = 0;
@@ -382,11 +439,13 @@ module sigla_logic_tb;
         even_lags++;
     read_register(LATENCY, latency);
     $display("user_bits_compared = %0d", 8 * compared);
+    $display("user_bits_due = %0d", 8 * due);
     $display("bit_lag = %0d", lag[0]);
-    check("user_words", lag[0] >= 0 && even_lags == 8,
-          $sformatf("lag %0d bits on DQ 0, %0d DQ error-free at one even lag", lag[0], even_lags));
-    check("framed_bit_position", lag[0] >= 0 && lag[0] % 2 == 0,
-          "bit 0 of every word taken by the rising-edge slicer");
+    check("user_words", enough && lag[0] >= 0 && even_lags == 8,
+          $sformatf("lag %0d bits on DQ 0, %0d DQ error-free at one even lag, %0d of %0d due bits a DQ compared",
+                    lag[0], even_lags, compared, due));
+    check("framed_bit_position", enough && lag[0] >= 0 && lag[0] % 2 == 0,
+          $sformatf("bit 0 of every word taken by the rising-edge slicer, %0d bits a DQ compared", compared));
   endtask
 
   // Strobe cycles around idle, as the model sees them at each clk_ser edge: the postamble after the
@@ -574,6 +633,89 @@ module sigla_logic_tb;
                     (sure_low + any_high) / 2));
   endtask
 
+  // The bench's own delay sweep at the trained VREF, each DQ on its own checker of the captures, against
+  // the pass maps of the logic's last sweep. A map may pass only where the bench passed some window,
+  // and may fail only where the bench failed some window at that code or a neighbour, as decisions
+  // inside the least overdrive are random at an eye's edge. The run counters see the failing codes, so
+  // this comes last in a case.
+  localparam int MAP_WINDOWS = 4;
+
+  task automatic check_maps_against_sweep();
+    logic [15:0] codes;
+    int failing [8][64];
+    int trained_delay, wrong_pass, wrong_fail, first_wrong_dq, first_wrong_code;
+    bit any_fail;
+    read_register(CODES, codes);
+    trained_delay = int'(codes[13:8]);
+    for (int i = 0; i < trained_delay; i++)
+      write_register(STEP, 16'h0008);
+
+    for (int code = 0; code < 64; code++) begin
+      wait_cycles(2 * SWEEP_SETTLE_WORDS);
+      for (int dq = 0; dq < 8; dq++)
+        failing[dq][code] = 0;
+      for (int window = 0; window < MAP_WINDOWS; window++) begin
+        raw_bits = 0;
+        for (int dq = 0; dq < 8; dq++) begin
+          raw_dq_errors[dq] = 0;
+          raw_dq_ones[dq]   = 0;
+        end
+        raw_checking = 1'b1;
+        wait_cycles(2 * SWEEP_WINDOW_WORDS);
+        raw_checking = 1'b0;
+        for (int dq = 0; dq < 8; dq++)
+          if (raw_dq_errors[dq] != 0 || raw_dq_ones[dq] <= raw_bits / 32 || delay_code != 6'(code))
+            failing[dq][code]++;
+      end
+      if (code < 63) write_register(STEP, 16'h0004);
+    end
+    for (int code = 63; code > trained_delay; code--)
+      write_register(STEP, 16'h0008);
+
+    wrong_pass = 0;
+    wrong_fail = 0;
+    first_wrong_dq = -1;
+    first_wrong_code = -1;
+    for (int dq = 0; dq < 8; dq++)
+      for (int code = 0; code < 64; code++) begin
+        any_fail = failing[dq][code] > 0 || (code > 0 && failing[dq][code - 1] > 0)
+                   || (code < 63 && failing[dq][code + 1] > 0);
+        if ((maps[dq][code] && failing[dq][code] == MAP_WINDOWS) || (!maps[dq][code] && !any_fail)) begin
+          if (maps[dq][code]) wrong_pass++;
+          else wrong_fail++;
+          if (first_wrong_dq < 0) begin
+            first_wrong_dq = dq;
+            first_wrong_code = code;
+          end
+        end
+      end
+    for (int dq = 0; dq < 8; dq++) begin
+      logic [63:0] sure;
+      sure = '0;
+      for (int code = 0; code < 64; code++)
+        sure[code] = failing[dq][code] == 0;
+      $display("sweep map of DQ %0d: %016h", dq, sure);
+    end
+    check("maps", wrong_pass == 0 && wrong_fail == 0,
+          $sformatf("%0d map codes pass where every window failed, %0d fail inside the sweep's eye (first DQ %0d code %0d)",
+                    wrong_pass, wrong_fail, first_wrong_dq, first_wrong_code));
+  endtask
+
+  // final status against the case's expected one: trained, or strobe training failed by a time-out
+  string expected_status = "";
+
+  task automatic check_status();
+    logic [15:0] status;
+    bit ok;
+    read_register(STATUS, status);
+    case (expected_status)
+      "trained": ok = trained && !error && status[0] && status[5:2] == 4'd0;
+      "strobe_failed": ok = error && !trained && status[3] && status[4] && status[11:8] == STATE_FAIL;
+      default: ok = 1'b0;
+    endcase
+    check("status", ok, $sformatf("status 0x%04h, expected %s", status, expected_status));
+  endtask
+
   // cases; the PRBS7 run and the bench's own words, in words
   int run_words = 2048;
   int user_words = 512;
@@ -590,6 +732,8 @@ module sigla_logic_tb;
     void'($value$plusargs("cycle_limit=%d", cycle_limit));
     void'($value$plusargs("run_words=%d", run_words));
     void'($value$plusargs("wake_ns=%f", wake_ns));
+    void'($value$plusargs("vref_settle_ns=%f", vref_settle_ns));
+    void'($value$plusargs("expect=%s", expected_status));
     $display("case = %s", case_name);
     reset_logic();
 
@@ -607,8 +751,11 @@ module sigla_logic_tb;
           check("eye_cut", trained_first == 0 || trained_first + trained_length - 1 == 63,
                 $sformatf("longest run %0d..%0d", trained_first, trained_first + trained_length - 1));
         end
+        check_settle_wait();
         check_prbs(run_words);
         check_user_words(user_words);
+        if (case_name != "strobe_cut" && case_name != "late_ui")
+          check_maps_against_sweep();
       end
 
       // idle entry with data in flight and exit after a stay, or at once after the request
@@ -659,12 +806,80 @@ module sigla_logic_tb;
         check("no_pass", common == 64'd0 && failed_dq == 16'h00ff, $sformatf("failed DQ 0x%02h", failed_dq));
       end
 
+      // one DQ routed half a UI off the others, with jitter narrowing every eye to under half a UI: its
+      // eye misses theirs, so the common eye is empty and FAILDQ names it alone
+      "skewed_dq": begin
+        logic [63:0] others;
+        int others_first, others_length, own_first, own_length;
+        write_register(TIMEOUT, 16'(FAIL_TIMEOUT_WORDS));
+        write_register(MINEYE, 16'(SKEWED_MIN_EYE));
+        failed_bring_up();
+        others = '1;
+        for (int dq = 0; dq < 8; dq++)
+          if (dq != 3) others &= maps[dq];
+        longest_run(others, others_first, others_length);
+        longest_run(maps[3], own_first, own_length);
+        $display("others_eye_codes = %0d", others_length);
+        $display("skewed_eye_codes = %0d", own_length);
+        check("skewed_eye_apart", others_length >= SKEWED_MIN_EYE && own_length >= SKEWED_MIN_EYE
+              && (maps[3] & others) == 64'd0,
+              $sformatf("DQ 3 passes %0d codes from %0d, the others %0d codes from %0d, %0d codes shared",
+                        own_length, own_first, others_length, others_first, $countones(maps[3] & others)));
+        check("skewed_dq_flagged", failed_dq == 16'h0008, $sformatf("failed DQ 0x%02h", failed_dq));
+        check("never_trained", !trained_seen, "trained never asserted");
+      end
+
+      // every code but one a coin toss: a one-code common eye fails even at the MINEYE floor
+      "one_code_eye": begin
+        logic [15:0] min_eye;
+        int first, length;
+        write_register(TIMEOUT, 16'(FAIL_TIMEOUT_WORDS));
+        write_register(MINEYE, 16'd1);
+        read_register(MINEYE, min_eye);
+        check("min_eye_floor", int'(min_eye) == MIN_EYE_FLOOR, $sformatf("MINEYE reads %0d", min_eye));
+        failed_bring_up();
+        longest_run(common, first, length);
+        $display("eye_codes = %0d", length);
+        check("one_code", length == 1 && $countones(common) == 1,
+              $sformatf("common map 0x%016h, longest run %0d", common, length));
+        check("all_flagged", failed_dq == 16'h00ff, $sformatf("failed DQ 0x%02h", failed_dq));
+        check("never_trained", !trained_seen, "trained never asserted");
+      end
+
+      // SETTLE, DWELL and WAKE written a sweep into training: every probe keeps the values of its start
+      "write_in_training": begin
+        logic [15:0] settle, dwell, wake;
+        write_register(CTRL, 16'h0001);
+        wait_cycles(2 * 400);
+        check("still_training", !trained && !error && logic_top.sequencer.state == 4'd3,
+              $sformatf("state %0d when the registers are written", logic_top.sequencer.state));
+        write_register(DWELL, 16'd200);
+        write_register(SETTLE, 16'd100);
+        write_register(WAKE, 16'd100);
+        while (!trained && !error) @(posedge clk_ser);
+        read_register(SETTLE, settle);
+        read_register(DWELL, dwell);
+        read_register(WAKE, wake);
+        $display("dwell_least_cycles = %0d", dwell_least);
+        $display("dwell_most_cycles = %0d", dwell_most);
+        check_training();
+        check_settle_wait();
+        check("registers_written", settle == 16'd100 && dwell == 16'd200 && wake == 16'd100,
+              $sformatf("SETTLE %0d, DWELL %0d, WAKE %0d", settle, dwell, wake));
+        check("dwell_held", dwells > 64 && dwell_most == dwell_least && dwell_least <= 2 * 16 + 2,
+              $sformatf("%0d dwells of %0d to %0d cycles", dwells, dwell_least, dwell_most));
+        check("settle_held", least_settle_cycles < 2 * 100,
+              $sformatf("least %0d cycles from a code change to a dwell", least_settle_cycles));
+        check_prbs(512);
+      end
+
       // 64 words a probe on a healthy eye must train inside the phase limits
       "long_dwell": begin
         write_register(DWELL, 16'd64);
         bring_up(16'h0000, cycles_taken);
         $display("bring_up_cycles = %0d", cycles_taken);
         check_training();
+        check_settle_wait();
         check_prbs(512);
       end
 
@@ -680,11 +895,19 @@ module sigla_logic_tb;
         idle_round_trip(1'b0);
       end
 
-      // minimum overdrive raised until both VREF edges fall inside the range
-      "narrow_eye": begin
+      // minimum overdrive raised until both VREF edges fall inside the range; short_settle asks for a
+      // settle of one word, which the floor raises, and trains to the same search
+      "narrow_eye", "short_settle": begin
+        if (case_name == "short_settle") begin
+          logic [15:0] settle;
+          write_register(SETTLE, 16'd1);
+          read_register(SETTLE, settle);
+          check("settle_floor", int'(settle) == SETTLE_FLOOR, $sformatf("SETTLE reads %0d", settle));
+        end
         bring_up(16'h0000, cycles_taken);
         $display("bring_up_cycles = %0d", cycles_taken);
         check_training();
+        check_settle_wait();
         check_vref_search();
       end
 
@@ -719,6 +942,7 @@ module sigla_logic_tb;
       default: check("case_name", 1'b0, $sformatf("unknown case %s", case_name));
     endcase
 
+    check_status();
     check_wake_margin();
     finish_case();
   end

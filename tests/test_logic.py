@@ -195,6 +195,28 @@ def test_every_case_is_listed():
     assert len(set(names)) == len(names)
 
 
+def test_every_case_states_its_status():
+    statuses = {case[0]: case[4] for case in logic.CASES}
+    assert set(statuses.values()) == set(logic.STATUSES)
+    failing = {"eye_closed", "stuck_low", "dwell_zero", "long_dwell_closed", "skewed_dq", "one_code_eye"}
+    assert {name for name, status in statuses.items() if status == logic.STROBE_FAILED} == failing
+    for name in logic.CORNERS + ["short_settle", "write_in_training", "narrow_eye", "saturate"]:
+        assert statuses[name] == logic.TRAINED
+    assert "short_settle" in logic.NARROWED
+
+
+def test_case_with_an_unknown_status_does_not_run(tmp_path, monkeypatch):
+    ran = []
+    monkeypatch.setattr(logic, "run", lambda command, log, cwd=None: ran.append(command) or 0)
+    params = tmp_path / "params"
+    params.mkdir()
+    (params / "tt.txt").write_text((CASES / "logic_params.txt").read_text())
+    assert logic.run_case("bench", tmp_path, params, "tt", "tt", [], 100, "passed") is None
+    assert ran == []
+    assert logic.run_case("bench", tmp_path, params, "tt", "tt", [], 100, logic.TRAINED) == 0
+    assert "+expect=trained" in ran[0] and "+vref_settle_ns=43.664" in ran[0] and "+wake_ns=37.895" in ran[0]
+
+
 def test_slowest_wake_is_the_larger_in_either_order():
     text = (CASES / "logic_params.txt").read_text()
     assert logic.slowest_wake_ns(text) == pytest.approx(37.895)
@@ -214,6 +236,26 @@ def test_missing_or_garbled_wake_fails(old, new):
     text = (CASES / "logic_params.txt").read_text()
     with pytest.raises(logic.LogError):
         logic.slowest_wake_ns(text.replace(old, new))
+
+
+def test_vref_settling_read_from_the_parameters():
+    text = (CASES / "logic_params.txt").read_text()
+    assert logic.vref_settle_ns(text) == pytest.approx(43.6641, rel=1e-6)
+    assert logic.vref_settle_ns(text.replace("vref_settle_ns 43.6641", "vref_settle_ns 8")) == pytest.approx(8.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("vref_settle_ns 43.6641\n", ""),
+    ("vref_settle_ns 43.6641", "vref_settle_ns 43.6641 ns"),
+    ("vref_settle_ns 43.6641", "vref_settle_ns 43.6641\nvref_settle_ns 30"),
+    ("vref_settle_ns 43.6641", "vref_settle_ns 0"),
+    ("vref_settle_ns 43.6641", "vref_settle_ns -43.6641"),
+])
+def test_missing_or_garbled_vref_settling_fails(old, new):
+    text = (CASES / "logic_params.txt").read_text()
+    assert old in text
+    with pytest.raises(logic.LogError):
+        logic.vref_settle_ns(text.replace(old, new))
 
 
 def test_narrowed_parameters():
