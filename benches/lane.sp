@@ -44,7 +44,7 @@ xrtl7 d7 d7_b clk250 word7 rstb vdd_bench 0 sg13g2_dfrbp_1
 
 * DQ transmit: 8:1 serialiser, driver, pad
 xserial d0 d1 d2 d3 d4 d5 d6 d7 ck ckb rstb dq_serial clk250 ckbuf ckbuf_b vdd_tx 0 tx_serial8
-xdriver dq_serial low low leg_on leg_on leg_on leg_on leg_on leg_on leg_on dq_pad vdd_tx 0 tx_driver
+xdriver dq_serial low vdd_tx low leg_on leg_on leg_on leg_on leg_on leg_on leg_on dq_pad vdd_tx 0 tx_driver
 xpad_dq_tx dq_pad vdd_tx 0 pad_esd
 
 * strobe launch: run, retimed on the 1 GHz clock, toggles the pair complementary and edge-aligned
@@ -52,8 +52,8 @@ xpad_dq_tx dq_pad vdd_tx 0 pad_esd
 xrun strobe_run strobe_run_b ckbuf high rstb vdd_strobe 0 sg13g2_dfrbp_1
 xmux_p strobe_run low ckbuf ckbuf_b strobe_p_serial vdd_strobe 0 ser_mux2_hr
 xmux_n strobe_run_b high ckbuf ckbuf_b strobe_n_serial vdd_strobe 0 ser_mux2_hr
-xdriver_p strobe_p_serial low low leg_on leg_on leg_on leg_on leg_on leg_on leg_on strobe_p_pad vdd_strobe 0 tx_driver
-xdriver_n strobe_n_serial low low leg_on leg_on leg_on leg_on leg_on leg_on leg_on strobe_n_pad vdd_strobe 0 tx_driver
+xdriver_p strobe_p_serial low vdd_strobe low leg_on leg_on leg_on leg_on leg_on leg_on leg_on strobe_p_pad vdd_strobe 0 tx_driver
+xdriver_n strobe_n_serial low vdd_strobe low leg_on leg_on leg_on leg_on leg_on leg_on leg_on strobe_n_pad vdd_strobe 0 tx_driver
 xpad_p_tx strobe_p_pad vdd_strobe 0 pad_esd
 xpad_n_tx strobe_n_pad vdd_strobe 0 pad_esd
 

@@ -20,14 +20,14 @@ xrtl5 d5 d5_b clk250 low rstb vdd 0 sg13g2_dfrbp_1
 xrtl6 d6 d6_b clk250 low rstb vdd 0 sg13g2_dfrbp_1
 xrtl7 d7 d7_b clk250 low rstb vdd 0 sg13g2_dfrbp_1
 xserial d0 d1 d2 d3 d4 d5 d6 d7 ck ckb rstb dq_serial clk250 ckbuf ckbuf_b vdd 0 tx_serial8
-xdriver dq_serial low low leg_on leg_on leg_on leg_on leg_on leg_on leg_on dq_pad vdd 0 tx_driver
+xdriver dq_serial low vdd low leg_on leg_on leg_on leg_on leg_on leg_on leg_on dq_pad vdd 0 tx_driver
 xpad_dq dq_pad vdd 0 pad_esd
 cline_dq dq_pad 0 400f
 xrun strobe_run strobe_run_b ckbuf high rstb vdd 0 sg13g2_dfrbp_1
 xmux_p strobe_run low ckbuf ckbuf_b strobe_p_serial vdd 0 ser_mux2_hr
 xmux_n strobe_run_b high ckbuf ckbuf_b strobe_n_serial vdd 0 ser_mux2_hr
-xdriver_p strobe_p_serial low low leg_on leg_on leg_on leg_on leg_on leg_on leg_on strobe_p_pad vdd 0 tx_driver
-xdriver_n strobe_n_serial low low leg_on leg_on leg_on leg_on leg_on leg_on leg_on strobe_n_pad vdd 0 tx_driver
+xdriver_p strobe_p_serial low vdd low leg_on leg_on leg_on leg_on leg_on leg_on leg_on strobe_p_pad vdd 0 tx_driver
+xdriver_n strobe_n_serial low vdd low leg_on leg_on leg_on leg_on leg_on leg_on leg_on strobe_n_pad vdd 0 tx_driver
 xpad_p strobe_p_pad vdd 0 pad_esd
 xpad_n strobe_n_pad vdd 0 pad_esd
 cline_p strobe_p_pad 0 400f

@@ -23,7 +23,7 @@ vaggressor aggressor_src 0 pwl(0 0 {t0} 0 {t0 + 40p} {vdd})
 
 * DQ rising and falling steps, quiet neighbours held by 50 ohm
 .subckt model_dq din a1_drive a2_drive far vdd on mid slicer_clk_low
-xdriver din 0 0 on on on on on on on pad vdd 0 tx_driver
+xdriver din 0 vdd 0 on on on on on on on pad vdd 0 tx_driver
 xpad_near pad vdd 0 pad_esd
 ra1 a1_drive a1 50
 ra2 a2_drive a2 50

@@ -23,8 +23,8 @@ vaggressor aggressor_src 0 pwl(0 0 {t0} 0 {t0 + 40p} {vdd})
 
 * p on the middle conductor and n beside it, as in the lane, into strobe_rx at its top code
 .subckt model_strobe din_p din_n a3_drive p_far n_far vdd on
-xdriver_p din_p 0 0 on on on on on on on p_pad vdd 0 tx_driver
-xdriver_n din_n 0 0 on on on on on on on n_pad vdd 0 tx_driver
+xdriver_p din_p 0 vdd 0 on on on on on on on p_pad vdd 0 tx_driver
+xdriver_n din_n 0 vdd 0 on on on on on on on n_pad vdd 0 tx_driver
 xpad_p p_pad vdd 0 pad_esd
 xpad_n n_pad vdd 0 pad_esd
 ra3 a3_drive a3 50

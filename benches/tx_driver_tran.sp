@@ -27,7 +27,7 @@ xsource din_source pattern vdd_bench 0 sg13g2_inv_4
 vdin din_source din 0
 
 * driver, default code
-xdriver din 0 0 on on on on on on on pad vdd 0 tx_driver
+xdriver din 0 vdd 0 on on on on on on on pad vdd 0 tx_driver
 
 * the operating point at some crossed corners is singular without a hint of the data state
 .nodeset v(xdriver.dp)=0

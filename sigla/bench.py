@@ -12,15 +12,15 @@ from sigla.blockruns import measure_blocks, show, work_folder
 # Longest chain of runs first, so that the slots end their runs together: the delay line's sweep
 # waits for its two fixed-code runs, and VREF's steps for its code table.
 BLOCKS = ["reset_sync", "strobe_delay", "vref_dac", "vref_steps", "strobe_rx", "strobe_buf", "serialiser", "slicer",
-          "tx_driver", "channel", "pad_esd", "clk_buf", "clk_div2", "ser_mux2", "ser_mux2_hr"]
+          "tx_driver", "strobe_gate", "channel", "pad_esd", "clk_buf", "clk_div2", "ser_mux2", "ser_mux2_hr"]
 
 # The blocks bench keeps the blocks that print a row's figure or feed the model, because the fault on
 # a model row reruns that whole bench at five corners. Blocks (and VREF's byte steps) measured for
 # their flags only run in the lane bench, which also runs at every corner and fails on their flags
 # just the same.
 ROW_BLOCKS = ["strobe_delay", "vref_dac", "strobe_rx", "slicer", "tx_driver"]
-FLAG_BLOCKS = ["reset_sync", "vref_steps", "strobe_buf", "serialiser", "pad_esd", "clk_buf", "clk_div2", "ser_mux2",
-               "ser_mux2_hr"]
+FLAG_BLOCKS = ["reset_sync", "vref_steps", "strobe_buf", "strobe_gate", "serialiser", "pad_esd", "clk_buf", "clk_div2",
+               "ser_mux2", "ser_mux2_hr"]
 
 # Parts of a block that the lane bench measures apart. The blocks bench measures the rest
 # (measure_for_rows), and a block's whole measurement, as --only runs it, prints both parts' flags.
@@ -65,6 +65,8 @@ FLAGS = {
     "strobe_buf": [("strobe_buf_far_edge_ps", None, 60), ("strobe_buf_far_swing_mv", 1080, None),
                    ("strobe_buf_dcd_ps", None, 5), ("strobe_buf_phase_skew_ps", None, 5)],
     # the kit's 1.6 V safe-operating limit on the lane's own slicers, read from accepted points
+    # The gate only ever moves while the read strobe is parked low; its edges at other phases are printed.
+    "strobe_gate": [("strobe_gate_glitches_parked", None, 0)],
     "lane": [("framing_errors", None, 0), ("slicer_stress_v", None, 1.6)],
 }
 

@@ -74,7 +74,8 @@ def passing_flags():
     figures = {"divider_reset_split_points": 0, "divider_reset_margin_ps": 300, "serialiser_errors": 0,
                "ser_mux2_order_errors": 0, "ser_mux2_hr_order_errors": 0, "clk_div2_early_toggles": 0,
                "strobe_buf_far_edge_ps": 42, "strobe_buf_far_swing_mv": 1150, "strobe_buf_dcd_ps": 1,
-               "strobe_buf_phase_skew_ps": 1, "vref_step_soa_warnings": 0, "vref_settle_byte_ns": 45.7}
+               "strobe_buf_phase_skew_ps": 1, "vref_step_soa_warnings": 0, "vref_settle_byte_ns": 45.7,
+               "strobe_gate_glitches_parked": 0}
     return figures
 
 
@@ -112,7 +113,8 @@ def test_every_row_figure_of_the_blocks_bench_stays_in_it():
 
 @pytest.mark.parametrize("name, value", [("divider_reset_split_points", 1), ("divider_reset_margin_ps", 99),
                                          ("serialiser_errors", 1), ("strobe_buf_far_edge_ps", 61),
-                                         ("vref_settle_byte_ns", 52.5), ("vref_step_soa_warnings", 1)])
+                                         ("vref_settle_byte_ns", 52.5), ("vref_step_soa_warnings", 1),
+                                         ("strobe_gate_glitches_parked", 1)])
 def test_flag_of_a_moved_block_fails_the_lane(fake_runs, name, value):
     fake_runs.beside[name] = value
     assert bench.main(["lane", "--corner", "tt"]) == 1

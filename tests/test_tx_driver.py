@@ -117,8 +117,8 @@ def test_worst_of_nothing_raises():
 
 def test_impedance_from_a_deck_log():
     held = figures("tx_driver_rl_tt.txt")
-    assert tx_driver.impedance(held, "high") == pytest.approx(50.19365886 - 3.928786791j)
-    assert tx_driver.impedance(held, "low") == pytest.approx(49.421294821 - 3.720243929j)
+    assert tx_driver.impedance(held, "high") == pytest.approx(50.193659532 - 3.92878749j)
+    assert tx_driver.impedance(held, "low") == pytest.approx(49.421294798 - 3.720243949j)
 
 
 def test_garbled_deck_log_raises():
@@ -183,8 +183,8 @@ def test_measure_on_the_stored_tt_run():
     line = complex(result["driver_line_impedance_re_ohm"], result["driver_line_impedance_im_ohm"])
     assert line == pytest.approx(55.72 - 40.97j, abs=0.05)
     assert result["driver_return_loss_line_db"] == pytest.approx(
-        min(tx_driver.return_loss_db(50.19365886 - 3.928786791j, line),
-            tx_driver.return_loss_db(49.421294821 - 3.720243929j, line)))
+        min(tx_driver.return_loss_db(50.193659532 - 3.92878749j, line),
+            tx_driver.return_loss_db(49.421294798 - 3.720243949j, line)))
 
 
 def test_measure_without_the_line_raises():
@@ -199,3 +199,31 @@ def test_measure_with_missing_transient_figure_raises():
     del transient["fall_ps"]
     with pytest.raises(tx_driver.DriverError):
         tx_driver.measure(canned(figures("tx_driver_rl_tt.txt"), transient))
+
+
+# floating pad
+
+def test_floating_pad_on_the_stored_tt_run():
+    result = tx_driver.measure(canned(figures("tx_driver_rl_tt.txt")))
+    assert result["driver_off_leak_ua"] * 1e3 == pytest.approx(6.337, abs=0.001)
+    assert result["driver_off_pad_cap_ff"] == pytest.approx(349.364, abs=0.001)
+
+
+@pytest.mark.parametrize("low, high", [(-0.5, 0.2), (0.2, -0.5), (0.5, 0.2), (0.2, 0.5)])
+def test_off_leakage_is_the_larger_magnitude(low, high):
+    held = {"off_leak_low_ua": low, "off_leak_high_ua": high}
+    assert tx_driver.off_leakage_ua(held) * 1e3 == pytest.approx(500.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["off_leak_low_ua", "off_leak_high_ua", "off_cap_ff"])
+def test_floating_pad_without_a_figure_raises(name):
+    held = figures("tx_driver_rl_tt.txt")
+    del held[name]
+    with pytest.raises(tx_driver.DriverError):
+        tx_driver.measure(canned(held))
+
+
+@pytest.mark.parametrize("value", [float("nan"), 0.0, -120.0])
+def test_floating_pad_capacitance_must_be_positive(value):
+    with pytest.raises(tx_driver.DriverError):
+        tx_driver.off_capacitance_ff({"off_cap_ff": value})

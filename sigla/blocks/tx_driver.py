@@ -1,4 +1,5 @@
-"""Pad driver: return loss and output resistance at the pad, edges, delay and energy into the interposer."""
+"""Pad driver: return loss and output resistance at the pad, edges, delay and energy into the interposer,
+leakage and capacitance of the floating pad."""
 
 import cmath
 import math
@@ -78,6 +79,19 @@ def line_impedance(open_end, shorted):
     return root
 
 
+def off_leakage_ua(held):
+    """Larger magnitude of the floating pad's leakage with the pad at vss and at vdd, in uA."""
+    return max(abs(number(held, "off_leak_low_ua")), abs(number(held, "off_leak_high_ua")))
+
+
+def off_capacitance_ff(held):
+    """Capacitance of the floating pad at mid-rail, in fF, which must be positive."""
+    capacitance = number(held, "off_cap_ff")
+    if capacitance <= 0:
+        raise DriverError(f"floating pad capacitance of {capacitance} fF")
+    return capacitance
+
+
 def measure(sim):
     with ThreadPoolExecutor(max_workers=1) as pool:
         transient = pool.submit(sim, TRANSIENT_DECK, "tran")
@@ -104,4 +118,7 @@ def measure(sim):
         "driver_swing_mv": number(wave, "swing_mv"),
         "driver_energy_pj_per_bit": number(wave, "energy_pj_per_bit"),
         "driver_din_cap_ff": number(wave, "din_cap_ff"),
+        # oe low, pad_esd included
+        "driver_off_leak_ua": off_leakage_ua(held),
+        "driver_off_pad_cap_ff": off_capacitance_ff(held),
     }

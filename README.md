@@ -163,19 +163,19 @@ run again for the bathtub.
 
 ## How the lane is run
 
-The `lane` bench (`sigla/bench.py`, deck `benches/lane.sp`) first measures the blocks that the
-model needs, then builds the model's parameters at the same corner, trains the real logic on the
-model in Verilator, and takes the VREF code, delay code and slip that training found. Beside it, in
-the same bench, run the blocks that are measured only for their flags: the divider reset's
-sweeps, VREF's byte steps, `strobe_buf`, the serialiser, `pad_esd`, the clock buffer, divider and
-muxes. The `blocks` bench keeps the blocks that print a row's figure or feed the model, so a fault
-on a model row reruns only those. Every ngspice run of a bench takes one of its slots (two for a
-lane, up to three for `blocks` while a core is idle), and each bench prints its own CPU time. The
+The `lane` bench (`sigla/bench.py`, deck `benches/lane.sp`) first measures the blocks that the model
+needs, then builds the model's parameters at the same corner, trains the real logic on the model in
+Verilator, and takes the VREF code, delay code and slip that training found. Beside it, in the same
+bench, run the blocks that are measured only for their flags: the divider reset's sweeps, VREF's
+byte steps, `strobe_buf`, the read strobe gate, the serialiser, `pad_esd`, the clock buffer, divider
+and muxes. The `blocks` bench keeps the blocks that print a row's figure or feed the model, so a
+fault on a model row reruns only those. Every ngspice run of a bench takes one of its slots (two for
+a lane, up to three for `blocks` while a core is idle), and each bench prints its own CPU time. The
 flag-only runs go at nice 10, below the `blocks` bench (nice 5) and the lane's own runs. The lane
 then runs one DQ and the strobe for 22 words of PRBS7 from its operating point with everything in
 reset, so VREF and every code start settled. The bench's `rstb` clears the dividers, the word
-flip-flops and the capture flip-flops and keeps the strobe pair parked, and the slicer outputs
-start low, as the parked DQ and the cleared flip-flops leave them. The transient runs on KLU.
+flip-flops and the capture flip-flops and keeps the strobe pair parked, and the slicer outputs start
+low, as the parked DQ and the cleared flip-flops leave them. The transient runs on KLU.
 
 The lane loads its strobe and VREF as the byte does. Each strobe phase drives its own slicer and
 capture flip-flop near `strobe_buf`, then 400 um of route (70 ohm and 80 fF), then the other seven
@@ -308,12 +308,13 @@ flip-flops on `clk250`, and the register codes through 200 ohm.
 | `clk_div2` | `clk clkb rstb q qb` | static master-slave divider, both latches cleared by `rstb` |
 | `ser_mux2` | `d0 d1 clk clkb y` | 2:1 mux, d0 out while `clk` is low, d1 retimed by a latch and out while it is high |
 | `ser_mux2_hr` | `d0 d1 clk clkb y` | the same at 1 GHz, sized for the driver input |
-| `tx_driver` | `din park leg7..leg0 pad` | eight 350 ohm legs (73% rppd), break-before-make pre-driver, `park` pulls the pad low |
+| `tx_driver` | `din park oe leg7..leg0 pad` | eight 350 ohm legs (73% rppd), break-before-make pre-driver, `park` pulls the pad low, `oe` low turns every leg off so the pad floats |
 | `pad_esd` | `pad` | 2 kV ESD diodes and 148 fF of MIM, 200 fF at mid-rail |
 | `slicer` | `inp inn clk q qb` | NMOS-input StrongARM with a boosted tail and a NAND SR latch; `copies` scales the boost MIM of an `m` instance |
 | `vref_dac` | `code5..code0 en vref` | 45 + 63 + 45 rppd units (2.55 kohm), 8 x 8 decode, one-hot transmission gates, 6 pF MIM |
 | `strobe_rx` | `inp inn en hyst1 hyst0 out` | 2/3 rppd attenuators, PMOS-input preamplifier, NMOS mirrors with a small bleed into a minimum-length latch of cross-coupled PMOS shunted by diode PMOS, analog and CMOS buffers; drawn |
 | `strobe_delay` | `in code5..code0 out outb` | 42-stage inverter chain with thermometer-switched MOS-gate loads |
+| `strobe_gate` | `in gate out` | NAND and inverter between `strobe_rx` and `strobe_delay`, `out` low while `gate` is low; not yet in the lane |
 | `strobe_buf` | `in inb out outb` | two matched inverter stages a phase, cross-coupled between phases, sized for about 260 fF |
 | `reset_sync` | `clk clkb rstb_in rstb` | one a byte: two kit flip-flops on the 1 GHz pair and a `buf_8`, so every DQ's dividers leave reset in the same cycle |
 
