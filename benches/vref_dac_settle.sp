@@ -24,6 +24,10 @@ Xdac code5 code4 code3 code2 code1 code0 en vref vdd 0 vref_dac
 Cw_vref_route vref 0 80f
 Vdata data 0 {vdd/2}
 Xslicers data vref 0 q qb vdd 0 slicer m=16 copies=16
+* With en low the string floats, so VREF's idle level is set by leakage alone. At ss_cold the
+* operating point does not converge from scratch with this load, so VREF is seeded where the
+* leakage leaves it (0.78 V); the solution is still the circuit's own.
+.nodeset v(vref)=0.78
 
 .control
 * Go straight to gmin stepping, because plain Newton needs about 1000 iterations

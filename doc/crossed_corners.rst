@@ -223,8 +223,15 @@ sixteen slicers, which draw 8502 safe-operating warnings at ``sf_cold_high`` and
 ``ff_wcs_cold``, although the slicer's own bench prints none at ``ff_wcs_cold`` (peak 1.55 V).
 The receive-side run took 27.5 minutes (92.3 CPU-minutes) and 8 of its 30 runs failed.
 
-The slicer's failures are open items of ``signoff/pending`` (``crossed_slicer`` and
-``review_slicer_soa_crossed``). They were not mended in this run.
+Those failures were mended by the slicer's redesign with a bounded kick (design notes, fourth
+attempt). Its own bench was run at the ten corners on 2026-12-23 (``python3 -m sigla.crossed
+--only slicer --jobs 2``, 24.9 minutes, 49.1 CPU-minutes, schematic). It made every decision at
+every corner, the kit's check printed no warning, and the largest terminal voltage of any device
+was 1.287 V (``fs_cold_low``) to 1.432 V (``sf_hot_high`` and ``fs_hot_high``). ``q`` crosses
+mid-supply at least 177.6 ps before the clock falls (``ss_bcs_hot``), the capture slack is at
+least 479.5 ps, and the least overdrive at codes 0, 31 and 63 is at most 21.9 mV (code 63,
+``ss_bcs_hot``). The VREF byte bench, whose sixteen slicers drew the warnings above, has not been
+run at the crossed corners with the new slicer.
 
 ``strobe_rx`` was changed after these runs, when it was drawn: the mirror diodes got a bleed, the
 latch went to minimum length and the buffers grew. The figures above are those of the receiver as

@@ -295,6 +295,96 @@ at the slow corners and an operating-point seed that the lane accepts. Its netli
    cw_qb qb vss 2f
    .ends slicer
 
+Slicer with a bounded kick (fourth attempt, taken)
+--------------------------------------------------
+
+The boosted slicer's stress came from a kick that grows with VDD and stays on for the whole
+evaluation, so the tail and the latch nodes sat below vss while the clock was high. The fourth
+attempt keeps the NMOS StrongARM and its MIM kick but bounds the kick in time and size. An inverter
+driven by the clock falls with the clock edge, so the kick meets the charge that the pair draws as
+the tail opens and reaches only about -0.16 V at ``ss_cold``. About two gate delays later a delayed
+clock (``clk_late``) grounds the boost node, so nothing is held below vss for the rest of the
+evaluation. The same delayed clock turns on two sinks on the mid nodes, which carry the latch
+current and clamp the mid nodes when a full-swing data edge pulls them down. A small PMOS pair on
+the latch nodes, with its tail on the inverted clock, sets the decision at the low VREF codes,
+where the NMOS pair is nearly off, and weak bleeders on the mid nodes let the latch nodes fall
+there. The pair went to 16 um by 0.22 um and the latch NMOS to 2 um by 0.15 um for offset, and an
+equalizer between the latch nodes stops a slow precharge of the last decision's low node from
+tilting the next one (without it a 50 mV decision at ``ss_hot``, code 63, came out wrong). The NAND
+latch became a push-pull output stage with weak keepers, so ``q`` moves as early on a 0 decision
+as on a 1.
+
+On the slicer bench (schematic, ``python3 -m sigla.bench blocks --only slicer`` at each corner,
+2026-12-23) it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ``ss_hot``
+     - ``ss_cold``
+     - ``ff_cold``
+     - ``ff_hot``
+   * - largest terminal voltage of any device (V)
+     - 1.354
+     - 1.312
+     - 1.314
+     - 1.410
+     - 1.432
+   * - ``q`` at mid-supply to the clock's fall, 50 mV, worst code (ps)
+     - 267.7
+     - 180.8
+     - 178.8
+     - 331.4
+     - 319.0
+   * - ``q`` at mid-supply to the capture edge less setup (ps)
+     - 632.3
+     - 483.0
+     - 479.8
+     - 727.2
+     - 698.9
+   * - least overdrive at mid-swing / code 0 / code 63 (mV)
+     - 7.8 / 4.7 / 11.7
+     - 0.8 / 1.6 / 21.1
+     - 3.9 / 3.1 / 8.6
+     - 10.9 / 7.0 / 17.2
+     - 11.7 / 7.0 / 16.4
+   * - kickback onto VREF (mV)
+     - 6.8
+     - 5.4
+     - 4.8
+     - 7.7
+     - 9.2
+
+No safe-operating warning was printed at any of the five corners. Over 30 mismatch samples at tt
+the offset spans -5.31 to 14.05 mV (sigma 5.0 mV, ``signoff sim signoff/sigla.toml slicer_offset
+--corner tt --samples 30``, 2026-12-23), inside the +-15 mV of the row but with the systematic
+part of about 4 mV still in it. The least overdrive and the kickback are larger than the boosted
+slicer's (1.6 to 4.7 mV and 4.8 to 7.3 mV), because the pair is larger and the PMOS pair loads
+the latch nodes. Both are small beside the 450 mV eye.
+
+A second candidate, built alongside, tied the mid nodes to the kick node through clamps and released
+the boost with a slow inverter instead of ``clk_late``. It met the stress row at ``ss_cold`` and
+``ff_cold`` (1.407 and 1.471 V) but left less margin everywhere (115.3 ps from ``q`` to the clock's
+fall at ``ss_cold`` against 178.8 ps, and 8.6 mV of least overdrive), so it was not taken.
+
+With this slicer the VREF settling bench lost its operating point at ``ss_cold``. With ``en`` low
+the resistor string floats, VREF's idle level is set by leakage alone, and the 16 slicers' larger
+input pairs made the problem too ill-conditioned for gmin and source stepping (8 slicers
+converged, 16 did not, and tt converged). A ``.nodeset`` of VREF at 0.78 V, where the leakage
+leaves it, lets the operating point converge to the circuit's own solution (0.776 V).
+
+The lane bench then flagged VREF's full-scale settling with the byte's load at 58.0 ns at
+``ss_cold``, over the 52 ns that the eight-word settle leaves. The step itself had settled by
+about 46 ns (time constant 8.8 ns). What came later was the bench's PRBS7 pattern: the sixteen
+slicers kick VREF together, and with the larger pairs that moves its one-period average by about
+2.5 mV, close to the half LSB of the band. The step run is now compared with the same run held at
+the final code, which carries the same pattern, and the settling is read from the difference:
+45.1 ns at ``ss_cold`` (schematic, ``python3 -m sigla.bench lane --only vref_steps --corner
+ss_cold``, 2026-12-23). The pattern's own movement of VREF is the spread that the ``vref_dac``
+block already holds under 10 mV.
+
 Strobe receiver
 ---------------
 

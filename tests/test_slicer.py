@@ -366,18 +366,19 @@ def test_measure_sums_soa_warnings_over_runs(tmp_path):
         slicer.measure(FakeSim(tmp_path, least_mv=20.0, log="slicer_soa_garbled.log"))
 
 
-# q overshooting VDD to 1.46 V over q_stack at -0.1 V puts 1.56 V on xq_nf's drain to source, and
-# mid_p at -0.3 V puts 1.5 V on the precharge PMOS's; none of them is the tail's or a latch PMOS's gate.
+# q overshooting VDD to 1.46 V with reset at -0.1 V puts 1.56 V on xq_down's gate to drain, and
+# mid_p at -0.3 V puts 1.5 V on the precharge PMOS's drain to source; none of them is the tail's or
+# a latch PMOS's gate.
 # The clock sits at 1.1 V under MID_LOW so that the PMOS's gate to drain stays below its drain to source.
-OVERSHOOT = {"q": 1.46, "xslicer.q_stack": -0.1}
+OVERSHOOT = {"q": 1.46, "xslicer.reset": -0.1}
 MID_LOW = {"xslicer.mid_p": -0.3, "clk": 1.1}
 
 
 def test_every_device_of_the_slicer_is_probed_on_the_deck_nets():
     vector, devices = slicer.stress_probes()
     names = {device[0] for device in devices}
-    assert len(devices) == 22
-    assert {"xtail", "xq_nf", "xpre_mp", "xinput_p", "xboost_reset"} <= names
+    assert len(devices) == 39
+    assert {"xtail", "xq_down", "xpre_mp", "xinput_p", "xboost_reset", "xboost_hold", "xin_pp"} <= names
     assert "xboost" not in names
     assert vector["vdd"] == "vdds" and vector["vss"] == "0" and vector["q"] == "q"
     assert vector["mid_p"] == "xslicer.mid_p"
@@ -389,7 +390,7 @@ def test_every_device_of_the_slicer_is_probed_on_the_deck_nets():
 
 @pytest.mark.parametrize("late, value, device, pair", [
     ({}, 1.41, "xtail", "vgs"),
-    (OVERSHOOT, 1.56, "xq_nf", "vds"),
+    (OVERSHOOT, 1.56, "xq_down", "vgd"),
     (MID_LOW, 1.5, "xpre_mp", "vds"),
 ])
 def test_stress_peak_known_answers(tmp_path, late, value, device, pair):
@@ -410,22 +411,22 @@ def test_stress_before_the_warm_up_is_left_out(tmp_path):
     # the window runs to the end of the run
     data = numpy.loadtxt(path)
     data[-1, 1 + 2 * slicer.probed(vector).index("q")] = 1.46
-    data[-1, 1 + 2 * slicer.probed(vector).index("xslicer.q_stack")] = -0.1
+    data[-1, 1 + 2 * slicer.probed(vector).index("xslicer.reset")] = -0.1
     numpy.savetxt(path, data)
     assert slicer.stress_peak(path, vector, devices)[0] == pytest.approx(1.56, rel=1e-9)
 
 
-@pytest.mark.parametrize("first, second, value, tag, device", [
-    (OVERSHOOT, MID_LOW, 1.56, "tcq_full_0.34", "xq_nf"),
-    (MID_LOW, OVERSHOOT, 1.56, "capture_code63", "xq_nf"),
-    ({"xslicer.mid_p": -0.4, "clk": 1.1}, OVERSHOOT, 1.6, "tcq_full_0.34", "xpre_mp"),
+@pytest.mark.parametrize("first, second, value, tag, device, pair", [
+    (OVERSHOOT, MID_LOW, 1.56, "tcq_full_0.34", "xq_down", "vgd"),
+    (MID_LOW, OVERSHOOT, 1.56, "capture_code63", "xq_down", "vgd"),
+    ({"xslicer.mid_p": -0.4, "clk": 1.1}, OVERSHOOT, 1.6, "tcq_full_0.34", "xpre_mp", "vds"),
 ])
-def test_measure_takes_the_worst_run_in_either_order(tmp_path, capsys, first, second, value, tag, device):
+def test_measure_takes_the_worst_run_in_either_order(tmp_path, capsys, first, second, value, tag, device, pair):
     sim = FakeSim(tmp_path, least_mv=20.0, stress={"tcq_full_0.34": first, "capture_code63": second})
     results = slicer.measure(sim)
     assert results["slicer_stress_peak_v"] == pytest.approx(value, rel=1e-9)
     line = capsys.readouterr().err.strip().splitlines()[-1]
-    assert f"xslicer.{device} vds in run {tag}" in line
+    assert f"xslicer.{device} {pair} in run {tag}" in line
     assert spice.FIGURE.match(line) is None
 
 

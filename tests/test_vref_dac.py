@@ -4,7 +4,7 @@ import pathlib
 import numpy
 import pytest
 
-from sigla import measure
+from sigla import measure, spice
 from sigla.blocks import vref_dac
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -217,6 +217,13 @@ def test_settle_and_spread_reject_bad_input():
         vref_dac.decisions(time, numpy.zeros_like(time), numpy.zeros_like(time), VDD, 5e-9, 50e-9)
 
 
+def pattern_wander(time, bits, amplitude=0.004):
+    """VREF moved by amplitude up for each 1 bit and down for each 0, as coherent kicks move it;
+    its one-period average reaches amplitude, over half an LSB."""
+    index = numpy.clip(numpy.floor(time / vref_dac.UI).astype(int), 0, len(bits) - 1)
+    return amplitude * (2 * numpy.asarray(bits)[index] - 1)
+
+
 def byte_waves(path, tag, falling, odd_inverted=False):
     """A byte run: VREF at its operating point of 603.8 mV at time 0 and then held 6 and 2 mV
     under it at the two phases' decisions, or a full-scale exponential code step (tau 6 ns
@@ -226,14 +233,20 @@ def byte_waves(path, tag, falling, odd_inverted=False):
     stop = spread_stop if tag == "byte_spread" else vref_dac.STEP_AT + vref_dac.STEP_HOLD
     time = numpy.linspace(0, stop, int(round(stop / STEP)) + 1)
     even, odd = clocks(time)
+    bits = measure.prbs(7, int(stop / vref_dac.UI) + 2 + vref_dac.PATTERN_OFFSET)[vref_dac.PATTERN_OFFSET:]
     if tag == "byte_spread":
         vref = held_vref(time, 0.6038, -0.006, -0.002)
         vref[0] = 0.6038
-    elif falling:
-        vref = exponential_step(time, 0.8468, 0.353, vref_dac.STEP_AT, 7e-9)
     else:
-        vref = exponential_step(time, 0.353, 0.8468, vref_dac.STEP_AT, 6e-9)
-    bits = measure.prbs(7, int(stop / vref_dac.UI) + 2 + vref_dac.PATTERN_OFFSET)[vref_dac.PATTERN_OFFSET:]
+        if tag == "byte_rise_held":
+            vref = numpy.full(time.shape, 0.8468)
+        elif tag == "byte_fall_held":
+            vref = numpy.full(time.shape, 0.353)
+        elif falling:
+            vref = exponential_step(time, 0.8468, 0.353, vref_dac.STEP_AT, 7e-9)
+        else:
+            vref = exponential_step(time, 0.353, 0.8468, vref_dac.STEP_AT, 6e-9)
+        vref = vref + pattern_wander(time, bits)
 
     # each output takes its bit 50 ps after its own decision and holds it
     q_even, q_odd = numpy.zeros(time.shape), numpy.zeros(time.shape)
@@ -304,7 +317,7 @@ def test_rows_and_steps_split_the_full_measurement(tmp_path):
     rows = vref_dac.measure_for_rows(rows_sim)
     steps = vref_dac.measure_steps(steps_sim)
     assert rows_sim.byte_runs == ["byte_spread"]
-    assert sorted(steps_sim.byte_runs) == ["byte_fall", "byte_rise"]
+    assert sorted(steps_sim.byte_runs) == ["byte_fall", "byte_fall_held", "byte_rise", "byte_rise_held"]
     assert not set(rows) & set(steps)
     assert {**rows, **steps} == full
 
@@ -314,5 +327,34 @@ def test_spread_and_step_warnings_are_counted_apart(tmp_path):
     figures = vref_dac.measure(FakeSim(700.0, tmp_path, log="slicer_soa_three.log"))
     assert figures["vref_byte_soa_warnings"] == 0 and figures["vref_step_soa_warnings"] == 0
     assert figures["vref_byte_soa_bench_warnings"] == 4
-    # two steps at this idle level, each with the same log
-    assert figures["vref_step_soa_bench_warnings"] == 8
+    # two steps at this idle level, each a step run and a held run with the same log
+    assert figures["vref_step_soa_bench_warnings"] == 16
+
+
+def test_step_settling_leaves_out_the_pattern(tmp_path):
+    # The step and held runs carry the same 4 mV pattern wander; the raw step would not settle inside
+    # half an LSB before the end, the difference settles as the bare exponential does.
+    sim = FakeSim(400.0, tmp_path)
+    time, residual, warnings = vref_dac.byte_step(sim, True)
+    assert sorted(sim.byte_runs) == ["byte_rise", "byte_rise_held"]
+    assert warnings == (0, 0)
+    lsb = 7.8e-3
+    found = vref_dac.settle_ns(time, residual, vref_dac.STEP_AT, vref_dac.STEP_AT + vref_dac.STEP_HOLD, lsb)
+    assert found == pytest.approx(expected_settle_ns(0.4938, 6e-9, lsb / 2), abs=0.1)
+    raw_time, raw = spice.read_wrdata(sim.path("byte_rise", "vref_byte.txt"), vref_dac.BYTE_WAVES)
+    raw_found = vref_dac.settle_ns(raw_time, raw["vref"], vref_dac.STEP_AT, vref_dac.STEP_AT + vref_dac.STEP_HOLD, lsb)
+    assert raw_found > found + 10
+
+
+def test_step_fails_when_the_held_run_is_short(tmp_path):
+    class ShortHeld(FakeSim):
+        def __call__(self, deck, tag, params=None):
+            figures = super().__call__(deck, tag, params)
+            if tag.endswith("_held"):
+                path = self.path(tag, "vref_byte.txt")
+                kept = [line for line in path.read_text().splitlines() if float(line.split()[0]) < 40e-9]
+                path.write_text("\n".join(kept) + "\n")
+            return figures
+
+    with pytest.raises(ValueError):
+        vref_dac.byte_step(ShortHeld(400.0, tmp_path), True)

@@ -224,11 +224,21 @@ def byte_spread(sim):
 
 
 def byte_step(sim, rising):
-    """A full-scale step under the byte's 16 clocking slicers: time, VREF and warnings."""
+    """A full-scale step under the byte's 16 clocking slicers: time, VREF less the same run held at
+    the final code, and the warnings of both runs."""
     start, other = (0, CODES - 1) if rising else (CODES - 1, 0)
     tag = "byte_rise" if rising else "byte_fall"
-    time, waves, _, warnings, _ = run_byte(sim, tag, [(0.0, start), (STEP_AT, other)], STEP_AT + STEP_HOLD)
-    return time, waves["vref"], warnings
+
+    # The 16 kicks follow one PRBS7 pattern, which moves VREF's average by a few millivolts. The
+    # held run carries the same pattern, so the difference is the step's own settling.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        held_run = pool.submit(run_byte, sim, tag + "_held", [(0.0, other)], STEP_AT + STEP_HOLD)
+        time, waves, _, warnings, _ = run_byte(sim, tag, [(0.0, start), (STEP_AT, other)], STEP_AT + STEP_HOLD)
+        held_time, held_waves, _, held_warnings, _ = held_run.result()
+    if held_time[0] > time[0] or held_time[-1] < time[-1]:
+        raise measurement.MeasureError("the held run does not cover the step run")
+    residual = waves["vref"] - numpy.interp(time, held_time, held_waves["vref"])
+    return time, residual, (warnings[0] + held_warnings[0], warnings[1] + held_warnings[1])
 
 
 def measure(sim):
@@ -291,7 +301,8 @@ def step_figures(figures, steps):
     warnings apart, since the blocks bench runs the spread and the lane bench the steps."""
     step = lsb([figures[f"vref_code{code:02d}_mv"] for code in range(CODES)]) / 1e3
     return {
-        "vref_settle_byte_ns": max(settle_ns(time, vref, STEP_AT, STEP_AT + STEP_HOLD, step) for time, vref, _ in steps),
+        "vref_settle_byte_ns": max(settle_ns(time, residual, STEP_AT, STEP_AT + STEP_HOLD, step)
+                                   for time, residual, _ in steps),
         "vref_byte_steps": float(len(steps)),
         "vref_step_soa_warnings": float(sum(own for _, _, (own, _) in steps)),
         "vref_step_soa_bench_warnings": float(sum(others for _, _, (_, others) in steps)),
