@@ -360,9 +360,16 @@ On the slicer bench (schematic, ``python3 -m sigla.bench blocks --only slicer`` 
 No safe-operating warning was printed at any of the five corners. Over 30 mismatch samples at tt
 the offset spans -5.31 to 14.05 mV (sigma 5.0 mV, ``signoff sim signoff/sigla.toml slicer_offset
 --corner tt --samples 30``, 2026-12-23), inside the +-15 mV of the row but with the systematic
-part of about 4 mV still in it. The least overdrive and the kickback are larger than the boosted
-slicer's (1.6 to 4.7 mV and 4.8 to 7.3 mV), because the pair is larger and the PMOS pair loads
-the latch nodes. Both are small beside the 450 mV eye.
+part of about 4 mV still in it. The least overdrive is larger than the boosted slicer's (at most
+4.7 mV at codes 0, 31 and 63), because the pair is larger and the PMOS pair loads the latch nodes,
+and it is small beside the 450 mV eye.
+
+The PMOS pair's source rises with the evaluation and lifts VREF through the gates, so the byte's
+sixteen slicers now move VREF's mean at the decisions by -3.75 mV at tt, -3.07 mV at ``ss_hot``,
+-1.81 mV at ``ss_cold``, -3.61 mV at ``ff_cold`` and -3.28 mV at ``ff_hot`` (``vref_droop_mv``,
+schematic, ``make params`` and ``python3 -m sigla.bench blocks --only vref_dac``, 2026-12-23),
+against -0.82 mV at tt before. That is inside the bench's +-4 mV flag but close to it at tt, and
+the model takes the figure at each corner.
 
 A second candidate, built alongside, tied the mid nodes to the kick node through clamps and released
 the boost with a slow inverter instead of ``clk_late``. It met the stress row at ``ss_cold`` and

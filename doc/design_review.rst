@@ -332,8 +332,8 @@ designer would: its netlists and benches, short block runs at tt and ``ss_cold``
 waveforms, the receiver's hysteresis over 30 mismatch samples of its extraction, the logic bench
 with added register cases, the model with altered wake times, the OpenROAD run and its reports,
 and mutations of the measurement code. The capture timing of RS-1 was met by moving the capture
-flip-flop to the slicer's own strobe phase. The slicer's stress (RS-2) belongs to its redesign and
-stays open until that lands.
+flip-flop to the slicer's own strobe phase, and the slicer's stress (RS-2) by its redesign with a
+bounded kick.
 
 .. list-table::
    :header-rows: 1
@@ -359,11 +359,11 @@ stays open until that lands.
      - high
      - The boosted tail drives ``set_b`` to -0.42 V at ``ss_cold`` (1.556 V across a device) and
        overstresses devices at the crossed corners.
-     - Pending: a kick that does not grow with VDD, or another front end. A slicer without
-       boost met the stress row at the five corners but lost offset and the lane's operating
-       point at ``ss_cold``, so it was not taken (design notes, third attempt).
-     - Pending: row ``slicer_stress``; the crossed corners (``review_slicer_soa_crossed``,
-       ``crossed_slicer``).
+     - A bounded kick: the kick inverter falls with the clock and a delayed clock grounds the
+       boost node about two gate delays later, with a PMOS pair for the low codes (design notes,
+       fourth attempt).
+     - Row ``slicer_stress``: 1.312 to 1.432 V at the five corners (schematic, ``python3 -m sigla.bench blocks --only slicer`` at each corner, 2026-12-23); the crossed
+       corners print no warning and peak at 1.432 V (``doc/crossed_corners.rst``).
    * - RS-3
      - medium
      - Hysteresis does not follow the thesis's equation (it predicts 62 to 95 mV at the pads, 10.8
@@ -501,7 +501,8 @@ Every finding below is open, because the parts it bears on are not built yet. Ea
      - A toggling postamble of one cycle, the gate closed after its last falling edge, the pair
        parked half a word more before ``oe`` falls.
      - ``gate_false_edges`` at every corner on the read lane; a read burst's last word compared
-       (open: ``read_path``).
+       (open: ``read_path``). The read framing block alone compares the last word of each burst at
+       offsets 0, 1, 7 and 15 (``python3 -m sigla.read_logic``).
    * - RC-2
      - high
      - Gate training that centres on the passing span lands before the preamble when bursts are
@@ -509,15 +510,17 @@ Every finding below is open, because the parts it bears on are not built yet. Ea
      - Find the first rising edge in 500 ps steps and open the gate 1 ns before it in a parked
        preamble of 2 ns.
      - ``gate_margin`` at least 500 ps (model); a logic case with short gaps between bursts
-       (open: ``read_path``).
+       (open: ``read_path``). The gate training block alone opens 1 ns before the first edge at
+       five latencies, and the read FIFO alone takes bursts 1.5 ns apart
+       (``python3 -m sigla.read_logic``).
    * - RC-3
      - high
      - A rail-to-rail StrongARM with no boost at ``ss_cold`` and VREF code 31 has about 0.52 V of
        gate drive, so a 100 ps slack on the opposite edge could never be met.
      - A bounded kick or another front end, every device inside 1.5 V, the slack at 50 mV of
        overdrive, capture possibly one period later.
-     - ``slicer_capture_slack`` (capture now one period later, as under RS-1) and
-       ``slicer_stress`` at the five corners (open with RS-2).
+     - ``slicer_capture_slack`` (479.8 ps or more) and ``slicer_stress`` (1.432 V at most) at the
+       five corners (schematic, ``python3 -m sigla.bench blocks --only slicer`` at each corner, 2026-12-23).
    * - RC-4
      - high
      - A bidirectional deck roughly doubles the devices and simulates at least 254 compared bits
@@ -531,7 +534,8 @@ Every finding below is open, because the parts it bears on are not built yet. Ea
        every later write word by one bit.
      - Reads are framed on the receive side by a read bit offset; read training never touches the
        write slip.
-     - A logic case in which write and read need opposite parities (open: ``read_path``).
+     - A logic case in which write and read need opposite parities (open: ``read_path``). The read
+       framing block has no slip input.
    * - RC-6
      - medium
      - An idle request during a read burst parks the controller's drivers while the memory still
@@ -545,9 +549,9 @@ Review of the repairs and the slicer's third attempt
 The slice after the repairs was read again by four readers side by side (the slicer with hand
 numbers from the kit's mismatch coefficients, the logic, model and bench, the documents and
 tests, and CI's time), with a clean-clone CI run, slicer runs with every node written and a
-mutation round on the measurement code. The slicer's own findings (RR-2 to RR-5 and RR-7) belong
-to its redesign and stay open with it. The logic's RR-9 and RR-10 change the registers and the
-training, and stay open for the next change of the logic.
+mutation round on the measurement code. The slicer's own findings (RR-2 to RR-5 and RR-7) were
+answered by its redesign with a bounded kick, and the logic's RR-9 and RR-10 by a SETTLE floor,
+VREF settling in the model and the logic bench's new checks and cases.
 
 .. list-table::
    :header-rows: 1
@@ -565,37 +569,39 @@ training, and stay open for the next change of the logic.
      - The figure is the largest of the six terminal voltages of every device of ``spice/slicer.sp``
        over each run after warm-up, with the worst device, pair and run printed, and the
        full-swing data goes from 0 to VDD through its source.
-     - ``blocks`` prints ``slicer_stress_peak_v`` from every device at the five corners: 1.569,
-       1.505, 1.611, 1.617 and 1.550 V at tt, ``ss_hot``, ``ss_cold``, ``ff_cold`` and ``ff_hot``
-       with the byte's data timing (schematic, the clean-clone CI run of 9acd52c), so the row stays open
-       (``sigla:spec:slicer_stress``) with its goal at 1.58 V and the kit's warnings
-       (``slicer_soa``). ``tests/test_slicer.py`` holds known answers in which ``q`` over
-       ``xq_nf`` and ``mid_p`` below vss set the peak.
+     - ``blocks`` prints ``slicer_stress_peak_v`` from every device at the five corners. With the
+       redesigned slicer it reads 1.354, 1.312, 1.314, 1.410 and 1.432 V at tt, ``ss_hot``,
+       ``ss_cold``, ``ff_cold`` and ``ff_hot`` (schematic, ``python3 -m sigla.bench blocks --only slicer`` at each corner, 2026-12-23). ``tests/test_slicer.py``
+       holds known answers in which ``q`` over ``xq_down``'s gate and ``mid_p`` below vss set the
+       peak.
    * - RR-2
      - high
      - The SR latch's ``qb`` floats during the common-mode fall and overshoots VDD by 0.25 V.
-     - An output stage that holds both outputs at every instant of a decision.
-     - The every-device stress figure of RR-1 (open with the slicer's redesign:
-       ``sigla:spec:slicer_stress``).
+     - A push-pull output stage: each output is pulled up from its own latch node and down through
+       an inverter from the other, with weak keepers through precharge.
+     - The every-device stress figure of RR-1, met at the five corners.
    * - RR-3
      - high
      - The third attempt (no boost, clocked discharge of the mid nodes) cannot meet the offset row
        by area, because the latch's mismatch reaches the input divided by about 1.
      - Keep the integrating StrongARM and size its pair for offset.
-     - ``slicer_offset`` at tt and the other corners (open: ``sigla:spec:slicer_stress``,
-       ``slicer_offset_corners``).
+     - ``slicer_offset`` at tt: -5.31 to 14.05 mV over 30 samples (``signoff sim slicer_offset
+       --samples 30``, 2026-12-23); the other corners are open (``slicer_offset_corners``).
    * - RR-4
      - high
      - A kick that is independent of VDD still overstresses with the data at the rail, and today's
        kick grows with VDD.
-     - A kick that falls as VDD rises, release devices and the boost reset before ``clk_b`` rises.
-     - ``slicer_stress`` and the crossed corners (open: ``sigla:spec:slicer_stress``,
-       ``review_slicer_soa_crossed``).
+     - A kick bounded in time: it meets the pair's charge as the tail opens (about -0.16 V at
+       ``ss_cold``) and a delayed clock grounds the boost node for the rest of the evaluation.
+     - ``slicer_stress`` at the five corners and the ten crossed corners, 1.432 V at most and no
+       warning (``doc/crossed_corners.rst``).
    * - RR-5
      - medium
      - The boosted slicer's offset sigma is 6.1 mV, so the row holds on its 30 samples by draw.
      - The pair sized as in RR-3, the sigma printed beside the row.
-     - ``slicer_offset`` (open: ``slicer_offset_corners``).
+     - ``slicer_offset`` at tt, sigma 5.0 mV printed beside the row; the latch's share keeps the
+       sigma above the pair's 2.1 mV, so about 3% of slicers exceed +-15 mV (open:
+       ``slicer_offset_corners``).
    * - RR-6
      - medium
      - The lane at ``ss_cold`` needed a ``.nodeset`` on the capture flip-flops, whose reset was tied
@@ -613,9 +619,9 @@ training, and stay open for the next change of the logic.
        an input that flips while the latch regenerates.
      - The bench's data changes to the opposite bit half a UI after each clock edge, and the
        least overdrive is searched at codes 0 and 63 as well as at mid-swing.
-     - Row ``slicer_resolve_slack`` met at the five corners, 103.4 ps at ``ss_cold`` the least
-       (the clean-clone CI run of 9acd52c); the same stimulus raised the stress and the kit's warnings, which stay open
-       with RR-1.
+     - Row ``slicer_resolve_slack`` met at the five corners with the redesigned slicer, 178.8 ps at
+       ``ss_cold`` the least (schematic, ``python3 -m sigla.bench blocks --only slicer`` at each corner, 2026-12-23), and 177.6 ps at the crossed corner
+       ``ss_bcs_hot``.
    * - RR-8
      - high
      - The reset test looked at the outputs at four instants and never started the sequencer, so a
@@ -629,15 +635,22 @@ training, and stay open for the next change of the logic.
      - high
      - SETTLE has no floor and the model's VREF follows its code at once, so a settle of one word
        trains on the model though VREF needs 27.6 to 45.7 ns.
-     - A SETTLE floor that covers the measured settling, and VREF settling in the model.
-     - A logic case with a short settle (open: ``review_logic_settle``).
+     - A SETTLE floor of 8 words (64 ns) over the slowest loaded full-scale step, and VREF in the
+       model that moves toward each new code with the block bench's settling time
+       (``vref_settle_ns`` in the model's parameters).
+     - Logic case ``short_settle`` (SETTLE written as 1 is floored and trains), and the bench's
+       ``settle_wait`` check that every dwell starts at least ``vref_settle_ns`` after a code
+       change (``python3 -m sigla.logic``, 22 cases, 2026-12-23).
    * - RR-10
      - medium
      - Two bench checks cannot fail, a one-code common eye reports trained, FAILDQ stays 0 when the
        DQ eyes do not overlap, and registers written during training are used live.
      - Compared bits at least the bits sent, maps checked against the model's eye, a minimum-eye
        register, FAILDQ for a DQ off the others, registers captured at start.
-     - Logic cases (open: ``review_logic_checks``).
+     - Logic cases ``skewed_dq`` (FAILDQ 0x08), ``one_code_eye`` (fails under MINEYE) and
+       ``write_in_training`` (registers held from the start); ``maps`` checked against the bench's
+       own sweep of the 64 delay codes; ``user_words`` and ``framed_bit_position`` need the bits
+       due (``python3 -m sigla.logic``, 2026-12-23).
    * - RR-11
      - high
      - CI took 3691 s and 367 CPU-minutes on 8 cores. The driver fault reran ``blocks`` at five
@@ -708,8 +721,8 @@ its rows as locked. Every finding but PC-2 is open until its part is built.
        code 0.
      - Row ``slicer_resolve_slack`` at codes 0, 31 and 63 with the data changing half a UI after
        the clock; the low codes on a PMOS pair.
-     - Row ``slicer_resolve_slack`` built and met on today's slicer (see RR-7); the PMOS pair
-       for the low codes waits for the slicer's redesign (open: ``sigla:spec:slicer_stress``).
+     - Row ``slicer_resolve_slack`` met at the five corners by the redesigned slicer, whose PMOS
+       pair sets the low codes (178.8 ps at ``ss_cold``, design notes).
    * - PC-3
      - high
      - A read transient of 8 bursts and a float costs 1.7 to 2 times the write transient, and the

@@ -310,7 +310,7 @@ flip-flops on `clk250`, and the register codes through 200 ohm.
 | `ser_mux2_hr` | `d0 d1 clk clkb y` | the same at 1 GHz, sized for the driver input |
 | `tx_driver` | `din park oe leg7..leg0 pad` | eight 350 ohm legs (73% rppd), break-before-make pre-driver, `park` pulls the pad low, `oe` low turns every leg off so the pad floats |
 | `pad_esd` | `pad` | 2 kV ESD diodes and 148 fF of MIM, 200 fF at mid-rail |
-| `slicer` | `inp inn clk q qb` | NMOS-input StrongARM with a boosted tail and a NAND SR latch; `copies` scales the boost MIM of an `m` instance |
+| `slicer` | `inp inn clk q qb` | NMOS-input StrongARM with a tail kick released by a delayed clock, a PMOS pair on the latch nodes for the low codes and a push-pull output with keepers; `copies` scales the kick MIM of an `m` instance |
 | `vref_dac` | `code5..code0 en vref` | 45 + 63 + 45 rppd units (2.55 kohm), 8 x 8 decode, one-hot transmission gates, 6 pF MIM |
 | `strobe_rx` | `inp inn en hyst1 hyst0 out` | 2/3 rppd attenuators, PMOS-input preamplifier, NMOS mirrors with a small bleed into a minimum-length latch of cross-coupled PMOS shunted by diode PMOS, analog and CMOS buffers; drawn |
 | `strobe_delay` | `in code5..code0 out outb` | 42-stage inverter chain with thermometer-switched MOS-gate loads |
