@@ -929,6 +929,13 @@ Verilator's ``-Wall`` reported six findings (a synchronous and an asynchronous u
 the assertion block, two empty counter pins, four unused signals). They were removed by
 restructuring, and the logic bench now fails on any lint finding.
 
+The logic bench's check of the pass maps against its own sweep of the 64 delay codes first
+allowed a map to fail at a code next to one where the bench's windows failed, but not to pass next
+to one where they passed. With the model's parameters written again for the redesigned slicer, one
+code at the edge of DQ 4's eye at ``ss_hot`` (code 58) passed the logic's dwell and failed all four
+of the bench's windows, because decisions at an eye's edge are random. The check now treats both
+directions the same way.
+
 Logic flow
 ----------
 

@@ -634,17 +634,17 @@ module sigla_logic_tb;
   endtask
 
   // The bench's own delay sweep at the trained VREF, each DQ on its own checker of the captures, against
-  // the pass maps of the logic's last sweep. A map may pass only where the bench passed some window,
-  // and may fail only where the bench failed some window at that code or a neighbour, as decisions
-  // inside the least overdrive are random at an eye's edge. The run counters see the failing codes, so
-  // this comes last in a case.
+  // the pass maps of the logic's last sweep. A map may pass only where the bench passed some window at
+  // that code or a neighbour, and may fail only where the bench failed some window at that code or a
+  // neighbour, as decisions inside the least overdrive are random at an eye's edge. The run counters
+  // see the failing codes, so this comes last in a case.
   localparam int MAP_WINDOWS = 4;
 
   task automatic check_maps_against_sweep();
     logic [15:0] codes;
     int failing [8][64];
     int trained_delay, wrong_pass, wrong_fail, first_wrong_dq, first_wrong_code;
-    bit any_fail;
+    bit any_fail, any_pass;
     read_register(CODES, codes);
     trained_delay = int'(codes[13:8]);
     for (int i = 0; i < trained_delay; i++)
@@ -680,7 +680,9 @@ module sigla_logic_tb;
       for (int code = 0; code < 64; code++) begin
         any_fail = failing[dq][code] > 0 || (code > 0 && failing[dq][code - 1] > 0)
                    || (code < 63 && failing[dq][code + 1] > 0);
-        if ((maps[dq][code] && failing[dq][code] == MAP_WINDOWS) || (!maps[dq][code] && !any_fail)) begin
+        any_pass = failing[dq][code] < MAP_WINDOWS || (code > 0 && failing[dq][code - 1] < MAP_WINDOWS)
+                   || (code < 63 && failing[dq][code + 1] < MAP_WINDOWS);
+        if ((maps[dq][code] && !any_pass) || (!maps[dq][code] && !any_fail)) begin
           if (maps[dq][code]) wrong_pass++;
           else wrong_fail++;
           if (first_wrong_dq < 0) begin
@@ -697,7 +699,7 @@ module sigla_logic_tb;
       $display("sweep map of DQ %0d: %016h", dq, sure);
     end
     check("maps", wrong_pass == 0 && wrong_fail == 0,
-          $sformatf("%0d map codes pass where every window failed, %0d fail inside the sweep's eye (first DQ %0d code %0d)",
+          $sformatf("%0d map codes pass outside the sweep's eye, %0d fail inside it (first DQ %0d code %0d)",
                     wrong_pass, wrong_fail, first_wrong_dq, first_wrong_code));
   endtask
 
