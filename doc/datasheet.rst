@@ -336,7 +336,9 @@ Results
 -------
 
 Every table and plot below comes from one ``.ci/run`` on a clean clone of commit d43dfdd on
-2026-12-23, unless a paragraph names another run. The source column says what made each figure.
+2026-12-23, unless a paragraph names another run. That run predates the slicer's redesign with a
+bounded kick, so its slicer figures are those of the boosted slicer; the redesigned slicer's block
+figures at the five corners are in the design notes (slicer, fourth attempt). The source column says what made each figure.
 "Transistors (strobe_rx extracted)" is the one-DQ transistor lane, in which ``strobe_rx`` is its
 extracted netlist (capacitance only) and every other block its schematic. "Model" is the
 real-number model with the real logic, on parameters from the block simulations of the same run
