@@ -326,9 +326,10 @@ CTRL[1] is set. The codes can be stepped by STEP or loaded with CTRL[3] and CODE
 two halves and a four-cycle postamble, the DQ drivers then park low, the strobe pair parks with p
 low and n high, and ``en`` of ``strobe_rx`` and ``vref_dac`` is cleared. Every code is kept.
 Clearing CTRL[2] sets ``en`` with the pair still parked, waits WAKE word clocks, then sends a
-four-cycle preamble ahead of the next word. The floor of WAKE leaves at least 18 ns over the
-slowest wake time with the byte's load in the committed model parameters (``vref_dac`` at
-``ss_cold``, 37.9 ns, from the schematic).
+four-cycle preamble ahead of the next word. VREF's wake time in the model parameters is taken at
+code 0 or 63 (37.9 ns at ``ss_cold``, schematic). Mid-scale codes, the trained code 31 among them,
+wake more slowly because the selected gate is weakest near mid-rail. At ``ss_cold`` VREF is still
+outside half an LSB of its code when the preamble starts at the default WAKE.
 Postamble and preamble make one word together, so the memory core's framing holds. A request
 during training is taken when training ends.
 
@@ -573,7 +574,7 @@ sigla.results build/signoff/sigla --rst`` from that run's folder.
      - 14
      - 14
      - 14
-   * - model: idle exit's wait less the slower wake time (ns)
+   * - model: idle exit's wait less the slower wake time (VREF's wake at code 0 or 63) (ns)
      - model
      - at least 10
      - 46.7

@@ -50,8 +50,9 @@ module sigla_regs (
 
   // A dwell under four words compares too few bits to call a dead DQ failing, and at 0 a probe would
   // compare none. The wake floor of 7 words puts 56 ns between en and the first preamble edge, 18 ns
-  // over the slowest wake measured with the byte's load (VREF at ss_cold, 37.9 ns), so the 10 ns
-  // margin of the specification's row survives a VREF 8 ns slower. The default of 8 leaves 26 ns.
+  // over VREF's wake at code 0 with the byte's load (37.9 ns at ss_cold). Mid-scale codes wake more
+  // slowly, because the selected gate is weakest near mid-rail. The default of 8 leaves 26 ns over
+  // the code-0 wake.
   // The settle floor of 8 words (64 ns) covers VREF's slowest full-scale step with the byte's load
   // (45.7 ns at ss_cold) and the few clk_ser cycles from a decision to its word in the probe.
   // An eye of one code has no margin at all, so MINEYE never goes under 2. Its default of 18 codes

@@ -53,7 +53,7 @@ BLOCKS = [
      "450 / 0.6 (stretch)", "{:.0f} / {:.3f}", "model"),
     ("model: idle exit to the first error-free word, worst of eight request phases (word clocks)",
      "idle_exit_word_clocks", "at most 64", "{:.0f}", "model"),
-    ("model: idle exit's wait less the slower wake time (ns)", "idle_wake_margin_ns", "at least 10", "{:.1f}", "model"),
+    ("model: idle exit's wait less the slower wake time (VREF's wake at code 0 or 63) (ns)", "idle_wake_margin_ns", "at least 10", "{:.1f}", "model"),
     ("model: codes changed across idle", "idle_codes_changed", "0", "{:.0f}", "model"),
     ("model: user words compared around idle / lost", ("model_idle_words_compared", "model_idle_word_errors"), "",
      "{:.0f} / {:.0f}", "model"),

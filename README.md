@@ -78,7 +78,7 @@ time of each bench.
 | model: sampling margin after training (ps) | model | at least 75 | 192 | 216 | 206 | 189 | 192 |
 | model: eye with the aggressor swing doubled (mV / UI) | model | 450 / 0.6 (stretch) | 1150 / 0.938 | 1033 / 0.912 | 1075 / 0.916 | 1252 / 0.966 | 1237 / 0.954 |
 | model: idle exit to the first error-free word, worst of eight request phases (word clocks) | model | at most 64 | 14 | 14 | 14 | 14 | 14 |
-| model: idle exit's wait less the slower wake time (ns) | model | at least 10 | 46.7 | 35.2 | 34.5 | 49.4 | 48.2 |
+| model: idle exit's wait less the slower wake time (VREF's wake at code 0 or 63) (ns) | model | at least 10 | 46.7 | 35.2 | 34.5 | 49.4 | 48.2 |
 | model: codes changed across idle | model | 0 | 0 | 0 | 0 | 0 | 0 |
 | strobe_rx hysteresis, lowest / top code (mV) | extracted | 9 to 11 / 27 to 33 (tt); top 20 to 40 | 10.0 / 31.4 | 9.2 / 32.3 | 10.6 / 27.6 | 9.6 / 30.1 | 7.2 / 30.7 |
 | driver return loss at 1 GHz (dB) | schematic | at least 10 | 28.1 | 20.6 | 23.3 | 21.9 | 24.0 |
@@ -243,8 +243,9 @@ passing code sets its error bit and parks the slice. The
 checker fails a word whose last seven bits are all zero, so a DQ stuck low never passes.
 
 Idle parks the slice with every code kept, and its exit waits `wake_words` (default 8, at least
-7 words, 56 ns) so that `strobe_rx` and `vref_dac` have woken before the strobe restarts. The register map and the modes, idle included, are in
-the datasheet (`doc/datasheet.rst`).
+7 words, 56 ns) before the strobe restarts. At `ss_cold` VREF at mid-scale codes may still be
+settling then, as the datasheet's Idle mode says. The register map and the modes, idle included,
+are in the datasheet (`doc/datasheet.rst`).
 
 The `logic` bench (`python3 -m sigla.logic`) closes both loops around the model in Verilator:
 bring-up and 2,048 words of PRBS7 with each corner's model parameters (`model/params/`), a
