@@ -1,4 +1,4 @@
-"""Command benches `blocks` and `lane`: python3 -m sigla.bench blocks|lane [--corner NAME] [--only a,b]."""
+"""Command benches `blocks`, `lane` and `delay_steps`: python3 -m sigla.bench BENCH [--corner NAME] [--only a,b]."""
 
 import argparse
 import multiprocessing
@@ -22,6 +22,9 @@ ROW_BLOCKS = ["strobe_delay", "vref_dac", "strobe_rx", "slicer", "tx_driver"]
 FLAG_BLOCKS = ["reset_sync", "vref_steps", "strobe_buf", "strobe_gate", "serialiser", "pad_esd", "clk_buf", "clk_div2",
                "ser_mux2", "ser_mux2_hr"]
 
+# The delay line stepped with the strobe running has a bench of its own, with its own rows.
+STEP_BLOCKS = ["strobe_delay_steps"]
+
 # Parts of a block that the lane bench measures apart. The blocks bench measures the rest
 # (measure_for_rows), and a block's whole measurement, as --only runs it, prints both parts' flags.
 PARTS = {"vref_dac": ["vref_steps"]}
@@ -33,7 +36,7 @@ PARTS = {"vref_dac": ["vref_steps"]}
 # machine. A lane always keeps two, because its transient, the longest run of sign-off, holds one
 # and the flag blocks share the other, and takes two more on idle cores once its transient is done.
 # SIGLA_JOBS sets a fixed count.
-SLOTS = {"blocks": (6, 1), "lane": (4, 2), "lane24": (4, 2)}
+SLOTS = {"blocks": (6, 1), "lane": (4, 2), "lane24": (4, 2), "delay_steps": (7, 1)}
 
 # The blocks bench yields to the lanes, which set the length of the whole run.
 BLOCKS_NICE = 5
@@ -89,7 +92,7 @@ def raised_flags(figures, names, whole=False):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sigla.bench")
-    parser.add_argument("bench", choices=["blocks", "lane", "lane24"])
+    parser.add_argument("bench", choices=["blocks", "lane", "lane24", "delay_steps"])
     parser.add_argument("--corner", default=None)
     parser.add_argument("--only", default="")
     parser.add_argument("--jobs", type=int, default=None)
@@ -110,7 +113,7 @@ def main(argv=None):
     blockruns.set_slots(*((fixed, fixed) if fixed else SLOTS[args.bench]))
     clock = blockruns.CpuClock()
 
-    if args.bench == "blocks":
+    if args.bench in ("blocks", "delay_steps"):
         os.nice(BLOCKS_NICE)
     beside = [] if names or args.bench != "lane" else FLAG_BLOCKS
     with ThreadPoolExecutor(max_workers=1) as pool:
@@ -131,6 +134,14 @@ def main(argv=None):
 
 
 def run_bench(args, names, folder):
+    if args.bench == "delay_steps":
+        figures, failed = measure_blocks(STEP_BLOCKS, folder)
+        show(figures)
+        if failed:
+            print(f"blocks failed: {' '.join(failed)}", file=sys.stderr)
+            return 1
+        return 0
+
     rate = 2.4e9 if args.bench == "lane24" else 2.0e9
     lanes = args.bench != "blocks"
     if lanes:

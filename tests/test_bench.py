@@ -220,3 +220,23 @@ def test_transient_cpu_counts_the_run_and_fails_without_one(monkeypatch, tmp_pat
     monkeypatch.setattr(bench.lane, "run", lambda folder, figures, rate, edges, trained=None: {"bits": 151.0})
     with pytest.raises(blockruns.UsageError):
         bench.timed_transient(tmp_path, {}, 2e9, None, {})
+
+
+def test_delay_steps_bench_measures_only_the_stepped_line(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.delenv("SIGLA_JOBS", raising=False)
+    monkeypatch.setattr(bench.os, "nice", lambda step: 0)
+    calls, cpu = [], [10.0, 70.0, 70.0, 130.0]
+    outcome = {"failed": []}
+
+    def measure(names, folder, background=False, variant=None):
+        calls.append(list(names))
+        return {"delay_step_lost_pulses": 0.0}, list(outcome["failed"])
+
+    monkeypatch.setattr(bench, "measure_blocks", measure)
+    monkeypatch.setattr(blockruns, "child_cpu_seconds", lambda: cpu.pop(0))
+    assert bench.main(["delay_steps", "--corner", "tt"]) == 0
+    assert calls == [bench.STEP_BLOCKS]
+    outcome["failed"] = ["strobe_delay_steps"]
+    assert bench.main(["delay_steps", "--corner", "tt"]) == 1
