@@ -1,11 +1,12 @@
 * Strobe delay line into the strobe buffer and the byte's load, delay of both edges at 32 codes
 * The caller sets seg, the time given to each code, start, the power-up time before the first
-* code, and code5_high, 0 for codes 0 to 31 or 1 for codes 32 to 63. Code bits change at the
-* start of each segment, and one 500 ps strobe pulse follows once the loads have settled. The run
+* code, lead, the time from a code change to the strobe pulse, and code5_high, 0 for codes 0 to 31
+* or 1 for codes 32 to 63. Code bits change at the start of each segment, and one 500 ps strobe
+* pulse follows once the decoder and the loads have settled. The run
 * starts from power-up (uic) because the operating point of the line with the byte's slicer
 * latches failed at ss_cold.
 
-.param lead=100p width=500p
+.param width=500p
 
 vdd vdd 0 {vdd}
 vdrive vdrive 0 {vdd}

@@ -320,7 +320,9 @@ For example, with DQ 3 half a UI late and every eye narrowed by jitter to 13 to 
 ``skewed_dq`` case of ``python3 -m sigla.logic`` (model, tt) reads FAILDQ 0x08.
 
 **Run.** The DQ carry PRBS7, checked by the logic's own checkers, or the user's words when
-CTRL[1] is set. The codes can be stepped by STEP or loaded with CTRL[3] and CODES.
+CTRL[1] is set. The codes can be stepped by STEP or loaded with CTRL[3] and CODES. A step of the
+delay code switches one unit load of the delay line, so a step with the strobe running neither
+loses nor splits a strobe pulse (``delay_steps`` bench, schematic, every corner).
 
 **Idle.** Setting CTRL[2] in run takes the word in hand as the last one. The strobe runs on over its
 two halves and a four-cycle postamble, the DQ drivers then park low, the strobe pair parks with p
@@ -1003,7 +1005,8 @@ everything it waited for. This run took 2279 s and 292 CPU-minutes on 8 cores, o
 specification's rows took 2066 s and the faults 197 s. That is inside the 40 minutes aimed at on the
 way to the specification's 30, which stays open (``ci_wall_time`` in ``signoff/pending``). The run
 of 9acd52c, the same decks before the block runs went side by side, took 2450 s and 295
-CPU-minutes.
+CPU-minutes. The ``delay_steps`` bench, which that run did not have, took 8.8 to 10.2 CPU-minutes a
+corner (``signoff sim signoff/sigla.toml delay_steps`` at each corner, 2026-12-24).
 
 .. list-table::
    :header-rows: 1

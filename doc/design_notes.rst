@@ -674,7 +674,7 @@ loaded node is now followed by an unloaded inverter.
 The first fine-code layout moved units between the rising and the falling node on some code steps,
 which gave a largest step of 1.19 times the mean at ``ss_hot`` and 1.27 at ``ff_hot``. The fine
 code now puts ceil(c/2) units on one node and floor(c/2) on the other, so every step adds exactly
-one unit. The largest step is still 1.17 times the mean at ``ff_hot``, because the step grows from
+one unit. The largest step is still 1.16 times the mean at ``ff_hot``, because the step grows from
 the first to the fourth unit on a node.
 
 Half-size units for the lowest bit came out at 0.62 of a unit each, because minimum-width
@@ -685,6 +685,38 @@ decks set ``.option klu``.
 
 A 1 GHz run for each of the 64 codes took too long. The sweep is now one transient with an
 isolated 500 ps pulse per code and a 10 ps step limit (steps agree with an 8 ps run to 0.12 ps).
+
+A single code step with the strobe running swallowed strobe pulses at the slow corners. The fine
+loads of every code sat in one module at the head of the line, so a step across a coarse boundary
+such as 55 to 56 took seven units off the head while a coarse module further down took eight.
+The edges between the two when the code changed saw only one of the changes, and the phase
+between them and the next edge came out seven or eight units short, about 110 ps at ``ss_hot``.
+The loaded line then narrowed that phase at every stage until it vanished, and one high and one
+low phase went with it. Down-steps lost pulses as well as up-steps. The isolated pulses of the
+sweep could not show this. The ``delay_steps`` bench steps the code once across each boundary from
+7/8 to 55/56, five times up and five times down at ten phases 0.1 period apart, and counts the
+phases at the buffer's output. On the old line it read 14 phases over 1.5 nominal phases and 4
+under half of one at ``ss_hot`` (narrowest 177 ps), and 2 short ones at ``ss_cold`` (171 ps),
+with none at tt or the fast corners (schematic, ``signoff sim signoff/sigla.toml delay_steps``,
+2026-12-24).
+The fix was to give each module its own share of the fine code. Module k counts the fine bits
+while code[5:3] equals k, through an aoi21 and an inverter for each fine bit, and keeps all its
+units above that, so every code step adds or removes one unit in one module. That took the line
+from 224 to 524 devices. The bench then reads no long or short phase at any corner.
+
+The first decode of that fix used minimum-size gates. The head module's switches then settled
+more than 300 ps after a code bit at ``ss_cold``, while the sweep's pulse came 100 ps after the
+code change, so codes 1 to 8 read steps from -7 to 37 ps. The coarse decode's outputs and the
+delayed fine bits now drive their gates at the line's stage size, and the sweep waits 500 ps
+after each change. The first-level decode gates were still weak, and the nor3 of ``a0`` rose
+through three 0.3 um PMOS in series. So on the step from 8 to 7 the fine bits reached module 1
+well before ``a0`` fell, module 1's seven fine units were switched on for about 100 ps, and one
+phase came out at 379 ps against about 465 ps at ``ss_hot``. Every decode gate now has about the
+drive of the 0.6/1.2 um inverter after it. The narrowest phase is then 437, 446, 463, 478 and
+484 ps at ``ss_hot``, ``ss_cold``, tt, ``ff_cold`` and ``ff_hot``, with no long or short phase
+(schematic, ``signoff sim signoff/sigla.toml delay_steps`` at each corner, 2026-12-24). Steps
+inside modules (0/1, 1/2, 3/4, 27/28, 45/46, 51/52 and 62/63), which the bench does not run, gave
+435 ps or more at ``ss_hot`` in the same deck run by hand.
 
 Strobe buffer
 -------------

@@ -477,6 +477,12 @@ bounded kick.
        takes there and adds no offset for (open: ``review_slicer_model_offset``).
        ``tests/test_offset.py`` holds the measurement to known answers, the sign and the warm-up
        decision.
+   * - RS-16
+     - high
+     - A delay code step across a coarse boundary with the strobe running loses a pulse at
+       ``ss_hot`` and ``ss_cold``.
+     - Module-local fine loads, so a step moves one unit.
+     - Rows ``delay_step_lost_pulses`` and ``delay_step_short_phases``, every corner.
 
 Review of the change after the specified slice
 ----------------------------------------------

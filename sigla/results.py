@@ -74,6 +74,17 @@ BLOCKS = [
     ("driver return loss at 1 GHz against the line (dB)", "driver_return_loss_line_db", "", "{:.1f}", "schematic"),
 ]
 
+# figures of the delay_steps bench at every corner, the project's rows delay_step_lost_pulses and
+# delay_step_short_phases among them
+STEPS = [
+    ("strobe delay stepped across each coarse boundary with the strobe running: phases over 1.5 / under 0.5 "
+     "nominal (project rows)", ("delay_step_lost_pulses", "delay_step_short_phases"), "", "{:.0f} / {:.0f}",
+     "schematic"),
+    ("strobe delay stepped with the strobe running: narrowest phase at the buffer (ps)",
+     "delay_step_narrowest_phase_ps", "", "{:.0f}", "schematic"),
+    ("CPU of the delay_steps bench (minutes)", "delay_steps_cpu_min", "", "{:.1f}", "cpu"),
+]
+
 # block rows, from signoff's own table of values
 ROWS = [
     ("driver return loss at 1 GHz (dB)", "driver_return_loss", "at least 10", "{:.1f}", "schematic"),
@@ -188,10 +199,12 @@ def table(run, limits=None):
     judged = judged_corners(limits)
     lanes = {corner: bench_figures(run, "lane", corner) for corner in CORNERS}
     blocks = {corner: bench_figures(run, "blocks", corner) for corner in CORNERS}
+    steps = {corner: bench_figures(run, "delay_steps", corner) for corner in CORNERS}
     values = row_values(run)
     lines = ["| Figure | Source | Specification | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 3) + "|"]
     lines += figure_lines(lanes, LANE, "lane")
     lines += figure_lines(blocks, BLOCKS, "blocks")
+    lines += figure_lines(steps, STEPS, "delay_steps")
     # A row judged at some corners only has blank cells at the others, but a corner at which it
     # is judged and that has no value means a missing run, so the table is not written.
     for label, row, limit, template, source in ROWS:

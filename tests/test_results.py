@@ -3,9 +3,9 @@ import pytest
 from sigla import results
 
 
-def make_run(folder, lane_text, rows, blocks_text=None):
+def make_run(folder, lane_text, rows, blocks_text=None, steps_text=None):
     for corner in results.CORNERS:
-        for bench, text in (("lane", lane_text), ("blocks", blocks_text or BLOCKS)):
+        for bench, text in (("lane", lane_text), ("blocks", blocks_text or BLOCKS), ("delay_steps", steps_text or STEPS)):
             log = folder / "spec" / bench / corner / "command.log"
             log.parent.mkdir(parents=True)
             log.write_text(text.replace("CORNER", str(results.CORNERS.index(corner))))
@@ -68,6 +68,12 @@ slicer_min_overdrive_code00_mv = 0.78
 slicer_min_overdrive_mv = 2.34
 slicer_min_overdrive_code63_mv = CORNER.5
 slicer_soa_warnings = 4CORNER
+"""
+
+STEPS = """delay_step_lost_pulses = CORNER
+delay_step_short_phases = 0
+delay_step_narrowest_phase_ps = 43CORNER.2
+delay_steps_cpu_min = 6.CORNER
 """
 
 
@@ -199,4 +205,19 @@ def test_a_mismatch_row_without_samples_fails(tmp_path):
     rows = [row for row in every_row() if row[0] != "strobe_hysteresis_low_mismatch"]
     make_run(tmp_path, LANE, rows)
     with pytest.raises(results.ResultsError):
+        results.table(tmp_path)
+
+
+def test_delay_steps_figures_follow_their_corners(tmp_path):
+    make_run(tmp_path, LANE, every_row())
+    text = results.table(tmp_path)
+    counts = next(line for line in text.splitlines() if line.startswith("| strobe delay stepped across"))
+    assert counts.split("|")[4:9] == [" 0 / 0 ", " 1 / 0 ", " 2 / 0 ", " 3 / 0 ", " 4 / 0 "]
+    narrowest = next(line for line in text.splitlines() if line.startswith("| strobe delay stepped with"))
+    assert narrowest.split("|")[4:9] == [" 430 ", " 431 ", " 432 ", " 433 ", " 434 "]
+
+
+def test_missing_delay_steps_figure_fails(tmp_path):
+    make_run(tmp_path, LANE, every_row(), steps_text=STEPS.replace("delay_step_short_phases = 0\n", ""))
+    with pytest.raises(results.ResultsError, match="delay_step_short_phases"):
         results.table(tmp_path)

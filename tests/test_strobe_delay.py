@@ -153,8 +153,8 @@ def test_garbled_waveform_raises():
 # Bench figures
 
 def test_segment_covers_the_slowest_edge():
-    assert strobe_delay.segment_ps(2500.0) == 3200
-    assert strobe_delay.segment_ps(2500.2) == 3201
+    assert strobe_delay.segment_ps(2500.0) == 3600
+    assert strobe_delay.segment_ps(2500.2) == 3601
     with pytest.raises(strobe_delay.DelayError):
         strobe_delay.segment_ps(math.nan)
 

@@ -18,8 +18,10 @@ COLUMNS = ["in", "out", "outb", "half"]
 CODES = 64
 HALF = CODES // 2
 
-# Segment per code: settle time and pulse width from the sweep deck, plus a tail
-LEAD_PS = 100.0
+# Segment per code: settle time, pulse width from the sweep deck, and a tail. The head module's
+# switches are four gates from the code pins and settle about 300 ps after a code bit at ss_cold,
+# so the pulse waits 500 ps.
+LEAD_PS = 500.0
 WIDTH_PS = 500.0
 TAIL_PS = 100.0
 
@@ -159,7 +161,7 @@ def measure(sim):
 
         # The power-up before the first code gets one segment of its own
         seg = segment_ps(longest)
-        params = [{"seg": f"{seg}p", "start": f"{seg}p", "code5_high": half} for half in (0, 1)]
+        params = [{"seg": f"{seg}p", "start": f"{seg}p", "lead": f"{LEAD_PS:g}p", "code5_high": half} for half in (0, 1)]
         tags = ["sweep_low", "sweep_high"]
         for future in [pool.submit(sim, SWEEP, tag, param) for tag, param in zip(tags, params)]:
             future.result()

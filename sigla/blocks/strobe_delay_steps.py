@@ -17,8 +17,8 @@ COLUMNS = ["out", "outb", "half"]
 # the deck's strobe period, and when its first step comes
 PERIOD_PS = 1000.0
 FIRST_STEP_PS = 6000.0
-STEP_GAP_PS = 2050.0
-STEPS = 10
+STEP_GAP_PS = 3100.0
+STEPS = 5
 
 # Phases are read from a period before the first step, when the power-up edges have left the line.
 SETTLED_PS = FIRST_STEP_PS - PERIOD_PS

@@ -314,7 +314,7 @@ flip-flops on `clk250`, and the register codes through 200 ohm.
 | `slicer` | `inp inn clk q qb` | NMOS-input StrongARM with a tail kick released by a delayed clock, a PMOS pair on the latch nodes for the low codes and a push-pull output with keepers; `copies` scales the kick MIM of an `m` instance |
 | `vref_dac` | `code5..code0 en vref` | 45 + 63 + 45 rppd units (2.55 kohm), 8 x 8 decode, one-hot transmission gates, 6 pF MIM |
 | `strobe_rx` | `inp inn en hyst1 hyst0 out` | 2/3 rppd attenuators, PMOS-input preamplifier, NMOS mirrors with a small bleed into a minimum-length latch of cross-coupled PMOS shunted by diode PMOS, analog and CMOS buffers; drawn |
-| `strobe_delay` | `in code5..code0 out outb` | 42-stage inverter chain with thermometer-switched MOS-gate loads |
+| `strobe_delay` | `in code5..code0 out outb` | 42-stage inverter chain with 63 switched MOS-gate unit loads in eight modules, filled in turn, each with its own fine-code enables, so that a code step switches one unit |
 | `strobe_gate` | `in gate out` | NAND and inverter between `strobe_rx` and `strobe_delay`, `out` low while `gate` is low; not yet in the lane |
 | `strobe_buf` | `in inb out outb` | two matched inverter stages a phase, cross-coupled between phases, sized for about 260 fF |
 | `reset_sync` | `clk clkb rstb_in rstb` | one a byte: two kit flip-flops on the 1 GHz pair and a `buf_8`, so every DQ's dividers leave reset in the same cycle |
