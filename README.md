@@ -216,6 +216,13 @@ and prints the worst device, pair and run.
 A short run proves no low error rate, and ngspice's devices are silent in transient. The bit
 counts are those simulated, and no error rate is claimed from them.
 
+The `delay_steps` bench (`signoff sim signoff/sigla.toml delay_steps --corner C`) steps the delay
+code once across each coarse boundary, 7/8 to 55/56, with the strobe running through
+`strobe_delay` and `strobe_buf` into the byte's strobe load. Each boundary is stepped five times
+up and five times down, at ten phases 0.1 period apart, and the bench counts the phases at the
+buffer's output that are longer than 1.5 nominal phases (a lost pulse) or shorter than half of one.
+Both counts are rows of `signoff/sigla.toml` and must be zero.
+
 Both benches also hold the flags of a broken block or lane (for example the falling delay table,
 the strobe buffer's far-pin edge, the slicer's decision errors, VREF's spread and settling with
 the byte's load, and the lane's decisions framed one bit off). They are listed with their bounds in
