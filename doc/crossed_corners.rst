@@ -195,7 +195,9 @@ The strobe delay line and buffer took 17.7 minutes (60.6 CPU-minutes) for their 
 ``strobe_delay`` and ``strobe_buf`` pass everywhere: the delay range is 542.6 ps at
 ``ff_wcs_cold`` and up to 1004.9 ps at ``ss_bcs_hot``, the largest step is at most 17.8 ps and
 the smallest at least 5.97 ps (``fs_cold_high``), and the far-pin edge is at most 53.7 ps
-(``ss_bcs_hot``).
+(``ss_bcs_hot``). Those delay figures are of the line before each module took its share of the
+fine code (design notes, strobe delay line). The present line and the ``delay_steps`` bench have
+not been run at the crossed corners.
 
 ``strobe_rx`` keeps its top code between 26.0 and 32.5 mV and wakes with no edge at nine corners.
 At ``ss_bcs_hot`` its wake run fails: the output answers the first strobe edge only 1.45 ns after

@@ -31,7 +31,7 @@ parks the slice in idle with its codes kept.
      - 4 mm interposer, 2.0 dB at 1 GHz, two aggressors a DQ
      - project model
    * - Energy per bit at tt
-     - 1.97 pJ/bit
+     - 2.10 pJ/bit
      - transistor lane
    * - Idle exit to the first error-free word
      - 14 word clocks at every corner, worst of eight request phases (limit 64)
@@ -92,18 +92,18 @@ falls, with the data already changing to the next bit.
      - ``ff_hot``
      - Limit
    * - ``q`` at mid-supply to the slicer's own clock fall, 50 mV overdrive, data changing half a UI after the clock, worst of VREF codes 0, 31 and 63
-     - 217.9
-     - 120.4
-     - 103.4
-     - 286.8
-     - 286.4
+     - 267.7
+     - 180.8
+     - 178.8
+     - 331.4
+     - 318.9
      - at least 100
    * - capture slack, 50 mV overdrive, worst of VREF codes 0, 31 and 63
-     - 588.6
-     - 434.0
-     - 410.5
-     - 695.8
-     - 692.2
+     - 632.3
+     - 483.0
+     - 479.8
+     - 727.2
+     - 698.9
      - at least 100
    * - kit flip-flop setup, worse data edge
      - 116
@@ -113,19 +113,18 @@ falls, with the data already changing to the next bit.
      - 98
      -
    * - full-swing slicer clock-to-q less the flip-flop's hold, worse edge
-     - 184
-     - 252
-     - 231
-     - 140
-     - 157
+     - 188
+     - 235
+     - 233
+     - 138
+     - 152
      -
 
-The table is from the ``blocks`` bench of the run under Results (schematic). The first row binds:
-at ``ss_cold`` a low decision at code 0 reaches mid-supply 390 ps after the clock, which stays high
-for 494 ps at the slicer's pin. The capture slack is measured to the flip-flop's own clock
+The table is from the ``blocks`` bench of the run under Results (schematic). The first row binds,
+with 178.8 ps left at ``ss_cold``. The capture slack is measured to the flip-flop's own clock
 inverter, 24 to 30 ps ahead of the slicer's clock, so it is about 30 ps short of what the lane's
 shared net gives. The capture adds one UI to the lane's latency
-(9.54 to 10.65 UI over the five corners in the results, against 8.5 to 9.6 UI with the capture on
+(9.55 to 10.63 UI over the five corners in the results, against 8.5 to 9.6 UI with the capture on
 the opposite phase).
 
 Ports
@@ -338,10 +337,8 @@ during training is taken when training ends.
 Results
 -------
 
-Every table and plot below comes from one ``.ci/run`` on a clean clone of commit d43dfdd on
-2026-12-23, unless a paragraph names another run. That run predates the slicer's redesign with a
-bounded kick, so its slicer figures are those of the boosted slicer; the redesigned slicer's block
-figures at the five corners are in the design notes (slicer, fourth attempt). The source column says what made each figure.
+Every table and plot below comes from one ``.ci/run`` on a clean clone of commit 736956f on
+2026-12-24, unless a paragraph names another run. The source column says what made each figure.
 "Transistors (strobe_rx extracted)" is the one-DQ transistor lane, in which ``strobe_rx`` is its
 extracted netlist (capacitance only) and every other block its schematic. "Model" is the
 real-number model with the real logic, on parameters from the block simulations of the same run
@@ -390,120 +387,120 @@ sigla.results build/signoff/sigla --rst`` from that run's folder.
      - 31 / 46 / 1
      - 31 / 41 / 1
      - 31 / 20 / 0
-     - 31 / 22 / 1
+     - 31 / 21 / 1
      - 31 / 44 / 0
    * - latency, word clock to capture (UI)
      - transistors (strobe_rx extracted)
      -
-     - 10.56
-     - 10.57
-     - 9.57
-     - 10.65
-     - 9.54
+     - 10.58
+     - 10.60
+     - 9.58
+     - 10.63
+     - 9.55
    * - eye height at the slicer input (mV)
      - transistors (strobe_rx extracted)
      - at least 450 (slow)
-     - 1191
-     - 1099
-     - 1123
-     - 1258
-     - 1253
+     - 1181
+     - 1090
+     - 1117
+     - 1249
+     - 1246
    * - eye width at the slicer input (UI)
      - transistors (strobe_rx extracted)
      - at least 0.6 (slow)
-     - 0.922
-     - 0.878
+     - 0.916
      - 0.874
-     - 0.970
-     - 0.950
+     - 0.872
+     - 0.974
+     - 0.952
    * - energy (pJ/bit)
      - transistors (strobe_rx extracted)
      - at most 8 (tt)
-     - 1.97
-     - 1.72
-     - 1.71
-     - 2.21
-     - 2.30
+     - 2.10
+     - 1.82
+     - 1.81
+     - 2.37
+     - 2.47
    * - strobe swing at the receive pads, differential p-p (mV)
      - transistors (strobe_rx extracted)
      -
      - 2365
-     - 2166
+     - 2165
      - 2264
-     - 2504
-     - 2467
+     - 2503
+     - 2468
    * - largest terminal voltage of the lane's slicers, flagged over 1.6 by the lane bench (V)
      - transistors (strobe_rx extracted)
      -
-     - 1.500
-     - 1.438
-     - 1.513
-     - 1.545
-     - 1.478
+     - 1.291
+     - 1.224
+     - 1.244
+     - 1.404
+     - 1.404
    * - model eye height against the lane (% error)
      - transistors (strobe_rx extracted)
      - at most 20
-     - 0.1
+     - 0.9
+     - 1.3
      - 0.8
-     - 0.4
-     - 0.0
-     - 0.0
+     - 0.7
+     - 0.5
    * - model eye width against the lane (% error)
      - transistors (strobe_rx extracted)
      - at most 20
-     - 1.5
+     - 1.7
      - 1.1
-     - 1.8
-     - 0.8
-     - 2.3
+     - 1.6
+     - 0.4
+     - 1.9
    * - sampling margin, slicer clock to the nearest data crossing, lane / model (ps)
      - transistors (strobe_rx extracted)
      -
-     - 203 / 197
-     - 198 / 201
-     - 188 / 195
-     - 210 / 212
      - 205 / 202
+     - 197 / 208
+     - 191 / 199
+     - 216 / 220
+     - 204 / 203
    * - model sampling margin against the lane (% error)
      - transistors (strobe_rx extracted)
      - at most 20
-     - 2.9
-     - 1.5
-     - 4.2
-     - 0.9
      - 1.2
+     - 5.2
+     - 4.3
+     - 2.1
+     - 0.5
    * - strobe_buf edge at the far slicer clock, 20-80% (ps)
      - schematic
      -
-     - 42.3
-     - 53.7
-     - 46.6
-     - 35.1
-     - 40.1
+     - 43.0
+     - 54.6
+     - 47.6
+     - 35.7
+     - 40.6
    * - VREF full-scale settling with the byte's load (ns)
      - schematic
      -
-     - 33.9
-     - 42.3
-     - 45.7
-     - 28.5
-     - 27.6
+     - 32.1
+     - 39.4
+     - 45.1
+     - 26.0
+     - 24.9
    * - CPU of the lane bench / its transient (minutes)
      - the run itself
      -
-     - 30.7 / 8.5
-     - 30.4 / 8.0
-     - 34.1 / 9.0
-     - 31.5 / 10.1
-     - 29.8 / 8.7
+     - 52.9 / 13.1
+     - 52.6 / 12.3
+     - 58.6 / 14.6
+     - 53.6 / 15.9
+     - 51.1 / 12.6
    * - CPU of the lane's transient a simulated bit (s)
      - the run itself
      -
-     - 2.90
-     - 2.73
-     - 3.07
-     - 3.45
-     - 2.98
+     - 4.47
+     - 4.20
+     - 4.97
+     - 5.41
+     - 4.28
    * - divider reset: release points split, synchronised / direct (of 17)
      - schematic
      - 0 /
@@ -547,10 +544,10 @@ sigla.results build/signoff/sigla --rst`` from that run's folder.
    * - model: sampling margin after training (ps)
      - model
      - at least 75
+     - 200
+     - 208
+     - 208
      - 192
-     - 216
-     - 206
-     - 189
      - 192
    * - model: VREF code / delay code / slip
      - model
@@ -558,16 +555,16 @@ sigla.results build/signoff/sigla --rst`` from that run's folder.
      - 31 / 46 / 1
      - 31 / 41 / 1
      - 31 / 20 / 0
-     - 31 / 22 / 1
+     - 31 / 21 / 1
      - 31 / 44 / 0
    * - model: eye with the aggressor swing doubled (mV / UI)
      - model
      - 450 / 0.6 (stretch)
-     - 1150 / 0.938
-     - 1033 / 0.912
-     - 1075 / 0.916
-     - 1252 / 0.966
-     - 1237 / 0.954
+     - 1143 / 0.934
+     - 1028 / 0.908
+     - 1072 / 0.916
+     - 1250 / 0.962
+     - 1233 / 0.950
    * - model: idle exit to the first error-free word, worst of eight request phases (word clocks)
      - model
      - at most 64
@@ -579,11 +576,11 @@ sigla.results build/signoff/sigla --rst`` from that run's folder.
    * - model: idle exit's wait less the slower wake time (VREF's wake at code 0 or 63) (ns)
      - model
      - at least 10
-     - 46.7
-     - 35.2
-     - 34.5
-     - 49.4
-     - 48.2
+     - 46.0
+     - 34.4
+     - 33.8
+     - 48.7
+     - 47.6
    * - model: codes changed across idle
      - model
      - 0
@@ -611,11 +608,11 @@ sigla.results build/signoff/sigla --rst`` from that run's folder.
    * - VREF wake time with the byte's load (ns)
      - schematic
      -
-     - 25.7
-     - 37.3
-     - 37.9
-     - 22.9
-     - 24.1
+     - 26.3
+     - 38.1
+     - 38.7
+     - 23.5
+     - 24.7
    * - strobe_rx hysteresis, lowest / top code (mV)
      - extracted
      - 9 to 11 / 27 to 33 (tt); top 20 to 40
@@ -635,35 +632,35 @@ sigla.results build/signoff/sigla --rst`` from that run's folder.
    * - VREF spread at the decisions, 16 slicers (mV)
      - schematic
      -
-     - 6.5
+     - 5.1
+     - 7.8
+     - 7.1
+     - 6.3
      - 5.6
-     - 7.5
-     - 7.6
-     - 7.2
    * - slicer least overdrive at VREF code 0 / mid-swing / code 63 (mV)
      - schematic
      -
-     - 0.8 / 2.3 / 3.1
-     - 0.8 / 2.3 / 3.9
-     - 1.6 / 1.6 / 3.1
-     - 1.6 / 3.1 / 4.7
-     - 1.6 / 2.3 / 3.9
+     - 4.7 / 7.8 / 11.7
+     - 1.6 / 0.8 / 21.1
+     - 3.1 / 3.9 / 8.6
+     - 7.0 / 10.9 / 17.2
+     - 7.0 / 11.7 / 16.4
    * - slicer safe-operating warnings of the kit's models, slicer bench (project row slicer_soa)
      - schematic
      -
      - 0
      - 0
-     - 42
-     - 645
+     - 0
+     - 0
      - 0
    * - CPU of the blocks bench (minutes)
      - the run itself
      -
-     - 11.6
-     - 12.0
-     - 12.2
-     - 10.5
-     - 10.5
+     - 20.7
+     - 22.1
+     - 23.7
+     - 20.1
+     - 19.7
    * - interposer line impedance at 1 GHz (ohm)
      - schematic
      -
@@ -680,6 +677,30 @@ sigla.results build/signoff/sigla --rst`` from that run's folder.
      - 11.0
      - 10.4
      - 8.0
+   * - strobe delay stepped across each coarse boundary with the strobe running: phases over 1.5 / under 0.5 nominal (project rows)
+     - schematic
+     -
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - strobe delay stepped with the strobe running: narrowest phase at the buffer (ps)
+     - schematic
+     -
+     - 463
+     - 437
+     - 446
+     - 478
+     - 484
+   * - CPU of the delay_steps bench (minutes)
+     - the run itself
+     -
+     - 9.9
+     - 9.6
+     - 9.6
+     - 10.3
+     - 10.1
    * - driver return loss at 1 GHz (dB)
      - schematic
      - at least 10
@@ -731,51 +752,51 @@ sigla.results build/signoff/sigla --rst`` from that run's folder.
    * - strobe delay range (ps)
      - schematic
      - at least 500
-     - 728
-     - 1005
-     - 931
-     - 543
-     - 628
+     - 737
+     - 1017
+     - 950
+     - 549
+     - 633
    * - largest strobe delay step (ps)
      - schematic
      - at most 25 (slow)
      -
-     - 17.8
-     - 16.2
+     - 17.4
+     - 16.0
      -
      -
    * - smallest strobe delay step (ps)
      - schematic
      - above 0
-     - 8.6
-     - 12.2
-     - 10.0
-     - 7.2
+     - 10.4
+     - 14.9
+     - 13.9
+     - 7.7
      - 8.7
    * - largest terminal voltage of any slicer device, slicer bench (V)
      - schematic
      - at most 1.5
-     - 1.569
-     - 1.505
-     - 1.611
-     - 1.617
-     - 1.550
+     - 1.354
+     - 1.312
+     - 1.314
+     - 1.410
+     - 1.432
    * - slicer output to its own clock's fall, 50 mV, codes 0, 31 and 63 (ps)
      - schematic
      - at least 100
-     - 217.9
-     - 120.4
-     - 103.4
-     - 286.8
-     - 286.4
+     - 267.7
+     - 180.8
+     - 178.8
+     - 331.4
+     - 318.9
    * - slicer output to the capture edge less setup, 50 mV, codes 0, 31 and 63 (ps)
      - schematic
      - at least 100
-     - 588.6
-     - 434.0
-     - 410.5
-     - 695.8
-     - 692.2
+     - 632.3
+     - 483.0
+     - 479.8
+     - 727.2
+     - 698.9
    * - strobe_rx offset over mismatch, lowest to highest (mV)
      - extracted
      - within +-10
@@ -811,7 +832,7 @@ sigla.results build/signoff/sigla --rst`` from that run's folder.
    * - slicer offset at VREF code 31 over mismatch, lowest to highest (mV)
      - schematic
      - within +-15
-     - -8.18 to 13.78 (sigma 6.13, 30 samples)
+     - -5.31 to 14.05 (sigma 5.00, 30 samples)
      -
      -
      -
@@ -821,38 +842,36 @@ In the same run the logic bench ran its cases with no failure and no finding of 
 ``-Wall`` lint, and the reset test in Icarus saw no unknown output through its bring-up.
 ``signoff run signoff/strobe_rx.toml`` gave SIGNOFF PASS (DRC, LVS, LEF, extraction, the top code
 at the five corners and its layout fault caught). ``signoff run signoff/sigla.toml`` caught its
-three faults and ended SIGNOFF OPEN. Of the specified slice's rows only ``slicer_stress`` failed
-(1.617 V at ``ff_cold``), with the project's ``slicer_soa`` row and the 1.58 V goal on the same
-figure; the rows of the later work that are not built yet failed as not measured. All of them are
-in ``signoff/pending``.
+three faults and ended SIGNOFF OPEN. Every row of the specified slice was met, the project's rows
+with it. The logic's setup slack at the slow corner failed (-0.2038 ns, ``flow_setup_slow``), and
+the rows of the later work that are not built yet failed as not measured. All of them are in
+``signoff/pending``.
 
 The slicer's offset bench ramps the data input across VREF at
 code 31 both ways over many 1 GHz decisions, with VREF behind the DAC's output resistance and
 hold capacitor and ``q`` loaded by the capture flip-flop, and reads the trip points at the slicer's
-pins. Over 30 fixed-seed mismatch samples of the slicer's schematic the offset spans -8.18 to
-13.78 mV at tt in this run (sigma 6.13 mV) against +-15 mV, which is where signoff judges the row.
-With the same samples at the other corners, outside the run (``signoff sim signoff/sigla.toml
-slicer_offset --samples 30 --corner ss_hot,ss_cold,ff_cold,ff_hot`` on 2026-12-22), (``--corner ss_hot,ss_cold,ff_cold,ff_hot``) it spans -9.61 to
-12.61 mV at ``ss_hot``, -8.46 to 12.27 mV at ``ss_cold``, -7.08 to 15.17 mV at ``ff_cold`` and
--8.01 to 14.93 mV at ``ff_hot``. Sample 23, the highest at tt as well, is 0.17 mV over the limit
-at ``ff_cold``. With nominal devices (``--samples 0``) the offset is 3.01 mV at tt and 1.86 to
-4.28 mV over the five corners.
+pins. Over 30 fixed-seed mismatch samples of the slicer's schematic the offset spans -5.31 to
+14.05 mV at tt in this run (sigma 5.00 mV) against +-15 mV, which is where signoff judges the row.
+The same samples have not been run at the other four corners with the present slicer
+(``slicer_offset_corners``). With nominal devices (``signoff sim signoff/sigla.toml slicer_offset
+--samples 0`` at each corner, 2026-12-23) the offset is 3.76, 1.08, 2.62, 6.00 and 4.98 mV at tt,
+``ss_hot``, ``ss_cold``, ``ff_cold`` and ``ff_hot``.
 
 The byte's divider reset was swept over 17 release instants across one 1 GHz period at every
 corner (schematic, ``reset_sync`` with a near and a far DQ). With the synchroniser no release put
 the two DQ's first 250 MHz edges in different cycles, and the release landed 270 to 476 ps clear of
 the dividers' cycle boundary. Released directly, one to three of the 17 instants split the two DQ
 by a cycle. The idle run exited at eight request phases at every corner, kept every code, lost
-none of its 1029 compared user words, and waited 34.5 to 49.4 ns longer than the slower of the
-two wake times.
+none of its 1029 compared user words, and waited 33.8 to 48.7 ns longer than the slower of the
+two wake times in the model parameters (VREF's taken at code 0 or 63).
 
 The sampling margin is the time from each slicer's clock edge at its pin to the nearest crossing
 of VREF by the data at its input, the smallest over the compared decisions and the worse of the
 two phases. The model takes it on the lane's own bits through its own strobe path, so the
-comparison covers ``strobe_rx``'s delay, the delay line and the buffer. The two agree within 0.9 to
-4.2% over the five corners. ``strobe_rx``'s delay here is measured through the strobe drivers,
+comparison covers ``strobe_rx``'s delay, the delay line and the buffer. The two agree within 0.5 to
+5.2% over the five corners. ``strobe_rx``'s delay here is measured through the strobe drivers,
 pads and interposer, because the edge that the line delivers makes it about 60 ps longer than
-60 ps edges straight into the receiver (302 against 243 ps at tt).
+60 ps edges straight into the receiver (299 against 243 ps at tt).
 
 Bit counts and what they prove
 ..............................
@@ -862,8 +881,9 @@ defines, and the model compares 131,072 bits a corner after training (16,384 a D
 devices are silent in transient and the model adds no noise or jitter of its own, so these counts
 show that the eye is open and the logic frames every word. They prove no error rate. The bathtub
 below puts Gaussian noise and jitter on the model's eye at tt, both from ``.noise`` runs of the
-schematics at that corner (table below): the slicer's input-referred noise of 0.55 mV rms and the
-strobe path's jitter of 1.23 ps rms. With them the eye is 462 ps (0.92 UI) wide at 1e-12, on the
+schematics at that corner (``make plots`` on 736956f, 2026-12-24): the slicer's input-referred
+noise of 0.73 mV rms and the strobe path's jitter of 1.23 ps rms. With them the eye is 461 ps
+(0.92 UI) wide at 1e-12, on the
 model's parameters of the ``blocks`` bench at tt of the run under Results (``strobe_rx``
 extracted, the other blocks schematic; ``make plots``). That is an estimate from the model that
 rests on those two figures, not a measurement. With the eye budget's allowances in their place
@@ -881,7 +901,9 @@ from ``strobe_rx`` to the slicer clocks, with the transmit ``clk_buf`` added. Th
 stages make almost all of it. Each of those stages is held at its trip level, where its noise
 builds up over more time than an edge takes, so the jitter is on the high side. The figures come
 from ``python3 -m sigla.noise --corner C`` (``make noise``) on the schematics at commit
-5d053a3 (2026-12-22).
+5d053a3 (2026-12-22), before the slicer's redesign and the delay line's module-local fine code.
+At tt the present schematics give 0.73 mV rms of slicer noise over a 31 ps window and 1.23 ps
+rms of strobe jitter (1.22 ps from ``strobe_delay``); the other corners have not been run again.
 
 .. list-table::
    :header-rows: 1
@@ -942,7 +964,7 @@ the strobe path (both strobe drivers, ``strobe_rx``, ``strobe_delay``, ``strobe_
 ``clk_buf``, both dividers, the serialiser and the driver with its pad, and the receive supply
 feeds the DQ's two slicers. The logic, the kit flip-flops of the bench and of the memory core, the
 other seven DQ and the aggressors are on supplies of their own and are not counted. At tt it is
-1.97 pJ/bit against the specification's 8.
+2.10 pJ/bit against the specification's 8.
 
 Logic implementation
 ....................
@@ -965,29 +987,31 @@ each figure from the flow's own reports, and the derate from what OpenSTA report
      - 0
      - 0
    * - worst setup / hold slack, slow corner (ns)
-     - 0.282 / 0.168
+     - -0.204 / 0.163
      - at least 0
    * - worst setup / hold slack, fast corner (ns)
-     - 0.970 / 0.052
+     - 0.973 / 0.093
      - at least 0
    * - derate applied (%)
      - 5.0
      - at least 5
    * - cells (flip-flops)
-     - 10278 (1667)
+     - 11907 (1787)
      -
    * - cell area / core area (um2)
-     - 196010 / 366944
+     - 215741 / 391584
      -
    * - flow run time (minutes, 4 threads)
-     - 11.4
+     - 21.7
      -
+
+The slow corner's setup slack is a miss (``flow_setup_slow`` in ``signoff/pending``).
 
 Stretch rows
 ............
 
 The stretch rows are printed and gate nothing. With the aggressors' swing doubled, the model's eye
-is at least 1033 mV and 0.912 UI over the five corners of this run (rows ``aggressor_2x_height``
+is at least 1028 mV and 0.908 UI over the five corners of this run (rows ``aggressor_2x_height``
 and ``aggressor_2x_width``, 450 mV and 0.6 UI). The 2.4 Gb/s lane is not part of CI and runs as
 ``make lane24``, so its figures come from other runs on the circuits of the time: the CI run of
 4ef51fb (``strobe_rx`` extracted) compared 151 bits at the framed position with 0 errors and 0
@@ -1001,12 +1025,10 @@ Continuous integration
 ``.ci/run`` builds the layout of ``strobe_rx``, runs ``signoff run`` whole on
 ``signoff/strobe_rx.toml`` and ``signoff/sigla.toml`` with the tests of the measurement code
 beside it, and prints the open items, its own wall time, its core count and the CPU-minutes of
-everything it waited for. This run took 2279 s and 292 CPU-minutes on 8 cores, of which the
-specification's rows took 2066 s and the faults 197 s. That is inside the 40 minutes aimed at on the
-way to the specification's 30, which stays open (``ci_wall_time`` in ``signoff/pending``). The run
-of 9acd52c, the same decks before the block runs went side by side, took 2450 s and 295
-CPU-minutes. The ``delay_steps`` bench, which that run did not have, took 8.8 to 10.2 CPU-minutes a
-corner (``signoff sim signoff/sigla.toml delay_steps`` at each corner, 2026-12-24).
+everything it waited for. This run took 4431 s and 555 CPU-minutes on 8 cores, of which the
+specification's rows took 3969 s and the faults 440 s. That is over the specification's 30 minutes
+(``ci_wall_time`` in ``signoff/pending``). The run of d43dfdd, before the slicer's redesign and the
+``delay_steps`` bench, took 2279 s and 292 CPU-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -1019,44 +1041,53 @@ corner (``signoff sim signoff/sigla.toml delay_steps`` at each corner, 2026-12-2
      - ``ff_cold``
      - ``ff_hot``
    * - ``lane`` bench (CPU-minutes)
-     - 30.7
-     - 30.4
-     - 34.1
-     - 31.5
-     - 29.8
+     - 52.9
+     - 52.6
+     - 58.6
+     - 53.6
+     - 51.1
    * - its transient on KLU (CPU-minutes)
-     - 8.5
-     - 8.0
-     - 9.0
-     - 10.1
-     - 8.7
+     - 13.1
+     - 12.3
+     - 14.6
+     - 15.9
+     - 12.6
    * - the transient a simulated bit (CPU-seconds)
-     - 2.90
-     - 2.73
-     - 3.07
-     - 3.45
-     - 2.98
+     - 4.47
+     - 4.20
+     - 4.97
+     - 5.41
+     - 4.28
    * - ``blocks`` bench (CPU-minutes)
-     - 11.6
-     - 12.0
-     - 12.2
-     - 10.5
-     - 10.5
+     - 20.7
+     - 22.1
+     - 23.7
+     - 20.1
+     - 19.7
+   * - ``delay_steps`` bench (CPU-minutes)
+     - 9.9
+     - 9.6
+     - 9.6
+     - 10.3
+     - 10.1
 
-The flow took 12.3 minutes on 4 threads. The driver fault reruns ``blocks`` at tt alone, and the
-three faults took 197 s against 320 s before, because a block's independent runs now go side by
-side on the idle cores. On a 2-core machine the
-same 292 CPU-minutes would take at least 2.4 hours, over CI's two. Run alone at tt, the lane's
-flag-only blocks take 10.7 CPU-minutes (the divider reset's 34 runs 6.3 of them, VREF's byte
-steps 3.1), the delay line's tables 3.1 and the model about 5.5, and each bench of a corner runs
-them again, because benches share no results. The design notes keep the history of CI's time.
+The flow took 21.7 minutes on 4 threads. The driver fault reruns ``blocks`` at tt alone, and the
+three faults took 440 s. CPU-minutes read on a machine with every core busy are higher than the
+same runs alone: the ``delay_steps`` bench took 8.8 to 10.2 CPU-minutes a corner run on its own
+(``signoff sim signoff/sigla.toml delay_steps`` at each corner, 2026-12-24), and the lane at
+``ss_hot`` 44.8, its transient 11.6 (``signoff sim signoff/sigla.toml lane --corner ss_hot``,
+2026-12-24). On a 2-core machine the same 555 CPU-minutes would take at least 4.6 hours, over
+CI's two. Each bench of a corner runs its blocks again, because benches share no results. The
+design notes keep the history of CI's time.
 
 Misses and open items
 .....................
 
-Every binding row of the specification was met in this run except ``slicer_stress``, which
-stands with its best figure after three recorded attempts. Everything still open is a row of
+Every binding row of the specification was met in this run. Everything still open is a row of
 ``signoff/pending``, which CI prints after every run:
+
+- ``flow_setup_slow``: the logic misses setup at the slow corner by 0.204 ns since the SETTLE
+  floor, the held registers, MINEYE and FAILDQ went in. The failing path has not been read yet.
 
 - ``slicer_offset_corners``: the redesigned slicer's offset over 30 mismatch samples spans
   -5.31 to 14.05 mV at tt (sigma 5.0 mV), and the other four corners have not been run with it.
@@ -1078,8 +1109,8 @@ stands with its best figure after three recorded attempts. Everything still open
 - ``strobe_rx_startup_leak``: the receiver's start-up leak conducts whenever it is enabled and
   adds 18 uA to its reference.
 - ``slicer_layout``: the slicer is not drawn, so every run simulates its schematic.
-- ``ci_wall_time``: CI took 2279 s, inside the 40 minutes aimed at but over the specification's
-  30, and its 292 CPU-minutes would take a 2-core machine over two hours (above).
+- ``ci_wall_time``: CI took 4431 s against the specification's 30 minutes, and its 555
+  CPU-minutes would take a 2-core machine over two hours (above).
 - ``sigla:spec:strobe_supply_sensitivity`` and ``sigla:spec:supply_margin``: the sampling point
   under supply noise is not built.
 - ``read_path`` and its nine rows: the read path of the specification's later work is built only

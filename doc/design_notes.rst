@@ -1220,3 +1220,10 @@ which lags the drop in load by about a minute. ``blocks`` at tt alone then took 
 against 5.3, with the same figures. The clean-clone run of d43dfdd took 2279 s and 292 CPU-minutes
 (rows 2066 s, faults 197 s), inside the 40 minutes. Its CPU is the same as before, so the 30
 minutes of the specification and a 2-core machine both still need less CPU.
+
+The redesigned slicer (39 devices against 22, four instances in the lane) took the clean-clone run
+of 4735f0c to 6151 s and 780 CPU-minutes. The run of 736956f, with the delay line at 524 devices
+and the new ``delay_steps`` bench (about 10 CPU-minutes a corner), took 4431 s and 555
+CPU-minutes, with its lanes at 51 to 59 CPU-minutes a corner and their transients at 12.3 to
+15.9. CPU read with every core busy runs higher than the same runs alone (the lane at ``ss_hot``
+took 44.8 CPU-minutes alone), so the two runs' difference is not all in the decks.

@@ -49,8 +49,8 @@ schematics. The logic goes through the kit's stock OpenROAD flow in every CI run
 
 ## Results
 
-The figures that the specification limits, from one `.ci/run` on a clean clone of commit d43dfdd
-on 2026-12-23. The source column says what made each figure: the transistor lane runs the
+The figures that the specification limits, from one `.ci/run` on a clean clone of commit 736956f
+on 2026-12-24. The source column says what made each figure: the transistor lane runs the
 extracted netlist of `strobe_rx` (capacitance only) with every other block as its schematic, and
 the rows marked "model" come from the real-number model with the real logic, on parameters from
 the same run's block simulations at that corner. Mismatch rows run at tt over fixed seeds. A
@@ -65,20 +65,20 @@ time of each bench.
 | PRBS7 bits compared at the framed position | transistors (strobe_rx extracted) | at least 127 | 151 | 151 | 152 | 151 | 152 |
 | PRBS7 errors | transistors (strobe_rx extracted) | 0 | 0 | 0 | 0 | 0 | 0 |
 | decisions framed one bit off | transistors (strobe_rx extracted) | 0 | 0 | 0 | 0 | 0 | 0 |
-| eye height at the slicer input (mV) | transistors (strobe_rx extracted) | at least 450 (slow) | 1191 | 1099 | 1123 | 1258 | 1253 |
-| eye width at the slicer input (UI) | transistors (strobe_rx extracted) | at least 0.6 (slow) | 0.922 | 0.878 | 0.874 | 0.970 | 0.950 |
-| energy (pJ/bit) | transistors (strobe_rx extracted) | at most 8 (tt) | 1.97 | 1.72 | 1.71 | 2.21 | 2.30 |
-| model eye height against the lane (% error) | transistors (strobe_rx extracted) | at most 20 | 0.1 | 0.8 | 0.4 | 0.0 | 0.0 |
-| model eye width against the lane (% error) | transistors (strobe_rx extracted) | at most 20 | 1.5 | 1.1 | 1.8 | 0.8 | 2.3 |
-| model sampling margin against the lane (% error) | transistors (strobe_rx extracted) | at most 20 | 2.9 | 1.5 | 4.2 | 0.9 | 1.2 |
+| eye height at the slicer input (mV) | transistors (strobe_rx extracted) | at least 450 (slow) | 1181 | 1090 | 1117 | 1249 | 1246 |
+| eye width at the slicer input (UI) | transistors (strobe_rx extracted) | at least 0.6 (slow) | 0.916 | 0.874 | 0.872 | 0.974 | 0.952 |
+| energy (pJ/bit) | transistors (strobe_rx extracted) | at most 8 (tt) | 2.10 | 1.82 | 1.81 | 2.37 | 2.47 |
+| model eye height against the lane (% error) | transistors (strobe_rx extracted) | at most 20 | 0.9 | 1.3 | 0.8 | 0.7 | 0.5 |
+| model eye width against the lane (% error) | transistors (strobe_rx extracted) | at most 20 | 1.7 | 1.1 | 1.6 | 0.4 | 1.9 |
+| model sampling margin against the lane (% error) | transistors (strobe_rx extracted) | at most 20 | 1.2 | 5.2 | 4.3 | 2.1 | 0.5 |
 | divider reset: release points split, synchronised / direct (of 17) | schematic | 0 /  | 0 / 3 | 0 / 1 | 0 / 2 | 0 / 3 | 0 / 1 |
 | model: PRBS7 bits compared after training | model | at least 100000 | 131072 | 131072 | 131072 | 131072 | 131072 |
 | model: PRBS7 errors after training | model | 0 | 0 | 0 | 0 | 0 | 0 |
 | model: training loops ended by a time-out | model | 0 | 0 | 0 | 0 | 0 | 0 |
-| model: sampling margin after training (ps) | model | at least 75 | 192 | 216 | 206 | 189 | 192 |
-| model: eye with the aggressor swing doubled (mV / UI) | model | 450 / 0.6 (stretch) | 1150 / 0.938 | 1033 / 0.912 | 1075 / 0.916 | 1252 / 0.966 | 1237 / 0.954 |
+| model: sampling margin after training (ps) | model | at least 75 | 200 | 208 | 208 | 192 | 192 |
+| model: eye with the aggressor swing doubled (mV / UI) | model | 450 / 0.6 (stretch) | 1143 / 0.934 | 1028 / 0.908 | 1072 / 0.916 | 1250 / 0.962 | 1233 / 0.950 |
 | model: idle exit to the first error-free word, worst of eight request phases (word clocks) | model | at most 64 | 14 | 14 | 14 | 14 | 14 |
-| model: idle exit's wait less the slower wake time (VREF's wake at code 0 or 63) (ns) | model | at least 10 | 46.7 | 35.2 | 34.5 | 49.4 | 48.2 |
+| model: idle exit's wait less the slower wake time (VREF's wake at code 0 or 63) (ns) | model | at least 10 | 46.0 | 34.4 | 33.8 | 48.7 | 47.6 |
 | model: codes changed across idle | model | 0 | 0 | 0 | 0 | 0 | 0 |
 | strobe_rx hysteresis, lowest / top code (mV) | extracted | 9 to 11 / 27 to 33 (tt); top 20 to 40 | 10.0 / 31.4 | 9.2 / 32.3 | 10.6 / 27.6 | 9.6 / 30.1 | 7.2 / 30.7 |
 | driver return loss at 1 GHz (dB) | schematic | at least 10 | 28.1 | 20.6 | 23.3 | 21.9 | 24.0 |
@@ -87,28 +87,25 @@ time of each bench.
 | VREF at code 63 (% of VDDQ) | schematic | at least 70 | 70.54 | 70.53 | 70.53 | 70.56 | 70.56 |
 | VREF monotonic codes | schematic | 64 | 64 | 64 | 64 | 64 | 64 |
 | VREF worst DNL (LSB) | schematic | under 0.5 | 0.0001 | 0.0003 | 0.0001 | 0.0001 | 0.0003 |
-| strobe delay range (ps) | schematic | at least 500 | 728 | 1005 | 931 | 543 | 628 |
-| largest strobe delay step (ps) | schematic | at most 25 (slow) |  | 17.8 | 16.2 |  |  |
-| smallest strobe delay step (ps) | schematic | above 0 | 8.6 | 12.2 | 10.0 | 7.2 | 8.7 |
-| largest terminal voltage of any slicer device, slicer bench (V) | schematic | at most 1.5 | 1.569 | 1.505 | 1.611 | 1.617 | 1.550 |
-| slicer output to its own clock's fall, 50 mV, codes 0, 31 and 63 (ps) | schematic | at least 100 | 217.9 | 120.4 | 103.4 | 286.8 | 286.4 |
-| slicer output to the capture edge less setup, 50 mV, codes 0, 31 and 63 (ps) | schematic | at least 100 | 588.6 | 434.0 | 410.5 | 695.8 | 692.2 |
+| strobe delay range (ps) | schematic | at least 500 | 737 | 1017 | 950 | 549 | 633 |
+| largest strobe delay step (ps) | schematic | at most 25 (slow) |  | 17.4 | 16.0 |  |  |
+| smallest strobe delay step (ps) | schematic | above 0 | 10.4 | 14.9 | 13.9 | 7.7 | 8.7 |
+| largest terminal voltage of any slicer device, slicer bench (V) | schematic | at most 1.5 | 1.354 | 1.312 | 1.314 | 1.410 | 1.432 |
+| slicer output to its own clock's fall, 50 mV, codes 0, 31 and 63 (ps) | schematic | at least 100 | 267.7 | 180.8 | 178.8 | 331.4 | 318.9 |
+| slicer output to the capture edge less setup, 50 mV, codes 0, 31 and 63 (ps) | schematic | at least 100 | 632.3 | 483.0 | 479.8 | 727.2 | 698.9 |
 | strobe_rx offset over mismatch, lowest to highest (mV) | extracted | within +-10 | -5.12 to 5.65 (sigma 3.13, 30 samples) |  |  |  |  |
 | strobe_rx top-code hysteresis over mismatch (mV) | extracted | 20 to 40 | 24.75 to 35.94 (sigma 2.70, 30 samples) |  |  |  |  |
 | strobe_rx lowest-code hysteresis over mismatch (mV) | extracted | 5 to 15 | 6.04 to 13.27 (sigma 2.10, 30 samples) |  |  |  |  |
 | VREF worst DNL over mismatch (LSB) | schematic | under 0.5 | 0.0102 to 0.0186 (sigma 0.0027, 10 samples) |  |  |  |  |
-| slicer offset at VREF code 31 over mismatch, lowest to highest (mV) | schematic | within +-15 | -8.18 to 13.78 (sigma 6.13, 30 samples) |  |  |  |  |
+| slicer offset at VREF code 31 over mismatch, lowest to highest (mV) | schematic | within +-15 | -5.31 to 14.05 (sigma 5.00, 30 samples) |  |  |  |  |
 
 In the same run `signoff/sigla.toml` ended SIGNOFF OPEN and caught its three faults. Every row
-of the specified slice was met except the slicer's `slicer_stress` (1.617 V at `ff_cold` and
-1.611 V at `ss_cold` against 1.5 V, read from every slicer device with the data changing half a
-UI after each clock), which stands in `signoff/pending` with its three recorded attempts, beside
-the project's own `slicer_soa` (645 safe-operating warnings at `ff_cold` and 42 at `ss_cold`) and
-the 1.58 V goal on the same figure. The new `slicer_resolve_slack` was met at every corner (103.4 ps
-at `ss_cold` the least). The rows of the later work that are not built yet (the read path and the
-sampling point under supply noise) fail as not measured and are listed there too. CI prints that
-list after every run. `signoff/strobe_rx.toml` ended SIGNOFF PASS, and `.ci/run` took 2279 s and
-292 CPU-minutes on 8 cores, inside the 40 minutes aimed at but over the specification's 30.
+of the specified slice was met, the project's own rows with it (among them `slicer_soa` and the
+two `delay_steps` rows). The logic's setup slack at the slow corner failed (-0.2038 ns,
+`flow_setup_slow`), and the rows of the later work that are not built yet (the read path and the
+sampling point under supply noise) fail as not measured. All of them are in `signoff/pending`,
+which CI prints after every run. `signoff/strobe_rx.toml` ended SIGNOFF PASS, and `.ci/run` took
+4431 s and 555 CPU-minutes on 8 cores, over the specification's 30 minutes.
 
 ## Running it
 
