@@ -1,13 +1,10 @@
 * Strobe delay line stepped between two codes while the strobe runs, into the strobe buffer and the byte's load
-* The caller sets low0..low5 and high0..high5, the bits of the two codes as 0 or 1. The code steps
-* up at first_step, back down step_gap later, and so on, steps times each way. A step_gap of 3.1
-* periods puts each up-step 0.2 period further into the strobe period than the last and each
-* down-step 0.1 period after the up-step before it, so the ten steps take ten phases 0.1 period
-* apart, and the edges that one step reaches have passed the loads before the next. The run starts
-* from power-up (uic) because the operating point of the line with the byte's slicer latches failed
-* at ss_cold.
+* The caller sets low0..low5 and high0..high5, the bits of the two codes as 0 or 1, the strobe
+* period, and first_step, step_gap and steps. The code steps up at first_step, back down step_gap
+* later, and so on, steps times each way. The run starts from power-up (uic) because the operating
+* point of the line with the byte's slicer latches failed at ss_cold.
 
-.param period=1n strobe_edge=50p first_step=6n step_gap=3.1n bit_edge=30p steps=5
+.param strobe_edge=50p bit_edge=30p
 
 vdd vdd 0 {vdd}
 vdrive vdrive 0 {vdd}

@@ -14,7 +14,10 @@ DECK = "benches/strobe_delay_steps.sp"
 WAVES = "strobe_delay_steps.txt"
 COLUMNS = ["out", "outb", "half"]
 
-# the deck's strobe period, and when its first step comes
+# Step schedule, given to the deck. A gap of 3.1 periods puts each up-step 0.2 period further into
+# the strobe period than the last and each down-step 0.1 period after the up-step before it, so the
+# ten steps take ten phases 0.1 period apart, and the edges that one step reaches have passed the
+# loads before the next.
 PERIOD_PS = 1000.0
 FIRST_STEP_PS = 6000.0
 STEP_GAP_PS = 3100.0
